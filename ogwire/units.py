@@ -1,0 +1,20 @@
+# ---------------------------------------------------------------------------
+# ogwire/units.py
+# Physical constants and unit conversions
+# ---------------------------------------------------------------------------
+
+EPS0 = 8.8541878128e-12       # F/m, CODATA 2018
+
+UM          = 1e-6            # m per µm
+AF_PER_UM   = 1e-18 / 1e-6    # F/m per aF/µm
+AF_PER_UM2  = 1e-18 / 1e-12   # F/m² per aF/µm²
+
+
+def to_af_per_um(c_per_m):
+    """F/m to aF/µm."""
+    return c_per_m / AF_PER_UM
+
+
+def to_af_per_um2(c_per_m2):
+    """F/m² to aF/µm²."""
+    return c_per_m2 / AF_PER_UM2
