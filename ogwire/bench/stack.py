@@ -1,0 +1,31 @@
+# ---------------------------------------------------------------------------
+# ogwire/bench/stack.py
+# Bench: plate check and stack against section 2.16
+# ---------------------------------------------------------------------------
+
+from ogwire import stack
+from ogwire.bench import emit
+from ogwire.units import to_af_per_um2
+
+
+def plate_key(parameter):
+    """Figure name of a section 2.17 parameter: CAMET1/2 -> plate_camet1_2."""
+    return "plate_" + parameter.lower().replace("/", "_")
+
+
+def figures():
+    data = stack.build_stack()
+    values = {}
+    errors = []
+    for pair in stack.plate_pairs(data):
+        area, error = stack.plate_capacitance(data, pair["upper"], pair["lower"])
+        values[plate_key(pair["name"])] = to_af_per_um2(area)
+        errors.append(error)
+
+    values["plate_richardson_max_pct"] = 100 * max(errors)
+    values["thickness_difference_max_pct"] = 100 * stack.section_216_difference(data)
+    return values
+
+
+if __name__ == "__main__":
+    emit(figures())

@@ -1,0 +1,68 @@
+# ---------------------------------------------------------------------------
+# tests/test_cli.py
+# Command line and bench output
+# ---------------------------------------------------------------------------
+
+import io
+import math
+
+import pytest
+
+from ogwire import cli
+from ogwire.bench import emit
+from ogwire.bench import formulas as formula_bench
+from ogwire.bench import stack as stack_bench
+
+
+def test_formulas_command_prints_each_formula(capsys):
+    assert cli.main(["formulas", "2", "1.3", "0.75", "--er", "3.9"]) == 0
+    out = capsys.readouterr().out
+    assert "213.6378 aF/µm" in out
+    assert "inside 0.3 < w/h < 30, 0.3 < t/h < 30" in out
+    assert out.count("no stated range") == 2
+
+
+def test_formulas_command_outside_a_range(capsys):
+    assert cli.main(["formulas", "0.2", "1.3", "0.75", "--er", "3.9"]) == 0
+    assert "outside 0.3 < w/h < 30" in capsys.readouterr().out
+
+
+def test_formulas_command_refuses_zero_width(capsys):
+    assert cli.main(["formulas", "0", "1.3", "0.75", "--er", "3.9"]) == 2
+    assert "must be positive" in capsys.readouterr().err
+
+
+def test_solve_command_refuses_negative_height(capsys):
+    assert cli.main(["solve", "1", "1", "-1", "--er", "3.9"]) == 2
+    assert "h = " in capsys.readouterr().err
+
+
+def test_solve_command_prints_estimate(capsys):
+    assert cli.main(["solve", "2", "1.3", "0.75", "--er", "3.9"]) == 0
+    out = capsys.readouterr().out
+    value = float(out.split("C                    = ")[1].split()[0])
+    assert value == pytest.approx(215, rel=0.02)
+    assert "Richardson estimate" in out
+
+
+def test_formula_bench_names_every_formula():
+    names = set(formula_bench.figures())
+    assert names == {f"{n}_advanced" for n in ("parallel_plate", "elmasry", "yuan_trick",
+                                               "sakurai_tamaru", "van_der_meijs_fokkema")}
+
+
+def test_emit_prints_name_value_lines():
+    stream = io.StringIO()
+    emit({"a": 1.5, "b": 2}, stream)
+    assert stream.getvalue() == "a = 1.5\nb = 2\n"
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, None, "1.0"])
+def test_emit_refuses_a_missing_value(bad):
+    with pytest.raises(SystemExit, match="no finite value for b"):
+        emit({"a": 1.0, "b": bad}, io.StringIO())
+
+
+def test_plate_key_follows_the_parameter_name():
+    assert stack_bench.plate_key("CAMET1/2") == "plate_camet1_2"
+    assert stack_bench.plate_key("CATOPMET2") == "plate_catopmet2"

@@ -1,0 +1,302 @@
+# ---------------------------------------------------------------------------
+# tests/test_solver.py
+# Accuracy and input checks of the reference solver
+# ---------------------------------------------------------------------------
+
+import math
+import time
+
+import numpy as np
+import pytest
+
+from ogwire import solver
+from ogwire.solver import GeometryError, SolverAccuracyError
+from ogwire.units import EPS0, UM, to_af_per_um
+
+ADVANCED = (2.0 * UM, 1.3 * UM, 0.75 * UM, 3.9)
+METAL1   = (0.16 * UM, 0.42 * UM, 1.08 * UM, [(0.40 * UM, 3.95), (0.44 * UM, 6.5), (math.inf, 4.1)])
+TOPMETAL = (30.0 * UM, 3.0 * UM, 11.0 * UM,
+            [(5.0 * UM, 4.1), (10.0 * UM, 4.0), (14.0 * UM, 4.1), (14.4 * UM, 6.6), (math.inf, 1.0)])
+NARROW   = (0.05 * UM, 0.05 * UM, 1.0 * UM, 3.9)
+WIDE     = (100.0 * UM, 1.0 * UM, 1.0 * UM, 3.9)
+HIGH     = (0.5 * UM, 2.0 * UM, 10.0 * UM, 3.9)
+
+
+# --- Richardson -----------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_richardson_recovers_known_order(sign):
+    exact, ratio = 2.0, 1.5
+    values = [exact + sign * 0.1 * ratio ** (-2 * level) for level in range(3)]
+
+    extrapolated, error, order = solver.richardson(values, ratio)
+
+    assert order == pytest.approx(2.0, abs=1e-9)
+    assert extrapolated == pytest.approx(exact, rel=1e-12)
+    assert error == pytest.approx(abs(values[-1] - exact) / exact, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [(1.00, 1.02, 1.01), (1.02, 1.00, 1.01)])
+def test_richardson_opposite_signs_assume_first_order(values):
+    extrapolated, error, order = solver.richardson(values)
+
+    assert math.isnan(order)
+    assert extrapolated == pytest.approx(1.01 + (values[2] - values[1]) / 0.5)
+    assert error == pytest.approx(abs(values[2] - extrapolated) / extrapolated)
+
+
+@pytest.mark.parametrize("order, accepted", [(3.9, True), (4.1, False), (0.55, True), (0.45, False)])
+def test_richardson_order_band(order, accepted):
+    values = [1.0 + 0.05 * 1.5 ** (-order * level) for level in range(3)]
+
+    _, error, observed = solver.richardson(values)
+
+    used = order if accepted else 1.0
+    extrapolated = values[2] + (values[2] - values[1]) / (1.5 ** used - 1)
+    assert math.isnan(observed) != accepted
+    assert error == pytest.approx(abs(values[2] - extrapolated) / extrapolated, rel=1e-9)
+
+
+def test_richardson_identical_values_have_no_error():
+    extrapolated, error, order = solver.richardson([3.0, 3.0, 3.0])
+
+    assert (extrapolated, error) == (3.0, 0.0)
+    assert math.isnan(order)
+
+
+# --- Refinement control ---------------------------------------------------------
+
+def _fake_solve(monkeypatch, values):
+    monkeypatch.setattr(solver, "solve", lambda w, t, h, dielectric, level, box_factor: values[level])
+
+
+def _estimates(values):
+    return solver.richardson(values[:3])[1], solver.richardson(values[1:4])[1]
+
+
+def test_three_meshes_when_the_estimate_is_inside_the_limit(monkeypatch):
+    values = [1.0 + 0.01 * 1.5 ** (-2 * level) for level in range(4)]
+    _fake_solve(monkeypatch, values)
+    three, _ = _estimates(values)
+
+    result = solver.capacitance(1e-6, 1e-6, 1e-6, limit=three * 1.001)
+
+    assert result.levels == (0, 1, 2)
+    assert result.c == values[2]
+    assert result.error == pytest.approx(three)
+
+
+def test_fourth_mesh_when_the_estimate_is_just_past_the_limit(monkeypatch):
+    values = [1.0 + 0.01 * 1.5 ** (-2 * level) for level in range(4)]
+    _fake_solve(monkeypatch, values)
+    three, four = _estimates(values)
+
+    result = solver.capacitance(1e-6, 1e-6, 1e-6, limit=three * 0.999)
+
+    assert result.levels == (0, 1, 2, 3)
+    assert result.c == values[3]
+    assert result.error == pytest.approx(four)
+
+
+def test_accuracy_error_when_the_fourth_mesh_stays_past_the_limit(monkeypatch):
+    values = [1.0 + 0.01 * 1.5 ** (-2 * level) for level in range(4)]
+    _fake_solve(monkeypatch, values)
+    _, four = _estimates(values)
+
+    with pytest.raises(SolverAccuracyError, match="Richardson") as caught:
+        solver.capacitance(1e-6, 1e-6, 1e-6, limit=four * 0.999)
+
+    assert caught.value.solution.levels == (0, 1, 2, 3)
+
+
+# --- Mesh -------------------------------------------------------------------------
+
+def test_mesh_lines_on_the_line_and_interfaces():
+    w, t, h, slabs = METAL1
+    mesh = solver.build_mesh(w, t, h, slabs, level=1)
+
+    assert mesh.x[mesh.edge_column] == pytest.approx(w / 2, rel=1e-12)
+    assert mesh.y[mesh.bottom_row] == pytest.approx(h, rel=1e-12)
+    assert mesh.y[mesh.top_row] == pytest.approx(h + t, rel=1e-12)
+    for top, _ in slabs[:-1]:
+        assert np.min(np.abs(mesh.y - top)) < 1e-12 * top
+
+    centres = (mesh.y[:-1] + mesh.y[1:]) / 2
+    assert np.all(mesh.permittivity[(centres > 0.40 * UM) & (centres < 0.44 * UM)] == 6.5)
+
+
+@pytest.mark.parametrize("w, t, h", [(5.0, 1.0, 1.0), (1.0, 1.0, 5.0)])
+def test_box_reaches_the_larger_of_width_and_height(w, t, h):
+    mesh = solver.build_mesh(w * UM, t * UM, h * UM, level=0, box_factor=30.0)
+
+    reach = 30.0 * max(w, h + t) * UM
+    assert mesh.x[-1] == pytest.approx(reach, rel=1e-12)
+    assert mesh.y[-1] == pytest.approx(reach, rel=1e-12)
+
+
+@pytest.mark.parametrize("w, t, h", [(0.1, 1.0, 1.0), (1.0, 0.1, 1.0), (1.0, 1.0, 0.1)])
+def test_finest_step_follows_the_least_dimension(w, t, h):
+    mesh = solver.build_mesh(w * UM, t * UM, h * UM, level=0)
+
+    finest = min(np.diff(mesh.x).min(), np.diff(mesh.y).min())
+    assert 0.5 < finest / (solver.FIRST_STEP * 0.1 * UM) < 2.0
+
+
+def test_levels_scale_every_step_by_the_refinement():
+    w, t, h, er = ADVANCED
+    coarse = solver.build_mesh(w, t, h, er, level=1)
+    fine = solver.build_mesh(w, t, h, er, level=2)
+
+    for axis in ("x", "y"):
+        coarse_steps = np.diff(getattr(coarse, axis))
+        fine_steps = np.diff(getattr(fine, axis))
+        assert coarse_steps.min() / fine_steps.min() == pytest.approx(1.5, rel=0.1)
+        assert len(fine_steps) / len(coarse_steps) == pytest.approx(1.5, rel=0.1)
+
+
+def test_edge_conductances_by_hand():
+    mesh = solver.Mesh(x=np.array([0.0, 1.0, 3.0]), y=np.array([0.0, 2.0, 2.5]),
+                       permittivity=np.array([[4.0, 4.0], [7.0, 7.0]]),
+                       edge_column=0, bottom_row=1, top_row=1)
+
+    horizontal, vertical = solver._conductances(mesh)
+
+    # Along the interface y = 2: area-weighted mean of the cells below and above
+    assert horizontal[1, 0] == pytest.approx((4.0 * 2.0 + 7.0 * 0.5) / 2 / 1.0)
+    assert horizontal[1, 1] == pytest.approx((4.0 * 2.0 + 7.0 * 0.5) / 2 / 2.0)
+    assert horizontal[0, 1] == pytest.approx(4.0 * 2.0 / 2 / 2.0)
+
+    # Across it each edge lies in one slab; the symmetry line keeps half a cell
+    assert vertical[0, 0] == pytest.approx(4.0 * 1.0 / 2 / 2.0)
+    assert vertical[1, 1] == pytest.approx(7.0 * (1.0 + 2.0) / 2 / 0.5)
+    assert vertical[1, 2] == pytest.approx(7.0 * 2.0 / 2 / 0.5)
+
+
+def test_growth_of_neighbouring_steps_is_bounded():
+    w, t, h, slabs = TOPMETAL
+    mesh = solver.build_mesh(w, t, h, slabs, level=0)
+
+    for lines in (mesh.x, mesh.y):
+        steps = np.diff(lines)
+        growth = np.maximum(steps[1:] / steps[:-1], steps[:-1] / steps[1:])
+        assert growth.max() < 1.3
+
+
+# --- Accuracy -------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", [ADVANCED, METAL1, TOPMETAL, NARROW, WIDE],
+                         ids=["advanced", "metal1", "topmetal2", "narrow", "wide"])
+def test_three_mesh_estimate_within_limit(case):
+    result = solver.capacitance(*case)
+
+    assert result.levels == (0, 1, 2)
+    assert result.error <= 0.003
+    assert 1.0 < result.order < 3.0
+
+
+def test_advanced_case_value_and_speed():
+    w, t, h, er = ADVANCED
+    start = time.perf_counter()
+    middle = solver.solve(w, t, h, er, level=1)
+    seconds = time.perf_counter() - start
+
+    assert 210.0 < to_af_per_um(middle) < 220.0
+    assert seconds < 1.0
+
+
+@pytest.mark.parametrize("case", [WIDE, HIGH], ids=["wide", "high"])
+def test_doubling_the_box_moves_c_less_than_a_tenth_percent(case):
+    near = solver.capacitance(*case, box_factor=30.0)
+    far = solver.capacitance(*case, box_factor=60.0)
+
+    assert abs(far.c / near.c - 1) < 0.001
+
+
+def test_parallel_plate_limit():
+    h, t, er = 1.0 * UM, 1.0 * UM, 1.0
+    fringe = {}
+    for ratio in (500, 1000):
+        c = solver.capacitance(ratio * h, t, h, er).c
+        fringe[ratio] = c / (EPS0 * er) - ratio
+        if ratio == 1000:
+            assert abs(c / (EPS0 * er * ratio) - 1) < 0.01
+
+    # The fringe of a line over an open ground plane keeps growing as
+    # (2 eps / pi) ln(w / h), the wide-strip asymptote of the conformal map;
+    # only the rest settles to a constant.
+    settled = {ratio: value - 2 / math.pi * math.log(ratio) for ratio, value in fringe.items()}
+    assert abs(settled[1000] / settled[500] - 1) < 0.01
+    assert fringe[1000] - fringe[500] == pytest.approx(2 / math.pi * math.log(2), rel=0.03)
+
+
+def test_uniform_slabs_equal_the_homogeneous_dielectric():
+    w, t, h, _ = METAL1
+    uniform = [(0.40 * UM, 4.1), (0.44 * UM, 4.1), (2.0 * UM, 4.1), (math.inf, 4.1)]
+    homogeneous = solver.solve(w, t, h, 4.1)
+
+    assert solver.solve(w, t, h, uniform) == pytest.approx(homogeneous, rel=1e-9)
+
+    perturbed = [(0.40 * UM, 4.1), (0.44 * UM, 4.2), (2.0 * UM, 4.1), (math.inf, 4.1)]
+    assert abs(solver.solve(w, t, h, perturbed) / homogeneous - 1) > 1e-4
+
+
+def test_wide_line_slope_equals_series_plate():
+    h, t = 1.0 * UM, 0.5 * UM
+    slabs = [(0.4 * UM, 7.0), (math.inf, 3.9)]
+    series = EPS0 / (0.4 * UM / 7.0 + 0.6 * UM / 3.9)
+
+    narrow = solver.capacitance(500 * h, t, h, slabs).c
+    wide = solver.capacitance(1000 * h, t, h, slabs).c
+    slope = (wide - narrow) / (500 * h)
+
+    assert slope == pytest.approx(series, rel=0.005)
+
+
+def test_scale_and_permittivity_invariance():
+    w, t, h, _ = ADVANCED
+    base = solver.solve(w, t, h, 1.0, level=0)
+
+    assert solver.solve(1e3 * w, 1e3 * t, 1e3 * h, 1.0, level=0) == pytest.approx(base, rel=1e-12)
+    assert solver.solve(w, t, h, 2.5, level=0) == pytest.approx(2.5 * base, rel=1e-12)
+
+
+# --- Bad input --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["w", "t", "h"])
+@pytest.mark.parametrize("bad", [0.0, -1e-6, math.nan, math.inf, "1e-6"])
+def test_bad_lengths_fail(name, bad):
+    lengths = {"w": 1e-6, "t": 1e-6, "h": 1e-6, name: bad}
+    with pytest.raises(GeometryError, match=name):
+        solver.solve(**lengths)
+
+
+@pytest.mark.parametrize("slabs", [
+    [],
+    [(1e-6, 0.99), (math.inf, 4.1)],
+    [(1e-6, 4.1), (math.inf, 0.5)],
+    0.99,
+    [(2e-6, 4.1), (1e-6, 3.9), (math.inf, 4.1)],
+    [(1e-6, 4.1), (1e-6, 3.9), (math.inf, 4.1)],
+    [(math.inf, 4.1), (math.inf, 3.9)],
+    [(0.0, 4.1), (math.inf, 3.9)],
+    [(math.nan, 4.1), (math.inf, 3.9)],
+    [(1e-6, math.nan), (math.inf, 3.9)],
+    [(1e-6, math.inf), (math.inf, 3.9)],
+    math.nan,
+    [(1e-6,), (math.inf, 3.9)],
+    "4.1",
+], ids=["empty", "er-below-1", "last-er-below-1", "float-below-1", "descending", "repeated-top",
+        "two-infinite", "top-at-ground", "nan-top", "nan-er", "infinite-er", "nan-float", "short-slab", "text"])
+def test_bad_dielectric_fails(slabs):
+    with pytest.raises(GeometryError):
+        solver.solve(1e-6, 1e-6, 1e-6, slabs)
+
+
+def test_permittivity_of_one_is_accepted():
+    assert solver.solve(1e-6, 1e-6, 1e-6, [(1e-6, 1.0), (math.inf, 3.9)], level=0) > 0
+
+
+@pytest.mark.parametrize("level", [-1, 1.5, True])
+def test_bad_level_fails(level):
+    with pytest.raises(ValueError, match="level"):
+        solver.solve(1e-6, 1e-6, 1e-6, level=level)

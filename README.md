@@ -1,0 +1,39 @@
+# ogwire
+
+ogwire characterises line-to-ground wire capacitance for the IHP SG13G2 metal stack. It reads the stack from the kit, computes reference capacitances with its own two-dimensional field solver, sets the five closed-form formulas of Line-to-Ground Capacitance Calculation for VLSI: A Comparison (E. Barke) against that solver, and will fit and write per-layer wire models for OpenROAD and OpenSTA.
+
+## 1. Set-up and use
+
+Two commands do all the set-up on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make models` | creates `.venv` on first use (pinned by `constraints.txt`), then runs every built stage into `build/` |
+| `make check` | `make models`, then pytest, then `signoff run signoff/ogwire.toml` whole |
+
+The kit is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`). The command line is `ogwire STAGE`. Two quick-look tools take lengths in µm.
+
+| Command | Output |
+|---|---|
+| `ogwire stack [--report FILE]` | `build/stack.json`, one record per layer with a citation on every value, and the table of readings on which the kit's files disagree |
+| `ogwire all` | every built stage |
+| `ogwire solve W T H [--er E \| --layer NAME]` | the solver's C in aF/µm and its Richardson error estimate; with `--layer`, T and H may be `nom` |
+| `ogwire formulas W T H --er E` | each formula in aF/µm and whether the geometry lies inside its stated range |
+
+The stages `study`, `fit`, `write` and `time` are not built yet; `signoff/pending` lists them.
+
+## 2. Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine (`/usr/local/bin/signoff`). `make check` runs it whole on `signoff/ogwire.toml`, whose specification part is `signoff/ogwire.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part of the specification not built yet. CI is `.ci/run`; it prints `signoff/pending` and fails if an accuracy row stands there.
+
+## 3. Layout
+
+| Folder | Contents |
+|---|---|
+| `ogwire/` | the package, one module per stage, and `bench/` for the signoff bench commands |
+| `signoff/` | `ogwire.toml`, `ogwire.limits.toml`, `pending` |
+| `tests/` | pytest tests, `cases/` (inputs the project writes), `faults/` (planted test bugs) |
+| `doc/` | `design_review.rst` |
+| `runs/` | short committed reports, each naming the command and commit that made it |
+
+`build/` is never committed.
