@@ -30,7 +30,7 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - The planted faults "w and t exchanged" and "sidewall term dropped" slip through a fit that refits around them, or a SPEF check that evaluates the same patched function.
      - high
      - The formula value of van der Meijs and Fokkema at the advanced case is a gated row held to a hand value (the dropped term moves it by -22.6%). The held-out error reads the writers' own coefficient file.
-     - row ``van_der_meijs_fokkema_advanced``, fault ``sidewall_dropped.patch``; pending ``unbuilt:fault:width_thickness_exchanged``
+     - row ``van_der_meijs_fokkema_advanced``, fault ``sidewall_dropped.patch``, ``test_sidewall_term_carries_a_fifth_of_the_advanced_case``; pending ``unbuilt:fault:width_thickness_exchanged``
    * - R3
      - The emitter follower as first drawn exceeds the minimum BVCEO and a single emitter's ICMAX, and cannot drive a CMOS receiver.
      - high
@@ -40,7 +40,7 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - The ITF repeats the name ``oxTopMetal2``; a reader keyed on names keeps one record and moves TopMetal2's capacitance. The ITF and the process specification also disagree on the ground plane, on TILD1 and on the TopMetal2 cover.
      - high
      - The ITF is read by position and each record cited by index and name. The process specification wins where it gives a value, and each disagreement is solved both ways.
-     - ``tests/test_stack.py`` (repeated names), stack plate rows, ``runs/stack.md`` (spread table)
+     - ``test_repeated_names_are_kept_by_position``, ``test_topmetal2_is_wrapped_by_both_oxide_records``, the stack plate rows, ``runs/stack.md`` (spread table)
    * - R5
      - Resistance from drawn width and at one temperature overstates the top metals' conductance, and TopMetal1's minimum width differs from the rule deck.
      - medium
@@ -60,7 +60,7 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - The first budget undercounted solves, ngspice runs and signoff's re-runs, and sized the pool from the machine rather than the CPUs the process may use.
      - medium
      - Three meshes only where a gate reads the value, a solver cache keyed by geometry, dielectric and solver source, and a pool sized from ``os.sched_getaffinity``.
-     - the CI time printed at the end of ``.ci/run``
+     - the CI time printed at the end of ``.ci/run``; pending ``unbuilt:study`` for the cache and pool
    * - R9
      - ``report_layer_rc`` prints three significant digits, so a 0.1% readback fails on every run.
      - medium
@@ -91,3 +91,18 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - high
      - One SPEF per net and corner with R at that corner's temperature, read by the matching timing run.
      - pending ``unbuilt:writer:spef``
+   * - R15
+     - The parallel-plate check as first written asks that C - eps w/h settle to a constant as w grows. Over an open ground plane it keeps growing as (2 eps / pi) ln(w/h); on the solver it rose 8.0% from w/h = 500 to 1000, as that term predicts, so the row would fail a correct solver.
+     - medium
+     - The row holds the fringe less (2 eps / pi) ln(w/h), which moved 0.19% over the same step.
+     - row ``fringe_change_pct``, ``test_parallel_plate_limit``; figures in ``runs/method.md``
+   * - R16
+     - A plate value taken as the slope between two wide lines (50 and 100 gaps) keeps part of the same logarithmic fringe and reads Metal2 over Metal1 0.30% above the series-plate value.
+     - low
+     - Three widths (50, 100 and 200 gaps) fitted with an area, a constant and a logarithmic term, which reads 0.08% below it.
+     - ``test_plate_metal2_over_metal1_by_hand``, ``test_area_term_ignores_offset_and_logarithm``; figures in ``runs/method.md``
+   * - R17
+     - The ITF puts 0.682 µm between Activ and Metal1 where section 2.16 gives TILD0 as 640 nm, a 6.6% disagreement beyond the three known cases.
+     - low
+     - Solved both ways as a fourth question; the specification reading wins by the readings rule and moves a minimum-width Metal1 line by +1.3%.
+     - ``test_questions_found``, ``runs/stack.md``

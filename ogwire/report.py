@@ -3,6 +3,7 @@
 # Method report: solver, formulas, plate check, timings
 # ---------------------------------------------------------------------------
 
+import math
 import sys
 import time
 from pathlib import Path
@@ -12,7 +13,7 @@ from ogwire.bench import formulas as formula_bench
 from ogwire.bench import solver as solver_bench
 from ogwire.bench import stack as stack_bench
 from ogwire.cli import commit
-from ogwire.units import to_af_per_um
+from ogwire.units import EPS0, to_af_per_um, to_af_per_um2
 
 MEASURED_AF_PER_UM = 200.0     # the paper's measured 0.2 pF/mm
 
@@ -62,8 +63,46 @@ def plate_section():
                      f"{pair['min']:g}", f"{pair['target']:g}", f"{pair['max']:g}"))
     return ("The solver's wide-line area capacitance of each pair of SG13G2 Process Specification "
             "section 2.17 lies against that table's minimum and maximum as below (aF/µm²). "
-            f"The worst Richardson estimate over these solves is {figures['plate_richardson_max_pct']:.3f}%.\n\n"
+            f"The worst Richardson estimate over these solves is {figures['plate_richardson_max_pct']:.2g}%.\n\n"
             + table(("Parameter", "Pair", "Solver", "Min", "Target", "Max"), rows))
+
+
+def corrections_section():
+    wide = solver.capacitance(**solver_bench.PLATE_1000)
+    less = solver.capacitance(**solver_bench.PLATE_500)
+    raw = [s.c - EPS0 * g["w"] / g["h"] for s, g in ((less, solver_bench.PLATE_500),
+                                                       (wide, solver_bench.PLATE_1000))]
+    rise = raw[1] - raw[0]
+    predicted = 2 * EPS0 / math.pi * math.log(2)
+
+    data = stack.build_stack()
+    profile = stack.plate_profile(data, "Metal2", "Metal1")
+    series = EPS0 / sum((top - bottom) / er for bottom, top, er in _slab_spans(profile))
+    widths = [50 * profile.h, 100 * profile.h]
+    values = [solver.capacitance(w, profile.t, profile.h, profile.slabs).c for w in widths]
+    slope = (values[1] - values[0]) / (widths[1] - widths[0])
+    fitted, _ = stack.plate_capacitance(data, "Metal2", "Metal1")
+
+    rows = [("C - eps w/h, w/h = 500 to 1000 (t = 0.1 h)", f"{rise / raw[0]:+.2%}",
+             f"rise {rise / EPS0:.3f} eps against (2/pi) ln 2 = {predicted / EPS0:.3f} eps"),
+            ("Metal2 over Metal1, slope of 50 and 100 gaps", f"{slope / series - 1:+.2%}",
+             f"against the series plate {to_af_per_um2(series):.2f} aF/µm²"),
+            ("Metal2 over Metal1, three-width fit", f"{fitted / series - 1:+.2%}",
+             "the method the plate rows use")]
+    return ("The fringe of a line over an open ground plane keeps growing as (2 eps / pi) ln(w/h), "
+            "so C - eps w/h does not settle as w grows, and a plate value taken as the slope "
+            "between two wide lines keeps part of it. The figures below, from this run, show "
+            "the size of that term.\n\n"
+            + table(("Figure", "Value", "Note"), rows))
+
+
+def _slab_spans(profile):
+    bottom = 0.0
+    for top, er in profile.slabs:
+        if bottom >= profile.h:
+            break
+        yield bottom, min(top, profile.h), er
+        bottom = top
 
 
 def timing_section():
@@ -83,6 +122,7 @@ def main(argv=None):
     sections = (("Advanced-design-rule case", advanced_section),
                 ("Solver accuracy", solver_section),
                 ("Plate check", plate_section),
+                ("Fringe growth", corrections_section),
                 ("Solve times", timing_section))
     parts = [f"# Method report\n\nMade by `python -m ogwire.report` at commit {commit()}. "
              "Generated file; rerun the command to renew it."]

@@ -66,3 +66,20 @@ def test_emit_refuses_a_missing_value(bad):
 def test_plate_key_follows_the_parameter_name():
     assert stack_bench.plate_key("CAMET1/2") == "plate_camet1_2"
     assert stack_bench.plate_key("CATOPMET2") == "plate_catopmet2"
+
+
+def test_solve_command_on_a_layer_of_the_stack(tmp_path, monkeypatch, capsys):
+    from ogwire import stack
+
+    stack.write_stack(stack.build_stack(), tmp_path / "stack.json")
+    monkeypatch.setattr(cli, "BUILD", tmp_path)
+    assert cli.main(["solve", "0.16", "nom", "nom", "--layer", "Metal1"]) == 0
+    out = capsys.readouterr().out
+    assert "t = 0.42 µm" in out
+    assert float(out.split("C                    = ")[1].split()[0]) == pytest.approx(84.8, rel=0.01)
+
+
+def test_solve_command_without_a_stack_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cli, "BUILD", tmp_path)
+    assert cli.main(["solve", "0.16", "nom", "nom", "--layer", "Metal1"]) == 2
+    assert "stack.json" in capsys.readouterr().err

@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 
 from ogwire import formulas
-from ogwire.bench import emit
+from ogwire.bench import run
 from ogwire.units import UM, to_af_per_um
 
 # Fig. 1(b) of the reference paper, in its own dielectric
@@ -17,4 +17,4 @@ def figures():
 
 
 if __name__ == "__main__":
-    emit(figures())
+    run(figures)

@@ -6,7 +6,7 @@
 import math
 
 from ogwire import conformal, fem, solver, stack
-from ogwire.bench import emit
+from ogwire.bench import run, worst
 from ogwire.units import EPS0, UM
 
 H = 1.0 * UM
@@ -78,12 +78,12 @@ def figures():
     return {
         "plate_ratio_w1000":         ratio,
         "fringe_change_pct":         100 * relative(fringe_less, fringe_wide),
-        "richardson_max_pct":        100 * max(s.error for s in solutions),
-        "box_change_max_pct":        100 * max(box_changes),
-        "fem_difference_max_pct":    100 * max(fem_differences),
+        "richardson_max_pct":        100 * worst(s.error for s in solutions),
+        "box_change_max_pct":        100 * worst(box_changes),
+        "fem_difference_max_pct":    100 * worst(fem_differences),
         "thin_strip_difference_pct": 100 * relative(strip.c, exact),
     }
 
 
 if __name__ == "__main__":
-    emit(figures())
+    run(figures)

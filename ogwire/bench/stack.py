@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 
 from ogwire import stack
-from ogwire.bench import emit
+from ogwire.bench import run, worst
 from ogwire.units import to_af_per_um2
 
 
@@ -22,10 +22,10 @@ def figures():
         values[plate_key(pair["name"])] = to_af_per_um2(area)
         errors.append(error)
 
-    values["plate_richardson_max_pct"] = 100 * max(errors)
+    values["plate_richardson_max_pct"] = 100 * worst(errors)
     values["thickness_difference_max_pct"] = 100 * stack.section_216_difference(data)
     return values
 
 
 if __name__ == "__main__":
-    emit(figures())
+    run(figures)
