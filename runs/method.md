@@ -1,6 +1,6 @@
 # Method report
 
-Made by `python -m ogwire.report` at commit 7a3a8bc25731. Generated file; rerun the command to renew it.
+Made by `python -m ogwire.report` at commit 61c6ed659bfe with uncommitted changes. Generated file; rerun the command to renew it.
 
 ## 1. Advanced-design-rule case
 
@@ -30,7 +30,7 @@ The solver bench gives the accuracy figures below, each held by a signoff row.
 
 ## 3. Plate check
 
-The solver's wide-line area capacitance of each pair of SG13G2 Process Specification section 2.17 lies against that table's minimum and maximum as below (aF/µm²). The worst Richardson estimate over these solves is 0.000%.
+The solver's wide-line area capacitance of each pair of SG13G2 Process Specification section 2.17 lies against that table's minimum and maximum as below (aF/µm²). The worst Richardson estimate over these solves is 0.00026%.
 
 | Parameter | Pair | Solver | Min | Target | Max |
 |---|---|---|---|---|---|
@@ -43,11 +43,21 @@ The solver's wide-line area capacitance of each pair of SG13G2 Process Specifica
 | CATOPMET1 | TopMetal1 over Metal5 | 42.71 | 36 | 42.5 | 49 |
 | CATOPMET2 | TopMetal2 over TopMetal1 | 12.97 | 10 | 13 | 16 |
 
-## 4. Solve times
+## 4. Fringe growth
+
+The fringe of a line over an open ground plane keeps growing as (2 eps / pi) ln(w/h), so C - eps w/h does not settle as w grows, and a plate value taken as the slope between two wide lines keeps part of it. The figures below, from this run, show the size of that term.
+
+| Figure | Value | Note |
+|---|---|---|
+| C - eps w/h, w/h = 500 to 1000 (t = 0.1 h) | +8.03% | rise 0.438 eps against (2/pi) ln 2 = 0.441 eps |
+| Metal2 over Metal1, slope of 50 and 100 gaps | +0.30% | against the series plate 67.23 aF/µm² |
+| Metal2 over Metal1, three-width fit | -0.08% | the method the plate rows use |
+
+## 5. Solve times
 
 Solve times on this machine, one thread, in the same run, are below (seconds).
 
 | Geometry | Middle mesh | Three meshes |
 |---|---|---|
-| advanced case, er 3.9 | 0.037 | 0.129 |
-| Metal1 minimum width, SG13G2 stack | 0.145 | 0.569 |
+| advanced case, er 3.9 | 0.031 | 0.121 |
+| Metal1 minimum width, SG13G2 stack | 0.136 | 0.572 |
