@@ -29,7 +29,7 @@ def run_stack(args):
     (BUILD / "stack" / "spread.json").write_text(json.dumps(rows, indent=2) + "\n")
     report = spread.format_report(rows, data)
     if args.report:
-        header = (f"Made by `ogwire stack --report {args.report}` at commit {commit()}.\n"
+        header = (f"# Stack readings\n\nMade by `ogwire stack --report {args.report}` at commit {commit()}. "
                   "Generated file; rerun the command to renew it.\n\n")
         Path(args.report).write_text(header + report)
         print(f"wrote {args.report}")
