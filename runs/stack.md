@@ -1,5 +1,6 @@
-Made by `ogwire stack --report runs/stack.md` at commit 61c6ed659bfe.
-Generated file; rerun the command to renew it.
+# Stack readings
+
+Made by `ogwire stack --report runs/stack.md` at commit aa66037a0dbd. Generated file; rerun the command to renew it.
 
 Every question on which ihp-sg13g2 sg13g2_typ.itf and the SG13G2 Process Specification (Rev. 1.2) disagree by more than 2% is solved both ways, with the other questions at the specification's reading. The spread is the specification reading against the ITF reading; values are from the solver on three meshes.
 
@@ -12,4 +13,4 @@ Every question on which ihp-sg13g2 sg13g2_typ.itf and the SG13G2 Process Specifi
 
 Section 2.17 gives CAMET1SUB as 31 to 43 aF/µm²: the ITF reading (29.66) lies outside that band and the specification reading (34.95) inside.
 
-The worst Richardson estimate is 0.079%, and the solves took 13.8 s.
+The worst Richardson estimate is 0.079%, and the solves took 12.7 s.
