@@ -884,21 +884,17 @@ def plate_pairs(stack) -> list[dict]:
 
 
 def _area_term(widths, values):
-    # Fit C = a w + b + c ln w on three widths and keep a: a wide line's
-    # fringe still grows as ln w, and a two-width slope at 50 and 100 gaps
-    # overstates the area term by about 0.8%.
+    # Fit C = a w + b + c ln w on three widths and keep a. A wide line's
+    # fringe still grows as ln w, so a two-width slope keeps part of it
+    # (about +0.3% at 50 and 100 gaps on Metal2 over Metal1).
     system = np.array([[w, 1.0, math.log(w)] for w in widths])
     return float(np.linalg.solve(system, np.array(values, dtype=float))[0])
 
 
-def plate_capacitance(stack, upper, lower, level=None) -> tuple[float, float]:
+def plate_capacitance(stack, upper, lower) -> tuple[float, float]:
     """Area capacitance (F/m²) of a section 2.17 pair and its Richardson estimate."""
     profile = plate_profile(stack, upper, lower)
     widths = [factor * profile.h for factor in PLATE_WIDTHS]
-    if level is not None:
-        values = [solver.solve(w, profile.t, profile.h, profile.slabs, level=level) for w in widths]
-        return _area_term(widths, values), math.nan
-
     solutions = [solver.capacitance(w, profile.t, profile.h, profile.slabs) for w in widths]
     levels = sorted(set().union(*(s.levels for s in solutions)))
     areas = []
