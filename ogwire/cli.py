@@ -5,11 +5,11 @@
 
 import argparse
 import json
-import subprocess
 import sys
 from pathlib import Path
 
 from ogwire import formulas
+from ogwire.revision import commit
 from ogwire.units import UM, to_af_per_um
 
 BUILD = Path("build")
@@ -40,17 +40,6 @@ def run_stack(args):
 def run_all(args):
     args.report = None
     run_stack(args)
-
-
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"],
-                              capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown (no git checkout)"
-    return head + (" with uncommitted changes" if dirty else "")
 
 
 # --- Quick-look tools -------------------------------------------------------

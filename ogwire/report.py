@@ -12,7 +12,7 @@ from ogwire import formulas, solver, stack
 from ogwire.bench import formulas as formula_bench
 from ogwire.bench import solver as solver_bench
 from ogwire.bench import stack as stack_bench
-from ogwire.cli import commit
+from ogwire.revision import commit
 from ogwire.units import EPS0, to_af_per_um, to_af_per_um2
 
 MEASURED_AF_PER_UM = 200.0     # the paper's measured 0.2 pF/mm
@@ -81,7 +81,7 @@ def corrections_section():
     widths = [50 * profile.h, 100 * profile.h]
     values = [solver.capacitance(w, profile.t, profile.h, profile.slabs).c for w in widths]
     slope = (values[1] - values[0]) / (widths[1] - widths[0])
-    fitted, _ = stack.plate_capacitance(data, "Metal2", "Metal1")
+    fitted, _ = solver.area_capacitance(profile.t, profile.h, profile.slabs)
 
     rows = [("C - eps w/h, w/h = 500 to 1000 (t = 0.1 h)", f"{rise / raw[0]:+.2%}",
              f"rise {rise / EPS0:.3f} eps against (2/pi) ln 2 = {predicted / EPS0:.3f} eps"),

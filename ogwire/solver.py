@@ -321,3 +321,31 @@ def capacitance(w: float, t: float, h: float, dielectric: Dielectric = 1.0, box_
             f"w={w!r} t={t!r} h={h!r} dielectric={dielectric!r}: Richardson estimate "
             f"{error:.3%} above {limit:.3%} on levels {levels[-3:]}", solution)
     return solution
+
+
+# --- Plate --------------------------------------------------------------------
+
+PLATE_WIDTHS = (50.0, 100.0, 200.0)    # plate line widths, in gaps
+
+
+def _area_term(widths, values):
+    # Fit C = a w + b + c ln w on three widths and keep a. A wide line's
+    # fringe still grows as ln w, so a two-width slope keeps part of it
+    # (about +0.3% at 50 and 100 gaps on Metal2 over Metal1).
+    system = np.array([[w, 1.0, math.log(w)] for w in widths])
+    return float(np.linalg.solve(system, np.array(values, dtype=float))[0])
+
+
+def area_capacitance(t: float, h: float, dielectric: Dielectric) -> tuple[float, float]:
+    """Area capacitance (F/m²) of a wide line at height h, and its Richardson estimate."""
+    widths = [factor * h for factor in PLATE_WIDTHS]
+    solutions = [capacitance(w, t, h, dielectric) for w in widths]
+    levels = sorted(set().union(*(s.levels for s in solutions)))
+    areas = []
+    for mesh in levels:
+        values = [s.values[s.levels.index(mesh)] if mesh in s.levels
+                  else solve(w, t, h, dielectric, level=mesh)
+                  for s, w in zip(solutions, widths)]
+        areas.append(_area_term(widths, values))
+    _, error, _ = richardson(areas[-3:])
+    return areas[-1], error

@@ -18,7 +18,8 @@ def _plate_measure(data):
         raise stack.StackError(f"section 2.17 has no {layer} over {stack.SUBSTRATE} row for the ground-plane question")
 
     def measure(resolved):
-        area, error = stack.plate_capacitance(resolved, layer, stack.SUBSTRATE)
+        profile = stack.plate_profile(resolved, layer, stack.SUBSTRATE)
+        area, error = solver.area_capacitance(profile.t, profile.h, profile.slabs)
         return to_af_per_um2(area), error
 
     return f"{layer} plate over {stack.SUBSTRATE} ({limits['name']})", "aF/µm²", measure, limits

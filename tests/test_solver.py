@@ -260,6 +260,14 @@ def test_scale_and_permittivity_invariance():
     assert solver.solve(w, t, h, 2.5, level=0) == pytest.approx(2.5 * base, rel=1e-12)
 
 
+# --- Plate -----------------------------------------------------------------------------
+
+def test_area_term_ignores_offset_and_logarithm():
+    widths = [50e-6, 100e-6, 200e-6]
+    values = [2.5e-5 * w + 3e-11 + 1e-11 * math.log(w) for w in widths]
+    assert solver._area_term(widths, values) == pytest.approx(2.5e-5, rel=1e-9)
+
+
 # --- Bad input --------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", ["w", "t", "h"])

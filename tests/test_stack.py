@@ -1,22 +1,19 @@
 # ---------------------------------------------------------------------------
 # tests/test_stack.py
-# Stack reader: kit files, readings, stack file, plates
+# Stack assembly: readings, heights, stack file, profiles
 # ---------------------------------------------------------------------------
 
 import copy
 import json
 import math
-import re
-from pathlib import Path
 
-import pypdf
 import pytest
 
-from ogwire import stack
-from ogwire.stack import StackError
+from ogwire import itf, process_spec, resolution, solver, stack
+from ogwire.bench.stack import section_216_difference
+from ogwire.kit import StackError
 from ogwire.units import EPS0, UM
 
-CASES = Path(__file__).parent / "cases"
 ALL_ITF = {question: "itf" for question in ("ground_plane", "tild1", "topmetal2_cover", "tild0")}
 
 
@@ -25,41 +22,7 @@ def rule():
     return stack.build_stack()
 
 
-@pytest.fixture(scope="module")
-def kit_text():
-    return stack.default_itf().read_text()
-
-
-def line_of(text, fragment):
-    return text[:text.index(fragment)].count("\n") + 1
-
-
-# --- ITF records ------------------------------------------------------------
-
-def test_kit_itf_keeps_every_record_in_order():
-    records = stack.read_itf(stack.default_itf())
-    assert len(records) == 31
-    assert [r.index for r in records] == list(range(1, 32))
-    assert [r.kind for r in records].count("DIELECTRIC") == 14
-    assert [r.kind for r in records].count("CONDUCTOR") == 9
-    assert [r.name for r in records[:6]] == ["air", "nitTop", "oxTopMetal2", "oxTopMetal2", "TopMetal2", "oxTopMetal1"]
-    assert records[22].name == "Trench"
-
-    covers = [r for r in records if r.name == "oxTopMetal2"]
-    assert [(r.index, r.line_number) for r in covers] == [(3, 22), (4, 24)]
-    assert [r.params["THICKNESS"] for r in covers] == [1.5, 1.5]
-    assert stack.cite(covers[0], "sg13g2_typ.itf") == "sg13g2_typ.itf record 3 oxTopMetal2"
-    assert stack.cite(covers[1], "sg13g2_typ.itf") == "sg13g2_typ.itf record 4 oxTopMetal2"
-
-
-def test_repeated_names_are_kept_by_position():
-    records = stack.read_itf(CASES / "repeated_names.itf")
-    assert [(r.index, r.kind, r.name) for r in records] == [
-        (1, "DIELECTRIC", "air"), (2, "DIELECTRIC", "oxCap"), (3, "DIELECTRIC", "oxCap"),
-        (4, "CONDUCTOR", "Wire"), (5, "DIELECTRIC", "oxBase")]
-    assert [r.line_number for r in records] == [5, 6, 7, 8, 10]
-    assert records[3].params == {"THICKNESS": 1.0, "WMIN": 1.0, "SMIN": 1.0, "RPSQ": 0.02}
-
+# --- Stack -----------------------------------------------------------------
 
 def test_topmetal2_is_wrapped_by_both_oxide_records():
     # A reader keyed on names keeps one 1.5 µm record and puts the nitride
@@ -75,115 +38,31 @@ def test_conductors_come_from_the_itf():
     assert stack.CONDUCTORS == ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
-# --- Garbled and missing inputs ---------------------------------------------
-
-@pytest.mark.parametrize("keep", [30, 9])
-def test_truncated_itf_fails_naming_the_line(tmp_path, kit_text, keep):
-    start = kit_text.index("CONDUCTOR Metal5")
-    path = tmp_path / "truncated.itf"
-    path.write_text(kit_text[:start + keep])
-    with pytest.raises(StackError, match=rf"truncated.itf:{line_of(kit_text, 'CONDUCTOR Metal5')}:"):
-        stack.read_itf(path)
-
-
-def test_non_numeric_thickness_fails_naming_the_line(tmp_path, kit_text):
-    line = next(text for text in kit_text.splitlines() if text.startswith("CONDUCTOR Metal3"))
-    path = tmp_path / "garbled.itf"
-    path.write_text(kit_text.replace(line, line.replace("THICKNESS=0.490", "THICKNESS=0.49O")))
-    with pytest.raises(StackError, match=rf"garbled.itf:{line_of(kit_text, line)}: THICKNESS=0.49O is not a number"):
-        stack.read_itf(path)
-
-
-@pytest.mark.parametrize("params, message", [
-    ("THICKNESS=0.5 ER=0.99", "ER=0.99 is below 1"),
-    ("THICKNESS=0 ER=4.1", "THICKNESS=0 must be above zero"),
-    ("THICKNESS=nan ER=4.1", "THICKNESS=nan is not finite"),
-    ("ER=4.1", "has no THICKNESS"),
-    ("THICKNESS=0.5 ER=4.1 ER=3.9", "ER given twice"),
-    ("THICKNESS=0.5 ER=4.1 {", "nested"),
-])
-def test_bad_record_fails(tmp_path, params, message):
-    path = tmp_path / "bad.itf"
-    path.write_text(f"DIELECTRIC air {{THICKNESS=1 ER=1.0}}\nDIELECTRIC ox {{{params}}}\n")
-    with pytest.raises(StackError, match=message):
-        stack.read_itf(path)
-
-
-def test_lowest_permittivity_is_accepted(tmp_path):
-    path = tmp_path / "air.itf"
-    path.write_text("DIELECTRIC air {THICKNESS=1e-3 ER=1.0}\n")
-    assert stack.read_itf(path)[0].params == {"THICKNESS": 1e-3, "ER": 1.0}
-
-
-def test_unknown_record_kind_fails(tmp_path):
-    path = tmp_path / "kind.itf"
-    path.write_text("DIELECTRIC air {THICKNESS=1 ER=1.0}\nLAYER ox {THICKNESS=1}\n")
-    with pytest.raises(StackError, match="kind.itf:2: unknown record kind LAYER"):
-        stack.read_itf(path)
-
+# --- Missing kit files ------------------------------------------------------
 
 def test_missing_kit_files_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(StackError, match="kit file missing"):
-        stack.default_itf()
+        itf.default_itf()
     with pytest.raises(StackError, match="kit file missing"):
-        stack.default_process_spec()
+        process_spec.default_process_spec()
     with pytest.raises(StackError, match="kit file missing"):
         stack.build_stack()
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(StackError, match="PDK_ROOT is not set"):
-        stack.default_itf()
+        itf.default_itf()
     with pytest.raises(StackError, match="ITF file not found"):
-        stack.read_itf(tmp_path / "nokit.itf")
+        itf.read_itf(tmp_path / "nokit.itf")
     with pytest.raises(StackError, match="process specification not found"):
-        stack.read_process_spec(tmp_path / "nokit.pdf")
+        process_spec.read_process_spec(tmp_path / "nokit.pdf")
 
-
-def test_specification_without_section_217_fails(tmp_path):
-    reader = pypdf.PdfReader(stack.default_process_spec())
-    heading = re.compile(r"^2\.17\s+[A-Z][^.]*$", re.M)
-    writer = pypdf.PdfWriter()
-    dropped = 0
-    for page in reader.pages:
-        if heading.search(page.extract_text()):
-            dropped += 1
-        else:
-            writer.add_page(page)
-    assert dropped == 1
-    path = tmp_path / "no_217.pdf"
-    with open(path, "wb") as stream:
-        writer.write(stream)
-    with pytest.raises(StackError, match="section 2.17 not found"):
-        stack.read_process_spec(path)
-
-
-def test_missing_or_garbled_rows_fail():
-    text = ("Metal1 - Metal2\nArea Capacitance CAMET1/2 aF/µm² 54 68 82 A.aq\n"
-            "Metal2 - Metal3\nArea Capacitance CAMET2/3 aF/µm² 54 68 A.aq\n"
-            "Metal1 Layer Thickness TMET1 nm 420 A.ag\n")
-    spec = {"path": "case.pdf", "2.17": stack._rows(text, "2.17", "Case", "case.pdf")}
-    row = stack._spec_row(spec, "2.17", "CAMET1/2", "aF/µm²", ("min", "target", "max"))
-    assert row["max"] == {"value": 82.0, "unit": "aF/µm²", "source": "Case, section 2.17, CAMET1/2"}
-    with pytest.raises(StackError, match="cannot tell the columns"):
-        stack._spec_row(spec, "2.17", "CAMET2/3", "aF/µm²")
-    with pytest.raises(StackError, match="CAMET3/4 not found"):
-        stack._spec_row(spec, "2.17", "CAMET3/4", "aF/µm²")
-    with pytest.raises(StackError, match="is in nm, expected µm"):
-        stack._spec_row(spec, "2.17", "TMET1", "µm")
-
-
-def test_two_names_on_one_row():
-    rows = stack._rows("Passivation Layers\nTPASS1\nTPASS2 nm 1500 400 A.ag Oxide layer SiN layer",
-                       "2.16", "Case", "case.pdf")
-    assert rows["TPASS1"]["target"]["value"] == 1500.0
-    assert rows["TPASS2"]["target"]["value"] == 400.0
 
 
 # --- Process specification values -------------------------------------------
 
 def test_plate_rows_of_section_217(rule):
     pairs = {p["name"]: p for p in stack.plate_pairs(rule)}
-    assert list(pairs) == list(stack.PLATE_PARAMETERS)
+    assert list(pairs) == list(process_spec.PLATE_PARAMETERS)
     assert (pairs["CAMET1SUB"]["upper"], pairs["CAMET1SUB"]["lower"]) == ("Metal1", "substrate")
     assert (pairs["CAMET1ACT"]["upper"], pairs["CAMET1ACT"]["lower"]) == ("Metal1", "Activ")
     # Listed lower layer first, then upper layer first
@@ -212,13 +91,13 @@ def test_section_213_per_conductor(rule):
 # --- Resolved stack ---------------------------------------------------------
 
 def test_resolved_stack_matches_section_216(rule):
-    assert stack.section_216_difference(rule) < 1e-9
+    assert section_216_difference(rule) < 1e-9
     for comparison in rule["comparisons"]:
         if comparison["kind"] == "conductor":
             layer = comparison["layers"][0]
             assert rule["conductors"][layer]["thickness"]["value"] == comparison["process_spec"]["value"]
     # The ITF's cover has no oxide over TopMetal2, against TPASS1's 1.5 µm
-    assert stack.section_216_difference(stack.build_stack(readings=ALL_ITF)) == pytest.approx(1.0)
+    assert section_216_difference(stack.build_stack(readings=ALL_ITF)) == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("first, second", [("Metal2", "Metal3"), ("Metal3", "Metal2")])
@@ -226,7 +105,7 @@ def test_section_216_difference_takes_the_worst(rule, first, second):
     data = copy.deepcopy(rule)
     data["conductors"][first]["thickness"]["value"] *= 1.01
     data["conductors"][second]["thickness"]["value"] *= 1.03
-    assert stack.section_216_difference(data) == pytest.approx(0.03)
+    assert section_216_difference(data) == pytest.approx(0.03)
 
 
 def test_metal2_height_by_hand_under_both_tild1_readings(rule):
@@ -267,7 +146,7 @@ def test_questions_found(rule):
 
 @pytest.mark.parametrize("itf, raised", [(1.0199, False), (1.0201, True), (0.9801, False), (0.9799, True)])
 def test_agreement_limit_both_ways(itf, raised):
-    assert stack.disagrees(1.0, itf) is raised
+    assert resolution.disagrees(1.0, itf) is raised
 
 
 def test_heights_are_continuous_and_cited(rule):
@@ -315,12 +194,6 @@ def test_garbled_stack_file_fails(tmp_path):
 
 # --- Plates -----------------------------------------------------------------
 
-def test_area_term_ignores_offset_and_logarithm():
-    widths = [50e-6, 100e-6, 200e-6]
-    values = [2.5e-5 * w + 3e-11 + 1e-11 * math.log(w) for w in widths]
-    assert stack._area_term(widths, values) == pytest.approx(2.5e-5, rel=1e-9)
-
-
 def test_plate_metal2_over_metal1_by_hand(rule):
     profile = stack.plate_profile(rule, "Metal2", "Metal1")
     assert profile.h == pytest.approx(0.54 * UM, abs=1e-15)
@@ -328,7 +201,7 @@ def test_plate_metal2_over_metal1_by_hand(rule):
     assert profile.slabs[0][0] >= profile.h and profile.slabs[0][1] == 4.1
     assert profile.slabs[-1] == (math.inf, 1.0)
 
-    area, error = stack.plate_capacitance(rule, "Metal2", "Metal1")
+    area, error = solver.area_capacitance(profile.t, profile.h, profile.slabs)
     assert area == pytest.approx(EPS0 * 4.1 / (0.54 * UM), rel=0.005)
     assert 0 <= error < 0.003
 

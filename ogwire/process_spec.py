@@ -1,0 +1,164 @@
+# ---------------------------------------------------------------------------
+# ogwire/process_spec.py
+# SG13G2 Process Specification reader, sections 1.1 and 2.13 to 2.17
+# ---------------------------------------------------------------------------
+
+import copy
+import functools
+import re
+from collections import Counter
+
+import pypdf
+
+from ogwire.kit import StackError, existing, kit_file
+
+SPEC_FILE = "libs.doc/doc/SG13G2_os_process_spec.pdf"
+
+# Specification rows read by name
+PLATE_PARAMETERS = ("CAMET1ACT", "CAMET1SUB", "CAMET1/2", "CAMET2/3",
+                    "CAMET3/4", "CAMET4/5", "CATOPMET1", "CATOPMET2")
+
+
+def default_process_spec():
+    return kit_file(SPEC_FILE)
+
+
+# --- Document ---------------------------------------------------------------
+
+# The PDF sets Ω in a symbol font that extracts as W
+_UNIT_TEXT = {"mW": "mΩ", "W": "Ω", "Wcm": "Ωcm"}
+
+_FOOTER  = re.compile(r"^Page \d+ of \d+$")
+_HEADING = re.compile(r"^(?P<number>\d+(?:\.\d+)*)\s+(?P<title>[A-Z][^\n]*?)\s*$")
+_TITLE   = re.compile(r"^(?P<title>.+?)\s+(?P<revision>Rev\.\s*\S+)$")
+_NUMBER  = r"[-+]?\d+(?:\.\d+)?"
+_ROW     = re.compile(
+    r"(?<!\S)(?P<names>[A-Z][A-Z0-9/_]{2,}(?:\s+[A-Z][A-Z0-9/_]{2,})*)"
+    r"\s+(?P<unit>[^\s\d.+-]\S*)"
+    rf"\s+(?P<values>{_NUMBER}(?:[ \t]+{_NUMBER})*)(?![\w.,])")
+
+
+def _document(path):
+    """(title, revision, lines) with page headers and footers removed."""
+    try:
+        reader = pypdf.PdfReader(path)
+        pages = [page.extract_text() or "" for page in reader.pages]
+    except (OSError, pypdf.errors.PyPdfError) as error:
+        raise StackError(f"{path}: cannot read the PDF: {error}") from None
+
+    firsts = [page.strip().splitlines()[0].strip() for page in pages if page.strip()]
+    if not firsts:
+        raise StackError(f"{path}: no text in the PDF")
+    header, count = Counter(firsts).most_common(1)[0]
+    match = _TITLE.match(header)
+    if count < len(pages) / 2 or not match:
+        raise StackError(f"{path}: no page header with a title and revision")
+
+    lines = []
+    for page in pages:
+        lines += [line for line in page.splitlines()
+                  if line.strip() != header and not _FOOTER.match(line.strip())]
+    return match["title"], match["revision"], lines
+
+
+def _section(lines, number, path):
+    """Text of one numbered section, found by its heading line."""
+    start = None
+    for position, line in enumerate(lines):
+        match = _HEADING.match(line.strip())
+        if not match or "..." in line:
+            continue
+        if start is None:
+            if match["number"] == number:
+                start = position
+        elif match["number"] != number and not match["number"].startswith(number + "."):
+            return "\n".join(lines[start:position])
+    if start is None:
+        raise StackError(f"{path}: section {number} not found")
+    return "\n".join(lines[start:])
+
+
+def _rows(text, section, title, path):
+    """Parameter rows of a section: name -> {unit, min/target/max}."""
+    rows = {}
+    for match in _ROW.finditer(text):
+        names = match["names"].split()
+        values = [float(v) for v in match["values"].split()]
+        unit = _UNIT_TEXT.get(match["unit"], match["unit"])
+        if len(names) > 1 and len(values) == len(names):
+            columns = [{"target": value} for value in values]
+        elif len(names) == 1 and len(values) == 1:
+            columns = [{"target": values[0]}]
+        elif len(names) == 1 and len(values) == 3:
+            columns = [dict(zip(("min", "target", "max"), values))]
+        else:
+            # Columns cannot be told apart without the layout; such a row
+            # fails only if a caller asks for it.
+            for name in names:
+                rows.setdefault(name, {"unit": unit, "unreadable": match.group(0)})
+            continue
+
+        for name, row in zip(names, columns):
+            if name in rows:
+                raise StackError(f"{path}: section {section} gives {name} twice")
+            source = f"{title}, section {section}, {name}"
+            rows[name] = {"unit": unit}
+            rows[name].update({column: {"value": value, "unit": unit, "source": source}
+                               for column, value in row.items()})
+    return rows
+
+
+def _between(text, name):
+    match = re.search(rf"between\s+(\w+)\s+and\s+(\w+)\s+{re.escape(name)}(?![\w/])", text)
+    return [match[1], match[2]] if match else None
+
+
+def _pair(text, name):
+    match = re.search(rf"(\w+)\s+[-–]\s+(\w+)\s+Area\s+Capacitance\s+{re.escape(name)}(?![\w/])", text)
+    return [match[1], match[2]] if match else None
+
+
+@functools.lru_cache(maxsize=4)
+def _read_process_spec(path, stamp):
+    title, revision, lines = _document(path)
+    spec = {"path": str(path), "title": title, "revision": revision}
+
+    overview = _section(lines, "1.1", path)
+    spec["1.1"] = {"heading": overview.splitlines()[0].strip()}
+
+    for number in ("2.13", "2.16", "2.17"):
+        text = _section(lines, number, path)
+        spec[number] = _rows(text, number, title, path)
+        for name, row in spec[number].items():
+            if number == "2.16" and _between(text, name):
+                row["between"] = _between(text, name)
+            if number == "2.17" and _pair(text, name):
+                row["layers"] = _pair(text, name)
+
+    for name in PLATE_PARAMETERS:
+        row = spec_row(spec, "2.17", name, "aF/µm²", ("min", "target", "max"))
+        if "layers" not in row:
+            raise StackError(f"{path}: section 2.17 {name} names no layer pair")
+    return spec
+
+
+def read_process_spec(path) -> dict:
+    """Sections 1.1, 2.13, 2.16 and 2.17 of the process specification."""
+    path = existing(path, "process specification").resolve()
+    status = path.stat()
+    return copy.deepcopy(_read_process_spec(path, (status.st_mtime_ns, status.st_size)))
+
+
+def spec_row(spec, section, name, unit, columns=("target",)):
+    row = spec[section].get(name)
+    where = f"{spec['path']}: section {section} {name}"
+    if row is None:
+        raise StackError(f"{where} not found")
+    if "unreadable" in row:
+        raise StackError(f"{where}: cannot tell the columns of '{row['unreadable']}'")
+    if row["unit"] != unit:
+        raise StackError(f"{where} is in {row['unit']}, expected {unit}")
+    for column in columns:
+        if column not in row:
+            raise StackError(f"{where} has no {column} value")
+    return row

@@ -1,0 +1,53 @@
+# ---------------------------------------------------------------------------
+# tests/test_process_spec.py
+# Process specification reader: sections and rows
+# ---------------------------------------------------------------------------
+
+import re
+
+import pypdf
+import pytest
+
+from ogwire import process_spec
+from ogwire.kit import StackError
+
+
+def test_specification_without_section_217_fails(tmp_path):
+    reader = pypdf.PdfReader(process_spec.default_process_spec())
+    heading = re.compile(r"^2\.17\s+[A-Z][^.]*$", re.M)
+    writer = pypdf.PdfWriter()
+    dropped = 0
+    for page in reader.pages:
+        if heading.search(page.extract_text()):
+            dropped += 1
+        else:
+            writer.add_page(page)
+    assert dropped == 1
+    path = tmp_path / "no_217.pdf"
+    with open(path, "wb") as stream:
+        writer.write(stream)
+    with pytest.raises(StackError, match="section 2.17 not found"):
+        process_spec.read_process_spec(path)
+
+
+def test_missing_or_garbled_rows_fail():
+    text = ("Metal1 - Metal2\nArea Capacitance CAMET1/2 aF/µm² 54 68 82 A.aq\n"
+            "Metal2 - Metal3\nArea Capacitance CAMET2/3 aF/µm² 54 68 A.aq\n"
+            "Metal1 Layer Thickness TMET1 nm 420 A.ag\n")
+    spec = {"path": "case.pdf", "2.17": process_spec._rows(text, "2.17", "Case", "case.pdf")}
+    row = process_spec.spec_row(spec, "2.17", "CAMET1/2", "aF/µm²", ("min", "target", "max"))
+    assert row["max"] == {"value": 82.0, "unit": "aF/µm²", "source": "Case, section 2.17, CAMET1/2"}
+    with pytest.raises(StackError, match="cannot tell the columns"):
+        process_spec.spec_row(spec, "2.17", "CAMET2/3", "aF/µm²")
+    with pytest.raises(StackError, match="CAMET3/4 not found"):
+        process_spec.spec_row(spec, "2.17", "CAMET3/4", "aF/µm²")
+    with pytest.raises(StackError, match="is in nm, expected µm"):
+        process_spec.spec_row(spec, "2.17", "TMET1", "µm")
+
+
+def test_two_names_on_one_row():
+    rows = process_spec._rows("Passivation Layers\nTPASS1\nTPASS2 nm 1500 400 A.ag Oxide layer SiN layer",
+                       "2.16", "Case", "case.pdf")
+    assert rows["TPASS1"]["target"]["value"] == 1500.0
+    assert rows["TPASS2"]["target"]["value"] == 400.0
+
