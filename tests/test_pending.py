@@ -3,6 +3,8 @@
 # The pending-list guard on accuracy rows
 # ---------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 from ogwire import pending
@@ -80,3 +82,64 @@ def test_garbled_limits_fail(tmp_path):
 
 def test_missing_pending_file_fails(tmp_path, limits):
     assert pending.main([str(tmp_path / "absent"), str(limits)]) == 1
+
+
+# --- Keys read as signoff reads them ----------------------------------------
+
+@pytest.mark.parametrize("row", [
+    "ogwire:spec:   plate checks open while the kit is read again",
+    "ogwire:spec:*  plate checks open while the kit is read again",
+    "ogwire:spec:\tplate checks open while the kit is read again",
+    "ogwire-dense:spec:plate_camet1_2  not met yet",
+    "ogwire-*:spec:plate_camet1_2  not met yet",
+    "*dense:spec:plate_camet1_2  not met yet",
+    "ogwire:spec:plate_*/schematic  not met yet",
+])
+def test_row_read_as_signoff_reads_it_is_caught(tmp_path, limits, row):
+    assert _listed(tmp_path, limits, row + "\n")
+
+
+@pytest.mark.parametrize("row", [
+    "unbuilt:study:  not built yet",
+    "unbuilt:driver:sg13g2_buf_4:typ  not built yet",
+    "ogwire:spec:richardson_max_pct:plate_camet1_2  not met yet",
+    "ogwired:spec:plate_camet1_2  not met yet",
+])
+def test_row_read_as_signoff_reads_it_passes(tmp_path, limits, row):
+    assert _listed(tmp_path, limits, row + "\n") == []
+
+
+@pytest.mark.parametrize("key", [":spec:x", "ogwire::x", "ogwire:", ":spec"])
+def test_empty_name_or_check_is_garbled(tmp_path, limits, key):
+    with pytest.raises(pending.PendingError, match="pending:2: key .* is garbled"):
+        _listed(tmp_path, limits, f"# head\n{key}  not met yet\n")
+
+
+# --- Undecodable files ------------------------------------------------------
+
+def test_undecodable_pending_file_fails(tmp_path, limits):
+    path = tmp_path / "pending"
+    path.write_bytes(b"unbuilt:study  not built \xff\xfe yet\n")
+    with pytest.raises(pending.PendingError, match="pending: not UTF-8"):
+        pending.listed_accuracy_rows(path, limits)
+    assert pending.main([str(path), str(limits)]) == 1
+
+
+def test_undecodable_limits_file_fails(tmp_path, limits):
+    limits.write_bytes(LIMITS.encode().replace(b"the plate check", b"the plate \xe9 check"))
+    path = tmp_path / "pending"
+    path.write_text("unbuilt:study  not built yet\n")
+    with pytest.raises(pending.PendingError, match="x.limits.toml: not UTF-8"):
+        pending.accuracy_rows(limits)
+    assert pending.main([str(path), str(limits)]) == 1
+
+
+# --- End to end on the committed limits -------------------------------------
+
+def test_empty_item_row_fails_on_committed_limits(tmp_path, capsys):
+    limits = Path(__file__).resolve().parents[1] / "signoff" / "ogwire.limits.toml"
+    path = tmp_path / "pending"
+    path.write_text("unbuilt:study  not built yet\n"
+                    "ogwire:spec:   plate checks open while the kit is read again\n")
+    assert pending.main([str(path), str(limits)]) == 1
+    assert f"{path}:2: ogwire:spec:" in capsys.readouterr().err
