@@ -87,14 +87,20 @@ def run_solve(args):
 
 def run_formulas(args):
     w, t, h = args.w * UM, args.t * UM, args.h * UM
+    results = formulas.evaluate(w, t, h, args.er)
+
     print(f"w/h = {args.w / args.h:.4g}  t/h = {args.t / args.h:.4g}  er = {args.er:g}")
-    for name, (value, ranges) in formulas.evaluate(w, t, h, args.er).items():
-        if ranges:
+    for name, result in results.items():
+        if result.value is None:
+            shown = f"not defined: {result.undefined}"
+        else:
+            shown = f"{to_af_per_um(result.value):10.4f} aF/µm"
+        if result.ranges:
             where = "; ".join(f"{'inside' if inside else 'outside'} {r.label} ({r.claim_pct:g}%)"
-                              for r, inside in ranges)
+                              for r, inside in result.ranges)
         else:
             where = "no stated range"
-        print(f"{formulas.TITLES[name]:<31} {to_af_per_um(value):10.4f} aF/µm  {where}")
+        print(f"{formulas.TITLES[name]:<31} {shown:<16}  {where}")
     return 0
 
 
@@ -115,8 +121,8 @@ def parser():
     p.add_argument("w", type=float)
     p.add_argument("t", help="µm, or nom with --layer")
     p.add_argument("h", help="µm, or nom with --layer")
-    medium = p.add_mutually_exclusive_group()
-    medium.add_argument("--er", type=float, default=1.0)
+    medium = p.add_mutually_exclusive_group(required=True)
+    medium.add_argument("--er", type=float)
     medium.add_argument("--layer", help="dielectric of this layer from build/stack.json")
     p.set_defaults(run=run_solve)
 

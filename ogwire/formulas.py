@@ -7,24 +7,41 @@
 # Calculation for VLSI: A Comparison (E. Barke), section II. Each function
 # takes w, t, h in metres and a relative permittivity and returns F/m.
 
+import functools
 import math
 from dataclasses import dataclass
 from typing import Callable
 
-from ogwire.units import EPS0
+from ogwire.units import EPS0, check_permittivity
 
 
 class FormulaError(ValueError):
     pass
 
 
+class UndefinedGeometry(FormulaError):
+    """A geometry outside the domain where the formula's expression holds."""
+
+
 def _ratios(w, t, h, er):
-    for name, value in (("w", w), ("t", t), ("h", h), ("er", er)):
+    for name, value in (("w", w), ("t", t), ("h", h)):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise FormulaError(f"{name} = {value!r} is not a finite number")
+            raise FormulaError(f"{name} = {value!r} m is not a finite number")
         if value <= 0:
-            raise FormulaError(f"{name} = {value!r} must be positive")
+            raise FormulaError(f"{name} = {value!r} m must be positive")
+    check_permittivity(er, FormulaError)
     return w / h, t / h, EPS0 * er
+
+
+def _defined(formula):
+    """Raise UndefinedGeometry for a result that is not a finite positive capacitance."""
+    @functools.wraps(formula)
+    def checked(w, t, h, er):
+        value = formula(w, t, h, er)
+        if not math.isfinite(value) or value <= 0:
+            raise UndefinedGeometry(f"result {value!r} F/m is not finite and positive")
+        return value
+    return checked
 
 
 # --- Formulas ---------------------------------------------------------------
@@ -43,6 +60,11 @@ def yuan_trick(w, t, h, er):
     # The logarithm takes the whole sum as its argument; the scanned copy of
     # the paper lost the parentheses of equation (2).
     u, v, eps = _ratios(w, t, h, er)
+
+    # Plate of width w - t/2 needs w >= t/2
+    if w < t / 2:
+        raise UndefinedGeometry("w < t/2")
+
     k = 2 * h / t
     return eps * ((w - t / 2) / h + 2 * math.pi / math.log(1 + k + math.sqrt(k * (k + 2))))
 
@@ -91,6 +113,17 @@ STATED_RANGES = {
     ),
 }
 
+
+# --- Guarded formulas -------------------------------------------------------
+
+# Wrapped here rather than by decorator so that the fault patches in
+# tests/faults keep their context lines.
+parallel_plate        = _defined(parallel_plate)
+elmasry               = _defined(elmasry)
+yuan_trick            = _defined(yuan_trick)
+sakurai_tamaru        = _defined(sakurai_tamaru)
+van_der_meijs_fokkema = _defined(van_der_meijs_fokkema)
+
 FORMULAS = {
     "parallel_plate":        parallel_plate,
     "elmasry":               elmasry,
@@ -108,10 +141,23 @@ TITLES = {
 }
 
 
+# --- All formulas at one geometry -------------------------------------------
+
+@dataclass(frozen=True)
+class Evaluation:
+    value:     float | None     # F/m, None where the formula is undefined
+    ranges:    list             # [(StatedRange, inside), ...]
+    undefined: str | None       # condition that leaves the formula undefined
+
+
 def evaluate(w, t, h, er):
-    """Every formula at one geometry: name -> (F/m, [(range, inside), ...])."""
+    """Every formula at one geometry: name -> Evaluation."""
     u, v, _ = _ratios(w, t, h, er)
-    return {
-        name: (function(w, t, h, er), [(r, r.inside(u, v)) for r in STATED_RANGES[name]])
-        for name, function in FORMULAS.items()
-    }
+    results = {}
+    for name, function in FORMULAS.items():
+        ranges = [(r, r.inside(u, v)) for r in STATED_RANGES[name]]
+        try:
+            results[name] = Evaluation(function(w, t, h, er), ranges, None)
+        except UndefinedGeometry as reason:
+            results[name] = Evaluation(None, ranges, str(reason))
+    return results

@@ -14,7 +14,7 @@ import numpy as np
 import scipy.sparse as sparse
 import scipy.sparse.linalg as sparse_linalg
 
-from ogwire.units import EPS0
+from ogwire.units import EPS0, check_permittivity
 
 Dielectric = float | Sequence[tuple[float, float]]
 
@@ -72,8 +72,7 @@ def _check_lengths(w, t, h):
 def _slabs(dielectric):
     """Validated slabs (z_top, er), neighbours of equal er merged."""
     if _real(dielectric):
-        if not math.isfinite(dielectric) or dielectric < 1.0:
-            raise GeometryError(f"relative permittivity {dielectric!r}: must be finite and at least 1")
+        check_permittivity(dielectric, GeometryError)
         return ((math.inf, float(dielectric)),)
 
     if isinstance(dielectric, (str, bytes)) or not isinstance(dielectric, Sequence):

@@ -1,7 +1,10 @@
 # ---------------------------------------------------------------------------
 # ogwire/units.py
-# Physical constants and unit conversions
+# Physical constants, unit conversions and the permittivity rule
 # ---------------------------------------------------------------------------
+
+import math
+import numbers
 
 EPS0 = 8.8541878128e-12       # F/m, CODATA 2018
 
@@ -18,3 +21,12 @@ def to_af_per_um(c_per_m):
 def to_af_per_um2(c_per_m2):
     """F/m² to aF/µm²."""
     return c_per_m2 / AF_PER_UM2
+
+
+# --- Relative permittivity --------------------------------------------------
+
+def check_permittivity(er, error=ValueError):
+    """Raise error unless er is a real number, finite and at least 1."""
+    real = isinstance(er, numbers.Real) and not isinstance(er, bool)
+    if not real or not math.isfinite(er) or er < 1.0:
+        raise error(f"relative permittivity er = {er!r}: must be a finite real number of at least 1")

@@ -32,6 +32,64 @@ def test_formulas_command_refuses_zero_width(capsys):
     assert "must be positive" in capsys.readouterr().err
 
 
+def test_formulas_command_refuses_zero_height(capsys):
+    assert cli.main(["formulas", "1", "1", "0", "--er", "3.9"]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == "ogwire formulas: h = 0.0 m must be positive\n"
+
+
+def test_formulas_command_on_a_tall_narrow_line(capsys):
+    assert cli.main(["formulas", "1", "1e6", "1", "--er", "3.9"]) == 0
+    rows = capsys.readouterr().out.splitlines()[1:]
+    assert len(rows) == 5
+    assert rows[2].startswith("Yuan and Trick (2)              not defined: w < t/2")
+    assert "aF/µm" not in rows[2]
+    assert all("aF/µm" in row for row in rows[:2] + rows[3:])
+
+
+# --- Relative permittivity --------------------------------------------------
+
+GEOMETRY = ["2", "1.3", "0.75"]
+
+
+@pytest.mark.parametrize("er", ["0.5", "0.999"])
+def test_both_commands_refuse_er_below_one_alike(er, capsys):
+    expected = f"relative permittivity er = {float(er)!r}: must be a finite real number of at least 1\n"
+    for command in ("formulas", "solve"):
+        assert cli.main([command, *GEOMETRY, "--er", er]) == 2
+        assert capsys.readouterr().err == f"ogwire {command}: {expected}"
+
+
+def test_both_commands_accept_er_of_one(capsys):
+    assert cli.main(["formulas", *GEOMETRY, "--er", "1.0"]) == 0
+    # Parallel plate by hand: 8.85419 * 2.66667 -> 23.6112
+    out = capsys.readouterr().out
+    assert "er = 1\n" in out
+    plate = out.splitlines()[1]
+    assert plate.startswith("parallel plate")
+    assert float(plate.split()[2]) == pytest.approx(23.6112, rel=2e-5)
+
+    assert cli.main(["solve", *GEOMETRY, "--er", "1.0"]) == 0
+    out = capsys.readouterr().out
+    assert "(er = 1)" in out
+    assert float(out.split("C                    = ")[1].split()[0]) == pytest.approx(215 / 3.9, rel=0.02)
+
+
+def test_solve_command_needs_er_or_layer(capsys):
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["solve", *GEOMETRY])
+    assert raised.value.code == 2
+    assert "one of the arguments --er --layer is required" in capsys.readouterr().err
+
+
+def test_solve_command_refuses_er_with_layer(capsys):
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["solve", *GEOMETRY, "--er", "3.9", "--layer", "Metal1"])
+    assert raised.value.code == 2
+    assert "not allowed with argument --er" in capsys.readouterr().err
+
+
 def test_solve_command_refuses_negative_height(capsys):
     assert cli.main(["solve", "1", "1", "-1", "--er", "3.9"]) == 2
     assert "h = " in capsys.readouterr().err

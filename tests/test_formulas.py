@@ -43,17 +43,60 @@ def test_yuan_trick_log_takes_whole_sum():
     assert abs(formulas.yuan_trick(w, t, h, er) / log_of_first_terms - 1) > 0.05
 
 
-def test_sidewall_term_carries_a_fifth_of_the_advanced_case():
+def test_sidewall_term_by_hand():
+    # Fourfold t leaves every other term of equation (4) and doubles the
+    # sidewall term 1.06 (t/h)^0.5, so the difference is that term once:
+    #   34.5313 * 1.06 * 1.73333^0.5 = 34.5313 * 1.06 * 1.31656 -> 48.190
     w, t, h, er = ADVANCED
-    without = to_af_per_um(8.8541878128e-12 * er * (w / h + 0.77 + 1.06 * (w / h) ** 0.25))
-    assert without / HAND_AF_PER_UM["van_der_meijs_fokkema"] - 1 == pytest.approx(-0.2256, abs=1e-3)
+    thick = formulas.van_der_meijs_fokkema(w, 4 * t, h, er)
+    thin = formulas.van_der_meijs_fokkema(w, t, h, er)
+    assert to_af_per_um(thick - thin) == pytest.approx(48.190, rel=2e-5)
+
+
+# --- Domain of Yuan and Trick -----------------------------------------------
+
+# w = 0.5 µm, t = 1 µm, h = 1 µm, er = 3.9 puts the plate term at zero and
+# k = 2, leaving the cylinder: 34.5313 * 2 pi / ln(3 + 8^0.5)
+#   = 34.5313 * 2 pi / 1.76275 -> 123.08
+def test_yuan_trick_at_w_equal_to_half_t():
+    value = formulas.yuan_trick(0.5 * UM, 1.0 * UM, 1.0 * UM, 3.9)
+    assert to_af_per_um(value) == pytest.approx(123.08, rel=5e-5)
+
+
+@pytest.mark.parametrize("w, t", [
+    (math.nextafter(0.5 * UM, 0.0), 1.0 * UM),
+    (1.0 * UM,                      1e6 * UM),
+], ids=["just-below-half-t", "far-below-half-t"])
+def test_yuan_trick_undefined_below_half_t(w, t):
+    with pytest.raises(formulas.UndefinedGeometry, match="w < t/2"):
+        formulas.yuan_trick(w, t, 1.0 * UM, 3.9)
+
+
+@pytest.mark.parametrize("name", sorted(formulas.FORMULAS))
+def test_result_without_a_finite_value_is_undefined(name):
+    # w/h overflows to infinity
+    with pytest.raises(formulas.UndefinedGeometry, match="not finite and positive"):
+        formulas.FORMULAS[name](1e300, 1e-300, 1e-300, 3.9)
+
+
+def test_evaluate_names_the_undefined_formula():
+    geometry = (0.4 * UM, 1.0 * UM, 1.0 * UM, 3.9)
+    results = formulas.evaluate(*geometry)
+
+    assert results["yuan_trick"].value is None
+    assert results["yuan_trick"].undefined == "w < t/2"
+    assert [inside for _, inside in results["yuan_trick"].ranges] == [False]
+    for name in ("parallel_plate", "elmasry", "sakurai_tamaru", "van_der_meijs_fokkema"):
+        assert results[name].value == formulas.FORMULAS[name](*geometry)
+        assert results[name].value > 0
+        assert results[name].undefined is None
 
 
 # --- Stated ranges ----------------------------------------------------------
 
 def _inside(name, u, v):
     w, t, h = u * UM, v * UM, 1 * UM
-    return [inside for _, inside in formulas.evaluate(w, t, h, 3.9)[name][1]]
+    return [inside for _, inside in formulas.evaluate(w, t, h, 3.9)[name].ranges]
 
 
 @pytest.mark.parametrize("u, v, expected", [
@@ -96,9 +139,11 @@ def test_yuan_trick_band(u, v, expected):
     assert _inside("yuan_trick", u, v) == expected
 
 
-def test_formulas_without_a_stated_range():
-    assert _inside("parallel_plate", 1.0, 1.0) == []
-    assert _inside("elmasry", 1.0, 1.0) == []
+@pytest.mark.parametrize("name", ["parallel_plate", "elmasry"])
+def test_evaluate_without_a_stated_range(name):
+    result = formulas.evaluate(*ADVANCED)[name]
+    assert to_af_per_um(result.value) == pytest.approx(HAND_AF_PER_UM[name], rel=2e-5)
+    assert result.ranges == []
 
 
 # --- Bad input --------------------------------------------------------------
@@ -110,6 +155,8 @@ def test_formulas_without_a_stated_range():
     (float("nan"), 1e-6, 1e-6, 3.9),
     (1e-6,      1e-6,  1e-6,  float("inf")),
     (1e-6,      1e-6,  1e-6,  "3.9"),
+    (1e-6,      1e-6,  1e-6,  0.999),
+    (1e-6,      1e-6,  1e-6,  True),
 ])
 def test_bad_geometry_fails(w, t, h, er):
     with pytest.raises(formulas.FormulaError):
