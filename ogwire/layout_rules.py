@@ -33,7 +33,7 @@ LIMITS = {
     "minimum_spacing": (".b", "Min. {name} space"),
 }
 
-# Section 7.3 gives one slit rule for every metal
+# One slit rule for every metal
 SLITS = ("Metal Slits", "Slt.c", "Max. Metal width")
 
 
@@ -55,10 +55,8 @@ def default_layout_rules() -> Path:
 
 # --- Document text ----------------------------------------------------------
 
-_FOOTER  = re.compile(r"^\d+\s*of\s*\d+$")
 _TITLE   = re.compile(r"^(?P<title>.+?)\s+(?P<revision>Rev\.\s*\S+)$")
 _HEADING = re.compile(r"^(?P<number>\d+(?:\.\d+)*)\s*(?P<title>[A-Z].*?)\s*$")
-_LEADER  = re.compile(r"\.\s*\.\s*\.")
 _NUMBER  = re.compile(r"^[-+]?\d+(?:\.\d+)?$")
 
 
@@ -67,7 +65,7 @@ def _squeezed(text):
 
 
 def _document(path):
-    """(title, revision, lines) with page headers and footers removed."""
+    """(title, revision, lines) of the whole document."""
     try:
         reader = pypdf.PdfReader(path)
         pages = [page.extract_text() or "" for page in reader.pages]
@@ -85,26 +83,24 @@ def _document(path):
     # pypdf runs the header's words together (SG13G2Layout Rules); a space
     # goes back before each capitalised word that follows a letter or digit.
     title = re.sub(r"(?<=[a-z0-9])(?=[A-Z][a-z])", " ", match["title"])
-    title = re.sub(r"\s+", " ", title)
     if not title.endswith(KIND):
         raise LayoutRulesError(f"{path}: page header '{header}' does not name {KIND}")
 
-    lines = []
-    for page in pages:
-        lines += [line.strip() for line in page.splitlines()
-                  if line.strip() != header and not _FOOTER.match(line.strip())]
-    return title, re.sub(r"\s+", " ", match["revision"]), lines
+    lines = [line.strip() for page in pages for line in page.splitlines()]
+    return title, match["revision"], lines
 
 
 def _section(lines, title, path):
-    """(number, lines) of the one section headed `title`, contents list left out."""
+    """(number, lines) of the one section headed `title`."""
     headings = []
     for position, line in enumerate(lines):
         match = _HEADING.match(line)
-        if match and not _LEADER.search(line):
+        if match:
             headings.append((position, match["number"], match["title"]))
 
-    # pypdf drops some spaces inside headings (MetalSlits), so titles are compared without them
+    # pypdf drops some spaces inside headings (MetalSlits), so titles are
+    # compared without them. Contents lines end in leaders and a page number
+    # and so never equal a title.
     found = [(position, number) for position, number, text in headings if _squeezed(text) == _squeezed(title)]
     if not found:
         raise LayoutRulesError(f"{path}: section {title} not found")

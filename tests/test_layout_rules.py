@@ -142,6 +142,25 @@ def test_missing_or_unreadable_file_fails(tmp_path):
         layout_rules.read_layout_rules(path)
 
 
+@pytest.mark.parametrize("kept, blanks, message", [
+    ([], 1, "no text in the PDF"),
+    ([0], 0, "no page header with a title and revision"),
+    ([41], 2, "no page header with a title and revision"),
+], ids=["blank", "cover_only", "header_on_a_third"])
+def test_document_without_page_header_fails(tmp_path, kept, blanks, message):
+    reader = pypdf.PdfReader(layout_rules.default_layout_rules())
+    writer = pypdf.PdfWriter()
+    for number in kept:
+        writer.add_page(reader.pages[number])
+    for _ in range(blanks):
+        writer.add_blank_page(width=595, height=842)
+    path = tmp_path / "pages.pdf"
+    with open(path, "wb") as stream:
+        writer.write(stream)
+    with pytest.raises(LayoutRulesError, match=f"pages.pdf: {message}"):
+        layout_rules.read_layout_rules(path)
+
+
 def test_other_document_fails():
     specification = layout_rules.default_layout_rules().with_name("SG13G2_os_process_spec.pdf")
     with pytest.raises(LayoutRulesError, match="page header 'SG13G2 Process Specification Rev. 1.2' does not name Layout Rules"):
