@@ -5,14 +5,13 @@
 
 import copy
 import functools
-import os
 import re
 from collections import Counter
-from pathlib import Path
 
 import pypdf
 
-KIT        = "ihp-sg13g2"
+from ogwire.kit import StackError, existing, kit_file
+
 RULES_FILE = "libs.doc/doc/SG13G2_os_layout_rules.pdf"
 KIND       = "Layout Rules"               # end of the page header title
 
@@ -37,20 +36,14 @@ LIMITS = {
 SLITS = ("Metal Slits", "Slt.c", "Max. Metal width")
 
 
-class LayoutRulesError(ValueError):
+class LayoutRulesError(StackError):
     """A layout rules document that cannot be read or lacks a rule."""
 
 
 # --- Kit file ---------------------------------------------------------------
 
-def default_layout_rules() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LayoutRulesError(f"PDK_ROOT is not set; cannot find {KIT}/{RULES_FILE}")
-    path = Path(root) / KIT / RULES_FILE
-    if not path.is_file():
-        raise LayoutRulesError(f"layout rules missing: {path} (PDK_ROOT={root})")
-    return path
+def default_layout_rules():
+    return kit_file(RULES_FILE)
 
 
 # --- Document text ----------------------------------------------------------
@@ -169,9 +162,6 @@ def _read_layout_rules(path, stamp):
 
 def read_layout_rules(path) -> dict:
     """Minimum width and spacing and the slit limit of each routing metal."""
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutRulesError(f"layout rules not found: {path}")
-    path = path.resolve()
+    path = existing(path, "layout rules").resolve()
     status = path.stat()
     return copy.deepcopy(_read_layout_rules(path, (status.st_mtime_ns, status.st_size)))

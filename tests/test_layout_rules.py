@@ -10,6 +10,7 @@ import pypdf
 import pytest
 
 from ogwire import layout_rules
+from ogwire.kit import StackError
 from ogwire.layout_rules import LayoutRulesError
 
 TITLE = "SG13G2 Layout Rules"
@@ -134,7 +135,7 @@ def test_changed_file_is_read_again(tmp_path):
 
 
 def test_missing_or_unreadable_file_fails(tmp_path):
-    with pytest.raises(LayoutRulesError, match="layout rules not found: .*nokit.pdf"):
+    with pytest.raises(StackError, match="layout rules not found: .*nokit.pdf"):
         layout_rules.read_layout_rules(tmp_path / "nokit.pdf")
     path = tmp_path / "text.pdf"
     path.write_text("5.22 TopMetal1\nTM1.a Min. TopMetal1 width 1.64\n")
@@ -169,10 +170,10 @@ def test_other_document_fails():
 
 def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(LayoutRulesError, match=rf"layout rules missing: {re.escape(str(tmp_path))}/ihp-sg13g2/"):
+    with pytest.raises(StackError, match=rf"kit file missing: {re.escape(str(tmp_path))}/ihp-sg13g2/"):
         layout_rules.default_layout_rules()
     monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(LayoutRulesError, match="PDK_ROOT is not set"):
+    with pytest.raises(StackError, match="PDK_ROOT is not set"):
         layout_rules.default_layout_rules()
 
 
