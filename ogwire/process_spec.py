@@ -118,13 +118,28 @@ def _pair(text, name):
     return [match[1], match[2]] if match else None
 
 
+def _ild0(text, title, path):
+    """Oxide and nitride of ILD0 from the remark under section 1.1's figures."""
+    # The PDF spells ILD0 with the letter O
+    match = re.search(r"ILD[0O]\s+consists\s+of\s+oxide\s*\(\s*(\d+(?:\.\d+)?)\s*nm\s*\)"
+                      r"\s+and\s+nitride\s*\(\s*(\d+(?:\.\d+)?)\s*nm\s*\)", text)
+    if not match:
+        raise StackError(f"{path}: section 1.1 gives no ILD0 oxide and nitride thickness")
+    source = f"{title}, section 1.1, ILD0 remark"
+    layers = {"oxide": float(match[1]), "nitride": float(match[2])}
+    for name, value in layers.items():
+        if value <= 0:
+            raise StackError(f"{path}: section 1.1 ILD0 {name} {value:g} nm is not above zero")
+    return {name: {"value": value, "unit": "nm", "source": source} for name, value in layers.items()}
+
+
 @functools.lru_cache(maxsize=4)
 def _read_process_spec(path, stamp):
     title, revision, lines = _document(path)
     spec = {"path": str(path), "title": title, "revision": revision}
 
     overview = _section(lines, "1.1", path)
-    spec["1.1"] = {"heading": overview.splitlines()[0].strip()}
+    spec["1.1"] = {"heading": overview.splitlines()[0].strip(), "ILD0": _ild0(overview, title, path)}
 
     for number in ("2.13", "2.16", "2.17"):
         text = _section(lines, number, path)

@@ -122,17 +122,19 @@ class Geometry:
 
 @dataclass
 class Slot:
-    """One section 2.16 value and the ITF quantity it sets."""
-    parameter:  str
-    kind:       str                 # conductor, record, between, over
-    target:     object              # record or conductor name that the value sets
-    measure:    str
-    layers:     tuple               # conductors named (lower, upper) or (layer,)
-    affects:    str                 # routing conductor whose line moves most
-    spec:       float = math.nan    # µm
-    itf:        float = math.nan    # µm
-    itf_source: str = ""
-    question:   str = ""
+    """One process specification value and the ITF quantity it sets."""
+    parameter:   str
+    kind:        str                 # conductor, record, between, over
+    target:      object              # record or conductor name that the value sets
+    measure:     str
+    layers:      tuple               # conductors named (lower, upper) or (layer,)
+    affects:     str                 # routing conductor whose line moves most
+    spec:        float = math.nan    # µm
+    itf:         float = math.nan    # µm
+    itf_source:  str = ""
+    question:    str = ""
+    section:     str = "2.16"
+    spec_source: str = ""
 
     def value(self, geometry):
         layout = geometry.layout
@@ -163,9 +165,7 @@ def section_216_slots(layout, spec):
         slots.append(Slot(parameter, "conductor", layer, f"{layer} thickness", (layer,),
                            layer if layer in layout.routing else layout.routing[0]))
 
-    # Isolator thicknesses between two conductors; TILD0 counts everything
-    # between Activ and Metal1, nitride included, as section 1.1 makes ILD0
-    # 590 nm oxide on 50 nm nitride.
+    # Isolator thicknesses between two conductors
     spans = {}
     for parameter, row in spec["2.16"].items():
         if "between" not in row:
@@ -197,9 +197,42 @@ def section_216_slots(layout, spec):
     for slot in slots:
         row = spec_row(spec, "2.16", slot.parameter, "nm")
         slot.spec = row["target"]["value"] / 1000.0
+        slot.spec_source = f"{title}, section 2.16, {slot.parameter}"
         if slot.spec <= 0:
             raise StackError(f"{spec['path']}: section 2.16 {slot.parameter} is not above zero")
-    return slots
+    return slots + section_11_slots(layout, spec, spans)
+
+
+def section_11_slots(layout, spec, spans):
+    """Activ level with the field oxide, and ILD0's nitride, from section 1.1.
+
+    Fig. 1.1.2 stacks ILD0's 640 nm on the 400 nm field oxide, and the
+    remark under it splits ILD0 into 590 nm oxide on 50 nm nitride. TILD0
+    runs from Activ to Metal1, so Activ's top is the field oxide's top.
+    """
+    title = spec["title"]
+    diffusion, first = layout.diffusion, layout.routing[0]
+    field = layout.embedding(diffusion)
+    sti = spec_row(spec, "2.16", STI, "nm")["target"]["value"]
+    activ = Slot(STI, "conductor", diffusion, f"{diffusion} thickness, level with the field oxide",
+                 (diffusion,), first, spec=sti / 1000.0,
+                 spec_source=f"{title}, section 2.16, {STI}, with {diffusion} level with the field oxide "
+                             "(section 1.1, Fig. 1.1.2)")
+
+    # ILD0 is every record from the field oxide up to Metal1's base
+    ild0 = layout.dielectrics[layout.position(field) + 1:layout.position(layout.wires[first][1]) + 1]
+    if len(ild0) != 2 or ild0[0].params["ER"] <= ild0[1].params["ER"]:
+        names = ", ".join(layout.cite(r) for r in ild0)
+        raise StackError(f"{layout.name}: expected nitride under oxide between {diffusion} and {first}, found {names}")
+    layers = spec["1.1"]["ILD0"]
+    total = spec_row(spec, "2.16", spans[(diffusion, first)], "nm")["target"]["value"]
+    if abs(layers["oxide"]["value"] + layers["nitride"]["value"] - total) > 0.5:
+        raise StackError(f"{spec['path']}: section 1.1 ILD0 oxide and nitride do not add up to "
+                         f"{spans[(diffusion, first)]} of section 2.16 ({total:g} nm)")
+    nitride = Slot("ILD0 nitride", "record", ild0[0], f"nitride under the {first} oxide", (diffusion,), first,
+                   spec=layers["nitride"]["value"] / 1000.0, section="1.1",
+                   spec_source=layers["nitride"]["source"])
+    return [activ, nitride]
 
 
 def itf_thickness(layout):
@@ -247,10 +280,9 @@ def compare(layout, slots, geometry):
             slot.itf_source = records_summed(layout, layout.dielectrics[first:last + 1],
                                               layout.wires[layer][0])
 
-        if not slot.question and disagrees(slot.spec, slot.itf):
-            slot.question = slot.parameter.lower()
-        if not slot.question and slot.parameter.lower() in QUESTIONS:
-            slot.question = slot.parameter.lower()
+        name = slot.parameter.lower().replace(" ", "_")
+        if not slot.question and (disagrees(slot.spec, slot.itf) or name in QUESTIONS):
+            slot.question = name
 
 
 def disagrees(spec, itf):
@@ -269,7 +301,7 @@ def choose_readings(readings, questions):
     return chosen
 
 
-def resolve(layout, slots, readings, title):
+def resolve(layout, slots, readings):
     """Thicknesses after the readings, with the source of each."""
     thickness = itf_thickness(layout)
     source = {r.index: layout.cite(r) for r in layout.dielectrics}
@@ -281,7 +313,7 @@ def resolve(layout, slots, readings, title):
         use_itf = slot.question and readings.get(slot.question) == "itf"
         if use_itf:
             return slot.itf, f"{slot.itf_source} (ITF reading of {slot.question})"
-        return slot.spec, f"{title}, section 2.16, {slot.parameter}"
+        return slot.spec, slot.spec_source
 
     def claim(key, slot):
         if key in set_by:

@@ -11,6 +11,7 @@ from pathlib import Path
 from ogwire import resolution
 from ogwire.itf import conductors, default_itf, read_itf
 from ogwire.kit import KIT, StackError, existing, sha256
+from ogwire.layout_rules import default_layout_rules, read_layout_rules
 from ogwire.process_spec import PLATE_PARAMETERS, default_process_spec, read_process_spec, spec_row
 from ogwire.units import UM
 
@@ -40,12 +41,14 @@ def _ground_plane(layout, reading, title):
             f"({title}, section 1.1, cross-section; section 2.16, {resolution.STI})")
 
 
-def build_stack(itf_path=None, spec_path=None, readings=None) -> dict:
-    """The resolved stack: process specification first, the ITF for the rest."""
+def build_stack(itf_path=None, spec_path=None, readings=None, rules_path=None) -> dict:
+    """The resolved stack: process specification and layout rules first, the ITF for the rest."""
     itf_path = Path(itf_path) if itf_path else default_itf()
     spec_path = Path(spec_path) if spec_path else default_process_spec()
+    rules_path = Path(rules_path) if rules_path else default_layout_rules()
     records = read_itf(itf_path)
     spec = read_process_spec(spec_path)
+    rules = read_layout_rules(rules_path)
     layout = resolution.Layout(records, itf_path.name)
     title = spec["title"]
 
@@ -54,7 +57,7 @@ def build_stack(itf_path=None, spec_path=None, readings=None) -> dict:
     questions = resolution.QUESTIONS
     found = list(questions) + sorted({s.question for s in slots if s.question and s.question not in questions})
     readings = resolution.choose_readings(readings, found)
-    geometry, source = resolution.resolve(layout, slots, readings, title)
+    geometry, source = resolution.resolve(layout, slots, readings)
     ground = _ground_plane(layout, readings["ground_plane"], title)
 
     # Dielectrics
@@ -89,9 +92,20 @@ def build_stack(itf_path=None, spec_path=None, readings=None) -> dict:
             "bottom":    bottom,
             "thickness": _quantity(geometry.thickness[name], "µm", source[name]),
         }
-        for key, field in (("WMIN", "minimum_width"), ("SMIN", "minimum_spacing")):
-            if key in record.params:
-                entry[field] = _quantity(record.params[key], "µm", f"{layout.cite(record)} {key}")
+        # Widths of a metal from the layout rules, the ITF's kept beside them
+        widths = (("WMIN", "minimum_width"), ("SMIN", "minimum_spacing"))
+        if name in layout.routing:
+            if name not in rules["metals"]:
+                raise StackError(f"{rules['path']}: the layout rules give no widths for {name}")
+            metal = rules["metals"][name]
+            for key, field in widths:
+                entry[field] = metal[field]
+                entry["itf_" + field] = _quantity(record.params[key], "µm", f"{layout.cite(record)} {key}")
+            entry["maximum_width"] = metal["maximum_width_without_slits"]
+        else:
+            for key, field in widths:
+                if key in record.params:
+                    entry[field] = _quantity(record.params[key], "µm", f"{layout.cite(record)} {key}")
         if name in layout.routing:
             suffix = resolution.spec_suffix(name)
             entry["sheet_resistance"] = _columns(spec, "RS" + suffix, "mΩ", "mΩ/sq")
@@ -122,18 +136,21 @@ def build_stack(itf_path=None, spec_path=None, readings=None) -> dict:
             "record":       layout.cite(slot.target) if slot.kind == "record" else "",
             "affects":      slot.affects,
             "question":     slot.question,
-            "process_spec": _quantity(slot.spec, "µm", f"{title}, section 2.16, {slot.parameter}"),
+            "process_spec": _quantity(slot.spec, "µm", slot.spec_source),
             "itf":          _quantity(slot.itf, "µm", slot.itf_source),
             "difference":   _quantity(100.0 * (slot.itf - slot.spec) / slot.spec, "%",
-                                      f"ITF against {title}, section 2.16, {slot.parameter}"),
+                                      f"ITF against {slot.spec_source}"),
         })
 
     questions = {}
     trench = layout.wires[layout.diffusion][1]
     for question in found:
-        parameters = [s.parameter for s in slots if s.question == question]
-        summary = "; ".join(f"{s.parameter} ({s.measure}) {s.itf:.3g} against {s.spec:.3g} µm"
-                            for s in slots if s.question == question)
+        asked = [s for s in slots if s.question == question]
+        parameters = [s.parameter for s in asked]
+        sections = {}
+        for slot in asked:
+            sections.setdefault(slot.section, []).append(slot.parameter)
+        summary = "; ".join(f"{s.parameter} ({s.measure}) {s.itf:.3g} against {s.spec:.3g} µm" for s in asked)
         if question == "ground_plane":
             summary = (f"ground plane under {layout.cite(trench)}, against the silicon surface "
                        f"at its top (section 1.1)")
@@ -143,7 +160,8 @@ def build_stack(itf_path=None, spec_path=None, readings=None) -> dict:
             "itf": (_ground_plane(layout, "itf", title) if question == "ground_plane"
                     else "ITF value of " + ", ".join(parameters)),
             "process_spec": (_ground_plane(layout, "process_spec", title) if question == "ground_plane"
-                             else f"{title}, section 2.16, " + ", ".join(parameters)),
+                             else "; ".join(f"{title}, section {section}, " + ", ".join(names)
+                                            for section, names in sections.items())),
         }
 
     return {
@@ -152,6 +170,8 @@ def build_stack(itf_path=None, spec_path=None, readings=None) -> dict:
             "itf":          {"path": str(itf_path), "sha256": sha256(itf_path), "title": f"{KIT} {itf_path.name}"},
             "process_spec": {"path": str(spec_path), "sha256": sha256(spec_path),
                              "title": title, "revision": spec["revision"]},
+            "layout_rules": {"path": str(rules_path), "sha256": sha256(rules_path),
+                             "title": rules["title"], "revision": rules["revision"]},
         },
         "readings":       readings,
         "questions":      questions,

@@ -51,3 +51,22 @@ def test_two_names_on_one_row():
     assert rows["TPASS1"]["target"]["value"] == 1500.0
     assert rows["TPASS2"]["target"]["value"] == 400.0
 
+
+
+# --- Section 1.1 ------------------------------------------------------------
+
+def test_ild0_remark_of_section_11():
+    spec = process_spec.read_process_spec(process_spec.default_process_spec())
+    assert spec["1.1"]["ILD0"] == {
+        "oxide":   {"value": 590.0, "unit": "nm", "source": "SG13G2 Process Specification, section 1.1, ILD0 remark"},
+        "nitride": {"value": 50.0,  "unit": "nm", "source": "SG13G2 Process Specification, section 1.1, ILD0 remark"},
+    }
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Remark:\nILDO is oxide only.", "gives no ILD0 oxide and nitride"),
+    ("ILDO consists of oxide (590nm) and nitride (0nm).", "nitride 0 nm is not above zero"),
+])
+def test_garbled_ild0_remark_fails(text, message):
+    with pytest.raises(StackError, match=message):
+        process_spec._ild0(text, "Case", "case.pdf")

@@ -6,15 +6,16 @@
 import copy
 import json
 import math
+from pathlib import Path
 
 import pytest
 
 from ogwire import itf, process_spec, resolution, solver, stack
-from ogwire.bench.stack import section_216_difference
 from ogwire.kit import StackError
 from ogwire.units import EPS0, UM
 
-ALL_ITF = {question: "itf" for question in ("ground_plane", "tild1", "topmetal2_cover", "tild0")}
+CASES   = Path(__file__).parent / "cases"
+ALL_ITF = {question: "itf" for question in ("ground_plane", "tild1", "topmetal2_cover", "ild0_nitride", "tild0")}
 
 
 @pytest.fixture(scope="module")
@@ -73,49 +74,119 @@ def test_plate_rows_of_section_217(rule):
     assert pairs["CAMET1/2"]["source"] == "SG13G2 Process Specification, section 2.17, CAMET1/2"
 
 
-def test_section_213_per_conductor(rule):
-    metal1 = rule["conductors"]["Metal1"]
-    assert [metal1["sheet_resistance"][k]["value"] for k in ("min", "target", "max")] == [85, 110, 135]
-    assert metal1["sheet_resistance"]["target"]["unit"] == "mΩ/sq"
-    assert [metal1["width_delta"][k]["value"] for k in ("min", "target", "max")] == [-64, -24, 16]
-    assert metal1["tc1"]["target"]["value"] == 3400
-    # A page break splits TC1RSMET2's row; TC1RSTM2's name wraps over three lines
-    assert rule["conductors"]["Metal2"]["tc1"]["target"]["value"] == 3500
-    top = rule["conductors"]["TopMetal2"]
-    assert top["tc1"]["target"] == {"value": 3800, "unit": "ppm/K",
-                                    "source": "SG13G2 Process Specification, section 2.13, TC1RSTM2"}
-    assert top["width_delta"]["target"]["value"] == -140
-    assert top["minimum_width"]["value"] == 2.0
+# Section 2.13 of the SG13G2 Process Specification, read from the document:
+# sheet resistance (mΩ/sq) and line width delta (nm) as min, target, max,
+# and the first-order temperature coefficient (ppm/K)
+SECTION_213 = {
+    "Metal1":    ((85, 110, 135),   (-64, -24, 16),    3400),
+    "Metal2":    ((73, 88, 103),    (-56, -16, 24),    3500),
+    "Metal3":    ((73, 88, 103),    (-56, -16, 24),    3500),
+    "Metal4":    ((73, 88, 103),    (-56, -16, 24),    3500),
+    "Metal5":    ((73, 88, 103),    (-50, -20, 34),    3500),
+    "TopMetal1": ((15, 18, 21),     (-300, -100, 100), 3700),
+    "TopMetal2": ((7.5, 11, 14.5),  (-340, -140, 140), 3800),
+}
+
+# SG13G2 Layout Rules, read from the document: minimum width and spacing (µm)
+# and the rule that gives them; the ITF's WMIN and SMIN beside them
+LAYOUT_RULES = {
+    "Metal1":    (0.16, 0.18, "section 5.16, rule M1",  0.16, 0.18),
+    "Metal2":    (0.20, 0.21, "section 5.17, rule Mn",  0.2,  0.21),
+    "Metal3":    (0.20, 0.21, "section 5.17, rule Mn",  0.2,  0.21),
+    "Metal4":    (0.20, 0.21, "section 5.17, rule Mn",  0.2,  0.21),
+    "Metal5":    (0.20, 0.21, "section 5.17, rule Mn",  0.2,  0.21),
+    "TopMetal1": (1.64, 1.64, "section 5.22, rule TM1", 1.5,  1.5),
+    "TopMetal2": (2.00, 2.00, "section 5.25, rule TM2", 2.0,  2.0),
+}
+
+COLUMNS = ("min", "target", "max")
+
+
+@pytest.mark.parametrize("layer", sorted(SECTION_213))
+def test_section_213_per_conductor(rule, layer):
+    sheet, delta, tc1 = SECTION_213[layer]
+    entry = rule["conductors"][layer]
+    assert tuple(entry["sheet_resistance"][k]["value"] for k in COLUMNS) == sheet
+    assert tuple(entry["width_delta"][k]["value"] for k in COLUMNS) == delta
+    assert entry["tc1"]["target"]["value"] == tc1
+    assert entry["sheet_resistance"]["target"]["unit"] == "mΩ/sq"
+    assert entry["tc1"]["target"]["source"].startswith("SG13G2 Process Specification, section 2.13, TC1RS")
+
+
+@pytest.mark.parametrize("layer", sorted(LAYOUT_RULES))
+def test_widths_from_the_layout_rules(rule, layer):
+    width, spacing, rule_name, itf_width, itf_spacing = LAYOUT_RULES[layer]
+    entry = rule["conductors"][layer]
+    assert entry["minimum_width"] == {"value": width, "unit": "µm",
+                                      "source": f"SG13G2 Layout Rules, {rule_name}.a"}
+    assert entry["minimum_spacing"] == {"value": spacing, "unit": "µm",
+                                        "source": f"SG13G2 Layout Rules, {rule_name}.b"}
+    assert entry["itf_minimum_width"]["value"] == itf_width
+    assert entry["itf_minimum_spacing"]["value"] == itf_spacing
+    assert entry["maximum_width"]["value"] == 30.0
 
 
 # --- Resolved stack ---------------------------------------------------------
 
-def test_resolved_stack_matches_section_216(rule):
-    assert section_216_difference(rule) < 1e-9
-    for comparison in rule["comparisons"]:
-        if comparison["kind"] == "conductor":
-            layer = comparison["layers"][0]
-            assert rule["conductors"][layer]["thickness"]["value"] == comparison["process_spec"]["value"]
-    # The ITF's cover has no oxide over TopMetal2, against TPASS1's 1.5 µm
-    assert section_216_difference(stack.build_stack(readings=ALL_ITF)) == pytest.approx(1.0)
+# Section 2.16 read from the document, in µm: TSTI 0.40, TMET1 0.42,
+# TMET2 to TMET5 0.49, TTM1 2.0, TTM2 3.0, TILD0 0.64, TILD1 to TILD4 0.54,
+# TILDTM1 0.85, TILTM2 2.8, TPASS1 1.5 and TPASS2 0.4; section 1.1 puts
+# 50 nm of nitride at the bottom of ILD0. Activ sits level with the field
+# oxide, so over the silicon surface:
+#   Metal1     0.40 + 0.64                      =  1.04
+#   Metal2     1.04 + 0.42 + 0.54               =  2.00
+#   Metal3..5  each 0.49 + 0.54 higher          =  3.03, 4.06, 5.09
+#   TopMetal1  5.09 + 0.49 + 0.85               =  6.43
+#   TopMetal2  6.43 + 2.0 + 2.8                 = 11.23
+THICKNESS = {"Metal1": 0.42, "Metal2": 0.49, "Metal3": 0.49, "Metal4": 0.49, "Metal5": 0.49,
+             "TopMetal1": 2.0, "TopMetal2": 3.0}
+BOTTOM    = {"Metal1": 1.04, "Metal2": 2.00, "Metal3": 3.03, "Metal4": 4.06, "Metal5": 5.09,
+             "TopMetal1": 6.43, "TopMetal2": 11.23}
+
+# Dielectric tops: field oxide, ILD0 nitride and oxide, the oxides to the
+# TopMetal2 base, the two 1.5 µm oxide records, the 0.4 µm nitride, 5 µm air
+TOPS = [("fox", 0.40), ("nitride", 0.45), ("dummyOx", 1.04), ("ox1", 2.00), ("ox2", 3.03),
+        ("ox3", 4.06), ("ox4", 5.09), ("ox5", 6.43), ("oxTopMetal1", 11.23), ("oxTopMetal2", 12.73),
+        ("oxTopMetal2", 15.73), ("nitTop", 16.13), ("air", 21.13)]
 
 
-@pytest.mark.parametrize("first, second", [("Metal2", "Metal3"), ("Metal3", "Metal2")])
-def test_section_216_difference_takes_the_worst(rule, first, second):
-    data = copy.deepcopy(rule)
-    data["conductors"][first]["thickness"]["value"] *= 1.01
-    data["conductors"][second]["thickness"]["value"] *= 1.03
-    assert section_216_difference(data) == pytest.approx(0.03)
+@pytest.mark.parametrize("layer", sorted(BOTTOM))
+def test_conductors_by_hand(rule, layer):
+    entry = rule["conductors"][layer]
+    assert entry["thickness"]["value"] == pytest.approx(THICKNESS[layer], abs=1e-9)
+    assert entry["bottom"]["value"] == pytest.approx(BOTTOM[layer], abs=1e-9)
+
+
+def test_dielectric_tops_by_hand(rule):
+    tops = [(d["name"], d["top"]["value"]) for d in rule["dielectrics"]]
+    assert [name for name, _ in tops] == [name for name, _ in TOPS]
+    assert [top for _, top in tops] == pytest.approx([top for _, top in TOPS], abs=1e-9)
+    assert all(d["top"]["source"].startswith("sum of sg13g2_typ.itf records") for d in rule["dielectrics"])
+
+
+def test_activ_and_ild0_from_section_11(rule):
+    activ = rule["conductors"]["Activ"]
+    assert activ["bottom"]["value"] == 0.0
+    assert activ["thickness"]["value"] == pytest.approx(0.40, abs=1e-9)
+    nitride = rule["dielectrics"][1]
+    assert nitride["thickness"] == {"value": 0.05, "unit": "µm",
+                                    "source": "SG13G2 Process Specification, section 1.1, ILD0 remark"}
+    # The oxide over it is what TILD0 leaves: 0.64 - 0.05 = 0.59 µm
+    assert rule["dielectrics"][2]["thickness"]["value"] == pytest.approx(0.59, abs=1e-9)
 
 
 def test_metal2_height_by_hand_under_both_tild1_readings(rule):
-    # Activ 0.398 µm on the silicon surface, then TILD0 0.64, TMET1 0.42 and
     # TILD1 0.54 µm (section 2.16), or the ITF's 0.92 - 0.42 = 0.50 µm
-    assert rule["conductors"]["Metal2"]["bottom"]["value"] == pytest.approx(0.398 + 0.64 + 0.42 + 0.54)
     itf = stack.build_stack(readings={"tild1": "itf"})
-    assert itf["conductors"]["Metal2"]["bottom"]["value"] == pytest.approx(0.398 + 0.64 + 0.42 + 0.50)
-    assert itf["conductors"]["TopMetal2"]["bottom"]["value"] == pytest.approx(
-        rule["conductors"]["TopMetal2"]["bottom"]["value"] - 0.04)
+    assert itf["conductors"]["Metal2"]["bottom"]["value"] == pytest.approx(0.40 + 0.64 + 0.42 + 0.50, abs=1e-9)
+    assert itf["conductors"]["TopMetal2"]["bottom"]["value"] == pytest.approx(BOTTOM["TopMetal2"] - 0.04, abs=1e-9)
+
+
+def test_ild0_nitride_under_the_itf_reading():
+    # The ITF's 40 nm nitride leaves 0.60 µm of oxide under the same TILD0
+    itf = stack.build_stack(readings={"ild0_nitride": "itf"})
+    assert [d["thickness"]["value"] for d in itf["dielectrics"][1:3]] == pytest.approx([0.04, 0.60], abs=1e-9)
+    assert itf["conductors"]["Metal1"]["bottom"]["value"] == pytest.approx(BOTTOM["Metal1"], abs=1e-9)
 
 
 def test_ground_plane_reading_moves_by_the_trench(rule):
@@ -138,25 +209,16 @@ def test_readings_are_checked():
 
 
 def test_questions_found(rule):
-    assert list(rule["readings"]) == ["ground_plane", "tild1", "topmetal2_cover", "tild0"]
+    assert list(rule["readings"]) == ["ground_plane", "tild1", "topmetal2_cover", "ild0_nitride", "tild0"]
     assert set(rule["readings"].values()) == {"process_spec"}
     raised = {c["parameter"]: c["question"] for c in rule["comparisons"] if c["question"]}
-    assert raised == {"TILD0": "tild0", "TILD1": "tild1", "TPASS1": "topmetal2_cover", "TPASS2": "topmetal2_cover"}
+    assert raised == {"TILD0": "tild0", "TILD1": "tild1", "TPASS1": "topmetal2_cover", "TPASS2": "topmetal2_cover",
+                      "ILD0 nitride": "ild0_nitride"}
 
 
 @pytest.mark.parametrize("itf, raised", [(1.0199, False), (1.0201, True), (0.9801, False), (0.9799, True)])
 def test_agreement_limit_both_ways(itf, raised):
     assert resolution.disagrees(1.0, itf) is raised
-
-
-def test_heights_are_continuous_and_cited(rule):
-    below = 0.0
-    for dielectric in rule["dielectrics"]:
-        assert dielectric["bottom"]["value"] == pytest.approx(below)
-        assert dielectric["top"]["value"] == pytest.approx(below + dielectric["thickness"]["value"])
-        assert dielectric["top"]["source"].startswith("sum of sg13g2_typ.itf records")
-        below = dielectric["top"]["value"]
-    assert rule["dielectrics"][-1]["name"] == "air"
 
 
 # --- Stack file -------------------------------------------------------------
@@ -202,13 +264,55 @@ def test_plate_metal2_over_metal1_by_hand(rule):
     assert profile.slabs[-1] == (math.inf, 1.0)
 
     area, error = solver.area_capacitance(profile.t, profile.h, profile.slabs)
-    assert area == pytest.approx(EPS0 * 4.1 / (0.54 * UM), rel=0.005)
+    # The three-width fit reads 0.08% under the series plate, where a slope
+    # between two widths reads 0.30% over it
+    assert area == pytest.approx(EPS0 * 4.1 / (0.54 * UM), rel=0.0015)
     assert 0 <= error < 0.003
 
 
-def test_plate_profile_over_substrate_is_the_line_profile(rule):
-    assert stack.plate_profile(rule, "Metal1", "substrate") == stack.line_profile(rule, "Metal1")
+def test_metal1_over_substrate_by_hand(rule):
+    # Field oxide 0.40 µm (er 3.95), ILD0 nitride 0.05 µm (6.5), then oxide (4.1)
+    profile = stack.plate_profile(rule, "Metal1", "substrate")
+    assert profile.h == pytest.approx(1.04 * UM, abs=1e-15)
+    assert profile.t == pytest.approx(0.42 * UM, abs=1e-15)
+    assert [top for top, _ in profile.slabs[:3]] == pytest.approx([0.40 * UM, 0.45 * UM, 1.04 * UM], abs=1e-15)
+    assert [er for _, er in profile.slabs[:3]] == [3.95, 6.5, 4.1]
+
+
+def test_plate_profile_checks_its_layers(rule):
     with pytest.raises(StackError, match="no conductor 'nokit'"):
         stack.plate_profile(rule, "nokit", "Metal1")
     with pytest.raises(StackError, match="is not above the plane"):
         stack.plate_profile(rule, "Metal1", "Metal2")
+
+
+# --- Expected stack file ----------------------------------------------------
+
+def _without_paths(data):
+    data = copy.deepcopy(data)
+    for source in data["sources"].values():
+        del source["path"]
+    return json.dumps(data, indent=2, ensure_ascii=False)
+
+
+def test_stack_file_as_expected(rule, tmp_path):
+    # The expected file is build/stack.json as `ogwire stack` wrote it, copied
+    # to tests/cases; only the kit paths, which follow PDK_ROOT, are left out.
+    # A change to any value or citation must renew it in the same commit.
+    path = tmp_path / "stack.json"
+    stack.write_stack(rule, path)
+    expected = json.loads((CASES / "stack.expected.json").read_text())
+    assert _without_paths(stack.load_stack(path)) == _without_paths(expected)
+
+
+def test_ild0_that_does_not_add_up_to_tild0_fails(monkeypatch):
+    real = process_spec.read_process_spec
+
+    def thicker(path):
+        spec = real(path)
+        spec["1.1"]["ILD0"]["nitride"]["value"] = 51.0
+        return spec
+
+    monkeypatch.setattr(stack, "read_process_spec", thicker)
+    with pytest.raises(StackError, match="do not add up to TILD0"):
+        stack.build_stack()
