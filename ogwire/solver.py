@@ -325,6 +325,7 @@ def capacitance(w: float, t: float, h: float, dielectric: Dielectric = 1.0, box_
 # --- Plate --------------------------------------------------------------------
 
 PLATE_WIDTHS = (50.0, 100.0, 200.0)    # plate line widths, in gaps
+PLATE_GROWTH = 1e-9                    # least a * w against C at the widest plate
 
 
 def _area_term(widths, values):
@@ -345,6 +346,15 @@ def area_capacitance(t: float, h: float, dielectric: Dielectric) -> tuple[float,
         values = [s.values[s.levels.index(mesh)] if mesh in s.levels
                   else solve(w, t, h, dielectric, level=mesh)
                   for s, w in zip(solutions, widths)]
-        areas.append(_area_term(widths, values))
+        area = _area_term(widths, values)
+
+        # Refuse an area term lost in the round-off of C
+        widest = values[-1]
+        grows = math.isfinite(area) and area * widths[-1] > PLATE_GROWTH * abs(widest)
+        if not grows:
+            raise SolverAccuracyError(
+                f"t={t!r} h={h!r} dielectric={dielectric!r}: the capacitance does not grow with the width "
+                f"on level {mesh}: area term {area:.3g} F/m² from C = {widest:.6g} F/m at w = {widths[-1]:.4g} m")
+        areas.append(area)
     _, error, _ = richardson(areas[-3:])
     return areas[-1], error

@@ -3,6 +3,7 @@
 # Each stack question solved both ways, and its spread
 # ---------------------------------------------------------------------------
 
+import math
 import time
 
 from ogwire import solver, stack
@@ -46,6 +47,18 @@ def _measure(data, question):
     return _line_measure(data, question)
 
 
+def _reading(question, label, unit, measure, data, reading):
+    """One measure on one reading; a solver failure or a value not above zero names the question."""
+    try:
+        value, error = measure(data)
+    except solver.SolverAccuracyError as failure:
+        raise stack.StackError(f"{question}: {label}: {reading} reading: {failure}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise stack.StackError(f"{question}: {label}: {reading} reading gives {value!r} {unit}, "
+                               "not a finite value above zero")
+    return value, error
+
+
 # --- Table ------------------------------------------------------------------
 
 def spread_table(itf_path=None, spec_path=None) -> list[dict]:
@@ -56,8 +69,8 @@ def spread_table(itf_path=None, spec_path=None) -> list[dict]:
         start = time.perf_counter()
         label, unit, measure, limits = _measure(rule, question)
         other = stack.build_stack(itf_path, spec_path, readings={question: "itf"})
-        itf_value, itf_error = measure(other)
-        spec_value, spec_error = measure(rule)
+        itf_value, itf_error = _reading(question, label, unit, measure, other, "ITF")
+        spec_value, spec_error = _reading(question, label, unit, measure, rule, "specification")
         row = {
             "question":               question,
             "parameters":             rule["questions"][question]["parameters"],

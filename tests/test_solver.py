@@ -268,6 +268,67 @@ def test_area_term_ignores_offset_and_logarithm():
     assert solver._area_term(widths, values) == pytest.approx(2.5e-5, rel=1e-9)
 
 
+PLATE_MESH = (1 + 2e-3, 1 + 1e-3, 1.0)    # stub factors on levels 0, 1, 2
+
+
+def plate_stub(line):
+    """Stub solver from C(w) at the finest mesh, 0.1% higher on each coarser level."""
+    def capacitance(w, t, h, dielectric, box_factor=30.0, limit=0.003):
+        c = line(w, h)
+        return solver.Solution(c=c, error=2e-3 / (1 - 2e-3), values=tuple(c * factor for factor in PLATE_MESH),
+                               levels=(0, 1, 2), order=math.nan, seconds=0.0)
+    return capacitance
+
+
+def test_area_capacitance_keeps_the_area_term(monkeypatch):
+    monkeypatch.setattr(solver, "capacitance", plate_stub(lambda w, h: 2.5e-5 * w + 3e-11 + 1e-11 * math.log(w)))
+    area, error = solver.area_capacitance(0.5 * UM, 1.0 * UM, 3.9)
+    assert area == pytest.approx(2.5e-5, rel=1e-9)
+
+    # Area terms 2.5e-5 times 1.002, 1.001, 1 step evenly: order 0 lies outside
+    # the band, so first order extrapolates to 2.5e-5 (1 - 2e-3)
+    assert error == pytest.approx(2e-3 / (1 - 2e-3), rel=1e-6)
+
+
+@pytest.mark.parametrize("share, grows", [(1.1e-9, True), (0.9e-9, False)])
+def test_area_capacitance_growth_limit(monkeypatch, share, grows):
+    # a w at the widest plate (200 µm at h = 1 µm) is share of C there
+    widest, offset = 200.0 * UM, 1e-10
+    slope = share * offset / ((1 - share) * widest)
+    monkeypatch.setattr(solver, "capacitance", plate_stub(lambda w, h: slope * w + offset))
+    if grows:
+        assert solver.area_capacitance(0.5 * UM, 1.0 * UM, 3.9)[0] == pytest.approx(slope, rel=1e-3)
+    else:
+        with pytest.raises(SolverAccuracyError, match="does not grow with the width"):
+            solver.area_capacitance(0.5 * UM, 1.0 * UM, 3.9)
+
+
+@pytest.mark.parametrize("line", [
+    lambda w, h: 1e-10,
+    lambda w, h: 1e-9 - 1e-6 * w,
+    lambda w, h: math.nan,
+    lambda w, h: 1e306 if w < 75 * UM else 1e-10,
+], ids=["width-independent", "falling", "nan", "overflow"])
+def test_area_capacitance_refuses_a_garbled_plate(monkeypatch, line):
+    monkeypatch.setattr(solver, "capacitance", plate_stub(line))
+    with pytest.raises(SolverAccuracyError, match="does not grow with the width"):
+        solver.area_capacitance(0.5 * UM, 1.0 * UM, 3.9)
+
+
+def test_plate_bench_names_the_pair(monkeypatch):
+    from ogwire.bench import run
+    from ogwire.bench import stack as bench
+
+    # Only CATOPMET2 (2.8 µm of oxide) loses its width dependence
+    def line(w, h):
+        return 1e-10 if h > 2.0 * UM else EPS0 * 4.1 * w / h + 1e-10
+    monkeypatch.setattr(solver, "capacitance", plate_stub(line))
+    with pytest.raises(SystemExit) as failure:
+        run(bench.figures)
+    assert "bench: SolverAccuracyError: section 2.17 CATOPMET2 (TopMetal2 over TopMetal1)" in str(failure.value.code)
+    assert "does not grow with the width" in str(failure.value.code)
+
+
 # --- Bad input --------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", ["w", "t", "h"])

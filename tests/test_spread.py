@@ -9,9 +9,24 @@ import math
 import pytest
 
 from ogwire import solver, spread, stack
-from ogwire.units import EPS0
+from ogwire.units import EPS0, UM
 
 QUESTIONS = ["ground_plane", "tild1", "topmetal2_cover", "tild0"]
+
+
+# --- Stub solver ------------------------------------------------------------
+
+MESH = (1 + 2e-3, 1 + 1e-3, 1.0)    # stub factors on levels 0, 1, 2
+
+# Equal steps from level to level give an observed order of 0, outside the
+# band, so Richardson takes first order: c (1 - 2e-3) and an estimate of
+# 2e-3 / 0.998 = 0.2004%
+STUB_ERROR_PCT = 100 * 2e-3 / (1 - 2e-3)
+
+
+def _solution(c):
+    return solver.Solution(c=c, error=STUB_ERROR_PCT / 100, values=tuple(c * factor for factor in MESH),
+                           levels=(0, 1, 2), order=math.nan, seconds=0.0)
 
 
 def series_plate(w, t, h, dielectric, box_factor=30.0, limit=0.003):
@@ -22,31 +37,42 @@ def series_plate(w, t, h, dielectric, box_factor=30.0, limit=0.003):
         bottom = top
         if top >= h:
             break
-    c = EPS0 * (w / gap + 2.0)
-    return solver.Solution(c=c, error=1e-4, values=(c, c, c), levels=(0, 1, 2), order=math.nan, seconds=0.0)
-
-
-@pytest.fixture(scope="module")
-def real_rows():
-    return spread.spread_table()
+    return _solution(EPS0 * (w / gap + 2.0))
 
 
 def test_table_with_a_stub_solver(monkeypatch):
     monkeypatch.setattr(solver, "capacitance", series_plate)
-    rows = spread.spread_table()
-    assert [row["question"] for row in rows] == QUESTIONS
-    for row in rows:
-        assert row["spread_pct"] == pytest.approx(100 * (row["process_spec"] / row["itf"] - 1))
-    assert [row["itf_error_pct"] for row in rows[1:]] == pytest.approx([0.01] * 3)
-    # Equal values on every mesh leave the plate's area term no error
-    assert rows[0]["itf_error_pct"] == 0.0
-    json.dumps(rows)
+    table = spread.spread_table()
+    json.dumps(table)
+    rows = {row["question"]: row for row in table}
+    assert list(rows) == QUESTIONS
 
     # The stub's plate is the series plate: 1.438 µm of ITF stack against 1.038 µm
-    ground = rows[0]
+    ground = rows["ground_plane"]
     assert ground["itf"] == pytest.approx(29.665, rel=1e-3)
     assert ground["process_spec"] == pytest.approx(34.959, rel=1e-3)
+    assert ground["spread_pct"] == pytest.approx(17.846, abs=1e-2)
     assert ground["limits"]["name"] == "CAMET1SUB"
+
+    # Metal2 at w = 0.2 µm, gap in µm of vacuum under the line
+    # 0.4 / 3.95 + 0.04 / 6.5 + (h - 0.44) / 4.1 for fox, nitride and oxide
+    # specification h = 1.998  gap 0.48742  C / eps0 = 0.2 / 0.48742 + 2 = 2.41032
+    # ITF           h = 1.958  gap 0.47766  C / eps0 = 0.2 / 0.47766 + 2 = 2.41870
+    # spread 2.41032 / 2.41870 - 1 = -0.346%
+    assert rows["tild1"]["spread_pct"] == pytest.approx(-0.346, abs=1e-3)
+
+    # Metal1 at w = 0.16 µm, the same gap
+    # specification h = 1.038  gap 0.25327  C / eps0 = 2.63173
+    # ITF           h = 1.080  gap 0.26352  C / eps0 = 2.60717
+    # spread +0.942%
+    assert rows["tild0"]["spread_pct"] == pytest.approx(0.942, abs=1e-3)
+
+    # The stub reads no dielectric above the line, where the cover lies
+    assert rows["topmetal2_cover"]["spread_pct"] == pytest.approx(0.0, abs=1e-9)
+
+    for row in table:
+        assert row["itf_error_pct"] == pytest.approx(STUB_ERROR_PCT, rel=1e-6)
+        assert row["process_spec_error_pct"] == pytest.approx(STUB_ERROR_PCT, rel=1e-6)
 
 
 def test_spread_sign_both_ways(monkeypatch):
@@ -54,16 +80,56 @@ def test_spread_sign_both_ways(monkeypatch):
     # rising with h gives a positive spread, one falling with h a negative one
     for slope, sign in ((1.0, 1.0), (-1.0, -1.0)):
         def fake(w, t, h, dielectric, box_factor=30.0, limit=0.003, slope=slope):
-            c = EPS0 * (10.0 + slope * h / 1e-6)
-            return solver.Solution(c=c, error=0.0, values=(c, c, c), levels=(0, 1, 2), order=math.nan, seconds=0.0)
+            return _solution(EPS0 * (w / UM + 10.0 + slope * h / UM))
         monkeypatch.setattr(solver, "capacitance", fake)
         row = next(r for r in spread.spread_table() if r["question"] == "tild1")
         assert math.copysign(1.0, row["spread_pct"]) == sign
 
 
+# --- Garbled measures -------------------------------------------------------
+
+def test_width_independent_solver_fails(monkeypatch):
+    monkeypatch.setattr(solver, "capacitance", lambda w, t, h, dielectric, **_: _solution(EPS0 * 10.0))
+    with pytest.raises(stack.StackError) as failure:
+        spread.spread_table()
+    message = str(failure.value)
+    assert message.startswith("ground_plane: Metal1 plate over substrate (CAMET1SUB): ITF reading: ")
+    assert "does not grow with the width" in message
+
+
+@pytest.mark.parametrize("bad", [math.nan, 0.0, -1e-3, math.inf])
+@pytest.mark.parametrize("reading", ["ITF", "specification"])
+def test_garbled_plate_fails(monkeypatch, bad, reading):
+    # Metal1 sits 1.438 µm over the ITF ground plane and 1.038 µm over the specification's
+    def area(t, h, dielectric):
+        garbled = h > 1.2 * UM if reading == "ITF" else h < 1.2 * UM
+        return (bad if garbled else 3.0e-5), 1e-4
+    monkeypatch.setattr(solver, "area_capacitance", area)
+    label = rf"ground_plane: Metal1 plate over substrate \(CAMET1SUB\): {reading} reading gives"
+    with pytest.raises(stack.StackError, match=label):
+        spread.spread_table()
+
+
+def test_nan_line_fails(monkeypatch):
+    # Only the tild1 probe, Metal2 at its 0.2 µm minimum width, gives nan
+    def line(w, t, h, dielectric, **_):
+        return _solution(math.nan) if w == pytest.approx(0.2 * UM) else series_plate(w, t, h, dielectric)
+    monkeypatch.setattr(solver, "capacitance", line)
+    label = r"tild1: Metal2 line, w = 0.2 µm \(minimum width\): ITF reading gives nan aF/µm"
+    with pytest.raises(stack.StackError, match=label):
+        spread.spread_table()
+
+
 def test_unknown_question_fails():
     with pytest.raises(stack.StackError, match="nokit"):
         spread._measure(stack.build_stack(), "nokit")
+
+
+# --- Kit stack --------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def real_rows():
+    return spread.spread_table()
 
 
 def test_real_table(real_rows):

@@ -50,7 +50,12 @@ def figures():
     errors = []
     for pair in stack.plate_pairs(data):
         profile = stack.plate_profile(data, pair["upper"], pair["lower"])
-        area, error = solver.area_capacitance(profile.t, profile.h, profile.slabs)
+        try:
+            area, error = solver.area_capacitance(profile.t, profile.h, profile.slabs)
+        except solver.SolverAccuracyError as failure:
+            raise solver.SolverAccuracyError(
+                f"section 2.17 {pair['name']} ({pair['upper']} over {pair['lower']}): {failure}",
+                failure.solution) from None
         values[plate_key(pair["name"])] = to_af_per_um2(area)
         errors.append(error)
 
