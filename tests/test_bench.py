@@ -13,10 +13,11 @@ import pytest
 
 from ogwire.bench import worst
 
-ROOT = Path(__file__).resolve().parents[1]
-KIT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-ITF  = "libs.tech/parasitics/itf/sg13g2_typ.itf"
-PDF  = "libs.doc/doc/SG13G2_os_process_spec.pdf"
+ROOT  = Path(__file__).resolve().parents[1]
+KIT   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+ITF   = "libs.tech/parasitics/itf/sg13g2_typ.itf"
+PDF   = "libs.doc/doc/SG13G2_os_process_spec.pdf"
+RULES = "libs.doc/doc/SG13G2_os_layout_rules.pdf"
 
 
 # --- Worst of a set ---------------------------------------------------------
@@ -44,10 +45,11 @@ def _kit(tmp_path, itf_text=None, pdf=True):
     itf.parent.mkdir(parents=True)
     if itf_text is not None:
         itf.write_text(itf_text)
+    documents = root / "ihp-sg13g2" / RULES
+    documents.parent.mkdir(parents=True)
+    documents.symlink_to(KIT / RULES)
     if pdf:
-        target = root / "ihp-sg13g2" / PDF
-        target.parent.mkdir(parents=True)
-        target.symlink_to(KIT / PDF)
+        (root / "ihp-sg13g2" / PDF).symlink_to(KIT / PDF)
     return root
 
 

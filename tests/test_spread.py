@@ -11,7 +11,7 @@ import pytest
 from ogwire import solver, spread, stack
 from ogwire.units import EPS0, UM
 
-QUESTIONS = ["ground_plane", "tild1", "topmetal2_cover", "tild0"]
+QUESTIONS = ["ground_plane", "tild1", "topmetal2_cover", "ild0_nitride", "tild0"]
 
 
 # --- Stub solver ------------------------------------------------------------
@@ -47,25 +47,30 @@ def test_table_with_a_stub_solver(monkeypatch):
     rows = {row["question"]: row for row in table}
     assert list(rows) == QUESTIONS
 
-    # The stub's plate is the series plate: 1.438 µm of ITF stack against 1.038 µm
+    # The stub's plate is the series plate under Metal1, in µm of vacuum
+    # 0.4 / 3.95 + 0.05 / 6.5 + 0.59 / 4.1 = 0.25286 for field oxide,
+    # ILD0 nitride and oxide, plus 0.4 / 8.85 of trench in the ITF reading
     ground = rows["ground_plane"]
-    assert ground["itf"] == pytest.approx(29.665, rel=1e-3)
-    assert ground["process_spec"] == pytest.approx(34.959, rel=1e-3)
-    assert ground["spread_pct"] == pytest.approx(17.846, abs=1e-2)
+    assert ground["itf"] == pytest.approx(29.706, rel=1e-3)
+    assert ground["process_spec"] == pytest.approx(35.016, rel=1e-3)
+    assert ground["spread_pct"] == pytest.approx(17.875, abs=1e-2)
     assert ground["limits"]["name"] == "CAMET1SUB"
 
-    # Metal2 at w = 0.2 µm, gap in µm of vacuum under the line
-    # 0.4 / 3.95 + 0.04 / 6.5 + (h - 0.44) / 4.1 for fox, nitride and oxide
-    # specification h = 1.998  gap 0.48742  C / eps0 = 0.2 / 0.48742 + 2 = 2.41032
-    # ITF           h = 1.958  gap 0.47766  C / eps0 = 0.2 / 0.47766 + 2 = 2.41870
-    # spread 2.41032 / 2.41870 - 1 = -0.346%
-    assert rows["tild1"]["spread_pct"] == pytest.approx(-0.346, abs=1e-3)
+    # Metal2 at w = 0.2 µm, gap 0.4 / 3.95 + 0.05 / 6.5 + (h - 0.45) / 4.1
+    # specification h = 2.000  gap 0.48701  C / eps0 = 0.2 / 0.48701 + 2 = 2.41067
+    # ITF           h = 1.960  gap 0.47725  C / eps0 = 0.2 / 0.47725 + 2 = 2.41907
+    # spread 2.41067 / 2.41907 - 1 = -0.347%
+    assert rows["tild1"]["spread_pct"] == pytest.approx(-0.347, abs=1e-3)
 
     # Metal1 at w = 0.16 µm, the same gap
-    # specification h = 1.038  gap 0.25327  C / eps0 = 2.63173
-    # ITF           h = 1.080  gap 0.26352  C / eps0 = 2.60717
-    # spread +0.942%
-    assert rows["tild0"]["spread_pct"] == pytest.approx(0.942, abs=1e-3)
+    # specification h = 1.040  gap 0.25286  C / eps0 = 2.63276
+    # ITF           h = 1.082  gap 0.26310  C / eps0 = 2.60812
+    # spread +0.945%
+    assert rows["tild0"]["spread_pct"] == pytest.approx(0.945, abs=1e-3)
+
+    # Metal1 again, 50 nm of nitride under 590 nm of oxide, or 40 under 600
+    # gap 0.25286 against 0.25376, C / eps0 2.63276 against 2.63051: +0.085%
+    assert rows["ild0_nitride"]["spread_pct"] == pytest.approx(0.085, abs=1e-3)
 
     # The stub reads no dielectric above the line, where the cover lies
     assert rows["topmetal2_cover"]["spread_pct"] == pytest.approx(0.0, abs=1e-9)
@@ -100,7 +105,7 @@ def test_width_independent_solver_fails(monkeypatch):
 @pytest.mark.parametrize("bad", [math.nan, 0.0, -1e-3, math.inf])
 @pytest.mark.parametrize("reading", ["ITF", "specification"])
 def test_garbled_plate_fails(monkeypatch, bad, reading):
-    # Metal1 sits 1.438 µm over the ITF ground plane and 1.038 µm over the specification's
+    # Metal1 sits 1.44 µm over the ITF ground plane and 1.04 µm over the specification's
     def area(t, h, dielectric):
         garbled = h > 1.2 * UM if reading == "ITF" else h < 1.2 * UM
         return (bad if garbled else 3.0e-5), 1e-4
