@@ -11,7 +11,6 @@ from pathlib import Path
 from ogwire import formulas, solver, stack
 from ogwire.bench import formulas as formula_bench
 from ogwire.bench import solver as solver_bench
-from ogwire.bench import stack as stack_bench
 from ogwire.revision import commit
 from ogwire.units import EPS0, to_af_per_um, to_af_per_um2
 
@@ -55,15 +54,19 @@ def solver_section():
 
 def plate_section():
     data = stack.build_stack()
-    figures = stack_bench.figures()
-    rows = []
+    rows, area_errors, line_errors = [], [], []
     for pair in stack.plate_pairs(data):
-        value = figures[stack_bench.plate_key(pair["name"])]
-        rows.append((pair["name"], f"{pair['upper']} over {pair['lower']}", f"{value:.2f}",
+        profile = stack.plate_profile(data, pair["upper"], pair["lower"])
+        plate = solver.area_capacitance(profile.t, profile.h, profile.slabs)
+        area_errors.append(plate.error)
+        line_errors.append(plate.line_error)
+        rows.append((pair["name"], f"{pair['upper']} over {pair['lower']}", f"{to_af_per_um2(plate.area):.2f}",
                      f"{pair['min']:g}", f"{pair['target']:g}", f"{pair['max']:g}"))
     return ("The solver's wide-line area capacitance of each pair of SG13G2 Process Specification "
             "section 2.17 lies against that table's minimum and maximum as below (aF/µm²). "
-            f"The worst Richardson estimate over these solves is {figures['plate_richardson_max_pct']:.2g}%.\n\n"
+            "Each value is the area term of a fit over three line widths. The worst Richardson "
+            f"estimate of that area term is {100 * max(area_errors):.2g}%, and the worst over the "
+            f"line solves it is fitted to is {100 * max(line_errors):.2g}%.\n\n"
             + table(("Parameter", "Pair", "Solver", "Min", "Target", "Max"), rows))
 
 
@@ -81,7 +84,7 @@ def corrections_section():
     widths = [50 * profile.h, 100 * profile.h]
     values = [solver.capacitance(w, profile.t, profile.h, profile.slabs).c for w in widths]
     slope = (values[1] - values[0]) / (widths[1] - widths[0])
-    fitted, _ = solver.area_capacitance(profile.t, profile.h, profile.slabs)
+    fitted = solver.area_capacitance(profile.t, profile.h, profile.slabs).area
 
     rows = [("C - eps w/h, w/h = 500 to 1000 (t = 0.1 h)", f"{rise / raw[0]:+.2%}",
              f"rise {rise / EPS0:.3f} eps against (2/pi) ln 2 = {predicted / EPS0:.3f} eps"),

@@ -9,6 +9,7 @@ import numbers
 import time
 from collections.abc import Sequence
 from dataclasses import dataclass
+from typing import NamedTuple
 
 import numpy as np
 import scipy.sparse as sparse
@@ -336,8 +337,14 @@ def _area_term(widths, values):
     return float(np.linalg.solve(system, np.array(values, dtype=float))[0])
 
 
-def area_capacitance(t: float, h: float, dielectric: Dielectric) -> tuple[float, float]:
-    """Area capacitance (F/m²) of a wide line at height h, and its Richardson estimate."""
+class Plate(NamedTuple):
+    area:       float    # F/m², area term on the finest mesh
+    error:      float    # Richardson estimate of the area term
+    line_error: float    # worst Richardson estimate of the line solves
+
+
+def area_capacitance(t: float, h: float, dielectric: Dielectric) -> Plate:
+    """Area capacitance (F/m²) of a wide line at height h, with its Richardson estimates."""
     widths = [factor * h for factor in PLATE_WIDTHS]
     solutions = [capacitance(w, t, h, dielectric) for w in widths]
     levels = sorted(set().union(*(s.levels for s in solutions)))
@@ -357,4 +364,4 @@ def area_capacitance(t: float, h: float, dielectric: Dielectric) -> tuple[float,
                 f"on level {mesh}: area term {area:.3g} F/m² from C = {widest:.6g} F/m at w = {widths[-1]:.4g} m")
         areas.append(area)
     _, error, _ = richardson(areas[-3:])
-    return areas[-1], error
+    return Plate(areas[-1], error, max(s.error for s in solutions))

@@ -20,7 +20,7 @@ def _plate_measure(data):
 
     def measure(resolved):
         profile = stack.plate_profile(resolved, layer, stack.SUBSTRATE)
-        area, error = solver.area_capacitance(profile.t, profile.h, profile.slabs)
+        area, error, _ = solver.area_capacitance(profile.t, profile.h, profile.slabs)
         return to_af_per_um2(area), error
 
     return f"{layer} plate over {stack.SUBSTRATE} ({limits['name']})", "aF/µm²", measure, limits

@@ -282,12 +282,24 @@ def plate_stub(line):
 
 def test_area_capacitance_keeps_the_area_term(monkeypatch):
     monkeypatch.setattr(solver, "capacitance", plate_stub(lambda w, h: 2.5e-5 * w + 3e-11 + 1e-11 * math.log(w)))
-    area, error = solver.area_capacitance(0.5 * UM, 1.0 * UM, 3.9)
+    area, error, line_error = solver.area_capacitance(0.5 * UM, 1.0 * UM, 3.9)
     assert area == pytest.approx(2.5e-5, rel=1e-9)
+    assert line_error == 2e-3 / (1 - 2e-3)
 
     # Area terms 2.5e-5 times 1.002, 1.001, 1 step evenly: order 0 lies outside
     # the band, so first order extrapolates to 2.5e-5 (1 - 2e-3)
     assert error == pytest.approx(2e-3 / (1 - 2e-3), rel=1e-6)
+
+
+@pytest.mark.parametrize("errors", [(1e-4, 3e-4, 2e-4), (3e-4, 2e-4, 1e-4)])
+def test_area_capacitance_takes_the_worst_line_estimate(monkeypatch, errors):
+    def capacitance(w, t, h, dielectric, box_factor=30.0, limit=0.003):
+        c = 2.5e-5 * w + 3e-11
+        return solver.Solution(c=c, error=errors[round(math.log2(w / (50 * h)))],
+                               values=tuple(c * factor for factor in PLATE_MESH),
+                               levels=(0, 1, 2), order=math.nan, seconds=0.0)
+    monkeypatch.setattr(solver, "capacitance", capacitance)
+    assert solver.area_capacitance(0.5 * UM, 1.0 * UM, 3.9).line_error == 3e-4
 
 
 @pytest.mark.parametrize("share, grows", [(1.1e-9, True), (0.9e-9, False)])

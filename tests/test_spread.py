@@ -108,7 +108,7 @@ def test_garbled_plate_fails(monkeypatch, bad, reading):
     # Metal1 sits 1.44 µm over the ITF ground plane and 1.04 µm over the specification's
     def area(t, h, dielectric):
         garbled = h > 1.2 * UM if reading == "ITF" else h < 1.2 * UM
-        return (bad if garbled else 3.0e-5), 1e-4
+        return solver.Plate(bad if garbled else 3.0e-5, 1e-4, 1e-4)
     monkeypatch.setattr(solver, "area_capacitance", area)
     label = rf"ground_plane: Metal1 plate over substrate \(CAMET1SUB\): {reading} reading gives"
     with pytest.raises(stack.StackError, match=label):

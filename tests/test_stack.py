@@ -263,7 +263,7 @@ def test_plate_metal2_over_metal1_by_hand(rule):
     assert profile.slabs[0][0] >= profile.h and profile.slabs[0][1] == 4.1
     assert profile.slabs[-1] == (math.inf, 1.0)
 
-    area, error = solver.area_capacitance(profile.t, profile.h, profile.slabs)
+    area, error, _ = solver.area_capacitance(profile.t, profile.h, profile.slabs)
     # The three-width fit reads 0.08% under the series plate, where a slope
     # between two widths reads 0.30% over it
     assert area == pytest.approx(EPS0 * 4.1 / (0.54 * UM), rel=0.0015)

@@ -20,7 +20,7 @@ def figures():
     for pair in stack.plate_pairs(data):
         profile = stack.plate_profile(data, pair["upper"], pair["lower"])
         try:
-            area, error = solver.area_capacitance(profile.t, profile.h, profile.slabs)
+            area, error, _ = solver.area_capacitance(profile.t, profile.h, profile.slabs)
         except solver.SolverAccuracyError as failure:
             raise solver.SolverAccuracyError(
                 f"section 2.17 {pair['name']} ({pair['upper']} over {pair['lower']}): {failure}",
