@@ -131,6 +131,14 @@ def main(argv=None):
     except ValueError as error:
         print(f"ogwire {args.command}: {error}", file=sys.stderr)
         return 2
+    except RuntimeError as error:
+        # Import the solver late. It pulls in scipy, which the other commands do without.
+        from ogwire.solver import SolverAccuracyError
+
+        if not isinstance(error, SolverAccuracyError):
+            raise
+        print(f"ogwire {args.command}: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ class UndefinedGeometry(FormulaError):
 
 def _ratios(w, t, h, er):
     for name, value in (("w", w), ("t", t), ("h", h)):
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise FormulaError(f"{name} = {value!r} m is not a finite number")
         if value <= 0:
             raise FormulaError(f"{name} = {value!r} m must be positive")

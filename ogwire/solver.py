@@ -23,6 +23,7 @@ FIRST_STEP     = 0.02    # finest step at level 0, fraction of min(w, t, h)
 GROWTH         = 0.2     # step growth per unit distance at level 0
 ORDER_BAND     = (0.5, 4.0)
 FALLBACK_ORDER = 1.0
+NO_CHANGE      = 1e-12   # spread of three meshes taken as no change, fraction of the finest
 
 
 class GeometryError(ValueError):
@@ -30,7 +31,7 @@ class GeometryError(ValueError):
 
 
 class SolverAccuracyError(RuntimeError):
-    """The Richardson estimate stayed above the limit after refinement."""
+    """A mesh value or Richardson estimate unfit for use, or one above the limit after refinement."""
 
     def __init__(self, message, solution=None):
         super().__init__(message)
@@ -104,11 +105,21 @@ def _slabs(dielectric):
 def richardson(values, ratio: float = REFINEMENT) -> tuple[float, float, float]:
     """Extrapolate three values on meshes refined by ratio; (value, error, order)."""
     coarse, middle, fine = (float(value) for value in values[-3:])
+    for value in (coarse, middle, fine):
+        if not math.isfinite(value) or value <= 0:
+            raise SolverAccuracyError(
+                f"Richardson values {values[-3:]!r} include {value!r}, not finite and above zero")
+
+    # Refuse meshes that agree to round-off. A real discretisation always
+    # moves between meshes, so no change means a dead solve.
+    spread = max(coarse, middle, fine) - min(coarse, middle, fine)
+    if spread <= NO_CHANGE * fine:
+        raise SolverAccuracyError(
+            f"no change between meshes in {values[-3:]!r}: spread {spread!r} "
+            f"within {NO_CHANGE:g} of the finest value")
+
     first = middle - coarse
     second = fine - middle
-    if first == 0.0 and second == 0.0:
-        return fine, 0.0, math.nan
-
     order = math.nan
     if first * second > 0.0:
         observed = math.log(first / second) / math.log(ratio)
@@ -119,7 +130,10 @@ def richardson(values, ratio: float = REFINEMENT) -> tuple[float, float, float]:
     # order is implausible; that overstates the error of a second-order scheme.
     used = order if math.isfinite(order) else FALLBACK_ORDER
     extrapolated = fine + second / (ratio ** used - 1.0)
-    error = abs(fine - extrapolated) / abs(extrapolated)
+    if not math.isfinite(extrapolated) or extrapolated <= 0:
+        raise SolverAccuracyError(
+            f"Richardson values {values[-3:]!r}: extrapolation {extrapolated!r} is not finite and above zero")
+    error = abs(fine - extrapolated) / extrapolated
     return extrapolated, error, order
 
 
@@ -285,7 +299,20 @@ def _solve_mesh(mesh):
 def solve(w: float, t: float, h: float, dielectric: Dielectric = 1.0, level: int = 1,
           box_factor: float = 30.0) -> float:
     """Capacitance per unit length (F/m) of the line at 1 V on one mesh level."""
-    return _solve_mesh(build_mesh(w, t, h, dielectric, level, box_factor))
+    value = _solve_mesh(build_mesh(w, t, h, dielectric, level, box_factor))
+    if not math.isfinite(value) or value <= 0:
+        raise SolverAccuracyError(
+            f"w={w!r} t={t!r} h={h!r} level {level}: mesh value {value!r} F/m is not finite and above zero")
+    return value
+
+
+def _estimate(values, w, t, h, levels):
+    _, error, order = richardson(values)
+    if not math.isfinite(error) or error <= 0:
+        raise SolverAccuracyError(
+            f"w={w!r} t={t!r} h={h!r}: Richardson estimate {error!r} on levels {levels[-3:]} "
+            "is not finite and above zero")
+    return error, order
 
 
 def capacitance(w: float, t: float, h: float, dielectric: Dielectric = 1.0, box_factor: float = 30.0,
@@ -300,12 +327,12 @@ def capacitance(w: float, t: float, h: float, dielectric: Dielectric = 1.0, box_
     start = time.perf_counter()
     levels = [0, 1, 2]
     values = [solve(w, t, h, dielectric, level, box_factor) for level in levels]
-    _, error, order = richardson(values)
+    error, order = _estimate(values, w, t, h, levels)
 
     if error > limit:
         levels.append(3)
         values.append(solve(w, t, h, dielectric, 3, box_factor))
-        _, error, order = richardson(values)
+        error, order = _estimate(values, w, t, h, levels)
 
     solution = Solution(
         c=values[-1],

@@ -157,6 +157,9 @@ def test_evaluate_without_a_stated_range(name):
     (1e-6,      1e-6,  1e-6,  "3.9"),
     (1e-6,      1e-6,  1e-6,  0.999),
     (1e-6,      1e-6,  1e-6,  True),
+    (True,      1e-6,  1e-6,  3.9),
+    (1e-6,      True,  1e-6,  3.9),
+    (1e-6,      1e-6,  True,  3.9),
 ])
 def test_bad_geometry_fails(w, t, h, er):
     with pytest.raises(formulas.FormulaError):

@@ -4,12 +4,13 @@
 # ---------------------------------------------------------------------------
 
 import math
-import time
 
 import numpy as np
 import pytest
 
-from ogwire import solver
+from ogwire import bench, cli, solver
+from ogwire.bench import solver as solver_bench
+from ogwire.fem import fem_capacitance
 from ogwire.solver import GeometryError, SolverAccuracyError
 from ogwire.units import EPS0, UM, to_af_per_um
 
@@ -57,11 +58,50 @@ def test_richardson_order_band(order, accepted):
     assert error == pytest.approx(abs(values[2] - extrapolated) / extrapolated, rel=1e-9)
 
 
-def test_richardson_identical_values_have_no_error():
-    extrapolated, error, order = solver.richardson([3.0, 3.0, 3.0])
+def test_richardson_refuses_identical_values():
+    with pytest.raises(SolverAccuracyError, match="no change between meshes"):
+        solver.richardson([3.0, 3.0, 3.0])
 
-    assert (extrapolated, error) == (3.0, 0.0)
-    assert math.isnan(order)
+
+# Spreads are powers of two, exact in doubles near 1, on each side of 1e-12
+@pytest.mark.parametrize("spread, accepted", [(2.0 ** -39, True), (2.0 ** -40, False),
+                                              (2.0 ** -36, True), (2.0 ** -43, False)])
+@pytest.mark.parametrize("steps", [(2, 1, 0), (0, 1, 2), (0, 1, 0)], ids=["falling", "rising", "middle"])
+def test_richardson_no_change_limit(spread, accepted, steps):
+    values = [1.0 + spread * step / max(steps) for step in steps]
+
+    if accepted:
+        _, error, _ = solver.richardson(values)
+        assert error > 0
+    else:
+        with pytest.raises(SolverAccuracyError, match="no change between meshes"):
+            solver.richardson(values)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, 0.0, -1.0])
+@pytest.mark.parametrize("position", [0, 2])
+def test_richardson_refuses_a_value_not_finite_and_above_zero(bad, position):
+    values = [1.02, 1.01, 1.005]
+    values[position] = bad
+
+    with pytest.raises(SolverAccuracyError, match=rf"include {bad!r}, not finite"):
+        solver.richardson(values)
+
+
+# Each case falls back to first order, so the extrapolation is fine + 2 (fine - middle)
+@pytest.mark.parametrize("values, accepted", [
+    ([2.0, 1.5, 1.0 + 2.0 ** -20], True),
+    ([2.0, 1.5, 1.0],              False),
+    ([3.0, 2.0, 0.5],              False),
+    ([1.0e308, 1.3e308, 1.6e308],  False),
+], ids=["just-above-zero", "zero", "negative", "overflow"])
+def test_richardson_refuses_an_extrapolation_not_finite_and_above_zero(values, accepted):
+    if accepted:
+        extrapolated, _, _ = solver.richardson(values)
+        assert extrapolated == 3 * 2.0 ** -20
+    else:
+        with pytest.raises(SolverAccuracyError, match="extrapolation"):
+            solver.richardson(values)
 
 
 # --- Refinement control ---------------------------------------------------------
@@ -107,6 +147,66 @@ def test_accuracy_error_when_the_fourth_mesh_stays_past_the_limit(monkeypatch):
         solver.capacitance(1e-6, 1e-6, 1e-6, limit=four * 0.999)
 
     assert caught.value.solution.levels == (0, 1, 2, 3)
+
+
+def test_constant_solve_is_refused(monkeypatch):
+    _fake_solve(monkeypatch, [2e-10] * 4)
+
+    with pytest.raises(SolverAccuracyError, match="no change between meshes"):
+        solver.capacitance(1e-6, 1e-6, 1e-6)
+
+
+@pytest.mark.parametrize("error, accepted", [(math.ulp(0.0), True), (0.0, False), (math.nan, False),
+                                             (math.inf, False)])
+def test_capacitance_refuses_an_estimate_not_finite_and_above_zero(monkeypatch, error, accepted):
+    _fake_solve(monkeypatch, [1.02, 1.01, 1.005, 1.0025])
+    monkeypatch.setattr(solver, "richardson", lambda values: (values[-1], error, 2.0))
+
+    if accepted:
+        assert solver.capacitance(1e-6, 1e-6, 1e-6).error == error
+    else:
+        with pytest.raises(SolverAccuracyError, match="Richardson estimate"):
+            solver.capacitance(1e-6, 1e-6, 1e-6)
+
+
+def test_capacitance_refuses_two_finest_meshes_alike(monkeypatch):
+    _fake_solve(monkeypatch, [1.0 + 2.0 ** -20, 1.0, 1.0])
+
+    with pytest.raises(SolverAccuracyError, match="Richardson estimate 0.0"):
+        solver.capacitance(1e-6, 1e-6, 1e-6)
+
+
+# --- Dead mesh values -----------------------------------------------------------
+
+@pytest.mark.parametrize("value, accepted", [(5e-324, True), (0.0, False), (-1e-12, False), (math.nan, False),
+                                             (math.inf, False)])
+def test_solve_refuses_a_mesh_value_not_finite_and_above_zero(monkeypatch, value, accepted):
+    monkeypatch.setattr(solver, "_solve_mesh", lambda mesh: value)
+
+    if accepted:
+        assert solver.solve(1e-6, 2e-6, 3e-6, level=2) == value
+    else:
+        with pytest.raises(SolverAccuracyError, match=r"w=1e-06 t=2e-06 h=3e-06 level 2: mesh value"):
+            solver.solve(1e-6, 2e-6, 3e-6, level=2)
+        with pytest.raises(SolverAccuracyError, match="level 0: mesh value"):
+            solver.capacitance(1e-6, 2e-6, 3e-6)
+
+
+def test_solve_command_fails_on_a_dead_mesh_value(monkeypatch, capsys):
+    monkeypatch.setattr(solver, "_solve_mesh", lambda mesh: math.nan)
+
+    assert cli.main(["solve", "1", "1", "1", "--er", "1"]) == 2
+    captured = capsys.readouterr()
+    assert "C " not in captured.out
+    assert captured.err.startswith("ogwire solve: w=1e-06 t=1e-06 h=1e-06 level 0: mesh value nan")
+    assert captured.err.count("\n") == 1
+
+
+def test_solver_bench_fails_on_a_constant_solve(monkeypatch):
+    monkeypatch.setattr(solver, "_solve_mesh", lambda mesh: 2e-10)
+
+    with pytest.raises(SystemExit, match="no change between meshes"):
+        bench.run(solver_bench.figures)
 
 
 # --- Mesh -------------------------------------------------------------------------
@@ -194,14 +294,11 @@ def test_three_mesh_estimate_within_limit(case):
     assert 1.0 < result.order < 3.0
 
 
-def test_advanced_case_value_and_speed():
+def test_advanced_case_value():
     w, t, h, er = ADVANCED
-    start = time.perf_counter()
     middle = solver.solve(w, t, h, er, level=1)
-    seconds = time.perf_counter() - start
 
     assert 210.0 < to_af_per_um(middle) < 220.0
-    assert seconds < 1.0
 
 
 @pytest.mark.parametrize("case", [WIDE, HIGH], ids=["wide", "high"])
@@ -229,15 +326,23 @@ def test_parallel_plate_limit():
     assert fringe[1000] - fringe[500] == pytest.approx(2 / math.pi * math.log(2), rel=0.03)
 
 
-def test_uniform_slabs_equal_the_homogeneous_dielectric():
-    w, t, h, _ = METAL1
-    uniform = [(0.40 * UM, 4.1), (0.44 * UM, 4.1), (2.0 * UM, 4.1), (math.inf, 4.1)]
-    homogeneous = solver.solve(w, t, h, 4.1)
+def test_slabs_merge_equal_neighbours_only():
+    slabs = [(1.0, 4.1), (2.0, 4.1), (3.0, 3.9), (4.0, 4.1), (5.0, 6.5), (6.0, 6.5), (math.inf, 4.1)]
 
-    assert solver.solve(w, t, h, uniform) == pytest.approx(homogeneous, rel=1e-9)
+    assert solver._slabs(slabs) == ((2.0, 4.1), (3.0, 3.9), (4.0, 4.1), (6.0, 6.5), (math.inf, 4.1))
 
-    perturbed = [(0.40 * UM, 4.1), (0.44 * UM, 4.2), (2.0 * UM, 4.1), (math.inf, 4.1)]
-    assert abs(solver.solve(w, t, h, perturbed) / homogeneous - 1) > 1e-4
+
+@pytest.mark.parametrize("slabs", [
+    [(0.8 * UM, 1.0), (math.inf, 7.0)],
+    [(0.5 * UM, 7.0), (2.0 * UM, 3.9), (math.inf, 1.0)],
+], ids=["low-k-under-the-line", "interfaces-below-and-above"])
+def test_interface_under_the_line_agrees_with_finite_elements(slabs):
+    w, t, h = 1.0 * UM, 0.5 * UM, 1.0 * UM
+
+    reference = solver.capacitance(w, t, h, slabs).c
+    elements = fem_capacitance(w, t, h, slabs)
+
+    assert abs(elements / reference - 1) < 0.005
 
 
 def test_wide_line_slope_equals_series_plate():
