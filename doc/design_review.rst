@@ -10,7 +10,7 @@ ogwire design review
 1. Findings
 ===========
 
-Each finding below gives the case that fails, its severity, the fix or the reason for none, and the test, run or pending row that covers it. Severity is *high* where a wrong model would pass a gate, *medium* where a gate would fail or prove nothing in normal operation, and *low* otherwise. Where the part is not built yet, the pending row that stands for it is named.
+Each finding below gives the case that fails, its severity, the fix or the reason for none, and the test, run or pending row that covers it. Severity is *high* where a wrong model would pass a gate, *medium* where a gate would fail or prove nothing in normal operation, and *low* otherwise. Where the part is not built yet, the pending row that stands for it is named, and the fix says what the design will do. A figure that no committed run has made yet is marked as an estimate from the exploratory runs of the design.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - The planted faults "w and t exchanged" and "sidewall term dropped" slip through a fit that refits around them, or a SPEF check that evaluates the same patched function.
      - high
      - The formula value of van der Meijs and Fokkema at the advanced case is a gated row held to a hand value (the dropped term moves it by -22.6%). The held-out error reads the writers' own coefficient file.
-     - row ``van_der_meijs_fokkema_advanced``, fault ``sidewall_dropped.patch``, ``test_sidewall_term_carries_a_fifth_of_the_advanced_case``; pending ``unbuilt:fault:width_thickness_exchanged``
+     - row ``van_der_meijs_fokkema_advanced``, fault ``sidewall_dropped.patch``, ``test_sidewall_term_by_hand``; pending ``unbuilt:fault:width_thickness_exchanged``
    * - R3
      - The emitter follower as first drawn exceeds the minimum BVCEO and a single emitter's ICMAX, and cannot drive a CMOS receiver.
      - high
@@ -44,17 +44,17 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
    * - R5
      - Resistance from drawn width and at one temperature overstates the top metals' conductance, and TopMetal1's minimum width differs from the rule deck.
      - medium
-     - R and C use W + ΔW from process specification section 2.13, R follows TC1 to each corner's temperature, and TopMetal1's minimum width is 1.64 µm.
-     - pending ``unbuilt:writer:layer_rc_tcl``
+     - R and C will use W + ΔW from process specification section 2.13, and R will follow TC1 to each corner's temperature. Every metal's minimum width and spacing is read from the SG13G2 Layout Rules, so TopMetal1's is 1.64 µm (rule TM1.a), with the ITF's 1.5 µm kept beside it.
+     - ``test_widths_from_the_layout_rules``, ``test_section_213_per_conductor``; pending ``unbuilt:writer:layer_rc_tcl``
    * - R6
-     - A net-arc gate of 5% or 2 ps fails in normal operation, because OpenSTA builds the driver waveform from a shipped Liberty that is 10% to 19% slower than ngspice.
+     - A net-arc gate of 5% or 2 ps fails in normal operation, because OpenSTA builds the driver waveform from a shipped Liberty that is 10% to 19% slower than ngspice (an estimate from exploratory runs; the timed_buf bench will measure it).
      - medium
-     - The whole path is gated at 10%, the net arc and lumped cell delay are recorded, and a wire-model delay row compares two ngspice ladders that differ only in C.
+     - The whole path will be gated at 10%, the net arc and lumped cell delay recorded, and a wire-model delay row will compare two ngspice ladders that differ only in C.
      - pending ``unbuilt:driver:*``
    * - R7
-     - One set_layer_rc value per layer, written at minimum width, is 32% off in C for a 10 µm TopMetal2 line.
+     - One set_layer_rc value per layer, written at minimum width, is 32% off in C for a 10 µm TopMetal2 line (an estimate from exploratory runs; the Tcl header's table will measure it).
      - medium
-     - The write width is a setting per layer, and the Tcl header tabulates the single value's error at four widths.
+     - The write width will be a setting per layer, and the Tcl header will tabulate the single value's error at four widths.
      - pending ``unbuilt:writer:layer_rc_tcl``
    * - R8
      - The first budget undercounted solves, ngspice runs and signoff's re-runs, and sized the pool from the machine rather than the CPUs the process may use.
@@ -72,9 +72,9 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - A gated row holds ``ogw_inv4`` against the kit's sg13g2_inv_4 netlist in ngspice at 2% per edge, and the fault is planted in the NMOS.
      - pending ``unbuilt:fault:inv4_nmos_length_doubled``
    * - R11
-     - With free exponents the fit is not unique, and with q = 1 the w and t exchange moves the 10 µm by 3 µm TopMetal2 net by only -3.6%.
+     - With free exponents the fit is not unique, and with q = 1 the w and t exchange moves the 10 µm by 3 µm TopMetal2 net by only -3.6% (an estimate from exploratory runs; the fit stage will measure it).
      - high
-     - Exponents held at 0.25 and 0.5, a further linear term where a layer misses, and the exchange fault fails the held-out worst error.
+     - Exponents will be held at 0.25 and 0.5, with a further linear term where a layer misses, and the exchange fault will fail the held-out worst error.
      - pending ``unbuilt:fault:width_thickness_exchanged``
    * - R12
      - The held-out gate read the committed coefficients while the writers read fresh ones, so drift could reach the written files unseen.
@@ -100,9 +100,34 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - A plate value taken as the slope between two wide lines (50 and 100 gaps) keeps part of the same logarithmic fringe and reads Metal2 over Metal1 0.30% above the series-plate value.
      - low
      - Three widths (50, 100 and 200 gaps) fitted with an area, a constant and a logarithmic term, which reads 0.08% below it.
-     - ``test_plate_metal2_over_metal1_by_hand``, ``test_area_term_ignores_offset_and_logarithm``; figures in ``runs/method.md``
+     - ``test_plate_metal2_over_metal1_by_hand`` (0.15%, which the two-width slope fails), ``test_area_term_ignores_offset_and_logarithm``; figures in ``runs/method.md``
    * - R17
      - The ITF puts 0.682 µm between Activ and Metal1 where section 2.16 gives TILD0 as 640 nm, a 6.6% disagreement beyond the three known cases.
      - low
      - Solved both ways as a fourth question; the specification reading wins by the readings rule and moves a minimum-width Metal1 line by +1.3%.
      - ``test_questions_found``, ``runs/stack.md``
+   * - R18
+     - A unit test's stub solver ignored w, so the ground-plane plate fit returned pure round-off; on a second host it was exactly 0, the spread table divided by zero and CI was red on a clean clone. The same suite asserted a solve time.
+     - high
+     - Stubs carry the width and mesh dependence that the code under test fits. A plate fit whose area term does not grow with w, or a spread measure that is not finite and positive, raises an error naming the question and the pair. No test asserts elapsed time.
+     - ``test_width_independent_solver_fails``, ``test_garbled_plate_fails``, ``test_area_capacitance_growth_limit``, ``test_plate_bench_names_the_pair``, ``test_spread_sign_both_ways``
+   * - R19
+     - The pending guard kept an empty item (``ogwire:spec:``) as a literal, while signoff reads it as ``*``, so an accuracy row could stand open and the guard pass. Undecodable bytes ended in a traceback.
+     - high
+     - Keys are read by the grammar that ``signoff help`` gives for open items. An empty item is ``*``, an empty name or check is garbled, a variant of the configuration is covered, and a file that is not UTF-8 is a clear error.
+     - ``test_row_read_as_signoff_reads_it_is_caught``, ``test_empty_item_row_fails_on_committed_limits``, ``test_empty_name_or_check_is_garbled``, ``test_undecodable_pending_file_fails``
+   * - R20
+     - The solver's convergence test passed NaN (``error > limit`` is false), and a solver that gave the same C on every mesh read as exact, so both Richardson rows passed.
+     - high
+     - ``solve`` refuses a C that is not finite and positive, ``richardson`` refuses values with no change between meshes and a non-finite extrapolation, and ``capacitance`` refuses an estimate that is not finite and positive.
+     - ``test_solve_refuses_a_mesh_value_not_finite_and_above_zero``, ``test_richardson_refuses_identical_values``, ``test_richardson_no_change_limit``, ``test_constant_solve_is_refused``, ``test_solver_bench_fails_on_a_constant_solve``
+   * - R21
+     - The stack row ``thickness_difference_max_pct`` compared the resolved stack with section 2.16, which set it, so it read about 4e-14 whatever the code did.
+     - medium
+     - The row is removed. The stack's thicknesses and heights are held by tests to values summed from section 2.16 and section 1.1 as read from the document, and the whole stack file to a committed expected copy.
+     - ``test_conductors_by_hand``, ``test_dielectric_tops_by_hand``, ``test_stack_file_as_expected``
+   * - R22
+     - The stack kept the ITF's 40 nm ILD0 nitride where section 1.1 gives 50 nm, and measured TILD0 from the top of Activ (0.398 µm) rather than of the field oxide (0.400 µm), so every metal sat 2 nm low.
+     - low
+     - Activ's top is level with the field oxide (section 1.1, Fig. 1.1.2 stacks ILD0 on it), so TILD0 runs from 0.400 µm. The nitride is 50 nm from section 1.1, solved both ways as the question ``ild0_nitride``, and section 1.1's oxide and nitride must add up to TILD0.
+     - ``test_activ_and_ild0_from_section_11``, ``test_ild0_that_does_not_add_up_to_tild0_fails``, ``test_ild0_nitride_under_the_itf_reading``; ``runs/stack.md``

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from ogwire import formulas
-from ogwire.revision import commit
+from ogwire.revision import command_line, commit
 from ogwire.units import UM, to_af_per_um
 
 BUILD = Path("build")
@@ -29,7 +29,7 @@ def run_stack(args):
     (BUILD / "stack" / "spread.json").write_text(json.dumps(rows, indent=2) + "\n")
     report = spread.format_report(rows, data)
     if args.report:
-        header = (f"# Stack readings\n\nMade by `ogwire stack --report {args.report}` at commit {commit()}. "
+        header = (f"# Stack readings\n\nMade by `{command_line('ogwire', ['stack', '--report', args.report])}` at commit {commit()}. "
                   "Generated file; rerun the command to renew it.\n\n")
         Path(args.report).write_text(header + report)
         print(f"wrote {args.report}")

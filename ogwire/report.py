@@ -11,7 +11,7 @@ from pathlib import Path
 from ogwire import formulas, solver, stack
 from ogwire.bench import formulas as formula_bench
 from ogwire.bench import solver as solver_bench
-from ogwire.revision import commit
+from ogwire.revision import command_line, commit
 from ogwire.units import EPS0, to_af_per_um, to_af_per_um2
 
 MEASURED_AF_PER_UM = 200.0     # the paper's measured 0.2 pF/mm
@@ -127,7 +127,7 @@ def main(argv=None):
                 ("Plate check", plate_section),
                 ("Fringe growth", corrections_section),
                 ("Solve times", timing_section))
-    parts = [f"# Method report\n\nMade by `python -m ogwire.report` at commit {commit()}. "
+    parts = [f"# Method report\n\nMade by `{command_line('ogwire.report', argv)}` at commit {commit()}. "
              "Generated file; rerun the command to renew it."]
     for number, (title, section) in enumerate(sections, 1):
         parts.append(f"## {number}. {title}\n\n{section()}")

@@ -1,9 +1,11 @@
 # ---------------------------------------------------------------------------
 # ogwire/revision.py
-# Commit of the working tree, for report headers
+# Commit and command line, for report headers
 # ---------------------------------------------------------------------------
 
+import shlex
 import subprocess
+import sys
 
 
 def commit():
@@ -15,3 +17,9 @@ def commit():
     except (OSError, subprocess.CalledProcessError):
         return "unknown (no git checkout)"
     return head + (" with uncommitted changes" if dirty else "")
+
+
+def command_line(module, argv=None):
+    """The command as it was given: python -m MODULE and its arguments."""
+    argv = sys.argv[1:] if argv is None else argv
+    return shlex.join(["python", "-m", module, *argv])

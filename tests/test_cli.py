@@ -141,3 +141,10 @@ def test_solve_command_without_a_stack_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(cli, "BUILD", tmp_path)
     assert cli.main(["solve", "0.16", "nom", "nom", "--layer", "Metal1"]) == 2
     assert "stack.json" in capsys.readouterr().err
+
+
+def test_report_header_gives_the_command_line():
+    from ogwire.revision import command_line
+
+    assert command_line("ogwire", ["stack", "--report", "runs/stack.md"]) == "python -m ogwire stack --report runs/stack.md"
+    assert command_line("ogwire.report", ["runs/method report.md"]) == "python -m ogwire.report 'runs/method report.md'"

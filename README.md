@@ -11,14 +11,14 @@ Two commands do all the set-up on a fresh machine.
 | `make models` | creates `.venv` on first use (pinned by `constraints.txt`), then runs every built stage into `build/` |
 | `make check` | `make models`, then pytest, then `signoff run signoff/ogwire.toml` whole |
 
-The kit is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`). The command line is `ogwire STAGE`. Two quick-look tools take lengths in µm.
+The kit is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`): its ITF, the SG13G2 Process Specification and the SG13G2 Layout Rules. The command line is `ogwire STAGE`. Two quick-look tools take lengths in µm.
 
 | Command | Output |
 |---|---|
 | `ogwire stack [--report FILE]` | `build/stack.json`, one record per layer with a citation on every value, and the table of readings on which the kit's files disagree |
 | `ogwire all` | every built stage |
-| `ogwire solve W T H [--er E \| --layer NAME]` | the solver's C in aF/µm and its Richardson error estimate; with `--layer`, T and H may be `nom` |
-| `ogwire formulas W T H --er E` | each formula in aF/µm and whether the geometry lies inside its stated range |
+| `ogwire solve W T H (--er E \| --layer NAME)` | the solver's C in aF/µm and its Richardson error estimate; one of `--er` and `--layer` is required, and with `--layer` T and H may be `nom` |
+| `ogwire formulas W T H --er E` | each formula in aF/µm and whether the geometry lies inside its stated range, or where the formula is not defined there |
 
 The stages `study`, `fit`, `write` and `time` are not built yet; `signoff/pending` lists them.
 
