@@ -1,6 +1,6 @@
 # Method report
 
-Made by `python -m ogwire.report` at commit 61c6ed659bfe with uncommitted changes. Generated file; rerun the command to renew it.
+Made by `python -m ogwire.report runs/method.md` at commit 15585d224d31. Generated file; rerun the command to renew it.
 
 ## 1. Advanced-design-rule case
 
@@ -25,17 +25,17 @@ The solver bench gives the accuracy figures below, each held by a signoff row.
 | fringe_change_pct | 0.1864 |
 | richardson_max_pct | 0.1009 |
 | box_change_max_pct | 0.0323 |
-| fem_difference_max_pct | 0.06644 |
+| fem_difference_max_pct | 0.06654 |
 | thin_strip_difference_pct | 0.1628 |
 
 ## 3. Plate check
 
-The solver's wide-line area capacitance of each pair of SG13G2 Process Specification section 2.17 lies against that table's minimum and maximum as below (aF/µm²). The worst Richardson estimate over these solves is 0.00026%.
+The solver's wide-line area capacitance of each pair of SG13G2 Process Specification section 2.17 lies against that table's minimum and maximum as below (aF/µm²). Each value is the area term of a fit over three line widths. The worst Richardson estimate of that area term is 0.00026%, and the worst over the line solves it is fitted to is 0.0078%.
 
 | Parameter | Pair | Solver | Min | Target | Max |
 |---|---|---|---|---|---|
-| CAMET1ACT | Metal1 over Activ | 58.02 | 49 | 59 | 69 |
-| CAMET1SUB | Metal1 over substrate | 34.95 | 31 | 37 | 43 |
+| CAMET1ACT | Metal1 over Activ | 58.37 | 49 | 59 | 69 |
+| CAMET1SUB | Metal1 over substrate | 35.01 | 31 | 37 | 43 |
 | CAMET1/2 | Metal2 over Metal1 | 67.17 | 54 | 68 | 82 |
 | CAMET2/3 | Metal3 over Metal2 | 67.18 | 54 | 68 | 82 |
 | CAMET3/4 | Metal4 over Metal3 | 67.19 | 54 | 68 | 82 |
@@ -59,5 +59,5 @@ Solve times on this machine, one thread, in the same run, are below (seconds).
 
 | Geometry | Middle mesh | Three meshes |
 |---|---|---|
-| advanced case, er 3.9 | 0.031 | 0.121 |
-| Metal1 minimum width, SG13G2 stack | 0.136 | 0.572 |
+| advanced case, er 3.9 | 0.022 | 0.109 |
+| Metal1 minimum width, SG13G2 stack | 0.141 | 0.528 |
