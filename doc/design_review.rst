@@ -115,7 +115,7 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - The pending guard kept an empty item (``ogwire:spec:``) as a literal, while signoff reads it as ``*``, so an accuracy row could stand open and the guard pass. Undecodable bytes ended in a traceback.
      - high
      - Keys are read by the grammar that ``signoff help`` gives for open items. An empty item is ``*``, an empty name or check is garbled, a variant of the configuration is covered, and a file that is not UTF-8 is a clear error.
-     - ``test_row_read_as_signoff_reads_it_is_caught``, ``test_empty_item_row_fails_on_committed_limits``, ``test_empty_name_or_check_is_garbled``, ``test_undecodable_pending_file_fails``
+     - ``test_accuracy_row_is_caught``, ``test_empty_item_row_fails_on_committed_limits``, ``test_empty_name_or_check_is_garbled``, ``test_undecodable_pending_file_fails``
    * - R20
      - The solver's convergence test passed NaN (``error > limit`` is false), and a solver that gave the same C on every mesh read as exact, so both Richardson rows passed.
      - high

@@ -6,11 +6,8 @@
 import copy
 import functools
 import re
-from collections import Counter
 
-import pypdf
-
-from ogwire.kit import StackError, existing, kit_file
+from ogwire.kit import StackError, existing, kit_file, pdf_pages
 
 RULES_FILE = "libs.doc/doc/SG13G2_os_layout_rules.pdf"
 KIND       = "Layout Rules"               # end of the page header title
@@ -48,7 +45,6 @@ def default_layout_rules():
 
 # --- Document text ----------------------------------------------------------
 
-_TITLE   = re.compile(r"^(?P<title>.+?)\s+(?P<revision>Rev\.\s*\S+)$")
 _HEADING = re.compile(r"^(?P<number>\d+(?:\.\d+)*)\s*(?P<title>[A-Z].*?)\s*$")
 _NUMBER  = re.compile(r"^[-+]?\d+(?:\.\d+)?$")
 
@@ -59,28 +55,16 @@ def _squeezed(text):
 
 def _document(path):
     """(title, revision, lines) of the whole document."""
-    try:
-        reader = pypdf.PdfReader(path)
-        pages = [page.extract_text() or "" for page in reader.pages]
-    except (OSError, pypdf.errors.PyPdfError) as error:
-        raise LayoutRulesError(f"{path}: cannot read the PDF: {error}") from None
-
-    firsts = [page.strip().splitlines()[0].strip() for page in pages if page.strip()]
-    if not firsts:
-        raise LayoutRulesError(f"{path}: no text in the PDF")
-    header, count = Counter(firsts).most_common(1)[0]
-    match = _TITLE.match(header)
-    if count < len(pages) / 2 or not match:
-        raise LayoutRulesError(f"{path}: no page header with a title and revision")
+    header, title, revision, pages = pdf_pages(path, LayoutRulesError)
 
     # pypdf runs the header's words together (SG13G2Layout Rules); a space
     # goes back before each capitalised word that follows a letter or digit.
-    title = re.sub(r"(?<=[a-z0-9])(?=[A-Z][a-z])", " ", match["title"])
+    title = re.sub(r"(?<=[a-z0-9])(?=[A-Z][a-z])", " ", title)
     if not title.endswith(KIND):
         raise LayoutRulesError(f"{path}: page header '{header}' does not name {KIND}")
 
     lines = [line.strip() for page in pages for line in page.splitlines()]
-    return title, match["revision"], lines
+    return title, revision, lines
 
 
 def _section(lines, title, path):

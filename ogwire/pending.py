@@ -74,8 +74,12 @@ def accuracy_rows(limits_path):
         limits = tomllib.loads(read_text(limits_path))
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise PendingError(f"{limits_path}: {error}") from None
-    names = [row["name"] for row in limits.get("spec", [])
-             if row.get("about", "").startswith(ACCURACY)]
+    names = []
+    for number, row in enumerate(limits.get("spec", []), 1):
+        if not isinstance(row.get("name"), str) or not isinstance(row.get("about", ""), str):
+            raise PendingError(f"{limits_path}: [[spec]] row {number} has no name, or an about that is not text")
+        if row.get("about", "").startswith(ACCURACY):
+            names.append(row["name"])
     if not names:
         raise PendingError(f"{limits_path}: no [[spec]] row is marked '{ACCURACY}'")
     return names

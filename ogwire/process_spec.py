@@ -6,11 +6,8 @@
 import copy
 import functools
 import re
-from collections import Counter
 
-import pypdf
-
-from ogwire.kit import StackError, existing, kit_file
+from ogwire.kit import StackError, existing, kit_file, pdf_pages
 
 SPEC_FILE = "libs.doc/doc/SG13G2_os_process_spec.pdf"
 
@@ -30,7 +27,6 @@ _UNIT_TEXT = {"mW": "mΩ", "W": "Ω", "Wcm": "Ωcm"}
 
 _FOOTER  = re.compile(r"^Page \d+ of \d+$")
 _HEADING = re.compile(r"^(?P<number>\d+(?:\.\d+)*)\s+(?P<title>[A-Z][^\n]*?)\s*$")
-_TITLE   = re.compile(r"^(?P<title>.+?)\s+(?P<revision>Rev\.\s*\S+)$")
 _NUMBER  = r"[-+]?\d+(?:\.\d+)?"
 _ROW     = re.compile(
     r"(?<!\S)(?P<names>[A-Z][A-Z0-9/_]{2,}(?:\s+[A-Z][A-Z0-9/_]{2,})*)"
@@ -40,25 +36,13 @@ _ROW     = re.compile(
 
 def _document(path):
     """(title, revision, lines) with page headers and footers removed."""
-    try:
-        reader = pypdf.PdfReader(path)
-        pages = [page.extract_text() or "" for page in reader.pages]
-    except (OSError, pypdf.errors.PyPdfError) as error:
-        raise StackError(f"{path}: cannot read the PDF: {error}") from None
-
-    firsts = [page.strip().splitlines()[0].strip() for page in pages if page.strip()]
-    if not firsts:
-        raise StackError(f"{path}: no text in the PDF")
-    header, count = Counter(firsts).most_common(1)[0]
-    match = _TITLE.match(header)
-    if count < len(pages) / 2 or not match:
-        raise StackError(f"{path}: no page header with a title and revision")
+    header, title, revision, pages = pdf_pages(path)
 
     lines = []
     for page in pages:
         lines += [line for line in page.splitlines()
                   if line.strip() != header and not _FOOTER.match(line.strip())]
-    return match["title"], match["revision"], lines
+    return title, revision, lines
 
 
 def _section(lines, number, path):

@@ -67,20 +67,6 @@ def parse(text):
     return layout_rules._rules(text.splitlines(), "Case", "case.pdf")
 
 
-def without_section(path, heading):
-    reader = pypdf.PdfReader(layout_rules.default_layout_rules())
-    writer = pypdf.PdfWriter()
-    dropped = 0
-    for page in reader.pages:
-        if heading.search(page.extract_text()):
-            dropped += 1
-        else:
-            writer.add_page(page)
-    assert dropped == 1
-    with open(path, "wb") as stream:
-        writer.write(stream)
-
-
 # --- Kit document -----------------------------------------------------------
 
 def test_title_and_revision_come_from_the_page_header(rules):
@@ -118,18 +104,18 @@ def test_reads_are_copies():
 
 # --- Missing and garbled documents ------------------------------------------
 
-def test_rules_without_topmetal1_section_fail(tmp_path):
-    path = tmp_path / "no_522.pdf"
-    without_section(path, re.compile(r"^5\.22\s+TopMetal1$", re.M))
+def test_rules_without_topmetal1_section_fail(tmp_path, without_page):
+    path = without_page(layout_rules.default_layout_rules(), re.compile(r"^5\.22\s+TopMetal1$", re.M),
+                        tmp_path / "no_522.pdf")
     with pytest.raises(LayoutRulesError, match=r"no_522.pdf: section TopMetal1 not found"):
         layout_rules.read_layout_rules(path)
 
 
-def test_changed_file_is_read_again(tmp_path):
+def test_changed_file_is_read_again(tmp_path, without_page):
     path = tmp_path / "rules.pdf"
     shutil.copy(layout_rules.default_layout_rules(), path)
     assert layout_rules.read_layout_rules(path)["metals"]["TopMetal2"]["minimum_width"]["value"] == 2.0
-    without_section(path, re.compile(r"^5\.25\s+TopMetal2$", re.M))
+    without_page(layout_rules.default_layout_rules(), re.compile(r"^5\.25\s+TopMetal2$", re.M), path)
     with pytest.raises(LayoutRulesError, match="section TopMetal2 not found"):
         layout_rules.read_layout_rules(path)
 

@@ -35,15 +35,22 @@ def _listed(tmp_path, limits, text):
     return pending.listed_accuracy_rows(path, limits)
 
 
-@pytest.mark.parametrize("key", [
-    "ogwire:spec:plate_camet1_2",
-    "ogwire:spec:plate_*",
-    "ogwire:spec",
-    "og*:spec:*",
-    "ogwire:spec:plate_camet1_2/schematic",
+@pytest.mark.parametrize("row", [
+    "ogwire:spec:plate_camet1_2  not met yet",
+    "ogwire:spec:plate_*  not met yet",
+    "ogwire:spec  not met yet",
+    "og*:spec:*  not met yet",
+    "ogwire:spec:   plate checks open while the kit is read again",
+    "ogwire:spec:*  plate checks open while the kit is read again",
+    "ogwire:spec:\tplate checks open while the kit is read again",
+    "ogwire-dense:spec:plate_camet1_2  not met yet",
+    "ogwire-*:spec:plate_camet1_2  not met yet",
+    "*dense:spec:plate_camet1_2  not met yet",
+    "ogwire:spec:plate_camet1_2/schematic  not met yet",
+    "ogwire:spec:plate_*/schematic  not met yet",
 ])
-def test_accuracy_row_is_caught(tmp_path, limits, key):
-    assert _listed(tmp_path, limits, f"{key}  not met yet\n")
+def test_accuracy_row_is_caught(tmp_path, limits, row):
+    assert _listed(tmp_path, limits, row + "\n")
 
 
 @pytest.mark.parametrize("key", [
@@ -51,6 +58,10 @@ def test_accuracy_row_is_caught(tmp_path, limits, key):
     "unbuilt:study",
     "ogwire:faults",
     "other:spec:plate_camet1_2",
+    "unbuilt:study:",
+    "unbuilt:driver:sg13g2_buf_4:typ",
+    "ogwire:spec:richardson_max_pct:plate_camet1_2",
+    "ogwired:spec:plate_camet1_2",
 ])
 def test_other_rows_pass(tmp_path, limits, key):
     assert _listed(tmp_path, limits, f"# comment\n\n{key}  not built yet\n") == []
@@ -73,9 +84,14 @@ def test_limits_without_accuracy_rows_fail(tmp_path):
         pending.accuracy_rows(path)
 
 
-def test_garbled_limits_fail(tmp_path):
+@pytest.mark.parametrize("text", [
+    "[[spec]\n",
+    '[[spec]]\nabout = "accuracy gate: the plate check"\n',
+    '[[spec]]\nname = "plate_camet1_2"\nabout = 3\n',
+])
+def test_garbled_limits_fail(tmp_path, text):
     path = tmp_path / "x.limits.toml"
-    path.write_text("[[spec]\n")
+    path.write_text(text)
     with pytest.raises(pending.PendingError):
         pending.accuracy_rows(path)
 
@@ -85,29 +101,6 @@ def test_missing_pending_file_fails(tmp_path, limits):
 
 
 # --- Keys read as signoff reads them ----------------------------------------
-
-@pytest.mark.parametrize("row", [
-    "ogwire:spec:   plate checks open while the kit is read again",
-    "ogwire:spec:*  plate checks open while the kit is read again",
-    "ogwire:spec:\tplate checks open while the kit is read again",
-    "ogwire-dense:spec:plate_camet1_2  not met yet",
-    "ogwire-*:spec:plate_camet1_2  not met yet",
-    "*dense:spec:plate_camet1_2  not met yet",
-    "ogwire:spec:plate_*/schematic  not met yet",
-])
-def test_row_read_as_signoff_reads_it_is_caught(tmp_path, limits, row):
-    assert _listed(tmp_path, limits, row + "\n")
-
-
-@pytest.mark.parametrize("row", [
-    "unbuilt:study:  not built yet",
-    "unbuilt:driver:sg13g2_buf_4:typ  not built yet",
-    "ogwire:spec:richardson_max_pct:plate_camet1_2  not met yet",
-    "ogwired:spec:plate_camet1_2  not met yet",
-])
-def test_row_read_as_signoff_reads_it_passes(tmp_path, limits, row):
-    assert _listed(tmp_path, limits, row + "\n") == []
-
 
 @pytest.mark.parametrize("key", [":spec:x", "ogwire::x", "ogwire:", ":spec"])
 def test_empty_name_or_check_is_garbled(tmp_path, limits, key):

@@ -5,27 +5,15 @@
 
 import re
 
-import pypdf
 import pytest
 
 from ogwire import process_spec
 from ogwire.kit import StackError
 
 
-def test_specification_without_section_217_fails(tmp_path):
-    reader = pypdf.PdfReader(process_spec.default_process_spec())
+def test_specification_without_section_217_fails(tmp_path, without_page):
     heading = re.compile(r"^2\.17\s+[A-Z][^.]*$", re.M)
-    writer = pypdf.PdfWriter()
-    dropped = 0
-    for page in reader.pages:
-        if heading.search(page.extract_text()):
-            dropped += 1
-        else:
-            writer.add_page(page)
-    assert dropped == 1
-    path = tmp_path / "no_217.pdf"
-    with open(path, "wb") as stream:
-        writer.write(stream)
+    path = without_page(process_spec.default_process_spec(), heading, tmp_path / "no_217.pdf")
     with pytest.raises(StackError, match="section 2.17 not found"):
         process_spec.read_process_spec(path)
 
