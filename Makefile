@@ -43,6 +43,7 @@ test: $(PY)
 
 report: models
 	$(PY) -m ogwire stack --report runs/stack.md
+	$(PY) -m ogwire study --report runs/study.md
 	$(PY) -m ogwire.report runs/method.md
 
 clean:

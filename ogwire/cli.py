@@ -37,9 +37,32 @@ def run_stack(args):
         print(report)
 
 
+def run_study(args):
+    from ogwire import study, study_report
+
+    seed = study.SEED if args.seed is None else args.seed
+    count = study.COUNT if args.count is None else args.count
+    result = study.run(seed, count, args.workers)
+    for path in study_report.write(result, BUILD / "study"):
+        print(f"wrote {path}")
+    command = command_line("ogwire", ["study", *(["--seed", str(seed)] if seed != study.SEED else []),
+                                      *(["--count", str(count)] if count != study.COUNT else []),
+                                      *(["--report", args.report] if args.report else [])])
+    header = (f"# Formula study\n\nMade by `{command}` at commit {commit()}, seed {result.seed}, "
+              f"{result.count} sample geometries. Generated file; rerun the command to renew it.")
+    report = study_report.format_report(result, header)
+    if args.report:
+        Path(args.report).write_text(report)
+        print(f"wrote {args.report}")
+    else:
+        print(report)
+
+
 def run_all(args):
     args.report = None
     run_stack(args)
+    args.seed, args.count, args.workers = None, None, None
+    run_study(args)
 
 
 # --- Quick-look tools -------------------------------------------------------
@@ -103,6 +126,13 @@ def parser():
     p.add_argument("--report", help="write the spread report to this file (for runs/)")
     p.set_defaults(run=run_stack)
 
+    p = sub.add_parser("study", help="formulas against the solver over a sample of w/h and t/h")
+    p.add_argument("--seed", type=int, help="sample seed (default: the study's fixed seed)")
+    p.add_argument("--count", type=int, help="sample geometries (default: the study's fixed count)")
+    p.add_argument("--workers", type=int, help="solver processes (default: the CPUs this process may use)")
+    p.add_argument("--report", help="write the study report to this file (for runs/)")
+    p.set_defaults(run=run_study)
+
     p = sub.add_parser("all", help="run every built stage")
     p.set_defaults(run=run_all)
 
@@ -133,9 +163,11 @@ def main(argv=None):
         return 2
     except RuntimeError as error:
         # Import the solver late. It pulls in scipy, which the other commands do without.
+        from ogwire.cache import CacheError
         from ogwire.solver import SolverAccuracyError
+        from ogwire.study import StudyError
 
-        if not isinstance(error, SolverAccuracyError):
+        if not isinstance(error, (SolverAccuracyError, CacheError, StudyError)):
             raise
         print(f"ogwire {args.command}: {error}", file=sys.stderr)
         return 2

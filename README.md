@@ -16,11 +16,12 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`):
 | Command | Output |
 |---|---|
 | `ogwire stack [--report FILE]` | `build/stack.json`, one record per layer with a citation on every value, and the table of readings on which the kit's files disagree |
+| `ogwire study [--seed N] [--count N] [--workers N] [--report FILE]` | the five formulas against the solver over a log-uniform sample of w/h and t/h and a grid along every stated range edge, in one homogeneous dielectric; tables, histograms and bulk results under `build/study/` |
 | `ogwire all` | every built stage |
 | `ogwire solve W T H (--er E \| --layer NAME)` | the solver's C in aF/µm and its Richardson error estimate; one of `--er` and `--layer` is required, and with `--layer` T and H may be `nom` |
 | `ogwire formulas W T H --er E` | each formula in aF/µm and whether the geometry lies inside its stated range, or where the formula is not defined there |
 
-The stages `study`, `fit`, `write` and `time` are not built yet; `signoff/pending` lists them.
+Solver results are cached under `build/cache/`, keyed by the geometry, the dielectric and a hash of the solver's source, so a change to the solver solves again. The study runs one solver process per CPU that it may use. The stages `fit`, `write` and `time` are not built yet; `signoff/pending` lists them.
 
 ## 2. Sign-off
 
@@ -33,7 +34,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`/us
 | `ogwire/` | the package, one module per stage, and `bench/` for the signoff bench commands |
 | `signoff/` | `ogwire.toml`, `ogwire.limits.toml`, `pending` |
 | `tests/` | pytest tests, `cases/` (inputs the project writes), `faults/` (planted test bugs) |
-| `doc/` | `design_review.rst` |
+| `doc/` | `study.rst` (the formula study), `design_review.rst` |
 | `runs/` | short committed reports, each naming the command and commit that made it |
 
 `build/` is never committed.
