@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from ogwire import cache, formulas, stack
+from ogwire.bench.formulas import ADVANCED as PAPER_CASE
 from ogwire.units import UM, to_af_per_um
 
 SEED            = 1981          # sample draw
@@ -28,9 +29,8 @@ EDGE_OFFSET     = 1.01          # ratio of an edge grid point to its boundary
 CROSSING_RATIO  = 1.01          # bracket ratio at which a crossing search stops
 LIMIT           = 0.003         # Richardson estimate allowed after refinement
 
-# The paper's advanced-design-rule case and its measured value
-ADVANCED          = dict(w=2.0 * UM, t=1.3 * UM, h=0.75 * UM)
-MEASURED_ADVANCED = 200.0       # aF/µm, 0.2 pF/mm
+# The paper's advanced-design-rule case, without its dielectric
+ADVANCED = {length: PAPER_CASE[length] for length in ("w", "t", "h")}
 
 BUILD = Path("build")
 
@@ -145,7 +145,8 @@ def _start_worker(counter, runs):
 
 def _solve(index, width, thickness, root):
     start = time.perf_counter()
-    solution, cached = cache.capacitance(width * HEIGHT, thickness * HEIGHT, HEIGHT, PERMITTIVITY, root=root)
+    solution, cached = cache.capacitance(width * HEIGHT, thickness * HEIGHT, HEIGHT, PERMITTIVITY,
+                                         limit=LIMIT, root=root)
     if _worker_folder is not None:
         with open(_worker_folder / "solves.txt", "a") as log:
             log.write(f"{index} w/h={width!r} t/h={thickness!r} C={solution.c!r} estimate={solution.error!r} "
@@ -286,7 +287,7 @@ class Crossing:
     worst:  float     # %, signed, over the edge's grid points
 
 
-def miss_spans(frees, magnitudes, claim):
+def miss_spans(magnitudes, claim):
     """Runs of grid points whose error magnitude exceeds the claim: [(first, last)] indices."""
     spans, start = [], None
     for index, magnitude in enumerate(magnitudes):
@@ -327,7 +328,7 @@ def trace_edges(error_at, edges=EDGES, traced=TRACED, count: int = EDGE_POSITION
         claim = formulas.STATED_RANGES[edge.formula][edge.range].claim_pct
         frees = edge.positions(count)
         errors = error_at(edge, frees)
-        spans = miss_spans(frees, [abs(e) for e in errors], claim)
+        spans = miss_spans([abs(e) for e in errors], claim)
 
         # A span's ends are bisected between grid points; an end at the last
         # grid point stands for the edge's end
@@ -414,11 +415,11 @@ def run(seed: int = SEED, count: int = COUNT, workers: int | None = None, stack_
     crossings = trace_edges(error_at)
 
     def solve_one(w, t, h, er):
-        solution, cached = cache.capacitance(w, t, h, er, root=root)
+        solution, cached = cache.capacitance(w, t, h, er, limit=LIMIT, root=root)
         tally["cached" if cached else "solved"] += 1
         extra.append(solution)
         return solution
 
-    advanced = advanced_case([(PERMITTIVITY, "the reference paper's oxide"), oxide], solve_one)
+    advanced = advanced_case([(PAPER_CASE["er"], "the reference paper's oxide"), oxide], solve_one)
     return Study(seed, count, workers, points, results, errors, claim_rows(points, errors), crossings,
                  advanced, extra, tally, time.perf_counter() - start)

@@ -7,14 +7,10 @@ import csv
 import json
 from pathlib import Path
 
-from ogwire import formulas, study
+from ogwire import formulas
+from ogwire.report import MEASURED_AF_PER_UM, table
+from ogwire.study import CROSSING_RATIO, PERMITTIVITY
 from ogwire.units import to_af_per_um
-
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
 
 
 def _range_label(row):
@@ -86,10 +82,10 @@ def advanced_table(result):
     for case in result.advanced:
         label = f"er = {case['er']:g}"
         rows.append(("solver", label, f"{case['solver'] / 1000:.4f}", "",
-                     f"{case['solver'] / study.MEASURED_ADVANCED - 1:+.1%}"))
+                     f"{case['solver'] / MEASURED_AF_PER_UM - 1:+.1%}"))
         for name, value in case["formulas"].items():
             rows.append((formulas.TITLES[name], label, f"{value / 1000:.4f}",
-                         f"{value / case['solver'] - 1:+.2%}", f"{value / study.MEASURED_ADVANCED - 1:+.1%}"))
+                         f"{value / case['solver'] - 1:+.2%}", f"{value / MEASURED_AF_PER_UM - 1:+.1%}"))
     return table(("Source", "Dielectric", "C (pF/mm)", "Against solver", "Against 0.2 pF/mm"), rows)
 
 
@@ -115,7 +111,7 @@ def format_report(result, header=""):
             ("edge grid geometries", len(result.points) - sample),
             ("geometries solved", len(result.results)),
             ("further solves (crossings, advanced case)", len(result.extra)),
-            ("dielectric", f"homogeneous, er = {study.PERMITTIVITY:g}"),
+            ("dielectric", f"homogeneous, er = {PERMITTIVITY:g}"),
             ("worst Richardson estimate", f"{100 * result.richardson_worst:.4f}%"),
             ("solves taken from the cache", f"{result.tally['cached']} of {sum(result.tally.values())}"),
             ("workers", result.workers),
@@ -130,7 +126,7 @@ def format_report(result, header=""):
         outside_table(result),
         "## 5. Along the range edges",
         ("Each edge is swept just inside its range, and the ends of every missed span are bisected "
-         f"to a bracket of {100 * (study.CROSSING_RATIO - 1):g}%. An end at the sweep's limit stands "
+         f"to a bracket of {100 * (CROSSING_RATIO - 1):g}%. An end at the sweep's limit stands "
          "for the edge's end."),
         crossings_table(result),
         "## 6. Advanced-design-rule case",
