@@ -131,3 +131,18 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - low
      - Activ's top is level with the field oxide (section 1.1, Fig. 1.1.2 stacks ILD0 on it), so TILD0 runs from 0.400 µm. The nitride is 50 nm from section 1.1, solved both ways as the question ``ild0_nitride``, and section 1.1's oxide and nitride must add up to TILD0.
      - ``test_activ_and_ild0_from_section_11``, ``test_ild0_that_does_not_add_up_to_tild0_fails``, ``test_ild0_nitride_under_the_itf_reading``; ``runs/stack.md``
+   * - R23
+     - The edge trace of the formula study looks for a missed claim only at its 12 grid positions per edge, so a missed span narrower than one grid step (a factor of 1.47 in the free ratio on the longest edges) between two held positions goes unseen.
+     - low
+     - None. The claims table takes its worst over every point of the sample and grid, which the trace cannot hide, and the trace bisects every crossing it does see to 1%.
+     - ``test_trace_bisects_each_crossing``; ``doc/study.rst`` section 4
+   * - R24
+     - The solver cache is keyed by the solver's source, not by the numpy and scipy versions, so a package release that moved a solver value would not solve again from a warm cache.
+     - low
+     - None in the key. CI starts from a clean clone with an empty cache, so every gate it runs reads fresh solves.
+     - ``.ci/run`` on a clean clone; ``test_cache_key_covers_each_input``, ``test_cache_key_follows_solver_source``
+   * - R25
+     - The study's medians and shares within a claim are taken over the sample and the edge grid together, so they weigh the edges of the stated ranges more than their share of the space.
+     - low
+     - None. The weighting is stated in the study, and the worst error, which the claims are read against, gains from the grid.
+     - ``doc/study.rst`` section 2
