@@ -6,6 +6,8 @@
 import json
 import math
 import re
+import subprocess
+import sys
 import tomllib
 from collections import Counter
 from pathlib import Path
@@ -332,6 +334,14 @@ def test_pool_keeps_order_and_worker_folders(tmp_path):
     assert folders and set(folders) <= {"worker0", "worker1"}
     logged = sum(len((runs / f / "solves.txt").read_text().splitlines()) for f in folders)
     assert logged == 6
+
+
+def test_pool_size_follows_the_affinity_mask():
+    # Held to one CPU, the study takes one worker whatever the machine's count
+    code = ("import os; from ogwire import study; "
+            "os.sched_setaffinity(0, {min(os.sched_getaffinity(0))}); print(study.workers_available())")
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == "1"
 
 
 def test_failed_solve_fails_naming_the_geometry(tmp_path):
