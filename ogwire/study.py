@@ -170,8 +170,12 @@ def solve_points(points, workers: int, root: Path = cache.CACHE, runs: Path = BU
     _check_count("workers", workers, 1)
     results = [None] * len(points)
     bar = tqdm(total=len(points), desc="solves", unit="geometry", disable=not progress, mininterval=5)
-    counter = multiprocessing.Value("i", 0)
-    with ProcessPoolExecutor(max_workers=min(workers, max(1, len(points))),
+    # Start workers from a fork server, not by forking this process, which
+    # runs the progress bar's monitor thread and may hold a lock at fork time
+    context = multiprocessing.get_context("forkserver")
+    context.set_forkserver_preload(["ogwire.study"])
+    counter = context.Value("i", 0)
+    with ProcessPoolExecutor(max_workers=min(workers, max(1, len(points))), mp_context=context,
                              initializer=_start_worker, initargs=(counter, str(runs))) as pool:
         futures = {pool.submit(_solve, index, p.width, p.thickness, str(root)): p for index, p in enumerate(points)}
         for future in as_completed(futures):
