@@ -1,6 +1,6 @@
 # Formula study
 
-Made by `python -m ogwire study --report runs/study.md` at commit d5ff22dc7660, seed 1981, 400 sample geometries. Generated file; rerun the command to renew it.
+Made by `python -m ogwire study --report runs/study.md` at commit f8df6734884a, seed 1981, 400 sample geometries. Generated file; rerun the command to renew it.
 
 ## 1. Run
 
@@ -15,7 +15,7 @@ Made by `python -m ogwire study --report runs/study.md` at commit d5ff22dc7660, 
 | worst Richardson estimate | 0.0972% |
 | solves taken from the cache | 108 of 827 |
 | workers | 2 |
-| time | 57.4 s |
+| time | 61.6 s |
 
 ## 2. Claims
 
