@@ -350,6 +350,22 @@ def trace_edges(error_at, edges=EDGES, traced=TRACED, count: int = EDGE_POSITION
     return results
 
 
+def edge_errors(known: dict, solve):
+    """error_at for trace_edges: errors known by (w/h, t/h), the rest solved.
+
+    solve(points) -> solver results; each new result joins known.
+    """
+    def error_at(edge, frees):
+        probes = [edge.point(free, +1) for free in frees]
+        fresh = [p for p in probes if (p.width, p.thickness) not in known]
+        if fresh:
+            solved = solve(fresh)
+            check_results(fresh, solved)
+            known.update({(p.width, p.thickness): formula_errors(p, r.c) for p, r in zip(fresh, solved)})
+        return [known[(p.width, p.thickness)][edge.formula] for p in probes]
+    return error_at
+
+
 # --- Advanced case ----------------------------------------------------------
 
 def oxide_permittivity(data: dict) -> tuple[float, str]:
@@ -409,14 +425,14 @@ def run(seed: int = SEED, count: int = COUNT, workers: int | None = None, stack_
     errors = [formula_errors(p, r.c) for p, r in zip(points, results)]
     extra = []
 
-    def error_at(edge, frees):
-        probes = [edge.point(free, +1) for free in frees]
-        solved = solve_points(probes, workers, root, runs, progress=False, tally=tally)
-        check_results(probes, solved)
+    def solve_fresh(fresh):
+        solved = solve_points(fresh, workers, root, runs, progress=False, tally=tally)
         extra.extend(solved)
-        return [formula_errors(p, r.c)[edge.formula] for p, r in zip(probes, solved)]
+        return solved
 
-    crossings = trace_edges(error_at)
+    # The sweeps start on the grid's own inside points, whose errors are known
+    known = {(p.width, p.thickness): e for p, e in zip(points, errors)}
+    crossings = trace_edges(edge_errors(known, solve_fresh))
 
     def solve_one(w, t, h, er):
         solution, cached = cache.capacitance(w, t, h, er, limit=LIMIT, root=root)

@@ -258,6 +258,35 @@ def test_untraced_edges_are_left_out():
     assert all(c.edge.formula != "yuan_trick" for c in traced)
 
 
+def test_edge_errors_solve_only_new_points():
+    edge = SAKURAI_WIDE
+    grid = [edge.point(free, +1) for free in edge.positions()]
+    known = {(p.width, p.thickness): {"sakurai_tamaru": 1.5} for p in grid}
+    asked = []
+
+    def solve(points):
+        asked.extend(points)
+        return [_solution(EPS0 * study.PERMITTIVITY * 1.15 * p.width) for p in points]
+
+    error_at = study.edge_errors(known, solve)
+    assert error_at(edge, edge.positions()) == [1.5] * len(grid)
+    assert asked == []
+
+    # Sakurai and Tamaru against 1.15 w/h alone: 2.80 (t/h)^0.222 over 1.15 w/h
+    errors = error_at(edge, [2.0, edge.positions()[0]])
+    width = 30.0 / study.EDGE_OFFSET
+    assert errors[0] == pytest.approx(100 * 2.80 * 2.0 ** 0.222 / (1.15 * width), rel=1e-9)
+    assert errors[1] == 1.5
+    assert len(asked) == 1 and (asked[0].width, asked[0].thickness) == pytest.approx((width, 2.0))
+    assert error_at(edge, [2.0]) == [errors[0]] and len(asked) == 1
+
+
+def test_edge_errors_fail_on_a_missing_result():
+    error_at = study.edge_errors({}, lambda points: [None for _ in points])
+    with pytest.raises(study.StudyError, match="no solver result"):
+        error_at(SAKURAI_WIDE, [2.0])
+
+
 # --- Solver cache -----------------------------------------------------------
 
 def test_cache_round_trip(tmp_path):
