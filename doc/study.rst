@@ -7,7 +7,7 @@
 ogwire formula study
 =====================
 
-The study measures how far each formula of Line-to-Ground Capacitance Calculation for VLSI: A Comparison (E. Barke) lies from ogwire's field solver, inside and outside the range of validity that its authors state. Every figure below comes from the run of ``python -m ogwire study --report runs/study.md`` at commit f8df6734884a, with an empty solver cache, whose report is ``runs/study.md``.
+The study measures how far each formula of Line-to-Ground Capacitance Calculation for VLSI: A Comparison (E. Barke) lies from ogwire's field solver, inside and outside the range of validity that its authors state. Every figure below comes from the run of ``python -m ogwire study --report runs/study.md`` at commit cac8fea574c1, with an empty solver cache, whose report is ``runs/study.md``.
 
 1. Method
 =========
@@ -118,7 +118,7 @@ The claims table sets each formula's error inside its stated range beside the ac
      - 4.04%
      - 98.7%
 
-The worst Richardson estimate over all 827 solves of the run (the 688 geometries, the crossing searches and the advanced case) is 0.097%, so the solver's own error moves no figure of the table by more than 0.1 of a percentage point.
+The worst Richardson estimate over all 719 solves of the run (the 688 geometries, the crossing searches and the advanced case) is 0.097%, so the solver's own error moves no figure of the table by more than 0.1 of a percentage point.
 
 4. Where the claims break
 =========================
@@ -318,4 +318,4 @@ The study bench re-runs the study from the cache and prints the figures of the r
 10. Run
 =======
 
-The run at the top of this document took 61.6 s with two workers held to two CPUs (``taskset -c 0,1``), for 827 solves. 108 of them were read back from the cache the run itself had filled, since the edge sweeps start from the grid's own points.
+The run at the top of this document took 49.1 s with two workers held to two CPUs (``taskset -c 0,1``), for 719 solves, none of them read from the cache. The edge sweeps start from the errors already found at the grid's inside points and solve only the bisection points.

@@ -1,6 +1,6 @@
 # Formula study
 
-Made by `python -m ogwire study --report runs/study.md` at commit f8df6734884a, seed 1981, 400 sample geometries. Generated file; rerun the command to renew it.
+Made by `python -m ogwire study --report runs/study.md` at commit cac8fea574c1, seed 1981, 400 sample geometries. Generated file; rerun the command to renew it.
 
 ## 1. Run
 
@@ -10,12 +10,12 @@ Made by `python -m ogwire study --report runs/study.md` at commit f8df6734884a, 
 | sample geometries, log-uniform | 400 |
 | edge grid geometries | 288 |
 | geometries solved | 688 |
-| further solves (crossings, advanced case) | 139 |
+| further solves (crossings, advanced case) | 31 |
 | dielectric | homogeneous, er = 3.9 |
 | worst Richardson estimate | 0.0972% |
-| solves taken from the cache | 108 of 827 |
+| solves taken from the cache | 0 of 719 |
 | workers | 2 |
-| time | 61.6 s |
+| time | 49.1 s |
 
 ## 2. Claims
 
