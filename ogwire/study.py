@@ -4,17 +4,14 @@
 # ---------------------------------------------------------------------------
 
 import math
-import multiprocessing
-import os
 import time
 from collections import Counter
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from ogwire import cache, formulas, stack
+from ogwire import cache, formulas, pool, stack
 from ogwire.bench.formulas import ADVANCED as PAPER_CASE
 from ogwire.units import UM, to_af_per_um
 
@@ -27,7 +24,7 @@ PERMITTIVITY    = 3.9
 EDGE_POSITIONS  = 12            # grid points along each edge, on each side
 EDGE_OFFSET     = 1.01          # ratio of an edge grid point to its boundary
 CROSSING_RATIO  = 1.01          # bracket ratio at which a crossing search stops
-LIMIT           = 0.003         # Richardson estimate allowed after refinement
+LIMIT           = pool.LIMIT
 
 # The paper's advanced-design-rule case, without its dielectric
 ADVANCED = {length: PAPER_CASE[length] for length in ("w", "t", "h")}
@@ -131,32 +128,9 @@ def geometries(seed: int = SEED, count: int = COUNT) -> list[Point]:
 
 # --- Solves -----------------------------------------------------------------
 
-_worker_folder = None
-
-
-def _start_worker(counter, runs):
-    global _worker_folder
-    with counter.get_lock():
-        index = counter.value
-        counter.value += 1
-    _worker_folder = Path(runs) / f"worker{index}"
-    _worker_folder.mkdir(parents=True, exist_ok=True)
-
-
-def _solve(index, width, thickness, root):
-    start = time.perf_counter()
-    solution, cached = cache.capacitance(width * HEIGHT, thickness * HEIGHT, HEIGHT, PERMITTIVITY,
-                                         limit=LIMIT, root=root)
-    if _worker_folder is not None:
-        with open(_worker_folder / "solves.txt", "a") as log:
-            log.write(f"{index} w/h={width!r} t/h={thickness!r} C={solution.c!r} estimate={solution.error!r} "
-                      f"levels={list(solution.levels)} cached={cached} seconds={time.perf_counter() - start:.3f}\n")
-    return index, solution, cached
-
-
 def workers_available() -> int:
     """CPUs this process may run on, not the machine's count."""
-    return len(os.sched_getaffinity(0))
+    return pool.workers_available()
 
 
 def solve_points(points, workers: int, root: Path = cache.CACHE, runs: Path = BUILD / "study" / "workers",
@@ -165,32 +139,10 @@ def solve_points(points, workers: int, root: Path = cache.CACHE, runs: Path = BU
 
     tally, if given, counts the results taken from the cache and those solved.
     """
-    from tqdm import tqdm
-
     _check_count("workers", workers, 1)
-    results = [None] * len(points)
-    bar = tqdm(total=len(points), desc="solves", unit="geometry", disable=not progress, mininterval=5)
-    # Start workers from a fork server, not by forking this process, which
-    # runs the progress bar's monitor thread and may hold a lock at fork time
-    context = multiprocessing.get_context("forkserver")
-    context.set_forkserver_preload(["ogwire.study"])
-    counter = context.Value("i", 0)
-    with ProcessPoolExecutor(max_workers=min(workers, max(1, len(points))), mp_context=context,
-                             initializer=_start_worker, initargs=(counter, str(runs))) as pool:
-        futures = {pool.submit(_solve, index, p.width, p.thickness, str(root)): p for index, p in enumerate(points)}
-        for future in as_completed(futures):
-            point = futures[future]
-            try:
-                index, solution, cached = future.result()
-            except (ValueError, RuntimeError) as failure:
-                raise StudyError(f"w/h = {point.width:.6g}, t/h = {point.thickness:.6g} ({point.origin}): "
-                                 f"{type(failure).__name__}: {failure}") from None
-            results[index] = solution
-            if tally is not None:
-                tally["cached" if cached else "solved"] += 1
-            bar.update()
-    bar.close()
-    return results
+    jobs = [pool.Job(p.width * HEIGHT, p.thickness * HEIGHT, HEIGHT, PERMITTIVITY,
+                     f"w/h = {p.width:.6g}, t/h = {p.thickness:.6g} ({p.origin})") for p in points]
+    return pool.solve(jobs, workers, root, runs, StudyError, progress, tally, LIMIT)
 
 
 def check_results(points, results) -> None:
