@@ -1,6 +1,6 @@
 # ---------------------------------------------------------------------------
 # ogwire/process_spec.py
-# SG13G2 Process Specification reader, sections 1.1 and 2.13 to 2.17
+# SG13G2 Process Specification reader, sections 1.1, 2.13 to 2.17, 4
 # ---------------------------------------------------------------------------
 
 import copy
@@ -117,6 +117,20 @@ def _ild0(text, title, path):
     return {name: {"value": value, "unit": "nm", "source": source} for name, value in layers.items()}
 
 
+def _temperature_reference(lines, title, path):
+    """T0 of the resistor temperature coefficients, attachment A.af of section 4."""
+    text = "\n".join(lines)
+    match = re.search(r"A\.af\s+Resistor\s+Temperature\s+Coefficients(?P<body>.*?)(?:\nA\.[a-z]+\d*\s|\Z)",
+                      text, re.S)
+    if not match:
+        raise StackError(f"{path}: section 4 gives no attachment A.af (resistor temperature coefficients)")
+    reference = re.search(r"T0\s*=\s*(\d+(?:\.\d+)?)\s*K\b", match["body"])
+    law = re.search(r"R\(T\)\s*=\s*R\(T0\)\s*\*\s*\[\s*1\s*\+\s*TC1\s*\*\s*\(T\s*-\s*T0\)", match["body"])
+    if not reference or not law:
+        raise StackError(f"{path}: attachment A.af gives no T0 in K or no law R(T) = R(T0) [1 + TC1 (T - T0) ...]")
+    return {"value": float(reference[1]), "unit": "K", "source": f"{title}, section 4, attachment A.af"}
+
+
 @functools.lru_cache(maxsize=4)
 def _read_process_spec(path, stamp):
     title, revision, lines = _document(path)
@@ -134,6 +148,8 @@ def _read_process_spec(path, stamp):
             if number == "2.17" and _pair(text, name):
                 row["layers"] = _pair(text, name)
 
+    spec["4"] = {"T0": _temperature_reference(lines, title, path)}
+
     for name in PLATE_PARAMETERS:
         row = spec_row(spec, "2.17", name, "aF/µm²", ("min", "target", "max"))
         if "layers" not in row:
@@ -142,7 +158,7 @@ def _read_process_spec(path, stamp):
 
 
 def read_process_spec(path) -> dict:
-    """Sections 1.1, 2.13, 2.16 and 2.17 of the process specification."""
+    """Sections 1.1, 2.13, 2.16, 2.17 and 4 (attachment A.af) of the process specification."""
     path = existing(path, "process specification").resolve()
     status = path.stat()
     return copy.deepcopy(_read_process_spec(path, (status.st_mtime_ns, status.st_size)))

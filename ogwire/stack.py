@@ -111,6 +111,8 @@ def build_stack(itf_path=None, spec_path=None, readings=None, rules_path=None) -
             entry["sheet_resistance"] = _columns(spec, "RS" + suffix, "mΩ", "mΩ/sq")
             entry["width_delta"] = _columns(spec, "DW" + suffix, "nm", "nm")
             entry["tc1"] = _columns(spec, "TC1RS" + suffix, "ppm/K", "ppm/K", ("target",))
+            reference = spec["4"]["T0"]
+            entry["tc1_reference"] = _quantity(reference["value"], reference["unit"], reference["source"])
         wires[name] = entry
 
     # Plates of section 2.17
@@ -304,3 +306,26 @@ def plate_pairs(stack) -> list[dict]:
              "min": plate["min"]["value"], "target": plate["target"]["value"], "max": plate["max"]["value"],
              "source": plate["target"]["source"]}
             for plate in stack["plates"]]
+
+
+def stretch(profile: Profile, t: float, h: float) -> Profile:
+    """The profile with the line at height h and thickness t (m).
+
+    Dielectric interfaces below the line scale with h, those beside it with
+    t, and those above it move with the line's top, so each dielectric keeps
+    its place relative to the line.
+    """
+    for name, value in (("t", t), ("h", h)):
+        if not math.isfinite(value) or value <= 0:
+            raise StackError(f"{name} = {value!r}: must be a finite length above zero (m)")
+    top, new_top = profile.h + profile.t, h + t
+    slabs = []
+    for z, er in profile.slabs:
+        if z <= profile.h:
+            z = z * h / profile.h
+        elif z <= top:
+            z = h + (z - profile.h) * t / profile.t
+        else:
+            z = z + new_top - top
+        slabs.append((z, er))
+    return Profile(h=h, t=t, slabs=tuple(slabs), sources=profile.sources)

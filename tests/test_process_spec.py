@@ -58,3 +58,27 @@ def test_ild0_remark_of_section_11():
 def test_garbled_ild0_remark_fails(text, message):
     with pytest.raises(StackError, match=message):
         process_spec._ild0(text, "Case", "case.pdf")
+
+
+# --- Attachment A.af --------------------------------------------------------
+
+def test_temperature_reference_from_attachment_af():
+    spec = process_spec.read_process_spec(process_spec.default_process_spec())
+    assert spec["4"]["T0"] == {"value": 300.0, "unit": "K",
+                               "source": "SG13G2 Process Specification, section 4, attachment A.af"}
+
+
+def test_specification_without_attachment_af_fails(tmp_path, without_page):
+    heading = re.compile(r"^A\.af\s+Resistor Temperature Coefficients", re.M)
+    path = without_page(process_spec.default_process_spec(), heading, tmp_path / "no_af.pdf")
+    with pytest.raises(StackError, match="no attachment A.af"):
+        process_spec.read_process_spec(path)
+
+
+def test_attachment_af_without_its_law_fails():
+    text = ["A.af Resistor Temperature Coefficients", "Temperature coefficients TC1 and TC2; T0 = 300K",
+            "A.ag SEM Cross Section Analysis"]
+    with pytest.raises(StackError, match="no T0 in K or no law"):
+        process_spec._temperature_reference(text, "Case", "case.pdf")
+    text[1] += "\nR(T) = R(T0) * [1 + TC1 * (T - T0) + TC2 * (T - T0)2]"
+    assert process_spec._temperature_reference(text, "Case", "case.pdf")["value"] == 300.0

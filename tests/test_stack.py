@@ -111,6 +111,8 @@ def test_section_213_per_conductor(rule, layer):
     assert entry["tc1"]["target"]["value"] == tc1
     assert entry["sheet_resistance"]["target"]["unit"] == "mΩ/sq"
     assert entry["tc1"]["target"]["source"].startswith("SG13G2 Process Specification, section 2.13, TC1RS")
+    assert entry["tc1_reference"]["value"] == 300.0
+    assert entry["tc1_reference"]["source"] == "SG13G2 Process Specification, section 4, attachment A.af"
 
 
 @pytest.mark.parametrize("layer", sorted(LAYOUT_RULES))
