@@ -1,0 +1,200 @@
+# ---------------------------------------------------------------------------
+# tests/test_fit.py
+# Layer fit: stretched stack, draws, least squares, worst error
+# ---------------------------------------------------------------------------
+
+import math
+from collections import Counter
+
+import numpy as np
+import pytest
+
+from ogwire import cache, fit, model, stack
+from ogwire.kit import StackError
+from ogwire.units import EPS0, UM
+
+KNOWN = (4.1, 2.7, 3.9, 5.6)
+
+
+@pytest.fixture(scope="module")
+def data():
+    return stack.build_stack()
+
+
+@pytest.fixture(scope="module")
+def layers(data):
+    return list(data["routing_layers"])
+
+
+def _exact(geometries, coefficients=KNOWN):
+    return [EPS0 * sum(k * x for k, x in zip(coefficients, model.terms(g.w / g.h, g.t / g.h))) for g in geometries]
+
+
+# --- Stretched stack --------------------------------------------------------
+
+def test_stretch_by_hand():
+    profile = stack.Profile(h=1.0, t=0.5, slabs=((0.4, 3.9), (1.2, 4.1), (2.0, 4.2), (math.inf, 1.0)), sources=())
+    stretched = stack.stretch(profile, t=0.25, h=1.5)
+    # Below the line by h, beside it by t, above it moved with the top (1.5 to 1.75)
+    assert [z for z, _ in stretched.slabs] == pytest.approx([0.6, 1.6, 2.25, math.inf])
+    assert [er for _, er in stretched.slabs] == [3.9, 4.1, 4.2, 1.0]
+    assert (stretched.h, stretched.t) == (1.5, 0.25)
+
+
+def test_stretch_refuses_a_flat_line():
+    profile = stack.Profile(h=1.0, t=0.5, slabs=((math.inf, 3.9),), sources=())
+    with pytest.raises(StackError, match="t = 0"):
+        stack.stretch(profile, t=0.0, h=1.0)
+
+
+# --- Layer entry ------------------------------------------------------------
+
+def test_layer_entry_ranges(data):
+    entry = fit.layer_entry(data, "Metal1")
+    assert entry["range"]["w_um"] == [0.096, 30.0]
+    assert entry["range"]["t_um"] == pytest.approx([0.315, 0.525])
+    assert entry["range"]["h_um"] == pytest.approx([0.78, 1.3])
+    assert entry["sources"]["narrowest_delta"] == "SG13G2 Process Specification, section 2.13, DWMET1"
+
+
+def test_topmetal1_from_rule_tm1a(data):
+    entry = fit.layer_entry(data, "TopMetal1")
+    assert entry["drawn"]["minimum_width_um"] == 1.64
+    assert entry["range"]["w_um"][0] == pytest.approx(1.34)
+    assert entry["sources"]["minimum_width"] == "SG13G2 Layout Rules, section 5.22, rule TM1.a"
+
+
+# --- Draws ------------------------------------------------------------------
+
+def test_training_set_is_fixed_by_its_seed(data, layers):
+    entry = fit.layer_entry(data, "Metal2")
+    first = fit.training_set("Metal2", entry, layers)
+    assert first == fit.training_set("Metal2", entry, layers)
+    assert first != fit.training_set("Metal2", entry, layers, seed=fit.TRAINING_SEED + 1)
+    assert len(first) == fit.TRAINING_COUNT
+    (w_low, w_high), (t_low, t_high), (h_low, h_high) = fit._spans(entry)
+    assert all(w_low <= g.w <= w_high and t_low <= g.t <= t_high and h_low <= g.h <= h_high for g in first)
+
+
+def test_layers_draw_apart(data, layers):
+    metal3, metal4 = (fit.training_set(n, fit.layer_entry(data, n), layers) for n in ("Metal3", "Metal4"))
+    assert [g.w for g in metal3] != [g.w for g in metal4]
+
+
+def test_held_out_holds_both_ends_and_every_interval(data, layers):
+    entry = fit.layer_entry(data, "TopMetal2")
+    held = fit.held_out_set("TopMetal2", entry, layers)
+    assert len(held) == fit.HELD_OUT_COUNT
+    (w_low, w_high), (t_low, t_high), (h_low, h_high) = fit._spans(entry)
+    ends = {(g.w, g.t, g.h) for g in held[:10]}
+    for w in (w_low, w_high):
+        assert (w, 3.0 * UM, entry["nominal"]["h_um"] * UM) in ends
+        assert {(w, t, h) for t in (t_low, t_high) for h in (h_low, h_high)} <= ends
+
+    # One drawn width in each equal log interval
+    edges = np.linspace(math.log(w_low), math.log(w_high), len(held) - 10 + 1)
+    drawn = sorted(math.log(g.w) for g in held[10:])
+    assert all(low <= w <= high for w, low, high in zip(drawn, edges[:-1], edges[1:]))
+    assert not {(g.w, g.t, g.h) for g in held} & {(g.w, g.t, g.h) for g in fit.training_set("TopMetal2", entry, layers)}
+
+
+def test_held_out_count_too_small_fails(data, layers):
+    with pytest.raises(fit.FitError, match="fewer than two drawn"):
+        fit.held_out_set("Metal1", fit.layer_entry(data, "Metal1"), layers, count=11)
+
+
+# --- Least squares ----------------------------------------------------------
+
+def _geometries():
+    return [fit.Geometry("Metal2", w * UM, t * UM, h * UM, "case")
+            for w, t, h in ((0.2, 0.45, 2.0), (1.0, 0.5, 1.8), (5.0, 0.55, 2.2), (30.0, 0.4, 1.6),
+                            (0.5, 0.6, 2.4), (12.0, 0.45, 1.5))]
+
+
+def test_least_squares_recovers_known_coefficients():
+    geometries = _geometries()
+    assert fit.least_squares(geometries, _exact(geometries)) == pytest.approx(KNOWN, rel=1e-9)
+
+
+def test_least_squares_weighs_relative_error():
+    # Against plain numpy on the rows scaled by each value
+    geometries = _geometries()
+    values = np.array(_exact(geometries)) * np.array([1.02, 0.97, 1.01, 0.99, 1.03, 0.98])
+    matrix = fit.design(geometries) / (values / EPS0)[:, None]
+    expected = np.linalg.lstsq(matrix, np.ones(len(values)), rcond=None)[0]
+    assert fit.least_squares(geometries, values) == pytest.approx(expected, rel=1e-8)
+
+
+def test_least_squares_refuses_bad_values():
+    geometries = _geometries()
+    with pytest.raises(fit.FitError, match="cannot fit"):
+        fit.least_squares(geometries[:3], _exact(geometries[:3]))
+    values = _exact(geometries)
+    values[2] = float("nan")
+    with pytest.raises(fit.FitError, match="cannot fit"):
+        fit.least_squares(geometries, values)
+
+
+def test_cross_validation_sees_scatter():
+    geometries = _geometries() * 3
+    exact = _exact(geometries)
+    assert fit.cross_validation(geometries, exact, folds=3) < 1e-9
+    scattered = [v * (1 + 0.02 * (-1) ** i) for i, v in enumerate(exact)]
+    assert fit.cross_validation(geometries, scattered, folds=3) > 0.01
+
+
+# --- Errors -----------------------------------------------------------------
+
+@pytest.mark.parametrize("errors", [[0.01, -0.03, 0.02], [-0.03, 0.02, 0.01], [0.02, 0.01, -0.03]])
+def test_worst_takes_the_greatest_magnitude_in_any_order(errors):
+    assert fit.worst(errors) == 0.03
+
+
+def test_worst_of_nothing_or_nan_fails():
+    with pytest.raises(fit.FitError):
+        fit.worst([])
+    with pytest.raises(fit.FitError):
+        fit.worst([0.01, float("nan")])
+
+
+def test_significant_digits():
+    assert fit.significant(4.126549, 5) == 4.1265
+    assert fit.significant(0.000123456, 5) == 0.00012346
+
+
+def test_relative_errors_go_through_the_model(data):
+    entry = {"coefficients": dict(zip(model.COEFFICIENTS, KNOWN)), **fit.layer_entry(data, "Metal2")}
+    layer_model = model.layer_model("Metal2", entry, "case")
+    geometries = [fit.Geometry("Metal2", 1.0 * UM, 0.49 * UM, 2.0 * UM, "case")]
+    value = _exact(geometries)[0]
+
+    class Result:
+        c = value / 1.05
+
+    assert fit.relative_errors(layer_model, geometries, [Result()]) == pytest.approx([0.05])
+
+
+# --- Solves -----------------------------------------------------------------
+
+def test_pool_solves_the_stretched_stack(tmp_path, data):
+    geometries = [fit.Geometry("Metal5", 1.0 * UM, 0.4 * UM, 5.5 * UM, "case"),
+                  fit.Geometry("Metal5", 3.0 * UM, 0.55 * UM, 4.5 * UM, "case")]
+    tally = Counter()
+    results = fit.solve(data, geometries, 2, tmp_path / "cache", tmp_path / "runs", progress=False, tally=tally)
+    assert tally == Counter(solved=2)
+    for g, job, result in zip(geometries, fit.jobs(data, geometries), results):
+        direct, hit = cache.capacitance(g.w, g.t, g.h, job.dielectric, root=tmp_path / "cache")
+        assert hit and direct == result
+    assert results[0].c != results[1].c
+
+
+def test_failed_solve_names_the_geometry(tmp_path, data):
+    geometries = [fit.Geometry("Metal5", 0.0, 0.49 * UM, 5.09 * UM, "flat")]
+    with pytest.raises(fit.FitError, match=r"Metal5 w = 0 µm.*\(flat\)"):
+        fit.solve(data, geometries, 1, tmp_path / "cache", tmp_path / "runs", progress=False)
+
+
+def test_missing_stack_fails_before_solving(tmp_path):
+    with pytest.raises(fit.FitError, match="run ogwire stack first"):
+        fit.run(stack_path=tmp_path / "stack.json", root=tmp_path / "cache", progress=False)
+    assert not (tmp_path / "cache").exists()
