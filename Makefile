@@ -8,13 +8,14 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 
 export PDK_ROOT             ?= /opt/pdk
+export FLOW_HOME            ?= /opt/orfs/flow
 export PDK                  := ihp-sg13g2
 export MPLCONFIGDIR         := $(CURDIR)/build/matplotlib
 export OMP_NUM_THREADS      := 1
 export OPENBLAS_NUM_THREADS := 1
 export MKL_NUM_THREADS      := 1
 
-.PHONY: models check test report clean
+.PHONY: models renew check test report clean
 
 # --- Environment ------------------------------------------------------------
 
@@ -27,6 +28,10 @@ $(PY): pyproject.toml constraints.txt
 
 models: $(PY)
 	$(PY) -m ogwire all
+
+# The committed coefficient file, which signoff holds equal to the built one
+renew: models
+	cp build/models/layers.json models/layers.json
 
 # --- Checks -----------------------------------------------------------------
 
@@ -44,6 +49,7 @@ test: $(PY)
 report: models
 	$(PY) -m ogwire stack --report runs/stack.md
 	$(PY) -m ogwire study --report runs/study.md
+	$(PY) -m ogwire fit --report runs/models.md
 	$(PY) -m ogwire.report runs/method.md
 
 clean:

@@ -1,0 +1,130 @@
+# ---------------------------------------------------------------------------
+# ogwire/models_report.py
+# Layer model report: fit, write widths, kit tables, speed
+# ---------------------------------------------------------------------------
+
+import time
+
+from ogwire import cache, kit_tables, model, solver, stack, write
+from ogwire.kit import kit_file
+from ogwire.report import table
+from ogwire.units import UM, to_af_per_um
+
+EVALUATIONS = 20000    # model calls timed for the evaluation rate
+
+
+# --- Fit --------------------------------------------------------------------
+
+def fit_section(result):
+    rows = []
+    for layer in result.layers:
+        entry = layer.entry
+        coefficients = entry["coefficients"]
+        rows.append((layer.name, *(f"{coefficients[k]:.5g}" for k in model.COEFFICIENTS),
+                     f"{entry['range']['w_um'][0]:g} to {entry['range']['w_um'][1]:g}",
+                     f"{entry['training']['worst_pct']:.2f}", f"{entry['training']['rms_pct']:.2f}",
+                     f"{entry['training']['cross_validation_worst_pct']:.2f}",
+                     f"{entry['held_out']['worst_pct']:.2f}"))
+    worst = max(layer.entry["held_out"]["worst_pct"] for layer in result.layers)
+    solves = sum(len(layer.training) + len(layer.held_out) for layer in result.layers)
+    text = (f"Each layer was fitted to {len(result.layers[0].training)} training geometries and evaluated on "
+            f"{len(result.layers[0].held_out)} held-out geometries, all solved in the stretched stack on three "
+            f"meshes ({solves} solves, worst Richardson estimate {100 * result.richardson_worst:.3f}%). "
+            "Errors are the model, through the writers' evaluation with the five-digit coefficients, against the "
+            f"solver. The worst held-out error over all layers is {worst:.2f}%, against the bound of 5%.\n\n")
+    return text + table(("Layer", "a", "b", "c", "d", "W + dW (µm)", "Training worst %", "Training rms %",
+                         f"{result.layers[0].entry['training']['cross_validation_folds']}-fold worst %",
+                         "Held-out worst %"), rows)
+
+
+# --- Write widths -----------------------------------------------------------
+
+def width_section(models, listing, units):
+    written, left_out = write.selection(models, listing)
+    rows = []
+    for name in written:
+        drawn = write.write_width(models[name], listing)
+        errors = write.width_errors(models[name], drawn, units.temperature)
+        rows.append((name, f"{drawn / UM:g}", *(f"{r:+.1f}" for _, r, _ in errors),
+                     *(f"{c:+.1f}" for _, _, c in errors)))
+    text = (f"layer_rc.tcl holds one R and one C per layer, taken at the write width, with R at "
+            f"{units.temperature:g} °C. The table gives that single value's error against the model at 1, 3 and "
+            "10 times the minimum drawn width and at 30 µm, in percent. Left out: "
+            f"{', '.join(left_out) if left_out else 'none'}.\n\n")
+    return text + table(("Layer", "Write W (µm)", "R 1x", "R 3x", "R 10x", "R 30 µm",
+                         "C 1x", "C 3x", "C 10x", "C 30 µm"), rows)
+
+
+# --- Kit tables -------------------------------------------------------------
+
+def kit_rows(data, models, root=cache.CACHE):
+    """Solver C at each table width beside the LEF, Magic and OpenRCX values."""
+    sources = (("LEF", kit_tables.technology_lef()), ("Magic", kit_tables.magic_extraction()),
+               ("OpenRCX", kit_tables.openrcx_rules()))
+    rows = []
+    for name, layer_model in models.items():
+        profile = stack.line_profile(data, name)
+        for label, drawn in write.table_widths(layer_model):
+            width = model.effective_width(layer_model, drawn)
+            solution, _ = cache.capacitance(width, profile.t, profile.h, profile.slabs, root=root)
+            reference = to_af_per_um(solution.c)
+            cells = []
+            for _, lines in sources:
+                line = lines[name]
+                if line.fixed_width and abs(drawn / UM - line.width_um) > 1e-9 * line.width_um:
+                    cells.append("")
+                    continue
+                value = line.capacitance(drawn / UM)
+                cells.append(f"{value:.1f} ({value / reference - 1:+.1%})")
+            rows.append((name, label, f"{drawn / UM:g}", f"{reference:.1f}", *cells))
+    return rows
+
+
+def kit_section(data, models):
+    text = ("The kit's own line-to-ground tables are set beside the solver at the same drawn widths below, in "
+            "aF/µm with each table's error against the solver. The solver takes W + dW at nominal thickness "
+            "and height in the resolved stack, and the tables take the drawn width. The LEF gives CPERSQDIST W + "
+            "2 EDGECAPACITANCE, the Magic rules (nominal variant) area W + 2 perimeter to substrate, and the "
+            "OpenRCX rules (Metal N OVER 0, widest spacing) twice the fringe column plus the coupling, at minimum "
+            "width only. This is a finding, not a gate.\n\n")
+    return text + table(("Layer", "Width", "W (µm)", "Solver", "LEF", "Magic", "OpenRCX"), kit_rows(data, models))
+
+
+# --- Speed ------------------------------------------------------------------
+
+def speed_section(result, models):
+    metal2 = models["Metal2"]
+    start = time.perf_counter()
+    for _ in range(EVALUATIONS):
+        model.capacitance(metal2, 1.0 * UM)
+    rate = EVALUATIONS / (time.perf_counter() - start)
+
+    # One solve with no cache, as the fit's workers run it
+    profile = stack.stretch(stack.line_profile(stack.load_stack("build/stack.json"), "Metal2"),
+                            metal2.thickness, metal2.height)
+    solve = solver.capacitance(1.0 * UM, profile.t, profile.h, profile.slabs)
+    rows = [
+        ("fit and held-out, all layers", f"{result.seconds:.1f} s",
+         f"{result.workers} workers, {result.tally['solved']} solved and {result.tally['cached']} from the cache"),
+        ("model evaluation", f"{rate:,.0f} per second", f"Metal2 at 1 µm, one thread, {EVALUATIONS} calls"),
+        ("one solver solve", f"{solve.seconds:.3f} s", "Metal2 at 1 µm, three meshes, no cache"),
+        ("model against solver", f"{rate * solve.seconds:,.0f} times faster", ""),
+    ]
+    return "The run's own timings on this machine are these.\n\n" + table(("Item", "Time or rate", "Conditions"), rows)
+
+
+# --- Report -----------------------------------------------------------------
+
+def format_report(result, header):
+    models = model.read_models(result.data)
+    listing = write.read_listing()
+    units = write.liberty_units(kit_file(listing.liberty))
+    data = stack.load_stack("build/stack.json")
+    sections = [
+        ("Fit", fit_section(result)),
+        ("Single value per layer", width_section(models, listing, units)),
+        ("Kit tables against the solver", kit_section(data, models)),
+        ("Speed", speed_section(result, models)),
+    ]
+    body = "\n\n".join(f"## {number}. {title}\n\n{text}" for number, (title, text) in enumerate(sections, 1))
+    return f"{header}\n\n{body}\n"
