@@ -162,6 +162,24 @@ def test_readback_of_a_broken_file_fails(tmp_path, listing):
         write.readback(broken, kit_file(listing.liberty), tmp_path / "openroad")
 
 
+def _openroad_printing(monkeypatch, stdout):
+    def run(command, **options):
+        return write.subprocess.CompletedProcess(command, 0, stdout, "")
+    monkeypatch.setattr(write.subprocess, "run", run)
+
+
+def test_unparsed_readback_line_fails(tmp_path, monkeypatch, listing):
+    _openroad_printing(monkeypatch, "layer_rc Metal1 8.0e+05 8.3e-11\nlayer_rc Metal2 4.7e+05\n")
+    with pytest.raises(write.WriteError, match="unparsed readback line 'layer_rc Metal2 4.7e\\+05'"):
+        write.readback(tmp_path / "layer_rc.tcl", kit_file(listing.liberty), tmp_path / "openroad")
+
+
+def test_empty_readback_fails(tmp_path, monkeypatch, listing):
+    _openroad_printing(monkeypatch, "OpenROAD\n")
+    with pytest.raises(write.WriteError, match="no layer_rc lines"):
+        write.readback(tmp_path / "layer_rc.tcl", kit_file(listing.liberty), tmp_path / "openroad")
+
+
 # --- Coverage ---------------------------------------------------------------
 
 def _row(name):
@@ -183,3 +201,12 @@ def test_model_file_with_a_layer_removed_fails_layers_written(tmp_path):
     assert figures["layers_written"] == 6 < row["min"]
     assert figures["written_topmetal1"] == 0 < _row("written_topmetal1")["min"]
     assert figures["heldout_worst_pct"] <= _row("heldout_worst_pct")["max"]
+
+
+def test_garbled_model_file_fails_the_layers_bench(tmp_path):
+    data = json.loads(COMMITTED.read_text())
+    data["layers"]["Metal2"]["coefficients"]["a"] = "4.1"
+    path = tmp_path / "layers.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError, match="Metal2.coefficients: a = '4.1'"):
+        layers_bench.figures(path, LISTING, runs=tmp_path / "runs", workers=1)
