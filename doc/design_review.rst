@@ -24,13 +24,13 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
    * - R1
      - A layer whose fit misses is left out of the written files, and a gate taken only over written layers then passes with one layer gone.
      - high
-     - The held-out gate covers a committed list of layers whatever their error, and each of the seven layers has its own coverage row.
-     - pending ``unbuilt:layer:*``
+     - The held-out gate covers every layer on the committed list in ``models/layers.toml`` that the coefficient file models, whatever its error. ``layers_written`` must be 7, and each of the seven layers has its own coverage row ``written_LAYER``. The Tcl header names each layer left out and says that OpenROAD takes its RC from the technology LEF.
+     - rows ``heldout_worst_pct``, ``layers_written``, ``written_*``; ``test_model_file_with_a_layer_removed_fails_layers_written``, ``test_left_out_layer_is_named``
    * - R2
      - The planted faults "w and t exchanged" and "sidewall term dropped" slip through a fit that refits around them, or a SPEF check that evaluates the same patched function.
      - high
-     - The formula value of van der Meijs and Fokkema at the advanced case is a gated row held to a hand value (the dropped term moves it by -22.6%). The held-out error reads the writers' own coefficient file.
-     - row ``van_der_meijs_fokkema_advanced``, fault ``sidewall_dropped.patch``, ``test_sidewall_term_by_hand``; pending ``unbuilt:fault:width_thickness_exchanged``
+     - The formula value of van der Meijs and Fokkema at the advanced case is a gated row held to a hand value (the dropped term moves it by -22.6%). The held-out error is taken through the writers' own evaluation on the writers' own coefficient file, with no refit.
+     - row ``van_der_meijs_fokkema_advanced``, fault ``sidewall_dropped.patch``, ``test_sidewall_term_by_hand``; row ``heldout_worst_pct``, fault ``width_thickness_exchanged.patch``
    * - R3
      - The emitter follower as first drawn exceeds the minimum BVCEO and a single emitter's ICMAX, and cannot drive a CMOS receiver.
      - high
@@ -44,48 +44,48 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
    * - R5
      - Resistance from drawn width and at one temperature overstates the top metals' conductance, and TopMetal1's minimum width differs from the rule deck.
      - medium
-     - R and C will use W + ΔW from process specification section 2.13, and R will follow TC1 to each corner's temperature. Every metal's minimum width and spacing is read from the SG13G2 Layout Rules, so TopMetal1's is 1.64 µm (rule TM1.a), with the ITF's 1.5 µm kept beside it.
-     - ``test_widths_from_the_layout_rules``, ``test_section_213_per_conductor``; pending ``unbuilt:writer:layer_rc_tcl``
+     - R and C use W + ΔW from process specification section 2.13, and R follows TC1 from T0 to any temperature. Every metal's minimum width and spacing is read from the SG13G2 Layout Rules, so TopMetal1's is 1.64 µm (rule TM1.a), with the ITF's 1.5 µm kept beside it.
+     - ``test_widths_from_the_layout_rules``, ``test_section_213_per_conductor``, ``test_topmetal1_from_rule_tm1a``, ``test_resistance_by_hand``, ``test_metal2_values_by_hand``
    * - R6
      - A net-arc gate of 5% or 2 ps fails in normal operation, because OpenSTA builds the driver waveform from a shipped Liberty that is 10% to 19% slower than ngspice (an estimate from exploratory runs; the timed_buf bench will measure it).
      - medium
      - The whole path will be gated at 10%, the net arc and lumped cell delay recorded, and a wire-model delay row will compare two ngspice ladders that differ only in C.
      - pending ``unbuilt:driver:*``
    * - R7
-     - One set_layer_rc value per layer, written at minimum width, is 32% off in C for a 10 µm TopMetal2 line (an estimate from exploratory runs; the Tcl header's table will measure it).
+     - One set_layer_rc value per layer, written at minimum width, is 31% off in C for a 10 µm TopMetal2 line (``runs/models.md``, which measures the converse, +45.2% at minimum width from a value written at 10 µm).
      - medium
-     - The write width will be a setting per layer, and the Tcl header will tabulate the single value's error at four widths.
-     - pending ``unbuilt:writer:layer_rc_tcl``
+     - The write width is a setting per layer in ``models/layers.toml`` (minimum width on Metal1 to Metal5, 10 µm on the top metals), and the Tcl header tabulates the single value's error at four widths.
+     - ``test_header_table_by_hand``; ``runs/models.md`` section 2
    * - R8
      - The first budget undercounted solves, ngspice runs and signoff's re-runs, and sized the pool from the machine rather than the CPUs the process may use.
      - medium
-     - Three meshes only where a gate reads the value, a solver cache keyed by geometry, dielectric and solver source, and a pool sized from ``os.sched_getaffinity``.
-     - the CI time printed at the end of ``.ci/run``; pending ``unbuilt:study`` for the cache and pool
+     - A solver cache keyed by geometry, dielectric and solver source, a pool sized from ``os.sched_getaffinity``, and signoff's fault copies carrying ``build/``. Study and training geometries take three meshes like the gated ones, since the measured cost fits the budget (the seven layers' 672 solves took 86.5 s on 2 CPUs, ``runs/models.md``).
+     - the CI time printed at the end of ``.ci/run``; ``test_pool_size_follows_the_affinity_mask``, ``test_pool_keeps_order_and_worker_folders``
    * - R9
      - ``report_layer_rc`` prints three significant digits, so a 0.1% readback fails on every run.
      - medium
      - Read back with ``est::layer_resistance`` and ``est::layer_capacitance`` at full precision.
-     - pending ``unbuilt:writer:layer_rc_tcl``
+     - row ``tcl_readback_max_pct``, ``test_openroad_reads_every_value_back``
    * - R10
      - Doubling one NMOS length in the inverter moves the delay towards the slower shipped Liberty, so no timing row sees it.
      - high
      - A gated row holds ``ogw_inv4`` against the kit's sg13g2_inv_4 netlist in ngspice at 2% per edge, and the fault is planted in the NMOS.
      - pending ``unbuilt:fault:inv4_nmos_length_doubled``
    * - R11
-     - With free exponents the fit is not unique, and with q = 1 the w and t exchange moves the 10 µm by 3 µm TopMetal2 net by only -3.6% (an estimate from exploratory runs; the fit stage will measure it).
+     - With free exponents the fit is not unique, and with q = 1 the w and t exchange moves the 10 µm by 3 µm TopMetal2 net by only -3.6% (an estimate from exploratory runs of the design).
      - high
-     - Exponents will be held at 0.25 and 0.5, with a further linear term where a layer misses, and the exchange fault will fail the held-out worst error.
-     - pending ``unbuilt:fault:width_thickness_exchanged``
+     - Exponents are held at 0.25 and 0.5, so the fit is linear and unique. Every layer met 5% with the four terms, so none has a further term. The exchange, planted in the model evaluation, moved the held-out worst error from 1.91% to 75.5% in the clean-clone CI run at commit eb96632 and failed that row.
+     - ``test_least_squares_recovers_known_coefficients``, ``test_least_squares_weighs_relative_error``; fault ``width_thickness_exchanged.patch``
    * - R12
      - The held-out gate read the committed coefficients while the writers read fresh ones, so drift could reach the written files unseen.
      - high
-     - The gate evaluates the very file that the writers read, and signoff's rebuilt check holds it equal to the committed copy.
-     - pending ``unbuilt:layer:*``
+     - The gate evaluates the very file that the writers read, ``build/models/layers.json``, and signoff's rebuilt check holds it equal to the committed ``models/layers.json``, whose coefficients have five significant digits.
+     - ``[[rebuilt]]`` entry, row ``heldout_worst_pct``
    * - R13
      - A layer that misses is dropped from the written set, so a later change that makes more layers miss keeps the accuracy row green while OpenROAD falls back to LEF values for them.
      - high
      - A committed list of layers to write; the accuracy row covers every listed layer whatever its error, an empty list fails, and each layer has its own coverage row.
-     - pending ``unbuilt:layer:*``
+     - ``test_garbled_listing_fails``, ``test_selection_names_each_reason``, rows ``written_*``
    * - R14
      - One SPEF per net serves all corners while the ngspice ladder scales R by TC1, so OpenSTA times 4 mm of minimum-width Metal2 at 1.91 kΩ where ngspice uses 2.58 kΩ at 125 °C.
      - high
@@ -146,3 +146,23 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - low
      - None. The weighting is stated in the study, and the worst error, which the claims are read against, gains from the grid.
      - ``doc/study.rst`` section 2
+   * - R26
+     - The plan took the section 2.13 sheet resistances at 25 °C. Section 4, attachment A.af gives their reference as T0 = 300 K, so 4 mm of minimum-width Metal2 is 1.90, 2.57 and 1.47 kΩ at 25, 125 and -40 °C, not the plan's 1.91, 2.58 and 1.48 kΩ.
+     - low
+     - T0 is read from attachment A.af into the stack and the coefficient file, and R follows TC1 from it.
+     - ``test_temperature_reference_from_attachment_af``, ``test_specification_without_attachment_af_fails``, ``test_resistance_by_hand``
+   * - R27
+     - set_layer_rc carries R at the typical Liberty's 25 °C only, so OpenROAD timing the slow corner (125 °C) with ``layer_rc.tcl`` takes wire R 26% low.
+     - medium
+     - None here. Per-corner values belong to ``set_layer_rc -corner`` of phase 2. The Tcl header states its temperature.
+     - pending ``unbuilt:phase2:corner_rc_pairs``; ``doc/models.rst`` section 10
+   * - R28
+     - The OpenRCX rule file does not say whether its fringe column is per edge or per line. The kit comparison reads it per edge; read per line, the OpenRCX column would halve.
+     - low
+     - None. The comparison is a finding that gates nothing, and the reading is stated beside it.
+     - ``doc/models.rst`` section 7, ``runs/models.md`` section 3
+   * - R29
+     - The layers bench draws the held-out set afresh from ``build/stack.json``, while the ranges come from the coefficient file. A stack that moved since the fit may give held-out geometries outside the committed ranges.
+     - low
+     - None needed. The model refuses such a geometry, so the bench fails rather than passing, and the rebuilt check shows the stale coefficient file.
+     - ``test_just_past_each_end_is_refused``; ``[[rebuilt]]`` entry

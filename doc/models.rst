@@ -1,0 +1,337 @@
+..  -------------------------------------------------------------------------
+..  doc/models.rst
+..  Per-layer wire models and the set_layer_rc Tcl
+..  -------------------------------------------------------------------------
+
+=====================
+ogwire layer models
+=====================
+
+ogwire fits one line-to-ground capacitance model per SG13G2 routing layer, Metal1 to TopMetal2, to its own field solver in the real stack, and writes it with the resistance of process specification section 2.13 as set_layer_rc Tcl for OpenROAD. Every figure below comes from the run of ``python -m ogwire fit --report runs/models.md`` at commit eb96632f18a0, on 2 CPUs with an empty solver cache, whose report is ``runs/models.md``, unless another run is named.
+
+1. Design
+=========
+
+The model keeps the form of van der Meijs and Fokkema, equation (4) of Line-to-Ground Capacitance Calculation for VLSI: A Comparison (E. Barke), with four coefficients per layer.
+
+    C = ε0 [a (w/h) + b + c (w/h)^0.25 + d (t/h)^0.5]
+
+Here w is the effective width W + ΔW, t the line's thickness and h the height of its bottom over the stack's ground plane. The exponents are held at the paper's 0.25 and 0.5, so the least-squares problem is linear and its minimum unique. The coefficients absorb the layered dielectric, so they are not the paper's. lmfit minimises the relative error over the training set, starting from the plain linear solution. Every layer met the 5% bound with these four terms, so none carries a further term.
+
+The model refuses a geometry outside its fitted range rather than extrapolate. The range is w from the layer's narrowest effective width (minimum drawn width plus the smallest ΔW of section 2.13) to 30 µm (SG13G2 Layout Rules, rule Slt.c), and t and h within ±25% of nominal. TopMetal1's minimum width is 1.64 µm from rule TM1.a.
+
+2. Training and held-out sets
+=============================
+
+Each geometry is solved in the resolved stack of ``build/stack.json``, stretched to its own t and h. Dielectric interfaces below the line scale with h, those beside it scale with t, and those above it move with the line's top, so each dielectric keeps its place relative to the line. Every geometry is solved on three meshes with a Richardson estimate, which must stay within 0.3%. The sets are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Set
+     - Seed
+     - Geometries per layer
+   * - training
+     - 6101
+     - 64, w log-uniform over the range, t and h uniform within the band
+   * - held-out
+     - 6202
+     - 32. At the narrowest and at the widest w, nominal t and h and the four corners of the t and h band make 10. The other 22 take one w in each of 22 equal log-width intervals, with t and h uniform within the band.
+
+Each layer draws from its own stream of the seed. The held-out set never enters the fit. scikit-learn's KFold gives an 8-fold cross-validation of the training set, reported beside the held-out error.
+
+3. Resistance
+=============
+
+R per unit length is the target sheet resistance over W + ΔW at the target ΔW of section 2.13, scaled by TC1 from T0 to the chosen temperature.
+
+    R(T) = RS (1 + TC1 (T - T0)) / (W + ΔW)
+
+T0 is 300 K, from section 4, attachment A.af of the SG13G2 Process Specification, where the sheet resistances are measured. At 125 °C, 4 mm of minimum-width Metal2 is 2.570 kΩ (``test_resistance_by_hand``).
+
+4. Written files
+================
+
+``ogwire fit`` writes ``build/models/layers.json``: coefficients at five significant digits, ranges, the resistance inputs, the training, cross-validation and held-out errors, and the source of every stack value used. The same file is committed as ``models/layers.json`` (renewed by ``make renew``), and signoff's ``rebuilt`` check holds the two equal. The committed list of layers to write, the write width of each and the Liberty whose units the Tcl takes are in ``models/layers.toml``.
+
+``ogwire write`` writes ``build/models/layer_rc.tcl``, one ``set_layer_rc -layer NAME -resistance R -capacitance C`` per written layer in kΩ/µm and pF/µm, the units of the typical Liberty. R is taken at that Liberty's nom_temperature of 25 °C. The write width is the minimum width on Metal1 to Metal5 and 10 µm on TopMetal1 and TopMetal2. The header names each layer left out, for which OpenROAD then takes the technology LEF's values, and holds the table of section 6.
+
+5. Fit results
+==============
+
+The errors below are the model, evaluated through the writers' own function with the five-digit coefficients, against the solver. All 672 solves had a Richardson estimate of at most 0.090%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 18 18
+
+   * - Layer
+     - a
+     - b
+     - c
+     - d
+     - Training worst
+     - Held-out worst
+   * - Metal1
+     - 4.1265
+     - 2.8965
+     - 3.9037
+     - 5.6389
+     - 0.96%
+     - 1.35%
+   * - Metal2
+     - 4.0955
+     - 2.7834
+     - 4.1594
+     - 5.4816
+     - 0.88%
+     - 1.49%
+   * - Metal3
+     - 4.0765
+     - 2.6918
+     - 4.2114
+     - 5.5446
+     - 0.76%
+     - 1.65%
+   * - Metal4
+     - 4.0097
+     - 2.4823
+     - 4.3446
+     - 5.8348
+     - 1.08%
+     - 1.60%
+   * - Metal5
+     - 3.9718
+     - 2.4908
+     - 4.3641
+     - 5.6945
+     - 1.32%
+     - 1.88%
+   * - TopMetal1
+     - 3.9153
+     - 2.8406
+     - 3.315
+     - 5.7352
+     - 1.36%
+     - 1.38%
+   * - TopMetal2
+     - 3.9709
+     - 2.6452
+     - 1.8941
+     - 6.0715
+     - 1.15%
+     - 1.91%
+
+The worst held-out error over the seven layers is 1.91%, on TopMetal2, against the bound of 5%. The 8-fold cross-validation worst lies between 0.83% and 1.61% (``runs/models.md`` section 1).
+
+6. Single value per layer
+=========================
+
+set_layer_rc carries one R and one C per layer, so a line of another width is off by the amount below, in percent of the model at that drawn width. The widths are 1, 3 and 10 times the minimum width and 30 µm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 9 9 9 10 9 9 9 10
+
+   * - Layer
+     - Write W
+     - R 1x
+     - R 3x
+     - R 10x
+     - R 30 µm
+     - C 1x
+     - C 3x
+     - C 10x
+     - C 30 µm
+   * - Metal1
+     - 0.16 µm
+     - 0
+     - +235
+     - +1059
+     - +21941
+     - 0
+     - -18.3
+     - -45.1
+     - -93.0
+   * - Metal2
+     - 0.2 µm
+     - 0
+     - +217
+     - +978
+     - +16196
+     - 0
+     - -16.3
+     - -40.5
+     - -89.1
+   * - Metal3
+     - 0.2 µm
+     - 0
+     - +217
+     - +978
+     - +16196
+     - 0
+     - -14.6
+     - -36.2
+     - -86.2
+   * - Metal4
+     - 0.2 µm
+     - 0
+     - +217
+     - +978
+     - +16196
+     - 0
+     - -13.7
+     - -33.7
+     - -83.8
+   * - Metal5
+     - 0.2 µm
+     - 0
+     - +222
+     - +1000
+     - +16556
+     - 0
+     - -13.2
+     - -32.0
+     - -81.7
+   * - TopMetal1
+     - 10 µm
+     - -84.4
+     - -51.3
+     - +64.6
+     - +202
+     - +69.5
+     - +30.7
+     - -21.8
+     - -45.9
+   * - TopMetal2
+     - 10 µm
+     - -81.1
+     - -40.6
+     - +101
+     - +203
+     - +45.2
+     - +17.3
+     - -25.9
+     - -40.8
+
+A route that mixes widths on one layer needs SPEF or per-net extraction, not this single value.
+
+7. Kit tables against the solver
+================================
+
+The kit ships three further sets of line-to-ground capacitance, set below beside the solver at the minimum drawn width in aF/µm, with each table's error against the solver. The solver takes W + ΔW at nominal t and h. The technology LEF gives CPERSQDIST W + 2 EDGECAPACITANCE, the Magic extraction rules (nominal variant) area W + 2 perimeter to substrate, and the OpenRCX rules the widest-spacing row of Metal N OVER 0, read as twice the fringe column plus the coupling, which is zero there. The OpenRCX file does not say whether its fringe is per edge or per line; per edge is assumed. This is a finding, not a gate, and ``runs/models.md`` section 3 gives the LEF and Magic values at all four widths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 14 20 20 20
+
+   * - Layer
+     - W
+     - Solver
+     - LEF
+     - Magic
+     - OpenRCX
+   * - Metal1
+     - 0.16 µm
+     - 83.3
+     - 68.8 (-17.4%)
+     - 84.8 (+1.8%)
+     - 85.7 (+2.9%)
+   * - Metal2
+     - 0.2 µm
+     - 72.6
+     - 93.0 (+28.1%)
+     - 73.2 (+0.8%)
+     - 81.5 (+12.3%)
+   * - Metal3
+     - 0.2 µm
+     - 64.6
+     - 92.0 (+42.5%)
+     - 65.1 (+0.8%)
+     - 78.1 (+20.9%)
+   * - Metal4
+     - 0.2 µm
+     - 59.7
+     - 91.8 (+53.9%)
+     - 60.0 (+0.5%)
+     - 75.5 (+26.5%)
+   * - Metal5
+     - 0.2 µm
+     - 56.1
+     - 88.8 (+58.4%)
+     - 56.5 (+0.7%)
+     - 74.4 (+32.6%)
+   * - TopMetal1
+     - 1.64 µm
+     - 82.4
+     - 110.8 (+34.5%)
+     - 84.0 (+2.0%)
+     - 82.5 (+0.2%)
+   * - TopMetal2
+     - 2 µm
+     - 67.7
+     - 90.1 (+33.0%)
+     - 68.8 (+1.6%)
+     - 61.5 (-9.2%)
+
+The Magic rules lie within 2.0% of the solver at minimum width on every layer and drift to between -2.4% and -15.3% at the three wider widths. The LEF's values, which OpenROAD uses for a layer left out of the Tcl, lie 17% low to 58% high at minimum width.
+
+8. Checks
+=========
+
+signoff holds the model with the rows below. The held-out row is an accuracy gate and never stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 50
+
+   * - Row
+     - Bound
+     - Figure
+   * - ``heldout_worst_pct``
+     - at most 5%
+     - worst held-out error over the written layers, through the writers' evaluation on ``build/models/layers.json``, no refit
+   * - ``layers_written``
+     - exactly 7
+     - layers on the list that the coefficient file models
+   * - ``written_metal1`` to ``written_topmetal2``
+     - 1
+     - one coverage row per conductor
+   * - ``layers_richardson_max_pct``
+     - at most 0.3%
+     - worst Richardson estimate of the held-out solves
+   * - ``tcl_readback_max_pct``
+     - at most 0.1%
+     - the Tcl written afresh, loaded in openroad after the technology LEF and the typical Liberty, and read back with ``est::layer_resistance`` and ``est::layer_capacitance``
+
+The planted fault ``width_thickness_exchanged.patch`` swaps w/h and t/h in the model evaluation. In the clean-clone CI run of ``.ci/run`` at commit eb96632 it moved ``heldout_worst_pct`` from 1.91% to 75.5% and failed the row. The readback in that run was within 4.1e-6 %.
+
+9. Speed
+========
+
+The report's run measured the times below on 2 CPUs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Item
+     - Time or rate
+     - Conditions
+   * - fit and held-out, seven layers
+     - 86.5 s
+     - 672 solves, none from the cache
+   * - model evaluation
+     - 720,203 per second
+     - one thread
+   * - one solver solve
+     - 0.211 s
+     - Metal2 at 1 µm, three meshes
+
+The model is about 150,000 times faster than one solve. The plan solved training geometries on one mesh only. Three meshes on every geometry cost 86.5 s of wall time here, so the training set keeps the same accuracy check as the held-out set.
+
+10. Not covered
+===============
+
+The Tcl carries R at 25 °C only, so OpenROAD reading it at the slow corner (125 °C) takes wire R 26% low. Per-corner values are ``set_layer_rc -corner`` of phase 2, pending as ``unbuilt:phase2:corner_rc_pairs``. The model is nominal in C; its ±25% band in t and h is there for the corner pairs of phase 2, which are not built.
