@@ -128,9 +128,8 @@ def held_out_set(layer: str, entry: dict, layers, seed: int = HELD_OUT_SEED,
                  count: int = HELD_OUT_COUNT) -> list[Geometry]:
     """Both width ends at nominal and at the four band corners, then one
     draw in each of the remaining equal log-width intervals."""
-    (w_low, w_high), _, _ = _spans(entry)
+    (w_low, w_high), (t_low, t_high), (h_low, h_high) = _spans(entry)
     t_nominal, h_nominal = entry["nominal"]["t_um"] * UM, entry["nominal"]["h_um"] * UM
-    (_, (t_low, t_high), (h_low, h_high)) = _spans(entry)
     band_t = {1.0: t_nominal, 1 - BAND: t_low, 1 + BAND: t_high}
     band_h = {1.0: h_nominal, 1 - BAND: h_low, 1 + BAND: h_high}
 
@@ -239,10 +238,10 @@ def worst(errors) -> float:
 
 @dataclass
 class LayerFit:
-    name:        str
-    entry:       dict
-    training:    list
-    held_out:    list
+    name:             str
+    entry:            dict     # the layer's entry in the coefficient file
+    training:         list
+    held_out:         list
     training_results: list
     held_out_results: list
     training_errors:  list

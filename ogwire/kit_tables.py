@@ -10,14 +10,13 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ogwire import stack
 from ogwire.kit import KIT, StackError, existing, kit_file
 
 LEF_FILE   = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 MAGIC_FILE = "libs.tech/magic/ihp-sg13g2-extract.tech"
 MAGIC_TECH = "libs.tech/magic/ihp-sg13g2.tech"
 RCX_FILE   = f"platforms/{KIT}/IHP_rcx_patterns.rules"
-
-CONDUCTORS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 AF_PER_PF       = 1e6
 WIDTH_TOLERANCE = 1e-9            # relative, for a width given at a table's width
@@ -169,7 +168,7 @@ def technology_lef(path=None):
     routing = _routing(layers)
 
     lines = {}
-    for name in CONDUCTORS:
+    for name in stack.CONDUCTORS:
         if name not in routing:
             raise KitTableError(f"{path}: no routing LAYER {name}")
         layer = layers[name]
@@ -314,7 +313,7 @@ def magic_extraction(path=None, variant="", tech_path=None):
         values[key] = (_number(words[3], path, line, f"{words[0]} {words[2]}"), line)
 
     lines = {}
-    for name in CONDUCTORS:
+    for name in stack.CONDUCTORS:
         if name not in plane_of:
             raise KitTableError(f"{tech_path}: the lef section routes no type as {name}")
         plane = plane_of[name]
@@ -417,7 +416,7 @@ def openrcx_rules(path=None, lef_path=None):
     tables = _read_rcx(path)
 
     lines = {}
-    for name in CONDUCTORS:
+    for name in stack.CONDUCTORS:
         if name not in routing:
             raise KitTableError(f"{lef_path}: no routing LAYER {name}")
         metal = routing.index(name) + 1

@@ -7,6 +7,7 @@ import math
 import os
 import re
 import subprocess
+import textwrap
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -115,7 +116,8 @@ def liberty_units(path) -> LibertyUnits:
         text = path.read_text(errors="replace")
     except FileNotFoundError:
         raise WriteError(f"{path}: Liberty not found") from None
-    header = text[:text.find(" cell ") if " cell " in text else len(text)]
+    first_cell = re.search(r"^\s*cell\s*\(", text, re.M)
+    header = text[:first_cell.start()] if first_cell else text
     capacitance = re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*(\w+)\s*\)", header)
     resistance = re.search(r'pulling_resistance_unit\s*:\s*"1(\w+)"', header)
     temperature = re.search(r"nom_temperature\s*:\s*([-+]?\d+(?:\.\d+)?)\s*;", header)
@@ -167,9 +169,9 @@ def format_tcl(models: dict, listing: Listing, units: LibertyUnits, origin: str)
         "# layer_rc.tcl",
         "# Wire R and C per layer for OpenROAD, from the ogwire layer models",
         "# " + "-" * 75,
-        f"# {origin}",
+        *(f"# {line}" for line in textwrap.wrap(origin, 75)),
         f"# Units are those of the first Liberty read, {units.names} ({liberty}).",
-        f"# R is the target sheet resistance over W + dW at {units.temperature:g} C, the Liberty's",
+        f"# R is the target sheet resistance over W + dW at {units.temperature:g} °C, the Liberty's",
         "# nom_temperature. C is the model at W + dW with nominal thickness and height.",
         "#",
     ]
