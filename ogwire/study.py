@@ -128,11 +128,6 @@ def geometries(seed: int = SEED, count: int = COUNT) -> list[Point]:
 
 # --- Solves -----------------------------------------------------------------
 
-def workers_available() -> int:
-    """CPUs this process may run on, not the machine's count."""
-    return pool.workers_available()
-
-
 def solve_points(points, workers: int, root: Path = cache.CACHE, runs: Path = BUILD / "study" / "workers",
                  progress: bool = True, tally: Counter | None = None) -> list:
     """Solver results in the order of points, each from the cache or a fresh solve.
@@ -365,7 +360,7 @@ class Study:
 def run(seed: int = SEED, count: int = COUNT, workers: int | None = None, stack_path: Path = BUILD / "stack.json",
         root: Path = cache.CACHE, runs: Path = BUILD / "study" / "workers", progress: bool = True) -> Study:
     start = time.perf_counter()
-    workers = workers or workers_available()
+    workers = workers or pool.workers_available()
     points = geometries(seed, count)
     if not Path(stack_path).exists():
         raise StudyError(f"{stack_path} is missing: run ogwire stack first (the advanced case reads its oxide)")

@@ -366,9 +366,9 @@ def test_pool_keeps_order_and_worker_folders(tmp_path):
 
 
 def test_pool_size_follows_the_affinity_mask():
-    # Held to one CPU, the study takes one worker whatever the machine's count
-    code = ("import os; from ogwire import study; "
-            "os.sched_setaffinity(0, {min(os.sched_getaffinity(0))}); print(study.workers_available())")
+    # Held to one CPU, the pool takes one worker whatever the machine's count
+    code = ("import os; from ogwire import pool; "
+            "os.sched_setaffinity(0, {min(os.sched_getaffinity(0))}); print(pool.workers_available())")
     result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, check=True)
     assert result.stdout.strip() == "1"
 
