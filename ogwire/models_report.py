@@ -92,7 +92,7 @@ def kit_section(data, models):
 
 # --- Speed ------------------------------------------------------------------
 
-def speed_section(result, models):
+def speed_section(result, models, data):
     metal2 = models["Metal2"]
     start = time.perf_counter()
     for _ in range(EVALUATIONS):
@@ -100,8 +100,7 @@ def speed_section(result, models):
     rate = EVALUATIONS / (time.perf_counter() - start)
 
     # One solve with no cache, as the fit's workers run it
-    profile = stack.stretch(stack.line_profile(stack.load_stack("build/stack.json"), "Metal2"),
-                            metal2.thickness, metal2.height)
+    profile = stack.line_profile(data, "Metal2")
     solve = solver.capacitance(1.0 * UM, profile.t, profile.h, profile.slabs)
     rows = [
         ("fit and held-out, all layers", f"{result.seconds:.1f} s",
@@ -124,7 +123,7 @@ def format_report(result, header):
         ("Fit", fit_section(result)),
         ("Single value per layer", width_section(models, listing, units)),
         ("Kit tables against the solver", kit_section(data, models)),
-        ("Speed", speed_section(result, models)),
+        ("Speed", speed_section(result, models, data)),
     ]
     body = "\n\n".join(f"## {number}. {title}\n\n{text}" for number, (title, text) in enumerate(sections, 1))
     return f"{header}\n\n{body}\n"

@@ -32,8 +32,8 @@ def figures(models_path=write.MODELS, listing_path=write.LISTING, stack_path=fit
     errors = []
     for name in written:
         errors += fit.relative_errors(models[name], sets[name], [solved[g] for g in sets[name]])
-    values["heldout_worst_pct"] = 100 * fit.worst(errors) if written else float("nan")
-    values["richardson_max_pct"] = 100 * worst(r.error for r in results) if written else float("nan")
+    values["heldout_worst_pct"] = 100 * fit.worst(errors)
+    values["richardson_max_pct"] = 100 * worst(r.error for r in results)
     values["layers_written"] = len(written)
     for name in stack.CONDUCTORS:
         values[f"written_{name.lower()}"] = int(name in written)
