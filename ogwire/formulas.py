@@ -12,7 +12,7 @@ import math
 from dataclasses import dataclass
 from typing import Callable
 
-from ogwire.units import EPS0, check_permittivity
+from ogwire.units import EPS0, UM, check_permittivity
 
 
 class FormulaError(ValueError):
@@ -139,6 +139,10 @@ TITLES = {
     "sakurai_tamaru":        "Sakurai and Tamaru (3)",
     "van_der_meijs_fokkema": "van der Meijs and Fokkema (4)",
 }
+
+# The advanced-design-rule case of the reference paper, Fig. 1(b), in its own
+# dielectric
+ADVANCED = dict(w=2.0 * UM, t=1.3 * UM, h=0.75 * UM, er=3.9)
 
 
 # --- All formulas at one geometry -------------------------------------------

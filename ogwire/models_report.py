@@ -5,7 +5,9 @@
 
 import time
 
-from ogwire import cache, kit_tables, model, solver, stack, write
+from ogwire.field import cache, solver
+from ogwire.kit import kit_tables, stack
+from ogwire.models import model, write
 from ogwire.kit import kit_file
 from ogwire.report import table
 from ogwire.units import UM, to_af_per_um

@@ -8,7 +8,9 @@ import sys
 import time
 from pathlib import Path
 
-from ogwire import formulas, solver, stack
+from ogwire import formulas
+from ogwire.field import solver
+from ogwire.kit import stack
 from ogwire.bench import formulas as formula_bench
 from ogwire.bench import solver as solver_bench
 from ogwire.revision import command_line, commit

@@ -6,7 +6,8 @@
 import math
 import time
 
-from ogwire import solver, stack
+from ogwire.field import solver
+from ogwire.kit import stack
 from ogwire.units import UM, to_af_per_um, to_af_per_um2
 
 

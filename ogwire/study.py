@@ -11,8 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ogwire import cache, formulas, pool, stack
-from ogwire.bench.formulas import ADVANCED as PAPER_CASE
+from ogwire import formulas
+from ogwire.field import cache, pool
+from ogwire.kit import stack
 from ogwire.units import UM, to_af_per_um
 
 SEED            = 1981          # sample draw
@@ -27,7 +28,7 @@ CROSSING_RATIO  = 1.01          # bracket ratio at which a crossing search stops
 LIMIT           = pool.LIMIT
 
 # The paper's advanced-design-rule case, without its dielectric
-ADVANCED = {length: PAPER_CASE[length] for length in ("w", "t", "h")}
+ADVANCED = {length: formulas.ADVANCED[length] for length in ("w", "t", "h")}
 
 BUILD = Path("build")
 
@@ -387,6 +388,6 @@ def run(seed: int = SEED, count: int = COUNT, workers: int | None = None, stack_
         extra.append(solution)
         return solution
 
-    advanced = advanced_case([(PAPER_CASE["er"], "the reference paper's oxide"), oxide], solve_one)
+    advanced = advanced_case([(formulas.ADVANCED["er"], "the reference paper's oxide"), oxide], solve_one)
     return Study(seed, count, workers, points, results, errors, claim_rows(points, errors), crossings,
                  advanced, extra, tally, time.perf_counter() - start)

@@ -127,7 +127,7 @@ def test_plate_key_follows_the_parameter_name():
 
 
 def test_solve_command_on_a_layer_of_the_stack(tmp_path, monkeypatch, capsys):
-    from ogwire import stack
+    from ogwire.kit import stack
 
     stack.write_stack(stack.build_stack(), tmp_path / "stack.json")
     monkeypatch.setattr(cli, "BUILD", tmp_path)

@@ -8,8 +8,8 @@ import math
 import pytest
 from scipy.integrate import quad
 
-from ogwire import solver
-from ogwire.conformal import mapping_parameters, thin_strip_capacitance
+from ogwire.field import solver
+from ogwire.field.conformal import mapping_parameters, thin_strip_capacitance
 from ogwire.units import EPS0, UM
 
 THIN = 1e-4    # t/h of the solver's strip; 1e-4 to 1e-5 moves C by about 0.015%

@@ -7,9 +7,9 @@ import math
 
 import pytest
 
-from ogwire import solver
-from ogwire.fem import fem_capacitance
-from ogwire.solver import GeometryError
+from ogwire.field import solver
+from ogwire.field.fem import fem_capacitance
+from ogwire.field.solver import GeometryError
 from ogwire.units import UM
 
 ADVANCED = (2.0 * UM, 1.3 * UM, 0.75 * UM, 3.9)

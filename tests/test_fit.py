@@ -9,7 +9,9 @@ from collections import Counter
 import numpy as np
 import pytest
 
-from ogwire import cache, fit, model, stack
+from ogwire.field import cache
+from ogwire.kit import stack
+from ogwire.models import fit, model
 from ogwire.kit import StackError
 from ogwire.units import EPS0, UM
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ogwire import itf
+from ogwire.kit import itf
 from ogwire.kit import StackError
 
 CASES = Path(__file__).parent / "cases"

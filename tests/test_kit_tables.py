@@ -5,9 +5,9 @@
 
 import pytest
 
-from ogwire import kit_tables
+from ogwire.kit import kit_tables
 from ogwire.kit import StackError, kit_file
-from ogwire.kit_tables import KitTableError
+from ogwire.kit.kit_tables import KitTableError
 
 CONDUCTORS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 

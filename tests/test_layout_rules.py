@@ -9,9 +9,9 @@ import shutil
 import pypdf
 import pytest
 
-from ogwire import layout_rules
+from ogwire.kit import layout_rules
 from ogwire.kit import StackError
-from ogwire.layout_rules import LayoutRulesError
+from ogwire.kit.layout_rules import LayoutRulesError
 
 TITLE = "SG13G2 Layout Rules"
 

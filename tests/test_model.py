@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from ogwire import model
+from ogwire.models import model
 from ogwire.units import AF_PER_UM, UM
 
 ROOT      = Path(__file__).parent.parent

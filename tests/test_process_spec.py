@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from ogwire import process_spec
+from ogwire.kit import process_spec
 from ogwire.kit import StackError
 
 

@@ -8,10 +8,11 @@ import math
 import numpy as np
 import pytest
 
-from ogwire import bench, cli, solver
+from ogwire import bench, cli
+from ogwire.field import solver
 from ogwire.bench import solver as solver_bench
-from ogwire.fem import fem_capacitance
-from ogwire.solver import GeometryError, SolverAccuracyError
+from ogwire.field.fem import fem_capacitance
+from ogwire.field.solver import GeometryError, SolverAccuracyError
 from ogwire.units import EPS0, UM, to_af_per_um
 
 ADVANCED = (2.0 * UM, 1.3 * UM, 0.75 * UM, 3.9)

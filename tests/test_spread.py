@@ -8,7 +8,9 @@ import math
 
 import pytest
 
-from ogwire import solver, spread, stack
+from ogwire import spread
+from ogwire.field import solver
+from ogwire.kit import stack
 from ogwire.units import EPS0, UM
 
 QUESTIONS = ["ground_plane", "tild1", "topmetal2_cover", "ild0_nitride", "tild0"]

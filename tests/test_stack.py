@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from ogwire import itf, process_spec, resolution, solver, stack
+from ogwire.field import solver
+from ogwire.kit import itf, process_spec, resolution, stack
 from ogwire.kit import StackError
 from ogwire.units import EPS0, UM
 

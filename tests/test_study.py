@@ -14,10 +14,11 @@ from pathlib import Path
 
 import pytest
 
-from ogwire import cache, formulas, study, study_report
+from ogwire import formulas, study, study_report
+from ogwire.field import cache
 from ogwire.bench import study as study_bench
 from ogwire.cli import main
-from ogwire.solver import Solution
+from ogwire.field.solver import Solution
 from ogwire.units import EPS0, UM
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -298,7 +299,8 @@ def test_cache_round_trip(tmp_path):
 
 def test_cache_key_follows_solver_source(tmp_path):
     for name in cache.SOURCES:
-        (tmp_path / name).write_bytes((Path(cache.__file__).parent / name).read_bytes())
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_bytes((Path(cache.__file__).parent.parent / name).read_bytes())
     before = cache.source_hash(tmp_path)
     assert before == cache.source_hash()
     for name in cache.SOURCES:
@@ -367,7 +369,7 @@ def test_pool_keeps_order_and_worker_folders(tmp_path):
 
 def test_pool_size_follows_the_affinity_mask():
     # Held to one CPU, the pool takes one worker whatever the machine's count
-    code = ("import os; from ogwire import pool; "
+    code = ("import os; from ogwire.field import pool; "
             "os.sched_setaffinity(0, {min(os.sched_getaffinity(0))}); print(pool.workers_available())")
     result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, check=True)
     assert result.stdout.strip() == "1"

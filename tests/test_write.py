@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from ogwire import model, stack, write
+from ogwire.kit import stack
+from ogwire.models import model, write
 from ogwire.bench import layers as layers_bench
 from ogwire.kit import kit_file
 from ogwire.units import UM

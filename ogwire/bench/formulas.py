@@ -5,14 +5,11 @@
 
 from ogwire import formulas
 from ogwire.bench import run
-from ogwire.units import UM, to_af_per_um
-
-# Fig. 1(b) of the reference paper, in its own dielectric
-ADVANCED = dict(w=2.0 * UM, t=1.3 * UM, h=0.75 * UM, er=3.9)
+from ogwire.units import to_af_per_um
 
 
 def figures():
-    return {f"{name}_advanced": to_af_per_um(function(**ADVANCED))
+    return {f"{name}_advanced": to_af_per_um(function(**formulas.ADVANCED))
             for name, function in formulas.FORMULAS.items()}
 
 

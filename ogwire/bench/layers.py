@@ -6,7 +6,9 @@
 import os
 from pathlib import Path
 
-from ogwire import fit, model, pool, stack, write
+from ogwire.field import pool
+from ogwire.kit import stack
+from ogwire.models import fit, model, write
 from ogwire.bench import run, worst
 
 

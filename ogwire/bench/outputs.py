@@ -6,7 +6,7 @@
 import os
 from pathlib import Path
 
-from ogwire import model, write
+from ogwire.models import model, write
 from ogwire.bench import run, worst
 from ogwire.kit import kit_file
 

@@ -5,7 +5,8 @@
 
 import math
 
-from ogwire import conformal, fem, solver, stack
+from ogwire.field import conformal, fem, solver
+from ogwire.kit import stack
 from ogwire.bench import run, worst
 from ogwire.units import EPS0, UM
 

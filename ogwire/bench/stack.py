@@ -3,7 +3,8 @@
 # Bench: plate check of section 2.17
 # ---------------------------------------------------------------------------
 
-from ogwire import solver, stack
+from ogwire.field import solver
+from ogwire.kit import stack
 from ogwire.bench import run, worst
 from ogwire.units import to_af_per_um2
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ogwire/stack.py
+# ogwire/kit/stack.py
 # SG13G2 layer stack assembled from the kit, every value cited
 # ---------------------------------------------------------------------------
 
@@ -8,11 +8,11 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ogwire import resolution
-from ogwire.itf import conductors, default_itf, read_itf
+from ogwire.kit import resolution
+from ogwire.kit.itf import conductors, default_itf, read_itf
 from ogwire.kit import KIT, StackError, existing, sha256
-from ogwire.layout_rules import default_layout_rules, read_layout_rules
-from ogwire.process_spec import PLATE_PARAMETERS, default_process_spec, read_process_spec, spec_row
+from ogwire.kit.layout_rules import default_layout_rules, read_layout_rules
+from ogwire.kit.process_spec import PLATE_PARAMETERS, default_process_spec, read_process_spec, spec_row
 from ogwire.units import UM
 
 GENERATOR = "ogwire stack"

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ogwire/pool.py
+# ogwire/field/pool.py
 # Solver process pool with one run folder per worker
 # ---------------------------------------------------------------------------
 
@@ -11,7 +11,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from ogwire import cache
+from ogwire.field import cache
 
 LIMIT = 0.003    # Richardson estimate allowed after refinement
 
@@ -73,7 +73,7 @@ def solve(jobs, workers: int, root: Path, runs: Path, failure=RuntimeError, prog
     # Start workers from a fork server, not by forking this process, which
     # runs the progress bar's monitor thread and may hold a lock at fork time
     context = multiprocessing.get_context("forkserver")
-    context.set_forkserver_preload(["ogwire.pool"])
+    context.set_forkserver_preload(["ogwire.field.pool"])
     counter = context.Value("i", 0)
     with ProcessPoolExecutor(max_workers=min(workers, max(1, len(jobs))), mp_context=context,
                              initializer=_start_worker, initargs=(counter, str(runs))) as pool:

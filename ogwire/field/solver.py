@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ogwire/solver.py
+# ogwire/field/solver.py
 # Reference 2D finite-difference line-to-ground capacitance
 # ---------------------------------------------------------------------------
 

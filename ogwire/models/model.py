@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ogwire/model.py
+# ogwire/models/model.py
 # Per-layer wire model: coefficient file, capacitance, resistance
 # ---------------------------------------------------------------------------
 
@@ -8,10 +8,10 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ogwire import stack
+from ogwire.kit import stack
 from ogwire.units import EPS0, UM
 
-GENERATOR = "ogwire fit (ogwire/fit.py)"
+GENERATOR = "ogwire fit (ogwire/models/fit.py)"
 FORM      = "C = eps0 [a (w/h) + b + c (w/h)^0.25 + d (t/h)^0.5]"
 
 WIDTH_EXPONENT     = 0.25    # p, of the reference paper's equation (4)

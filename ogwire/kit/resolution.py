@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ogwire/resolution.py
+# ogwire/kit/resolution.py
 # Stack heights from the ITF and section 2.16 readings
 # ---------------------------------------------------------------------------
 
@@ -7,9 +7,9 @@ import math
 import re
 from dataclasses import dataclass
 
-from ogwire.itf import cite, conductors
+from ogwire.kit.itf import cite, conductors
 from ogwire.kit import StackError
-from ogwire.process_spec import spec_row
+from ogwire.kit.process_spec import spec_row
 
 QUESTIONS   = ("ground_plane", "tild1", "topmetal2_cover")
 READINGS    = ("process_spec", "itf")

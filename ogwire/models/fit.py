@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ogwire/fit.py
+# ogwire/models/fit.py
 # Per-layer model fitted to solver runs in the real stack
 # ---------------------------------------------------------------------------
 
@@ -12,7 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ogwire import cache, model, pool, stack
+from ogwire.field import cache, pool
+from ogwire.kit import stack
+from ogwire.models import model
 from ogwire.units import EPS0, UM
 
 TRAINING_SEED  = 6101    # training draw

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ogwire/write.py
+# ogwire/models/write.py
 # set_layer_rc Tcl for OpenROAD from the layer models
 # ---------------------------------------------------------------------------
 
@@ -12,7 +12,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ogwire import model, stack
+from ogwire.kit import stack
+from ogwire.models import model
 from ogwire.kit import kit_file
 from ogwire.units import UM
 
@@ -20,7 +21,7 @@ BUILD   = Path("build")
 LISTING = Path("models/layers.toml")
 MODELS  = BUILD / "models" / "layers.json"
 LEF     = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
-READER  = Path(__file__).parent.parent / "sta" / "layer_rc_readback.tcl"
+READER  = Path(__file__).parents[2] / "sta" / "layer_rc_readback.tcl"
 
 # Multiples of the minimum width, and the widest line, of the header table
 TABLE_MULTIPLES = (1, 3, 10)

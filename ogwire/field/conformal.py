@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ogwire/conformal.py
+# ogwire/field/conformal.py
 # Exact thin strip over ground by conformal mapping
 # ---------------------------------------------------------------------------
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ogwire/fem.py
+# ogwire/field/fem.py
 # Finite-element cross-check of the reference solver
 # ---------------------------------------------------------------------------
 
@@ -10,7 +10,7 @@ import scipy.sparse.linalg as sparse_linalg
 from skfem import Basis, BilinearForm, ElementTriP2, MeshTri
 from skfem.helpers import dot, grad
 
-from ogwire.solver import Dielectric, _check_lengths, _slabs
+from ogwire.field.solver import Dielectric, _check_lengths, _slabs
 from ogwire.units import EPS0
 
 FIRST_STEP = 0.05    # finest step at refine 1, fraction of min(w, t, h)

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ogwire/cache.py
+# ogwire/field/cache.py
 # Solver results kept under build/cache
 # ---------------------------------------------------------------------------
 
@@ -10,19 +10,19 @@ import os
 import tempfile
 from pathlib import Path
 
-from ogwire import solver
+from ogwire.field import solver
 
 CACHE = Path("build/cache")
 
 # The key covers every source file whose change moves a solver value.
-SOURCES = ("solver.py", "units.py")
+SOURCES = ("field/solver.py", "units.py")    # relative to the package
 
 
 class CacheError(RuntimeError):
     """A cache entry that cannot be read back as a solver result."""
 
 
-def source_hash(package: Path = Path(__file__).parent) -> str:
+def source_hash(package: Path = Path(__file__).parent.parent) -> str:
     """SHA-256 over the solver's source files."""
     digest = hashlib.sha256()
     for name in SOURCES:

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ogwire/layout_rules.py
+# ogwire/kit/layout_rules.py
 # Metal widths and spacings from the SG13G2 Layout Rules
 # ---------------------------------------------------------------------------
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ogwire/kit_tables.py
+# ogwire/kit/kit_tables.py
 # Line-to-ground capacitance from the kit's own tables
 # ---------------------------------------------------------------------------
 
@@ -10,7 +10,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ogwire import stack
+from ogwire.kit import stack
 from ogwire.kit import KIT, StackError, existing, kit_file
 
 LEF_FILE   = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
