@@ -27,12 +27,12 @@ def run_stack(args):
 
     rows = spread.spread_table()
     (BUILD / "stack").mkdir(parents=True, exist_ok=True)
-    (BUILD / "stack" / "spread.json").write_text(json.dumps(rows, indent=2) + "\n")
+    (BUILD / "stack" / "spread.json").write_text(json.dumps(rows, indent=2) + "\n", encoding="utf-8")
     report = spread.format_report(rows, data)
     if args.report:
         header = (f"# Stack readings\n\nMade by `{command_line('ogwire', ['stack', '--report', args.report])}` at commit {commit()}. "
                   "Generated file; rerun the command to renew it.\n\n")
-        Path(args.report).write_text(header + report)
+        Path(args.report).write_text(header + report, encoding="utf-8")
         print(f"wrote {args.report}")
     else:
         print(report)
@@ -53,7 +53,7 @@ def run_study(args):
               f"{result.count} sample geometries. Generated file; rerun the command to renew it.")
     report = study_report.format_report(result, header)
     if args.report:
-        Path(args.report).write_text(report)
+        Path(args.report).write_text(report, encoding="utf-8")
         print(f"wrote {args.report}")
     else:
         print(report)
@@ -73,7 +73,7 @@ def run_fit(args):
         header = (f"# Layer models\n\nMade by `{command_line('ogwire', ['fit', '--report', args.report])}` "
                   f"at commit {commit()}, training seed {fit.TRAINING_SEED}, held-out seed {fit.HELD_OUT_SEED}. "
                   "Generated file; rerun the command to renew it.")
-        Path(args.report).write_text(models_report.format_report(result, header))
+        Path(args.report).write_text(models_report.format_report(result, header), encoding="utf-8")
         print(f"wrote {args.report}")
 
 
@@ -192,6 +192,12 @@ def parser():
 
 
 def main(argv=None):
+    # Print µ and ° as UTF-8 whatever the locale; under LC_ALL=C with the
+    # locale coercion off, Python's ASCII streams refuse them
+    for stream in (sys.stdout, sys.stderr):
+        if hasattr(stream, "reconfigure"):
+            stream.reconfigure(encoding="utf-8")
+
     args = parser().parse_args(argv)
     try:
         return args.run(args) or 0

@@ -135,7 +135,7 @@ def main(argv=None):
         parts.append(f"## {number}. {title}\n\n{section()}")
     text = "\n\n".join(parts) + "\n"
     if argv:
-        Path(argv[0]).write_text(text)
+        Path(argv[0]).write_text(text, encoding="utf-8")
     else:
         print(text)
 

@@ -141,7 +141,7 @@ def format_report(result, header=""):
 
 def write_points(result, path):
     names = list(formulas.FORMULAS)
-    with open(path, "w", newline="") as stream:
+    with open(path, "w", newline="", encoding="utf-8") as stream:
         writer = csv.writer(stream)
         writer.writerow(["w_over_h", "t_over_h", "origin", "c_af_per_um", "estimate", "levels",
                          *[f"{name}_pct" for name in names]])
@@ -204,5 +204,5 @@ def write(result, folder):
                            "outside": None if r.outside is None else vars(r.outside)} for r in result.claims],
         "advanced":      result.advanced,
     }
-    (folder / "summary.json").write_text(json.dumps(summary, indent=2) + "\n")
+    (folder / "summary.json").write_text(json.dumps(summary, indent=2) + "\n", encoding="utf-8")
     return [folder / "points.csv", folder / "summary.json", *write_histograms(result, folder)]

@@ -5,6 +5,10 @@
 
 import io
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -148,3 +152,29 @@ def test_report_header_gives_the_command_line():
 
     assert command_line("ogwire", ["stack", "--report", "runs/stack.md"]) == "python -m ogwire stack --report runs/stack.md"
     assert command_line("ogwire.report", ["runs/method report.md"]) == "python -m ogwire.report 'runs/method report.md'"
+
+
+# --- Locale -----------------------------------------------------------------
+
+ASCII_LOCALE = {"LC_ALL": "C", "PYTHONUTF8": "0", "PYTHONCOERCECLOCALE": "0"}
+
+
+def _ascii_run(arguments):
+    environment = {**os.environ, **ASCII_LOCALE}
+    return subprocess.run([sys.executable, *arguments], cwd=Path(__file__).parent.parent, env=environment,
+                          capture_output=True)
+
+
+def test_write_reads_and_writes_utf8_under_the_c_locale(tmp_path):
+    out = tmp_path / "layer_rc.tcl"
+    code = ("from ogwire.models import write; "
+            f"write.write_layer_rc('models/layers.json', 'models/layers.toml', {str(out)!r})")
+    result = _ascii_run(["-c", code])
+    assert result.returncode == 0, result.stderr.decode("utf-8", "replace")
+    assert "°C" in out.read_text(encoding="utf-8")
+
+
+def test_command_prints_utf8_under_the_c_locale():
+    result = _ascii_run(["-m", "ogwire", "formulas", "2", "1.3", "0.75", "--er", "3.9"])
+    assert result.returncode == 0, result.stderr.decode("utf-8", "replace")
+    assert "213.6378 aF/µm" in result.stdout.decode("utf-8")

@@ -89,7 +89,7 @@ def _solution(record, path, entry_inputs):
 def load(path: Path, entry_inputs: dict):
     """The cached solution at path, None if there is none; a garbled entry fails."""
     try:
-        text = Path(path).read_text()
+        text = Path(path).read_text(encoding="utf-8")
     except FileNotFoundError:
         return None
     try:
@@ -116,7 +116,7 @@ def store(path: Path, entry_inputs: dict, solution) -> None:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".part")
-    with os.fdopen(handle, "w") as stream:
+    with os.fdopen(handle, "w", encoding="utf-8") as stream:
         json.dump(record, stream)
     os.replace(temporary, path)
 

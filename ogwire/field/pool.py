@@ -48,7 +48,7 @@ def _solve(index, job, root, limit):
     start = time.perf_counter()
     solution, cached = cache.capacitance(job.w, job.t, job.h, job.dielectric, limit=limit, root=root)
     if _worker_folder is not None:
-        with open(_worker_folder / "solves.txt", "a") as log:
+        with open(_worker_folder / "solves.txt", "a", encoding="utf-8") as log:
             log.write(f"{index} {job.label} C={solution.c!r} estimate={solution.error!r} "
                       f"levels={list(solution.levels)} cached={cached} seconds={time.perf_counter() - start:.3f}\n")
     return index, solution, cached

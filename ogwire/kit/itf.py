@@ -79,7 +79,7 @@ def read_itf(path) -> list[Record]:
     records = []
     opened = None                     # (kind, name, first line, text so far)
 
-    for number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
+    for number, raw in enumerate(path.read_text(encoding="utf-8", errors="replace").splitlines(), 1):
         line = raw.split("$", 1)[0].strip()
         if opened:
             kind, name, first, text = opened

@@ -74,7 +74,7 @@ def _number(text, path, line, what, above_zero=False):
 
 
 def _lines(path):
-    return enumerate(path.read_text(errors="replace").splitlines(), 1)
+    return enumerate(path.read_text(encoding="utf-8", errors="replace").splitlines(), 1)
 
 
 # --- Technology LEF ---------------------------------------------------------

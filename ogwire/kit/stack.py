@@ -234,13 +234,13 @@ def write_stack(stack, path):
     check_stack(stack)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(stack, indent=2, ensure_ascii=False) + "\n")
+    path.write_text(json.dumps(stack, indent=2, ensure_ascii=False) + "\n", encoding="utf-8")
 
 
 def load_stack(path) -> dict:
     path = existing(path, "stack file")
     try:
-        stack = json.loads(path.read_text())
+        stack = json.loads(path.read_text(encoding="utf-8"))
     except json.JSONDecodeError as error:
         raise StackError(f"{path}: not JSON: {error}") from None
     try:

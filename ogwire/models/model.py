@@ -166,7 +166,7 @@ def load_models(path) -> dict:
     """Layer name to LayerModel, from a coefficient file on disk."""
     path = Path(path)
     try:
-        data = json.loads(path.read_text())
+        data = json.loads(path.read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise ModelError(f"{path}: coefficient file not found; run ogwire fit") from None
     except json.JSONDecodeError as reason:

@@ -49,7 +49,7 @@ def read_listing(path=LISTING) -> Listing:
     """The committed list of layers to write, their write widths and the Liberty."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise WriteError(f"{path}: list of layers to write not found") from None
     except tomllib.TOMLDecodeError as reason:
@@ -114,7 +114,7 @@ def liberty_units(path) -> LibertyUnits:
     """Capacitance and resistance units and nom_temperature of a Liberty header."""
     path = Path(path)
     try:
-        text = path.read_text(errors="replace")
+        text = path.read_text(encoding="utf-8", errors="replace")
     except FileNotFoundError:
         raise WriteError(f"{path}: Liberty not found") from None
     first_cell = re.search(r"^\s*cell\s*\(", text, re.M)
@@ -209,7 +209,7 @@ def write_layer_rc(models_path=MODELS, listing_path=LISTING, out=BUILD / "models
     units = liberty_units(kit_file(listing.liberty))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(format_tcl(models, listing, units, origin))
+    out.write_text(format_tcl(models, listing, units, origin), encoding="utf-8")
     return out
 
 
@@ -226,10 +226,10 @@ def readback(tcl: Path, liberty: Path, run: Path) -> dict:
                    "OGWIRE_LAYER_RC": str(Path(tcl).resolve())}
     command = ["openroad", "-no_init", "-no_splash", "-exit", str(READER)]
     try:
-        result = subprocess.run(command, cwd=run, env=environment, capture_output=True, text=True)
+        result = subprocess.run(command, cwd=run, env=environment, capture_output=True, text=True, encoding="utf-8")
     except FileNotFoundError:
         raise WriteError("openroad is not on PATH; the readback cannot run") from None
-    (run / "openroad.log").write_text(result.stdout + result.stderr)
+    (run / "openroad.log").write_text(result.stdout + result.stderr, encoding="utf-8")
     if result.returncode != 0:
         raise WriteError(f"openroad exited with {result.returncode}; see {run / 'openroad.log'}")
 
