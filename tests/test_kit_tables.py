@@ -326,7 +326,10 @@ def test_truncated_openrcx_fails(tmp_path, rcx_text, end, message):
 
 def test_flow_home_unset_or_wrong_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("FLOW_HOME", raising=False)
-    with pytest.raises(StackError, match=r"FLOW_HOME is not set; cannot find platforms/ihp-sg13g2/IHP_rcx_patterns.rules"):
+    monkeypatch.setattr(kit_tables, "FLOW_HOME_DEFAULT", str(tmp_path / "flow"))
+    with pytest.raises(StackError, match=rf"flow platform file missing: {tmp_path}/flow/platforms/ihp-sg13g2/"
+                                         rf"IHP_rcx_patterns.rules \(FLOW_HOME not set, default {tmp_path}/flow\); "
+                                         r"set FLOW_HOME"):
         kit_tables.openrcx_rules()
     monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     with pytest.raises(StackError, match=rf"flow platform file missing: {tmp_path}/platforms/ihp-sg13g2/"
@@ -336,9 +339,40 @@ def test_flow_home_unset_or_wrong_fails(monkeypatch, tmp_path):
 
 def test_pdk_root_unset_or_file_missing_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(StackError, match=r"PDK_ROOT is not set; cannot find ihp-sg13g2/libs.ref/sg13g2_stdcell/lef"):
+    monkeypatch.setattr("ogwire.kit.PDK_ROOT_DEFAULT", str(tmp_path))
+    with pytest.raises(StackError, match=rf"kit file missing: {tmp_path}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/"
+                                         rf"sg13g2_tech.lef \(PDK_ROOT not set, default {tmp_path}\); set PDK_ROOT"):
         kit_tables.technology_lef()
-    with pytest.raises(StackError, match=r"PDK_ROOT is not set; cannot find ihp-sg13g2/libs.tech/magic"):
+    with pytest.raises(StackError, match=rf"kit file missing: {tmp_path}/ihp-sg13g2/libs.tech/magic"):
         kit_tables.magic_extraction()
     with pytest.raises(StackError, match=r"OpenRCX rules not found: .*nokit.rules"):
         kit_tables.openrcx_rules(tmp_path / "nokit.rules")
+
+
+@pytest.mark.parametrize("unset", ["delete", "empty"])
+def test_flow_home_unset_takes_the_default(monkeypatch, tmp_path, unset):
+    if unset == "delete":
+        monkeypatch.delenv("FLOW_HOME", raising=False)
+    else:
+        monkeypatch.setenv("FLOW_HOME", "")
+    monkeypatch.setattr(kit_tables, "FLOW_HOME_DEFAULT", str(tmp_path))
+    path = tmp_path / kit_tables.RCX_FILE
+    path.parent.mkdir(parents=True)
+    path.write_text("")
+    assert kit_tables.flow_file(kit_tables.RCX_FILE) == path
+
+
+def test_flow_home_default_is_the_makefiles():
+    import re
+    from pathlib import Path
+
+    makefile = (Path(__file__).parent.parent / "Makefile").read_text()
+    assert re.search(r"^export FLOW_HOME\s+\?= (\S+)$", makefile, re.M)[1] == kit_tables.FLOW_HOME_DEFAULT == "/opt/orfs/flow"
+
+
+def test_other_kit_is_refused_for_kit_and_flow_files(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(StackError, match="PDK=nokit names a kit other than ihp-sg13g2"):
+        kit_tables.technology_lef()
+    with pytest.raises(StackError, match="PDK=nokit names a kit other than ihp-sg13g2"):
+        kit_tables.flow_file(kit_tables.RCX_FILE)

@@ -159,7 +159,9 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     with pytest.raises(StackError, match=rf"kit file missing: {re.escape(str(tmp_path))}/ihp-sg13g2/"):
         layout_rules.default_layout_rules()
     monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(StackError, match="PDK_ROOT is not set"):
+    monkeypatch.setattr("ogwire.kit.PDK_ROOT_DEFAULT", str(tmp_path / "default"))
+    with pytest.raises(StackError, match=rf"kit file missing: {re.escape(str(tmp_path))}/default/ihp-sg13g2/.* "
+                                         r"\(PDK_ROOT not set, default "):
         layout_rules.default_layout_rules()
 
 

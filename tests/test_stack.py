@@ -6,11 +6,13 @@
 import copy
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
 
 from ogwire.field import solver
+import ogwire.kit
 from ogwire.kit import itf, process_spec, resolution, stack
 from ogwire.kit import StackError
 from ogwire.units import EPS0, UM
@@ -50,13 +52,70 @@ def test_missing_kit_files_fail(tmp_path, monkeypatch):
         process_spec.default_process_spec()
     with pytest.raises(StackError, match="kit file missing"):
         stack.build_stack()
-    monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(StackError, match="PDK_ROOT is not set"):
-        itf.default_itf()
     with pytest.raises(StackError, match="ITF file not found"):
         itf.read_itf(tmp_path / "nokit.itf")
     with pytest.raises(StackError, match="process specification not found"):
         process_spec.read_process_spec(tmp_path / "nokit.pdf")
+
+
+def test_missing_kit_file_names_its_path_and_variable(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    expected = (f"kit file missing: {tmp_path}/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf "
+                f"(PDK_ROOT={tmp_path}); set PDK_ROOT to the folder that holds ihp-sg13g2")
+    with pytest.raises(StackError, match=re.escape(expected)):
+        itf.default_itf()
+
+
+@pytest.mark.parametrize("unset", ["delete", "empty"])
+def test_pdk_root_unset_takes_the_default(tmp_path, monkeypatch, unset):
+    if unset == "delete":
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", "")
+    default = tmp_path / "pdk"
+    monkeypatch.setattr(ogwire.kit, "PDK_ROOT_DEFAULT", str(default))
+    expected = (f"kit file missing: {default}/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf "
+                f"(PDK_ROOT not set, default {default}); set PDK_ROOT")
+    with pytest.raises(StackError, match=re.escape(expected)):
+        itf.default_itf()
+
+    path = default / "ihp-sg13g2" / itf.ITF_FILE
+    path.parent.mkdir(parents=True)
+    path.write_text("")
+    assert itf.default_itf() == path
+
+
+def test_pdk_root_default_is_the_makefiles():
+    makefile = (Path(__file__).parent.parent / "Makefile").read_text()
+    assert re.search(r"^export PDK_ROOT\s+\?= (\S+)$", makefile, re.M)[1] == ogwire.kit.PDK_ROOT_DEFAULT == "/opt/pdk"
+
+
+# --- Kit named in PDK -------------------------------------------------------
+
+def test_other_kit_is_refused(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    expected = "PDK=nokit names a kit other than ihp-sg13g2, the only one read here; set PDK=ihp-sg13g2 or leave PDK unset"
+    with pytest.raises(StackError, match=re.escape(expected)):
+        itf.default_itf()
+    with pytest.raises(StackError, match="PDK=nokit"):
+        stack.build_stack()
+
+
+@pytest.mark.parametrize("name", [None, "", "ihp-sg13g2"])
+def test_our_kit_or_none_is_taken(monkeypatch, name):
+    if name is None:
+        monkeypatch.delenv("PDK", raising=False)
+    else:
+        monkeypatch.setenv("PDK", name)
+    assert ogwire.kit.check_kit() == "ihp-sg13g2"
+    assert itf.default_itf().as_posix().endswith("/ihp-sg13g2/" + itf.ITF_FILE)
+
+
+def test_kit_name_is_matched_whole(monkeypatch):
+    for name in ("ihp-sg13g2 ", "IHP-SG13G2", "ihp-sg13g2x"):
+        monkeypatch.setenv("PDK", name)
+        with pytest.raises(StackError, match=f"PDK={re.escape(name)} names a kit other than ihp-sg13g2"):
+            ogwire.kit.check_kit()
 
 
 
@@ -255,6 +314,14 @@ def test_garbled_stack_file_fails(tmp_path):
     path.write_text('{"generator": "ogwire stack", ')
     with pytest.raises(StackError, match="not JSON"):
         stack.load_stack(path)
+
+
+def test_missing_stack_file_says_how_to_make_it(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    expected = (f"stack file not found: {tmp_path}/build/stack.json; "
+                "run `ogwire stack` from the project root to make it")
+    with pytest.raises(StackError, match=re.escape(expected)):
+        stack.load_stack(Path("build/stack.json"))
 
 
 # --- Plates -----------------------------------------------------------------

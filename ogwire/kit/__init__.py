@@ -13,6 +13,10 @@ import pypdf
 
 KIT = "ihp-sg13g2"
 
+# Defaults of the Makefile and .ci/run, for a command run outside make
+PDK_ROOT_DEFAULT  = "/opt/pdk"
+FLOW_HOME_DEFAULT = "/opt/orfs/flow"
+
 _TITLE = re.compile(r"^(?P<title>.+?)\s+(?P<revision>Rev\.\s*\S+)$")
 
 
@@ -20,13 +24,31 @@ class StackError(ValueError):
     """A kit file or stack that cannot be read or does not hold together."""
 
 
+# --- Environment ------------------------------------------------------------
+
+def check_kit():
+    """Refuse a kit other than ours named in PDK; unset or empty means ours."""
+    name = os.environ.get("PDK") or KIT
+    if name != KIT:
+        raise StackError(f"PDK={name} names a kit other than {KIT}, the only one read here; "
+                         f"set PDK={KIT} or leave PDK unset")
+    return name
+
+
+def environment_root(variable, default):
+    """(folder, how it was chosen) from an environment variable or its default."""
+    value = os.environ.get(variable)
+    if value:
+        return Path(value), f"{variable}={value}"
+    return Path(default), f"{variable} not set, default {default}"
+
+
 def kit_file(relative):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StackError(f"PDK_ROOT is not set; cannot find {KIT}/{relative}")
-    path = Path(root) / KIT / relative
+    check_kit()
+    root, chosen = environment_root("PDK_ROOT", PDK_ROOT_DEFAULT)
+    path = root / KIT / relative
     if not path.is_file():
-        raise StackError(f"kit file missing: {path} (PDK_ROOT={root})")
+        raise StackError(f"kit file missing: {path} ({chosen}); set PDK_ROOT to the folder that holds {KIT}")
     return path
 
 

@@ -5,13 +5,12 @@
 
 import math
 import numbers
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from ogwire.kit import stack
-from ogwire.kit import KIT, StackError, existing, kit_file
+from ogwire.kit import FLOW_HOME_DEFAULT, KIT, StackError, check_kit, environment_root, existing, kit_file
 
 LEF_FILE   = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 MAGIC_FILE = "libs.tech/magic/ihp-sg13g2-extract.tech"
@@ -53,12 +52,12 @@ class KitLine:
 # --- Files ------------------------------------------------------------------
 
 def flow_file(relative):
-    root = os.environ.get("FLOW_HOME")
-    if not root:
-        raise StackError(f"FLOW_HOME is not set; cannot find {relative}")
-    path = Path(root) / relative
+    check_kit()
+    root, chosen = environment_root("FLOW_HOME", FLOW_HOME_DEFAULT)
+    path = root / relative
     if not path.is_file():
-        raise StackError(f"flow platform file missing: {path} (FLOW_HOME={root})")
+        raise StackError(f"flow platform file missing: {path} ({chosen}); "
+                         "set FLOW_HOME to the flow folder that holds platforms/")
     return path
 
 

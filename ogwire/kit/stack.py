@@ -10,7 +10,7 @@ from pathlib import Path
 
 from ogwire.kit import resolution
 from ogwire.kit.itf import conductors, default_itf, read_itf
-from ogwire.kit import KIT, StackError, existing, sha256
+from ogwire.kit import KIT, StackError, sha256
 from ogwire.kit.layout_rules import default_layout_rules, read_layout_rules
 from ogwire.kit.process_spec import PLATE_PARAMETERS, default_process_spec, read_process_spec, spec_row
 from ogwire.units import UM
@@ -238,7 +238,10 @@ def write_stack(stack, path):
 
 
 def load_stack(path) -> dict:
-    path = existing(path, "stack file")
+    path = Path(path)
+    if not path.is_file():
+        raise StackError(f"stack file not found: {path.absolute()}; "
+                         "run `ogwire stack` from the project root to make it")
     try:
         stack = json.loads(path.read_text(encoding="utf-8"))
     except json.JSONDecodeError as error:

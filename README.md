@@ -12,7 +12,7 @@ The commands below do the set-up on a fresh machine and keep the committed model
 | `make check` | `make models`, then pytest, then `signoff run signoff/ogwire.toml` whole |
 | `make renew` | `make models`, then copies `build/models/layers.json` to the committed `models/layers.json` |
 
-The kit is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`): its ITF, the SG13G2 Process Specification, the SG13G2 Layout Rules, the technology LEF, the typical Liberty and the Magic extraction rules. The OpenRCX rules are read from the flow platform under `$FLOW_HOME` (default `/opt/orfs/flow`), and `openroad` must be on PATH. The command line is `ogwire STAGE`. Two quick-look tools take lengths in µm.
+The kit is read from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` taken as `/opt/pdk`, the Makefile's default, when it is unset or empty. From there come its ITF, the SG13G2 Process Specification, the SG13G2 Layout Rules, the technology LEF, the typical Liberty and the Magic extraction rules. The OpenRCX rules are read from the flow platform under `$FLOW_HOME`, taken as `/opt/orfs/flow` when unset or empty, and `openroad` must be on PATH. A kit or flow file that is missing is reported with its full path and the variable to set. Only the ihp-sg13g2 kit is read, so every stage and `ogwire solve --layer` refuse a `PDK` that names another kit, and an unset `PDK` is taken as ihp-sg13g2. The command line is `ogwire STAGE`. Two quick-look tools take lengths in µm.
 
 | Command | Output |
 |---|---|
