@@ -4,7 +4,12 @@
 # ---------------------------------------------------------------------------
 
 import copy
+import dataclasses
+import importlib.util
 import json
+import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -77,6 +82,65 @@ def test_non_numeric_geometry_is_refused(case):
         model.capacitance(case, "2e-6")
 
 
+def test_negated_coefficients_are_refused(committed):
+    metal2 = committed["layers"]["Metal2"]["coefficients"]
+    for key in metal2:
+        metal2[key] = -metal2[key]
+    negated = model.read_models(committed)["Metal2"]
+    with pytest.raises(model.ModelError, match=r"Metal2: C = -\d.* aF/µm at w = 0\.184 µm, t = 0\.49 µm, "
+                                               r"h = .* µm is not finite and above zero; coefficients a, b, c, d = -4\.0955"):
+        model.capacitance(negated, 0.184 * UM)
+
+
+def test_capacitance_just_either_side_of_zero(case):
+    # Only b left: C = eps0 b, so b = 1e-9 gives 8.854e-21 F/m
+    for b, refused in ((1e-9, False), (0.0, True), (-1e-9, True)):
+        constant = dataclasses.replace(case, coefficients=(0.0, b, 0.0, 0.0))
+        if refused:
+            with pytest.raises(model.ModelError, match="is not finite and above zero"):
+                model.capacitance(constant, 2 * UM)
+        else:
+            assert model.capacitance(constant, 2 * UM) == pytest.approx(8.8541878128e-21, rel=1e-9)
+
+
+def test_single_negative_coefficient_with_positive_c_is_served(case):
+    # b = -1: (64 - 1 + 4 + 5 * 0.7071067812) eps0 at u = 16, v = 0.5
+    shifted = dataclasses.replace(case, coefficients=(4.0, -1.0, 2.0, 5.0))
+    expected = (64 - 1 + 4 + 5 * 0.7071067812) * 8.8541878128
+    assert model.capacitance(shifted, 16 * UM, 0.5 * UM, 1.0 * UM) / AF_PER_UM == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_non_finite_coefficient_is_refused_by_model_and_loader(case, committed, bad):
+    with pytest.raises(model.ModelError, match=r"Metal2: C = (nan|inf) aF/µm at w = 2 µm"):
+        model.capacitance(dataclasses.replace(case, coefficients=(4.0, bad, 2.0, 5.0)), 2 * UM)
+
+    # Python's json reads NaN and Infinity
+    committed["layers"]["Metal2"]["coefficients"]["b"] = bad
+    text = json.dumps(committed)
+    with pytest.raises(model.ModelError, match=r"Metal2\.coefficients: b = (nan|inf) is not a finite number"):
+        model.read_models(json.loads(text))
+
+
+def test_width_thickness_fault_still_applies_and_moves_c(tmp_path, committed):
+    # The planted fault's context lines follow capacitance(); the patched copy
+    # must still serve a 30 x 3 µm TopMetal2 line, at a different C
+    fault = ROOT / "tests" / "faults" / "width_thickness_exchanged.patch"
+    target = tmp_path / "ogwire" / "models" / "model.py"
+    target.parent.mkdir(parents=True)
+    shutil.copy(ROOT / "ogwire" / "models" / "model.py", target)
+    result = subprocess.run(["patch", "-p1", "-i", str(fault)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    specification = importlib.util.spec_from_file_location("patched_model", target)
+    patched = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(patched)
+
+    wide = 30 * UM - 0.14 * UM
+    good = model.capacitance(model.read_models(committed)["TopMetal2"], wide, 3 * UM)
+    bad = patched.capacitance(patched.read_models(committed)["TopMetal2"], wide, 3 * UM)
+    assert bad / good - 1 < -0.05
+
+
 # --- Resistance -------------------------------------------------------------
 
 def test_resistance_by_hand(committed):
@@ -96,6 +160,26 @@ def test_resistance_follows_temperature_both_ways(case):
 def test_resistance_of_a_width_lost_to_the_delta_fails(case):
     with pytest.raises(model.ModelError, match="effective width"):
         model.resistance(case, 0.016 * UM, 25.0)
+
+
+def test_temperature_just_past_absolute_zero_fails(case):
+    flat = dataclasses.replace(case, tc1=0.0)
+    assert model.resistance(flat, 0.2 * UM, -273.15 + 1e-9) * UM == pytest.approx(0.088 / 0.184, rel=1e-9)
+    for temperature in (-273.15, -273.15 - 1e-9, math.nan, math.inf):
+        with pytest.raises(model.ModelError, match="°C is not finite and above 0 K"):
+            model.resistance(flat, 0.2 * UM, temperature)
+
+
+def test_negative_tc1_until_the_sheet_resistance_reaches_zero(case):
+    # TC1 -3500 ppm/K from 26.85 °C reaches zero 285.714 K higher
+    falling = dataclasses.replace(case, tc1=-3500e-6)
+    zero = 26.85 + 1 / 3500e-6
+    assert model.resistance(falling, 0.2 * UM, 125.0) < model.resistance(falling, 0.2 * UM, 25.0)
+    assert model.resistance(falling, 0.2 * UM, zero - 1e-3) > 0
+    for temperature in (zero + 1e-3, zero + 100):
+        with pytest.raises(model.ModelError, match=r"Metal2: sheet resistance -.* mΩ/sq at .* °C \(TC1 -3500 ppm/K\) "
+                                                   "is not finite and above zero"):
+            model.resistance(falling, 0.2 * UM, temperature)
 
 
 # --- Coefficient file -------------------------------------------------------
@@ -139,6 +223,72 @@ def test_garbled_range_and_form_fail(committed):
     changed["form"] = "C = eps0 [a (w/h) + b]"
     with pytest.raises(model.ModelError, match="form"):
         model.read_models(changed)
+
+
+# --- Resistance inputs -----------------------------------------------------
+
+def _resistance_entry(**changes):
+    entry = _entry()
+    entry["resistance"].update(changes)
+    return entry
+
+
+@pytest.mark.parametrize("kelvin", [0.0, -1e-9, -300.0])
+def test_reference_temperature_at_or_below_zero_kelvin_fails(kelvin):
+    with pytest.raises(model.ModelError, match=rf"case\.resistance: reference_kelvin = {kelvin:g} is not above 0 K"):
+        model.layer_model("Metal2", _resistance_entry(reference_kelvin=kelvin), "case")
+
+
+def test_reference_temperature_just_above_zero_kelvin_reads():
+    layer = model.layer_model("Metal2", _resistance_entry(reference_kelvin=1e-9), "case")
+    assert layer.reference_temperature == pytest.approx(-273.15, abs=1e-6)
+
+
+@pytest.mark.parametrize("sheet", [0.0, -1e-9, -88.0])
+def test_sheet_resistance_at_or_below_zero_fails(sheet):
+    with pytest.raises(model.ModelError, match=rf"case\.resistance: sheet_mohm_per_square = {sheet:g} is not above zero"):
+        model.layer_model("Metal2", _resistance_entry(sheet_mohm_per_square=sheet), "case")
+
+
+def test_sheet_resistance_just_above_zero_reads():
+    layer = model.layer_model("Metal2", _resistance_entry(sheet_mohm_per_square=1e-9), "case")
+    assert layer.sheet_resistance == pytest.approx(1e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("key", ["sheet_mohm_per_square", "reference_kelvin", "tc1_ppm_per_kelvin", "width_delta_nm"])
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf, "88", None])
+def test_resistance_input_not_a_finite_number_fails(key, bad):
+    with pytest.raises(model.ModelError, match=rf"case\.resistance: {key} = .* is not a finite number"):
+        model.layer_model("Metal2", _resistance_entry(**{key: bad}), "case")
+
+
+def test_resistance_input_missing_fails():
+    entry = _entry()
+    del entry["resistance"]["reference_kelvin"]
+    with pytest.raises(model.ModelError, match=r"case\.resistance: reference_kelvin is missing"):
+        model.layer_model("Metal2", entry, "case")
+
+
+def test_width_delta_of_either_sign_reads_until_it_takes_the_whole_width():
+    # Minimum drawn width 0.2 µm: a delta of -200 nm leaves nothing
+    for delta in (16.0, -199.999):
+        layer = model.layer_model("Metal2", _resistance_entry(width_delta_nm=delta), "case")
+        assert model.effective_width(layer, 0.2 * UM) == pytest.approx(0.2 * UM + delta * 1e-9, rel=1e-9)
+    for delta in (-200.001, -500.0):
+        with pytest.raises(model.ModelError, match=rf"case\.resistance: width_delta_nm = {delta:g} leaves the minimum "
+                                                   r"drawn width 0\.2 µm no effective width"):
+            model.layer_model("Metal2", _resistance_entry(width_delta_nm=delta), "case")
+
+
+def test_tc1_of_either_sign_reads():
+    for tc1 in (3500.0, -3500.0, 0.0):
+        assert model.layer_model("Metal2", _resistance_entry(tc1_ppm_per_kelvin=tc1), "case").tc1 == tc1 * 1e-6
+
+
+def test_zero_reference_temperature_in_the_committed_file_fails(committed):
+    committed["layers"]["Metal5"]["resistance"]["reference_kelvin"] = 0
+    with pytest.raises(model.ModelError, match=r"Metal5\.resistance: reference_kelvin = 0 is not above 0 K"):
+        model.read_models(committed)
 
 
 def test_missing_and_unreadable_files_fail(tmp_path):

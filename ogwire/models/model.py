@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ogwire.kit import stack
-from ogwire.units import EPS0, UM
+from ogwire.units import EPS0, UM, to_af_per_um
 
 GENERATOR = "ogwire fit (ogwire/models/fit.py)"
 FORM      = "C = eps0 [a (w/h) + b + c (w/h)^0.25 + d (t/h)^0.5]"
@@ -61,14 +61,20 @@ def capacitance(model: LayerModel, w: float, t: float | None = None, h: float | 
     """Line-to-ground capacitance (F/m) at effective width w, thickness t and height h (m).
 
     t and h default to the layer's nominal values. A geometry outside the
-    fitted ranges is refused.
+    fitted ranges is refused, and so is a value that is not finite and above
+    zero.
     """
     t = model.thickness if t is None else t
     h = model.height if h is None else h
     _inside("w", w, model.width_range, model.name)
     _inside("t", t, model.thickness_range, model.name)
     _inside("h", h, model.height_range, model.name)
-    return EPS0 * sum(k * x for k, x in zip(model.coefficients, terms(w / h, t / h)))
+    value = EPS0 * sum(k * x for k, x in zip(model.coefficients, terms(w / h, t / h)))
+    if not math.isfinite(value) or value <= 0:
+        raise ModelError(f"{model.name}: C = {to_af_per_um(value):.6g} aF/µm at w = {w / UM:.6g} µm, "
+                         f"t = {t / UM:.6g} µm, h = {h / UM:.6g} µm is not finite and above zero; "
+                         f"coefficients a, b, c, d = {', '.join(f'{k:g}' for k in model.coefficients)}")
+    return value
 
 
 def effective_width(model: LayerModel, drawn: float) -> float:
@@ -82,9 +88,12 @@ def resistance(model: LayerModel, drawn: float, temperature: float) -> float:
     if not math.isfinite(width) or width <= 0:
         raise ModelError(f"{model.name}: effective width {width / UM:.6g} µm of drawn {drawn / UM:.6g} µm "
                          "is not above zero")
-    if not math.isfinite(temperature):
-        raise ModelError(f"{model.name}: temperature {temperature!r} °C is not finite")
+    if not math.isfinite(temperature) or temperature <= -KELVIN:
+        raise ModelError(f"{model.name}: temperature {temperature!r} °C is not finite and above 0 K")
     sheet = model.sheet_resistance * (1.0 + model.tc1 * (temperature - model.reference_temperature))
+    if not math.isfinite(sheet) or sheet <= 0:
+        raise ModelError(f"{model.name}: sheet resistance {1e3 * sheet:.6g} mΩ/sq at {temperature:g} °C "
+                         f"(TC1 {1e6 * model.tc1:g} ppm/K) is not finite and above zero")
     return sheet / width
 
 
@@ -121,7 +130,23 @@ def layer_model(name: str, entry: dict, where: str) -> LayerModel:
 
     nominal = entry.get("nominal")
     ranges = entry.get("range")
+    drawn = entry.get("drawn")
+
+    # Resistance inputs. TC1 and the width delta may take either sign, but the
+    # narrowest line must keep some effective width.
     wire = entry.get("resistance")
+    sheet = _number(wire, "sheet_mohm_per_square", f"{where}.resistance")
+    kelvin = _number(wire, "reference_kelvin", f"{where}.resistance")
+    minimum_width = _number(drawn, "minimum_width_um", f"{where}.drawn") * UM
+    width_delta = _number(wire, "width_delta_nm", f"{where}.resistance") * 1e-9
+    if sheet <= 0:
+        raise ModelError(f"{where}.resistance: sheet_mohm_per_square = {sheet:g} is not above zero")
+    if kelvin <= 0:
+        raise ModelError(f"{where}.resistance: reference_kelvin = {kelvin:g} is not above 0 K")
+    if minimum_width + width_delta <= 0:
+        raise ModelError(f"{where}.resistance: width_delta_nm = {width_delta / 1e-9:g} leaves the minimum "
+                         f"drawn width {minimum_width / UM:g} µm no effective width")
+
     model = LayerModel(
         name=name,
         coefficients=values,
@@ -130,19 +155,17 @@ def layer_model(name: str, entry: dict, where: str) -> LayerModel:
         width_range=_span(ranges, "w_um", f"{where}.range"),
         thickness_range=_span(ranges, "t_um", f"{where}.range"),
         height_range=_span(ranges, "h_um", f"{where}.range"),
-        minimum_width=_number(entry.get("drawn"), "minimum_width_um", f"{where}.drawn") * UM,
-        maximum_width=_number(entry.get("drawn"), "maximum_width_um", f"{where}.drawn") * UM,
-        sheet_resistance=_number(wire, "sheet_mohm_per_square", f"{where}.resistance") * 1e-3,
-        width_delta=_number(wire, "width_delta_nm", f"{where}.resistance") * 1e-9,
+        minimum_width=minimum_width,
+        maximum_width=_number(drawn, "maximum_width_um", f"{where}.drawn") * UM,
+        sheet_resistance=sheet * 1e-3,
+        width_delta=width_delta,
         tc1=_number(wire, "tc1_ppm_per_kelvin", f"{where}.resistance") * 1e-6,
-        reference_temperature=_number(wire, "reference_kelvin", f"{where}.resistance") - KELVIN,
+        reference_temperature=kelvin - KELVIN,
     )
     for label, value, span in (("nominal t", model.thickness, model.thickness_range),
                                ("nominal h", model.height, model.height_range)):
         if not span[0] <= value <= span[1]:
             raise ModelError(f"{where}: {label} {value / UM:.6g} µm lies outside its range")
-    if model.sheet_resistance <= 0:
-        raise ModelError(f"{where}: sheet resistance {model.sheet_resistance!r} Ω/sq is not above zero")
     return model
 
 
