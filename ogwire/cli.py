@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -96,23 +97,41 @@ def run_all(args):
 
 # --- Quick-look tools -------------------------------------------------------
 
+def _length(name, text, nominal=None):
+    """A length given in µm on the command line, in m; nom gives the layer's t or h."""
+    if text == "nom" and name in ("t", "h"):
+        if nominal is None:
+            raise ValueError(f"{name} = nom needs --layer, which gives the layer's nominal {name}; "
+                             f"with --er give {name} in µm")
+        return nominal
+    try:
+        value = float(text)
+    except ValueError:
+        choices = "a length in µm or nom" if name in ("t", "h") else "a length in µm"
+        raise ValueError(f"{name} = {text!r} is not {choices}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} = {text} µm must be a finite length above zero")
+    return value * UM
+
+
 def run_solve(args):
     from ogwire.field import solver
 
-    w, t, h = args.w * UM, args.t, args.h
+    w = _length("w", args.w)
     if args.layer:
         from ogwire.kit import stack
 
         data = stack.load_stack(BUILD / "stack.json")
         profile = stack.line_profile(data, args.layer)
-        t = profile.t if t == "nom" else float(t) * UM
-        h = profile.h if h == "nom" else float(h) * UM
+        nominal = {"t": profile.t, "h": profile.h}
         dielectric = profile.slabs
         medium = f"stack of {BUILD / 'stack.json'}, {args.layer}"
     else:
-        t, h = float(t) * UM, float(h) * UM
+        nominal = {}
         dielectric = args.er
         medium = f"er = {args.er:g}"
+    t = _length("t", args.t, nominal.get("t"))
+    h = _length("h", args.h, nominal.get("h"))
 
     result = solver.capacitance(w, t, h, dielectric, limit=float("inf"))
     print(f"w = {w / UM:g} µm  t = {t / UM:g} µm  h = {h / UM:g} µm  ({medium})")
@@ -174,7 +193,7 @@ def parser():
     p.set_defaults(run=run_all)
 
     p = sub.add_parser("solve", help="solver capacitance of one line (µm)")
-    p.add_argument("w", type=float)
+    p.add_argument("w", help="µm")
     p.add_argument("t", help="µm, or nom with --layer")
     p.add_argument("h", help="µm, or nom with --layer")
     medium = p.add_mutually_exclusive_group(required=True)
@@ -200,6 +219,11 @@ def main(argv=None):
 
     args = parser().parse_args(argv)
     try:
+        # Refuse another kit before a stage, or solve with --layer, reads our stack
+        if args.command != "formulas" and getattr(args, "layer", True):
+            from ogwire.kit import check_kit
+
+            check_kit()
         return args.run(args) or 0
     except ValueError as error:
         print(f"ogwire {args.command}: {error}", file=sys.stderr)

@@ -4,8 +4,10 @@
 # ---------------------------------------------------------------------------
 
 import io
+import json
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -145,6 +147,115 @@ def test_solve_command_without_a_stack_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(cli, "BUILD", tmp_path)
     assert cli.main(["solve", "0.16", "nom", "nom", "--layer", "Metal1"]) == 2
     assert "stack.json" in capsys.readouterr().err
+
+
+def test_solve_command_outside_the_project_root(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["solve", "0.16", "nom", "nom", "--layer", "Metal1"]) == 2
+    assert capsys.readouterr().err == (f"ogwire solve: stack file not found: {tmp_path}/build/stack.json; "
+                                       "run `ogwire stack` from the project root to make it\n")
+
+
+# --- Lengths given to solve -------------------------------------------------
+
+@pytest.mark.parametrize("arguments, message", [
+    (["-1", "0.5", "1"], "w = -1 µm must be a finite length above zero"),
+    (["1", "0", "1"],    "t = 0 µm must be a finite length above zero"),
+    (["1", "0.5", "-0"], "h = -0 µm must be a finite length above zero"),
+    (["nan", "0.5", "1"], "w = nan µm must be a finite length above zero"),
+    (["1", "inf", "1"],  "t = inf µm must be a finite length above zero"),
+    (["1", "nom", "nom"], "t = nom needs --layer, which gives the layer's nominal t; with --er give t in µm"),
+    (["1", "0.5", "nom"], "h = nom needs --layer, which gives the layer's nominal h; with --er give h in µm"),
+    (["nom", "0.5", "1"], "w = 'nom' is not a length in µm"),
+    (["1", "0.5um", "1"], "t = '0.5um' is not a length in µm or nom"),
+], ids=["negative_w", "zero_t", "negative_zero_h", "nan_w", "infinite_t", "nom_t", "nom_h", "nom_w", "unit_t"])
+def test_solve_command_refuses_a_bad_length_in_um(arguments, message, capsys):
+    assert cli.main(["solve", *arguments, "--er", "4.1"]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == f"ogwire solve: {message}\n"
+
+
+def test_solve_command_refuses_a_bad_length_with_a_layer(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cli, "BUILD", tmp_path)
+    assert cli.main(["solve", "0", "nom", "nom", "--layer", "Metal1"]) == 2
+    assert capsys.readouterr().err == "ogwire solve: w = 0 µm must be a finite length above zero\n"
+    shutil.copy(Path(__file__).parent / "cases" / "stack.expected.json", tmp_path / "stack.json")
+    assert cli.main(["solve", "0.16", "thick", "nom", "--layer", "Metal1"]) == 2
+    assert capsys.readouterr().err == "ogwire solve: t = 'thick' is not a length in µm or nom\n"
+
+
+def test_length_just_above_zero_is_taken():
+    assert cli._length("w", "1e-300") == pytest.approx(1e-306, rel=1e-12)
+    assert cli._length("h", "0.75") == pytest.approx(0.75e-6, rel=1e-12)
+    assert cli._length("t", "nom", 4.2e-7) == 4.2e-7
+
+
+# --- Kit named in PDK -------------------------------------------------------
+
+NOKIT = "PDK=nokit names a kit other than ihp-sg13g2, the only one read here; set PDK=ihp-sg13g2 or leave PDK unset"
+
+
+@pytest.mark.parametrize("command", [["stack"], ["study"], ["fit"], ["write"], ["all"],
+                                     ["solve", "0.16", "nom", "nom", "--layer", "Metal1"]],
+                         ids=["stack", "study", "fit", "write", "all", "solve_layer"])
+def test_every_stage_refuses_another_kit(command, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK", "nokit")
+    monkeypatch.setattr(cli, "BUILD", tmp_path)
+    assert cli.main(command) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == f"ogwire {command[0]}: {NOKIT}\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_stack_command_refuses_another_kit_in_a_fresh_process(tmp_path):
+    environment = {**os.environ, "PDK": "nokit"}
+    result = subprocess.run([sys.executable, "-m", "ogwire", "stack"], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True, encoding="utf-8")
+    assert result.returncode == 2
+    assert result.stderr == f"ogwire stack: {NOKIT}\n"
+    assert not (tmp_path / "build").exists()
+
+
+def test_kit_free_tools_run_under_another_kit(monkeypatch, capsys):
+    monkeypatch.setenv("PDK", "nokit")
+    assert cli.main(["formulas", *GEOMETRY, "--er", "3.9"]) == 0
+    assert "213.6378 aF/µm" in capsys.readouterr().out
+
+
+# --- Kit folder -------------------------------------------------------------
+
+def test_stack_command_takes_the_default_pdk_root(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.setattr("ogwire.kit.PDK_ROOT_DEFAULT", str(tmp_path / "pdk"))
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    assert cli.main(["stack"]) == 2
+    assert capsys.readouterr().err == (
+        f"ogwire stack: kit file missing: {tmp_path}/pdk/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf "
+        f"(PDK_ROOT not set, default {tmp_path}/pdk); set PDK_ROOT to the folder that holds ihp-sg13g2\n")
+
+
+# --- Write on a bad model ---------------------------------------------------
+
+def test_write_command_refuses_negated_coefficients(tmp_path, monkeypatch, capsys):
+    root = Path(__file__).parent.parent
+    data = json.loads((root / "models" / "layers.json").read_text(encoding="utf-8"))
+    metal2 = data["layers"]["Metal2"]["coefficients"]
+    for key in metal2:
+        metal2[key] = -metal2[key]
+    (tmp_path / "build" / "models").mkdir(parents=True)
+    (tmp_path / "build" / "models" / "layers.json").write_text(json.dumps(data), encoding="utf-8")
+    (tmp_path / "models").mkdir()
+    shutil.copy(root / "models" / "layers.toml", tmp_path / "models" / "layers.toml")
+    monkeypatch.chdir(tmp_path)
+
+    assert cli.main(["write"]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("ogwire write: Metal2: C = -")
+    assert "aF/µm at w = 0.184 µm, t = 0.49 µm, h = " in err
+    assert "is not finite and above zero; coefficients a, b, c, d = -4.0955, -2.7834, -4.1594, -5.4816" in err
+    assert not (tmp_path / "build" / "models" / "layer_rc.tcl").exists()
 
 
 def test_report_header_gives_the_command_line():
