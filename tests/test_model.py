@@ -225,7 +225,7 @@ def test_garbled_range_and_form_fail(committed):
         model.read_models(changed)
 
 
-# --- Resistance inputs -----------------------------------------------------
+# --- Resistance inputs ------------------------------------------------------
 
 def _resistance_entry(**changes):
     entry = _entry()
