@@ -13,7 +13,7 @@ from ogwire.bench import run, worst
 
 
 def figures(models_path=write.MODELS, listing_path=write.LISTING, stack_path=fit.BUILD / "stack.json",
-            root=None, runs=None, workers=None):
+            root=None, runs=None, workers=None, solve=fit.solve):
     """Held-out errors of the written layers, through the writers' evaluation
     on the coefficient file that the writers read; no refit."""
     models = model.load_models(models_path)
@@ -26,8 +26,10 @@ def figures(models_path=write.MODELS, listing_path=write.LISTING, stack_path=fit
     sets = {name: fit.held_out_set(name, fit.layer_entry(data, name), layers) for name in written}
     everything = [g for name in written for g in sets[name]]
     runs = runs or Path(os.environ.get("SIGNOFF_DIR", "build/models")) / "workers"
-    results = fit.solve(data, everything, workers or pool.workers_available(), root or fit.cache.CACHE, runs,
-                        progress=False)
+    results = solve(data, everything, workers or pool.workers_available(), root or fit.cache.CACHE, runs,
+                    progress=False)
+    if len(results) != len(everything):
+        raise fit.FitError(f"{len(results)} solver results for {len(everything)} held-out geometries")
     solved = dict(zip(everything, results))
 
     values = {}
