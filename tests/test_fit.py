@@ -100,6 +100,26 @@ def test_held_out_holds_both_ends_and_every_interval(data, layers):
     assert not {(g.w, g.t, g.h) for g in held} & {(g.w, g.t, g.h) for g in fit.training_set("TopMetal2", entry, layers)}
 
 
+def _unit_draws(geometries, entry):
+    # Each t and h as its place in the band, 0 to 1
+    _, (t_low, t_high), (h_low, h_high) = fit._spans(entry)
+    return [x for g in geometries for x in ((g.t - t_low) / (t_high - t_low), (g.h - h_low) / (h_high - h_low))]
+
+
+def test_held_out_draw_shares_no_stream_with_training(data, layers):
+    # With one seed for both, the held-out t and h would repeat the
+    # training widths' unit draws, so no draw may recur in the other set
+    for name in layers:
+        entry = fit.layer_entry(data, name)
+        (w_low, w_high), _, _ = fit._spans(entry)
+        training = fit.training_set(name, entry, layers)
+        held = _unit_draws(fit.held_out_set(name, entry, layers), entry)
+        units = np.array(_unit_draws(training, entry)
+                         + [math.log(g.w / w_low) / math.log(w_high / w_low) for g in training])
+        assert all(np.min(np.abs(units - x)) > 1e-9 for x in held), name
+    assert fit.HELD_OUT_SEED != fit.TRAINING_SEED
+
+
 def test_held_out_count_too_small_fails(data, layers):
     with pytest.raises(fit.FitError, match="fewer than two drawn"):
         fit.held_out_set("Metal1", fit.layer_entry(data, "Metal1"), layers, count=11)
@@ -143,6 +163,30 @@ def test_cross_validation_sees_scatter():
     assert fit.cross_validation(geometries, exact, folds=3) < 1e-9
     scattered = [v * (1 + 0.02 * (-1) ** i) for i, v in enumerate(exact)]
     assert fit.cross_validation(geometries, scattered, folds=3) > 0.01
+
+
+@pytest.mark.parametrize("position", [0, 4])
+def test_cross_validation_takes_the_worst_fold(position):
+    # Leave one out of five: each fit passes exactly through its four
+    # points. Only the 30 µm line stands 10% above the form, so the fold
+    # that leaves it out recovers the known coefficients and misses it by
+    # 1 - 1 / 1.1 = 9.09%, while the others miss by under 1%
+    lines = _geometries()[:5]
+    wide = lines.pop(3)
+    lines.insert(position, wide)
+    values = _exact(lines)
+    values[position] *= 1.1
+
+    folds = []
+    matrix = fit.design(lines)
+    for left in range(5):
+        kept = [i for i in range(5) if i != left]
+        coefficients = np.linalg.solve(matrix[kept], np.array(values)[kept] / EPS0)
+        folds.append(abs(EPS0 * matrix[left] @ coefficients / values[left] - 1))
+    assert folds[position] == pytest.approx(1 / 11, rel=1e-6)
+    assert max(f for i, f in enumerate(folds) if i != position) < 0.01
+
+    assert fit.cross_validation(lines, values, folds=5) == pytest.approx(1 / 11, rel=1e-6)
 
 
 # --- Errors -----------------------------------------------------------------
