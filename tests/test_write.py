@@ -211,3 +211,29 @@ def test_garbled_model_file_fails_the_layers_bench(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(model.ModelError, match="Metal2.coefficients: a = '4.1'"):
         layers_bench.figures(path, LISTING, runs=tmp_path / "runs", workers=1)
+
+
+# --- Header C columns -------------------------------------------------------
+
+def _c_over_eps0(entry, drawn_um):
+    # a (w/h) + b + c (w/h)^0.25 + d (t/h)^0.5 at W + dW, nominal t and h
+    k = entry["coefficients"]
+    w = drawn_um + entry["resistance"]["width_delta_nm"] / 1000
+    u, v = w / entry["nominal"]["h_um"], entry["nominal"]["t_um"] / entry["nominal"]["h_um"]
+    return k["a"] * u + k["b"] + k["c"] * u ** 0.25 + k["d"] * v ** 0.5
+
+
+@pytest.mark.parametrize("layer, column", [("Metal2", "C 10x"), ("TopMetal2", "C wide")])
+def test_header_c_columns_by_hand(tcl, listing, layer, column):
+    entry = json.loads(COMMITTED.read_text(encoding="utf-8"))["layers"][layer]
+    minimum, widest = entry["drawn"]["minimum_width_um"], entry["drawn"]["maximum_width_um"]
+    written = minimum if listing.widths[layer] == "minimum" else listing.widths[layer] / UM
+    other = widest if column == "C wide" else 10 * minimum
+    expected = 100 * (_c_over_eps0(entry, written) / _c_over_eps0(entry, other) - 1)
+
+    header = next(line for line in tcl.splitlines() if line.startswith("# Layer "))
+    row = next(line for line in tcl.splitlines() if line.startswith(f"# {layer} "))
+    columns = re.split(r"\s{2,}", header[2:].strip())
+    assert column in columns
+    printed = float(row.split()[1 + columns.index(column)])
+    assert abs(printed - expected) <= 0.051
