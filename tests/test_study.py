@@ -483,6 +483,18 @@ def test_bench_figures(tmp_path):
         "van_der_meijs_fokkema_2pct_worst_pct", "van_der_meijs_fokkema_6pct_worst_pct"}
 
 
+@pytest.mark.parametrize("points", [3, 5])
+def test_solved_count_follows_the_results(tmp_path, monkeypatch, points):
+    # A count mismatch fails the check first, so the check is lifted to
+    # see which list the figure counts
+    result = _study(tmp_path)
+    result.points = (result.points + [study.Point(4.0, 1.0, "sample")])[:points]
+    with pytest.raises(study.StudyError, match=f"4 solver results for {points} geometries"):
+        study_bench.figures(result)
+    monkeypatch.setattr(study, "check_results", lambda points, results: None)
+    assert study_bench.figures(result)["solved_count"] == len(result.results) == 4
+
+
 def test_bench_fails_on_a_missing_result(tmp_path):
     result = _study(tmp_path)
     result.results[1] = None
