@@ -48,7 +48,7 @@ R per unit length is the target sheet resistance over W + ΔW at the target ΔW 
 
     R(T) = RS (1 + TC1 (T - T0)) / (W + ΔW)
 
-T0 is 300 K, from section 4, attachment A.af of the SG13G2 Process Specification, where the sheet resistances are measured. At 125 °C, 4 mm of minimum-width Metal2 is 2.570 kΩ (``test_resistance_by_hand``).
+T0 is 300 K, and two places of the SG13G2 Process Specification give it. Section 1.2 says that electrical measurements for process control are typically performed at T0 = 27 °C (300 K) and that temperature coefficients are extracted for -40 °C < T < 125 °C. The sheet resistances of section 2.13 take their measurement condition from attachment A.i, which states no temperature, so they stand at section 1.2's 300 K. Attachment A.af of section 4, the measurement condition of every metal's TC1, measures R from -40 °C to 125 °C and gives R(T) = R(T0) [1 + TC1 (T - T0) + TC2 (T - T0)²] with T0 = 300 K. ogwire reads T0 from attachment A.af, the place that ties it to TC1. At 125 °C, 4 mm of minimum-width Metal2 is 2.570 kΩ (``test_resistance_by_hand``).
 
 4. Written files
 ================
@@ -220,7 +220,7 @@ A route that mixes widths on one layer needs SPEF or per-net extraction, not thi
 7. Kit tables against the solver
 ================================
 
-The kit ships three further sets of line-to-ground capacitance, set below beside the solver at the minimum drawn width in aF/µm, with each table's error against the solver. The solver takes W + ΔW at nominal t and h. The technology LEF gives CPERSQDIST W + 2 EDGECAPACITANCE, the Magic extraction rules (nominal variant) area W + 2 perimeter to substrate, and the OpenRCX rules the widest-spacing row of Metal N OVER 0, read as twice the fringe column plus the coupling, which is zero there. The OpenRCX file does not say whether its fringe is per edge or per line; per edge is assumed. This is a finding, not a gate, and ``runs/models.md`` section 3 gives the LEF and Magic values at all four widths.
+The kit ships three further sets of line-to-ground capacitance, set below beside the solver at the minimum drawn width in aF/µm, with each table's error against the solver. The solver takes W + ΔW at nominal t and h. The technology LEF gives CPERSQDIST W + 2 EDGECAPACITANCE, the Magic extraction rules (nominal variant) area W + 2 perimeter to substrate, and the OpenRCX rules the widest-spacing row of Metal N OVER 0, Metal N being the N-th routing layer of the LEF, read as twice the fringe column plus the coupling, which is zero there. The OpenRCX file does not say whether its fringe is per edge or per line, and per edge is assumed. This is a finding, not a gate, and ``runs/models.md`` section 3 gives the LEF and Magic values at all four widths.
 
 .. list-table::
    :header-rows: 1
@@ -276,6 +276,63 @@ The kit ships three further sets of line-to-ground capacitance, set below beside
      - 61.5 (-9.2%)
 
 The Magic rules lie within 2.0% of the solver at minimum width on every layer and drift to between -2.4% and -15.3% at the three wider widths. The LEF's values, which OpenROAD uses for a layer left out of the Tcl, lie 17% low to 58% high at minimum width.
+
+The OpenRCX column is read from the flow platform's rule file ``IHP_rcx_patterns.rules`` (``rcx_patterns.rules`` links to it), and its rows are not alike on every layer. On three layers the fringe column levels off before the table ends, with zero coupling, so the widest row is an isolated line. Their last values are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 30 32
+
+   * - Layer
+     - Table
+     - Spacings of the level rows
+     - Fringe
+   * - Metal1
+     - Metal 1 OVER 0
+     - 1.8 and 2.16 µm
+     - 42.85 aF/µm
+   * - TopMetal1
+     - Metal 6 OVER 0
+     - 13.12, 16.4 and 19.68 µm
+     - 41.27 aF/µm
+   * - TopMetal2
+     - Metal 7 OVER 0
+     - 12, 16, 20 and 24 µm
+     - 30.75 aF/µm
+
+Read per edge, the Metal1 and TopMetal1 rows lie within 2.9% and 0.2% of the solver, where a per-line reading would put them near half of it, and this supports the per-edge reading. TopMetal2 lies 9.2% low read per edge and 55% low read per line.
+
+The tables Metal 2 OVER 0 to Metal 5 OVER 0 stop at 2.52 µm, and their fringe column is still falling over the last step, as listed below. A neighbour at 2.52 µm thus still bears on the line, and the +12.3% to +32.6% of these four layers set a row with a neighbour against the solver's isolated line. They are not the error of an isolated-line value, which the file does not give.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 20 20 22
+
+   * - Layer
+     - Table
+     - Fringe at 2.1 µm
+     - Fringe at 2.52 µm
+     - Change
+   * - Metal2
+     - Metal 2 OVER 0
+     - 42.29 aF/µm
+     - 40.77 aF/µm
+     - -3.6%
+   * - Metal3
+     - Metal 3 OVER 0
+     - 41.13 aF/µm
+     - 39.03 aF/µm
+     - -5.1%
+   * - Metal4
+     - Metal 4 OVER 0
+     - 39.74 aF/µm
+     - 37.74 aF/µm
+     - -5.0%
+   * - Metal5
+     - Metal 5 OVER 0
+     - 39.45 aF/µm
+     - 37.19 aF/µm
+     - -5.7%
 
 8. Checks
 =========
