@@ -87,7 +87,7 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - A committed list of layers to write; the accuracy row covers every listed layer whatever its error, an empty list fails, and each layer has its own coverage row.
      - ``test_garbled_listing_fails``, ``test_selection_names_each_reason``, rows ``written_*``
    * - R14
-     - One SPEF per net serves all corners while the ngspice ladder scales R by TC1, so OpenSTA times 4 mm of minimum-width Metal2 at 1.91 kΩ where ngspice uses 2.58 kΩ at 125 °C.
+     - One SPEF per net serves all corners while the ngspice ladder scales R by TC1, so OpenSTA times 4 mm of minimum-width Metal2 at its 25 °C value of 1.90 kΩ where ngspice uses 2.57 kΩ at 125 °C, both from T0 = 300 K (R26).
      - high
      - One SPEF per net and corner with R at that corner's temperature, read by the matching timing run.
      - pending ``unbuilt:writer:spef``
@@ -157,9 +157,9 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - None here. Per-corner values belong to ``set_layer_rc -corner`` of phase 2. The Tcl header states its temperature.
      - pending ``unbuilt:phase2:corner_rc_pairs``; ``doc/models.rst`` section 10
    * - R28
-     - The OpenRCX rule file does not say whether its fringe column is per edge or per line. The kit comparison reads it per edge; read per line, the OpenRCX column would halve.
+     - The OpenRCX rule file does not say whether its fringe column is per edge or per line. The kit comparison reads it per edge, and read per line the OpenRCX column would halve. The tables Metal 2 OVER 0 to Metal 5 OVER 0 of ``IHP_rcx_patterns.rules`` also stop at 2.52 µm with the fringe still falling (Metal2 42.29 to 40.77 aF/µm and Metal5 39.45 to 37.19 aF/µm from 2.1 to 2.52 µm), so a neighbour still bears on their widest row, and their +12.3% to +32.6% set that row against the solver's isolated line.
      - low
-     - None. The comparison is a finding that gates nothing, and the reading is stated beside it.
+     - None. The comparison is a finding that gates nothing, and both limits are stated beside it. The tables that level off support the per-edge reading. Metal 1 OVER 0 ends at 42.85 aF/µm at 1.8 and 2.16 µm, and Metal 6 OVER 0 (TopMetal1) at 41.27 aF/µm from 13.12 to 19.68 µm, both with zero coupling. Read per edge they lie within 2.9% and 0.2% of the solver.
      - ``doc/models.rst`` section 7, ``runs/models.md`` section 3
    * - R29
      - The layers bench draws the held-out set afresh from ``build/stack.json``, while the ranges come from the coefficient file. A stack that moved since the fit may give held-out geometries outside the committed ranges.
