@@ -28,7 +28,7 @@ Solver results are cached under `build/cache/`, keyed by the geometry, the diele
 
 ## 2. Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`/usr/local/bin/signoff`). `make check` runs it whole on `signoff/ogwire.toml`, whose specification part is `signoff/ogwire.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part of the specification not built yet. CI is `.ci/run`; it prints `signoff/pending` and fails if an accuracy row stands there.
+The project needs `signoff`, the sign-off command installed on the machine (`/usr/local/bin/signoff`). `make check` runs it whole on `signoff/ogwire.toml`, whose specification part is `signoff/ogwire.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off, and that pass covers the rows of the parts built so far. A part not built yet has no rows to fail, so `signoff/pending` lists every such part, and a release needs that list empty as well as a pass. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. CI is `.ci/run`; it prints `signoff/pending` and fails if an accuracy row stands there.
 
 ## 3. Layout
 
