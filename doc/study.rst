@@ -118,7 +118,9 @@ The claims table sets each formula's error inside its stated range beside the ac
      - 4.04%
      - 98.7%
 
-The worst Richardson estimate over all 719 solves of the run (the 688 geometries, the crossing searches and the advanced case) is 0.097%, so the solver's own error moves no figure of the table by more than 0.1 of a percentage point.
+The worst Richardson estimate over all 719 solves of the run (the 688 geometries, the crossing searches and the advanced case) is 0.0972%. Were a solver value off by that share, a formula error e taken against it would move by up to (1 + e) × 0.0972%, so the shift grows with the error. It is largest at the table's most positive figure, the +10.20% of Sakurai and Tamaru, where it is 1.102 × 0.0972% = 0.107 of a percentage point, and no figure of the worst, median and 95th percentile columns moves by more.
+
+The share within the claim counts points, and it moves only by points that lie that close to their claim. A second run of ``python -m ogwire study --workers 1`` at commit 59a1f5f61c8d, on one core from an empty cache, gave every figure of the claims table again. Of its points inside a range, 12 lie within (1 + e) × 0.0972% of their claim, seven of Sakurai and Tamaru's 333, three of the 243 in the first van der Meijs and Fokkema range and two of the 464 in the second. Those shares could thus move by up to 2.1, 1.2 and 0.4 points, and that of Yuan and Trick not at all.
 
 4. Where the claims break
 =========================
