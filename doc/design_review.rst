@@ -147,7 +147,7 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - None. The weighting is stated in the study, and the worst error, which the claims are read against, gains from the grid.
      - ``doc/study.rst`` section 2
    * - R26
-     - The plan took the section 2.13 sheet resistances at 25 °C. Section 4, attachment A.af gives their reference as T0 = 300 K, so 4 mm of minimum-width Metal2 is 1.90, 2.57 and 1.47 kΩ at 25, 125 and -40 °C, not the plan's 1.91, 2.58 and 1.48 kΩ.
+     - The plan took the section 2.13 sheet resistances at 25 °C. Section 1.2 puts the specification's electrical measurements at T0 = 300 K, and section 4, attachment A.af gives TC1 from the same T0, so 4 mm of minimum-width Metal2 is 1.90, 2.57 and 1.47 kΩ at 25, 125 and -40 °C, not the plan's 1.91, 2.58 and 1.48 kΩ.
      - low
      - T0 is read from attachment A.af into the stack and the coefficient file, and R follows TC1 from it.
      - ``test_temperature_reference_from_attachment_af``, ``test_specification_without_attachment_af_fails``, ``test_resistance_by_hand``
