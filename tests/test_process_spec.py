@@ -82,3 +82,60 @@ def test_attachment_af_without_its_law_fails():
         process_spec._temperature_reference(text, "Case", "case.pdf")
     text[1] += "\nR(T) = R(T0) * [1 + TC1 * (T - T0) + TC2 * (T - T0)2]"
     assert process_spec._temperature_reference(text, "Case", "case.pdf")["value"] == 300.0
+
+
+# --- Section 2.14 -----------------------------------------------------------
+
+def test_via_resistances_of_section_214():
+    # Read by hand from the document's table: min, target and max in Ω per via
+    spec = process_spec.read_process_spec(process_spec.default_process_spec())
+    hand = {"RVIA1": ("Metal2", "Metal1", 5, 9, 20), "RVIA2": ("Metal3", "Metal2", 5, 9, 20),
+            "RVIA3": ("Metal4", "Metal3", 5, 9, 20), "RVIA4": ("Metal5", "Metal4", 5, 9, 20),
+            "RTV1": ("TopMetal1", "Metal5", 1, 2.2, 4), "RTV2": ("TopMetal2", "TopMetal1", 0.5, 1.1, 2.2)}
+    for name, (upper, lower, *values) in hand.items():
+        row = spec["2.14"][name]
+        assert row["layers"] == [upper, lower]
+        assert [row[column]["value"] for column in ("min", "target", "max")] == values
+        assert row["target"]["unit"] == "Ω/VIA"
+        assert row["target"]["source"] == f"SG13G2 Process Specification, section 2.14, {name}"
+    assert process_spec.via_rows(spec)[frozenset(("TopMetal1", "TopMetal2"))]["name"] == "RTV2"
+
+
+def test_specification_without_section_214_fails(tmp_path, without_page):
+    heading = re.compile(r"^2\.14\s+Contact & Via Resistances$", re.M)
+    path = without_page(process_spec.default_process_spec(), heading, tmp_path / "no_214.pdf")
+    with pytest.raises(StackError, match="section 2.14 not found"):
+        process_spec.read_process_spec(path)
+
+
+VIA_TEXT = ("2.14 Contact & Via Resistances\n"
+            "Metal2 – Metal1 RVIA1 W/VIA 5 9 20 V = 1 V 103840 contact chain\n"
+            "Metal3 – Metal2 RVIA2 W/VIA 5 9 20 V = 1 V 103840 contact chain\n"
+            "Metal4 – Metal3 RVIA3 W/VIA 5 9 20 V = 1 V 103840 contact chain\n"
+            "Metal5 – Metal4 RVIA4 W/VIA 5 9 20 V = 1 V 103840 contact chain\n"
+            "TopMetal1 – Metal5 RTV1 W/VIA 1 2.2 4 V = 1 V 3276 contact chain\n"
+            "TopMetal2 – TopMe-\ntal1 RTV2 W/VIA 0.5 1.1 2.2 V = 1 V 1140 contact chain\n")
+
+
+def test_via_section_as_the_document_sets_it():
+    rows = process_spec._vias(VIA_TEXT, "Case", "case.pdf")
+    assert rows["RTV2"]["layers"] == ["TopMetal2", "TopMetal1"]
+    assert rows["RVIA3"]["target"] == {"value": 9.0, "unit": "Ω/VIA", "source": "Case, section 2.14, RVIA3"}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("RVIA2 W/VIA 5 9 20", "RVIA2 W/VIA 5 9", "section 2.14 RVIA2: cannot tell the columns"),
+    ("TopMetal1 – Metal5 RTV1 W/VIA 1 2.2 4 V = 1 V 3276 contact chain\n", "", "section 2.14 RTV1 not found"),
+    ("Metal2 – Metal1 RVIA1", "RVIA1", "section 2.14 RVIA1 names no pair of metals"),
+    ("RVIA3 W/VIA", "RVIA3 W/CNT", "section 2.14 RVIA3 is in Ω/CNT, expected Ω/VIA"),
+], ids=["two_values", "missing_row", "no_metals", "contact_unit"])
+def test_garbled_via_section_fails(old, new, message):
+    assert old in VIA_TEXT
+    with pytest.raises(StackError, match=message):
+        process_spec._vias(VIA_TEXT.replace(old, new), "Case", "case.pdf")
+
+
+def test_two_vias_joining_one_pair_fail():
+    rows = process_spec._vias(VIA_TEXT.replace("Metal3 – Metal2 RVIA2", "Metal2 – Metal1 RVIA2"), "Case", "case.pdf")
+    with pytest.raises(StackError, match="section 2.14 RVIA2 joins Metal2 and Metal1, not two metals of its own"):
+        process_spec.via_rows({"path": "case.pdf", "2.14": rows})

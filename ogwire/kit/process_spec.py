@@ -14,6 +14,7 @@ SPEC_FILE = "libs.doc/doc/SG13G2_os_process_spec.pdf"
 # Specification rows read by name
 PLATE_PARAMETERS = ("CAMET1ACT", "CAMET1SUB", "CAMET1/2", "CAMET2/3",
                     "CAMET3/4", "CAMET4/5", "CATOPMET1", "CATOPMET2")
+VIA_PARAMETERS   = ("RVIA1", "RVIA2", "RVIA3", "RVIA4", "RTV1", "RTV2")
 
 
 def default_process_spec():
@@ -23,7 +24,7 @@ def default_process_spec():
 # --- Document ---------------------------------------------------------------
 
 # The PDF sets Ω in a symbol font that extracts as W
-_UNIT_TEXT = {"mW": "mΩ", "W": "Ω", "Wcm": "Ωcm"}
+_UNIT_TEXT = {"mW": "mΩ", "W": "Ω", "Wcm": "Ωcm", "W/CNT": "Ω/CNT", "W/VIA": "Ω/VIA"}
 
 _FOOTER  = re.compile(r"^Page \d+ of \d+$")
 _HEADING = re.compile(r"^(?P<number>\d+(?:\.\d+)*)\s+(?P<title>[A-Z][^\n]*?)\s*$")
@@ -102,6 +103,27 @@ def _pair(text, name):
     return [match[1], match[2]] if match else None
 
 
+def _metals(text, name):
+    """The two metals a via row of section 2.14 joins, as the document orders them."""
+    # A long layer name is hyphenated across lines ("TopMe-" then "tal1")
+    name_text = r"\w+(?:-\s*\w+)?"
+    match = re.search(rf"({name_text})\s+[-–]\s+({name_text})\s+{re.escape(name)}(?![\w/])", text)
+    return [re.sub(r"-\s*", "", match[1]), re.sub(r"-\s*", "", match[2])] if match else None
+
+
+def _vias(text, title, path):
+    """Rows of section 2.14, each via row with the two metals it joins."""
+    rows = _rows(text, "2.14", title, path)
+    for name, row in rows.items():
+        if _metals(text, name):
+            row["layers"] = _metals(text, name)
+    for name in VIA_PARAMETERS:
+        row = spec_row({"path": str(path), "2.14": rows}, "2.14", name, "Ω/VIA", ("min", "target", "max"))
+        if "layers" not in row:
+            raise StackError(f"{path}: section 2.14 {name} names no pair of metals")
+    return rows
+
+
 def _ild0(text, title, path):
     """Oxide and nitride of ILD0 from the remark under section 1.1's figures."""
     # The PDF spells ILD0 with the letter O
@@ -147,6 +169,7 @@ def _read_process_spec(path, stamp):
                 row["between"] = _between(text, name)
             if number == "2.17" and _pair(text, name):
                 row["layers"] = _pair(text, name)
+    spec["2.14"] = _vias(_section(lines, "2.14", path), title, path)
 
     spec["4"] = {"T0": _temperature_reference(lines, title, path)}
 
@@ -158,10 +181,23 @@ def _read_process_spec(path, stamp):
 
 
 def read_process_spec(path) -> dict:
-    """Sections 1.1, 2.13, 2.16, 2.17 and 4 (attachment A.af) of the process specification."""
+    """Sections 1.1, 2.13, 2.14, 2.16, 2.17 and 4 (attachment A.af) of the process specification."""
     path = existing(path, "process specification").resolve()
     status = path.stat()
     return copy.deepcopy(_read_process_spec(path, (status.st_mtime_ns, status.st_size)))
+
+
+def via_rows(spec):
+    """Via rows of section 2.14 by the pair of metals each joins."""
+    rows = {}
+    for name in VIA_PARAMETERS:
+        row = spec["2.14"][name]
+        pair = frozenset(row["layers"])
+        if len(pair) != 2 or pair in rows:
+            raise StackError(f"{spec['path']}: section 2.14 {name} joins {' and '.join(row['layers'])}, "
+                             "not two metals of its own")
+        rows[pair] = {"name": name, **row}
+    return rows
 
 
 def spec_row(spec, section, name, unit, columns=("target",)):
