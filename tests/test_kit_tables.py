@@ -98,6 +98,40 @@ def test_openrcx_metal1_widest_row():
     assert lines["TopMetal2"].capacitance(2) == pytest.approx(2 * 30.7541 + 0.0)
 
 
+def test_lef_routing_widths_and_directions():
+    layers = kit_tables.routing_layers()
+    assert tuple(layers) == CONDUCTORS
+    assert [(layer.width_um, layer.direction) for layer in layers.values()] == [
+        (0.16, "HORIZONTAL"), (0.20, "VERTICAL"), (0.20, "HORIZONTAL"), (0.20, "VERTICAL"),
+        (0.20, "HORIZONTAL"), (1.64, "VERTICAL"), (2.0, "HORIZONTAL")]
+    assert layers["TopMetal1"].citation == "sg13g2_tech.lef LAYER TopMetal1 WIDTH"
+
+
+def test_lef_cut_layers_between_routing_layers():
+    # Cont lies between GatPoly and Metal1, so it is no via of the routing stack
+    assert kit_tables.cut_layers() == {
+        "Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
+        "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1"), "TopVia2": ("TopMetal1", "TopMetal2")}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  DIRECTION\tVERTICAL ;\n", "", r":113: LAYER Metal2 has no DIRECTION"),
+    ("DIRECTION\tVERTICAL ;", "DIRECTION\tDIAGONAL ;", r":LINE: LAYER Metal2 DIRECTION DIAGONAL is neither"),
+    ("WIDTH\t\t0.20 ;", "WIDTH\t\t0.2O ;", r":LINE: LAYER Metal2 WIDTH '0.2O' is not a number"),
+    ("  WIDTH\t\t0.20 ;\n", "", r":113: LAYER Metal2 has no WIDTH"),
+], ids=["no_direction", "diagonal", "non_numeric_width", "no_width"])
+def test_garbled_lef_routing_fails(tmp_path, lef_text, old, new, message):
+    path, line = garbled(tmp_path, "garbled.lef", lef_text, old, new)
+    with pytest.raises(KitTableError, match="garbled.lef" + message.replace("LINE", str(line))):
+        kit_tables.routing_layers(path)
+
+
+def test_lef_cut_without_its_type_is_no_via(tmp_path, lef_text):
+    path, _ = garbled(tmp_path, "untyped.lef", lef_text, "LAYER Via3\n  TYPE\tCUT ;", "LAYER Via3\n")
+    assert "Via3" not in kit_tables.cut_layers(path)
+    assert kit_tables.cut_layers(path)["Via4"] == ("Metal4", "Metal5")
+
+
 # --- Widths -----------------------------------------------------------------
 
 @pytest.mark.parametrize("width", [0.165, 0.155])

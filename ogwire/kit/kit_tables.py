@@ -1,6 +1,6 @@
 # ---------------------------------------------------------------------------
 # ogwire/kit/kit_tables.py
-# Line-to-ground capacitance from the kit's own tables
+# Kit tables: line capacitance, LEF routing widths and cut layers
 # ---------------------------------------------------------------------------
 
 import math
@@ -81,11 +81,14 @@ def _lines(path):
 
 # Statement start -> (field, words), VALUE standing for the value
 _LEF_STATEMENTS = {
-    "TYPE":            ("type",  ("TYPE", "VALUE")),
-    "WIDTH":           ("width", ("WIDTH", "VALUE")),
-    "CAPACITANCE":     ("area",  ("CAPACITANCE", "CPERSQDIST", "VALUE")),
-    "EDGECAPACITANCE": ("edge",  ("EDGECAPACITANCE", "VALUE")),
+    "TYPE":            ("type",      ("TYPE", "VALUE")),
+    "DIRECTION":       ("direction", ("DIRECTION", "VALUE")),
+    "WIDTH":           ("width",     ("WIDTH", "VALUE")),
+    "CAPACITANCE":     ("area",      ("CAPACITANCE", "CPERSQDIST", "VALUE")),
+    "EDGECAPACITANCE": ("edge",      ("EDGECAPACITANCE", "VALUE")),
 }
+
+DIRECTIONS = ("HORIZONTAL", "VERTICAL")
 
 _LAYER_OPENING = re.compile(r"^LAYER\s+(?P<name>[^\s;]+)$")
 _LEF_TOKEN     = re.compile(r'"[^"]*"|;|[^\s;]+')
@@ -157,8 +160,12 @@ def _read_lef(path):
     return layers
 
 
+def _type(layer):
+    return layer.fields.get("type", ("",))[0]
+
+
 def _routing(layers):
-    return [name for name, layer in layers.items() if layer.fields.get("type", ("",))[0] == "ROUTING"]
+    return [name for name, layer in layers.items() if _type(layer) == "ROUTING"]
 
 
 def technology_lef(path=None):
@@ -183,6 +190,51 @@ def technology_lef(path=None):
                               values["area"] * AF_PER_PF, values["edge"] * AF_PER_PF,
                               f"{path.name} LAYER {name} CPERSQDIST EDGECAPACITANCE")
     return lines
+
+
+@dataclass(frozen=True)
+class RoutingLayer:
+    name:      str
+    width_um:  float     # WIDTH, the width the router draws
+    direction: str       # HORIZONTAL or VERTICAL
+    citation:  str
+
+
+def routing_layers(path=None):
+    """WIDTH and DIRECTION of each conductor's routing LAYER."""
+    path = existing(path, "technology LEF") if path else kit_file(LEF_FILE)
+    layers = _read_lef(path)
+    routing = _routing(layers)
+
+    found = {}
+    for name in stack.CONDUCTORS:
+        if name not in routing:
+            raise KitTableError(f"{path}: no routing LAYER {name}")
+        layer = layers[name]
+        for field, keyword in (("width", "WIDTH"), ("direction", "DIRECTION")):
+            if field not in layer.fields:
+                raise KitTableError(f"{path}:{layer.line}: LAYER {name} has no {keyword}")
+        text, line = layer.fields["width"]
+        width = _number(text, path, line, f"LAYER {name} WIDTH", above_zero=True)
+        direction, line = layer.fields["direction"]
+        if direction not in DIRECTIONS:
+            raise KitTableError(f"{path}:{line}: LAYER {name} DIRECTION {direction} is neither "
+                                f"{' nor '.join(DIRECTIONS)}")
+        found[name] = RoutingLayer(name, width, direction, f"{path.name} LAYER {name} WIDTH")
+    return found
+
+
+def cut_layers(path=None):
+    """Cut LAYER -> (lower, upper) for each cut that lies between two routing layers."""
+    path = existing(path, "technology LEF") if path else kit_file(LEF_FILE)
+    layers = list(_read_lef(path).values())
+
+    # LEF lists layers bottom to top, so a via sits between its neighbours
+    cuts = {}
+    for below, cut, above in zip(layers, layers[1:], layers[2:]):
+        if [_type(below), _type(cut), _type(above)] == ["ROUTING", "CUT", "ROUTING"]:
+            cuts[cut.name] = (below.name, above.name)
+    return cuts
 
 
 # --- Magic extraction rules -------------------------------------------------
