@@ -44,28 +44,52 @@ def _listing(tmp_path, text):
     return path
 
 
-BASE = ('write = ["Metal1", "TopMetal2"]\nliberty = "lib.lib"\n'
-        '[write_width]\nMetal1 = "minimum"\nTopMetal2 = 10.0\n')
+BASE = ('write = ["Metal1", "Metal2", "TopMetal2"]\nrouting = ["Metal1", "Metal2"]\nliberty = "lib.lib"\n'
+        '[write_width]\nTopMetal2 = 10.0\n')
 
 
 # --- Listing ----------------------------------------------------------------
 
 def test_committed_listing(listing):
     assert listing.write == ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-    assert listing.widths["Metal1"] == "minimum"
+    assert listing.routing == ("Metal2", "Metal3", "Metal4", "Metal5")
+    assert listing.set_widths == ()
+
+
+def test_write_width_is_the_lef_width_unless_set(tmp_path):
+    # Technology LEF: Metal1 WIDTH 0.16, Metal2 WIDTH 0.20, TopMetal2 WIDTH 2
+    listing = write.read_listing(_listing(tmp_path, BASE))
+    assert listing.widths["Metal1"] == pytest.approx(0.16 * UM)
+    assert listing.widths["Metal2"] == pytest.approx(0.20 * UM)
     assert listing.widths["TopMetal2"] == pytest.approx(10 * UM)
+    assert listing.set_widths == ("TopMetal2",)
+    lef = write.read_listing(_listing(tmp_path, BASE.replace("TopMetal2 = 10.0\n", "")))
+    assert lef.widths["TopMetal2"] == pytest.approx(2.0 * UM)
 
 
 @pytest.mark.parametrize("text, message", [
-    (BASE.replace('["Metal1", "TopMetal2"]', "[]"), "at least one layer"),
-    (BASE.replace('"Metal1", "TopMetal2"', '"Metal1", "Metal9"'), "unknown layer 'Metal9'"),
-    (BASE.replace('"Metal1", "TopMetal2"', '"Metal1", "Metal1"'), "listed twice"),
-    (BASE.replace("TopMetal2 = 10.0\n", ""), r"write_width.TopMetal2 = None"),
-    (BASE.replace("TopMetal2 = 10.0", "TopMetal2 = -1.0"), r"write_width.TopMetal2 = -1.0"),
-    (BASE.replace("TopMetal2 = 10.0", 'TopMetal2 = "wide"'), r"write_width.TopMetal2 = 'wide'"),
+    (BASE.replace('["Metal1", "Metal2", "TopMetal2"]', "[]"), "write must list at least one layer"),
+    (BASE.replace('"Metal1", "Metal2", "TopMetal2"', '"Metal1", "Metal2", "Metal9"'), "unknown layer 'Metal9'"),
+    (BASE.replace('"Metal1", "Metal2", "TopMetal2"', '"Metal1", "Metal2", "Metal1"'), "listed twice in write"),
+    (BASE.replace('routing = ["Metal1", "Metal2"]\n', ""), "routing must list at least one layer"),
+    (BASE.replace('routing = ["Metal1", "Metal2"]', 'routing = ["Metal1", "Metal3"]'),
+     "routing names unknown layer 'Metal3'; it takes Metal1, Metal2, TopMetal2"),
+    (BASE.replace('routing = ["Metal1", "Metal2"]', 'routing = ["Metal1", "TopMetal2"]'),
+     "routing names no vertical layer"),
+    (BASE.replace('routing = ["Metal1", "Metal2"]', 'routing = ["Metal2"]'), "routing names no horizontal layer"),
+    (BASE.replace("TopMetal2 = 10.0", "TopMetal2 = -1.0"), r"write_width.TopMetal2 = -1.0: give a width in µm"),
+    (BASE.replace("TopMetal2 = 10.0", 'TopMetal2 = "minimum"'), r"write_width.TopMetal2 = 'minimum'"),
+    (BASE.replace("TopMetal2 = 10.0", "Metal3 = 0.2"), r"write_width.Metal3: not a layer on the write list"),
+    (BASE.replace("TopMetal2 = 10.0", "TopMetall2 = 10.0"), r"write_width.TopMetall2: not a layer on the write"),
+    (BASE.replace("[write_width]", "[write_widths]"), r"unknown key 'write_widths'; the listing holds write, "
+                                                      "routing, liberty, write_width"),
+    (BASE.replace('liberty = "lib.lib"', 'liberty = "lib.lib"\ncolour = "red"'), r"unknown key 'colour'"),
+    (BASE.replace("[write_width]\nTopMetal2 = 10.0\n", "write_width = 10.0\n"), "write_width must be a table"),
     (BASE.replace('liberty = "lib.lib"\n', ""), "liberty"),
     ("write = [", "not TOML"),
-])
+], ids=["empty", "unknown_layer", "twice", "no_routing", "routing_not_written", "routing_no_vertical",
+        "routing_no_horizontal", "negative", "keyword", "width_of_unlisted_layer", "misspelt_layer",
+        "unknown_table", "unknown_key", "width_not_a_table", "no_liberty", "not_toml"])
 def test_garbled_listing_fails(tmp_path, text, message):
     with pytest.raises(write.WriteError, match=message):
         write.read_listing(_listing(tmp_path, text))
@@ -79,9 +103,33 @@ def test_missing_listing_fails(tmp_path):
 def test_selection_names_each_reason(tmp_path, models):
     listing = write.read_listing(_listing(tmp_path, BASE))
     written, left_out = write.selection({k: v for k, v in models.items() if k != "TopMetal2"}, listing)
-    assert written == ["Metal1"]
+    assert written == ["Metal1", "Metal2"]
     assert left_out["TopMetal2"] == "listed, but the coefficient file has no model for it"
     assert left_out["Metal3"].startswith("not on the list in")
+
+
+# --- Minimum width ----------------------------------------------------------
+
+def test_write_width_below_the_minimum_fails(tmp_path, models):
+    listing = write.read_listing(_listing(tmp_path, BASE.replace("TopMetal2 = 10.0", "Metal1 = 0.13")))
+    with pytest.raises(write.WriteError, match=r"write_width.Metal1 = 0.13 µm is below the minimum width of "
+                                               r"Metal1, 0.16 µm"):
+        write.write_width(models["Metal1"], listing)
+    assert write.write_width(models["Metal2"], listing) == pytest.approx(0.2 * UM)
+
+
+def test_write_width_at_the_minimum_passes(tmp_path, models):
+    listing = write.read_listing(_listing(tmp_path, BASE.replace("TopMetal2 = 10.0", "Metal1 = 0.16")))
+    assert write.write_width(models["Metal1"], listing) == pytest.approx(0.16 * UM)
+
+
+def test_lef_width_below_the_minimum_fails(tmp_path, models):
+    lef = tmp_path / "narrow.lef"
+    lef.write_text(kit_file(write.LEF).read_text().replace("WIDTH\t\t0.16 ;", "WIDTH\t\t0.15 ;", 1))
+    listing = write.read_listing(_listing(tmp_path, BASE), lef=lef)
+    with pytest.raises(write.WriteError, match=r"the technology LEF's WIDTH of Metal1 = 0.15 µm is below the "
+                                               r"minimum width of Metal1, 0.16 µm"):
+        write.write_width(models["Metal1"], listing)
 
 
 # --- Liberty units ----------------------------------------------------------
@@ -106,8 +154,13 @@ def test_garbled_liberty_fails(tmp_path):
 # --- Tcl values and header --------------------------------------------------
 
 @pytest.fixture(scope="module")
-def tcl(models, listing, units):
-    return write.format_tcl(models, listing, units, "case")
+def vias():
+    return write.via_resistances()
+
+
+@pytest.fixture(scope="module")
+def tcl(models, listing, units, vias):
+    return write.format_tcl(models, listing, units, vias, "case")
 
 
 def test_one_line_per_written_layer(tcl):
@@ -125,6 +178,16 @@ def test_metal2_values_by_hand(tcl, models):
     assert values["Metal2"][1] == pytest.approx(c_per_metre * 1e6, rel=1e-8)
 
 
+def test_topmetal1_at_the_lef_width_by_hand(tcl, models):
+    # LEF WIDTH 1.64 µm, W + dW = 1.54 µm. R at 25 °C: 0.018 Ω/sq * (1 + 0.0037 * (25 - 26.85))
+    # / 1.54 µm = 0.0116083 Ω/µm, 1.16083e-5 kΩ/µm; at 10 µm it would be 6.6 times lower
+    values = {m[0]: (float(m[1]), float(m[2])) for m in LINE.findall(tcl)}
+    assert values["TopMetal1"][0] == pytest.approx(1.16083e-5, rel=1e-5)
+    assert values["TopMetal1"][1] == pytest.approx(model.capacitance(models["TopMetal1"], 1.54 * UM) * 1e6, rel=1e-8)
+    assert re.search(r"^# TopMetal1 +1\.64µm +\+0\.0 ", tcl, re.M)
+    assert re.search(r"^# TopMetal2 +2µm +\+0\.0 ", tcl, re.M)
+
+
 def test_header_table_by_hand(tcl):
     # Metal2 written at 0.2 µm drawn; at three times that, R is
     # (0.6 - 0.016) / (0.2 - 0.016) - 1 = +217.4% off
@@ -132,28 +195,103 @@ def test_header_table_by_hand(tcl):
     assert row.split()[3] == "+0.0" and row.split()[4] == "+217.4"
 
 
-def test_left_out_layer_is_named(models, listing, units):
+def _prose(tcl):
+    return " ".join(line[2:] for line in tcl.splitlines() if line.startswith("# "))
+
+
+def test_header_says_what_c_leaves_out(tcl):
+    header = _prose(tcl)
+    assert ("C is the capacitance of an isolated line over the substrate, with no neighbour beside it and no "
+            "metal above or below. A routed wire has both, so its total capacitance is higher than this "
+            "value. The coupling tables of phase 2 are to give it.") in header
+    assert "Write widths are the technology LEF's routing WIDTH, the width that the router draws." in header
+
+
+def test_header_names_a_width_the_listing_sets(tmp_path, models, units, vias):
+    listing = write.read_listing(_listing(tmp_path, BASE))
+    text = write.format_tcl(models, listing, units, vias, "case")
+    assert re.search(r"^# TopMetal2 +10µm ", text, re.M)
+    assert f"except on TopMetal2, whose width {listing.path} sets" in _prose(text)
+
+
+def test_left_out_layer_is_named(models, listing, units, vias):
     without = {k: v for k, v in models.items() if k != "TopMetal1"}
-    text = write.format_tcl(without, listing, units, "case")
-    assert "# Left out, so OpenROAD takes these layers' RC from the technology LEF:" in text
+    text = write.format_tcl(without, listing, units, vias, "case")
+    assert "# Left out, so this file sets no RC for these layers." in text
     assert re.search(r"^#   TopMetal1 +listed, but the coefficient file has no model for it$", text, re.M)
     assert "-layer TopMetal1 " not in text
 
 
+def test_routing_layer_without_a_model_fails(models, listing, units, vias):
+    without = {k: v for k, v in models.items() if k != "Metal3"}
+    with pytest.raises(write.WriteError, match="routing layer Metal3 has no model"):
+        write.format_tcl(without, listing, units, vias, "case")
+
+
+# --- Vias and wire RC -------------------------------------------------------
+
+VIA_LINE  = re.compile(r"^set_layer_rc -via (\S+) -resistance (\S+)$", re.M)
+WIRE_LINE = re.compile(r"^set_wire_rc -(signal|clock) -layers \{([^}]*)\}$", re.M)
+
+
+def test_via_lines_by_hand(tcl):
+    # Section 2.14 targets: RVIA1 to RVIA4 9 Ω, RTV1 2.2 Ω, RTV2 1.1 Ω; the Liberty's unit is kΩ
+    assert [(name, float(value)) for name, value in VIA_LINE.findall(tcl)] == [
+        ("Via1", 9e-3), ("Via2", 9e-3), ("Via3", 9e-3), ("Via4", 9e-3), ("TopVia1", 2.2e-3), ("TopVia2", 1.1e-3)]
+    assert re.search(r"^# TopVia2 +1\.1  SG13G2 Process Specification, section 2\.14, RTV2$", tcl, re.M)
+
+
+def test_wire_lines_over_the_routing_layers(tcl):
+    assert WIRE_LINE.findall(tcl) == [("signal", "Metal2 Metal3 Metal4 Metal5"),
+                                      ("clock", "Metal2 Metal3 Metal4 Metal5")]
+    # set_wire_rc averages the values set above it, so it must come after them
+    assert tcl.index("\nset_wire_rc") > max(tcl.index(f"-layer {name} ") for name in ("Metal2", "Metal5"))
+
+
+def test_wire_values_by_direction(models, listing, units):
+    # Metal3 and Metal5 run horizontally, Metal2 and Metal4 vertically (LEF DIRECTION)
+    wires = write.wire_values(models, listing, units.temperature)
+    c = {name: write.layer_values(models[name], listing.widths[name], units.temperature)[1]
+         for name in listing.routing}
+    assert wires["HORIZONTAL"][1] == pytest.approx((c["Metal3"] + c["Metal5"]) / 2, rel=1e-12)
+    assert wires["VERTICAL"][1] == pytest.approx((c["Metal2"] + c["Metal4"]) / 2, rel=1e-12)
+    assert wires["HORIZONTAL"][1] < 0.95 * wires["VERTICAL"][1]
+
+
+def test_lef_without_a_via_fails(tmp_path):
+    text = kit_file(write.LEF).read_text()
+    block = text[text.index("LAYER Via2\n"):text.index("END Via2\n") + len("END Via2\n")]
+    lef = tmp_path / "no_via2.lef"
+    lef.write_text(text.replace(block, ""))
+    with pytest.raises(write.WriteError, match="no cut layer between Metal2 and Metal3"):
+        write.via_resistances(lef=lef)
+
+
 # --- OpenROAD readback ------------------------------------------------------
 
-def test_openroad_reads_every_value_back(tmp_path, models, listing, units):
+def test_openroad_reads_every_value_back(tmp_path, models, listing, units, vias):
     tcl = write.write_layer_rc(COMMITTED, LISTING, tmp_path / "layer_rc.tcl")
     values = write.readback(tcl, kit_file(listing.liberty), tmp_path / "openroad")
-    errors = write.readback_errors(models, listing, units, values)
-    assert sorted(errors) == sorted(listing.write)
+    errors = write.readback_errors(models, listing, units, vias, values)
+    assert sorted(errors) == sorted([*listing.write, *(via.name for via in vias), "signal wires", "clock wires"])
     assert max(abs(e) for pair in errors.values() for e in pair) < 1e-3
 
+    # OpenROAD reports the mean of the horizontal and vertical wire values; with two
+    # layers each way that is the mean of the four layers' own values
+    mean_c = sum(values.layers[name][1] for name in listing.routing) / 4
+    assert values.wires["signal"][1] == pytest.approx(mean_c, rel=1e-6)
+    assert values.vias["TopVia1"][0] == pytest.approx(2.2, rel=1e-6)
 
-def test_readback_with_a_layer_missing_fails(models, listing, units):
-    values = {name: (1.0, 1.0) for name in listing.write if name != "Metal4"}
-    with pytest.raises(write.WriteError, match="no value for Metal4"):
-        write.readback_errors(models, listing, units, values)
+
+@pytest.mark.parametrize("drop, message", [
+    ("Metal4", "no value for Metal4"), ("TopVia2", "no value for TopVia2"), ("clock", "no value for clock wires"),
+])
+def test_readback_with_a_value_missing_fails(models, listing, units, vias, drop, message):
+    layers = {name: (1.0, 1.0) for name in listing.write if name != drop}
+    cuts = {via.name: (1.0,) for via in vias if via.name != drop}
+    wires = {kind: (1.0, 1.0) for kind in ("signal", "clock") if kind != drop}
+    with pytest.raises(write.WriteError, match=message):
+        write.readback_errors(models, listing, units, vias, write.Readback(layers, cuts, wires))
 
 
 def test_readback_of_a_broken_file_fails(tmp_path, listing):
@@ -169,15 +307,20 @@ def _openroad_printing(monkeypatch, stdout):
     monkeypatch.setattr(write.subprocess, "run", run)
 
 
-def test_unparsed_readback_line_fails(tmp_path, monkeypatch, listing):
-    _openroad_printing(monkeypatch, "layer_rc Metal1 8.0e+05 8.3e-11\nlayer_rc Metal2 4.7e+05\n")
-    with pytest.raises(write.WriteError, match="unparsed readback line 'layer_rc Metal2 4.7e\\+05'"):
-        write.readback(tmp_path / "layer_rc.tcl", kit_file(listing.liberty), tmp_path / "openroad")
+GOOD = "layer_rc Metal1 8.0e+05 8.3e-11\nvia_rc Via1 9.0e+00\nwire_rc signal 4.7e+05 6.2e-11\n"
 
 
-def test_empty_readback_fails(tmp_path, monkeypatch, listing):
-    _openroad_printing(monkeypatch, "OpenROAD\n")
-    with pytest.raises(write.WriteError, match="no layer_rc lines"):
+@pytest.mark.parametrize("stdout, message", [
+    (GOOD + "layer_rc Metal2 4.7e+05\n", "unparsed readback line 'layer_rc Metal2 4.7e\\+05'"),
+    (GOOD + "via_rc Via2 nine\n", "unparsed readback line 'via_rc Via2 nine'"),
+    (GOOD + "wire_rc data 4.7e+05 6.2e-11\n", "unparsed readback line 'wire_rc data"),
+    ("OpenROAD\n", "no layer_rc lines"),
+    (GOOD.replace("via_rc Via1 9.0e+00\n", ""), "no via_rc lines"),
+    (GOOD.replace("wire_rc signal 4.7e+05 6.2e-11\n", ""), "no wire_rc lines"),
+], ids=["layer_short", "via_word", "wire_kind", "empty", "no_via", "no_wire"])
+def test_unparsed_or_missing_readback_fails(tmp_path, monkeypatch, listing, stdout, message):
+    _openroad_printing(monkeypatch, stdout)
+    with pytest.raises(write.WriteError, match=message):
         write.readback(tmp_path / "layer_rc.tcl", kit_file(listing.liberty), tmp_path / "openroad")
 
 
