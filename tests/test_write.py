@@ -4,7 +4,9 @@
 # ---------------------------------------------------------------------------
 
 import json
+import os
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -322,6 +324,76 @@ def test_unparsed_or_missing_readback_fails(tmp_path, monkeypatch, listing, stdo
     _openroad_printing(monkeypatch, stdout)
     with pytest.raises(write.WriteError, match=message):
         write.readback(tmp_path / "layer_rc.tcl", kit_file(listing.liberty), tmp_path / "openroad")
+
+
+# --- Placement estimate -----------------------------------------------------
+
+DESIGN   = ROOT / "tests" / "cases" / "placed_chain.def"
+ESTIMATE = ROOT / "sta" / "placement_estimate.tcl"
+NETS     = ("clk", "in_a", "out_y", "n_inv", "n_across", "n_buf", "n_down", "n_reset")
+WARNING  = re.compile(r"\[(WARNING|ERROR)|^(Warning|Error)\b", re.M)
+
+
+def estimate(tcl, liberty, run):
+    """Net wire C (F), pin positions (µm) and openroad's output for the placed case."""
+    run.mkdir(parents=True, exist_ok=True)
+    environment = {**os.environ, "OGWIRE_LEF": str(kit_file(write.LEF)),
+                   "OGWIRE_CELL_LEF": str(kit_file(write.CELL_LEF)), "OGWIRE_LIBERTY": str(liberty),
+                   "OGWIRE_DEF": str(DESIGN), "OGWIRE_LAYER_RC": str(Path(tcl).resolve())}
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(ESTIMATE)], cwd=run,
+                            env=environment, capture_output=True, text=True, encoding="utf-8")
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+
+    wires, pins = {}, {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if words[:1] == ["net_wire"]:
+            assert len(words) == 3, line
+            wires[words[1]] = float(words[2])
+        elif words[:1] == ["pin"]:
+            assert len(words) == 5, line
+            pins.setdefault(words[1], []).append((int(words[3]) / 1000, int(words[4]) / 1000))
+    return wires, pins, output
+
+
+@pytest.fixture(scope="module")
+def placed(tmp_path_factory, listing):
+    run = tmp_path_factory.mktemp("estimate")
+    tcl = write.write_layer_rc(COMMITTED, LISTING, run / "layer_rc.tcl")
+    return (tcl, *estimate(tcl, kit_file(listing.liberty), run / "openroad"))
+
+
+def test_placement_estimate_gives_every_net_wire_capacitance(placed):
+    _, wires, _, output = placed
+    assert sorted(wires) == sorted(NETS)
+    assert [net for net, c in wires.items() if not c > 0] == []
+    assert WARNING.findall(output) == []
+
+
+def test_placement_estimate_by_hand(placed, models, listing, units):
+    # n_across runs from (51.783, 24.475) to (154.082, 24.775) µm: 102.299 µm
+    # horizontal at (64.28 + 55.70) / 2 = 59.99 aF/µm and 0.300 µm vertical at
+    # (72.29 + 59.28) / 2 = 65.79 aF/µm, 6156 aF. n_down is mostly vertical,
+    # 0.788 µm and 30.158 µm, 2031 aF; with the directions swapped it is 1861 aF.
+    _, wires, pins, _ = placed
+    per_um = {direction: c * UM for direction, (_, c) in write.wire_values(models, listing, units.temperature).items()}
+    for net in ("n_across", "n_down"):
+        (x0, y0), (x1, y1) = pins[net]
+        hand = abs(x1 - x0) * per_um["HORIZONTAL"] + abs(y1 - y0) * per_um["VERTICAL"]
+        assert wires[net] == pytest.approx(hand, rel=1e-5)
+    assert wires["n_across"] == pytest.approx(6156e-18, rel=1e-3)
+    assert wires["n_down"] == pytest.approx(2031e-18, rel=1e-3)
+
+
+def test_placement_estimate_without_wire_rc_fails_the_check(placed, tmp_path, listing):
+    tcl, *_ = placed
+    bare = tmp_path / "no_wire_rc.tcl"
+    bare.write_text("".join(line for line in tcl.read_text().splitlines(keepends=True)
+                            if not line.startswith("set_wire_rc")))
+    wires, _, output = estimate(bare, kit_file(listing.liberty), tmp_path / "openroad")
+    assert "[WARNING EST-0018]" in output
+    assert wires["n_across"] == 0.0
 
 
 # --- Coverage ---------------------------------------------------------------
