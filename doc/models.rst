@@ -55,7 +55,30 @@ T0 is 300 K, from section 4, attachment A.af of the SG13G2 Process Specification
 
 ``ogwire fit`` writes ``build/models/layers.json``: coefficients at five significant digits, ranges, the resistance inputs, the training, cross-validation and held-out errors, and the source of every stack value used. The same file is committed as ``models/layers.json`` (renewed by ``make renew``), and signoff's ``rebuilt`` check holds the two equal. The committed list of layers to write, the write width of each and the Liberty whose units the Tcl takes are in ``models/layers.toml``.
 
-``ogwire write`` writes ``build/models/layer_rc.tcl``, one ``set_layer_rc -layer NAME -resistance R -capacitance C`` per written layer in kΩ/µm and pF/µm, the units of the typical Liberty. R is taken at that Liberty's nom_temperature of 25 °C. The write width is the minimum width on Metal1 to Metal5 and 10 µm on TopMetal1 and TopMetal2. The header names each layer left out, for which OpenROAD then takes the technology LEF's values, and holds the table of section 6.
+``ogwire write`` writes ``build/models/layer_rc.tcl`` for OpenROAD in the units of the typical Liberty, kΩ/µm and pF/µm for wires and kΩ for vias. It takes the place of the flow platform's ``setRC.tcl`` and holds the lines below, in this order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Line
+     - Value
+   * - ``set_layer_rc -layer NAME -resistance R -capacitance C``, one per written layer
+     - R of section 3 at the Liberty's nom_temperature of 25 °C, and C of the model, both at W + ΔW of the write width
+   * - ``set_layer_rc -via NAME -resistance R`` for Via1 to Via4, TopVia1 and TopVia2
+     - the target of SG13G2 Process Specification, section 2.14, 9 Ω for Via1 to Via4, 2.2 Ω for TopVia1 and 1.1 Ω for TopVia2
+   * - ``set_wire_rc -signal -layers {...}`` and ``set_wire_rc -clock -layers {...}``
+     - over the routing layers of ``models/layers.toml``, Metal2 to Metal5 as in the flow platform
+
+The write width of each layer is the technology LEF's routing WIDTH, the width that the router draws. That is 0.16 µm on Metal1, 0.2 µm on Metal2 to Metal5, 1.64 µm on TopMetal1 and 2 µm on TopMetal2, each the layer's minimum width. ``models/layers.toml`` may set another width in µm under ``write_width``. A width below the layer's minimum width, or a table or key the listing does not know, stops the writer with a message.
+
+C is the capacitance of an isolated line over the substrate, with no neighbour beside it and no metal above or below. A routed wire has both, so its total capacitance is higher than the value in the file. The coupling tables of phase 2 are to give that total, and ``signoff/pending`` lists them as ``unbuilt:phase2:line_to_line_coupling`` and ``unbuilt:phase2:crossover_coupling``. The file's header says the same.
+
+set_wire_rc gives OpenROAD's placement estimate one R and one C per direction, each the mean of the routing layers that run that way in the technology LEF (Metal3 and Metal5 horizontal, Metal2 and Metal4 vertical). Without these lines ``estimate_parasitics -placement`` takes zero wire capacitance and warns once (EST-0018). set_wire_rc stops unless a design is linked, so the file is sourced after the design is read, as the flow's load_design does. Section 2.14 gives no temperature coefficient for vias, so via R is the same at every temperature.
+
+A test reads the small placed design ``tests/cases/placed_chain.def`` (seven sg13g2 cells, eight nets), sources the file and runs the placement estimate. Every net must carry wire capacitance and openroad must print no warning. The net n_across runs 102.299 µm horizontally and 0.300 µm vertically and carries 6156 aF, the hand value from the two directions' mean C (``test_placement_estimate_by_hand``).
+
+The header names each layer left out. For such a layer the file sets nothing, so OpenROAD's estimator holds zero R and C for it and its database keeps the technology LEF's values. The header also holds the table of section 6 and the source of each via value.
 
 5. Fit results
 ==============
@@ -128,7 +151,7 @@ The worst held-out error over the seven layers is 1.91%, on TopMetal2, against t
 6. Single value per layer
 =========================
 
-set_layer_rc carries one R and one C per layer, so a line of another width is off by the amount below, in percent of the model at that drawn width. The widths are 1, 3 and 10 times the minimum width and 30 µm.
+set_layer_rc carries one R and one C per layer, so a line of another width is off by the amount below, in percent of the model at that drawn width. The widths are 1, 3 and 10 times the minimum width and 30 µm. The table is the header of the file that ``python -m ogwire write`` wrote at commit fa72f3298a91 from the committed model file, with every layer at its LEF routing WIDTH.
 
 .. list-table::
    :header-rows: 1
@@ -195,25 +218,25 @@ set_layer_rc carries one R and one C per layer, so a line of another width is of
      - -32.0
      - -81.7
    * - TopMetal1
-     - 10 µm
-     - -84.4
-     - -51.3
-     - +64.6
-     - +202
-     - +69.5
-     - +30.7
-     - -21.8
-     - -45.9
+     - 1.64 µm
+     - 0
+     - +213
+     - +958
+     - +1842
+     - 0
+     - -22.9
+     - -53.9
+     - -68.1
    * - TopMetal2
-     - 10 µm
-     - -81.1
-     - -40.6
-     - +101
-     - +203
-     - +45.2
-     - +17.3
-     - -25.9
-     - -40.8
+     - 2 µm
+     - 0
+     - +215
+     - +968
+     - +1505
+     - 0
+     - -19.2
+     - -49.0
+     - -59.2
 
 A route that mixes widths on one layer needs SPEF or per-net extraction, not this single value.
 

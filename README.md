@@ -19,10 +19,18 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`):
 | `ogwire stack [--report FILE]` | `build/stack.json`, one record per layer with a citation on every value, and the table of readings on which the kit's files disagree |
 | `ogwire study [--seed N] [--count N] [--workers N] [--report FILE]` | the five formulas against the solver over a log-uniform sample of w/h and t/h and a grid along every stated range edge, in one homogeneous dielectric; tables, histograms and bulk results under `build/study/` |
 | `ogwire fit [--workers N] [--report FILE]` | `build/models/layers.json`, the per-layer model fitted to 64 training geometries and held to 32 held-out ones per layer; the report adds the single-value table, the kit tables against the solver and the run's timings |
-| `ogwire write` | `build/models/layer_rc.tcl`, one `set_layer_rc` per layer listed in `models/layers.toml` |
+| `ogwire write` | `build/models/layer_rc.tcl`: one `set_layer_rc` per layer listed in `models/layers.toml`, one per via, and `set_wire_rc` over the routing layers |
 | `ogwire all` | every built stage |
 | `ogwire solve W T H (--er E \| --layer NAME)` | the solver's C in aF/µm and its Richardson error estimate; one of `--er` and `--layer` is required, and with `--layer` T and H may be `nom` |
 | `ogwire formulas W T H --er E` | each formula in aF/µm and whether the geometry lies inside its stated range, or where the formula is not defined there |
+
+ORFS reads the written Tcl in place of the flow platform's `setRC.tcl` when the design's `config.mk` holds the line below, with the path of this clone.
+
+```make
+export LAYER_PARASITICS_FILE = /path/to/ogwire/build/models/layer_rc.tcl
+```
+
+The flow's `load_design` (`scripts/load.tcl`) then sources the file after reading the design, in every step that loads one. The detailed-placement step is the exception. `scripts/detail_place.tcl` sources the platform's `setRC.tcl` after `load_design` whatever `LAYER_PARASITICS_FILE` says, so that step's placement estimate uses the platform's values and not ogwire's.
 
 Solver results are cached under `build/cache/`, keyed by the geometry, the dielectric and a hash of the solver's source, so a change to the solver solves again. The study and the fit run one solver process per CPU that they may use. The committed `models/layers.json` must equal the one that `ogwire fit` builds, which signoff checks; after a change that moves a coefficient, run `make renew` and commit the file. The SPEF writer and the stage `time` are not built yet; `signoff/pending` lists them.
 
