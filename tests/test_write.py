@@ -112,9 +112,10 @@ def test_selection_names_each_reason(tmp_path, models):
 
 # --- Minimum width ----------------------------------------------------------
 
-def test_write_width_below_the_minimum_fails(tmp_path, models):
-    listing = write.read_listing(_listing(tmp_path, BASE.replace("TopMetal2 = 10.0", "Metal1 = 0.13")))
-    with pytest.raises(write.WriteError, match=r"write_width.Metal1 = 0.13 µm is below the minimum width of "
+@pytest.mark.parametrize("width", ["0.13", "0.159"])
+def test_write_width_below_the_minimum_fails(tmp_path, models, width):
+    listing = write.read_listing(_listing(tmp_path, BASE.replace("TopMetal2 = 10.0", f"Metal1 = {width}")))
+    with pytest.raises(write.WriteError, match=rf"write_width.Metal1 = {width} µm is below the minimum width of "
                                                r"Metal1, 0.16 µm"):
         write.write_width(models["Metal1"], listing)
     assert write.write_width(models["Metal2"], listing) == pytest.approx(0.2 * UM)
