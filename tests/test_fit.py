@@ -83,26 +83,42 @@ def test_layers_draw_apart(data, layers):
     assert [g.w for g in metal3] != [g.w for g in metal4]
 
 
-def test_held_out_holds_both_ends_and_every_interval(data, layers):
-    entry = fit.layer_entry(data, "TopMetal2")
-    held = fit.held_out_set("TopMetal2", entry, layers)
-    assert len(held) == fit.HELD_OUT_COUNT
+@pytest.mark.parametrize("layer", ["Metal1", "TopMetal1", "TopMetal2"])
+def test_held_out_holds_the_fixed_points_and_every_interval(data, layers, layer):
+    entry = fit.layer_entry(data, layer)
+    held = fit.held_out_set(layer, entry, layers)
+    assert len(held) == fit.HELD_OUT_COUNT == 32
     (w_low, w_high), (t_low, t_high), (h_low, h_high) = fit._spans(entry)
-    ends = {(g.w, g.t, g.h) for g in held[:10]}
-    for w in (w_low, w_high):
-        assert (w, 3.0 * UM, entry["nominal"]["h_um"] * UM) in ends
-        assert {(w, t, h) for t in (t_low, t_high) for h in (h_low, h_high)} <= ends
+    t_nominal, h_nominal = entry["nominal"]["t_um"] * UM, entry["nominal"]["h_um"] * UM
 
-    # One drawn width in each equal log interval
-    edges = np.linspace(math.log(w_low), math.log(w_high), len(held) - 10 + 1)
-    drawn = sorted(math.log(g.w) for g in held[10:])
+    # Both width ends and the geometric middle, each at nominal and the four corners
+    middle = math.sqrt(w_low * w_high)
+    expected = [(w, t, h) for w in (w_low, middle, w_high)
+                for t, h in ((t_nominal, h_nominal), (t_low, h_low), (t_low, h_high), (t_high, h_low),
+                             (t_high, h_high))]
+    assert [(g.w, g.t, g.h) for g in held[:15]] == expected
+    assert held[5].origin == "middle width, t 1 and h 1 of nominal"
+    assert held[9].origin == "middle width, t 1.25 and h 1.25 of nominal"
+
+    # One drawn width in each of the 17 equal log intervals
+    edges = np.linspace(math.log(w_low), math.log(w_high), 17 + 1)
+    drawn = [math.log(g.w) for g in held[15:]]
+    assert len(drawn) == 17
     assert all(low <= w <= high for w, low, high in zip(drawn, edges[:-1], edges[1:]))
-    assert not {(g.w, g.t, g.h) for g in held} & {(g.w, g.t, g.h) for g in fit.training_set("TopMetal2", entry, layers)}
+    assert not {(g.w, g.t, g.h) for g in held} & {(g.w, g.t, g.h) for g in fit.training_set(layer, entry, layers)}
 
 
-def test_held_out_count_too_small_fails(data, layers):
+def test_held_out_middle_width_by_hand(data, layers):
+    # TopMetal2 runs from 2 µm less 0.34 µm, 1.66 µm, to 30 µm: sqrt(1.66 * 30) = 7.0569 µm
+    held = fit.held_out_set("TopMetal2", fit.layer_entry(data, "TopMetal2"), layers)
+    assert held[5].w / UM == pytest.approx(7.0569, rel=1e-4)
+
+
+def test_held_out_count_just_past_the_fixed_points(data, layers):
+    entry = fit.layer_entry(data, "Metal1")
+    assert len(fit.held_out_set("Metal1", entry, layers, count=17)) == 17
     with pytest.raises(fit.FitError, match="fewer than two drawn"):
-        fit.held_out_set("Metal1", fit.layer_entry(data, "Metal1"), layers, count=11)
+        fit.held_out_set("Metal1", entry, layers, count=16)
 
 
 # --- Least squares ----------------------------------------------------------

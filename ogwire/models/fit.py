@@ -128,15 +128,17 @@ def training_set(layer: str, entry: dict, layers, seed: int = TRAINING_SEED,
 
 def held_out_set(layer: str, entry: dict, layers, seed: int = HELD_OUT_SEED,
                  count: int = HELD_OUT_COUNT) -> list[Geometry]:
-    """Both width ends at nominal and at the four band corners, then one
-    draw in each of the remaining equal log-width intervals."""
+    """Both width ends and the middle of the log-width range, each at nominal
+    and at the four band corners, then one draw in each of the remaining
+    equal log-width intervals."""
     (w_low, w_high), (t_low, t_high), (h_low, h_high) = _spans(entry)
     t_nominal, h_nominal = entry["nominal"]["t_um"] * UM, entry["nominal"]["h_um"] * UM
     band_t = {1.0: t_nominal, 1 - BAND: t_low, 1 + BAND: t_high}
     band_h = {1.0: h_nominal, 1 - BAND: h_low, 1 + BAND: h_high}
+    widths = (("narrowest", w_low), ("middle", math.sqrt(w_low * w_high)), ("widest", w_high))
 
-    fixed = [Geometry(layer, w, band_t[t], band_h[h], f"{end} width, t {t:g} and h {h:g} of nominal")
-             for end, w in (("narrowest", w_low), ("widest", w_high)) for t, h in CORNERS]
+    fixed = [Geometry(layer, w, band_t[t], band_h[h], f"{name} width, t {t:g} and h {h:g} of nominal")
+             for name, w in widths for t, h in CORNERS]
     drawn = count - len(fixed)
     if drawn < 2:
         raise FitError(f"held-out count {count} leaves fewer than two drawn geometries")
