@@ -15,7 +15,7 @@ from pathlib import Path
 import pytest
 
 from ogwire import formulas, study, study_report
-from ogwire.field import cache
+from ogwire.field import cache, pool, solver
 from ogwire.bench import study as study_bench
 from ogwire.cli import main
 from ogwire.field.solver import Solution
@@ -347,6 +347,54 @@ def test_missing_cache_entry_is_none(tmp_path):
     assert cache.load(cache.path_of(cache.key(entry_inputs), tmp_path), entry_inputs) is None
 
 
+# --- One-mesh cache ---------------------------------------------------------
+
+def test_one_mesh_round_trip_meets_the_solver(tmp_path):
+    first, cached = cache.mesh(UM, UM, UM, 3.9, 1, root=tmp_path)
+    again, hit = cache.mesh(UM, UM, UM, 3.9, 1, root=tmp_path)
+    assert (cached, hit) == (False, True)
+    assert again == first and first.level == 1
+    assert first.c == solver.solve(UM, UM, UM, 3.9, level=1)
+
+
+def test_one_mesh_key_follows_the_level(tmp_path):
+    base = dict(w=UM, t=UM, h=UM, dielectric=3.9, box_factor=30.0, source="one")
+    keys = {cache.key(cache.mesh_inputs(**base, level=level)) for level in (0, 1, 2)}
+    keys.add(cache.key(cache.inputs(**base, limit=0.003)))
+    assert len(keys) == 4
+
+    one, _ = cache.mesh(UM, UM, UM, 3.9, 1, root=tmp_path)
+    two, cached = cache.mesh(UM, UM, UM, 3.9, 2, root=tmp_path)
+    assert not cached and two.level == 2 and two.c != one.c
+    three, cached = cache.capacitance(UM, UM, UM, 3.9, root=tmp_path)
+    assert not cached and three.values[1:3] == (one.c, two.c)
+
+
+@pytest.mark.parametrize("level", [-1, 1.0, True, "1"])
+def test_one_mesh_refuses_a_garbled_level(tmp_path, level):
+    with pytest.raises(ValueError, match="must be an integer of 0 or more"):
+        cache.mesh(UM, UM, UM, 3.9, level, root=tmp_path)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda record: "{not json",
+    lambda record: json.dumps(dict(record, solution=dict(record["solution"], level=2))),
+    lambda record: json.dumps(dict(record, solution=dict(record["solution"], level="1"))),
+    lambda record: json.dumps(dict(record, solution=dict(record["solution"], c=0.0))),
+    lambda record: json.dumps(dict(record, solution=_solution(3e-11).__dict__ | {"values": [], "levels": []})),
+    lambda record: json.dumps(dict(record, inputs=dict(record["inputs"], level=2))),
+])
+def test_garbled_one_mesh_entry_fails(tmp_path, garble):
+    entry_inputs = cache.mesh_inputs(UM, UM, UM, 3.9, 30.0, 1)
+    path = cache.path_of(cache.key(entry_inputs), tmp_path)
+    cache.store(path, entry_inputs, cache.MeshSolution(3e-11, 1, 0.1))
+    assert cache.mesh(UM, UM, UM, 3.9, 1, root=tmp_path) == (cache.MeshSolution(3e-11, 1, 0.1), True)
+    path.write_text(garble(json.loads(path.read_text())))
+    with pytest.raises(cache.CacheError, match="garbled cache entry") as failure:
+        cache.mesh(UM, UM, UM, 3.9, 1, root=tmp_path)
+    assert str(path) in str(failure.value)
+
+
 # --- Solves in the pool -----------------------------------------------------
 
 def test_pool_keeps_order_and_worker_folders(tmp_path):
@@ -365,6 +413,23 @@ def test_pool_keeps_order_and_worker_folders(tmp_path):
     assert folders and set(folders) <= {"worker0", "worker1"}
     logged = sum(len((runs / f / "solves.txt").read_text().splitlines()) for f in folders)
     assert logged == 6
+
+
+def test_pool_runs_one_mesh_jobs_in_the_worker_folders(tmp_path):
+    jobs = [pool.Job(UM, UM, UM, 3.9, "one", 1), pool.Job(2 * UM, UM, UM, 3.9, "two", 1),
+            pool.Job(UM, UM, UM, 3.9, "three meshes")]
+    runs = tmp_path / "runs"
+    tally = Counter()
+    results = pool.solve(jobs, 2, tmp_path / "cache", runs, progress=False, tally=tally)
+    assert [type(r) for r in results] == [cache.MeshSolution, cache.MeshSolution, Solution]
+    assert results[0].c == results[2].values[1] and results[1].c > results[0].c
+    pool.solve(jobs, 2, tmp_path / "cache", runs, progress=False, tally=tally)
+    assert tally == Counter(solved=3, cached=3)
+    folders = sorted(p.name for p in runs.iterdir())
+    assert folders and set(folders) <= {"worker0", "worker1"}
+    lines = [line for f in folders for line in (runs / f / "solves.txt").read_text().splitlines()]
+    assert sum(" one C=" in line and " level=1 " in line for line in lines) == 2
+    assert sum(" three meshes C=" in line and " levels=[0, 1, 2] " in line for line in lines) == 2
 
 
 def test_pool_size_follows_the_affinity_mask():

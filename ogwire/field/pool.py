@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import multiprocessing
+import numbers
 import os
 import time
 from collections import Counter
@@ -23,11 +24,28 @@ class Job:
     h:          float    # m
     dielectric: object   # er, or slabs (z_top m, er) from the ground plane up
     label:      str      # names the geometry in logs and errors
+    level:      int | None = None    # one mesh level; None for meshes 0 to 2 with Richardson
 
+
+# --- Worker count -----------------------------------------------------------
 
 def workers_available() -> int:
     """CPUs this process may run on, not the machine's count."""
     return len(os.sched_getaffinity(0))
+
+
+def check_workers(workers, failure=ValueError) -> int:
+    """workers itself if it is an integer of at least 1; anything else fails."""
+    if isinstance(workers, bool) or not isinstance(workers, numbers.Integral) or workers < 1:
+        raise failure(f"workers = {workers!r}: must be an integer of at least 1")
+    return int(workers)
+
+
+def worker_count(workers=None, failure=ValueError) -> int:
+    """The CPUs this process may use when workers is None, else workers checked."""
+    if workers is None:
+        return workers_available()
+    return check_workers(workers, failure)
 
 
 # --- Workers ----------------------------------------------------------------
@@ -46,11 +64,16 @@ def _start_worker(counter, runs):
 
 def _solve(index, job, root, limit):
     start = time.perf_counter()
-    solution, cached = cache.capacitance(job.w, job.t, job.h, job.dielectric, limit=limit, root=root)
+    if job.level is None:
+        solution, cached = cache.capacitance(job.w, job.t, job.h, job.dielectric, limit=limit, root=root)
+        meshes = f"estimate={solution.error!r} levels={list(solution.levels)}"
+    else:
+        solution, cached = cache.mesh(job.w, job.t, job.h, job.dielectric, job.level, root=root)
+        meshes = f"level={solution.level}"
     if _worker_folder is not None:
         with open(_worker_folder / "solves.txt", "a", encoding="utf-8") as log:
-            log.write(f"{index} {job.label} C={solution.c!r} estimate={solution.error!r} "
-                      f"levels={list(solution.levels)} cached={cached} seconds={time.perf_counter() - start:.3f}\n")
+            log.write(f"{index} {job.label} C={solution.c!r} {meshes} "
+                      f"cached={cached} seconds={time.perf_counter() - start:.3f}\n")
     return index, solution, cached
 
 
@@ -60,13 +83,13 @@ def solve(jobs, workers: int, root: Path, runs: Path, failure=RuntimeError, prog
           tally: Counter | None = None, limit: float = LIMIT) -> list:
     """Solver results in the order of jobs, each from the cache or a fresh solve.
 
-    A failed solve raises failure naming the job's label. tally, if given,
-    counts the results taken from the cache and those solved.
+    A job with a mesh level gives a cache.MeshSolution, any other a
+    solver.Solution. A failed solve raises failure naming the job's label.
+    tally, if given, counts the results taken from the cache and those solved.
     """
     from tqdm import tqdm
 
-    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
-        raise failure(f"workers = {workers!r}: must be an integer of at least 1")
+    workers = check_workers(workers, failure)
     results = [None] * len(jobs)
     bar = tqdm(total=len(jobs), desc="solves", unit="geometry", disable=not progress, mininterval=5)
 
