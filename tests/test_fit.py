@@ -3,6 +3,7 @@
 # Layer fit: stretched stack, draws, least squares, worst error
 # ---------------------------------------------------------------------------
 
+import copy
 import math
 from collections import Counter
 
@@ -216,3 +217,55 @@ def test_missing_stack_fails_before_solving(tmp_path):
     with pytest.raises(fit.FitError, match="run ogwire stack first"):
         fit.run(stack_path=tmp_path / "stack.json", root=tmp_path / "cache", progress=False)
     assert not (tmp_path / "cache").exists()
+
+
+# --- Stack keys -------------------------------------------------------------
+
+@pytest.mark.parametrize("keys, named", [
+    (("conductors", "Metal3", "width_delta"),                     "conductors.Metal3.width_delta"),
+    (("conductors", "Metal3", "width_delta", "min"),              "conductors.Metal3.width_delta.min"),
+    (("conductors", "Metal3", "width_delta", "target", "source"), "conductors.Metal3.width_delta.target.source"),
+    (("conductors", "Metal3", "minimum_width", "value"),          "conductors.Metal3.minimum_width.value"),
+    (("conductors", "Metal3", "tc1_reference"),                   "conductors.Metal3.tc1_reference"),
+    (("conductors", "Metal3", "thickness", "value"),              "conductors.Metal3.thickness.value"),
+    (("conductors", "Metal3", "bottom"),                          "conductors.Metal3.bottom"),
+    (("conductors", "Metal3", "record"),                          "conductors.Metal3.record"),
+])
+def test_missing_stack_key_names_it_and_the_layer(data, keys, named):
+    broken = copy.deepcopy(data)
+    node = broken
+    for key in keys[:-1]:
+        node = node[key]
+    del node[keys[-1]]
+    with pytest.raises(fit.FitError, match=rf"^Metal3: the stack file has no key {named};"):
+        fit.layer_entry(broken, "Metal3")
+
+
+def test_missing_dielectric_key_names_it(data):
+    broken = copy.deepcopy(data)
+    del broken["dielectrics"][4]["er"]
+    with pytest.raises(fit.FitError, match=r"^Metal1: the stack file has no key dielectrics\.4\.er;"):
+        fit.layer_entry(broken, "Metal1")
+    broken["dielectrics"] = []
+    with pytest.raises(fit.FitError, match=r"^Metal1: the stack file has no key dielectrics\.0;"):
+        fit.layer_entry(broken, "Metal1")
+
+
+@pytest.mark.parametrize("missing", ["width_delta", "sheet_resistance"])
+def test_run_on_a_stack_without_a_key_fails_before_solving(data, tmp_path, missing):
+    broken = copy.deepcopy(data)
+    del broken["conductors"]["TopMetal1"][missing]
+    path = tmp_path / "stack.json"
+    stack.write_stack(broken, path)
+    with pytest.raises(fit.FitError, match=f"TopMetal1: the stack file has no key conductors.TopMetal1.{missing}"):
+        fit.run(workers=1, stack_path=path, root=tmp_path / "cache", progress=False)
+    assert not (tmp_path / "cache").exists()
+
+
+def test_run_on_a_stack_without_routing_layers_fails(data, tmp_path):
+    broken = copy.deepcopy(data)
+    del broken["routing_layers"]
+    path = tmp_path / "stack.json"
+    stack.write_stack(broken, path)
+    with pytest.raises(fit.FitError, match="^the stack file has no key routing_layers;"):
+        fit.run(workers=1, stack_path=path, root=tmp_path / "cache", progress=False)

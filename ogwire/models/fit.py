@@ -47,11 +47,37 @@ class Geometry:
 
 # --- Layer bounds -----------------------------------------------------------
 
-def _value(entry, *keys):
-    node = entry
-    for key in keys:
-        node = node[key]
-    return node["value"], node["source"]
+# Keys of the line's profile, read by stack.line_profile
+CONDUCTOR_KEYS  = (("record",), ("bottom", "value"), ("bottom", "source"), ("thickness", "value"),
+                   ("thickness", "source"))
+DIELECTRIC_KEYS = (("record",), ("top", "value"), ("er", "value"))
+
+
+def lookup(data: dict, layer: str | None, *keys):
+    """data[keys[0]][keys[1]]...; a missing key fails naming it and the layer."""
+    node = data
+    for depth, key in enumerate(keys):
+        try:
+            node = node[key]
+        except (KeyError, IndexError, TypeError):
+            where = f"{layer}: " if layer else ""
+            path = ".".join(str(k) for k in keys[:depth + 1])
+            raise FitError(f"{where}the stack file has no key {path}; rerun ogwire stack") from None
+    return node
+
+
+def _value(data, layer, *keys):
+    path = ("conductors", layer, *keys)
+    return lookup(data, layer, *path, "value"), lookup(data, layer, *path, "source")
+
+
+def _check_profile_keys(data, layer):
+    for keys in CONDUCTOR_KEYS:
+        lookup(data, layer, "conductors", layer, *keys)
+    lookup(data, layer, "dielectrics", 0, "bottom", "source")
+    for index in range(len(lookup(data, layer, "dielectrics"))):
+        for keys in DIELECTRIC_KEYS:
+            lookup(data, layer, "dielectrics", index, *keys)
 
 
 def _round(value):
@@ -60,20 +86,21 @@ def _round(value):
 
 def layer_entry(data: dict, layer: str) -> dict:
     """Nominal geometry, ranges, resistance and sources of one layer, in µm."""
+    _check_profile_keys(data, layer)
     profile = stack.line_profile(data, layer)
     conductor = data["conductors"][layer]
-    minimum, minimum_source = _value(conductor, "minimum_width")
-    maximum, maximum_source = _value(conductor, "maximum_width")
-    narrowest_delta, delta_min_source = _value(conductor, "width_delta", "min")
+    minimum, minimum_source = _value(data, layer, "minimum_width")
+    maximum, maximum_source = _value(data, layer, "maximum_width")
+    narrowest_delta, delta_min_source = _value(data, layer, "width_delta", "min")
     t, h = profile.t / UM, profile.h / UM
     narrowest = _round(minimum + narrowest_delta / 1000.0)
     if not 0 < narrowest < maximum:
         raise FitError(f"{layer}: narrowest effective width {narrowest:g} µm is not between 0 and {maximum:g} µm")
 
-    sheet, sheet_source = _value(conductor, "sheet_resistance", "target")
-    delta, delta_source = _value(conductor, "width_delta", "target")
-    tc1, tc1_source = _value(conductor, "tc1", "target")
-    reference, reference_source = _value(conductor, "tc1_reference")
+    sheet, sheet_source = _value(data, layer, "sheet_resistance", "target")
+    delta, delta_source = _value(data, layer, "width_delta", "target")
+    tc1, tc1_source = _value(data, layer, "tc1", "target")
+    reference, reference_source = _value(data, layer, "tc1_reference")
     return {
         "nominal": {"t_um": _round(t), "h_um": _round(h)},
         "range": {
@@ -273,7 +300,7 @@ def run(workers: int | None = None, stack_path: Path = BUILD / "stack.json", roo
     if not Path(stack_path).exists():
         raise FitError(f"{stack_path} is missing: run ogwire stack first")
     data = stack.load_stack(stack_path)
-    layers = list(data["routing_layers"])
+    layers = list(lookup(data, None, "routing_layers"))
 
     entries = {layer: layer_entry(data, layer) for layer in layers}
     training = {layer: training_set(layer, entries[layer], layers) for layer in layers}
