@@ -5,14 +5,22 @@
 
 import time
 
-from ogwire.field import cache, solver
+from ogwire.field import cache, pool, solver
 from ogwire.kit import kit_tables, stack
-from ogwire.models import model, write
+from ogwire.models import fit, model, write
 from ogwire.kit import kit_file
 from ogwire.report import table
 from ogwire.units import UM, to_af_per_um
 
 EVALUATIONS = 20000    # model calls timed for the evaluation rate
+
+# The fit before its training set moved to one mesh, timed from an empty
+# cache with ogwire fit --workers 2 under taskset -c 4,5
+THREE_MESH_FIT = {
+    "seconds": 93.0,
+    "commit":  "b6091dc",
+    "solves":  672,
+}
 
 
 # --- Fit --------------------------------------------------------------------
@@ -26,17 +34,24 @@ def fit_section(result):
                      f"{entry['range']['w_um'][0]:g} to {entry['range']['w_um'][1]:g}",
                      f"{entry['training']['worst_pct']:.2f}", f"{entry['training']['rms_pct']:.2f}",
                      f"{entry['training']['cross_validation_worst_pct']:.2f}",
+                     f"{entry['training']['three_mesh_estimate_worst_pct']:.3f}",
                      f"{entry['held_out']['worst_pct']:.2f}"))
     worst = max(layer.entry["held_out"]["worst_pct"] for layer in result.layers)
-    solves = sum(len(layer.training) + len(layer.held_out) for layer in result.layers)
-    text = (f"Each layer was fitted to {len(result.layers[0].training)} training geometries and evaluated on "
-            f"{len(result.layers[0].held_out)} held-out geometries, all solved in the stretched stack on three "
-            f"meshes ({solves} solves, worst Richardson estimate {100 * result.richardson_worst:.3f}%). "
+    first = result.layers[0].entry["training"]
+    three = sum(layer.entry["training"]["three_mesh_count"] for layer in result.layers)
+    held = sum(len(layer.held_out) for layer in result.layers)
+    text = (f"Each layer was fitted to {first['count']} training geometries solved in the stretched stack on "
+            f"mesh {first['mesh_level']} alone. Every tenth of them, from the first of the draw ({three} in all), "
+            "was also solved on meshes 0 to 2, and the worst Richardson estimate of its mesh "
+            f"{first['mesh_level']} value, {100 * result.mesh_check:.3f}%, is held within {100 * pool.LIMIT:.1f}%. "
+            f"Each layer was evaluated on {len(result.layers[0].held_out)} held-out geometries on three meshes "
+            f"({held} solves, worst Richardson estimate {100 * result.held_out_richardson:.3f}%). "
             "Errors are the model, through the writers' evaluation with the five-digit coefficients, against the "
-            f"solver. The worst held-out error over all layers is {worst:.2f}%, against the bound of 5%.\n\n")
+            f"solver, on mesh {first['mesh_level']} for the training set. The worst held-out error over all layers "
+            f"is {worst:.2f}%, against the bound of 5%.\n\n")
     return text + table(("Layer", "a", "b", "c", "d", "W + dW (µm)", "Training worst %", "Training rms %",
-                         f"{result.layers[0].entry['training']['cross_validation_folds']}-fold worst %",
-                         "Held-out worst %"), rows)
+                         f"{first['cross_validation_folds']}-fold worst %",
+                         f"Mesh {first['mesh_level']} estimate worst %", "Held-out worst %"), rows)
 
 
 # --- Write widths -----------------------------------------------------------
@@ -101,15 +116,25 @@ def speed_section(result, models, data):
         model.capacitance(metal2, 1.0 * UM)
     rate = EVALUATIONS / (time.perf_counter() - start)
 
-    # One solve with no cache, as the fit's workers run it
+    # One solve of each kind with no cache, as the fit's workers run them
     profile = stack.line_profile(data, "Metal2")
     solve = solver.capacitance(1.0 * UM, profile.t, profile.h, profile.slabs)
+    start = time.perf_counter()
+    solver.solve(1.0 * UM, profile.t, profile.h, profile.slabs, level=fit.MESH_LEVEL)
+    one_mesh = time.perf_counter() - start
+
+    single = sum(layer.entry["training"]["count"] - layer.entry["training"]["three_mesh_count"]
+                 for layer in result.layers)
     rows = [
         ("fit and held-out, all layers", f"{result.seconds:.1f} s",
-         f"{result.workers} workers, {result.tally['solved']} solved and {result.tally['cached']} from the cache"),
+         f"{result.workers} workers, {result.tally['solved']} solved and {result.tally['cached']} from the cache, "
+         f"{single} of them on mesh {fit.MESH_LEVEL} alone"),
+        (f"the same at commit {THREE_MESH_FIT['commit']}", f"{THREE_MESH_FIT['seconds']:.1f} s",
+         f"2 workers, {THREE_MESH_FIT['solves']} solved on three meshes and 0 from the cache"),
         ("model evaluation", f"{rate:,.0f} per second", f"Metal2 at 1 µm, one thread, {EVALUATIONS} calls"),
         ("one solver solve", f"{solve.seconds:.3f} s", "Metal2 at 1 µm, three meshes, no cache"),
-        ("model against solver", f"{rate * solve.seconds:,.0f} times faster", ""),
+        (f"one mesh {fit.MESH_LEVEL} solve", f"{one_mesh:.3f} s", "Metal2 at 1 µm, no cache"),
+        ("model against solver", f"{rate * solve.seconds:,.0f} times faster", "three meshes"),
     ]
     return "The run's own timings on this machine are these.\n\n" + table(("Item", "Time or rate", "Conditions"), rows)
 

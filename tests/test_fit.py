@@ -10,7 +10,8 @@ from collections import Counter
 import numpy as np
 import pytest
 
-from ogwire.field import cache
+from ogwire import models_report
+from ogwire.field import cache, solver
 from ogwire.kit import stack
 from ogwire.models import fit, model
 from ogwire.kit import StackError
@@ -217,6 +218,179 @@ def test_missing_stack_fails_before_solving(tmp_path):
     with pytest.raises(fit.FitError, match="run ogwire stack first"):
         fit.run(stack_path=tmp_path / "stack.json", root=tmp_path / "cache", progress=False)
     assert not (tmp_path / "cache").exists()
+
+
+def test_pool_solves_one_mesh_as_the_three_mesh_run_does(tmp_path, data):
+    # The same geometry on mesh 1 alone and on meshes 0 to 2 meets the same mesh 1
+    g = fit.Geometry("Metal5", 1.0 * UM, 0.4 * UM, 5.5 * UM, "case")
+    tally = Counter()
+    one, three = fit.solve(data, [g, g], 2, tmp_path / "cache", tmp_path / "runs", progress=False, tally=tally,
+                           levels=[1, None])
+    assert isinstance(one, cache.MeshSolution) and isinstance(three, solver.Solution)
+    assert one.level == 1 and one.c == three.values[three.levels.index(1)]
+    again, hit = cache.mesh(g.w, g.t, g.h, fit.jobs(data, [g])[0].dielectric, 1, root=tmp_path / "cache")
+    assert hit and again == one
+    assert tally == Counter(solved=2)
+
+
+def test_levels_must_match_the_geometries(data):
+    g = fit.Geometry("Metal5", 1.0 * UM, 0.4 * UM, 5.5 * UM, "case")
+    with pytest.raises(fit.FitError, match="1 mesh levels for 2 geometries"):
+        fit.jobs(data, [g, g], [1])
+
+
+# --- Training mesh ----------------------------------------------------------
+
+RATIO = solver.REFINEMENT
+
+
+def _three_meshes(c, fine_error):
+    """Second-order values on meshes 0 to 2 that extrapolate to c exactly."""
+    values = tuple(c * (1 + fine_error * RATIO ** (2 * k)) for k in (2, 1, 0))
+    _, error, order = solver.richardson(values)
+    return solver.Solution(c=values[-1], error=error, values=values, levels=(0, 1, 2), order=order, seconds=0.0)
+
+
+def test_every_tenth_from_the_first():
+    assert fit.checked(64) == [0, 10, 20, 30, 40, 50, 60]
+    assert fit.checked(10) == [0]
+    assert fit.checked(11) == [0, 10]
+
+
+def test_mesh_estimate_by_hand():
+    # Mesh 1 lies 1.5^2 times as far from the extrapolation as mesh 2
+    result = _three_meshes(3e-11, 1e-3)
+    assert result.error == pytest.approx(1e-3, rel=1e-6)
+    assert fit.mesh_estimate(result) == pytest.approx(2.25e-3, rel=1e-6)
+    assert fit.mesh_estimate(result, level=0) == pytest.approx(2.25 ** 2 * 1e-3, rel=1e-6)
+
+
+def test_mesh_estimate_after_refinement_takes_meshes_1_to_3():
+    values = tuple(3e-11 * (1 + 1e-3 * RATIO ** (2 * k)) for k in (3, 2, 1, 0))
+    result = solver.Solution(c=values[-1], error=1e-3, values=values, levels=(0, 1, 2, 3), order=2.0, seconds=0.0)
+    assert fit.mesh_value(result) == values[1]
+    assert fit.mesh_estimate(result) == pytest.approx(2.25 ** 2 * 1e-3, rel=1e-6)
+
+
+def test_mesh_value_of_either_result():
+    assert fit.mesh_value(cache.MeshSolution(2e-11, 1, 0.1)) == 2e-11
+    assert fit.mesh_value(_three_meshes(3e-11, 1e-3)) == pytest.approx(3e-11 * (1 + 2.25e-3))
+    with pytest.raises(fit.FitError, match="level 2, expected 1"):
+        fit.mesh_value(cache.MeshSolution(2e-11, 2, 0.1))
+    with pytest.raises(fit.FitError, match="lacks level 1"):
+        fit.mesh_value(solver.Solution(3e-11, 1e-3, (1e-11, 2e-11, 3e-11), (2, 3, 4), 2.0, 0.0))
+
+
+def _checked_geometries(count):
+    return [fit.Geometry("Metal2", (1.0 + k) * UM, 0.49 * UM, 2.0 * UM, "training") for k in range(count)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_check_meshes_takes_the_worst_in_either_order(order):
+    results = [_three_meshes(3e-11, e / 2.25) for e in (0.001, 0.0025, 0.0015)][::order]
+    assert fit.check_meshes(_checked_geometries(3), results) == pytest.approx(0.0025, rel=1e-6)
+
+
+def test_check_meshes_just_past_the_limit():
+    geometries = _checked_geometries(2)
+    within = [_three_meshes(3e-11, 1e-4), _three_meshes(3e-11, 0.00299 / 2.25)]
+    assert fit.check_meshes(geometries, within) == pytest.approx(0.00299, rel=1e-6)
+    past = [_three_meshes(3e-11, 1e-4), _three_meshes(3e-11, 0.00301 / 2.25)]
+    with pytest.raises(fit.FitError, match=r"w = 2 µm.*\(training\): Richardson estimate 0\.301% of the mesh 1 "
+                                           r"value is above 0\.3%"):
+        fit.check_meshes(geometries, past)
+
+
+def test_check_meshes_refuses_missing_or_garbled_results():
+    geometries = _checked_geometries(2)
+    with pytest.raises(fit.FitError, match="1 three-mesh results for 2 geometries"):
+        fit.check_meshes(geometries, [_three_meshes(3e-11, 1e-4)])
+    with pytest.raises(fit.FitError, match="0 three-mesh results for 0 geometries"):
+        fit.check_meshes([], [])
+    with pytest.raises(fit.FitError, match="not a three-mesh solver result"):
+        fit.check_meshes(geometries, [_three_meshes(3e-11, 1e-4), cache.MeshSolution(3e-11, 1, 0.1)])
+    with pytest.raises(solver.SolverAccuracyError):
+        fit.check_meshes(geometries[:1], [solver.Solution(3e-11, 1e-3, (3e-11, math.nan, 3e-11), (0, 1, 2), 2.0, 0.0)])
+
+
+# --- Run on stubbed solves --------------------------------------------------
+
+MESH_ONE = 1e-3    # stub mesh 1 error, relative
+
+
+class StubSolves:
+    """fit.solve in place of the pool: the known form's values, mesh 1 off by MESH_ONE."""
+
+    def __init__(self, coarse=None):
+        self.calls = []
+        self.coarse = coarse or {}    # origin and index of a three-mesh result whose mesh 1 is this far off
+
+    def __call__(self, data, geometries, workers, root, runs, progress, tally, levels=None):
+        self.calls.append((list(geometries), list(levels), workers))
+        results = []
+        for k, (g, level) in enumerate(zip(geometries, levels)):
+            c = _exact([g])[0]
+            if level is None:
+                results.append(_three_meshes(c, self.coarse.get(k, MESH_ONE) / 2.25))
+            else:
+                results.append(cache.MeshSolution(c * (1 + MESH_ONE), level, 0.0))
+        return results
+
+
+@pytest.fixture(scope="module")
+def stack_file(data, tmp_path_factory):
+    path = tmp_path_factory.mktemp("stack") / "stack.json"
+    stack.write_stack(data, path)
+    return path
+
+
+def test_training_set_on_one_mesh_with_a_tenth_on_three(monkeypatch, stack_file, tmp_path, layers):
+    stub = StubSolves()
+    monkeypatch.setattr(fit, "solve", stub)
+    result = fit.run(workers=1, stack_path=stack_file, root=tmp_path / "cache", progress=False)
+
+    # One pool run: per layer 64 training draws, every tenth on three meshes, then 32 held out on three
+    (geometries, levels, workers), = stub.calls
+    assert workers == 1 and result.workers == 1
+    assert len(geometries) == len(layers) * 96
+    for index, layer in enumerate(layers):
+        block = levels[96 * index:96 * (index + 1)]
+        assert [k for k, level in enumerate(block[:64]) if level is None] == [0, 10, 20, 30, 40, 50, 60]
+        assert set(block[:64]) == {None, 1} and block[64:] == [None] * 32
+        assert {g.layer for g in geometries[96 * index:96 * (index + 1)]} == {layer}
+
+    # Every training value is mesh 1, so the fit is the known form scaled by 1 + MESH_ONE
+    for layer_fit in result.layers:
+        training = layer_fit.entry["training"]
+        assert (training["mesh_level"], training["three_mesh_count"]) == (1, 7)
+        assert training["three_mesh_estimate_worst_pct"] == pytest.approx(100 * MESH_ONE)
+        assert training["worst_pct"] < 1e-3
+        coefficients = layer_fit.entry["coefficients"]
+        assert [coefficients[k] for k in model.COEFFICIENTS] == pytest.approx(
+            [k * (1 + MESH_ONE) for k in KNOWN], rel=1e-4)
+        # Held out against mesh 2, which lies 1/2.25 of MESH_ONE off
+        assert layer_fit.entry["held_out"]["worst_pct"] == pytest.approx(100 * MESH_ONE * (1 - 1 / 2.25), rel=1e-3)
+    assert result.mesh_check == pytest.approx(MESH_ONE)
+    assert result.held_out_richardson == pytest.approx(MESH_ONE / 2.25, rel=1e-6)
+
+
+def test_coarse_training_mesh_fails_the_fit(monkeypatch, stack_file, tmp_path, layers):
+    # Metal3's training draw 20, on three meshes, with mesh 1 0.31% off
+    stub = StubSolves(coarse={96 * layers.index("Metal3") + 20: 0.0031})
+    monkeypatch.setattr(fit, "solve", stub)
+    with pytest.raises(fit.FitError, match=r"Metal3 w = .*\(training\): Richardson estimate 0\.310% of the mesh 1"):
+        fit.run(workers=1, stack_path=stack_file, root=tmp_path / "cache", progress=False)
+
+
+def test_report_gives_the_tenth_and_its_estimate(monkeypatch, stack_file, tmp_path):
+    monkeypatch.setattr(fit, "solve", StubSolves())
+    result = fit.run(workers=1, stack_path=stack_file, root=tmp_path / "cache", progress=False)
+    text = models_report.fit_section(result)
+    assert "on mesh 1 alone. Every tenth of them, from the first of the draw (49 in all)" in text
+    assert "worst Richardson estimate of its mesh 1 value, 0.100%, is held within 0.3%" in text
+    assert "(224 solves, worst Richardson estimate 0.044%)" in text
+    assert "| Mesh 1 estimate worst % | Held-out worst % |" in text
+    assert text.count(" | 0.100 | ") == 7
 
 
 # --- Stack keys -------------------------------------------------------------

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ogwire.field import cache, pool
+from ogwire.field import cache, pool, solver
 from ogwire.kit import stack
 from ogwire.models import model
 from ogwire.units import EPS0, UM
@@ -25,8 +25,10 @@ BAND           = 0.25    # t and h within this share of nominal
 FOLDS          = 8       # cross-validation folds
 DIGITS         = 5       # significant digits of a written coefficient
 ERROR_DIGITS   = 4       # significant digits of a written error
+MESH_LEVEL     = 1       # the one mesh of a training solve
+CHECK_STRIDE   = 10      # every tenth training geometry also on three meshes
 
-# Held-out (t, h) at both width ends, as multiples of nominal
+# Held-out (t, h) at each fixed width, as multiples of nominal
 CORNERS = ((1.0, 1.0), (1 - BAND, 1 - BAND), (1 - BAND, 1 + BAND), (1 + BAND, 1 - BAND), (1 + BAND, 1 + BAND))
 
 BUILD = Path("build")
@@ -180,26 +182,79 @@ def held_out_set(layer: str, entry: dict, layers, seed: int = HELD_OUT_SEED,
 
 # --- Solves -----------------------------------------------------------------
 
-def jobs(data: dict, geometries) -> list:
+def _name(g):
+    return f"{g.layer} w = {g.w / UM:.6g} µm, t = {g.t / UM:.6g} µm, h = {g.h / UM:.6g} µm ({g.origin})"
+
+
+def jobs(data: dict, geometries, levels=None) -> list:
     """Pool jobs with each geometry's stack stretched to its t and h."""
+    levels = [None] * len(geometries) if levels is None else list(levels)
+    if len(levels) != len(geometries):
+        raise FitError(f"{len(levels)} mesh levels for {len(geometries)} geometries")
     profiles = {}
     result = []
-    for g in geometries:
+    for g, level in zip(geometries, levels):
         if g.layer not in profiles:
             profiles[g.layer] = stack.line_profile(data, g.layer)
         slabs = stack.stretch(profiles[g.layer], g.t, g.h).slabs
-        label = f"{g.layer} w = {g.w / UM:.6g} µm, t = {g.t / UM:.6g} µm, h = {g.h / UM:.6g} µm ({g.origin})"
-        result.append(pool.Job(g.w, g.t, g.h, slabs, label))
+        result.append(pool.Job(g.w, g.t, g.h, slabs, _name(g), level))
     return result
 
 
 def solve(data, geometries, workers, root=cache.CACHE, runs=BUILD / "models" / "workers", progress=True,
-          tally=None) -> list:
-    results = pool.solve(jobs(data, geometries), workers, root, runs, FitError, progress, tally)
+          tally=None, levels=None) -> list:
+    """Solver results in the order of geometries.
+
+    levels, if given, holds one mesh level per geometry, or None for meshes
+    0 to 2 with a Richardson estimate; without it every geometry takes three.
+    """
+    results = pool.solve(jobs(data, geometries, levels), workers, root, runs, FitError, progress, tally)
     for g, r in zip(geometries, results):
         if r is None or not (math.isfinite(r.c) and r.c > 0):
             raise FitError(f"no solver result for {g.layer} w = {g.w / UM:.6g} µm ({g.origin})")
     return results
+
+
+# --- Training mesh ----------------------------------------------------------
+
+def checked(count: int) -> list[int]:
+    """Training draws also solved on three meshes: every tenth from the first."""
+    return list(range(0, count, CHECK_STRIDE))
+
+
+def mesh_value(result, level: int = MESH_LEVEL) -> float:
+    """C (F/m) on one mesh level, from a one-mesh or a three-mesh result."""
+    if isinstance(result, cache.MeshSolution):
+        if result.level != level:
+            raise FitError(f"result on mesh level {result.level}, expected {level}")
+        return result.c
+    if level not in result.levels:
+        raise FitError(f"result on mesh levels {list(result.levels)} lacks level {level}")
+    return result.values[result.levels.index(level)]
+
+
+def mesh_estimate(result, level: int = MESH_LEVEL) -> float:
+    """Richardson estimate of the relative error of one mesh level's value.
+
+    The extrapolation comes from the result's last three meshes, as in the
+    solver's own estimate of its finest value.
+    """
+    if not isinstance(result, solver.Solution):
+        raise FitError(f"{result!r} is not a three-mesh solver result")
+    extrapolated, _, _ = solver.richardson(result.values[-3:])
+    return abs(mesh_value(result, level) / extrapolated - 1.0)
+
+
+def check_meshes(geometries, results, limit: float = pool.LIMIT) -> float:
+    """Worst training-mesh estimate over three-mesh results; above limit fails."""
+    if not geometries or len(geometries) != len(results):
+        raise FitError(f"{len(results)} three-mesh results for {len(geometries)} geometries")
+    estimates = [mesh_estimate(r) for r in results]
+    position = int(np.argmax(estimates))
+    if not estimates[position] <= limit:
+        raise FitError(f"{_name(geometries[position])}: Richardson estimate {estimates[position]:.3%} of the "
+                       f"mesh {MESH_LEVEL} value is above {limit:.1%}; the training mesh is too coarse")
+    return estimates[position]
 
 
 # --- Fit --------------------------------------------------------------------
@@ -252,9 +307,14 @@ def significant(value: float, digits: int) -> float:
     return float(f"{value:.{digits}g}")
 
 
+def model_errors(layer_model, geometries, values) -> list[float]:
+    """Model against values (F/m), through the writers' own evaluation, as fractions."""
+    return [model.capacitance(layer_model, g.w, g.t, g.h) / value - 1.0 for g, value in zip(geometries, values)]
+
+
 def relative_errors(layer_model, geometries, results) -> list[float]:
-    """Model against solver, through the writers' own evaluation, as fractions."""
-    return [model.capacitance(layer_model, g.w, g.t, g.h) / r.c - 1.0 for g, r in zip(geometries, results)]
+    """Model against each solver result's C."""
+    return model_errors(layer_model, geometries, [r.c for r in results])
 
 
 def worst(errors) -> float:
@@ -278,6 +338,7 @@ class LayerFit:
     training_errors:  list
     held_out_errors:  list
     cross_validation: float
+    mesh_check:       float    # worst training-mesh estimate of the three-mesh tenth
 
 
 @dataclass
@@ -289,8 +350,14 @@ class Fit:
     seconds: float
 
     @property
-    def richardson_worst(self):
-        return max(r.error for f in self.layers for r in f.training_results + f.held_out_results)
+    def held_out_richardson(self):
+        """Worst Richardson estimate of the held-out solves."""
+        return max(r.error for f in self.layers for r in f.held_out_results)
+
+    @property
+    def mesh_check(self):
+        """Worst training-mesh estimate over every layer's three-mesh tenth."""
+        return max(f.mesh_check for f in self.layers)
 
 
 def run(workers: int | None = None, stack_path: Path = BUILD / "stack.json", root: Path = cache.CACHE,
@@ -306,33 +373,44 @@ def run(workers: int | None = None, stack_path: Path = BUILD / "stack.json", roo
     training = {layer: training_set(layer, entries[layer], layers) for layer in layers}
     held_out = {layer: held_out_set(layer, entries[layer], layers) for layer in layers}
 
-    # One pool run over every layer's training and held-out geometries
-    everything = [g for layer in layers for g in training[layer] + held_out[layer]]
+    # One pool run over every layer's training and held-out geometries, the
+    # training set on one mesh but for its three-mesh tenth
+    everything, levels = [], []
+    for layer in layers:
+        tenth = set(checked(len(training[layer])))
+        everything += training[layer] + held_out[layer]
+        levels += [None if k in tenth else MESH_LEVEL for k in range(len(training[layer]))]
+        levels += [None] * len(held_out[layer])
     tally = Counter(cached=0, solved=0)
-    results = iter(solve(data, everything, workers, root, runs, progress, tally))
+    results = iter(solve(data, everything, workers, root, runs, progress, tally, levels))
 
     fits, written = [], {}
     for layer in layers:
         training_results = [next(results) for _ in training[layer]]
         held_out_results = [next(results) for _ in held_out[layer]]
-        values = [r.c for r in training_results]
+        tenth = checked(len(training[layer]))
+        mesh_check = check_meshes([training[layer][k] for k in tenth], [training_results[k] for k in tenth])
+        values = [mesh_value(r) for r in training_results]
         coefficients = least_squares(training[layer], values)
         entry = {"coefficients": {name: significant(value, DIGITS)
                                   for name, value in zip(model.COEFFICIENTS, coefficients)},
                  **entries[layer]}
         layer_model = model.layer_model(layer, entry, layer)
-        training_errors = relative_errors(layer_model, training[layer], training_results)
+        training_errors = model_errors(layer_model, training[layer], values)
         held_out_errors = relative_errors(layer_model, held_out[layer], held_out_results)
         validation = cross_validation(training[layer], values)
 
         entry["training"] = {
-            "seed":                      TRAINING_SEED,
-            "count":                     len(training[layer]),
-            "worst_pct":                 significant(100 * worst(training_errors), ERROR_DIGITS),
-            "rms_pct":                   significant(100 * math.sqrt(np.mean(np.square(training_errors))),
-                                                     ERROR_DIGITS),
-            "cross_validation_folds":    FOLDS,
-            "cross_validation_worst_pct": significant(100 * validation, ERROR_DIGITS),
+            "seed":                          TRAINING_SEED,
+            "count":                         len(training[layer]),
+            "worst_pct":                     significant(100 * worst(training_errors), ERROR_DIGITS),
+            "rms_pct":                       significant(100 * math.sqrt(np.mean(np.square(training_errors))),
+                                                         ERROR_DIGITS),
+            "cross_validation_folds":        FOLDS,
+            "cross_validation_worst_pct":    significant(100 * validation, ERROR_DIGITS),
+            "mesh_level":                    MESH_LEVEL,
+            "three_mesh_count":              len(tenth),
+            "three_mesh_estimate_worst_pct": significant(100 * mesh_check, ERROR_DIGITS),
         }
         entry["held_out"] = {
             "seed":      HELD_OUT_SEED,
@@ -341,7 +419,7 @@ def run(workers: int | None = None, stack_path: Path = BUILD / "stack.json", roo
         }
         written[layer] = entry
         fits.append(LayerFit(layer, entry, training[layer], held_out[layer], training_results, held_out_results,
-                             training_errors, held_out_errors, validation))
+                             training_errors, held_out_errors, validation, mesh_check))
 
     coefficient_file = {
         "generator": model.GENERATOR,
