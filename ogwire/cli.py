@@ -147,6 +147,19 @@ def run_formulas(args):
 
 # --- Entry ------------------------------------------------------------------
 
+WORKERS_HELP = "solver processes, at least 1 (default: the CPUs this process may use)"
+
+
+def _workers(text):
+    from ogwire.field import pool
+
+    try:
+        value = int(text)
+    except ValueError:
+        value = text
+    return pool.check_workers(value, argparse.ArgumentTypeError)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="ogwire", description="Wire characteriser for IHP SG13G2")
     sub = top.add_subparsers(dest="command", required=True)
@@ -158,12 +171,12 @@ def parser():
     p = sub.add_parser("study", help="formulas against the solver over a sample of w/h and t/h")
     p.add_argument("--seed", type=int, help="sample seed (default: the study's fixed seed)")
     p.add_argument("--count", type=int, help="sample geometries (default: the study's fixed count)")
-    p.add_argument("--workers", type=int, help="solver processes (default: the CPUs this process may use)")
+    p.add_argument("--workers", type=_workers, help=WORKERS_HELP)
     p.add_argument("--report", help="write the study report to this file (for runs/)")
     p.set_defaults(run=run_study)
 
     p = sub.add_parser("fit", help="fit the per-layer models to solver runs in the stack")
-    p.add_argument("--workers", type=int, help="solver processes (default: the CPUs this process may use)")
+    p.add_argument("--workers", type=_workers, help=WORKERS_HELP)
     p.add_argument("--report", help="write the model report to this file (for runs/)")
     p.set_defaults(run=run_fit)
 

@@ -361,7 +361,7 @@ class Study:
 def run(seed: int = SEED, count: int = COUNT, workers: int | None = None, stack_path: Path = BUILD / "stack.json",
         root: Path = cache.CACHE, runs: Path = BUILD / "study" / "workers", progress: bool = True) -> Study:
     start = time.perf_counter()
-    workers = workers or pool.workers_available()
+    workers = pool.worker_count(workers, StudyError)
     points = geometries(seed, count)
     if not Path(stack_path).exists():
         raise StudyError(f"{stack_path} is missing: run ogwire stack first (the advanced case reads its oxide)")

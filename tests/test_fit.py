@@ -11,7 +11,8 @@ import numpy as np
 import pytest
 
 from ogwire import models_report
-from ogwire.field import cache, solver
+from ogwire.cli import parser
+from ogwire.field import cache, pool, solver
 from ogwire.kit import stack
 from ogwire.models import fit, model
 from ogwire.kit import StackError
@@ -443,3 +444,33 @@ def test_run_on_a_stack_without_routing_layers_fails(data, tmp_path):
     stack.write_stack(broken, path)
     with pytest.raises(fit.FitError, match="^the stack file has no key routing_layers;"):
         fit.run(workers=1, stack_path=path, root=tmp_path / "cache", progress=False)
+
+
+# --- Workers ----------------------------------------------------------------
+
+@pytest.mark.parametrize("workers", [0, -1, True, 1.5, "2"])
+def test_fit_refuses_workers_below_one(tmp_path, workers):
+    with pytest.raises(fit.FitError, match=rf"^workers = {workers!r}: must be an integer of at least 1$".replace(
+            ".", r"\.")):
+        fit.run(workers=workers, stack_path=tmp_path / "stack.json", root=tmp_path / "cache", progress=False)
+
+
+def test_fit_takes_one_worker(tmp_path):
+    # Past the worker check, the missing stack is the next failure
+    with pytest.raises(fit.FitError, match="run ogwire stack first"):
+        fit.run(workers=1, stack_path=tmp_path / "stack.json", root=tmp_path / "cache", progress=False)
+
+
+@pytest.mark.parametrize("value", ["0", "-1", "two"])
+def test_fit_command_refuses_workers_below_one(capsys, value):
+    with pytest.raises(SystemExit) as stop:
+        parser().parse_args(["fit", "--workers", value])
+    assert stop.value.code == 2
+    shown = repr(int(value)) if value.lstrip("-").isdigit() else repr(value)
+    assert f"argument --workers: workers = {shown}: must be an integer of at least 1" in capsys.readouterr().err
+
+
+def test_fit_command_workers_default_and_one():
+    assert parser().parse_args(["fit", "--workers", "1"]).workers == 1
+    assert parser().parse_args(["fit"]).workers is None
+    assert pool.worker_count(None) == pool.workers_available()

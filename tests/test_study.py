@@ -460,6 +460,37 @@ def test_missing_stack_fails_before_solving(tmp_path):
     assert not (tmp_path / "cache").exists()
 
 
+# --- Workers ----------------------------------------------------------------
+
+@pytest.mark.parametrize("workers", [0, -1])
+def test_study_refuses_workers_below_one(tmp_path, workers):
+    with pytest.raises(study.StudyError, match=rf"^workers = {workers}: must be an integer of at least 1$"):
+        study.run(count=3, workers=workers, stack_path=tmp_path / "stack.json", root=tmp_path / "cache",
+                  progress=False)
+
+
+def test_study_takes_one_worker(tmp_path):
+    # Past the worker check, the missing stack is the next failure
+    with pytest.raises(study.StudyError, match="run ogwire stack first"):
+        study.run(count=3, workers=1, stack_path=tmp_path / "stack.json", root=tmp_path / "cache", progress=False)
+
+
+@pytest.mark.parametrize("workers, allowed", [(None, None), (1, 1), (3, 3), (0, ValueError), (-1, ValueError),
+                                              (True, ValueError), (2.0, ValueError), ("2", ValueError)])
+def test_worker_count(workers, allowed):
+    if allowed is ValueError:
+        with pytest.raises(ValueError, match=rf"^workers = {workers!r}: must be an integer of at least 1$"):
+            pool.worker_count(workers)
+    else:
+        assert pool.worker_count(workers) == (allowed or pool.workers_available())
+
+
+def test_pool_refuses_workers_below_one(tmp_path):
+    with pytest.raises(study.StudyError, match=r"^workers = 0: must be an integer of at least 1$"):
+        pool.solve([pool.Job(UM, UM, UM, 3.9, "a")], 0, tmp_path / "cache", tmp_path / "runs", study.StudyError,
+                   progress=False)
+
+
 # --- Advanced case ----------------------------------------------------------
 
 def _stack(tops, permittivities, metal2_bottom=2.0):
@@ -570,3 +601,11 @@ def test_bench_fails_with_no_point_inside_a_range(tmp_path):
 def test_cli_refuses_a_zero_count(capsys):
     assert main(["study", "--count", "0"]) == 2
     assert "count = 0" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value", ["0", "-1"])
+def test_cli_refuses_workers_below_one(capsys, value):
+    with pytest.raises(SystemExit) as stop:
+        main(["study", "--workers", value])
+    assert stop.value.code == 2
+    assert f"argument --workers: workers = {value}: must be an integer of at least 1" in capsys.readouterr().err

@@ -363,7 +363,7 @@ class Fit:
 def run(workers: int | None = None, stack_path: Path = BUILD / "stack.json", root: Path = cache.CACHE,
         runs: Path = BUILD / "models" / "workers", progress: bool = True) -> Fit:
     start = time.perf_counter()
-    workers = workers or pool.workers_available()
+    workers = pool.worker_count(workers, FitError)
     if not Path(stack_path).exists():
         raise FitError(f"{stack_path} is missing: run ogwire stack first")
     data = stack.load_stack(stack_path)
