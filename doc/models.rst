@@ -23,7 +23,7 @@ The model refuses a geometry outside its fitted range rather than extrapolate. T
 2. Training and held-out sets
 =============================
 
-Each geometry is solved in the resolved stack of ``build/stack.json``, stretched to its own t and h. Dielectric interfaces below the line scale with h, those beside it scale with t, and those above it move with the line's top, so each dielectric keeps its place relative to the line. Every geometry is solved on three meshes with a Richardson estimate, which must stay within 0.3%. The sets are listed below.
+Each geometry is solved in the resolved stack of ``build/stack.json``, stretched to its own t and h. Dielectric interfaces below the line scale with h, those beside it scale with t, and those above it move with the line's top, so each dielectric keeps its place relative to the line. A training geometry is solved on mesh 1 alone, the middle of the solver's three meshes, and the fit takes that value. Every tenth training geometry of the draw, from the first, is also solved on meshes 0 to 2, which makes 7 per layer. The Richardson estimate of its mesh 1 value must stay within 0.3%, or the fit fails. Every held-out geometry is solved on three meshes, and the Richardson estimate of its finest value must stay within 0.3%. The sets are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -34,10 +34,10 @@ Each geometry is solved in the resolved stack of ``build/stack.json``, stretched
      - Geometries per layer
    * - training
      - 6101
-     - 64, w log-uniform over the range, t and h uniform within the band
+     - 64, w log-uniform over the range, t and h uniform within the band. Draws 1, 11, 21 and so on to 61 are the three-mesh tenth.
    * - held-out
      - 6202
-     - 32. At the narrowest and at the widest w, nominal t and h and the four corners of the t and h band make 10. The other 22 take one w in each of 22 equal log-width intervals, with t and h uniform within the band.
+     - 32. At the narrowest w, at the widest w and at their geometric mean, nominal t and h and the four corners of the t and h band make 15. The other 17 take one w in each of 17 equal log-width intervals, with t and h uniform within the band.
 
 Each layer draws from its own stream of the seed. The held-out set never enters the fit. scikit-learn's KFold gives an 8-fold cross-validation of the training set, reported beside the held-out error.
 
@@ -60,11 +60,11 @@ T0 is 300 K, from section 4, attachment A.af of the SG13G2 Process Specification
 5. Fit results
 ==============
 
-The errors below are the model, evaluated through the writers' own function with the five-digit coefficients, against the solver. All 672 solves had a Richardson estimate of at most 0.090%.
+The figures of this section and of section 9 come from the run of ``taskset -c 4,5 python -m ogwire fit --workers 2 --report build/scratch/after3.md`` at commit 62c9911 with an empty solver cache. The errors are the model, evaluated through the writers' own function with the five-digit coefficients, against the solver. The training errors are taken against mesh 1 and the held-out errors against the finest mesh. The last column but one is the worst Richardson estimate of the mesh 1 value over the layer's three-mesh tenth.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 12 12 18 18
+   :widths: 13 9 9 9 9 11 11 14 15
 
    * - Layer
      - a
@@ -72,58 +72,74 @@ The errors below are the model, evaluated through the writers' own function with
      - c
      - d
      - Training worst
+     - 8-fold worst
+     - Mesh 1 estimate
      - Held-out worst
    * - Metal1
-     - 4.1265
-     - 2.8965
-     - 3.9037
-     - 5.6389
-     - 0.96%
-     - 1.35%
+     - 4.1262
+     - 2.898
+     - 3.9102
+     - 5.6436
+     - 0.95%
+     - 1.29%
+     - 0.177%
+     - 1.26%
    * - Metal2
-     - 4.0955
-     - 2.7834
-     - 4.1594
-     - 5.4816
-     - 0.88%
-     - 1.49%
+     - 4.0951
+     - 2.7857
+     - 4.164
+     - 5.4869
+     - 0.87%
+     - 1.04%
+     - 0.174%
+     - 1.40%
    * - Metal3
-     - 4.0765
-     - 2.6918
-     - 4.2114
-     - 5.5446
+     - 4.0761
+     - 2.6942
+     - 4.2149
+     - 5.551
      - 0.76%
-     - 1.65%
+     - 0.83%
+     - 0.175%
+     - 1.56%
    * - Metal4
-     - 4.0097
-     - 2.4823
-     - 4.3446
-     - 5.8348
+     - 4.0093
+     - 2.4848
+     - 4.3479
+     - 5.8411
      - 1.08%
-     - 1.60%
+     - 1.49%
+     - 0.166%
+     - 1.51%
    * - Metal5
-     - 3.9718
-     - 2.4908
-     - 4.3641
-     - 5.6945
-     - 1.32%
-     - 1.88%
+     - 3.9714
+     - 2.4931
+     - 4.3668
+     - 5.7026
+     - 1.31%
+     - 1.60%
+     - 0.165%
+     - 1.78%
    * - TopMetal1
      - 3.9153
-     - 2.8406
-     - 3.315
-     - 5.7352
+     - 2.8435
+     - 3.316
+     - 5.7429
      - 1.36%
-     - 1.38%
+     - 1.45%
+     - 0.152%
+     - 1.58%
    * - TopMetal2
-     - 3.9709
-     - 2.6452
-     - 1.8941
-     - 6.0715
+     - 3.9704
+     - 2.6463
+     - 1.8971
+     - 6.0781
      - 1.15%
-     - 1.91%
+     - 1.18%
+     - 0.153%
+     - 1.83%
 
-The worst held-out error over the seven layers is 1.91%, on TopMetal2, against the bound of 5%. The 8-fold cross-validation worst lies between 0.83% and 1.61% (``runs/models.md`` section 1).
+The worst held-out error over the seven layers is 1.83%, on TopMetal2 at the narrowest width with t and h at 0.75 of nominal, against the bound of 5%. TopMetal1's worst, 1.58%, lies at the middle width with t and h at 0.75 of nominal. The worst Richardson estimate of a mesh 1 training value is 0.177%, on Metal1, and that of a held-out solve is 0.084%.
 
 6. Single value per layer
 =========================
@@ -310,7 +326,7 @@ The planted fault ``width_thickness_exchanged.patch`` swaps w/h and t/h in the m
 9. Speed
 ========
 
-The report's run measured the times below on 2 CPUs.
+The run named in section 5 measured the times below on 2 CPUs. The row for commit b6091dc is the fit as it was before the training set moved to mesh 1, run the same way from an empty cache.
 
 .. list-table::
    :header-rows: 1
@@ -320,16 +336,22 @@ The report's run measured the times below on 2 CPUs.
      - Time or rate
      - Conditions
    * - fit and held-out, seven layers
-     - 86.5 s
-     - 672 solves, none from the cache
+     - 53.2 s
+     - 672 solves, 399 of them on mesh 1 alone, none from the cache
+   * - the same at commit b6091dc
+     - 93.0 s
+     - 672 solves, all on three meshes, none from the cache
    * - model evaluation
-     - 720,203 per second
+     - 692,083 per second
      - one thread
    * - one solver solve
-     - 0.211 s
+     - 0.199 s
      - Metal2 at 1 µm, three meshes
+   * - one mesh 1 solve
+     - 0.050 s
+     - Metal2 at 1 µm
 
-The model is about 150,000 times faster than one solve. The plan solved training geometries on one mesh only. Three meshes on every geometry cost 86.5 s of wall time here, so the training set keeps the same accuracy check as the held-out set.
+The model is about 140,000 times faster than a three-mesh solve. The machine's other cores carried other work, so the fit's time moves between runs. Two further runs of the fit took 48.6 s and 53.5 s, and a second run at commit b6091dc took 103.8 s.
 
 10. Not covered
 ===============
