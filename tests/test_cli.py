@@ -254,7 +254,8 @@ def test_write_command_refuses_negated_coefficients(tmp_path, monkeypatch, capsy
     err = capsys.readouterr().err
     assert err.startswith("ogwire write: Metal2: C = -")
     assert "aF/µm at w = 0.184 µm, t = 0.49 µm, h = " in err
-    assert "is not finite and above zero; coefficients a, b, c, d = -4.0955, -2.7834, -4.1594, -5.4816" in err
+    negated = ", ".join(f"{metal2[key]:g}" for key in ("a", "b", "c", "d"))
+    assert f"is not finite and above zero; coefficients a, b, c, d = {negated}" in err
     assert not (tmp_path / "build" / "models" / "layer_rc.tcl").exists()
 
 

@@ -8,6 +8,7 @@ import dataclasses
 import importlib.util
 import json
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -87,8 +88,9 @@ def test_negated_coefficients_are_refused(committed):
     for key in metal2:
         metal2[key] = -metal2[key]
     negated = model.read_models(committed)["Metal2"]
+    first = re.escape(f"{metal2['a']:g}")
     with pytest.raises(model.ModelError, match=r"Metal2: C = -\d.* aF/µm at w = 0\.184 µm, t = 0\.49 µm, "
-                                               r"h = .* µm is not finite and above zero; coefficients a, b, c, d = -4\.0955"):
+                                               r"h = .* µm is not finite and above zero; coefficients a, b, c, d = " + first):
         model.capacitance(negated, 0.184 * UM)
 
 

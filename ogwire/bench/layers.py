@@ -26,7 +26,7 @@ def figures(models_path=write.MODELS, listing_path=write.LISTING, stack_path=fit
     sets = {name: fit.held_out_set(name, fit.layer_entry(data, name), layers) for name in written}
     everything = [g for name in written for g in sets[name]]
     runs = runs or Path(os.environ.get("SIGNOFF_DIR", "build/models")) / "workers"
-    results = solve(data, everything, workers or pool.workers_available(), root or fit.cache.CACHE, runs,
+    results = solve(data, everything, pool.worker_count(workers, fit.FitError), root or fit.cache.CACHE, runs,
                     progress=False)
     if len(results) != len(everything):
         raise fit.FitError(f"{len(results)} solver results for {len(everything)} held-out geometries")
