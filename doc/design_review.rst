@@ -24,7 +24,7 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
    * - R1
      - A layer whose fit misses is left out of the written files, and a gate taken only over written layers then passes with one layer gone.
      - high
-     - The held-out gate covers every layer on the committed list in ``models/layers.toml`` that the coefficient file models, whatever its error. ``layers_written`` must be 7, and each of the seven layers has its own coverage row ``written_LAYER``. The Tcl header names each layer left out and says that OpenROAD takes its RC from the technology LEF.
+     - The held-out gate covers every layer on the committed list in ``models/layers.toml`` that the coefficient file models, whatever its error. ``layers_written`` must be 7, and each of the seven layers has its own coverage row ``written_LAYER``. The Tcl header names each layer left out and says that OpenROAD's estimator then holds zero R and C for it (R40).
      - rows ``heldout_worst_pct``, ``layers_written``, ``written_*``; ``test_model_file_with_a_layer_removed_fails_layers_written``, ``test_left_out_layer_is_named``
    * - R2
      - The planted faults "w and t exchanged" and "sidewall term dropped" slip through a fit that refits around them, or a SPEF check that evaluates the same patched function.
@@ -54,13 +54,13 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
    * - R7
      - One set_layer_rc value per layer, written at minimum width, is 31% off in C for a 10 µm TopMetal2 line (``runs/models.md``, which measures the converse, +45.2% at minimum width from a value written at 10 µm).
      - medium
-     - The write width is a setting per layer in ``models/layers.toml`` (minimum width on Metal1 to Metal5, 10 µm on the top metals), and the Tcl header tabulates the single value's error at four widths.
-     - ``test_header_table_by_hand``; ``runs/models.md`` section 2
+     - The write width is the technology LEF's routing WIDTH of each layer, the width that the router draws (R30), with an override per layer in ``models/layers.toml``. The Tcl header tabulates the single value's error at four widths.
+     - ``test_header_table_by_hand``, ``test_header_c_columns_by_hand``, ``test_write_width_is_the_lef_width_unless_set``; ``runs/models.md`` section 2
    * - R8
      - The first budget undercounted solves, ngspice runs and signoff's re-runs, and sized the pool from the machine rather than the CPUs the process may use.
      - medium
-     - A solver cache keyed by geometry, dielectric and solver source, a pool sized from ``os.sched_getaffinity``, and signoff's fault copies carrying ``build/``. Study and training geometries take three meshes like the gated ones, since the measured cost fits the budget (the seven layers' 672 solves took 86.5 s on 2 CPUs, ``runs/models.md``).
-     - the CI time printed at the end of ``.ci/run``; ``test_pool_size_follows_the_affinity_mask``, ``test_pool_keeps_order_and_worker_folders``
+     - A solver cache keyed by geometry, dielectric and solver source, a pool sized from ``os.sched_getaffinity``, and signoff's fault copies carrying ``build/``. Training geometries are solved on mesh 1 alone, and every tenth of them also on three meshes, whose Richardson estimate of the mesh 1 value must stay within 0.3% or the fit fails. Held-out geometries keep three meshes. The fit with its held-out set fell from 93.0 s to about 53 s on 2 CPUs (``doc/models.rst`` section 9). Study geometries still take three meshes, which the measured cost allows.
+     - the CI time printed at the end of ``.ci/run``; ``test_pool_size_follows_the_affinity_mask``, ``test_pool_keeps_order_and_worker_folders``, ``test_training_set_on_one_mesh_with_a_tenth_on_three``, ``test_coarse_training_mesh_fails_the_fit``, ``test_check_meshes_just_past_the_limit``
    * - R9
      - ``report_layer_rc`` prints three significant digits, so a 0.1% readback fails on every run.
      - medium
@@ -166,3 +166,73 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - low
      - None needed. The model refuses such a geometry, so the bench fails rather than passing, and the rebuilt check shows the stale coefficient file.
      - ``test_just_past_each_end_is_refused``; ``[[rebuilt]]`` entry
+   * - R30
+     - Sourced in place of the flow platform's ``setRC.tcl`` on a routed design of 337 nets, the layer RC file left ``estimate_parasitics -placement`` with 0.0000 pF of wire capacitance and one warning (EST-0018), because it held no ``set_wire_rc``. It held no via resistance, so OpenROAD kept the LEF's, and it wrote the top metals at 10 µm where the router draws 1.64 µm and 2 µm, +68% and +44% in C.
+     - high
+     - The file holds ``set_wire_rc -signal`` and ``-clock`` over the routing layers of ``models/layers.toml`` (Metal2 to Metal5), ``set_layer_rc -via`` for Via1 to TopVia2 at the targets that the reader takes from process specification section 2.14, and each layer at the technology LEF's routing WIDTH. The readback covers vias and wire RC. The README names ``LAYER_PARASITICS_FILE`` and says that the flow's detailed-placement step sources the platform's ``setRC.tcl`` whatever that variable says.
+     - ``test_placement_estimate_gives_every_net_wire_capacitance``, ``test_placement_estimate_by_hand``, ``test_placement_estimate_without_wire_rc_fails_the_check``, ``test_via_resistances_of_section_214``, ``test_via_lines_by_hand``, ``test_topmetal1_at_the_lef_width_by_hand``; row ``tcl_readback_max_pct``
+   * - R31
+     - Eight mutations of the held-out gate, fit, write and study code passed every test, among them the bench drawing the training set, the least error taken for the worst, one seed for both draws, the listing ignored, the header's C columns inverted and the cross-validation worst taken over the best fold.
+     - high
+     - The layers bench takes its solve as a parameter and is tested on a stub solver with known errors per layer, unequal and in both orders. Its geometries are held equal to the held-out draw, the two draws share no stream, a listing without a layer takes it out of the figure, and the header's C columns, the cross-validation worst and the study's solved count are held to hand values. Each mutation was planted on a copy and now fails at least one test.
+     - ``tests/test_layers_bench.py``, ``test_held_out_draw_shares_no_stream_with_training``, ``test_cross_validation_takes_the_worst_fold``, ``test_header_c_columns_by_hand``, ``test_solved_count_follows_the_results``
+   * - R32
+     - The pending list's own miss procedure ended in SIGNOFF FAIL, because ``layers_written`` (7 to 7) fails when a layer is taken off the list and the procedure did not list it.
+     - medium
+     - The procedure in ``signoff/pending`` lists every row that the change fails, the layer's coverage row and ``layers_written``, each with the measured held-out error. Run once on a copy with TopMetal1 taken off, it ended in SIGNOFF OPEN with those two rows open and no other row failing.
+     - the procedure run on a copy of the tree
+   * - R33
+     - One last width interval from 2 µm to 30 µm puts a Metal2 line at 7.7 µm 17% off, so every Metal1 to Metal5 pattern would fail its held-out row.
+     - high
+     - The pattern tables will take 8 widths with steps of at most 2.5 times and interpolate linearly in w.
+     - pending ``unbuilt:phase2:line_to_line_coupling``
+   * - R34
+     - The rcworst and rcbest corners put TopMetal2 at 4.40 µm (+47%) and need h +30% on the TopMetal1 to TopMetal2 plate, outside the model's ±25% band.
+     - high
+     - Each layer's band will be set from its own corner t and h with a 5% margin, at least ±25%, and a test will hold every corner inside the band before the fit.
+     - pending ``unbuilt:phase2:corner_rc_pairs``
+   * - R35
+     - A corner that raises R narrows ΔW and thins the metal, so it lowers the coupling that makes up most of a minimum-pitch wire's C. A slow corner built as maximum R and C together would carry the least coupling.
+     - high
+     - Four corners, cworst, cbest, rcworst and rcbest, set per quantity, with a direction test for an isolated line and a minimum-pitch pattern.
+     - pending ``unbuilt:phase2:corner_rc_pairs``
+   * - R36
+     - OpenRCX takes the lower table width with no interpolation, so a check at table widths alone never shows the step error, and a spacing grid that stops at 2.1 µm on Metal2 charges a neighbour at 5 µm 2.8 times its coupling.
+     - medium
+     - Table widths will be the widths drawn, the check DEF will hold wires just below each table width, at 30 µm and beyond the last distance, the step error will be a reported stretch row, and spacings will run to 100 times the minimum.
+     - pending ``unbuilt:phase2:openrcx_rules``
+   * - R37
+     - ``set_layer_rc -corner slow`` stops with STA-0107 where no scene of that name exists, and ``-corner`` does not move the wire RC that the placement estimate reads.
+     - medium
+     - One complete drop-in file per corner, and one multi-corner file keyed by the flow's scene names with ``set_wire_rc -corner``.
+     - pending ``unbuilt:phase2:corner_rc_pairs``
+   * - R38
+     - With the neighbour held by its own driver the victim's wire delay drops 37% against coupling counted as grounded, past the widest class bound, so a quiet-neighbour gate cannot hold.
+     - medium
+     - The gated case will hold the neighbour at AC ground. The driver-held and opposite-switching cases will be recorded.
+     - pending ``unbuilt:phase2:line_to_line_coupling``
+   * - R39
+     - The pad routes are 0.4 pF to 1 pF, below the sg13g2_io Liberty's lowest load index, so OpenSTA would extrapolate every route, and the 4 mA cell's slow max_capacitance lies below its own index.
+     - medium
+     - A package load per cell will put the total inside the indexes at every corner, and the max_capacitance report will be recorded.
+     - pending ``unbuilt:phase2:sg13g2_io_pad_drivers``
+   * - R40
+     - A layer left out of the layer RC file does not fall back to the technology LEF in OpenROAD's estimator, as the plan had it. ``est::layer_resistance`` and ``est::layer_capacitance`` read zero for it, and only the database keeps the LEF's values.
+     - medium
+     - None in the file, since all seven layers are written. The Tcl header and ``doc/models.rst`` section 4 say that a left-out layer reads zero in the estimator. The writer refuses a routing layer without a model, so set_wire_rc never averages a zero.
+     - ``test_left_out_layer_reads_zero_in_openroad``, ``test_left_out_layer_is_named``, ``test_routing_layer_without_a_model_fails``
+   * - R41
+     - The band corners of t and h were held out only at the narrowest and the widest w. Inside the range the model read lower, TopMetal1 at w = 3.777 µm -1.65% against a held-out worst of 1.38%, TopMetal2 at w = 2.689 µm -1.94% against 1.91%.
+     - low
+     - The held-out set adds the four corners and nominal t and h at the geometric middle of the width range, 15 fixed points and 17 drawn in all. After the refit TopMetal1's worst is that middle corner. TopMetal2 at w = 2.689 µm still reads -1.86% against its held-out worst of 1.83%, a probe's find that no fixed point reaches, far inside the 5% bound.
+     - ``test_held_out_holds_the_fixed_points_and_every_interval``, ``test_held_out_middle_width_by_hand``; row ``heldout_worst_pct``
+   * - R42
+     - ``PDK=nokit`` built the ihp-sg13g2 stack and exited 0, and outside make a stage stopped on an unset ``PDK_ROOT`` that the README gave a default.
+     - medium
+     - A kit other than ihp-sg13g2 in PDK is refused with its name at every stage that reads the kit. ``PDK_ROOT`` and ``FLOW_HOME`` default to the Makefile's ``/opt/pdk`` and ``/opt/orfs/flow``, and a missing file names its path and the variable to set.
+     - ``test_other_kit_is_refused``, ``test_stack_command_refuses_another_kit_in_a_fresh_process``, ``test_pdk_root_default_is_the_makefiles``, ``test_flow_home_default_is_the_makefiles``, ``test_missing_kit_file_names_its_path_and_variable``
+   * - R43
+     - Bad input was taken: negated coefficients wrote a negative capacitance, ``reference_kelvin = 0``, a write width below the layer's minimum and an unknown table in ``models/layers.toml`` were accepted, ``--workers 0`` took every CPU where -1 was refused, a stack file without ``width_delta`` ended in a traceback, ``ogwire solve`` named lengths in metres, and under the C locale with Python's coercion off ``ogwire write`` refused to run.
+     - low
+     - A model C or resistance input that is not finite and positive is refused, as are a width below the minimum and an unknown key. A worker count below 1 is refused everywhere, and none given takes the CPUs the process may use. A missing stack key is named with its layer. ``ogwire solve`` speaks in µm. Every file is read and written as UTF-8.
+     - ``test_negated_coefficients_are_refused``, ``test_reference_temperature_at_or_below_zero_kelvin_fails``, ``test_write_width_below_the_minimum_fails``, ``test_garbled_listing_fails``, ``test_fit_refuses_workers_below_one``, ``test_missing_stack_key_names_it_and_the_layer``, ``test_solve_command_refuses_a_bad_length_in_um``, ``test_write_reads_and_writes_utf8_under_the_c_locale``

@@ -314,7 +314,7 @@ The kit ships three further sets of line-to-ground capacitance, set below beside
      - 68.8 (+1.6%)
      - 61.5 (-9.2%)
 
-The Magic rules lie within 2.0% of the solver at minimum width on every layer and drift to between -2.4% and -15.3% at the three wider widths. The LEF's values, which OpenROAD uses for a layer left out of the Tcl, lie 17% low to 58% high at minimum width.
+The Magic rules lie within 2.0% of the solver at minimum width on every layer and drift to between -2.4% and -15.3% at the three wider widths. The LEF's values lie 17% low to 58% high at minimum width.
 
 The OpenRCX column is read from the flow platform's rule file ``IHP_rcx_patterns.rules`` (``rcx_patterns.rules`` links to it), and its rows are not alike on every layer. On three layers the fringe column levels off before the table ends, with zero coupling, so the widest row is an isolated line. Their last values are listed below.
 
@@ -399,7 +399,7 @@ signoff holds the model with the rows below. The held-out row is an accuracy gat
      - worst Richardson estimate of the held-out solves
    * - ``tcl_readback_max_pct``
      - at most 0.1%
-     - the Tcl written afresh, loaded in openroad after the technology LEF and the typical Liberty, and read back with ``est::layer_resistance`` and ``est::layer_capacitance``
+     - the Tcl written afresh and loaded in openroad after the technology LEF, the typical Liberty and an empty linked design, which set_wire_rc needs. Each layer's R and C and each via's R are read back with ``est::layer_resistance`` and ``est::layer_capacitance``, and the signal and clock wire RC as the mean that OpenROAD holds over the two directions
 
 The planted fault ``width_thickness_exchanged.patch`` swaps w/h and t/h in the model evaluation. In the clean-clone CI run of ``.ci/run`` at commit eb96632 it moved ``heldout_worst_pct`` from 1.91% to 75.5% and failed the row. The readback in that run was within 4.1e-6 %.
 
@@ -436,4 +436,4 @@ The model is about 140,000 times faster than a three-mesh solve. The machine's o
 10. Not covered
 ===============
 
-The Tcl carries R at 25 °C only, so OpenROAD reading it at the slow corner (125 °C) takes wire R 26% low. Per-corner values are ``set_layer_rc -corner`` of phase 2, pending as ``unbuilt:phase2:corner_rc_pairs``. The model is nominal in C; its ±25% band in t and h is there for the corner pairs of phase 2, which are not built.
+The Tcl carries R at 25 °C only, so OpenROAD reading it at the slow corner (125 °C) takes wire R 26% low. Per-corner values are ``set_layer_rc -corner`` of phase 2, pending as ``unbuilt:phase2:corner_rc_pairs``. The model is nominal in C; its ±25% band in t and h is there for the corner pairs of phase 2, which are not built. The file sets no resistance for Cont, because section 2.14 gives one value per contact type and none per layer, so OpenROAD's estimator holds zero for it as it does under the platform's ``setRC.tcl``.

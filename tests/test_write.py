@@ -286,6 +286,17 @@ def test_openroad_reads_every_value_back(tmp_path, models, listing, units, vias)
     assert values.vias["TopVia1"][0] == pytest.approx(2.2, rel=1e-6)
 
 
+def test_left_out_layer_reads_zero_in_openroad(tmp_path, listing):
+    # The header's claim: a layer the file does not set is zero to the estimator
+    text = LISTING.read_text(encoding="utf-8").replace('write = ["Metal1", ', 'write = [')
+    listing_path = _listing(tmp_path, text)
+    tcl = write.write_layer_rc(COMMITTED, listing_path, tmp_path / "layer_rc.tcl")
+    assert "-layer Metal1 " not in tcl.read_text(encoding="utf-8")
+    values = write.readback(tcl, kit_file(listing.liberty), tmp_path / "openroad")
+    assert values.layers["Metal1"] == (0.0, 0.0)
+    assert values.layers["Metal2"][1] > 0
+
+
 @pytest.mark.parametrize("drop, message", [
     ("Metal4", "no value for Metal4"), ("TopVia2", "no value for TopVia2"), ("clock", "no value for clock wires"),
 ])
