@@ -1,20 +1,20 @@
 # Layer models
 
-Made by `python -m ogwire fit --report runs/models.md` at commit eb96632f18a0, training seed 6101, held-out seed 6202. Generated file; rerun the command to renew it.
+Made by `python -m ogwire fit --report runs/models.md` at commit 61114416c313, training seed 6101, held-out seed 6202. Generated file; rerun the command to renew it.
 
 ## 1. Fit
 
-Each layer was fitted to 64 training geometries and evaluated on 32 held-out geometries, all solved in the stretched stack on three meshes (672 solves, worst Richardson estimate 0.090%). Errors are the model, through the writers' evaluation with the five-digit coefficients, against the solver. The worst held-out error over all layers is 1.91%, against the bound of 5%.
+Each layer was fitted to 64 training geometries solved in the stretched stack on mesh 1 alone. Every tenth of them, from the first of the draw (49 in all), was also solved on meshes 0 to 2, and the worst Richardson estimate of its mesh 1 value, 0.177%, is held within 0.3%. Each layer was evaluated on 32 held-out geometries on three meshes (224 solves, worst Richardson estimate 0.084%). Errors are the model, through the writers' evaluation with the five-digit coefficients, against the solver, on mesh 1 for the training set. The worst held-out error over all layers is 1.83%, against the bound of 5%.
 
-| Layer | a | b | c | d | W + dW (µm) | Training worst % | Training rms % | 8-fold worst % | Held-out worst % |
-|---|---|---|---|---|---|---|---|---|---|
-| Metal1 | 4.1265 | 2.8965 | 3.9037 | 5.6389 | 0.096 to 30 | 0.96 | 0.39 | 1.29 | 1.35 |
-| Metal2 | 4.0955 | 2.7834 | 4.1594 | 5.4816 | 0.144 to 30 | 0.88 | 0.38 | 1.05 | 1.49 |
-| Metal3 | 4.0765 | 2.6918 | 4.2114 | 5.5446 | 0.144 to 30 | 0.76 | 0.38 | 0.83 | 1.65 |
-| Metal4 | 4.0097 | 2.4823 | 4.3446 | 5.8348 | 0.144 to 30 | 1.08 | 0.50 | 1.50 | 1.60 |
-| Metal5 | 3.9718 | 2.4908 | 4.3641 | 5.6945 | 0.15 to 30 | 1.32 | 0.53 | 1.61 | 1.88 |
-| TopMetal1 | 3.9153 | 2.8406 | 3.315 | 5.7352 | 1.34 to 30 | 1.36 | 0.52 | 1.45 | 1.38 |
-| TopMetal2 | 3.9709 | 2.6452 | 1.8941 | 6.0715 | 1.66 to 30 | 1.15 | 0.51 | 1.18 | 1.91 |
+| Layer | a | b | c | d | W + dW (µm) | Training worst % | Training rms % | 8-fold worst % | Mesh 1 estimate worst % | Held-out worst % |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Metal1 | 4.1262 | 2.898 | 3.9102 | 5.6436 | 0.096 to 30 | 0.95 | 0.38 | 1.29 | 0.177 | 1.26 |
+| Metal2 | 4.0951 | 2.7857 | 4.164 | 5.4869 | 0.144 to 30 | 0.87 | 0.38 | 1.04 | 0.174 | 1.40 |
+| Metal3 | 4.0761 | 2.6942 | 4.2149 | 5.551 | 0.144 to 30 | 0.76 | 0.38 | 0.83 | 0.175 | 1.56 |
+| Metal4 | 4.0093 | 2.4848 | 4.3479 | 5.8411 | 0.144 to 30 | 1.08 | 0.50 | 1.49 | 0.166 | 1.51 |
+| Metal5 | 3.9714 | 2.4931 | 4.3668 | 5.7026 | 0.15 to 30 | 1.31 | 0.52 | 1.60 | 0.165 | 1.78 |
+| TopMetal1 | 3.9153 | 2.8435 | 3.316 | 5.7429 | 1.34 to 30 | 1.36 | 0.52 | 1.45 | 0.152 | 1.58 |
+| TopMetal2 | 3.9704 | 2.6463 | 1.8971 | 6.0781 | 1.66 to 30 | 1.15 | 0.51 | 1.18 | 0.153 | 1.83 |
 
 ## 2. Single value per layer
 
@@ -23,12 +23,12 @@ layer_rc.tcl holds one R and one C per layer, taken at the write width, with R a
 | Layer | Write W (µm) | R 1x | R 3x | R 10x | R 30 µm | C 1x | C 3x | C 10x | C 30 µm |
 |---|---|---|---|---|---|---|---|---|---|
 | Metal1 | 0.16 | +0.0 | +235.3 | +1058.8 | +21941.2 | +0.0 | -18.3 | -45.1 | -93.0 |
-| Metal2 | 0.2 | +0.0 | +217.4 | +978.3 | +16195.7 | +0.0 | -16.3 | -40.5 | -89.1 |
+| Metal2 | 0.2 | +0.0 | +217.4 | +978.3 | +16195.7 | +0.0 | -16.3 | -40.4 | -89.1 |
 | Metal3 | 0.2 | +0.0 | +217.4 | +978.3 | +16195.7 | +0.0 | -14.6 | -36.2 | -86.2 |
 | Metal4 | 0.2 | +0.0 | +217.4 | +978.3 | +16195.7 | +0.0 | -13.7 | -33.7 | -83.8 |
 | Metal5 | 0.2 | +0.0 | +222.2 | +1000.0 | +16555.6 | +0.0 | -13.2 | -32.0 | -81.7 |
-| TopMetal1 | 10 | -84.4 | -51.3 | +64.6 | +202.0 | +69.5 | +30.7 | -21.8 | -45.9 |
-| TopMetal2 | 10 | -81.1 | -40.6 | +101.4 | +202.8 | +45.2 | +17.3 | -25.9 | -40.8 |
+| TopMetal1 | 1.64 | +0.0 | +213.0 | +958.4 | +1841.6 | +0.0 | -22.9 | -53.8 | -68.1 |
+| TopMetal2 | 2 | +0.0 | +215.1 | +967.7 | +1505.4 | +0.0 | -19.2 | -49.0 | -59.2 |
 
 ## 3. Kit tables against the solver
 
@@ -71,7 +71,9 @@ The run's own timings on this machine are these.
 
 | Item | Time or rate | Conditions |
 |---|---|---|
-| fit and held-out, all layers | 86.5 s | 2 workers, 672 solved and 0 from the cache |
-| model evaluation | 720,203 per second | Metal2 at 1 µm, one thread, 20000 calls |
-| one solver solve | 0.211 s | Metal2 at 1 µm, three meshes, no cache |
-| model against solver | 152,309 times faster |  |
+| fit and held-out, all layers | 49.7 s | 2 workers, 672 solved and 0 from the cache, 399 of them on mesh 1 alone |
+| the same at commit b6091dc | 93.0 s | 2 workers, 672 solved on three meshes and 0 from the cache |
+| model evaluation | 577,089 per second | Metal2 at 1 µm, one thread, 20000 calls |
+| one solver solve | 0.321 s | Metal2 at 1 µm, three meshes, no cache |
+| one mesh 1 solve | 0.081 s | Metal2 at 1 µm, no cache |
+| model against solver | 185,182 times faster | three meshes |
