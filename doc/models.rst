@@ -7,7 +7,7 @@
 ogwire layer models
 =====================
 
-ogwire fits one line-to-ground capacitance model per SG13G2 routing layer, Metal1 to TopMetal2, to its own field solver in the real stack, and writes it with the resistance of process specification section 2.13 as set_layer_rc Tcl for OpenROAD. Every figure below comes from the run of ``python -m ogwire fit --report runs/models.md`` at commit eb96632f18a0, on 2 CPUs with an empty solver cache, whose report is ``runs/models.md``, unless another run is named.
+ogwire fits one line-to-ground capacitance model per SG13G2 routing layer, Metal1 to TopMetal2, to its own field solver in the real stack, and writes it with the resistance of process specification section 2.13 as set_layer_rc Tcl for OpenROAD. Every figure below comes from the run of ``python -m ogwire fit --report runs/models.md`` at commit 61114416c313, on a clean clone held to 2 CPUs (``taskset -c 0,1``) with an empty solver cache, whose report is ``runs/models.md``, unless another run is named.
 
 1. Design
 =========
@@ -83,7 +83,7 @@ The header names each layer left out. For such a layer the file sets nothing, so
 5. Fit results
 ==============
 
-The figures of this section and of section 9 come from the run of ``taskset -c 4,5 python -m ogwire fit --workers 2 --report build/scratch/after3.md`` at commit 62c9911 with an empty solver cache. The errors are the model, evaluated through the writers' own function with the five-digit coefficients, against the solver. The training errors are taken against mesh 1 and the held-out errors against the finest mesh. The last column but one is the worst Richardson estimate of the mesh 1 value over the layer's three-mesh tenth.
+The errors are the model, evaluated through the writers' own function with the five-digit coefficients, against the solver. The training errors are taken against mesh 1 and the held-out errors against the finest mesh. The last column but one is the worst Richardson estimate of the mesh 1 value over the layer's three-mesh tenth.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +167,7 @@ The worst held-out error over the seven layers is 1.83%, on TopMetal2 at the nar
 6. Single value per layer
 =========================
 
-set_layer_rc carries one R and one C per layer, so a line of another width is off by the amount below, in percent of the model at that drawn width. The widths are 1, 3 and 10 times the minimum width and 30 µm. The table is the header of the file that ``python -m ogwire write`` wrote at commit fa72f3298a91 from the committed model file, with every layer at its LEF routing WIDTH.
+set_layer_rc carries one R and one C per layer, so a line of another width is off by the amount below, in percent of the model at that drawn width. The widths are 1, 3 and 10 times the minimum width and 30 µm. The table is section 2 of ``runs/models.md``, the same as the header of the file that ``ogwire write`` writes from the committed model file, with every layer at its LEF routing WIDTH.
 
 .. list-table::
    :header-rows: 1
@@ -186,9 +186,9 @@ set_layer_rc carries one R and one C per layer, so a line of another width is of
    * - Metal1
      - 0.16 µm
      - 0
-     - +235
-     - +1059
-     - +21941
+     - +235.3
+     - +1058.8
+     - +21941.2
      - 0
      - -18.3
      - -45.1
@@ -196,19 +196,19 @@ set_layer_rc carries one R and one C per layer, so a line of another width is of
    * - Metal2
      - 0.2 µm
      - 0
-     - +217
-     - +978
-     - +16196
+     - +217.4
+     - +978.3
+     - +16195.7
      - 0
      - -16.3
-     - -40.5
+     - -40.4
      - -89.1
    * - Metal3
      - 0.2 µm
      - 0
-     - +217
-     - +978
-     - +16196
+     - +217.4
+     - +978.3
+     - +16195.7
      - 0
      - -14.6
      - -36.2
@@ -216,9 +216,9 @@ set_layer_rc carries one R and one C per layer, so a line of another width is of
    * - Metal4
      - 0.2 µm
      - 0
-     - +217
-     - +978
-     - +16196
+     - +217.4
+     - +978.3
+     - +16195.7
      - 0
      - -13.7
      - -33.7
@@ -226,9 +226,9 @@ set_layer_rc carries one R and one C per layer, so a line of another width is of
    * - Metal5
      - 0.2 µm
      - 0
-     - +222
-     - +1000
-     - +16556
+     - +222.2
+     - +1000.0
+     - +16555.6
      - 0
      - -13.2
      - -32.0
@@ -236,19 +236,19 @@ set_layer_rc carries one R and one C per layer, so a line of another width is of
    * - TopMetal1
      - 1.64 µm
      - 0
-     - +213
-     - +958
-     - +1842
+     - +213.0
+     - +958.4
+     - +1841.6
      - 0
      - -22.9
-     - -53.9
+     - -53.8
      - -68.1
    * - TopMetal2
      - 2 µm
      - 0
-     - +215
-     - +968
-     - +1505
+     - +215.1
+     - +967.7
+     - +1505.4
      - 0
      - -19.2
      - -49.0
@@ -406,7 +406,7 @@ The planted fault ``width_thickness_exchanged.patch`` swaps w/h and t/h in the m
 9. Speed
 ========
 
-The run named in section 5 measured the times below on 2 CPUs. The row for commit b6091dc is the fit as it was before the training set moved to mesh 1, run the same way from an empty cache.
+The run named at the top measured the times below on 2 CPUs. The row for commit b6091dc is the fit as it was before the training set moved to mesh 1, run from an empty cache with ``ogwire fit --workers 2`` under ``taskset -c 4,5`` while other work shared the machine's other cores.
 
 .. list-table::
    :header-rows: 1
@@ -416,22 +416,22 @@ The run named in section 5 measured the times below on 2 CPUs. The row for commi
      - Time or rate
      - Conditions
    * - fit and held-out, seven layers
-     - 53.2 s
+     - 49.7 s
      - 672 solves, 399 of them on mesh 1 alone, none from the cache
    * - the same at commit b6091dc
      - 93.0 s
      - 672 solves, all on three meshes, none from the cache
    * - model evaluation
-     - 692,083 per second
+     - 577,089 per second
      - one thread
    * - one solver solve
-     - 0.199 s
+     - 0.321 s
      - Metal2 at 1 µm, three meshes
    * - one mesh 1 solve
-     - 0.050 s
+     - 0.081 s
      - Metal2 at 1 µm
 
-The model is about 140,000 times faster than a three-mesh solve. The machine's other cores carried other work, so the fit's time moves between runs. Two further runs of the fit took 48.6 s and 53.5 s, and a second run at commit b6091dc took 103.8 s.
+The model is about 185,000 times faster than a three-mesh solve. The fit's time moves between runs with the load on the machine. Three runs of the new fit beside other work took 48.6 s to 53.5 s, and a second run at commit b6091dc took 103.8 s.
 
 10. Not covered
 ===============
