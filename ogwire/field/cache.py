@@ -47,30 +47,25 @@ def _dielectric(dielectric):
     return [[repr(float(top)), repr(float(er))] for top, er in dielectric]
 
 
-def inputs(w, t, h, dielectric, box_factor, limit, source=None) -> dict:
-    """Everything a solve depends on, floats spelled exactly."""
+def _geometry(w, t, h, dielectric, box_factor) -> dict:
     return {
         "w":          repr(float(w)),
         "t":          repr(float(t)),
         "h":          repr(float(h)),
         "dielectric": _dielectric(dielectric),
         "box_factor": repr(float(box_factor)),
-        "limit":      repr(float(limit)),
-        "solver":     source or source_hash(),
     }
+
+
+def inputs(w, t, h, dielectric, box_factor, limit, source=None) -> dict:
+    """Everything a solve depends on, floats spelled exactly."""
+    return {**_geometry(w, t, h, dielectric, box_factor), "limit": repr(float(limit)),
+            "solver": source or source_hash()}
 
 
 def mesh_inputs(w, t, h, dielectric, box_factor, level, source=None) -> dict:
     """Everything a one-mesh solve depends on; no limit, since none applies."""
-    return {
-        "w":          repr(float(w)),
-        "t":          repr(float(t)),
-        "h":          repr(float(h)),
-        "dielectric": _dielectric(dielectric),
-        "box_factor": repr(float(box_factor)),
-        "level":      int(level),
-        "solver":     source or source_hash(),
-    }
+    return {**_geometry(w, t, h, dielectric, box_factor), "level": int(level), "solver": source or source_hash()}
 
 
 def key(entry_inputs: dict) -> str:

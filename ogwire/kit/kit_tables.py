@@ -167,17 +167,23 @@ def _routing(layers):
     return [name for name, layer in layers.items() if _type(layer) == "ROUTING"]
 
 
-def technology_lef(path=None):
-    """Per conductor, CPERSQDIST per area and EDGECAPACITANCE per edge of its LAYER."""
+def _conductor_layers(path):
+    """The LEF's path and each conductor's routing LAYER; a missing one fails."""
     path = existing(path, "technology LEF") if path else kit_file(LEF_FILE)
     layers = _read_lef(path)
     routing = _routing(layers)
-
-    lines = {}
     for name in stack.CONDUCTORS:
         if name not in routing:
             raise KitTableError(f"{path}: no routing LAYER {name}")
-        layer = layers[name]
+    return path, {name: layers[name] for name in stack.CONDUCTORS}
+
+
+def technology_lef(path=None):
+    """Per conductor, CPERSQDIST per area and EDGECAPACITANCE per edge of its LAYER."""
+    path, layers = _conductor_layers(path)
+
+    lines = {}
+    for name, layer in layers.items():
         values = {}
         for field, keyword in (("width", "WIDTH"), ("area", "CAPACITANCE CPERSQDIST"),
                                ("edge", "EDGECAPACITANCE")):
@@ -201,15 +207,10 @@ class RoutingLayer:
 
 def routing_layers(path=None):
     """WIDTH and DIRECTION of each conductor's routing LAYER."""
-    path = existing(path, "technology LEF") if path else kit_file(LEF_FILE)
-    layers = _read_lef(path)
-    routing = _routing(layers)
+    path, layers = _conductor_layers(path)
 
     found = {}
-    for name in stack.CONDUCTORS:
-        if name not in routing:
-            raise KitTableError(f"{path}: no routing LAYER {name}")
-        layer = layers[name]
+    for name, layer in layers.items():
         for field, keyword in (("width", "WIDTH"), ("direction", "DIRECTION")):
             if field not in layer.fields:
                 raise KitTableError(f"{path}:{layer.line}: LAYER {name} has no {keyword}")
