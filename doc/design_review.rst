@@ -74,7 +74,7 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
    * - R11
      - With free exponents the fit is not unique, and with q = 1 the w and t exchange moves the 10 µm by 3 µm TopMetal2 net by only -3.6% (an estimate from exploratory runs of the design).
      - high
-     - Exponents are held at 0.25 and 0.5, so the fit is linear and unique. Every layer met 5% with the four terms, so none has a further term. The exchange, planted in the model evaluation, moved the held-out worst error from 1.91% to 75.5% in the clean-clone CI run at commit eb96632 and failed that row.
+     - Exponents are held at 0.25 and 0.5, so the fit is linear and unique. Every layer met 5% with the four terms, so none has a further term. The exchange, planted in the model evaluation, moved the held-out worst error from 1.83% to 75.48% in the clean-clone run of ``.ci/run`` at commit 6ff6a5c and failed that row. The 30 µm TopMetal2 lines of the held-out draw fall by 20.4% at nominal t and h and by 15.1% to 27.4% at the band corners, not the plan's 29% (measured on the coefficients of commit eae49e0).
      - ``test_least_squares_recovers_known_coefficients``, ``test_least_squares_weighs_relative_error``; fault ``width_thickness_exchanged.patch``
    * - R12
      - The held-out gate read the committed coefficients while the writers read fresh ones, so drift could reach the written files unseen.

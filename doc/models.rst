@@ -401,7 +401,7 @@ signoff holds the model with the rows below. The held-out row is an accuracy gat
      - at most 0.1%
      - the Tcl written afresh and loaded in openroad after the technology LEF, the typical Liberty and an empty linked design, which set_wire_rc needs. Each layer's R and C and each via's R are read back with ``est::layer_resistance`` and ``est::layer_capacitance``, and the signal and clock wire RC as the mean that OpenROAD holds over the two directions
 
-The planted fault ``width_thickness_exchanged.patch`` swaps w/h and t/h in the model evaluation. In the clean-clone CI run of ``.ci/run`` at commit eb96632 it moved ``heldout_worst_pct`` from 1.91% to 75.5% and failed the row. The readback in that run was within 4.1e-6 %.
+The planted fault ``width_thickness_exchanged.patch`` swaps w/h and t/h in the model evaluation. In the clean-clone run of ``.ci/run`` at commit 6ff6a5c on 2 CPUs it moved ``heldout_worst_pct`` from 1.83% to 75.48% and failed the row. The readback in that run was within 4.6e-6 %.
 
 9. Speed
 ========
