@@ -115,8 +115,9 @@ def _vias(text, title, path):
     """Rows of section 2.14, each via row with the two metals it joins."""
     rows = _rows(text, "2.14", title, path)
     for name, row in rows.items():
-        if _metals(text, name):
-            row["layers"] = _metals(text, name)
+        metals = _metals(text, name)
+        if metals:
+            row["layers"] = metals
     for name in VIA_PARAMETERS:
         row = spec_row({"path": str(path), "2.14": rows}, "2.14", name, "Ω/VIA", ("min", "target", "max"))
         if "layers" not in row:
