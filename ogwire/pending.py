@@ -68,8 +68,7 @@ def read_rows(path):
     return rows
 
 
-def accuracy_rows(limits_path):
-    """Names of the [[spec]] rows whose 'about' marks them as accuracy gates."""
+def _marked_rows(limits_path):
     try:
         limits = tomllib.loads(read_text(limits_path))
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -80,8 +79,18 @@ def accuracy_rows(limits_path):
             raise PendingError(f"{limits_path}: [[spec]] row {number} has no name, or an about that is not text")
         if row.get("about", "").startswith(ACCURACY):
             names.append(row["name"])
+    return names
+
+
+def accuracy_rows(limits_paths):
+    """Names of the [[spec]] rows whose 'about' marks them as accuracy gates,
+    over one limits file or a list of them."""
+    paths = [limits_paths] if isinstance(limits_paths, (str, Path)) else list(limits_paths)
+    if not paths:
+        raise PendingError("no limits file given")
+    names = [name for path in paths for name in _marked_rows(path)]
     if not names:
-        raise PendingError(f"{limits_path}: no [[spec]] row is marked '{ACCURACY}'")
+        raise PendingError(f"{', '.join(map(str, paths))}: no [[spec]] row is marked '{ACCURACY}'")
     return names
 
 
@@ -146,9 +155,9 @@ def covers_item(pattern, gate):
     return fnmatch.fnmatchcase(gate, pattern) or could_extend(pattern, gate + "/")
 
 
-def listed_accuracy_rows(pending_path, limits_path, name="ogwire"):
+def listed_accuracy_rows(pending_path, limits_paths, name="ogwire"):
     """Pending rows whose key would cover an accuracy row of the named configuration."""
-    gates = accuracy_rows(limits_path)
+    gates = accuracy_rows(limits_paths)
     found = []
     for row in read_rows(pending_path):
         if not covers_name(row.name, name):
@@ -163,11 +172,11 @@ def listed_accuracy_rows(pending_path, limits_path, name="ogwire"):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m ogwire.pending signoff/pending signoff/ogwire.limits.toml", file=sys.stderr)
+    if len(argv) < 2:
+        print("usage: python -m ogwire.pending signoff/pending signoff/NAME.limits.toml...", file=sys.stderr)
         return 2
     try:
-        found = listed_accuracy_rows(*argv)
+        found = listed_accuracy_rows(argv[0], argv[1:])
     except (OSError, PendingError) as error:
         print(f"pending: {error}", file=sys.stderr)
         return 1

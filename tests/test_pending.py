@@ -136,3 +136,48 @@ def test_empty_item_row_fails_on_committed_limits(tmp_path, capsys):
                     "ogwire:spec:   plate checks open while the kit is read again\n")
     assert pending.main([str(path), str(limits)]) == 1
     assert f"{path}:2: ogwire:spec:" in capsys.readouterr().err
+
+
+# --- Several limits files ---------------------------------------------------
+
+PART = """
+[[spec]]
+name   = "spef_c_worst_pct"
+figure = "outputs.spef_c_worst_pct"
+about  = "accuracy gate: SPEF total C against the solver"
+"""
+
+
+def test_accuracy_row_of_a_part_file_is_caught(tmp_path, limits, capsys):
+    part = tmp_path / "part.limits.toml"
+    part.write_text(PART)
+    path = tmp_path / "pending"
+    path.write_text("ogwire:spec:spef_c_worst_pct  not met yet\n")
+    assert pending.listed_accuracy_rows(path, [limits, part])
+    assert not pending.listed_accuracy_rows(path, [limits])
+    assert pending.main([str(path), str(limits), str(part)]) == 1
+    assert "spef_c_worst_pct" in capsys.readouterr().err
+
+
+def test_part_file_without_accuracy_rows_is_read(tmp_path, limits):
+    part = tmp_path / "part.limits.toml"
+    part.write_text('[[spec]]\nname = "spef_nets_written"\nabout = "count of nets written"\n')
+    assert pending.accuracy_rows([limits, part]) == ["plate_camet1_2"]
+    with pytest.raises(pending.PendingError, match="no .* row is marked"):
+        pending.accuracy_rows([part])
+
+
+def test_garbled_part_file_fails(tmp_path, limits):
+    part = tmp_path / "part.limits.toml"
+    part.write_text("[[spec]\nname = ")
+    path = tmp_path / "pending"
+    path.write_text("unbuilt:study  not built yet\n")
+    assert pending.main([str(path), str(limits), str(part)]) == 1
+
+
+def test_no_limits_file_is_a_usage_error(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("unbuilt:study  not built yet\n")
+    assert pending.main([str(path)]) == 2
+    with pytest.raises(pending.PendingError, match="no limits file"):
+        pending.accuracy_rows([])

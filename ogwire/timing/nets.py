@@ -9,8 +9,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ogwire.field import cache, pool
 from ogwire.kit import stack
-from ogwire.models import model
+from ogwire.models import fit, model
 from ogwire.units import UM
 
 DECKS   = Path(__file__).parents[2] / "decks"
@@ -190,3 +191,21 @@ def ladder(models: dict, net: Net, corner: Corner, sections: int) -> Ladder:
         raise NetError(f"net {net.name}: {sections!r} sections; a ladder needs at least one")
     resistance, capacitance = wire_rc(models, net, corner.temperature)
     return Ladder(net, corner, resistance, capacitance, sections)
+
+
+def geometry(data: dict, net: Net, layer_model) -> fit.Geometry:
+    """The net's cross-section at its effective width and the layer's nominal t and h."""
+    profile = stack.line_profile(data, net.layer)
+    return fit.Geometry(net.layer, model.effective_width(layer_model, net.width), profile.t, profile.h,
+                        f"net {net.name}")
+
+
+def solver_capacitance(data: dict, models: dict, nets: list, workers: int | None = None,
+                       root=cache.CACHE, runs=fit.BUILD / "spef" / "workers") -> dict:
+    """Net name to the solver's C (F/m) of its cross-section, on three meshes."""
+    for net in nets:
+        if net.layer not in models:
+            raise NetError(f"net {net.name}: layer {net.layer} has no model in the coefficient file")
+    geometries = [geometry(data, net, models[net.layer]) for net in nets]
+    results = fit.solve(data, geometries, pool.worker_count(workers, NetError), root, runs, progress=False)
+    return {net.name: result.c for net, result in zip(nets, results)}

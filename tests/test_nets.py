@@ -1,0 +1,195 @@
+# ---------------------------------------------------------------------------
+# tests/test_nets.py
+# Sample nets, timing corners and their wire RC
+# ---------------------------------------------------------------------------
+
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from ogwire.kit import layout_rules, stack
+from ogwire.models import fit, model
+from ogwire.timing import nets
+from ogwire.units import UM
+
+ROOT   = Path(__file__).resolve().parents[1]
+MODELS = model.load_models(ROOT / "models" / "layers.json")
+
+NET = """
+[[net]]
+name      = "metal2_2mm"
+layer     = "Metal2"
+width_um  = 0.20
+length_um = 2000
+driver    = { cell = "sg13g2_buf_4", input = "A", output = "X" }
+receiver  = { cell = "sg13g2_buf_1", input = "A", output = "X" }
+"""
+
+
+def _nets(tmp_path, text):
+    path = tmp_path / "nets.toml"
+    path.write_text(text, encoding="utf-8")
+    return nets.read_nets(path)
+
+
+# --- Committed descriptions -------------------------------------------------
+
+def test_sample_nets():
+    found = {net.name: (net.layer, round(net.width / UM, 9), round(net.length / UM, 9)) for net in nets.read_nets()}
+    assert found == {
+        "metal2_2mm":    ("Metal2", 0.20, 2000),
+        "metal2_4mm":    ("Metal2", 0.20, 4000),
+        "topmetal2_1mm": ("TopMetal2", 10, 1000),
+        "topmetal2_5mm": ("TopMetal2", 10, 5000),
+    }
+    for net in nets.read_nets():
+        assert (net.driver.cell, net.driver.input, net.driver.output) == ("sg13g2_buf_4", "A", "X")
+        assert (net.receiver.cell, net.receiver.input, net.receiver.output) == ("sg13g2_buf_1", "A", "X")
+
+
+def test_metal2_nets_at_the_layout_rules_minimum():
+    rules = layout_rules.read_layout_rules(layout_rules.default_layout_rules())
+    minimum = rules["metals"]["Metal2"]["minimum_width"]["value"]
+    for net in nets.read_nets():
+        if net.layer == "Metal2":
+            assert net.width / UM == pytest.approx(minimum, rel=1e-9)
+
+
+def test_corners_match_the_signoff_corners():
+    limits = tomllib.loads((ROOT / "signoff" / "ogwire.limits.toml").read_text(encoding="utf-8"))
+    signoff = {row["name"]: (row["vdd"], row["temp"]) for row in limits["corner"]}
+    ours = {c.name: (c.vdd, c.temperature) for c in nets.read_corners()}
+    assert ours == signoff
+    assert {c.name: c.mos for c in nets.read_corners()} == {"typ": "mos_tt", "slow": "mos_ss", "fast": "mos_ff"}
+
+
+def test_corner_liberty_names_its_supply_and_temperature():
+    for c in nets.read_corners():
+        stem = Path(c.liberty).stem
+        assert stem.startswith(f"sg13g2_stdcell_{c.name}_")
+        assert f"{c.vdd:.2f}".replace(".", "p") + "V" in stem
+        assert (f"m{-c.temperature:g}C" if c.temperature < 0 else f"{c.temperature:g}C") in stem
+
+
+# --- Garbled descriptions ---------------------------------------------------
+
+def test_non_numeric_length_fails(tmp_path):
+    with pytest.raises(nets.NetError, match=r"net metal2_2mm: length_um = '2 mm' is not a number"):
+        _nets(tmp_path, NET.replace("length_um = 2000", 'length_um = "2 mm"'))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("length_um = 2000", "length_um = 0", "length_um = 0 is not above 0"),
+    ("width_um  = 0.20", "width_um  = nan", "width_um = nan is not a number"),
+    ('layer     = "Metal2"', 'layer     = "Metal9"', "layer 'Metal9' is not a conductor"),
+    ('name      = "metal2_2mm"', 'name      = "Metal2 2mm"', "must be lower-case"),
+    ('driver    = { cell = "sg13g2_buf_4", input = "A", output = "X" }',
+     'driver    = { cell = "sg13g2_buf_4", input = "A" }', "driver: output missing"),
+    ('receiver  = { cell = "sg13g2_buf_1", input = "A", output = "X" }\n', "", "receiver missing"),
+    ("length_um = 2000", "length_um = 2000\nlength = 3", "unknown key length"),
+])
+def test_garbled_net_fails(tmp_path, old, new, message):
+    assert old in NET
+    with pytest.raises(nets.NetError, match=message):
+        _nets(tmp_path, NET.replace(old, new))
+
+
+def test_repeated_net_fails(tmp_path):
+    with pytest.raises(nets.NetError, match="net metal2_2mm given more than once"):
+        _nets(tmp_path, NET + NET)
+
+
+@pytest.mark.parametrize("text", ["", "[[net]\n", "nets = 3\n", NET + "slew = 1\n"])
+def test_unreadable_file_fails(tmp_path, text):
+    with pytest.raises(nets.NetError):
+        _nets(tmp_path, text)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(nets.NetError, match="not found"):
+        nets.read_nets(tmp_path / "absent.toml")
+
+
+def test_corner_below_absolute_zero_fails(tmp_path):
+    path = tmp_path / "corners.toml"
+    path.write_text('[[corner]]\nname = "cold"\nmos = "mos_ff"\nvdd = 1.32\ntemperature = -300\n'
+                    'liberty = "x.lib"\n', encoding="utf-8")
+    with pytest.raises(nets.NetError, match="temperature = -300 is not above -273.15"):
+        nets.read_corners(path)
+    with pytest.raises(nets.NetError, match="no corner 'typ'"):
+        nets.corner(nets.read_corners(), "typ") and nets.corner([], "typ")
+
+
+# --- Wire values ------------------------------------------------------------
+
+def _net(name):
+    return next(net for net in nets.read_nets() if net.name == name)
+
+
+def test_metal2_4mm_resistance_by_hand():
+    # 88 mΩ/sq at 300 K with TC1 3500 ppm/K, drawn 0.20 µm less 16 nm:
+    # 0.088 × (1 + 0.0035 × (25 − 26.85)) × 4000 / 0.184 = 1900.66 Ω at 25 °C,
+    # and × (1 + 0.0035 × 98.15) / (1 − 0.0035 × 1.85) = 2570.2 Ω at 125 °C.
+    typ, slow, fast = (nets.corner(nets.read_corners(), name) for name in ("typ", "slow", "fast"))
+    net = _net("metal2_4mm")
+    assert nets.wire_rc(MODELS, net, typ.temperature)[0] == pytest.approx(1900.66, rel=1e-4)
+    assert nets.wire_rc(MODELS, net, slow.temperature)[0] == pytest.approx(2570.2, rel=1e-4)
+    assert nets.wire_rc(MODELS, net, fast.temperature)[0] < nets.wire_rc(MODELS, net, typ.temperature)[0]
+
+
+def test_capacitance_is_the_model_at_the_effective_width_times_the_length():
+    net = _net("topmetal2_5mm")
+    per_length = model.capacitance(MODELS["TopMetal2"], 10 * UM - 140e-9)
+    assert nets.wire_rc(MODELS, net, 25)[1] == pytest.approx(per_length * 5000 * UM, rel=1e-12)
+    assert nets.wire_rc(MODELS, net, 125)[1] == nets.wire_rc(MODELS, net, -40)[1]
+
+
+def test_ladder_at_a_corner():
+    typ = nets.corner(nets.read_corners(), "typ")
+    ladder = nets.ladder(MODELS, _net("metal2_2mm"), typ, 20)
+    assert (ladder.sections, ladder.corner.name) == (20, "typ")
+    assert ladder.resistance == pytest.approx(950.33, rel=1e-4)
+    for sections in (0, 2.0, True):
+        with pytest.raises(nets.NetError, match="sections"):
+            nets.ladder(MODELS, _net("metal2_2mm"), typ, sections)
+
+
+def test_net_without_a_model_fails():
+    models = {name: value for name, value in MODELS.items() if name != "TopMetal2"}
+    with pytest.raises(nets.NetError, match="layer TopMetal2 has no model"):
+        nets.wire_rc(models, _net("topmetal2_1mm"), 25)
+
+
+def test_width_off_the_layer_fails(tmp_path):
+    net = _nets(tmp_path, NET.replace("width_um  = 0.20", "width_um  = 0.19"))[0]
+    with pytest.raises(nets.NetError, match="drawn width 0.19 µm lies outside Metal2's 0.2 to 30 µm"):
+        nets.wire_rc(MODELS, net, 25)
+
+
+# --- Solver cross-section ---------------------------------------------------
+
+@pytest.fixture(scope="module")
+def stack_data():
+    return stack.build_stack()
+
+
+def test_solver_cross_section_of_each_net(stack_data, monkeypatch):
+    seen = []
+
+    def solve(data, geometries, workers, root, runs, progress):
+        seen.extend(geometries)
+        return [type("Result", (), {"c": 1e-10 * (k + 1)})() for k in range(len(geometries))]
+
+    monkeypatch.setattr(fit, "solve", solve)
+    found = nets.solver_capacitance(stack_data, MODELS, nets.read_nets(), workers=1)
+    assert found == {"metal2_2mm": 1e-10, "metal2_4mm": 2e-10, "topmetal2_1mm": 3e-10, "topmetal2_5mm": 4e-10}
+    assert [round(g.w / UM, 6) for g in seen] == [0.184, 0.184, 9.86, 9.86]
+    assert [round(g.t / UM, 6) for g in seen] == [0.49, 0.49, 3.0, 3.0]
+    assert [round(g.h / UM, 6) for g in seen] == [2.0, 2.0, 11.23, 11.23]
+
+
+def test_solver_cross_section_needs_the_model(stack_data):
+    models = {name: value for name, value in MODELS.items() if name != "Metal2"}
+    with pytest.raises(nets.NetError, match="layer Metal2 has no model"):
+        nets.solver_capacitance(stack_data, models, nets.read_nets(), workers=1)
