@@ -183,7 +183,7 @@ def test_solver_cross_section_of_each_net(stack_data, monkeypatch):
 
     monkeypatch.setattr(fit, "solve", solve)
     found = nets.solver_capacitance(stack_data, MODELS, nets.read_nets(), workers=1)
-    assert found == {"metal2_2mm": 1e-10, "metal2_4mm": 2e-10, "topmetal2_1mm": 3e-10, "topmetal2_5mm": 4e-10}
+    assert {name: result.c for name, result in found.items()} == {"metal2_2mm": 1e-10, "metal2_4mm": 2e-10, "topmetal2_1mm": 3e-10, "topmetal2_5mm": 4e-10}
     assert [round(g.w / UM, 6) for g in seen] == [0.184, 0.184, 9.86, 9.86]
     assert [round(g.t / UM, 6) for g in seen] == [0.49, 0.49, 3.0, 3.0]
     assert [round(g.h / UM, 6) for g in seen] == [2.0, 2.0, 11.23, 11.23]

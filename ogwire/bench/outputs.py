@@ -1,21 +1,21 @@
 # ---------------------------------------------------------------------------
 # ogwire/bench/outputs.py
-# Bench: written Tcl read back by openroad against the model
+# Bench: written Tcl and SPEF read back against the model
 # ---------------------------------------------------------------------------
 
 import os
 from pathlib import Path
 
-from ogwire.models import model, write
+from ogwire.kit import kit_file, stack
+from ogwire.models import fit, model, sample, spef, write
 from ogwire.bench import run, worst
-from ogwire.kit import kit_file
+from ogwire.timing import nets
 
 
-def figures(models_path=write.MODELS, listing_path=write.LISTING, folder=None):
+def tcl_figures(models_path, listing_path, folder):
     """The Tcl written afresh, loaded in openroad after the technology LEF, the
     typical Liberty and an empty linked design, each layer, via and wire value
     read back against the model or section 2.14."""
-    folder = Path(folder or os.environ.get("SIGNOFF_DIR", "build/outputs"))
     tcl = write.write_layer_rc(models_path, listing_path, folder / "layer_rc.tcl")
     models = model.load_models(models_path)
     listing = write.read_listing(listing_path)
@@ -23,6 +23,47 @@ def figures(models_path=write.MODELS, listing_path=write.LISTING, folder=None):
     values = write.readback(tcl, liberty, folder / "openroad")
     errors = write.readback_errors(models, listing, write.liberty_units(liberty), write.via_resistances(), values)
     return {"tcl_readback_max_pct": 100 * worst(abs(e) for pair in errors.values() for e in pair)}
+
+
+def spef_figures(models_path, listing_path, folder, sections_path=sample.SECTIONS,
+                 stack_path=fit.BUILD / "stack.json", nets_path=nets.NETS, corners_path=nets.CORNERS,
+                 workers=None, solve=nets.solver_capacitance):
+    """SPEF of every written sample net at every corner, written afresh at the
+    section counts of ogwire write, read by ogwire's reader and by OpenSTA, and
+    held to the solver's cross-section."""
+    models = model.load_models(models_path)
+    listing = write.read_listing(listing_path)
+    sample_nets = nets.read_nets(nets_path)
+    corners = nets.read_corners(corners_path)
+    written, _ = sample.written_nets(models, listing, sample_nets)
+
+    values = {}
+    if written:
+        sections = sample.read_sections(sections_path, [net.name for net in written])
+        ladders = sample.ladders(models, written, corners, sections)
+        spef.write(ladders, folder / "spef", "Written by the outputs bench of signoff.")
+        readbacks = sample.read_back(ladders, folder / "spef", folder / "opensta")
+        solved = solve(stack.load_stack(stack_path), models, written, workers)
+
+        c_errors = sample.c_errors(readbacks, solved)
+        _, c_worst = sample.worst(c_errors)
+        _, r_worst = sample.worst(sample.r_errors(readbacks))
+        values["spef_c_worst_pct"] = 100 * abs(c_worst)
+        for net in written:
+            _, error = sample.worst({key: value for key, value in c_errors.items() if key[0] == net.name})
+            values[f"spef_c_error_pct_{net.name}"] = 100 * error
+        values["spef_r_worst_pct"] = 100 * abs(r_worst)
+        values["spef_richardson_max_pct"] = 100 * worst(result.error for result in solved.values())
+        values["spef_sta_messages"] = sum(len(item.messages) for item in readbacks)
+    values["spef_nets_written"] = len(written)
+    for net in sample_nets:
+        values[f"spef_written_{net.name}"] = int(net in written)
+    return values
+
+
+def figures(models_path=write.MODELS, listing_path=write.LISTING, folder=None):
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", "build/outputs"))
+    return {**tcl_figures(models_path, listing_path, folder), **spef_figures(models_path, listing_path, folder)}
 
 
 if __name__ == "__main__":

@@ -202,10 +202,11 @@ def geometry(data: dict, net: Net, layer_model) -> fit.Geometry:
 
 def solver_capacitance(data: dict, models: dict, nets: list, workers: int | None = None,
                        root=cache.CACHE, runs=fit.BUILD / "spef" / "workers") -> dict:
-    """Net name to the solver's C (F/m) of its cross-section, on three meshes."""
+    """Net name to the solver's result for its cross-section on three meshes,
+    whose c is in F/m and error is the Richardson estimate."""
     for net in nets:
         if net.layer not in models:
             raise NetError(f"net {net.name}: layer {net.layer} has no model in the coefficient file")
     geometries = [geometry(data, net, models[net.layer]) for net in nets]
     results = fit.solve(data, geometries, pool.worker_count(workers, NetError), root, runs, progress=False)
-    return {net.name: result.c for net, result in zip(nets, results)}
+    return dict(zip((net.name for net in nets), results))

@@ -1,0 +1,145 @@
+# ---------------------------------------------------------------------------
+# ogwire/models/sample.py
+# Sample nets: section counts, SPEF files and their readback
+# ---------------------------------------------------------------------------
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from ogwire.kit import kit_file
+from ogwire.models import spef
+from ogwire.timing import nets, opensta
+
+BUILD    = Path("build")
+FOLDER   = BUILD / "spef"
+SECTIONS = FOLDER / "sections.json"
+
+GENERATOR = "ogwire write (ogwire/timing/ladder.py)"
+
+
+class SampleError(ValueError):
+    """Section counts or a readback that the SPEF check cannot use."""
+
+
+# --- Nets written -----------------------------------------------------------
+
+def written_nets(models: dict, listing, sample_nets: list) -> tuple[list, list]:
+    """Nets whose layer is written, and the others, each in file order."""
+    written = [net for net in sample_nets if net.layer in listing.write and net.layer in models]
+    left = [net for net in sample_nets if net not in written]
+    return written, left
+
+
+# --- Section counts ---------------------------------------------------------
+
+def write_sections(convergences: dict, corner, slew_ns: float, path=SECTIONS) -> Path:
+    """Net name to the ladder's converged section count, with each step."""
+    entries = {}
+    for name, result in convergences.items():
+        entries[name] = {
+            "sections": result.sections,
+            "steps":    [{"sections": step.sections,
+                          "rise_ps":  step.rise * 1e12,
+                          "fall_ps":  step.fall * 1e12,
+                          "change_pct": None if step.change is None else 100 * step.change}
+                         for step in result.steps],
+        }
+    data = {"generator": GENERATOR, "corner": corner.name, "slew_ns": slew_ns, "nets": entries}
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=2) + "\n", encoding="utf-8")
+    return path
+
+
+def read_sections(path=SECTIONS, names=()) -> dict:
+    """Net name to section count; every name asked for must be there."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise SampleError(f"{path}: not found; run ogwire write") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise SampleError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict) or data.get("generator") != GENERATOR or not isinstance(data.get("nets"), dict):
+        raise SampleError(f"{path}: not a section file of {GENERATOR}")
+    sections = {}
+    for name in names:
+        entry = data["nets"].get(name)
+        count = entry.get("sections") if isinstance(entry, dict) else None
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise SampleError(f"{path}: no section count for net {name}")
+        sections[name] = count
+    return sections
+
+
+# --- SPEF files -------------------------------------------------------------
+
+def ladders(models: dict, written: list, corners: list, sections: dict) -> list:
+    """One ladder per net and corner, nets in file order."""
+    return [nets.ladder(models, net, corner, sections[net.name]) for net in written for corner in corners]
+
+
+def spef_path(folder, ladder) -> Path:
+    return Path(folder) / f"{ladder.net.name}_{ladder.corner.name}.spef"
+
+
+def verilog_path(folder, net) -> Path:
+    return Path(folder) / f"{net.name}.v"
+
+
+# --- Readback ---------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Readback:
+    ladder:     object    # nets.Ladder
+    sta_c:      float     # F, wire C as OpenSTA holds it
+    spef_r:     float     # Ω, sum of *RES as ogwire's reader takes it
+    messages:   tuple     # warning and error lines of OpenSTA
+
+
+def read_back(ladder_list: list, folder, runs) -> list[Readback]:
+    """Each written file read by ogwire's reader and by OpenSTA with the corner's Liberty."""
+    found = []
+    for ladder in ladder_list:
+        path = spef_path(folder, ladder)
+        ours = spef.read_spef(path)
+        if ours.name != ladder.net.name or ours.corner != ladder.corner.name:
+            raise SampleError(f"{path}: holds net {ours.name} at corner {ours.corner}, "
+                              f"not {ladder.net.name} at {ladder.corner.name}")
+        read = opensta.read(path, verilog_path(folder, ladder.net), kit_file(ladder.corner.liberty),
+                            Path(runs) / path.stem)
+        found.append(Readback(ladder, read.wire_c, ours.resistance, tuple(read.messages)))
+    return found
+
+
+def c_errors(readbacks: list, solved: dict) -> dict:
+    """(net, corner) to OpenSTA's wire C against the solver's C times the length, as a fraction."""
+    errors = {}
+    for item in readbacks:
+        net = item.ladder.net
+        if net.name not in solved:
+            raise SampleError(f"no solver result for net {net.name}")
+        expected = solved[net.name].c * net.length
+        if not (math.isfinite(item.sta_c) and item.sta_c > 0):
+            raise SampleError(f"OpenSTA holds wire C {item.sta_c!r} F for net {net.name} at {item.ladder.corner.name}")
+        errors[(net.name, item.ladder.corner.name)] = item.sta_c / expected - 1
+    return errors
+
+
+def r_errors(readbacks: list) -> dict:
+    """(net, corner) to the file's total R against the ladder's, as a fraction."""
+    return {(item.ladder.net.name, item.ladder.corner.name): item.spef_r / item.ladder.resistance - 1
+            for item in readbacks}
+
+
+def worst(errors: dict) -> tuple:
+    """Key and error of the greatest magnitude; an empty or non-finite set fails."""
+    if not errors:
+        raise SampleError("no net to take the worst error of")
+    bad = [key for key, value in errors.items() if not math.isfinite(value)]
+    if bad:
+        raise SampleError(f"non-finite error for {', '.join('/'.join(key) for key in bad)}")
+    key = max(errors, key=lambda k: abs(errors[k]))
+    return key, errors[key]

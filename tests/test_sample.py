@@ -1,0 +1,112 @@
+# ---------------------------------------------------------------------------
+# tests/test_sample.py
+# Sample-net section counts, SPEF readback errors and their worst
+# ---------------------------------------------------------------------------
+
+import json
+from dataclasses import replace
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from ogwire.models import model, sample, write
+from ogwire.timing import nets
+
+ROOT    = Path(__file__).resolve().parents[1]
+MODELS  = model.load_models(ROOT / "models" / "layers.json")
+NETS    = nets.read_nets()
+CORNERS = nets.read_corners()
+
+
+def _net(name):
+    return next(net for net in NETS if net.name == name)
+
+
+def _readback(name, corner, sta_c, spef_r=None, sections=20):
+    ladder = nets.ladder(MODELS, _net(name), nets.corner(CORNERS, corner), sections)
+    return sample.Readback(ladder, sta_c, ladder.resistance if spef_r is None else spef_r, ())
+
+
+# --- Nets written -----------------------------------------------------------
+
+def test_nets_on_a_layer_taken_off_are_not_written():
+    listing = write.read_listing(ROOT / "models" / "layers.toml")
+    written, left = sample.written_nets(MODELS, listing, NETS)
+    assert [net.name for net in written] == ["metal2_2mm", "metal2_4mm", "topmetal2_1mm", "topmetal2_5mm"]
+    assert left == []
+
+    listing = replace(listing, write=tuple(name for name in listing.write if name != "TopMetal2"))
+    written, left = sample.written_nets(MODELS, listing, NETS)
+    assert [net.name for net in left] == ["topmetal2_1mm", "topmetal2_5mm"]
+
+    models = {name: value for name, value in MODELS.items() if name != "Metal2"}
+    written, left = sample.written_nets(models, write.read_listing(ROOT / "models" / "layers.toml"), NETS)
+    assert [net.name for net in written] == ["topmetal2_1mm", "topmetal2_5mm"]
+
+
+# --- Section counts ---------------------------------------------------------
+
+def _step(sections, rise, fall, change):
+    return SimpleNamespace(sections=sections, rise=rise, fall=fall, change=change)
+
+
+def test_sections_round_trip(tmp_path):
+    convergences = {"metal2_2mm": SimpleNamespace(sections=40, steps=[_step(20, 2.4e-10, 2.1e-10, None),
+                                                                        _step(40, 2.401e-10, 2.1e-10, 4e-4)])}
+    path = sample.write_sections(convergences, nets.corner(CORNERS, "typ"), 0.0966, tmp_path / "s.json")
+    assert sample.read_sections(path, ["metal2_2mm"]) == {"metal2_2mm": 40}
+    data = json.loads(path.read_text())
+    assert data["nets"]["metal2_2mm"]["steps"][1]["change_pct"] == pytest.approx(0.04)
+    with pytest.raises(sample.SampleError, match="no section count for net metal2_4mm"):
+        sample.read_sections(path, ["metal2_2mm", "metal2_4mm"])
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not found; run ogwire write"),
+    ("{", "not JSON"),
+    ('{"generator": "other", "nets": {}}', "not a section file"),
+    (json.dumps({"generator": sample.GENERATOR, "nets": {"metal2_2mm": {"sections": 0}}}), "no section count"),
+    (json.dumps({"generator": sample.GENERATOR, "nets": {"metal2_2mm": {"sections": "40"}}}), "no section count"),
+])
+def test_garbled_sections_fail(tmp_path, text, message):
+    path = tmp_path / "s.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(sample.SampleError, match=message):
+        sample.read_sections(path, ["metal2_2mm"])
+
+
+# --- Errors -----------------------------------------------------------------
+
+def test_c_error_by_hand():
+    # 2 mm at 72.0 aF/µm is 144.0 fF; OpenSTA holding 151.2 fF is 5% high
+    solved = {"metal2_2mm": SimpleNamespace(c=72.0e-12)}
+    errors = sample.c_errors([_readback("metal2_2mm", "typ", 151.2e-15)], solved)
+    assert errors == {("metal2_2mm", "typ"): pytest.approx(0.05, rel=1e-9)}
+
+
+def test_c_error_without_a_solve_or_a_value_fails():
+    with pytest.raises(sample.SampleError, match="no solver result for net metal2_2mm"):
+        sample.c_errors([_readback("metal2_2mm", "typ", 1e-13)], {})
+    with pytest.raises(sample.SampleError, match="OpenSTA holds wire C 0.0 F"):
+        sample.c_errors([_readback("metal2_2mm", "typ", 0.0)], {"metal2_2mm": SimpleNamespace(c=7e-11)})
+
+
+def test_r_error_against_the_corner_ladder():
+    item = _readback("metal2_4mm", "slow", 0.0, spef_r=1900.66)
+    assert sample.r_errors([item])[("metal2_4mm", "slow")] == pytest.approx(1900.66 / 2570.2 - 1, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_the_greatest_magnitude_in_either_order(order):
+    errors = [(("metal2_2mm", "typ"), 0.012), (("topmetal2_5mm", "typ"), -0.031),
+              (("metal2_4mm", "typ"), 0.004), (("topmetal2_1mm", "typ"), 0.029)]
+    assert sample.worst(dict(errors[::order])) == (("topmetal2_5mm", "typ"), -0.031)
+
+
+def test_worst_of_nothing_or_a_nan_fails():
+    with pytest.raises(sample.SampleError, match="no net"):
+        sample.worst({})
+    with pytest.raises(sample.SampleError, match="non-finite error for metal2_2mm/typ"):
+        sample.worst({("metal2_2mm", "typ"): float("nan"), ("metal2_4mm", "typ"): 0.01})
