@@ -4,6 +4,10 @@
 # ---------------------------------------------------------------------------
 
 import json
+import os
+import shutil
+import subprocess
+import sys
 from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
@@ -23,9 +27,11 @@ def _net(name):
     return next(net for net in NETS if net.name == name)
 
 
-def _readback(name, corner, sta_c, spef_r=None, sections=20):
+def _readback(name, corner, sta_c, sta_r=None, sections=20):
     ladder = nets.ladder(MODELS, _net(name), nets.corner(CORNERS, corner), sections)
-    return sample.Readback(ladder, sta_c, ladder.resistance if spef_r is None else spef_r, ())
+    read = SimpleNamespace(wire_capacitance=sta_c, resistance=ladder.resistance if sta_r is None else sta_r,
+                           messages=())
+    return sample.Readback(ladder, None, read)
 
 
 # --- Nets written -----------------------------------------------------------
@@ -94,7 +100,7 @@ def test_c_error_without_a_solve_or_a_value_fails():
 
 
 def test_r_error_against_the_corner_ladder():
-    item = _readback("metal2_4mm", "slow", 0.0, spef_r=1900.66)
+    item = _readback("metal2_4mm", "slow", 0.0, sta_r=1900.66)
     assert sample.r_errors([item])[("metal2_4mm", "slow")] == pytest.approx(1900.66 / 2570.2 - 1, rel=1e-4)
 
 
@@ -110,3 +116,27 @@ def test_worst_of_nothing_or_a_nan_fails():
         sample.worst({})
     with pytest.raises(sample.SampleError, match="non-finite error for metal2_2mm/typ"):
         sample.worst({("metal2_2mm", "typ"): float("nan"), ("metal2_4mm", "typ"): 0.01})
+
+
+# --- Planted fault ----------------------------------------------------------
+
+def test_units_fault_still_applies_and_reads_a_thousand_times_low(tmp_path):
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "ogwire", copy / "ogwire", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "decks", copy / "decks")
+    fault = ROOT / "tests" / "faults" / "spef_units_ff_pf.patch"
+    result = subprocess.run(["patch", "-p1", "-i", str(fault)], cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    script = ("import sys\n"
+              "from ogwire.models import model, spef\n"
+              "from ogwire.timing import nets\n"
+              "models = model.load_models(sys.argv[1])\n"
+              "net = nets.read_nets()[0]\n"
+              "ladder = nets.ladder(models, net, nets.read_corners()[0], 20)\n"
+              "path = spef.write([ladder], sys.argv[2], 'fault test')[0]\n"
+              "print(spef.read_spef(path).capacitance / ladder.capacitance)\n")
+    result = subprocess.run([sys.executable, "-c", script, str(ROOT / "models" / "layers.json"), str(tmp_path)],
+                            cwd=copy, env={**os.environ, "PYTHONPATH": str(copy)}, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout) == pytest.approx(1e-3, rel=1e-6)

@@ -54,7 +54,7 @@ def spef_figures(models_path, listing_path, folder, sections_path=sample.SECTION
             values[f"spef_c_error_pct_{net.name}"] = 100 * error
         values["spef_r_worst_pct"] = 100 * abs(r_worst)
         values["spef_richardson_max_pct"] = 100 * worst(result.error for result in solved.values())
-        values["spef_sta_messages"] = sum(len(item.messages) for item in readbacks)
+        values["spef_sta_messages"] = sum(len(item.sta.messages) for item in readbacks)
     values["spef_nets_written"] = len(written)
     for net in sample_nets:
         values[f"spef_written_{net.name}"] = int(net in written)

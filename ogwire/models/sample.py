@@ -94,23 +94,22 @@ def verilog_path(folder, net) -> Path:
 @dataclass(frozen=True)
 class Readback:
     ladder:     object    # nets.Ladder
-    sta_c:      float     # F, wire C as OpenSTA holds it
-    spef_r:     float     # Ω, sum of *RES as ogwire's reader takes it
-    messages:   tuple     # warning and error lines of OpenSTA
+    spef:       object    # spef.SpefNet, as ogwire's reader takes the file
+    sta:        object    # opensta.StaRead, as OpenSTA holds the net
 
 
 def read_back(ladder_list: list, folder, runs) -> list[Readback]:
-    """Each written file read by ogwire's reader and by OpenSTA with the corner's Liberty."""
+    """Each written file read by ogwire's reader, which refuses a file of
+    another net or corner, and by OpenSTA with the corner's Liberty."""
     found = []
     for ladder in ladder_list:
         path = spef_path(folder, ladder)
-        ours = spef.read_spef(path)
-        if ours.name != ladder.net.name or ours.corner != ladder.corner.name:
-            raise SampleError(f"{path}: holds net {ours.name} at corner {ours.corner}, "
-                              f"not {ladder.net.name} at {ladder.corner.name}")
+        ours = spef.read_spef(path, ladder.corner)
+        if ours.name != ladder.net.name:
+            raise SampleError(f"{path}: holds net {ours.name}, not {ladder.net.name}")
         read = opensta.read(path, verilog_path(folder, ladder.net), kit_file(ladder.corner.liberty),
                             Path(runs) / path.stem)
-        found.append(Readback(ladder, read.wire_c, ours.resistance, tuple(read.messages)))
+        found.append(Readback(ladder, ours, read))
     return found
 
 
@@ -122,15 +121,17 @@ def c_errors(readbacks: list, solved: dict) -> dict:
         if net.name not in solved:
             raise SampleError(f"no solver result for net {net.name}")
         expected = solved[net.name].c * net.length
-        if not (math.isfinite(item.sta_c) and item.sta_c > 0):
-            raise SampleError(f"OpenSTA holds wire C {item.sta_c!r} F for net {net.name} at {item.ladder.corner.name}")
-        errors[(net.name, item.ladder.corner.name)] = item.sta_c / expected - 1
+        held = item.sta.wire_capacitance
+        if not (math.isfinite(held) and held > 0):
+            raise SampleError(f"OpenSTA holds wire C {held!r} F for net {net.name} at {item.ladder.corner.name}")
+        errors[(net.name, item.ladder.corner.name)] = held / expected - 1
     return errors
 
 
 def r_errors(readbacks: list) -> dict:
-    """(net, corner) to the file's total R against the ladder's, as a fraction."""
-    return {(item.ladder.net.name, item.ladder.corner.name): item.spef_r / item.ladder.resistance - 1
+    """(net, corner) to the total R that OpenSTA's Elmore delay implies,
+    against the ladder's at the corner's temperature, as a fraction."""
+    return {(item.ladder.net.name, item.ladder.corner.name): item.sta.resistance / item.ladder.resistance - 1
             for item in readbacks}
 
 
