@@ -53,17 +53,19 @@ def test_nets_on_a_layer_taken_off_are_not_written():
 
 # --- Section counts ---------------------------------------------------------
 
-def _step(sections, rise, fall, change):
-    return SimpleNamespace(sections=sections, rise=rise, fall=fall, change=change)
+def _step(sections, rise, fall, change_rise, change_fall):
+    return SimpleNamespace(sections=sections, far_rise=rise, far_fall=fall, change_rise=change_rise,
+                           change_fall=change_fall)
 
 
 def test_sections_round_trip(tmp_path):
-    convergences = {"metal2_2mm": SimpleNamespace(sections=40, steps=[_step(20, 2.4e-10, 2.1e-10, None),
-                                                                        _step(40, 2.401e-10, 2.1e-10, 4e-4)])}
+    convergences = [SimpleNamespace(net="metal2_2mm", sections=40,
+                                    steps=[_step(20, 2.4e-10, 2.1e-10, None, None),
+                                           _step(40, 2.401e-10, 2.1e-10, 4e-4, 1e-5)])]
     path = sample.write_sections(convergences, nets.corner(CORNERS, "typ"), 0.0966, tmp_path / "s.json")
     assert sample.read_sections(path, ["metal2_2mm"]) == {"metal2_2mm": 40}
-    data = json.loads(path.read_text())
-    assert data["nets"]["metal2_2mm"]["steps"][1]["change_pct"] == pytest.approx(0.04)
+    step = json.loads(path.read_text())["nets"]["metal2_2mm"]["steps"][1]
+    assert (step["change_rise_pct"], step["far_rise_ps"]) == (pytest.approx(0.04), pytest.approx(240.1))
     with pytest.raises(sample.SampleError, match="no section count for net metal2_4mm"):
         sample.read_sections(path, ["metal2_2mm", "metal2_4mm"])
 

@@ -18,6 +18,10 @@ SECTIONS = FOLDER / "sections.json"
 
 GENERATOR = "ogwire write (ogwire/timing/ladder.py)"
 
+# Position in the driver's slew index of the convergence run's input slew, the
+# faster of the two that the timed benches take
+SLEW_POSITION = 2
+
 
 class SampleError(ValueError):
     """Section counts or a readback that the SPEF check cannot use."""
@@ -34,16 +38,17 @@ def written_nets(models: dict, listing, sample_nets: list) -> tuple[list, list]:
 
 # --- Section counts ---------------------------------------------------------
 
-def write_sections(convergences: dict, corner, slew_ns: float, path=SECTIONS) -> Path:
+def write_sections(convergences: list, corner, slew_ns: float, path=SECTIONS) -> Path:
     """Net name to the ladder's converged section count, with each step."""
     entries = {}
-    for name, result in convergences.items():
-        entries[name] = {
+    for result in convergences:
+        entries[result.net] = {
             "sections": result.sections,
-            "steps":    [{"sections": step.sections,
-                          "rise_ps":  step.rise * 1e12,
-                          "fall_ps":  step.fall * 1e12,
-                          "change_pct": None if step.change is None else 100 * step.change}
+            "steps":    [{"sections":        step.sections,
+                          "far_rise_ps":     step.far_rise * 1e12,
+                          "far_fall_ps":     step.far_fall * 1e12,
+                          "change_rise_pct": None if step.change_rise is None else 100 * step.change_rise,
+                          "change_fall_pct": None if step.change_fall is None else 100 * step.change_fall}
                          for step in result.steps],
         }
     data = {"generator": GENERATOR, "corner": corner.name, "slew_ns": slew_ns, "nets": entries}
