@@ -1,0 +1,358 @@
+# ---------------------------------------------------------------------------
+# ogwire/timing/ladder.py
+# RC ladder decks, far-end runs and section convergence
+# ---------------------------------------------------------------------------
+
+import functools
+import multiprocessing
+import re
+import string
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from ogwire.field import pool
+from ogwire.kit import StackError, kit_file
+from ogwire.timing import liberty, nets, ngspice
+from ogwire.units import UM
+
+LADDER   = nets.DECKS / "ladder.spice"
+FAR_END  = nets.DECKS / "far_end.spice"
+STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+START     = 20       # sections of the first run
+LIMIT     = 0.002    # change of either edge's far-end delay that stops the doubling
+DOUBLINGS = 5
+
+RAMP_FRACTION  = 0.6     # of the 0% to 100% ramp taken by the 20% to 80% slew
+STEPS_PER_EDGE = 200     # time steps in the shorter of ramp and tau
+EDGE_TAUS      = 10      # RC estimates given to each edge after its ramp
+SETTLED        = 0.01    # of vdd, from a rail, at the close of each edge
+
+POWER = {"VDD": "vdd", "VSS": "0"}
+
+MEASUREMENTS = ("far_rise", "far_fall", "near_rise", "near_fall", "far_end_rise", "far_end_fall")
+
+_BANNER = re.compile(r"\A\* -{20,}\n\* \S+\n\*[^\n]*\n\* -{20,}\n")
+_PARAM  = re.compile(r"^\.param\s+(.*)$", re.I)
+_ASSIGN = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
+_NUMBER = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
+
+# The template's .param forms of the section values, the only ones totals() evaluates
+R_SECTION = "{r_total/sections}"
+C_HALF    = "{c_total/(2*sections)}"
+
+
+class LadderError(ValueError):
+    """A ladder deck, far-end run or convergence that cannot give a result."""
+
+
+@dataclass(frozen=True)
+class Delays:
+    far_rise:  float    # s, input 50% to far end 50%, by input edge
+    far_fall:  float
+    near_rise: float    # s, input 50% to driver output 50%
+    near_fall: float
+
+
+@dataclass(frozen=True)
+class Step:
+    sections:    int
+    far_rise:    float          # s
+    far_fall:    float          # s
+    change_rise: float | None   # against the step before, as a fraction; None on the first
+    change_fall: float | None
+
+
+@dataclass(frozen=True)
+class Convergence:
+    net:      str
+    corner:   str
+    slew_ns:  float
+    sections: int      # the finer of the last pair
+    steps:    tuple    # Step per run, coarsest first
+
+
+# --- Templates --------------------------------------------------------------
+
+def _template(path) -> string.Template:
+    """A deck template without its file banner."""
+    text = Path(path).read_text(encoding="utf-8")
+    body = _BANNER.sub("", text, count=1)
+    if body == text:
+        raise LadderError(f"{path}: no file banner at the top")
+    return string.Template(body)
+
+
+def _fill(path, values) -> str:
+    try:
+        return _template(path).substitute(values)
+    except (KeyError, ValueError) as reason:
+        raise LadderError(f"{path}: template value {reason} not filled") from None
+
+
+# --- Ladder subcircuit ------------------------------------------------------
+
+def _section_lines(net_name, sections):
+    nodes = ["near"] + [f"{net_name}_{index}" for index in range(1, sections)] + ["far"]
+    width = max(len(node) for node in nodes)
+    lines = []
+    for index in range(1, sections + 1):
+        left, right = nodes[index - 1], nodes[index]
+        for element, first, second, value in ((f"R{index}", left, right, "{r_section}"),
+                                              (f"C{index}a", left, "0", "{c_half}"),
+                                              (f"C{index}b", right, "0", "{c_half}")):
+            lines.append(f"{element:<7} {first:<{width}} {second:<{width}} {value}")
+    return "\n".join(lines)
+
+
+def fill(ladder: nets.Ladder) -> str:
+    """The ladder_NET subcircuit of N π sections between near and far."""
+    net, corner = ladder.net, ladder.corner
+    return _fill(LADDER, {
+        "net":           net.name,
+        "layer":         net.layer,
+        "width_um":      f"{net.width / UM:g}",
+        "length_um":     f"{net.length / UM:g}",
+        "corner":        corner.name,
+        "temperature":   f"{corner.temperature:g}",
+        "r_total":       f"{ladder.resistance:.9e}",
+        "c_total":       f"{ladder.capacitance:.9e}",
+        "sections":      str(ladder.sections),
+        "section_lines": _section_lines(net.name, ladder.sections),
+    })
+
+
+def _parameters(lines, where):
+    values = {}
+    for line in lines:
+        match = _PARAM.match(line)
+        if not match:
+            continue
+        rest = match[1]
+        for name, value in _ASSIGN.findall(rest):
+            values[name.lower()] = value
+        if _ASSIGN.sub("", rest).strip():
+            raise LadderError(f"{where}: unparsed .param line {line!r}")
+    return values
+
+
+def totals(text: str) -> tuple[float, float]:
+    """(R Ω, C F) of a filled ladder subcircuit, from its .param values and element lines."""
+    lines = [line.strip() for line in text.splitlines()]
+    lines = [line for line in lines if line and not line.startswith("*")]
+    openings = [line for line in lines if line.lower().startswith(".subckt")]
+    if len(openings) != 1 or not lines[-1].lower().startswith(".ends"):
+        raise LadderError("ladder text: not one .subckt ... .ends")
+    opening = openings[0].split()
+    if len(opening) != 4 or opening[2:] != ["near", "far"]:
+        raise LadderError(f"ladder text: {openings[0]!r} is not .subckt NAME near far")
+    where = f"ladder {opening[1]}"
+
+    values = _parameters(lines, where)
+    if values.get("r_section") != R_SECTION or values.get("c_half") != C_HALF:
+        raise LadderError(f"{where}: r_section and c_half must be {R_SECTION} and {C_HALF}")
+    numbers = {}
+    for name in ("r_total", "c_total", "sections"):
+        if name not in values or not _NUMBER.match(values[name]):
+            raise LadderError(f"{where}: .param {name} = {values.get(name)!r} is not a plain number")
+        numbers[name] = float(values[name])
+    sections = numbers["sections"]
+    if sections != int(sections) or sections < 1:
+        raise LadderError(f"{where}: sections = {values['sections']} is not a whole count")
+
+    resistors, capacitors = [], []
+    for line in lines:
+        if line.startswith("."):
+            if not line.lower().startswith((".param", ".subckt", ".ends")):
+                raise LadderError(f"{where}: unexpected line {line!r}")
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise LadderError(f"{where}: unparsed element line {line!r}")
+        kind = fields[0][0].upper()
+        if kind == "R" and fields[3] == "{r_section}":
+            resistors.append((fields[1], fields[2]))
+        elif kind == "C" and fields[3] == "{c_half}" and "0" in fields[1:3]:
+            capacitors.append(fields[1] if fields[2] == "0" else fields[2])
+        else:
+            raise LadderError(f"{where}: element line {line!r} is not a section resistor or capacitor")
+
+    # One chain of resistors from near to far
+    node, path = "near", []
+    remaining = list(resistors)
+    while node != "far":
+        joined = [pair for pair in remaining if node in pair]
+        if len(joined) != 1:
+            raise LadderError(f"{where}: node {node} joins {len(joined)} further resistors; not one chain")
+        pair = joined[0]
+        remaining.remove(pair)
+        path.append(pair)
+        node = pair[1] if pair[0] == node else pair[0]
+    if remaining or len(path) != sections:
+        raise LadderError(f"{where}: {len(resistors)} resistors, {len(path)} in the chain, for {sections:g} sections")
+    chain = {"near", "far"} | {end for pair in path for end in pair}
+    stray = sorted(set(capacitors) - chain)
+    if stray or len(capacitors) != 2 * sections:
+        raise LadderError(f"{where}: {len(capacitors)} capacitors for {sections:g} sections"
+                          + (f", off the chain at {', '.join(stray)}" if stray else ""))
+
+    r_section = numbers["r_total"] / sections
+    c_half = numbers["c_total"] / (2 * sections)
+    return len(path) * r_section, len(capacitors) * c_half
+
+
+# --- Far-end deck -----------------------------------------------------------
+
+@functools.lru_cache(maxsize=2)
+def _netlist(path: Path) -> str:
+    return path.read_text(encoding="utf-8").replace("\n+", " ")
+
+
+def cell_pins(cell: str) -> list[str]:
+    """The cell's pins in the order of its subcircuit in the kit's standard-cell netlist."""
+    try:
+        path = kit_file(STDCELLS)
+    except StackError as reason:
+        raise LadderError(str(reason)) from None
+    text = _netlist(path)
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
+    if not match:
+        raise LadderError(f"{path}: no subcircuit {cell}")
+    return [pin for pin in match[1].split() if "=" not in pin]
+
+
+def _pins(cell: nets.Cell, input_node, output_node, role):
+    nodes = {cell.input: input_node, cell.output: output_node, **POWER}
+    pins = cell_pins(cell.cell)
+    unknown = [pin for pin in pins if pin not in nodes]
+    absent = [pin for pin in (cell.input, cell.output) if pin not in pins]
+    if unknown or absent:
+        raise LadderError(f"{role} {cell.cell}: pins {' '.join(pins)} of the kit netlist against input "
+                          f"{cell.input}, output {cell.output} and supplies {' '.join(POWER)}")
+    return " ".join(nodes[pin] for pin in pins)
+
+
+def timing(ladder: nets.Ladder, slew_ns: float) -> dict:
+    """Ramp, edge starts, time step and stop time (s) for the net at its corner."""
+    net, corner = ladder.net, ladder.corner
+    try:
+        path = kit_file(corner.liberty)
+    except StackError as reason:
+        raise LadderError(str(reason)) from None
+    drive = liberty.drive_resistance(path, net.driver.cell)
+    receiver = liberty.pin_capacitance(path, net.receiver.cell, net.receiver.input)
+    tau = (drive * (ladder.capacitance + receiver)
+           + ladder.resistance * (ladder.capacitance / 2 + receiver))
+
+    ramp = slew_ns * 1e-9 / RAMP_FRACTION
+    edge = ramp + EDGE_TAUS * tau
+    rise_start = ramp
+    fall_start = rise_start + edge
+    fall_close = fall_start + edge
+    return {"ramp": ramp, "tau": tau, "rise_start": rise_start, "fall_start": fall_start,
+            "fall_close": fall_close, "stop": fall_close + ramp, "step": min(ramp, tau) / STEPS_PER_EDGE}
+
+
+def far_end_deck(ladder: nets.Ladder, slew_ns: float) -> str:
+    """The far-end bench deck of the ladder's net at its corner and one input slew."""
+    if isinstance(slew_ns, bool) or not isinstance(slew_ns, (int, float)) or not slew_ns > 0:
+        raise LadderError(f"net {ladder.net.name}: slew {slew_ns!r} ns is not a positive time")
+    net, corner = ladder.net, ladder.corner
+    driver_pins = _pins(net.driver, "in", "near", "driver")
+    receiver_pins = _pins(net.receiver, "far", "receiver_out", "receiver")
+    times = timing(ladder, slew_ns)
+    return _fill(FAR_END, {
+        "net":            net.name,
+        "corner":         corner.name,
+        "slew_ns":        f"{slew_ns:g}",
+        "sections":       str(ladder.sections),
+        "mos":            corner.mos,
+        "temperature":    f"{corner.temperature:g}",
+        "ladder":         fill(ladder).strip(),
+        "vdd":            f"{corner.vdd:g}",
+        "half":           f"{corner.vdd / 2:g}",
+        "rise_start":     f"{times['rise_start']:.6e}",
+        "rise_end":       f"{times['rise_start'] + times['ramp']:.6e}",
+        "fall_start":     f"{times['fall_start']:.6e}",
+        "fall_end":       f"{times['fall_start'] + times['ramp']:.6e}",
+        "fall_close":     f"{times['fall_close']:.6e}",
+        "stop":           f"{times['stop']:.6e}",
+        "step":           f"{times['step']:.6e}",
+        "driver":         net.driver.cell,
+        "driver_pins":    driver_pins,
+        "receiver":       net.receiver.cell,
+        "receiver_input": net.receiver.input,
+        "receiver_pins":  receiver_pins,
+    })
+
+
+def far_end_delays(ladder: nets.Ladder, slew_ns: float, folder, name: str = "far_end") -> Delays:
+    """Far-end and driver-output delays of both input edges from one ngspice run."""
+    deck = Path(folder) / f"{name}.spice"
+    values = ngspice.run(far_end_deck(ladder, slew_ns), folder, name, expected=MEASUREMENTS)
+    vdd = ladder.corner.vdd
+    ends = [values["far_end_rise"], values["far_end_fall"]]
+    rails = [min(abs(value), abs(vdd - value)) for value in ends]
+    if max(rails) > SETTLED * vdd or abs(ends[0] - ends[1]) < vdd / 2:
+        raise LadderError(f"{deck}: far end at {ends[0]:.4g} V and {ends[1]:.4g} V at the close of the edges; "
+                          f"not settled within {SETTLED:.0%} of opposite rails")
+    for key in ("far_rise", "far_fall", "near_rise", "near_fall"):
+        if not values[key] > 0:
+            raise LadderError(f"{deck}: {key} = {values[key]:.4g} s is not a positive delay")
+    return Delays(values["far_rise"], values["far_fall"], values["near_rise"], values["near_fall"])
+
+
+# --- Convergence ------------------------------------------------------------
+
+def converge(models: dict, net: nets.Net, corner: nets.Corner, slew_ns: float, folder,
+             start: int = START, limit: float = LIMIT, doublings: int = DOUBLINGS) -> Convergence:
+    """Double the sections from start until both edges' far-end delays move less than limit."""
+    for name, value, low in (("start", start, 1), ("doublings", doublings, 1)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < low:
+            raise LadderError(f"net {net.name}: {name} = {value!r} is not a whole number of at least {low}")
+    if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not 0 < limit < 1:
+        raise LadderError(f"net {net.name}: limit = {limit!r} is not a fraction between 0 and 1")
+
+    steps = []
+    sections = start
+    for _ in range(doublings + 1):
+        run = Path(folder) / f"{net.name}_{corner.name}_N{sections}"
+        delays = far_end_delays(nets.ladder(models, net, corner, sections), slew_ns, run)
+        if steps:
+            before = steps[-1]
+            step = Step(sections, delays.far_rise, delays.far_fall,
+                        abs(delays.far_rise / before.far_rise - 1), abs(delays.far_fall / before.far_fall - 1))
+        else:
+            step = Step(sections, delays.far_rise, delays.far_fall, None, None)
+        steps.append(step)
+        if step.change_rise is not None and max(step.change_rise, step.change_fall) < limit:
+            return Convergence(net.name, corner.name, slew_ns, sections, tuple(steps))
+        sections *= 2
+
+    last = steps[-1]
+    raise LadderError(f"net {net.name} at {corner.name}: far-end delay still changed by rise "
+                      f"{last.change_rise:.3%}, fall {last.change_fall:.3%} from {last.sections // 2} to "
+                      f"{last.sections} sections, after {doublings} doublings; the limit is {limit:.2%}")
+
+
+def converge_all(models: dict, nets: list, corner: nets.Corner, slew_ns: float, folder,
+                 workers: int | None = None) -> list[Convergence]:
+    """converge() for each net, one process per net, in the order given."""
+    chosen = list(nets)
+    workers = pool.worker_count(workers, LadderError)
+    if not chosen:
+        raise LadderError("no nets to converge")
+
+    # Workers come from a fork server, as in the solver's pool
+    context = multiprocessing.get_context("forkserver")
+    context.set_forkserver_preload(["ogwire.timing.ladder"])
+    results = []
+    with ProcessPoolExecutor(max_workers=min(workers, len(chosen)), mp_context=context) as executor:
+        futures = [executor.submit(converge, models, net, corner, slew_ns, str(folder)) for net in chosen]
+        for net, future in zip(chosen, futures):
+            try:
+                results.append(future.result())
+            except (ValueError, RuntimeError) as reason:
+                raise LadderError(f"net {net.name}: {type(reason).__name__}: {reason}") from None
+    return results
