@@ -216,6 +216,9 @@ def test_far_end_delay_against_hand_estimate(tmp_path, models, sample, typ):
     assert 0.75 < delays.far_rise / rise < 1.33
     assert 0.75 < delays.far_fall / fall < 1.33
 
+    # The rising edge is the slower by about 33 ps in the hand estimate; an edge swap turns the sign
+    assert 0.5 < (delays.far_rise - delays.far_fall) / (rise - fall) < 2
+
     # The wire's own part, far end less driver output, against its Elmore delay
     elmore = r_wire * (c_wire / 2 + c_in)
     assert 0.75 < (delays.far_rise - delays.near_rise) / elmore < 1.33

@@ -150,3 +150,10 @@ def test_real_run_prints_measurements(tmp_path):
     values = ngspice.run(deck, tmp_path, "step", expected=("delay",))
     # Step into one RC of 1 ns: ln 2 RC
     assert values["delay"] == pytest.approx(0.693e-9, rel=0.01)
+
+
+def test_other_kit_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(ngspice.NgspiceError, match=r"far_end.spice: PDK=nokit names a kit other than ihp-sg13g2"):
+        ngspice.run("* deck\n.end\n", tmp_path, "far_end", expected=("far_rise",))
+    assert not (tmp_path / "far_end.log").exists()
