@@ -19,13 +19,13 @@ def sections_section(convergences, slew_ns, corner):
                                                                  f"{100 * step.change_fall:.3f}")
             rows.append((result.net, str(step.sections), f"{step.far_rise * 1e12:.2f}",
                          f"{step.far_fall * 1e12:.2f}", *changes,
-                         "reached" if step.sections == result.sections else ""))
+                         "yes" if step.sections == result.sections else "no"))
     text = (f"Each net's ladder was simulated in ngspice at the {corner.name} corner, driven by its driver cell "
             f"from a ramp of {slew_ns:g} ns (20% to 80%) into its receiver cell, first with 20 sections and then "
             "with twice as many until both edges' far-end delays moved less than 0.2%. The delay runs from "
             "input 50% to far end 50%, by input edge.\n\n")
     return text + table(("Net", "Sections", "Far rise (ps)", "Far fall (ps)", "Rise change %", "Fall change %",
-                         ""), rows)
+                         "Reached"), rows) + "\n"
 
 
 # --- Totals -----------------------------------------------------------------
@@ -45,8 +45,9 @@ def totals_section(readbacks, solved):
             "implies, R (C/2 + Cpin), which holds for any number of equal sections. The solver's C is its "
             "capacitance per length for the net's cross-section, on three meshes, times the length. The error is "
             "OpenSTA's wire C against it.\n\n")
-    return text + table(("Net", "Corner", "Sections", "Model R (Ω)", "SPEF R (Ω)", "OpenSTA R (Ω)",
-                         "SPEF C (fF)", "OpenSTA C (fF)", "Solver C (fF)", "C error %", "OpenSTA messages"), rows)
+    header = ("Net", "Corner", "Sections", "Model R (Ω)", "SPEF R (Ω)", "OpenSTA R (Ω)", "SPEF C (fF)",
+              "OpenSTA C (fF)", "Solver C (fF)", "C error %", "OpenSTA messages")
+    return text + table(header, rows) + "\n"
 
 
 def nets_section(written, left, models):
@@ -54,7 +55,8 @@ def nets_section(written, left, models):
              f"{net.length / UM:g}", f"{net.driver.cell}/{net.driver.output}",
              f"{net.receiver.cell}/{net.receiver.input}") for net in written]
     text = "The sample nets are those of `decks/nets.toml`.\n\n"
-    text += table(("Net", "Layer", "Drawn width (µm)", "W + dW (µm)", "Length (µm)", "Driver", "Receiver"), rows)
+    header = ("Net", "Layer", "Drawn width (µm)", "W + dW (µm)", "Length (µm)", "Driver", "Receiver")
+    text += table(header, rows) + "\n"
     if left:
         text += ("\nLeft out, on a layer that is not written: "
                  + ", ".join(f"{net.name} ({net.layer})" for net in left) + ".\n")
