@@ -29,8 +29,8 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
    * - R2
      - The planted faults "w and t exchanged" and "sidewall term dropped" slip through a fit that refits around them, or a SPEF check that evaluates the same patched function.
      - high
-     - The formula value of van der Meijs and Fokkema at the advanced case is a gated row held to a hand value (the dropped term moves it by -22.6%). The held-out error is taken through the writers' own evaluation on the writers' own coefficient file, with no refit.
-     - row ``van_der_meijs_fokkema_advanced``, fault ``sidewall_dropped.patch``, ``test_sidewall_term_by_hand``; row ``heldout_worst_pct``, fault ``width_thickness_exchanged.patch``
+     - The formula value of van der Meijs and Fokkema at the advanced case is a gated row held to a hand value (the dropped term moves it by -22.6%). The held-out error is taken through the writers' own evaluation on the writers' own coefficient file, with no refit. The SPEF check holds the C that OpenSTA reads from each written file against the solver's own cross-section, not against the model. The exchange, run against that row, moves the TopMetal2 nets by -3.1% and leaves the worst net at 2.89%, inside 5%, so the held-out row stays its gate (``doc/spef.rst`` section 6).
+     - row ``van_der_meijs_fokkema_advanced``, fault ``sidewall_dropped.patch``, ``test_sidewall_term_by_hand``; row ``heldout_worst_pct``, fault ``width_thickness_exchanged.patch``; row ``spef_c_worst_pct``, fault ``spef_units_ff_pf.patch``, ``test_units_fault_still_applies_and_reads_a_thousand_times_low``
    * - R3
      - The emitter follower as first drawn exceeds the minimum BVCEO and a single emitter's ICMAX, and cannot drive a CMOS receiver.
      - high
@@ -49,8 +49,8 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
    * - R6
      - A net-arc gate of 5% or 2 ps fails in normal operation, because OpenSTA builds the driver waveform from a shipped Liberty that is 10% to 19% slower than ngspice (an estimate from exploratory runs; the timed_buf bench will measure it).
      - medium
-     - The whole path will be gated at 10%, the net arc and lumped cell delay recorded, and a wire-model delay row will compare two ngspice ladders that differ only in C.
-     - pending ``unbuilt:driver:*``
+     - The whole path will be gated at 10%, the net arc and lumped cell delay recorded, and a wire-model delay row will compare two ngspice ladders that differ only in C. The sample nets, Metal2 at minimum width 2 mm and 4 mm and TopMetal2 10 µm wide 1 mm and 5 mm, are described in ``decks/nets.toml``, and their ladders and SPEF are built. At the typical corner and the 0.0966 ns slew, their far-end delays run from 150.7 ps to 460.1 ps (``runs/spef.md``).
+     - ``test_sample_nets``, ``test_metal2_nets_at_the_layout_rules_minimum``; pending ``unbuilt:driver:*``
    * - R7
      - One set_layer_rc value per layer, written at minimum width, is 31% off in C for a 10 µm TopMetal2 line (``runs/models.md``, which measures the converse, +45.2% at minimum width from a value written at 10 µm).
      - medium
@@ -74,7 +74,7 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
    * - R11
      - With free exponents the fit is not unique, and with q = 1 the w and t exchange moves the 10 µm by 3 µm TopMetal2 net by only -3.6% (an estimate from exploratory runs of the design).
      - high
-     - Exponents are held at 0.25 and 0.5, so the fit is linear and unique. Every layer met 5% with the four terms, so none has a further term. The exchange, planted in the model evaluation, moved the held-out worst error from 1.83% to 75.48% in the clean-clone run of ``.ci/run`` at commit 6ff6a5c and failed that row. The 30 µm TopMetal2 lines of the held-out draw fall by 20.4% at nominal t and h and by 15.1% to 27.4% at the band corners, not the plan's 29% (measured on the coefficients of commit eae49e0).
+     - Exponents are held at 0.25 and 0.5, so the fit is linear and unique. Every layer met 5% with the four terms, so none has a further term. The exchange, planted in the model evaluation, moved the held-out worst error from 1.83% to 75.48% in the clean-clone run of ``.ci/run`` at commit 6ff6a5c and failed that row. The 30 µm TopMetal2 lines of the held-out draw fall by 20.4% at nominal t and h and by 15.1% to 27.4% at the band corners, not the plan's 29% (measured on the coefficients of commit eae49e0). On the SPEF row of the 10 µm by 3 µm TopMetal2 nets the exchange moves the model's C by -3.1%, where the solver's capacitance of the exchanged cross-section moves by -9.1% in a homogeneous dielectric. The row reads 2.89% with the exchange, inside its 5% bound, and does not catch it (``doc/spef.rst`` section 6).
      - ``test_least_squares_recovers_known_coefficients``, ``test_least_squares_weighs_relative_error``; fault ``width_thickness_exchanged.patch``
    * - R12
      - The held-out gate read the committed coefficients while the writers read fresh ones, so drift could reach the written files unseen.
@@ -89,8 +89,8 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
    * - R14
      - One SPEF per net serves all corners while the ngspice ladder scales R by TC1, so OpenSTA times 4 mm of minimum-width Metal2 at its 25 °C value of 1.90 kΩ where ngspice uses 2.57 kΩ at 125 °C, both from T0 = 300 K (R26).
      - high
-     - One SPEF per net and corner with R at that corner's temperature, read by the matching timing run.
-     - pending ``unbuilt:writer:spef``
+     - One SPEF per net and corner with R at that corner's temperature, the corner named in the file and checked by the reader. The 4 mm Metal2 net is 1900.66 Ω in the typ file, 2570.22 Ω in slow and 1465.44 Ω in fast (``runs/spef.md``). The timed benches, which will read the matching file, are pending as ``unbuilt:driver:*``.
+     - row ``spef_r_worst_pct``, ``test_slow_r_above_typical_and_fast_below``, ``test_spef_of_another_corner_is_refused``, ``test_metal2_4mm_resistance_by_hand``
    * - R15
      - The parallel-plate check as first written asks that C - eps w/h settle to a constant as w grows. Over an open ground plane it keeps growing as (2 eps / pi) ln(w/h); on the solver it rose 8.0% from w/h = 500 to 1000, as that term predicts, so the row would fail a correct solver.
      - medium
@@ -236,3 +236,18 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - low
      - A model C or resistance input that is not finite and positive is refused, as are a width below the minimum and an unknown key. A worker count below 1 is refused everywhere, and none given takes the CPUs the process may use. A missing stack key is named with its layer. ``ogwire solve`` speaks in µm. Every file is read and written as UTF-8.
      - ``test_negated_coefficients_are_refused``, ``test_reference_temperature_at_or_below_zero_kelvin_fails``, ``test_write_width_below_the_minimum_fails``, ``test_garbled_listing_fails``, ``test_fit_refuses_workers_below_one``, ``test_missing_stack_key_names_it_and_the_layer``, ``test_solve_command_refuses_a_bad_length_in_um``, ``test_write_reads_and_writes_utf8_under_the_c_locale``
+   * - R44
+     - The plan gives the 4 mm minimum-width Metal2 net as 1.91 kΩ at 25 °C, 2.58 kΩ at 125 °C and 1.48 kΩ at -40 °C. Those values fit a TC1 reference of 25 °C. With T0 = 300 K (R26) the net is 1.901, 2.570 and 1.465 kΩ, 0.4% to 1.0% lower.
+     - low
+     - None needed in the product, which takes T0 from attachment A.af. The datasheet gives the values measured.
+     - ``test_metal2_4mm_resistance_by_hand``; ``runs/spef.md`` section 3
+   * - R45
+     - OpenSTA 3.1.0 has no Tcl command that returns a parasitic network's resistance, so a SPEF R unit error would pass a readback of C alone.
+     - low
+     - The readback takes R from OpenSTA's Elmore delay from driver to receiver, R (C/2 + Cpin) for a ladder of equal sections, and holds it to the model at the corner's temperature within 0.1%.
+     - row ``spef_r_worst_pct``, ``test_elmore_resistance_with_the_greater_pin_capacitance_falling``, ``test_opensta_sees_the_slow_corner_resistance``
+   * - R46
+     - The section count is found at the typical corner and the faster slew only, and the same N serves the slow and fast files.
+     - low
+     - At typ every net's far-end delay moved at most 0.015% from 20 to 40 sections, far inside 0.2%. The timed benches will hold convergence at every corner as a row of their own.
+     - ``runs/spef.md`` section 2; pending ``unbuilt:driver:sg13g2_buf_4:*``

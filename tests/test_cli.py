@@ -290,3 +290,28 @@ def test_command_prints_utf8_under_the_c_locale():
     result = _ascii_run(["-m", "ogwire", "formulas", "2", "1.3", "0.75", "--er", "3.9"])
     assert result.returncode == 0, result.stderr.decode("utf-8", "replace")
     assert "213.6378 aF/µm" in result.stdout.decode("utf-8")
+
+
+# --- Write with the sample nets' layers left out ----------------------------
+
+def test_write_leaves_out_nets_whose_layer_is_not_written(tmp_path, monkeypatch, capsys):
+    root = Path(__file__).parent.parent
+    (tmp_path / "build" / "models").mkdir(parents=True)
+    shutil.copy(root / "models" / "layers.json", tmp_path / "build" / "models" / "layers.json")
+    (tmp_path / "models").mkdir()
+    listing = (root / "models" / "layers.toml").read_text(encoding="utf-8")
+    for old, new in (('write = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]',
+                      'write = ["Metal1", "Metal3", "Metal4", "Metal5", "TopMetal1"]'),
+                     ('routing = ["Metal2", "Metal3", "Metal4", "Metal5"]', 'routing = ["Metal3", "Metal4"]')):
+        assert old in listing
+        listing = listing.replace(old, new)
+    (tmp_path / "models" / "layers.toml").write_text(listing, encoding="utf-8")
+    monkeypatch.chdir(tmp_path)
+
+    assert cli.main(["write"]) == 0
+    out = capsys.readouterr().out
+    for net, layer in (("metal2_2mm", "Metal2"), ("metal2_4mm", "Metal2"), ("topmetal2_1mm", "TopMetal2"),
+                       ("topmetal2_5mm", "TopMetal2")):
+        assert f"left out {net}: {layer} is not written" in out
+    assert "no sample net is on a written layer; no SPEF written" in out
+    assert not (tmp_path / "build" / "spef").exists()

@@ -142,3 +142,18 @@ def test_units_fault_still_applies_and_reads_a_thousand_times_low(tmp_path):
                             cwd=copy, env={**os.environ, "PYTHONPATH": str(copy)}, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert float(result.stdout) == pytest.approx(1e-3, rel=1e-6)
+
+
+# --- Deck against SPEF ------------------------------------------------------
+
+@pytest.mark.parametrize("net", [net.name for net in NETS])
+def test_deck_totals_equal_the_spef_totals(tmp_path, net):
+    from ogwire.models import spef
+    from ogwire.timing import ladder
+
+    item = nets.ladder(MODELS, _net(net), nets.corner(CORNERS, "slow"), 40)
+    deck_r, deck_c = ladder.totals(ladder.fill(item))
+    read = spef.read_spef(spef.write([item], tmp_path, "deck test")[0])
+    assert deck_r == pytest.approx(read.resistance, rel=1e-3)
+    assert deck_c == pytest.approx(read.capacitance, rel=1e-3)
+    assert read.sections == 40 and read.nodes == 41

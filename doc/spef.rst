@@ -1,0 +1,119 @@
+..  -------------------------------------------------------------------------
+..  doc/spef.rst
+..  SPEF and ladder decks of the sample nets
+..  -------------------------------------------------------------------------
+
+=========================
+ogwire sample-net SPEF
+=========================
+
+ogwire writes each sample net as IEEE 1481 SPEF at every timing corner, built from the per-layer model, and the same net as a distributed RC ladder deck for ngspice. OpenSTA reads every file with no warning, and each net's total capacitance is held to the field solver. Every figure below comes from the run of ``python -m ogwire write --report runs/spef.md`` at commit RUN_COMMIT, whose report is ``runs/spef.md``, unless another run is named.
+
+1. Design
+=========
+
+A net is one straight line of a written layer between the output pin of a driver cell and the input pin of a receiver cell. ``decks/nets.toml`` describes each net by its layer, drawn width, length and the two cells with their pins, and ``decks/corners.toml`` gives each timing corner its device section, supply, temperature and shipped Liberty. The corners are those of the ``[[corner]]`` rows of ``signoff/ogwire.limits.toml``, which a test holds equal.
+
+The wire is a ladder of N π sections, each a resistance R/N with C/(2N) to ground at either end. R is the sheet resistance at the corner's temperature over the effective width W + ΔW, times the length, as in ``doc/models.rst`` section 3. C is the layer model at W + ΔW and nominal t and h, times the length, and it is the same at every corner. C is that of an isolated line over the substrate, as for the layer RC Tcl, so a routed net with neighbours sees more.
+
+``ogwire write`` writes the files below under ``build/spef/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - File
+     - Contents
+   * - ``NET_CORNER.spef``
+     - ``*C_UNIT 1 FF``, ``*R_UNIT 1 OHM`` and ``*T_UNIT 1 NS``, comment lines naming the corner, the wire temperature, the layer, width, length and N, and one ``*D_NET`` whose ``*CONN`` holds ``driver:X`` and ``receiver:A``, with N + 1 ``*CAP`` entries and N ``*RES`` entries
+   * - ``NET.v``
+     - the two-cell Verilog netlist, module NET with ports ``in`` and ``out``, sg13g2_buf_4 instance ``driver`` driving the wire NET into sg13g2_buf_1 instance ``receiver``
+   * - ``sections.json``
+     - each net's section count N and the far-end delays of every step that led to it
+
+The ladder deck comes from the template ``decks/ladder.spice``. It holds the total R, the total C and N as parameters of a subcircuit ``ladder_NET`` with ports ``near`` and ``far``, and the section lines refer to those parameters. ``decks/far_end.spice`` places the ladder between the driver and the receiver cell of the kit's standard-cell netlist, with the corner's section of ``cornerMOSlv.lib``. Each ngspice run has its own folder with a copy of the kit's ``.spiceinit``, ``PDK=ihp-sg13g2`` and one thread.
+
+2. Sample nets
+==============
+
+The four nets of section 8.1 of the plan are listed below. The Metal2 width is the layer's minimum (SG13G2 Layout Rules, section 5.17, rule Mn.a).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 15 15
+
+   * - Net
+     - Layer
+     - Drawn width (µm)
+     - W + ΔW (µm)
+     - Length (µm)
+     - Wire behaviour
+   * - metal2_2mm
+     - Metal2
+     - 0.2
+     - 0.184
+     - 2000
+     - distributed
+   * - metal2_4mm
+     - Metal2
+     - 0.2
+     - 0.184
+     - 4000
+     - distributed
+   * - topmetal2_1mm
+     - TopMetal2
+     - 10
+     - 9.86
+     - 1000
+     - lumped
+   * - topmetal2_5mm
+     - TopMetal2
+     - 10
+     - 9.86
+     - 5000
+     - lumped
+
+3. Ladder sections
+==================
+
+N starts at 20 and doubles until the far-end delay of both edges moves less than 0.2%, and the finer ladder of the last pair is kept. The run is at the typical corner, with sg13g2_buf_4 driven by a linear ramp whose 20% to 80% time is 0.0966 ns, the second slew index of the typical Liberty and the faster of the two that the timed benches take. The delay runs from input 50% to far end 50%. The steps are listed below.
+
+SECTIONS_TABLE
+
+Every net stops at N = 40, the first doubling, far inside the limit. A run that stops short of the limit after five doublings fails, naming the net and its last change.
+
+4. Total R and C
+================
+
+The totals of each net at the typical corner are listed below. SPEF R and C are the sums of ``*RES`` and ``*CAP`` as ogwire's reader takes them, OpenSTA's C is the wire capacitance that it holds after reading the file, and the solver's C is its three-mesh value for the net's cross-section times the length. The hand R is RS (1 + TC1 (T - T0)) L / (W + ΔW) with RS 88 mΩ/sq and TC1 3500 ppm/K for Metal2, 11 mΩ/sq and 3800 ppm/K for TopMetal2, and T0 = 300 K. The hand C is ε0 [a (w/h) + b + c (w/h)^0.25 + d (t/h)^0.5] L with the committed coefficients.
+
+TOTALS_TABLE
+
+At 125 °C the 4 mm Metal2 net is 2570.2 Ω and at -40 °C 1465.4 Ω, each in its own corner's file.
+
+5. Checks
+=========
+
+The outputs bench of signoff writes every file afresh at the section counts of ``sections.json`` and reads it back. Its rows, in ``signoff/spef.limits.toml``, are listed below with the figures of the same run.
+
+ROWS_TABLE
+
+Tests hold the rest, each named here once.
+
+* ``test_metal2_4mm_resistance_by_hand`` and ``test_metal2_2mm_typical_against_hand`` hold total R to a hand value, and ``test_c_error_by_hand`` the capacitance error.
+* ``test_deck_totals_equal_the_spef_totals`` holds the deck's total R and C to the SPEF's within 0.1%, on every net.
+* ``test_opensta_reads_each_sample_net_as_written`` reads every net's SPEF with the typical Liberty and the netlist and fails on any warning or error line.
+* A SPEF with its ``*C_UNIT`` line missing fails naming the file and line (``test_missing_c_unit_case_fails_naming_file_and_line``), a net description with a non-numeric length fails naming the file, net and key (``test_non_numeric_length_fails``), and an ngspice log with no measurement fails naming the deck and the log line (``test_bad_log_fails_with_deck_and_line``).
+* ``test_worst_takes_the_greatest_magnitude_in_either_order`` gives the worst net's error unequal values in both orders.
+
+6. Planted faults
+=================
+
+The fault ``tests/faults/spef_units_ff_pf.patch`` writes each capacitance in pF under ``*C_UNIT 1 FF``. OpenSTA then holds every net's C a thousand times low, and the row ``spef_c_worst_pct`` reads 99.9% and fails.
+
+The exchange of w and t in the model evaluation, the fault of ``tests/faults/width_thickness_exchanged.patch``, was also run against this row. The exchange changes the solver's capacitance of the 10 µm by 3 µm TopMetal2 cross-section by -9.1% in a homogeneous dielectric, but in the model it only swaps the arguments of the width and thickness terms, and it moves the TopMetal2 nets' model C by -3.1%, from +0.21% to -2.89% against the solver. The Metal2 nets move from -0.38% to +2.20%. The worst net then reads 2.89%, inside the 5% bound, so this row does not catch the exchange. Its gate is the held-out worst error, where the exchange reads 75.48% (``doc/models.rst``).
+
+7. Limits
+=========
+
+The section count is found at the typical corner and the faster slew alone, and the same N serves the slow and fast files. The timed benches will measure convergence at every corner. The wire R follows TC1 only, with no TC2 term. C is nominal at every corner, since the corner RC pairs of phase 2 are not built. OpenSTA has no Tcl command that gives a parasitic network's resistance, so its R above is the one its Elmore delay implies.
