@@ -1,10 +1,17 @@
 # ---------------------------------------------------------------------------
 # tests/conftest.py
-# Shared test helpers: kit documents with a page left out
+# Shared test helpers: kit documents, models, sample nets
 # ---------------------------------------------------------------------------
+
+from pathlib import Path
 
 import pypdf
 import pytest
+
+from ogwire.models import model
+from ogwire.timing import nets
+
+COMMITTED = Path(__file__).resolve().parents[1] / "models" / "layers.json"
 
 
 @pytest.fixture
@@ -24,3 +31,26 @@ def without_page():
             writer.write(stream)
         return path
     return write
+
+
+# --- Models and sample nets -------------------------------------------------
+
+@pytest.fixture(scope="module")
+def models():
+    """Layer models of the committed coefficient file."""
+    return model.load_models(COMMITTED)
+
+
+@pytest.fixture(scope="module")
+def sample_nets():
+    return {net.name: net for net in nets.read_nets()}
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return {corner.name: corner for corner in nets.read_corners()}
+
+
+@pytest.fixture(scope="module")
+def typ(corners):
+    return corners["typ"]

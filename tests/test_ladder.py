@@ -12,7 +12,6 @@ from pathlib import Path
 import pytest
 
 from ogwire.kit import kit_file
-from ogwire.models import model
 from ogwire.timing import ladder, liberty, nets, ngspice
 from ogwire.units import EPS0, UM
 
@@ -22,34 +21,19 @@ TYPICAL   = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 SLEW      = 0.0966    # ns, position 2 of the typical Liberty's input transitions
 
 
-@pytest.fixture(scope="module")
-def models():
-    return model.load_models(COMMITTED)
-
-
-@pytest.fixture(scope="module")
-def sample():
-    return {net.name: net for net in nets.read_nets()}
-
-
-@pytest.fixture(scope="module")
-def typ():
-    return nets.corner(nets.read_corners(), "typ")
-
-
 # --- Ladder subcircuit ------------------------------------------------------
 
 @pytest.mark.parametrize("name", ["metal2_2mm", "metal2_4mm", "topmetal2_1mm", "topmetal2_5mm"])
 @pytest.mark.parametrize("sections", [1, 7, 20])
-def test_filled_totals_match_the_ladder(models, sample, typ, name, sections):
-    wire = nets.ladder(models, sample[name], typ, sections)
+def test_filled_totals_match_the_ladder(models, sample_nets, typ, name, sections):
+    wire = nets.ladder(models, sample_nets[name], typ, sections)
     resistance, capacitance = ladder.totals(ladder.fill(wire))
     assert resistance == pytest.approx(wire.resistance, rel=1e-3)
     assert capacitance == pytest.approx(wire.capacitance, rel=1e-3)
 
 
-def test_filled_section_by_hand(models, sample, typ):
-    wire = nets.ladder(models, sample["metal2_2mm"], typ, 20)
+def test_filled_section_by_hand(models, sample_nets, typ):
+    wire = nets.ladder(models, sample_nets["metal2_2mm"], typ, 20)
     text = ladder.fill(wire)
 
     # R: 88 mΩ/sq over 2000 µm / (0.20 − 0.016) µm, TC1 3500 ppm/K from 300 K to 25 °C
@@ -72,8 +56,8 @@ def test_filled_section_by_hand(models, sample, typ):
     assert len(re.findall(r"^C\d+[ab] .* 0 +\{c_half\}$", text, re.M)) == 40
 
 
-def test_filled_ladder_layout(models, sample, typ):
-    text = ladder.fill(nets.ladder(models, sample["metal2_2mm"], typ, 3))
+def test_filled_ladder_layout(models, sample_nets, typ):
+    text = ladder.fill(nets.ladder(models, sample_nets["metal2_2mm"], typ, 3))
     lines = text.strip().splitlines()
     assert lines[0] == "* Net metal2_2mm: Metal2, 0.2 um wide, 2000 um long"
     assert lines[1] == "* Corner typ at 25 degC: R at that temperature, C nominal"
@@ -86,8 +70,8 @@ def test_filled_ladder_layout(models, sample, typ):
         ["R3", "metal2_2mm_2", "far"], ["C3a", "metal2_2mm_2", "0"], ["C3b", "far", "0"]]
 
 
-def test_ngspice_reads_the_same_totals(tmp_path, models, sample, typ):
-    wire = nets.ladder(models, sample["metal2_4mm"], typ, 20)
+def test_ngspice_reads_the_same_totals(tmp_path, models, sample_nets, typ):
+    wire = nets.ladder(models, sample_nets["metal2_4mm"], typ, 20)
     deck = ("* ladder totals\n"
             f"{ladder.fill(wire)}\n"
             "Xdc near far ladder_metal2_4mm\n"
@@ -128,8 +112,8 @@ def _garble(text, old, new):
     (".ends ladder_metal2_2mm", "", "not one .subckt"),
     (".param r_section", ".option x=1\n.param r_section", "unexpected line"),
 ])
-def test_garbled_ladder_is_refused(models, sample, typ, old, new, message):
-    text = ladder.fill(nets.ladder(models, sample["metal2_2mm"], typ, 3))
+def test_garbled_ladder_is_refused(models, sample_nets, typ, old, new, message):
+    text = ladder.fill(nets.ladder(models, sample_nets["metal2_2mm"], typ, 3))
     with pytest.raises(ladder.LadderError, match=re.escape(message)):
         ladder.totals(_garble(text, old, new))
 
@@ -142,8 +126,8 @@ def _times(deck):
     return [float(value) for value in pwl], float(tran[1]), float(tran[2])
 
 
-def test_far_end_deck_lines(models, sample, typ):
-    deck = ladder.far_end_deck(nets.ladder(models, sample["metal2_2mm"], typ, 20), SLEW)
+def test_far_end_deck_lines(models, sample_nets, typ):
+    deck = ladder.far_end_deck(nets.ladder(models, sample_nets["metal2_2mm"], typ, 20), SLEW)
     lines = deck.splitlines()
     assert lines[0] == "* Net metal2_2mm at corner typ, input slew 0.0966 ns, 20 sections"
     for line in (".lib cornerMOSlv.lib mos_tt", ".include sg13g2_stdcell.spice", ".temp 25",
@@ -158,8 +142,8 @@ def test_far_end_deck_lines(models, sample, typ):
     assert "$" not in deck
 
 
-def test_far_end_ramp_is_the_slew(models, sample, typ):
-    deck = ladder.far_end_deck(nets.ladder(models, sample["metal2_2mm"], typ, 20), SLEW)
+def test_far_end_ramp_is_the_slew(models, sample_nets, typ):
+    deck = ladder.far_end_deck(nets.ladder(models, sample_nets["metal2_2mm"], typ, 20), SLEW)
     pwl, step, stop = _times(deck)
     times, volts = pwl[0::2], pwl[1::2]
     assert volts == [0, 0, 1.2, 1.2, 0]
@@ -169,14 +153,14 @@ def test_far_end_ramp_is_the_slew(models, sample, typ):
     assert times[1] < times[2] < times[3] < times[4] < stop
 
 
-def test_far_end_time_follows_the_net(models, sample, typ):
-    decks = {name: _times(ladder.far_end_deck(nets.ladder(models, sample[name], typ, 20), SLEW))
+def test_far_end_time_follows_the_net(models, sample_nets, typ):
+    decks = {name: _times(ladder.far_end_deck(nets.ladder(models, sample_nets[name], typ, 20), SLEW))
              for name in ("metal2_2mm", "topmetal2_5mm")}
     assert decks["topmetal2_5mm"][2] > decks["metal2_2mm"][2]
 
     # tau of metal2_2mm: Rdrv (C + Cin) + Rw (C/2 + Cin), 1001 Ω, 144.7 fF, 2.26 fF, 950 Ω
     tau = 1001.4 * (144.7e-15 + 2.26e-15) + 950.3 * (72.35e-15 + 2.26e-15)
-    times = ladder.timing(nets.ladder(models, sample["metal2_2mm"], typ, 20), SLEW)
+    times = ladder.timing(nets.ladder(models, sample_nets["metal2_2mm"], typ, 20), SLEW)
     assert times["tau"] == pytest.approx(tau, rel=0.01)
     assert decks["metal2_2mm"][1] == pytest.approx(min(0.161e-9, tau) / 200, rel=0.01)
 
@@ -186,20 +170,20 @@ def test_far_end_time_follows_the_net(models, sample, typ):
     (nets.Cell("sg13g2_and2_1", "A", "X"), "pins X A B VDD VSS of the kit netlist"),
     (nets.Cell("sg13g2_buf_4", "A", "Y"), "pins X A VDD VSS of the kit netlist against input A, output Y"),
 ])
-def test_far_end_refuses_a_cell_it_cannot_wire(models, sample, typ, cell, message):
-    net = dataclasses.replace(sample["metal2_2mm"], driver=cell)
+def test_far_end_refuses_a_cell_it_cannot_wire(models, sample_nets, typ, cell, message):
+    net = dataclasses.replace(sample_nets["metal2_2mm"], driver=cell)
     with pytest.raises(ladder.LadderError, match=re.escape(message)):
         ladder.far_end_deck(nets.ladder(models, net, typ, 20), SLEW)
 
 
 @pytest.mark.parametrize("slew", [0, -0.1, math.nan, True])
-def test_far_end_refuses_a_bad_slew(models, sample, typ, slew):
+def test_far_end_refuses_a_bad_slew(models, sample_nets, typ, slew):
     with pytest.raises(ladder.LadderError, match="is not a positive time"):
-        ladder.far_end_deck(nets.ladder(models, sample["metal2_2mm"], typ, 20), slew)
+        ladder.far_end_deck(nets.ladder(models, sample_nets["metal2_2mm"], typ, 20), slew)
 
 
-def test_far_end_delay_against_hand_estimate(tmp_path, models, sample, typ):
-    wire = nets.ladder(models, sample["metal2_2mm"], typ, 20)
+def test_far_end_delay_against_hand_estimate(tmp_path, models, sample_nets, typ):
+    wire = nets.ladder(models, sample_nets["metal2_2mm"], typ, 20)
     delays = ladder.far_end_delays(wire, SLEW, tmp_path / "run")
     assert (tmp_path / "run" / "far_end.spice").is_file()
 
@@ -225,11 +209,11 @@ def test_far_end_delay_against_hand_estimate(tmp_path, models, sample, typ):
     assert 0.75 < (delays.far_fall - delays.near_fall) / elmore < 1.33
 
 
-def test_unsettled_far_end_fails(tmp_path, monkeypatch, models, sample, typ):
+def test_unsettled_far_end_fails(tmp_path, monkeypatch, models, sample_nets, typ):
     values = {"far_rise": 2.4e-10, "far_fall": 2.1e-10, "near_rise": 1.6e-10, "near_fall": 1.4e-10,
               "far_end_rise": 1.1879, "far_end_fall": 1e-7}
     monkeypatch.setattr(ngspice, "run", lambda *arguments, **keywords: dict(values))
-    wire = nets.ladder(models, sample["metal2_2mm"], typ, 20)
+    wire = nets.ladder(models, sample_nets["metal2_2mm"], typ, 20)
     # 1% of 1.2 V is 12 mV from the rail
     with pytest.raises(ladder.LadderError, match="far end at 1.188 V and 1e-07 V"):
         ladder.far_end_delays(wire, SLEW, tmp_path)
@@ -255,9 +239,9 @@ def _stub(monkeypatch, table):
     return folders
 
 
-def test_converges_at_the_first_doubling(tmp_path, monkeypatch, models, sample, typ):
+def test_converges_at_the_first_doubling(tmp_path, monkeypatch, models, sample_nets, typ):
     folders = _stub(monkeypatch, {20: (240.0, 211.0), 40: (240.1, 211.1)})
-    result = ladder.converge(models, sample["metal2_2mm"], typ, SLEW, tmp_path)
+    result = ladder.converge(models, sample_nets["metal2_2mm"], typ, SLEW, tmp_path)
     assert result.sections == 40
     assert [step.sections for step in result.steps] == [20, 40]
     assert result.steps[0].change_rise is None
@@ -266,36 +250,36 @@ def test_converges_at_the_first_doubling(tmp_path, monkeypatch, models, sample, 
     assert folders == [tmp_path / "metal2_2mm_typ_N20", tmp_path / "metal2_2mm_typ_N40"]
 
 
-def test_just_past_the_limit_doubles_again(tmp_path, monkeypatch, models, sample, typ):
+def test_just_past_the_limit_doubles_again(tmp_path, monkeypatch, models, sample_nets, typ):
     # 200.402/200 is 0.201%, 200.398/200 is 0.199%
     _stub(monkeypatch, {20: (200.0, 200.0), 40: (200.402, 200.0), 80: (200.402, 200.0)})
-    assert ladder.converge(models, sample["metal2_2mm"], typ, SLEW, tmp_path).sections == 80
+    assert ladder.converge(models, sample_nets["metal2_2mm"], typ, SLEW, tmp_path).sections == 80
     _stub(monkeypatch, {20: (200.0, 200.0), 40: (200.398, 200.0)})
-    assert ladder.converge(models, sample["metal2_2mm"], typ, SLEW, tmp_path).sections == 40
+    assert ladder.converge(models, sample_nets["metal2_2mm"], typ, SLEW, tmp_path).sections == 40
 
 
 @pytest.mark.parametrize("second", [(200.6, 200.2), (200.2, 200.6)])
-def test_worse_edge_decides(tmp_path, monkeypatch, models, sample, typ, second):
+def test_worse_edge_decides(tmp_path, monkeypatch, models, sample_nets, typ, second):
     _stub(monkeypatch, {20: (200.0, 200.0), 40: second, 80: second})
-    result = ladder.converge(models, sample["metal2_2mm"], typ, SLEW, tmp_path)
+    result = ladder.converge(models, sample_nets["metal2_2mm"], typ, SLEW, tmp_path)
     assert result.sections == 80
     assert max(result.steps[1].change_rise, result.steps[1].change_fall) == pytest.approx(0.003)
 
 
-def test_never_converging_fails_naming_net_and_change(tmp_path, monkeypatch, models, sample, typ):
+def test_never_converging_fails_naming_net_and_change(tmp_path, monkeypatch, models, sample_nets, typ):
     table = {20 * 2 ** index: (200.0 * 1.01 ** index, 200.0) for index in range(6)}
     folders = _stub(monkeypatch, table)
     with pytest.raises(ladder.LadderError, match=r"net metal2_2mm at typ: .* rise 1\.000%, fall 0\.000% "
                                                  r"from 320 to 640 sections, after 5 doublings"):
-        ladder.converge(models, sample["metal2_2mm"], typ, SLEW, tmp_path)
+        ladder.converge(models, sample_nets["metal2_2mm"], typ, SLEW, tmp_path)
     assert len(folders) == 6
 
 
-def test_converges_on_the_last_doubling(tmp_path, monkeypatch, models, sample, typ):
+def test_converges_on_the_last_doubling(tmp_path, monkeypatch, models, sample_nets, typ):
     table = {20 * 2 ** index: (200.0 * 1.01 ** index, 200.0) for index in range(5)}
     table[640] = (table[320][0] * 1.001, 200.0)
     folders = _stub(monkeypatch, table)
-    assert ladder.converge(models, sample["metal2_2mm"], typ, SLEW, tmp_path).sections == 640
+    assert ladder.converge(models, sample_nets["metal2_2mm"], typ, SLEW, tmp_path).sections == 640
     assert len(folders) == 6
 
 
@@ -303,13 +287,13 @@ def test_converges_on_the_last_doubling(tmp_path, monkeypatch, models, sample, t
     ({"start": 0}, "start = 0"), ({"doublings": 0}, "doublings = 0"), ({"limit": 0}, "limit = 0"),
     ({"start": 20.0}, "start = 20.0"),
 ])
-def test_convergence_arguments_are_checked(tmp_path, models, sample, typ, keywords, message):
+def test_convergence_arguments_are_checked(tmp_path, models, sample_nets, typ, keywords, message):
     with pytest.raises(ladder.LadderError, match=re.escape(message)):
-        ladder.converge(models, sample["metal2_2mm"], typ, SLEW, tmp_path, **keywords)
+        ladder.converge(models, sample_nets["metal2_2mm"], typ, SLEW, tmp_path, **keywords)
 
 
-def test_converge_all_keeps_order_with_real_runs(tmp_path, models, sample, typ):
-    chosen = [sample["topmetal2_1mm"], sample["metal2_2mm"]]
+def test_converge_all_keeps_order_with_real_runs(tmp_path, models, sample_nets, typ):
+    chosen = [sample_nets["topmetal2_1mm"], sample_nets["metal2_2mm"]]
     results = ladder.converge_all(models, chosen, typ, SLEW, tmp_path, workers=2)
     assert [result.net for result in results] == ["topmetal2_1mm", "metal2_2mm"]
     for result in results:
@@ -321,16 +305,16 @@ def test_converge_all_keeps_order_with_real_runs(tmp_path, models, sample, typ):
             assert (tmp_path / f"{result.net}_typ_N{step.sections}" / "far_end.log").is_file()
 
 
-def test_converge_all_fails_naming_the_net(tmp_path, models, sample, typ):
+def test_converge_all_fails_naming_the_net(tmp_path, models, sample_nets, typ):
     without = {name: value for name, value in models.items() if name != "TopMetal2"}
     with pytest.raises(ladder.LadderError, match="net topmetal2_1mm: .*has no model"):
-        ladder.converge_all(without, [sample["topmetal2_1mm"]], typ, SLEW, tmp_path, workers=1)
+        ladder.converge_all(without, [sample_nets["topmetal2_1mm"]], typ, SLEW, tmp_path, workers=1)
 
 
 @pytest.mark.parametrize("workers", [0, -1, 1.5])
-def test_converge_all_refuses_bad_workers(tmp_path, models, sample, typ, workers):
+def test_converge_all_refuses_bad_workers(tmp_path, models, sample_nets, typ, workers):
     with pytest.raises(ladder.LadderError, match="workers"):
-        ladder.converge_all(models, [sample["metal2_2mm"]], typ, SLEW, tmp_path, workers=workers)
+        ladder.converge_all(models, [sample_nets["metal2_2mm"]], typ, SLEW, tmp_path, workers=workers)
 
 
 # --- Liberty ----------------------------------------------------------------

@@ -27,11 +27,6 @@ def stack_path(tmp_path_factory):
     return path
 
 
-@pytest.fixture(scope="module")
-def models():
-    return model.load_models(COMMITTED)
-
-
 class StubSolver:
     """C of the layer model over (1 + the layer's error), so that the model
     stands off the stub by exactly that error; records what it was asked."""

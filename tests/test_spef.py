@@ -20,21 +20,6 @@ CASE_ORIGIN = ("Test case: metal2_2mm at typ in 4 sections as spef.format_spef w
                "unit line then removed by tests/test_spef.py, which renews it when run as a script")
 
 
-@pytest.fixture(scope="module")
-def models():
-    return model.load_models(COMMITTED)
-
-
-@pytest.fixture(scope="module")
-def sample_nets():
-    return {net.name: net for net in nets.read_nets()}
-
-
-@pytest.fixture(scope="module")
-def corners():
-    return {corner.name: corner for corner in nets.read_corners()}
-
-
 def _ladder(models, sample_nets, corners, name="metal2_2mm", corner="typ", sections=4):
     return nets.ladder(models, sample_nets[name], corners[corner], sections)
 

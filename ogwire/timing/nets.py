@@ -76,6 +76,18 @@ def _table(path):
         raise NetError(f"{path}: not TOML ({error})") from None
 
 
+def _entries(path, kind, keys):
+    """(where, entry) of each [[kind]] table, its keys checked."""
+    data = _table(path)
+    entries = data.get(kind)
+    if sorted(data) != [kind] or not isinstance(entries, list):
+        raise NetError(f"{path}: holds [[{kind}]] tables and nothing else")
+    for number, entry in enumerate(entries, 1):
+        where = f"{path}: {kind} {number}"
+        _keys(entry, keys, where)
+        yield where, entry
+
+
 def _keys(entry, keys, where):
     if not isinstance(entry, dict):
         raise NetError(f"{where}: not a table")
@@ -119,14 +131,8 @@ def _unique(items, what, path):
 
 def read_nets(path=NETS) -> list[Net]:
     """The sample nets in file order; a garbled entry fails naming it."""
-    data = _table(path)
-    entries = data.get("net")
-    if sorted(data) != ["net"] or not isinstance(entries, list):
-        raise NetError(f"{path}: holds [[net]] tables and nothing else")
     nets = []
-    for number, entry in enumerate(entries, 1):
-        where = f"{path}: net {number}"
-        _keys(entry, NET_KEYS, where)
+    for where, entry in _entries(path, "net", NET_KEYS):
         name = _text(entry, "name", where)
         if not _NAME.match(name):
             raise NetError(f"{where}: name {name!r} must be lower-case letters, digits and _, as SPEF and "
@@ -147,18 +153,11 @@ def read_nets(path=NETS) -> list[Net]:
 
 def read_corners(path=CORNERS) -> list[Corner]:
     """The timing corners in file order."""
-    data = _table(path)
-    entries = data.get("corner")
-    if sorted(data) != ["corner"] or not isinstance(entries, list):
-        raise NetError(f"{path}: holds [[corner]] tables and nothing else")
-    corners = []
-    for number, entry in enumerate(entries, 1):
-        where = f"{path}: corner {number}"
-        _keys(entry, CORNER_KEYS, where)
-        corners.append(Corner(_text(entry, "name", where), _text(entry, "mos", where),
-                              _number(entry, "vdd", where),
-                              _number(entry, "temperature", where, low=-model.KELVIN),
-                              _text(entry, "liberty", where)))
+    corners = [Corner(_text(entry, "name", where), _text(entry, "mos", where),
+                      _number(entry, "vdd", where),
+                      _number(entry, "temperature", where, low=-model.KELVIN),
+                      _text(entry, "liberty", where))
+               for where, entry in _entries(path, "corner", CORNER_KEYS)]
     _unique(corners, "corner", path)
     return corners
 
