@@ -49,7 +49,7 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
    * - R6
      - A net-arc gate of 5% or 2 ps fails in normal operation, because OpenSTA builds the driver waveform from a shipped Liberty that is 10% to 19% slower than ngspice (an estimate from exploratory runs; the timed_buf bench will measure it).
      - medium
-     - The whole path will be gated at 10%, the net arc and lumped cell delay recorded, and a wire-model delay row will compare two ngspice ladders that differ only in C. The sample nets, Metal2 at minimum width 2 mm and 4 mm and TopMetal2 10 µm wide 1 mm and 5 mm, are described in ``decks/nets.toml``, and their ladders and SPEF are built. At the typical corner and the 0.0966 ns slew, their far-end delays run from 150.7 ps to 460.1 ps (``runs/spef.md``).
+     - The whole path will be gated at 10%, the net arc and lumped cell delay recorded, and a wire-model delay row will compare two ngspice ladders that differ only in C. The sample nets, Metal2 at minimum width 2 mm and 4 mm and TopMetal2 10 µm wide 1 mm and 5 mm, are described in ``decks/nets.toml``, and their ladders and SPEF are built. At the typical corner and the 0.0966 ns slew, their far-end delays run from 150.8 ps to 460.5 ps (``runs/spef.md``).
      - ``test_sample_nets``, ``test_metal2_nets_at_the_layout_rules_minimum``; pending ``unbuilt:driver:*``
    * - R7
      - One set_layer_rc value per layer, written at minimum width, is 31% off in C for a 10 µm TopMetal2 line (``runs/models.md``, which measures the converse, +45.2% at minimum width from a value written at 10 µm).

@@ -7,7 +7,7 @@
 ogwire sample-net SPEF
 =========================
 
-ogwire writes each sample net as IEEE 1481 SPEF at every timing corner, built from the per-layer model, and the same net as a distributed RC ladder deck for ngspice. OpenSTA reads every file with no warning, and each net's total capacitance is held to the field solver. Every figure below comes from the run of ``python -m ogwire write --report runs/spef.md`` at commit RUN_COMMIT, whose report is ``runs/spef.md``, unless another run is named.
+ogwire writes each sample net as IEEE 1481 SPEF at every timing corner, built from the per-layer model, and the same net as a distributed RC ladder deck for ngspice. OpenSTA reads every file with no warning, and each net's total capacitance is held to the field solver. Every figure below comes from the run of ``python -m ogwire write --report runs/spef.md`` at commit 3bf7f58a39f6, whose report is ``runs/spef.md``, unless another run is named.
 
 1. Design
 =========
@@ -36,7 +36,7 @@ The ladder deck comes from the template ``decks/ladder.spice``. It holds the tot
 2. Sample nets
 ==============
 
-The four nets of section 8.1 of the plan are listed below. The Metal2 width is the layer's minimum (SG13G2 Layout Rules, section 5.17, rule Mn.a).
+The four sample nets are listed below. The two Metal2 nets are long enough that the wire's own resistance shows in the delay, and the two TopMetal2 nets carry a few ohms and act as lumped loads. The Metal2 width is the layer's minimum (SG13G2 Layout Rules, section 5.17, rule Mn.a).
 
 .. list-table::
    :header-rows: 1
@@ -78,25 +78,152 @@ The four nets of section 8.1 of the plan are listed below. The Metal2 width is t
 
 N starts at 20 and doubles until the far-end delay of both edges moves less than 0.2%, and the finer ladder of the last pair is kept. The run is at the typical corner, with sg13g2_buf_4 driven by a linear ramp whose 20% to 80% time is 0.0966 ns, the second slew index of the typical Liberty and the faster of the two that the timed benches take. The delay runs from input 50% to far end 50%. The steps are listed below.
 
-SECTIONS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 16 16 16 17
+
+   * - Net
+     - Sections
+     - Far rise (ps)
+     - Far fall (ps)
+     - Rise change %
+     - Fall change %
+   * - metal2_2mm
+     - 20
+     - 240.63
+     - 211.48
+     - 
+     - 
+   * - metal2_2mm
+     - 40
+     - 240.62
+     - 211.47
+     - 0.006
+     - 0.007
+   * - metal2_4mm
+     - 20
+     - 460.47
+     - 404.84
+     - 
+     - 
+   * - metal2_4mm
+     - 40
+     - 460.42
+     - 404.77
+     - 0.012
+     - 0.015
+   * - topmetal2_1mm
+     - 20
+     - 170.85
+     - 150.76
+     - 
+     - 
+   * - topmetal2_1mm
+     - 40
+     - 170.85
+     - 150.76
+     - 0.000
+     - 0.000
+   * - topmetal2_5mm
+     - 20
+     - 443.18
+     - 367.94
+     - 
+     - 
+   * - topmetal2_5mm
+     - 40
+     - 443.18
+     - 367.94
+     - 0.000
+     - 0.000
 
 Every net stops at N = 40, the first doubling, far inside the limit. A run that stops short of the limit after five doublings fails, naming the net and its last change.
 
 4. Total R and C
 ================
 
-The totals of each net at the typical corner are listed below. SPEF R and C are the sums of ``*RES`` and ``*CAP`` as ogwire's reader takes them, OpenSTA's C is the wire capacitance that it holds after reading the file, and the solver's C is its three-mesh value for the net's cross-section times the length. The hand R is RS (1 + TC1 (T - T0)) L / (W + ΔW) with RS 88 mΩ/sq and TC1 3500 ppm/K for Metal2, 11 mΩ/sq and 3800 ppm/K for TopMetal2, and T0 = 300 K. The hand C is ε0 [a (w/h) + b + c (w/h)^0.25 + d (t/h)^0.5] L with the committed coefficients.
+The totals of each net at the typical corner are listed below. SPEF R and C are the sums of ``*RES`` and ``*CAP`` as ogwire's reader takes them, OpenSTA's C is the wire capacitance that it holds after reading the file, and the solver's C is its three-mesh value for the net's cross-section times the length. The hand R is RS (1 + TC1 (T - T0)) L / (W + ΔW) with RS 88 mΩ/sq and TC1 3500 ppm/K for Metal2, 11 mΩ/sq and 3800 ppm/K for TopMetal2, and T0 = 300 K. The hand C is ε0 [a (w/h) + b + c (w/h)^0.25 + d (t/h)^0.5] L with the committed coefficients. The hand values were worked out from these inputs apart from ogwire's code, and ``test_metal2_2mm_typical_against_hand`` and ``test_metal2_4mm_resistance_by_hand`` hold the Metal2 ones.
 
-TOTALS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 20 11 11 11 12 12 12 11
+
+   * - Net
+     - SPEF R (Ω)
+     - Hand R (Ω)
+     - SPEF C (fF)
+     - OpenSTA C (fF)
+     - Solver C (fF)
+     - Hand C (fF)
+     - C error %
+   * - metal2_2mm
+     - 950.33
+     - 950.33
+     - 144.706
+     - 144.706
+     - 145.252
+     - 144.706
+     - -0.376
+   * - metal2_4mm
+     - 1900.66
+     - 1900.66
+     - 289.412
+     - 289.412
+     - 290.505
+     - 289.412
+     - -0.376
+   * - topmetal2_1mm
+     - 1.1078
+     - 1.1078
+     - 98.372
+     - 98.372
+     - 98.165
+     - 98.372
+     - +0.211
+   * - topmetal2_5mm
+     - 5.5389
+     - 5.5389
+     - 491.860
+     - 491.860
+     - 490.825
+     - 491.860
+     - +0.211
 
 At 125 °C the 4 mm Metal2 net is 2570.2 Ω and at -40 °C 1465.4 Ω, each in its own corner's file.
 
 5. Checks
 =========
 
-The outputs bench of signoff writes every file afresh at the section counts of ``sections.json`` and reads it back. Its rows, in ``signoff/spef.limits.toml``, are listed below with the figures of the same run.
+The outputs bench of signoff writes every file afresh at the section counts of ``sections.json`` and reads it back. Its rows, in ``signoff/spef.limits.toml``, are listed below with the figures of the clean-clone run of ``.ci/run`` at commit 080dcc5, which ended in SIGNOFF PASS.
 
-ROWS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 44
+
+   * - Row
+     - Bound
+     - Figure
+     - What it holds
+   * - ``spef_c_worst_pct``
+     - 5%
+     - 0.376%
+     - worst C that OpenSTA reads from a file against the solver, over nets and corners (an accuracy gate)
+   * - ``spef_richardson_max_pct``
+     - 0.3%
+     - 0.070%
+     - worst Richardson estimate of the nets' cross-section solves
+   * - ``spef_r_worst_pct``
+     - 0.1%
+     - 1.2e-5%
+     - worst R that OpenSTA's Elmore delay implies against the model at the file's corner temperature
+   * - ``spef_sta_messages``
+     - 0
+     - 0
+     - warning and error lines of OpenSTA over all twelve reads
+   * - ``spef_nets_written``
+     - 4
+     - 4
+     - nets written, each also with a coverage row ``spef_written_NET``
 
 Tests hold the rest, each named here once.
 
@@ -109,9 +236,9 @@ Tests hold the rest, each named here once.
 6. Planted faults
 =================
 
-The fault ``tests/faults/spef_units_ff_pf.patch`` writes each capacitance in pF under ``*C_UNIT 1 FF``. OpenSTA then holds every net's C a thousand times low, and the row ``spef_c_worst_pct`` reads 99.9% and fails.
+The fault ``tests/faults/spef_units_ff_pf.patch`` writes each capacitance in pF under ``*C_UNIT 1 FF``. OpenSTA then holds every net's C a thousand times low, and in the same clean-clone run the row ``spef_c_worst_pct`` read 99.90% and failed, as signoff's fault check requires.
 
-The exchange of w and t in the model evaluation, the fault of ``tests/faults/width_thickness_exchanged.patch``, was also run against this row. The exchange changes the solver's capacitance of the 10 µm by 3 µm TopMetal2 cross-section by -9.1% in a homogeneous dielectric, but in the model it only swaps the arguments of the width and thickness terms, and it moves the TopMetal2 nets' model C by -3.1%, from +0.21% to -2.89% against the solver. The Metal2 nets move from -0.38% to +2.20%. The worst net then reads 2.89%, inside the 5% bound, so this row does not catch the exchange. Its gate is the held-out worst error, where the exchange reads 75.48% (``doc/models.rst``).
+The exchange of w and t in the model evaluation, the fault of ``tests/faults/width_thickness_exchanged.patch``, was also run against this row, by the outputs bench's SPEF part on a patched copy at commit 080dcc5. The exchange changes the solver's capacitance of the 10 µm by 3 µm TopMetal2 cross-section by -9.1% in a homogeneous dielectric, but in the model it only swaps the arguments of the width and thickness terms, and it moves the TopMetal2 nets' model C by -3.1%, from +0.21% to -2.89% against the solver. The Metal2 nets move from -0.38% to +2.20%. The worst net then reads 2.89%, inside the 5% bound, so this row does not catch the exchange. Its gate is the held-out worst error, where the exchange reads 75.48% (``doc/models.rst``).
 
 7. Limits
 =========

@@ -1,0 +1,63 @@
+# Sample-net SPEF
+
+Made by `python -m ogwire write --report runs/spef.md` at commit 3bf7f58a39f6. Generated file; rerun the command to renew it.
+
+## 1. Nets
+
+The sample nets are those of `decks/nets.toml`.
+
+| Net | Layer | Drawn width (µm) | W + dW (µm) | Length (µm) | Driver | Receiver |
+|---|---|---|---|---|---|---|
+| metal2_2mm | Metal2 | 0.2 | 0.184 | 2000 | sg13g2_buf_4/X | sg13g2_buf_1/A |
+| metal2_4mm | Metal2 | 0.2 | 0.184 | 4000 | sg13g2_buf_4/X | sg13g2_buf_1/A |
+| topmetal2_1mm | TopMetal2 | 10 | 9.86 | 1000 | sg13g2_buf_4/X | sg13g2_buf_1/A |
+| topmetal2_5mm | TopMetal2 | 10 | 9.86 | 5000 | sg13g2_buf_4/X | sg13g2_buf_1/A |
+
+## 2. Ladder sections
+
+Each net's ladder was simulated in ngspice at the typ corner, driven by its driver cell from a ramp of 0.0966 ns (20% to 80%) into its receiver cell, first with 20 sections and then with twice as many until both edges' far-end delays moved less than 0.2%. The delay runs from input 50% to far end 50%, by input edge.
+
+| Net | Sections | Far rise (ps) | Far fall (ps) | Rise change % | Fall change % | Reached |
+|---|---|---|---|---|---|---|
+| metal2_2mm | 20 | 240.63 | 211.48 |  |  | no |
+| metal2_2mm | 40 | 240.62 | 211.47 | 0.006 | 0.007 | yes |
+| metal2_4mm | 20 | 460.47 | 404.84 |  |  | no |
+| metal2_4mm | 40 | 460.42 | 404.77 | 0.012 | 0.015 | yes |
+| topmetal2_1mm | 20 | 170.85 | 150.76 |  |  | no |
+| topmetal2_1mm | 40 | 170.85 | 150.76 | 0.000 | 0.000 | yes |
+| topmetal2_5mm | 20 | 443.18 | 367.94 |  |  | no |
+| topmetal2_5mm | 40 | 443.18 | 367.94 | 0.000 | 0.000 | yes |
+
+## 3. Total R and C
+
+Each file was read back twice, by ogwire's own SPEF reader and by OpenSTA with the corner's Liberty and the two-cell netlist. OpenSTA's R is the one that its Elmore delay from driver to receiver implies, R (C/2 + Cpin), which holds for any number of equal sections. The solver's C is its capacitance per length for the net's cross-section, on three meshes, times the length. The error is OpenSTA's wire C against it.
+
+| Net | Corner | Sections | Model R (Ω) | SPEF R (Ω) | OpenSTA R (Ω) | SPEF C (fF) | OpenSTA C (fF) | Solver C (fF) | C error % | OpenSTA messages |
+|---|---|---|---|---|---|---|---|---|---|---|
+| metal2_2mm | typ | 40 | 950.3283 | 950.3283 | 950.3282 | 144.706 | 144.706 | 145.252 | -0.376 | 0 |
+| metal2_2mm | slow | 40 | 1285.1109 | 1285.1109 | 1285.1109 | 144.706 | 144.706 | 145.252 | -0.376 | 0 |
+| metal2_2mm | fast | 40 | 732.7196 | 732.7196 | 732.7196 | 144.706 | 144.706 | 145.252 | -0.376 | 0 |
+| metal2_4mm | typ | 40 | 1900.6565 | 1900.6565 | 1900.6565 | 289.412 | 289.412 | 290.505 | -0.376 | 0 |
+| metal2_4mm | slow | 40 | 2570.2217 | 2570.2217 | 2570.2219 | 289.412 | 289.412 | 290.505 | -0.376 | 0 |
+| metal2_4mm | fast | 40 | 1465.4391 | 1465.4391 | 1465.4391 | 289.412 | 289.412 | 290.505 | -0.376 | 0 |
+| topmetal2_1mm | typ | 40 | 1.1078 | 1.1078 | 1.1078 | 98.372 | 98.372 | 98.165 | +0.211 | 0 |
+| topmetal2_1mm | slow | 40 | 1.5317 | 1.5317 | 1.5317 | 98.372 | 98.372 | 98.165 | +0.211 | 0 |
+| topmetal2_1mm | fast | 40 | 0.8322 | 0.8322 | 0.8322 | 98.372 | 98.372 | 98.165 | +0.211 | 0 |
+| topmetal2_5mm | typ | 40 | 5.5389 | 5.5389 | 5.5389 | 491.860 | 491.860 | 490.825 | +0.211 | 0 |
+| topmetal2_5mm | slow | 40 | 7.6586 | 7.6586 | 7.6586 | 491.860 | 491.860 | 490.825 | +0.211 | 0 |
+| topmetal2_5mm | fast | 40 | 4.1611 | 4.1611 | 4.1611 | 491.860 | 491.860 | 490.825 | +0.211 | 0 |
+
+## 4. OpenSTA output
+
+OpenSTA's output for metal2_2mm at the typ corner, as `sta/read_spef.tcl` prints it, is below.
+
+```
+capacitance_unit 1pF
+time_unit 1ns
+capacitance metal2_2mm wire 1.447059167e-01 total 1.471564033e-01
+elmore metal2_2mm 7.108782514e-02
+```
+
+## 5. Run
+
+The sample-net part of the run (section counts, SPEF files, readback and solves) took 7.1 s.
