@@ -97,6 +97,8 @@ def run_write(args):
     sample_nets = nets.read_nets()
     corners = nets.read_corners()
     written, left = sample.written_nets(models, listing, sample_nets)
+    for stale in sample.clear(sample.FOLDER):
+        print(f"removed {stale}")
     for net in left:
         print(f"left out {net.name}: {net.layer} is not written")
     if not written:

@@ -306,12 +306,16 @@ def test_write_leaves_out_nets_whose_layer_is_not_written(tmp_path, monkeypatch,
         assert old in listing
         listing = listing.replace(old, new)
     (tmp_path / "models" / "layers.toml").write_text(listing, encoding="utf-8")
+    (tmp_path / "build" / "spef").mkdir()
+    (tmp_path / "build" / "spef" / "metal2_2mm_typ.spef").write_text("*SPEF\n", encoding="utf-8")
+    (tmp_path / "build" / "spef" / "metal2_2mm.v").write_text("module metal2_2mm;\n", encoding="utf-8")
     monkeypatch.chdir(tmp_path)
 
     assert cli.main(["write"]) == 0
     out = capsys.readouterr().out
+    assert "removed build/spef/metal2_2mm.v" in out and "removed build/spef/metal2_2mm_typ.spef" in out
     for net, layer in (("metal2_2mm", "Metal2"), ("metal2_4mm", "Metal2"), ("topmetal2_1mm", "TopMetal2"),
                        ("topmetal2_5mm", "TopMetal2")):
         assert f"left out {net}: {layer} is not written" in out
     assert "no sample net is on a written layer; no SPEF written" in out
-    assert not (tmp_path / "build" / "spef").exists()
+    assert list((tmp_path / "build" / "spef").iterdir()) == []

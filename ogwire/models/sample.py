@@ -86,6 +86,14 @@ def ladders(models: dict, written: list, corners: list, sections: dict) -> list:
     return [nets.ladder(models, net, corner, sections[net.name]) for net in written for corner in corners]
 
 
+def clear(folder) -> list[Path]:
+    """Remove the SPEF files and netlists of an earlier write, so that a net left out leaves none behind."""
+    removed = sorted([*Path(folder).glob("*.spef"), *Path(folder).glob("*.v")])
+    for path in removed:
+        path.unlink()
+    return removed
+
+
 def spef_path(folder, ladder) -> Path:
     return Path(folder) / f"{ladder.net.name}_{ladder.corner.name}.spef"
 
