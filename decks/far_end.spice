@@ -3,9 +3,8 @@
 * Far-end delay of one net between driver and receiver cells
 * ---------------------------------------------------------------------------
 * Net $net at corner $corner, input slew $slew_ns ns, $sections sections
-.lib cornerMOSlv.lib $mos
-.include sg13g2_stdcell.spice
-.temp $temperature
+$models
+$cells
 
 $ladder
 

@@ -135,6 +135,49 @@ def run_write(args):
     return 0
 
 
+def run_time(args):
+    import time
+
+    from ogwire import timing_report
+    from ogwire.kit import stack
+    from ogwire.models import model, sample, write
+    from ogwire.timing import nets, timed
+
+    start = time.perf_counter()
+    models = model.load_models(write.MODELS)
+    listing = write.read_listing()
+    sample_nets = nets.read_nets()
+    corners = nets.read_corners()
+    chosen = [nets.corner(corners, name) for name in args.corner] if args.corner else corners
+    written, left = sample.written_nets(models, listing, sample_nets)
+    for net in left:
+        print(f"left out {net.name}: {net.layer} is not written")
+    if not written:
+        raise timed.TimedError("no sample net is on a written layer; nothing to time")
+
+    solved = nets.solver_capacitance(stack.load_stack(BUILD / "stack.json"), models, written, args.workers,
+                                     runs=BUILD / "timing" / "solver")
+    solver_c = {net.name: solved[net.name].c * net.length for net in written}
+    timings, seconds = {}, {}
+    for corner in chosen:
+        corner_start = time.perf_counter()
+        timings[corner.name] = timed.time_corner(models, written, corner, solver_c, sample.FOLDER,
+                                                 BUILD / "timing" / corner.name, workers=args.workers)
+        seconds[corner.name] = time.perf_counter() - corner_start
+        print(timing_report.corner_lines(corner, timings[corner.name]))
+    if not args.report:
+        return 0
+
+    arguments = ["time", *(f"--corner={name}" for name in args.corner or ()), "--report", args.report]
+    header = (f"# Timed sample nets\n\nMade by `{command_line('ogwire', arguments)}` at commit {commit()}. "
+              "Generated file; rerun the command to renew it.")
+    report = timing_report.format_report(header, written, left, chosen, timings, seconds,
+                                         time.perf_counter() - start)
+    Path(args.report).write_text(report, encoding="utf-8")
+    print(f"wrote {args.report}")
+    return 0
+
+
 def run_all(args):
     args.report = None
     args.seed, args.count, args.workers = None, None, None
@@ -253,6 +296,13 @@ def parser():
                                                     "(default: the CPUs this process may use)")
     p.add_argument("--report", help="write the sample-net report to this file (for runs/)")
     p.set_defaults(run=run_write)
+
+    p = sub.add_parser("time", help="time the sample nets in ngspice and OpenSTA at each corner")
+    p.add_argument("--corner", action="append", help="a corner of decks/corners.toml (default: every one)")
+    p.add_argument("--workers", type=_workers, help="ngspice and solver processes, at least 1 "
+                                                    "(default: the CPUs this process may use)")
+    p.add_argument("--report", help="write the timing report to this file (for runs/)")
+    p.set_defaults(run=run_time)
 
     p = sub.add_parser("all", help="run every built stage")
     p.set_defaults(run=run_all)

@@ -230,7 +230,7 @@ def _stub(monkeypatch, table):
     """far_end_delays from table: sections to (far rise, far fall) in ps; records the run folders."""
     folders = []
 
-    def delays(wire, slew_ns, folder):
+    def delays(wire, slew_ns, folder, devices=None):
         folders.append(Path(folder))
         rise, fall = table[wire.sections]
         return ladder.Delays(rise * 1e-12, fall * 1e-12, 100e-12, 90e-12)

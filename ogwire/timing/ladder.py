@@ -18,7 +18,9 @@ from ogwire.units import UM
 
 LADDER   = nets.DECKS / "ladder.spice"
 FAR_END  = nets.DECKS / "far_end.spice"
+LUMPED   = nets.DECKS / "lumped.spice"
 STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MOS_LIBRARY = "cornerMOSlv.lib"
 
 START     = 20       # sections of the first run
 LIMIT     = 0.002    # change of either edge's far-end delay that stops the doubling
@@ -31,7 +33,8 @@ SETTLED        = 0.01    # of vdd, from a rail, at the close of each edge
 
 POWER = {"VDD": "vdd", "VSS": "0"}
 
-MEASUREMENTS = ("far_rise", "far_fall", "near_rise", "near_fall", "far_end_rise", "far_end_fall")
+MEASUREMENTS        = ("far_rise", "far_fall", "near_rise", "near_fall", "far_end_rise", "far_end_fall")
+LUMPED_MEASUREMENTS = ("near_rise", "near_fall", "near_end_rise", "near_end_fall")
 
 _BANNER = re.compile(r"\A\* -{20,}\n\* \S+\n\*[^\n]*\n\* -{20,}\n")
 _PARAM  = re.compile(r"^\.param\s+(.*)$", re.I)
@@ -56,6 +59,12 @@ class Delays:
 
 
 @dataclass(frozen=True)
+class Devices:
+    models: str    # deck lines for the corner's device models and temperature
+    cells:  str    # deck lines that define the driver and receiver subcircuits
+
+
+@dataclass(frozen=True)
 class Step:
     sections:    int
     far_rise:    float          # s
@@ -71,6 +80,7 @@ class Convergence:
     slew_ns:  float
     sections: int      # the finer of the last pair
     steps:    tuple    # Step per run, coarsest first
+    delays:   Delays   # of the run at sections
 
 
 # --- Templates --------------------------------------------------------------
@@ -209,6 +219,47 @@ def _netlist(path: Path) -> str:
     return path.read_text(encoding="utf-8").replace("\n+", " ")
 
 
+def subcircuit(cell: str) -> str:
+    """The cell's subcircuit text in the kit's standard-cell netlist."""
+    try:
+        path = kit_file(STDCELLS)
+    except StackError as reason:
+        raise LadderError(str(reason)) from None
+    text = _netlist(path)
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s[^\n]*\n(?:.*\n)*?\.ends\b[^\n]*$", text, re.M | re.I)
+    if not match:
+        raise LadderError(f"{path}: no subcircuit {cell}")
+    return match[0]
+
+
+def _defined(text: str) -> set[str]:
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def kit_devices(corner: nets.Corner) -> Devices:
+    """The corner's MOS section of the kit library and the kit's whole standard-cell netlist."""
+    return Devices(f".lib {MOS_LIBRARY} {corner.mos}\n.temp {corner.temperature:g}",
+                   f".include {Path(STDCELLS).name}")
+
+
+def signoff_devices(header, netlist, provided, added) -> Devices:
+    """signoff's corner header and cell netlist, which must define each cell of
+    provided, with each cell of added that it lacks taken from the kit's
+    standard-cell netlist. The header sets the temperature and every corner
+    library itself."""
+    header, netlist = Path(header), Path(netlist)
+    for path, what in ((header, "corner header"), (netlist, "cell netlist")):
+        if not path.is_file():
+            raise LadderError(f"signoff's {what} {path} is not a file")
+    defined = _defined(netlist.read_text(encoding="utf-8", errors="replace"))
+    absent = [cell for cell in provided if cell.lower() not in defined]
+    if absent:
+        raise LadderError(f"signoff's cell netlist {netlist} does not define {', '.join(absent)}")
+    kit_cells = [subcircuit(cell) for cell in dict.fromkeys(added) if cell.lower() not in defined]
+    return Devices(f".include {header.resolve()}",
+                   "\n".join([f".include {netlist.resolve()}", *kit_cells]))
+
+
 def cell_pins(cell: str) -> list[str]:
     """The cell's pins in the order of its subcircuit in the kit's standard-cell netlist."""
     try:
@@ -233,18 +284,14 @@ def _pins(cell: nets.Cell, input_node, output_node, role):
     return " ".join(nodes[pin] for pin in pins)
 
 
-def timing(ladder: nets.Ladder, slew_ns: float) -> dict:
-    """Ramp, edge starts, time step and stop time (s) for the net at its corner."""
-    net, corner = ladder.net, ladder.corner
+def _liberty(corner: nets.Corner):
     try:
-        path = kit_file(corner.liberty)
+        return kit_file(corner.liberty)
     except StackError as reason:
         raise LadderError(str(reason)) from None
-    drive = liberty.drive_resistance(path, net.driver.cell)
-    receiver = liberty.pin_capacitance(path, net.receiver.cell, net.receiver.input)
-    tau = (drive * (ladder.capacitance + receiver)
-           + ladder.resistance * (ladder.capacitance / 2 + receiver))
 
+
+def _edges(tau: float, slew_ns: float) -> dict:
     ramp = slew_ns * 1e-9 / RAMP_FRACTION
     edge = ramp + EDGE_TAUS * tau
     rise_start = ramp
@@ -254,11 +301,38 @@ def timing(ladder: nets.Ladder, slew_ns: float) -> dict:
             "fall_close": fall_close, "stop": fall_close + ramp, "step": min(ramp, tau) / STEPS_PER_EDGE}
 
 
-def far_end_deck(ladder: nets.Ladder, slew_ns: float) -> str:
-    """The far-end bench deck of the ladder's net at its corner and one input slew."""
+def timing(ladder: nets.Ladder, slew_ns: float) -> dict:
+    """Ramp, edge starts, time step and stop time (s) for the net at its corner."""
+    net = ladder.net
+    path = _liberty(ladder.corner)
+    drive = liberty.drive_resistance(path, net.driver.cell)
+    receiver = liberty.pin_capacitance(path, net.receiver.cell, net.receiver.input)
+    tau = (drive * (ladder.capacitance + receiver)
+           + ladder.resistance * (ladder.capacitance / 2 + receiver))
+    return _edges(tau, slew_ns)
+
+
+def _check_slew(name, slew_ns):
     if isinstance(slew_ns, bool) or not isinstance(slew_ns, (int, float)) or not slew_ns > 0:
-        raise LadderError(f"net {ladder.net.name}: slew {slew_ns!r} ns is not a positive time")
+        raise LadderError(f"net {name}: slew {slew_ns!r} ns is not a positive time")
+
+
+def _ramp(times: dict) -> dict:
+    return {"rise_start": f"{times['rise_start']:.6e}",
+            "rise_end":   f"{times['rise_start'] + times['ramp']:.6e}",
+            "fall_start": f"{times['fall_start']:.6e}",
+            "fall_end":   f"{times['fall_start'] + times['ramp']:.6e}",
+            "fall_close": f"{times['fall_close']:.6e}",
+            "stop":       f"{times['stop']:.6e}",
+            "step":       f"{times['step']:.6e}"}
+
+
+def far_end_deck(ladder: nets.Ladder, slew_ns: float, devices: Devices | None = None) -> str:
+    """The far-end bench deck of the ladder's net at its corner and one input slew,
+    with the kit's corner library and netlist unless devices are given."""
+    _check_slew(ladder.net.name, slew_ns)
     net, corner = ladder.net, ladder.corner
+    devices = devices or kit_devices(corner)
     driver_pins = _pins(net.driver, "in", "near", "driver")
     receiver_pins = _pins(net.receiver, "far", "receiver_out", "receiver")
     times = timing(ladder, slew_ns)
@@ -267,18 +341,12 @@ def far_end_deck(ladder: nets.Ladder, slew_ns: float) -> str:
         "corner":         corner.name,
         "slew_ns":        f"{slew_ns:g}",
         "sections":       str(ladder.sections),
-        "mos":            corner.mos,
-        "temperature":    f"{corner.temperature:g}",
+        "models":         devices.models,
+        "cells":          devices.cells,
         "ladder":         fill(ladder).strip(),
         "vdd":            f"{corner.vdd:g}",
         "half":           f"{corner.vdd / 2:g}",
-        "rise_start":     f"{times['rise_start']:.6e}",
-        "rise_end":       f"{times['rise_start'] + times['ramp']:.6e}",
-        "fall_start":     f"{times['fall_start']:.6e}",
-        "fall_end":       f"{times['fall_start'] + times['ramp']:.6e}",
-        "fall_close":     f"{times['fall_close']:.6e}",
-        "stop":           f"{times['stop']:.6e}",
-        "step":           f"{times['step']:.6e}",
+        **_ramp(times),
         "driver":         net.driver.cell,
         "driver_pins":    driver_pins,
         "receiver":       net.receiver.cell,
@@ -287,26 +355,73 @@ def far_end_deck(ladder: nets.Ladder, slew_ns: float) -> str:
     })
 
 
-def far_end_delays(ladder: nets.Ladder, slew_ns: float, folder, name: str = "far_end") -> Delays:
-    """Far-end and driver-output delays of both input edges from one ngspice run."""
-    deck = Path(folder) / f"{name}.spice"
-    values = ngspice.run(far_end_deck(ladder, slew_ns), folder, name, expected=MEASUREMENTS)
-    vdd = ladder.corner.vdd
-    ends = [values["far_end_rise"], values["far_end_fall"]]
+def _settled(values, keys, vdd, deck, what):
+    ends = [values[key] for key in keys]
     rails = [min(abs(value), abs(vdd - value)) for value in ends]
     if max(rails) > SETTLED * vdd or abs(ends[0] - ends[1]) < vdd / 2:
-        raise LadderError(f"{deck}: far end at {ends[0]:.4g} V and {ends[1]:.4g} V at the close of the edges; "
+        raise LadderError(f"{deck}: {what} at {ends[0]:.4g} V and {ends[1]:.4g} V at the close of the edges; "
                           f"not settled within {SETTLED:.0%} of opposite rails")
-    for key in ("far_rise", "far_fall", "near_rise", "near_fall"):
+
+
+def _positive(values, keys, deck):
+    for key in keys:
         if not values[key] > 0:
             raise LadderError(f"{deck}: {key} = {values[key]:.4g} s is not a positive delay")
+
+
+def far_end_delays(ladder: nets.Ladder, slew_ns: float, folder, name: str = "far_end",
+                   devices: Devices | None = None) -> Delays:
+    """Far-end and driver-output delays of both input edges from one ngspice run."""
+    deck = Path(folder) / f"{name}.spice"
+    values = ngspice.run(far_end_deck(ladder, slew_ns, devices), folder, name, expected=MEASUREMENTS)
+    _settled(values, ("far_end_rise", "far_end_fall"), ladder.corner.vdd, deck, "far end")
+    _positive(values, ("far_rise", "far_fall", "near_rise", "near_fall"), deck)
     return Delays(values["far_rise"], values["far_fall"], values["near_rise"], values["near_fall"])
+
+
+# --- Lumped load ------------------------------------------------------------
+
+def lumped_deck(net: nets.Net, corner: nets.Corner, load: float, slew_ns: float,
+                devices: Devices | None = None) -> str:
+    """The deck of the net's driver into one capacitor of load F, no wire and no receiver."""
+    _check_slew(net.name, slew_ns)
+    if isinstance(load, bool) or not isinstance(load, (int, float)) or not load > 0:
+        raise LadderError(f"net {net.name}: load {load!r} F is not a positive capacitance")
+    devices = devices or kit_devices(corner)
+    drive = liberty.drive_resistance(_liberty(corner), net.driver.cell)
+    times = _edges(drive * load, slew_ns)
+    return _fill(LUMPED, {
+        "net":         net.name,
+        "corner":      corner.name,
+        "slew_ns":     f"{slew_ns:g}",
+        "load_ff":     f"{load / 1e-15:.6g}",
+        "models":      devices.models,
+        "cells":       devices.cells,
+        "vdd":         f"{corner.vdd:g}",
+        "half":        f"{corner.vdd / 2:g}",
+        **_ramp(times),
+        "driver":      net.driver.cell,
+        "driver_pins": _pins(net.driver, "in", "near", "driver"),
+        "load":        f"{load:.9e}",
+    })
+
+
+def lumped_delays(net: nets.Net, corner: nets.Corner, load: float, slew_ns: float, folder,
+                  name: str = "lumped", devices: Devices | None = None) -> tuple[float, float]:
+    """(rise, fall) delay (s) from input 50% to driver output 50% into the lumped load."""
+    deck = Path(folder) / f"{name}.spice"
+    values = ngspice.run(lumped_deck(net, corner, load, slew_ns, devices), folder, name,
+                         expected=LUMPED_MEASUREMENTS)
+    _settled(values, ("near_end_rise", "near_end_fall"), corner.vdd, deck, "driver output")
+    _positive(values, ("near_rise", "near_fall"), deck)
+    return values["near_rise"], values["near_fall"]
 
 
 # --- Convergence ------------------------------------------------------------
 
 def converge(models: dict, net: nets.Net, corner: nets.Corner, slew_ns: float, folder,
-             start: int = START, limit: float = LIMIT, doublings: int = DOUBLINGS) -> Convergence:
+             start: int = START, limit: float = LIMIT, doublings: int = DOUBLINGS,
+             devices: Devices | None = None) -> Convergence:
     """Double the sections from start until both edges' far-end delays move less than limit."""
     for name, value, low in (("start", start, 1), ("doublings", doublings, 1)):
         if isinstance(value, bool) or not isinstance(value, int) or value < low:
@@ -318,7 +433,7 @@ def converge(models: dict, net: nets.Net, corner: nets.Corner, slew_ns: float, f
     sections = start
     for _ in range(doublings + 1):
         run = Path(folder) / f"{net.name}_{corner.name}_N{sections}"
-        delays = far_end_delays(nets.ladder(models, net, corner, sections), slew_ns, run)
+        delays = far_end_delays(nets.ladder(models, net, corner, sections), slew_ns, run, devices=devices)
         if steps:
             before = steps[-1]
             step = Step(sections, delays.far_rise, delays.far_fall,
@@ -327,7 +442,7 @@ def converge(models: dict, net: nets.Net, corner: nets.Corner, slew_ns: float, f
             step = Step(sections, delays.far_rise, delays.far_fall, None, None)
         steps.append(step)
         if step.change_rise is not None and max(step.change_rise, step.change_fall) < limit:
-            return Convergence(net.name, corner.name, slew_ns, sections, tuple(steps))
+            return Convergence(net.name, corner.name, slew_ns, sections, tuple(steps), delays)
         sections *= 2
 
     last = steps[-1]
@@ -337,7 +452,7 @@ def converge(models: dict, net: nets.Net, corner: nets.Corner, slew_ns: float, f
 
 
 def converge_all(models: dict, nets: list, corner: nets.Corner, slew_ns: float, folder,
-                 workers: int | None = None) -> list[Convergence]:
+                 workers: int | None = None, devices: Devices | None = None) -> list[Convergence]:
     """converge() for each net, one process per net, in the order given."""
     chosen = list(nets)
     workers = pool.worker_count(workers, LadderError)
@@ -349,7 +464,7 @@ def converge_all(models: dict, nets: list, corner: nets.Corner, slew_ns: float, 
     context.set_forkserver_preload(["ogwire.timing.ladder"])
     results = []
     with ProcessPoolExecutor(max_workers=min(workers, len(chosen)), mp_context=context) as executor:
-        futures = [executor.submit(converge, models, net, corner, slew_ns, str(folder)) for net in chosen]
+        futures = [executor.submit(converge, models, net, corner, slew_ns, str(folder), devices=devices) for net in chosen]
         for net, future in zip(chosen, futures):
             try:
                 results.append(future.result())

@@ -1,0 +1,236 @@
+# ---------------------------------------------------------------------------
+# ogwire/timing/timed.py
+# Timed sample nets: ngspice paths against OpenSTA
+# ---------------------------------------------------------------------------
+
+import dataclasses
+import math
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from ogwire.field import pool
+from ogwire.kit import StackError, kit_file
+from ogwire.models import sample, spef
+from ogwire.timing import ladder, liberty, nets, opensta
+
+SLEW_POSITIONS = (2, 4)    # entries of the driver's index_1, counted from 1
+EDGES          = ("rise", "fall")
+WIRE_FLOOR     = 40e-12    # s; 5% of it is the 2 ps floor of the wire-model row
+SPEF_TOLERANCE = 1e-3      # relative, SPEF totals against the ladder of the same corner
+
+
+class TimedError(ValueError):
+    """A timed net that cannot give a path delay on both sides."""
+
+
+@dataclass(frozen=True)
+class Simulation:
+    net:         str
+    corner:      str
+    slew_ns:     float
+    convergence: ladder.Convergence    # model ladder, doubled from 20 sections
+    solver:      ladder.Delays         # solver-capacitance ladder at the converged count
+    solver_c:    float                 # F, total
+    load:        float                 # F, wire C and receiver pin, lumped
+    lumped:      tuple                 # (rise, fall) s, driver into the lumped load
+
+
+@dataclass(frozen=True)
+class Timing:
+    net:            str
+    corner:         str
+    slew_ns:        float
+    edge:           str      # at the input, the driver output and the receiver pin alike
+    sections:       int
+    convergence:    float    # last change of this edge's far-end delay, as a fraction
+    ngspice_path:   float    # s, input 50% to receiver pin 50%, model ladder
+    ngspice_net:    float    # s, driver output 50% to receiver pin 50%
+    solver_path:    float    # s, as ngspice_path with the solver's C
+    ngspice_lumped: float    # s, input 50% to driver output 50% into the lumped load
+    sta_path:       float    # s, arrival at the receiver pin
+    sta_net:        float    # s, net arc
+    sta_lumped:     float    # s, cell arc into the lumped load
+    sta_messages:   int      # warning and error lines of both OpenSTA runs at this slew
+
+    @property
+    def path_error(self) -> float:
+        return self.sta_path / self.ngspice_path - 1
+
+    @property
+    def net_error(self) -> float:
+        return self.sta_net / self.ngspice_net - 1
+
+    @property
+    def lumped_error(self) -> float:
+        return self.sta_lumped / self.ngspice_lumped - 1
+
+    @property
+    def wire_model_error(self) -> float:
+        """Model ladder against solver ladder, over the greater of the delay and the floor."""
+        return (self.ngspice_path - self.solver_path) / max(self.solver_path, WIRE_FLOOR)
+
+
+# --- Slews ------------------------------------------------------------------
+
+def slews(corner: nets.Corner, cell: str) -> tuple[float, ...]:
+    """The driver's input slews (ns) of the corner's Liberty at SLEW_POSITIONS."""
+    return tuple(liberty.slews(_liberty(corner), cell, list(SLEW_POSITIONS)))
+
+
+def _liberty(corner):
+    try:
+        return kit_file(corner.liberty)
+    except StackError as reason:
+        raise TimedError(str(reason)) from None
+
+
+def slew_tag(slew_ns: float) -> str:
+    return f"s{slew_ns:g}".replace(".", "p")
+
+
+# --- ngspice ----------------------------------------------------------------
+
+def simulate(models: dict, net: nets.Net, corner: nets.Corner, slew_ns: float, solver_c: float, folder,
+             devices: ladder.Devices | None = None) -> Simulation:
+    """Model ladder to convergence, the solver ladder at that count and the lumped load, at one slew."""
+    run = Path(folder) / f"{net.name}_{corner.name}_{slew_tag(slew_ns)}"
+    convergence = ladder.converge(models, net, corner, slew_ns, run, devices=devices)
+
+    model_ladder = nets.ladder(models, net, corner, convergence.sections)
+    solver_ladder = dataclasses.replace(model_ladder, capacitance=solver_c)
+    solver = ladder.far_end_delays(solver_ladder, slew_ns, run / "solver", devices=devices)
+
+    receiver = liberty.pin_capacitance(_liberty(corner), net.receiver.cell, net.receiver.input)
+    load = model_ladder.capacitance + receiver
+    lumped = ladder.lumped_delays(net, corner, load, slew_ns, run / "lumped", devices=devices)
+    return Simulation(net.name, corner.name, slew_ns, convergence, solver, solver_c, load, lumped)
+
+
+def simulate_all(models: dict, chosen: list, corner: nets.Corner, slews_ns: dict, solver_c: dict, folder,
+                 devices: ladder.Devices | None = None, workers: int | None = None) -> list[Simulation]:
+    """simulate() for each net and each of its slews, one process per pair, nets in the order given.
+
+    slews_ns and solver_c map a net's name to its slews (ns) and its solver total C (F).
+    """
+    workers = pool.worker_count(workers, TimedError)
+    jobs = [(net, slew) for net in chosen for slew in slews_ns[net.name]]
+    if not jobs:
+        raise TimedError("no net to time")
+
+    # Workers come from a fork server, as in the solver's pool
+    context = multiprocessing.get_context("forkserver")
+    context.set_forkserver_preload(["ogwire.timing.timed"])
+    results = []
+    with ProcessPoolExecutor(max_workers=min(workers, len(jobs)), mp_context=context) as executor:
+        futures = [executor.submit(simulate, models, net, corner, slew, solver_c[net.name], str(folder), devices)
+                   for net, slew in jobs]
+        for (net, slew), future in zip(jobs, futures):
+            try:
+                results.append(future.result())
+            except (ValueError, RuntimeError) as reason:
+                raise TimedError(f"net {net.name} at {corner.name}, slew {slew:g} ns: "
+                                 f"{type(reason).__name__}: {reason}") from None
+    return results
+
+
+# --- OpenSTA ----------------------------------------------------------------
+
+def _spef(ladder_at_corner: nets.Ladder, spef_folder) -> Path:
+    """The net's written SPEF at the corner, its totals held to the ladder's."""
+    path = sample.spef_path(spef_folder, ladder_at_corner)
+    written = spef.read_spef(path, ladder_at_corner.corner)
+    for what, value, expected in (("R", written.resistance, ladder_at_corner.resistance),
+                                  ("C", written.total_capacitance, ladder_at_corner.capacitance)):
+        if not abs(value / expected - 1) <= SPEF_TOLERANCE:
+            raise TimedError(f"{path}: total {what} {value:.6g} against {expected:.6g} of the layer model at "
+                             f"{ladder_at_corner.corner.name}; run ogwire write to renew the SPEF")
+    return path
+
+
+def _sta_net(timing) -> dict:
+    """Edge to (path arrival, net arc) in s."""
+    return {edge: (getattr(timing, edge).arrival, getattr(timing, edge).net_delay) for edge in EDGES}
+
+
+def _sta_lumped(timing) -> dict:
+    """Edge to the cell arc (s) into the lumped load."""
+    return {edge: getattr(timing, edge).cell_delay for edge in EDGES}
+
+
+def time_simulation(models: dict, net: nets.Net, corner: nets.Corner, simulation: Simulation, spef_folder,
+                    folder) -> list[Timing]:
+    """OpenSTA's path, net arc and lumped cell arc beside the simulation's, one Timing per edge."""
+    run = Path(folder) / f"{net.name}_{corner.name}_{slew_tag(simulation.slew_ns)}"
+    library = _liberty(corner)
+    spef_path = _spef(nets.ladder(models, net, corner, simulation.convergence.sections), spef_folder)
+    verilog = sample.verilog_path(spef_folder, net)
+    net_timing = opensta.time_net(spef_path, verilog, library, simulation.slew_ns, corner, run / "sta")
+    lumped_verilog = spef.write_lumped_verilog(net, run / "sta_lumped")
+    lumped_timing = opensta.time_lumped(lumped_verilog, library, simulation.load, simulation.slew_ns,
+                                        run / "sta_lumped")
+    sta_net, sta_lumped = _sta_net(net_timing), _sta_lumped(lumped_timing)
+    messages = len(net_timing.messages) + len(lumped_timing.messages)
+
+    steps = simulation.convergence.steps
+    delays = simulation.convergence.delays
+    timings = []
+    for index, edge in enumerate(EDGES):
+        path = getattr(delays, f"far_{edge}")
+        timings.append(Timing(
+            net.name, corner.name, simulation.slew_ns, edge, simulation.convergence.sections,
+            getattr(steps[-1], f"change_{edge}"),
+            path, path - getattr(delays, f"near_{edge}"), getattr(simulation.solver, f"far_{edge}"),
+            simulation.lumped[index], *sta_net[edge], sta_lumped[edge], messages))
+    return timings
+
+
+# --- Corner -----------------------------------------------------------------
+
+def time_corner(models: dict, chosen: list, corner: nets.Corner, solver_c: dict, spef_folder, folder,
+                devices: ladder.Devices | None = None, workers: int | None = None) -> list[Timing]:
+    """Every chosen net at both slews of its driver and both edges, ngspice and OpenSTA."""
+    if not chosen:
+        raise TimedError(f"no net to time at {corner.name}")
+    slews_ns = {net.name: slews(corner, net.driver.cell) for net in chosen}
+    simulations = simulate_all(models, chosen, corner, slews_ns, solver_c, folder, devices, workers)
+    by_name = {net.name: net for net in chosen}
+    timings = []
+    for simulation in simulations:
+        timings += time_simulation(models, by_name[simulation.net], corner, simulation, spef_folder, folder)
+    return timings
+
+
+# --- Figures ----------------------------------------------------------------
+
+def worst(timings: list, error) -> tuple[Timing, float]:
+    """The timing with the greatest |error(timing)|, and that error; the first of equals."""
+    if not timings:
+        raise TimedError("no timing to take the worst of")
+    chosen, value = None, None
+    for timing in timings:
+        error_value = error(timing)
+        if not math.isfinite(error_value):
+            raise TimedError(f"{timing.net} {timing.corner} {timing.slew_ns:g} ns {timing.edge}: "
+                             f"error {error_value!r} is not a number")
+        if value is None or abs(error_value) > abs(value):
+            chosen, value = timing, error_value
+    return chosen, value
+
+
+def figures(timings: list, sample_nets: list) -> dict:
+    """Bench figures of one corner: worst errors in %, convergence, and the nets timed."""
+    values = {}
+    if timings:
+        values["path_error_worst_pct"]         = 100 * abs(worst(timings, lambda t: t.path_error)[1])
+        values["wire_model_worst_pct"]         = 100 * abs(worst(timings, lambda t: t.wire_model_error)[1])
+        values["ladder_convergence_worst_pct"] = 100 * abs(worst(timings, lambda t: t.convergence)[1])
+        values["net_arc_error_worst_pct"]      = 100 * abs(worst(timings, lambda t: t.net_error)[1])
+        values["lumped_error_worst_pct"]       = 100 * abs(worst(timings, lambda t: t.lumped_error)[1])
+        values["sta_messages"]                 = max(timing.sta_messages for timing in timings)
+    timed = {timing.net for timing in timings}
+    values["timed_nets"] = len(timed)
+    for net in sample_nets:
+        values[f"timed_{net.name}"] = int(net.name in timed)
+    return values

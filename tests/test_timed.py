@@ -1,0 +1,287 @@
+# ---------------------------------------------------------------------------
+# tests/test_timed.py
+# Timed nets: lumped deck, hand delay, figures, bench corner
+# ---------------------------------------------------------------------------
+
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from ogwire.bench import timed as timed_bench
+from ogwire.kit import kit_file
+from ogwire.models import sample, spef
+from ogwire.timing import ladder, liberty, nets, ngspice, timed
+
+SIGNOFF = Path(__file__).parent / "fixtures" / "signoff"
+HEADER  = SIGNOFF / "header_slow.spice"
+CELLS   = SIGNOFF / "cells_sg13g2_buf_4.spice"
+SLOWER  = 0.3294    # ns, fourth of the typical Liberty's index_1 for sg13g2_buf_4
+
+
+# --- Slews ------------------------------------------------------------------
+
+def test_slews_are_the_second_and_fourth_index(typ):
+    assert timed.slews(typ, "sg13g2_buf_4") == (0.0966, SLOWER)
+
+
+def test_slew_tag_names_a_folder():
+    assert timed.slew_tag(0.0966) == "s0p0966"
+    assert timed.slew_tag(SLOWER) == "s0p3294"
+
+
+# --- Lumped deck ------------------------------------------------------------
+
+def test_lumped_deck_lines(sample_nets, typ):
+    deck = ladder.lumped_deck(sample_nets["metal2_2mm"], typ, 146.97e-15, SLOWER)
+    lines = deck.splitlines()
+    assert lines[0] == "* Driver sg13g2_buf_4 of net metal2_2mm at corner typ, input slew 0.3294 ns, load 146.97 fF"
+    for line in (".lib cornerMOSlv.lib mos_tt", ".temp 25", ".include sg13g2_stdcell.spice",
+                 "Xdriver near in vdd 0 sg13g2_buf_4", "Cload   near 0 1.469700000e-13", "set num_threads=1"):
+        assert line in lines
+    assert tuple(re.findall(r"^meas tran (\w+) ", deck, re.M)) == ladder.LUMPED_MEASUREMENTS
+    assert "Xreceiver" not in deck and "$" not in deck
+
+
+@pytest.mark.parametrize("load", [0, -1e-15, math.nan, True])
+def test_lumped_deck_refuses_a_bad_load(sample_nets, typ, load):
+    with pytest.raises(ladder.LadderError, match="is not a positive capacitance"):
+        ladder.lumped_deck(sample_nets["metal2_2mm"], typ, load, SLOWER)
+
+
+def test_lumped_output_must_settle(tmp_path, monkeypatch, sample_nets, typ):
+    values = {"near_rise": 2.8e-10, "near_fall": 2.4e-10, "near_end_rise": 1.1879, "near_end_fall": 0.0}
+    monkeypatch.setattr(ngspice, "run", lambda *arguments, **keywords: dict(values))
+    with pytest.raises(ladder.LadderError, match="driver output at 1.188 V and 0 V"):
+        ladder.lumped_delays(sample_nets["metal2_2mm"], typ, 147e-15, SLOWER, tmp_path)
+    values["near_end_rise"] = 1.1881
+    assert ladder.lumped_delays(sample_nets["metal2_2mm"], typ, 147e-15, SLOWER, tmp_path) == (2.8e-10, 2.4e-10)
+
+
+def test_lumped_run_with_a_failed_measurement_fails(tmp_path, monkeypatch, sample_nets, typ):
+    log = ("near_rise           =  2.828356e-10 targ=  4.474419e-10 trig=  1.645000e-10\n"
+           "meas tran near_fall trig v(in) val=0.6 td=1e-9 cross=1 targ v(near) val=0.6 td=1e-9 cross=1 failed!\n")
+
+    def run(deck_text, folder, name, timeout_s=ngspice.TIMEOUT, *, expected):
+        deck = Path(folder) / f"{name}.spice"
+        return ngspice.parse(log, expected, deck, Path(folder) / f"{name}.log")
+
+    monkeypatch.setattr(ngspice, "run", run)
+    with pytest.raises(ngspice.NgspiceError, match="measurement near_fall failed"):
+        ladder.lumped_delays(sample_nets["metal2_2mm"], typ, 147e-15, SLOWER, tmp_path)
+
+
+def test_lumped_run_without_a_measurement_fails(tmp_path, monkeypatch, sample_nets, typ):
+    log = "near_rise           =  2.828356e-10 targ=  4.474419e-10 trig=  1.645000e-10\n"
+
+    def run(deck_text, folder, name, timeout_s=ngspice.TIMEOUT, *, expected):
+        return ngspice.parse(log, expected, Path(folder) / f"{name}.spice", Path(folder) / f"{name}.log")
+
+    monkeypatch.setattr(ngspice, "run", run)
+    with pytest.raises(ngspice.NgspiceError, match="no measurement near_fall, near_end_rise, near_end_fall"):
+        ladder.lumped_delays(sample_nets["metal2_2mm"], typ, 147e-15, SLOWER, tmp_path)
+
+
+# --- Hand calculation -------------------------------------------------------
+
+def test_path_delay_against_hand_calculation(tmp_path, models, sample_nets, typ):
+    """t0 + 0.69 Rdrv (Cw + Cin) + 0.38 Rw Cw + 0.69 Rw Cin against the ngspice path,
+    2 mm Metal2, typical corner, slower slew, each edge from its own lumped runs."""
+    net = sample_nets["metal2_2mm"]
+    wire = nets.ladder(models, net, typ, 40)
+    c_in = liberty.pin_capacitance(kit_file(typ.liberty), "sg13g2_buf_1", "A")
+    once = ladder.lumped_delays(net, typ, wire.capacitance, SLOWER, tmp_path / "once")
+    twice = ladder.lumped_delays(net, typ, 2 * wire.capacitance, SLOWER, tmp_path / "twice")
+    path = ladder.far_end_delays(wire, SLOWER, tmp_path / "path")
+
+    hand = {}
+    for index, edge in enumerate(timed.EDGES):
+        drive = (twice[index] - once[index]) / (0.69 * wire.capacitance)
+        intrinsic = once[index] - 0.69 * drive * wire.capacitance
+        hand[edge] = (intrinsic + 0.69 * drive * (wire.capacitance + c_in)
+                      + 0.38 * wire.resistance * wire.capacitance + 0.69 * wire.resistance * c_in)
+
+        # Drive resistance of the same order as the Liberty's slope, 1 kΩ rising and 0.8 kΩ falling
+        assert 600 < drive < 1400
+    simulated = {"rise": path.far_rise, "fall": path.far_fall}
+    for edge in timed.EDGES:
+        assert abs(hand[edge] / simulated[edge] - 1) < 0.15
+
+    # Rising is the slower edge by about 40 ps in both; a swapped edge turns the sign
+    assert 0.5 < (hand["rise"] - hand["fall"]) / (simulated["rise"] - simulated["fall"]) < 2
+
+
+# --- Timing figures ---------------------------------------------------------
+
+def _timing(**values):
+    base = dict(net="metal2_2mm", corner="typ", slew_ns=SLOWER, edge="rise", sections=40, convergence=0.0001,
+                ngspice_path=300e-12, ngspice_net=80e-12, solver_path=300e-12, ngspice_lumped=250e-12,
+                sta_path=330e-12, sta_net=88e-12, sta_lumped=275e-12, sta_messages=0)
+    base.update(values)
+    return timed.Timing(**base)
+
+
+def test_errors_by_hand():
+    timing = _timing(solver_path=298e-12)
+    assert timing.path_error == pytest.approx(0.10)
+    assert timing.net_error == pytest.approx(0.10)
+    assert timing.lumped_error == pytest.approx(0.10)
+    assert timing.wire_model_error == pytest.approx(2 / 298)
+    # A faster OpenSTA reads negative
+    assert _timing(sta_path=270e-12).path_error == pytest.approx(-0.10)
+
+
+@pytest.mark.parametrize("solver, model, within", [
+    (30e-12, 31.99e-12, True),      # 1.99 ps under the 40 ps floor is 4.975%
+    (30e-12, 32.01e-12, False),     # 2.01 ps is 5.025%
+    (100e-12, 104.99e-12, True),    # above the floor, 4.99%
+    (100e-12, 105.01e-12, False),   # 5.01%
+    (100e-12, 94.99e-12, False),    # faster, 5.01%
+])
+def test_wire_model_row_is_five_percent_or_two_ps(solver, model, within):
+    error = _timing(ngspice_path=model, solver_path=solver).wire_model_error
+    assert (abs(100 * error) <= 5) is within
+
+
+def test_worst_in_both_orders():
+    small, large = _timing(sta_path=310e-12), _timing(net="metal2_4mm", sta_path=270e-12)
+    for order in ([small, large], [large, small]):
+        timing, value = timed.worst(order, lambda item: item.path_error)
+        assert timing is large
+        assert value == pytest.approx(-0.10)
+
+
+def test_worst_refuses_nothing_and_nan():
+    with pytest.raises(timed.TimedError, match="no timing"):
+        timed.worst([], lambda item: item.path_error)
+    with pytest.raises(timed.TimedError, match="is not a number"):
+        timed.worst([_timing(), _timing(sta_path=math.nan)], lambda item: item.path_error)
+
+
+def test_figures_take_the_worst_of_each(sample_nets):
+    timings = [_timing(), _timing(net="metal2_4mm", edge="fall", sta_net=60e-12, convergence=0.0019,
+                                  sta_messages=1),
+               _timing(net="topmetal2_1mm", solver_path=290e-12, sta_lumped=240e-12)]
+    values = timed.figures(timings, list(sample_nets.values()))
+    assert values["path_error_worst_pct"] == pytest.approx(10)
+    assert values["net_arc_error_worst_pct"] == pytest.approx(25)
+    assert values["lumped_error_worst_pct"] == pytest.approx(10)
+    assert values["wire_model_worst_pct"] == pytest.approx(100 * 10 / 290)
+    assert values["ladder_convergence_worst_pct"] == pytest.approx(0.19)
+    assert values["sta_messages"] == 1
+    assert values["timed_nets"] == 3
+    assert [values[f"timed_{name}"] for name in sample_nets] == [1, 1, 1, 0]
+
+
+def test_figures_without_timings_keep_the_coverage_rows(sample_nets):
+    values = timed.figures([], list(sample_nets.values()))
+    assert values == {"timed_nets": 0, **{f"timed_{name}": 0 for name in sample_nets}}
+
+
+# --- SPEF of the corner -----------------------------------------------------
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory, models, sample_nets, corners):
+    folder = tmp_path_factory.mktemp("spef")
+    spef.write([nets.ladder(models, sample_nets["metal2_2mm"], corner, 40) for corner in corners.values()],
+               folder, "Written by tests/test_timed.py.")
+    return folder
+
+
+def test_spef_of_the_corner_is_taken(written, models, sample_nets, corners):
+    wire = nets.ladder(models, sample_nets["metal2_2mm"], corners["slow"], 40)
+    assert timed._spef(wire, written) == sample.spef_path(written, wire)
+
+
+def test_spef_of_another_corner_fails(tmp_path, written, models, sample_nets, corners):
+    typical = sample.spef_path(written, nets.ladder(models, sample_nets["metal2_2mm"], corners["typ"], 40))
+    wire = nets.ladder(models, sample_nets["metal2_2mm"], corners["slow"], 40)
+    (tmp_path / sample.spef_path(tmp_path, wire).name).write_text(typical.read_text(encoding="utf-8"),
+                                                                  encoding="utf-8")
+    with pytest.raises(spef.SpefError, match="corner"):
+        timed._spef(wire, tmp_path)
+
+
+def test_stale_spef_fails(written, models, sample_nets, corners):
+    wire = nets.ladder(models, sample_nets["metal2_2mm"], corners["typ"], 40)
+    stale = dataclasses.replace(wire, capacitance=wire.capacitance * 1.0011)
+    with pytest.raises(timed.TimedError, match="run ogwire write"):
+        timed._spef(stale, written)
+    assert timed._spef(dataclasses.replace(wire, capacitance=wire.capacitance * 1.0009), written)
+
+
+# --- Devices from signoff ---------------------------------------------------
+
+def test_signoff_devices_take_the_header_and_netlist():
+    devices = ladder.signoff_devices(HEADER, CELLS, ["sg13g2_buf_4"], ["sg13g2_buf_1", "sg13g2_buf_4"])
+    assert devices.models == f".include {HEADER.resolve()}"
+    lines = devices.cells.splitlines()
+    assert lines[0] == f".include {CELLS.resolve()}"
+    assert lines[1].startswith(".subckt sg13g2_buf_1 X A VDD VSS")
+    assert lines[-1].lower().startswith(".ends")
+    assert sum(line.lower().startswith(".subckt") for line in lines) == 1
+
+
+def test_signoff_netlist_without_the_driver_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS.read_text(encoding="utf-8").replace("sg13g2_buf_4", "sg13g2_buf_8"),
+                       encoding="utf-8")
+    with pytest.raises(ladder.LadderError, match="does not define sg13g2_buf_4"):
+        ladder.signoff_devices(HEADER, netlist, ["sg13g2_buf_4"], ["sg13g2_buf_1"])
+
+
+def test_signoff_files_missing_fail(tmp_path):
+    with pytest.raises(ladder.LadderError, match="corner header"):
+        ladder.signoff_devices(tmp_path / "header.spice", CELLS, ["sg13g2_buf_4"], [])
+    with pytest.raises(ladder.LadderError, match="cell netlist"):
+        ladder.signoff_devices(HEADER, tmp_path / "cells.spice", ["sg13g2_buf_4"], [])
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n", encoding="utf-8")
+    with pytest.raises(ladder.LadderError, match="does not define sg13g2_buf_4"):
+        ladder.signoff_devices(HEADER, empty, ["sg13g2_buf_4"], [])
+
+
+def test_signoff_devices_give_the_kit_delays(tmp_path, models, sample_nets, corners):
+    """The slow header and netlist against the kit's slow library and netlist, one far-end run each."""
+    wire = nets.ladder(models, sample_nets["metal2_4mm"], corners["slow"], 20)
+    devices = ladder.signoff_devices(HEADER, CELLS, ["sg13g2_buf_4"], ["sg13g2_buf_1"])
+    deck = ladder.far_end_deck(wire, 0.0966, devices)
+    assert ".lib cornerMOSlv.lib" not in deck and ".temp" not in deck
+    through_signoff = ladder.far_end_delays(wire, 0.0966, tmp_path / "signoff", devices=devices)
+    through_kit = ladder.far_end_delays(wire, 0.0966, tmp_path / "kit")
+    for field in dataclasses.fields(through_kit):
+        assert getattr(through_signoff, field.name) == pytest.approx(getattr(through_kit, field.name), rel=1e-6)
+
+
+# --- Bench corner -----------------------------------------------------------
+
+def _environment(tmp_path, **changes):
+    environment = {"SIGNOFF_CORNER": "slow", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.08",
+                   "SIGNOFF_TEMP": "125", "SIGNOFF_HEADER": str(HEADER), "SIGNOFF_NETLIST": str(CELLS),
+                   "SIGNOFF_DIR": str(tmp_path)}
+    environment.update(changes)
+    return {key: value for key, value in environment.items() if value is not None}
+
+
+def test_bench_corner_from_signoff(tmp_path, corners):
+    assert timed_bench.corner_of(_environment(tmp_path)) == corners["slow"]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"SIGNOFF_VDD": "1.2"}, "mos_ss at 1.2 V and 125 °C"),
+    ({"SIGNOFF_TEMP": "25"}, "mos_ss at 1.08 V and 25 °C"),
+    ({"SIGNOFF_PROCESS": "tt"}, "mos_tt at 1.08 V"),
+    ({"SIGNOFF_VDD": "1.08V"}, "is not a number"),
+    ({"SIGNOFF_CORNER": "nocorner"}, "no corner 'nocorner'"),
+    ({"SIGNOFF_HEADER": None}, "signoff did not set SIGNOFF_HEADER"),
+])
+def test_bench_corner_that_differs_fails(tmp_path, changes, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        timed_bench.corner_of(_environment(tmp_path, **changes))
+
+
+def test_bench_for_a_driver_of_no_net_fails(tmp_path):
+    with pytest.raises(timed.TimedError, match="no net is driven by sg13g2_inv_4"):
+        timed_bench.figures("sg13g2_inv_4", _environment(tmp_path))
