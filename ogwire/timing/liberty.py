@@ -297,3 +297,49 @@ def drive_resistance(liberty_path, cell: str) -> float:
     if not resistance > 0:
         raise LibertyError(f"{path}: cell {cell}'s delay does not grow with load")
     return resistance
+
+
+# --- Arc tables -------------------------------------------------------------
+
+ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclass(frozen=True)
+class ArcTable:
+    transitions: tuple    # s, input net transition index
+    loads:       tuple    # F, total output net capacitance index
+    values:      tuple    # s, one row per transition
+    where:       str
+
+
+def arc_table(liberty_path, cell: str, related_pin: str, pin: str, table: str) -> ArcTable:
+    """One timing arc's delay or transition table, in s and F."""
+    if table not in ARC_TABLES:
+        raise LibertyError(f"{table!r} is not one of {', '.join(ARC_TABLES)}")
+    path = str(liberty_path)
+    library = read(path)
+    seconds = _time_unit(library, path) * 1e-9
+    farads = _load_unit(library, path)
+
+    pins = _cell(library, path, cell).named("pin", pin)
+    if not pins:
+        raise LibertyError(f"{path}: cell {cell} has no pin {pin}")
+    found = [(group, f"{path}:{group.line}: cell {cell} arc {related_pin} to {pin} {table}")
+             for timing in pins[0].named("timing") if timing.attributes.get("related_pin") == related_pin
+             for group in timing.named(table)]
+    if len(found) != 1:
+        raise LibertyError(f"{path}: cell {cell} has {len(found)} {table} tables from {related_pin} to {pin}, "
+                           "not one")
+    group, where = found[0]
+
+    # Rows by transition whatever the template's order
+    first, transitions = _index(library, path, group, where, TRANSITION)
+    _, loads = _index(library, path, group, where, LOAD)
+    values = _values(group, where)
+    rows, columns = (loads, transitions) if first == 2 else (transitions, loads)
+    if len(values) != len(rows) or any(len(row) != len(columns) for row in values):
+        raise LibertyError(f"{where}: values do not span {len(rows)} by {len(columns)} indexes")
+    if first == 2:
+        values = [list(column) for column in zip(*values)]
+    return ArcTable(tuple(value * seconds for value in transitions), tuple(value * farads for value in loads),
+                    tuple(tuple(value * seconds for value in row) for row in values), where)
