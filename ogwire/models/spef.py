@@ -1,6 +1,6 @@
 # ---------------------------------------------------------------------------
 # ogwire/models/spef.py
-# SPEF and two-cell Verilog of the sample nets
+# SPEF and Verilog netlists of the sample nets
 # ---------------------------------------------------------------------------
 
 import math
@@ -103,6 +103,29 @@ def format_verilog(net: nets.Net) -> str:
         f"  {receiver.cell} receiver (.{receiver.input}({net.name}), .{receiver.output}(out));",
         "endmodule",
     ]) + "\n"
+
+
+def format_lumped_verilog(net: nets.Net) -> str:
+    """The net's driver alone, its output the port that takes the lumped load."""
+    driver = net.driver
+    return "\n".join([
+        "// Written by ogwire (ogwire/models/spef.py)",
+        f"module {net.name}_lumped (in, out);",
+        "  input  in;",
+        "  output out;",
+        "",
+        f"  {driver.cell} driver (.{driver.input}(in), .{driver.output}(out));",
+        "endmodule",
+    ]) + "\n"
+
+
+def write_lumped_verilog(net: nets.Net, folder) -> Path:
+    """folder/NET_lumped.v."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{net.name}_lumped.v"
+    path.write_text(format_lumped_verilog(net), encoding="utf-8")
+    return path
 
 
 def write(ladders, folder, origin: str) -> list[Path]:
