@@ -12,7 +12,8 @@ from pathlib import Path
 
 from ogwire.models import spef, write
 
-READER  = Path(__file__).parents[2] / "sta" / "read_spef.tcl"
+SCRIPTS = Path(__file__).parents[2] / "sta"
+READER  = SCRIPTS / "read_spef.tcl"
 TIMEOUT = 600    # s
 
 # OpenSTA's unit names in F and s
@@ -96,22 +97,17 @@ def parse(output: str, net: str, capacitance_unit: float, log: Path) -> StaRead:
     return StaRead(wire, total, found["elmore"][0] * found["time_unit"], tuple(messages), log)
 
 
-def read(spef_path, verilog_path, liberty_path, run_folder) -> StaRead:
-    """The net's wire and total capacitance as OpenSTA holds them after reading the SPEF."""
-    net = spef.read_spef(spef_path).name
-    units = write.liberty_units(liberty_path)
+def _run(script, environment, run_folder, purpose):
+    """sta's output of one script run in run_folder, its log written there."""
     run = Path(run_folder)
     run.mkdir(parents=True, exist_ok=True)
     log = run / "sta.log"
-    environment = {**os.environ, "OGWIRE_LIBERTY": str(Path(liberty_path).resolve()),
-                   "OGWIRE_VERILOG": str(Path(verilog_path).resolve()),
-                   "OGWIRE_SPEF": str(Path(spef_path).resolve()), "OGWIRE_NET": net}
-    command = ["sta", "-no_init", "-no_splash", "-exit", str(READER)]
+    command = ["sta", "-no_init", "-no_splash", "-exit", str(script)]
     try:
-        result = subprocess.run(command, cwd=run, env=environment, capture_output=True, text=True,
-                                encoding="utf-8", timeout=TIMEOUT)
+        result = subprocess.run(command, cwd=run, env={**os.environ, **environment}, capture_output=True,
+                                text=True, encoding="utf-8", timeout=TIMEOUT)
     except FileNotFoundError:
-        raise StaError("sta is not on PATH; OpenSTA cannot read the SPEF") from None
+        raise StaError(f"sta is not on PATH; OpenSTA cannot {purpose}") from None
     except OSError as error:
         raise StaError(f"sta could not start ({error})") from None
     except subprocess.TimeoutExpired as expired:
@@ -122,4 +118,15 @@ def read(spef_path, verilog_path, liberty_path, run_folder) -> StaRead:
     log.write_text(result.stdout + result.stderr, encoding="utf-8")
     if result.returncode != 0:
         raise StaError(f"sta exited with {result.returncode}; see {log}")
-    return parse(result.stdout + result.stderr, net, units.capacitance, log)
+    return result.stdout + result.stderr, log
+
+
+def read(spef_path, verilog_path, liberty_path, run_folder) -> StaRead:
+    """The net's wire and total capacitance as OpenSTA holds them after reading the SPEF."""
+    net = spef.read_spef(spef_path).name
+    units = write.liberty_units(liberty_path)
+    environment = {"OGWIRE_LIBERTY": str(Path(liberty_path).resolve()),
+                   "OGWIRE_VERILOG": str(Path(verilog_path).resolve()),
+                   "OGWIRE_SPEF": str(Path(spef_path).resolve()), "OGWIRE_NET": net}
+    output, log = _run(READER, environment, run_folder, "read the SPEF")
+    return parse(output, net, units.capacitance, log)
