@@ -1,6 +1,6 @@
 # ---------------------------------------------------------------------------
 # ogwire/timing/opensta.py
-# One net's SPEF read by OpenSTA
+# One net's SPEF read and timed by OpenSTA
 # ---------------------------------------------------------------------------
 
 import math
@@ -14,6 +14,8 @@ from ogwire.models import spef, write
 
 SCRIPTS = Path(__file__).parents[2] / "sta"
 READER  = SCRIPTS / "read_spef.tcl"
+TIMER   = SCRIPTS / "time_net.tcl"
+LUMPED  = SCRIPTS / "time_lumped.tcl"
 TIMEOUT = 600    # s
 
 # OpenSTA's unit names in F and s
@@ -130,3 +132,322 @@ def read(spef_path, verilog_path, liberty_path, run_folder) -> StaRead:
                    "OGWIRE_SPEF": str(Path(spef_path).resolve()), "OGWIRE_NET": net}
     output, log = _run(READER, environment, run_folder, "read the SPEF")
     return parse(output, net, units.capacitance, log)
+
+
+# --- Timing -----------------------------------------------------------------
+
+EDGES      = ("rise", "fall")
+PRINT_STEP = 1e-6    # Liberty units, the last digit that -digits 6 prints
+
+_MARKS   = {"^": "rise", "v": "fall"}
+_NUMBER  = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+_ORDER   = ("dcalc", "rise", "fall", "end")
+_SECTION = re.compile(r"^section (?P<name>\S+)$")
+
+_HEADER = {
+    "capacitance_unit": _LINES["capacitance_unit"],
+    "time_unit":        _LINES["time_unit"],
+    "pins":             re.compile(r"^pins (?P<input>driver/\S+) (?P<output>driver/\S+) (?P<end>\S+)$"),
+}
+
+_DCALC = {
+    "library":   re.compile(r"^Library: \S+$"),
+    "cell":      re.compile(r"^Cell: (?P<cell>\S+)$"),
+    "sense":     re.compile(r"^Arc sense: (?P<sense>\S+)$"),
+    "type":      re.compile(r"^Arc type: combinational$"),
+    "arc":       re.compile(r"^(?P<input>\S+) (?P<input_mark>[\^v]) -> (?P<output>\S+) (?P<output_mark>[\^v])$"),
+    "condition": re.compile(rf"^P = {_NUMBER} V = {_NUMBER} T = {_NUMBER}$"),
+    "variable":  re.compile(rf"^(?:-------|\|) +\w+ = {_NUMBER}$"),
+    "index":     re.compile(rf"^\|(?: +{_NUMBER})+$"),
+    "axis":      re.compile(r"^v +-+$"),
+    "row":       re.compile(rf"^{_NUMBER} \|(?: +{_NUMBER})+$"),
+    "table":     re.compile(rf"^Table value = {_NUMBER}$"),
+    "scale":     re.compile(rf"^PVT scale factor = {_NUMBER}$"),
+    "delay":     re.compile(rf"^Delay = (?P<value>{_NUMBER})$"),
+    "slew":      re.compile(rf"^Slew = (?P<value>{_NUMBER})$"),
+    "close":     re.compile(r"^\.+$"),
+}
+
+_PATH = {
+    "start":   re.compile(r"^Startpoint: in \(input port clocked by virtual\)$"),
+    "end":     re.compile(r"^Endpoint: out \(output port\)$"),
+    "group":   re.compile(r"^Path Group: unconstrained$"),
+    "type":    re.compile(r"^Path Type: max$"),
+    "heading": re.compile(r"^Cap +Slew +Delay +Time +Description$"),
+    "rule":    re.compile(r"^-+$"),
+    "row":     re.compile(rf"^(?P<numbers>{_NUMBER}(?: +{_NUMBER}){{1,3}}) (?P<mark>[\^v]) "
+                          r"(?:(?P<external>input external delay)|(?P<pin>\S+) \((?P<owner>[^()]+)\))$"),
+    "arrival": re.compile(rf"^{_NUMBER} +data arrival time$"),
+    "free":    re.compile(r"^\(Path is unconstrained\)$"),
+    "none":    re.compile(r"^No paths found\.$"),
+}
+_RULES = 2    # dashed lines around the rows of one path
+
+
+@dataclass(frozen=True)
+class CellEdge:
+    edge:        str      # "rise" or "fall" at the driver output
+    table_delay: float    # s, report_dcalc of the cell arc
+    table_slew:  float    # s, report_dcalc of the cell arc
+    cell_delay:  float    # s, cell arc in the path
+    driver_slew: float    # s, at the driver output pin
+    driver_load: float    # F, on the driver output pin
+    arrival:     float    # s, at the receiver pin, or at port out for a lumped load
+
+
+@dataclass(frozen=True)
+class NetEdge(CellEdge):
+    net_delay:     float    # s, net arc from driver output to receiver pin
+    receiver_slew: float    # s, at the receiver pin
+
+
+@dataclass(frozen=True)
+class NetTiming:
+    net:      str
+    corner:   str
+    slew:     float    # s, input ramp 20% to 80%
+    rise:     NetEdge
+    fall:     NetEdge
+    messages: tuple    # warning and error lines as sta printed them
+    log:      Path
+
+
+@dataclass(frozen=True)
+class LumpedTiming:
+    design:   str
+    load:     float    # F, on port out
+    slew:     float    # s, input ramp 20% to 80%
+    rise:     CellEdge
+    fall:     CellEdge
+    messages: tuple    # warning and error lines as sta printed them
+    log:      Path
+
+
+def _sections(output, log):
+    """Header lines, section lines by name, and message lines of a timing run."""
+    header, sections, messages = [], {}, []
+    current = None
+    for line in output.splitlines():
+        text = line.strip()
+        if not text:
+            continue
+        if _MESSAGE.match(text):
+            messages.append(text)
+            continue
+        match = _SECTION.match(text)
+        if match:
+            name = match["name"]
+            if name not in _ORDER or (current and _ORDER.index(name) <= _ORDER.index(current)):
+                raise StaError(f"{log}: section {name} out of place; the sections are {', '.join(_ORDER)} in order")
+            current = name
+            sections[name] = []
+            continue
+        (sections[current] if current else header).append(line)
+    if not header and not sections:
+        raise StaError(f"{log}: empty report")
+    missing = [name for name in _ORDER if name not in sections]
+    if missing:
+        raise StaError(f"{log}: no section {' or '.join(missing)}")
+    if sections["end"]:
+        raise StaError(f"{log}: unparsed line {sections['end'][0]!r}")
+    return header, sections, tuple(messages)
+
+
+def _header(lines, log, lumped):
+    found = {}
+    for line in lines:
+        text = line.strip()
+        kind = text.split(" ", 1)[0]
+        match = _HEADER[kind].match(text) if kind in _HEADER else None
+        if not match or kind in found:
+            raise StaError(f"{log}: unparsed line {line!r}")
+        found[kind] = match
+    missing = [kind for kind in _HEADER if kind not in found]
+    if missing:
+        raise StaError(f"{log}: no {' or '.join(missing)} line")
+    try:
+        capacitance = _CAPACITANCE_UNITS[found["capacitance_unit"]["unit"]]
+        time = _TIME_UNITS[found["time_unit"]["unit"]]
+    except KeyError as unit:
+        raise StaError(f"{log}: OpenSTA unit {unit} is not one the reader knows") from None
+    pins = found["pins"]
+    if (pins["end"] == "out") != lumped or not (lumped or pins["end"].startswith("receiver/")):
+        raise StaError(f"{log}: the path ends at {pins['end']}, not at "
+                       f"{'port out' if lumped else 'a receiver pin'}")
+    return capacitance, time, pins
+
+
+def _dcalc(lines, pins, log):
+    """{edge: (input mark, delay, slew)} of the cell arc, in Liberty units, and the cell."""
+    arcs, cells = {}, []
+    sense = arc = None
+    for line in lines:
+        text = line.strip()
+        kind = next((kind for kind, pattern in _DCALC.items() if pattern.match(text)), None)
+        match = _DCALC[kind].match(text) if kind else None
+        if kind == "cell":
+            cells.append(match["cell"])
+        elif kind == "sense":
+            sense = match["sense"]
+        elif kind == "arc":
+            edge = _MARKS[match["output_mark"]]
+            inverted = match["input_mark"] != match["output_mark"]
+            if (match["input"], match["output"]) != (pins["input"].split("/")[-1], pins["output"].split("/")[-1]):
+                raise StaError(f"{log}: report_dcalc arc {text!r} is not from {pins['input']} to {pins['output']}")
+            if sense not in ("positive_unate", "negative_unate") or inverted != (sense == "negative_unate"):
+                raise StaError(f"{log}: report_dcalc arc {text!r} under arc sense {sense}")
+            if arc is not None or edge in arcs:
+                raise StaError(f"{log}: report_dcalc arc {text!r} given twice or inside another")
+            arc = arcs[edge] = {"mark": match["input_mark"]}
+        elif kind in ("delay", "slew"):
+            if arc is None or kind in arc:
+                raise StaError(f"{log}: report_dcalc line {line!r} outside an arc or given twice")
+            arc[kind] = float(match["value"])
+        elif kind == "close":
+            if arc is None or "delay" not in arc or "slew" not in arc:
+                raise StaError(f"{log}: report_dcalc arc closes without both Delay and Slew")
+            arc = None
+        elif kind is None:
+            raise StaError(f"{log}: unparsed line {line!r}")
+    if len(cells) != 1:
+        raise StaError(f"{log}: report_dcalc names {len(cells)} cells, not one")
+    if arc is not None or sorted(arcs) != sorted(EDGES):
+        raise StaError(f"{log}: report_dcalc gives the cell arc for {', '.join(arcs) or 'no'} driver output "
+                       "edges, not both in full")
+    return {edge: (arc["mark"], arc["delay"], arc["slew"]) for edge, arc in arcs.items()}, cells[0]
+
+
+def _path(lines, edge, input_mark, pins, cell, log):
+    """{row: numbers} of the path's named rows, each checked for its edge, columns and cell."""
+    output_mark = next(mark for mark, name in _MARKS.items() if name == edge)
+    expected = {                                # row, edge mark, columns
+        "input external delay": (input_mark,  2),
+        "in":                   (input_mark,  4),
+        pins["input"]:          (input_mark,  3),
+        pins["output"]:         (output_mark, 4),
+        pins["end"]:            (output_mark, 3),
+    }
+    rows, counts = {}, dict.fromkeys(_PATH, 0)
+    for line in lines:
+        text = line.strip()
+        kind = next((kind for kind, pattern in _PATH.items() if pattern.match(text)), None)
+        if kind is None:
+            raise StaError(f"{log}: unparsed line {line!r}")
+        if kind == "none":
+            raise StaError(f"{log}: no path {edge} through {pins['end']}")
+        counts[kind] += 1
+        if kind != "row":
+            continue
+        match = _PATH["row"].match(text)
+        name = match["external"] or match["pin"]
+        numbers = [float(value) for value in match["numbers"].split()]
+        if name not in expected:
+            continue
+        mark, columns = expected[name]
+        if name in rows:
+            raise StaError(f"{log}: path {edge}: row {name} given twice")
+        if name in (pins["input"], pins["output"]) and match["owner"] != cell:
+            raise StaError(f"{log}: path {edge}: row {name} is of cell {match['owner']}, not {cell}")
+        if match["mark"] != mark:
+            raise StaError(f"{log}: path {edge}: row {name} is marked {match['mark']}, not {mark}")
+        if len(numbers) != columns:
+            raise StaError(f"{log}: path {edge}: row {name} has {len(numbers)} columns, not {columns}")
+        rows[name] = numbers
+    wrong = [kind for kind, count in counts.items()
+             if kind not in ("row", "none") and count != (_RULES if kind == "rule" else 1)]
+    missing = [name for name in expected if name not in rows]
+    if wrong or missing:
+        raise StaError(f"{log}: path {edge} lacks or repeats {', '.join(wrong + missing)}")
+    return rows
+
+
+def parse_timing(output: str, slew: float, log: Path, load: float | None = None) -> tuple[dict, tuple]:
+    """Edges and messages of sta/time_net.tcl's output, or of sta/time_lumped.tcl's with load given.
+
+    slew is the input ramp in s and load the lumped load in F; the report
+    must show both as asked, to its print precision.
+    """
+    lumped = load is not None
+    header, sections, messages = _sections(output, log)
+    capacitance, time, pins = _header(header, log, lumped)
+    arcs, cell = _dcalc(sections["dcalc"], pins, log)
+
+    edges = {}
+    for edge in EDGES:
+        input_mark, table_delay, table_slew = arcs[edge]
+        rows = _path(sections[edge], edge, input_mark, pins, cell, log)
+        if abs(rows["in"][1] - slew / time) > PRINT_STEP:
+            raise StaError(f"{log}: path {edge}: input slew {rows['in'][1]:g}, not the "
+                           f"{slew / time:g} asked, in units of {time:g} s")
+        driver_load, driver_slew, cell_delay, _ = rows[pins["output"]]
+        if lumped and abs(driver_load - load / capacitance) > PRINT_STEP:
+            raise StaError(f"{log}: path {edge}: load {driver_load:g}, not the {load / capacitance:g} asked, "
+                           f"in units of {capacitance:g} F")
+        end_slew, end_delay, arrival = rows[pins["end"]]
+        figures = dict(edge=edge, table_delay=table_delay * time, table_slew=table_slew * time,
+                       cell_delay=cell_delay * time, driver_slew=driver_slew * time,
+                       driver_load=driver_load * capacitance, arrival=arrival * time)
+        edges[edge] = (CellEdge(**figures) if lumped else
+                       NetEdge(**figures, net_delay=end_delay * time, receiver_slew=end_slew * time))
+    return edges, messages
+
+
+def _module(verilog_path):
+    path = Path(verilog_path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (FileNotFoundError, UnicodeDecodeError) as error:
+        raise StaError(f"{path}: no Verilog netlist to read ({error})") from None
+    modules = re.findall(r"^\s*module\s+(\w+)", text, re.M)
+    if len(modules) != 1:
+        raise StaError(f"{path}: {len(modules)} modules, not one")
+    return modules[0]
+
+
+def _check_liberty(liberty_path):
+    if not Path(liberty_path).is_file():
+        raise StaError(f"{liberty_path}: Liberty not found")
+
+
+def _positive(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise StaError(f"{what} {value!r} is not above zero")
+    return float(value)
+
+
+def time_net(spef_path, verilog_path, liberty_path, slew_ns, corner, run_folder) -> NetTiming:
+    """The net's cell arc, net arc and path at both edges, driven by an input ramp of slew_ns."""
+    try:
+        net = spef.read_spef(spef_path, corner).name
+    except spef.SpefError as error:
+        raise StaError(str(error)) from None
+    module = _module(verilog_path)
+    if module != net:
+        raise StaError(f"{verilog_path}: module {module} is not net {net} of {spef_path}")
+    _check_liberty(liberty_path)
+    slew = _positive(slew_ns, "input slew (ns)") * 1e-9
+    if Path(liberty_path).name != Path(corner.liberty).name:
+        raise StaError(f"{liberty_path}: not corner {corner.name}'s Liberty {Path(corner.liberty).name}")
+
+    environment = {"OGWIRE_LIBERTY": str(Path(liberty_path).resolve()),
+                   "OGWIRE_VERILOG": str(Path(verilog_path).resolve()),
+                   "OGWIRE_SPEF": str(Path(spef_path).resolve()), "OGWIRE_NET": net,
+                   "OGWIRE_SLEW": repr(slew)}
+    output, log = _run(TIMER, environment, run_folder, "time the net")
+    edges, messages = parse_timing(output, slew, log)
+    return NetTiming(net, corner.name, slew, edges["rise"], edges["fall"], messages, log)
+
+
+def time_lumped(verilog_path, liberty_path, load_farad, slew_ns, run_folder) -> LumpedTiming:
+    """The driver's cell arc into a lumped load at both edges, driven by an input ramp of slew_ns."""
+    design = _module(verilog_path)
+    _check_liberty(liberty_path)
+    slew = _positive(slew_ns, "input slew (ns)") * 1e-9
+    load = _positive(load_farad, "load (F)")
+
+    environment = {"OGWIRE_LIBERTY": str(Path(liberty_path).resolve()),
+                   "OGWIRE_VERILOG": str(Path(verilog_path).resolve()), "OGWIRE_NET": design,
+                   "OGWIRE_SLEW": repr(slew), "OGWIRE_LOAD": repr(load)}
+    output, log = _run(LUMPED, environment, run_folder, "time the lumped load")
+    edges, messages = parse_timing(output, slew, log, load)
+    return LumpedTiming(design, load, slew, edges["rise"], edges["fall"], messages, log)

@@ -1,0 +1,60 @@
+# ---------------------------------------------------------------------------
+# sta/time_net.tcl
+# One net's cell arc, net arc and path by Arnoldi
+# ---------------------------------------------------------------------------
+
+read_liberty $::env(OGWIRE_LIBERTY)
+read_verilog $::env(OGWIRE_VERILOG)
+link_design  $::env(OGWIRE_NET)
+read_spef    $::env(OGWIRE_SPEF)
+
+set net [get_nets $::env(OGWIRE_NET)]
+if {$net == ""} {
+    error "net $::env(OGWIRE_NET) is not in the linked design"
+}
+
+# Driver and receiver pins
+set outputs {}
+set loads   {}
+foreach pin [get_pins -of_objects $net] {
+    if {[get_property $pin direction] == "output"} {
+        lappend outputs $pin
+    } else {
+        lappend loads $pin
+    }
+}
+if {[llength $outputs] != 1 || [llength $loads] != 1} {
+    error "net $::env(OGWIRE_NET) has [llength $outputs] drivers and [llength $loads] loads, not one of each"
+}
+set inputs {}
+foreach pin [get_pins -of_objects [get_cells driver]] {
+    if {[get_property $pin direction] == "input"} {
+        lappend inputs $pin
+    }
+}
+if {[llength $inputs] != 1} {
+    error "instance driver has [llength $inputs] input pins, not one"
+}
+set driver_input  [get_full_name [lindex $inputs 0]]
+set driver_output [get_full_name [lindex $outputs 0]]
+set receiver      [get_full_name [lindex $loads 0]]
+
+# Input ramp and arrival
+# The slew comes in s and is set in the Liberty's time unit. Without an
+# arrival at the input port report_checks finds no path.
+create_clock -name virtual -period 10
+set_input_delay 0 -clock virtual [get_ports in]
+set_input_transition [sta::time_sta_ui $::env(OGWIRE_SLEW)] [get_ports in]
+set_delay_calculator arnoldi
+
+# Reports
+puts "capacitance_unit [sta::unit_scale_suffix capacitance]"
+puts "time_unit [sta::unit_scale_suffix time]"
+puts "pins $driver_input $driver_output $receiver"
+puts "section dcalc"
+report_dcalc -from $driver_input -to $driver_output -digits 6
+puts "section rise"
+report_checks -unconstrained -rise_through $receiver -digits 6 -fields {slew cap input_pins}
+puts "section fall"
+report_checks -unconstrained -fall_through $receiver -digits 6 -fields {slew cap input_pins}
+puts "section end"
