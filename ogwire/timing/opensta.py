@@ -187,8 +187,8 @@ _RULES = 2    # dashed lines around the rows of one path
 @dataclass(frozen=True)
 class CellEdge:
     edge:        str      # "rise" or "fall" at the driver output
-    table_delay: float    # s, report_dcalc of the cell arc
-    table_slew:  float    # s, report_dcalc of the cell arc
+    table_delay: float    # s, report_dcalc of the cell arc, the table at the whole load
+    table_slew:  float    # s, report_dcalc of the cell arc, the table at the whole load
     cell_delay:  float    # s, cell arc in the path
     driver_slew: float    # s, at the driver output pin
     driver_load: float    # F, on the driver output pin
