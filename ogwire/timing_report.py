@@ -14,6 +14,7 @@ WORST = (
     ("ladder change",    lambda timing: timing.convergence),
     ("net arc error",    lambda timing: timing.net_error),
     ("lumped cell",      lambda timing: timing.lumped_error),
+    ("path less cell",   lambda timing: timing.path_error_less_cell),
 )
 
 
@@ -39,11 +40,11 @@ def paths_section(corner, timings):
              f"{timing.ngspice_net / PS:.2f}", f"{timing.sta_net / PS:.2f}", f"{100 * timing.net_error:+.2f}",
              f"{100 * timing.wire_model_error:+.3f}",
              f"{timing.ngspice_lumped / PS:.2f}", f"{timing.sta_lumped / PS:.2f}",
-             f"{100 * timing.lumped_error:+.2f}")
+             f"{100 * timing.lumped_error:+.2f}", f"{100 * timing.path_error_less_cell:+.2f}")
             for timing in timings]
     header = ("Net", "Slew (ns)", "Edge", "Sections", "ngspice path (ps)", "OpenSTA path (ps)", "Path error %",
               "ngspice net (ps)", "OpenSTA net (ps)", "Net error %", "Wire model %", "ngspice lumped (ps)",
-              "OpenSTA lumped (ps)", "Lumped error %")
+              "OpenSTA lumped (ps)", "Lumped error %", "Path less cell %")
     text = (f"The paths at the {corner.name} corner ({corner.mos}, {corner.vdd:g} V, {corner.temperature:g} °C) "
             "are listed below.\n\n")
     return text + table(header, rows) + "\n"

@@ -125,8 +125,10 @@ def _timing(**values):
 
 def test_errors_by_hand():
     timing = _timing(solver_path=298e-12)
+    # 330 ps less the 25 ps that the Liberty adds into the lumped load, against 300 ps
+    assert timing.path_error_less_cell == pytest.approx(5 / 300)
     assert timing.path_error == pytest.approx(0.10)
-    assert timing.net_error == pytest.approx(0.10)
+    assert timing.net_error == pytest.approx(8 / 80)
     assert timing.lumped_error == pytest.approx(0.10)
     assert timing.wire_model_error == pytest.approx(2 / 298)
     # A faster OpenSTA reads negative
@@ -143,6 +145,12 @@ def test_errors_by_hand():
 def test_wire_model_row_is_five_percent_or_two_ps(solver, model, within):
     error = _timing(ngspice_path=model, solver_path=solver).wire_model_error
     assert (abs(100 * error) <= 5) is within
+
+
+def test_net_arc_of_a_short_net_is_taken_against_40_ps():
+    # A TopMetal2 net arc of 0.06 ps that OpenSTA reads as zero is 0.15% of 40 ps, not -100%
+    assert _timing(ngspice_net=0.06e-12, sta_net=0.0).net_error == pytest.approx(-0.0015)
+    assert _timing(ngspice_net=39e-12, sta_net=41e-12).net_error == pytest.approx(0.05)
 
 
 def test_worst_in_both_orders():
@@ -168,6 +176,8 @@ def test_figures_take_the_worst_of_each(sample_nets):
     assert values["path_error_worst_pct"] == pytest.approx(10)
     assert values["net_arc_error_worst_pct"] == pytest.approx(25)
     assert values["lumped_error_worst_pct"] == pytest.approx(10)
+    # topmetal2_1mm: 330 ps less the 10 ps under ngspice into the lumped load, against 300 ps
+    assert values["path_less_cell_worst_pct"] == pytest.approx(100 * 40 / 300)
     assert values["wire_model_worst_pct"] == pytest.approx(100 * 10 / 290)
     assert values["ladder_convergence_worst_pct"] == pytest.approx(0.19)
     assert values["sta_messages"] == 1
@@ -206,10 +216,10 @@ def test_spef_of_another_corner_fails(tmp_path, written, models, sample_nets, co
 
 def test_stale_spef_fails(written, models, sample_nets, corners):
     wire = nets.ladder(models, sample_nets["metal2_2mm"], corners["typ"], 40)
-    stale = dataclasses.replace(wire, capacitance=wire.capacitance * 1.0011)
+    stale = dataclasses.replace(wire, capacitance=wire.capacitance * (1 + 1.1e-6))
     with pytest.raises(timed.TimedError, match="run ogwire write"):
         timed._spef(stale, written)
-    assert timed._spef(dataclasses.replace(wire, capacitance=wire.capacitance * 1.0009), written)
+    assert timed._spef(dataclasses.replace(wire, capacitance=wire.capacitance * (1 + 0.9e-6)), written)
 
 
 # --- Devices from signoff ---------------------------------------------------

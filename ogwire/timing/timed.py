@@ -17,8 +17,8 @@ from ogwire.timing import ladder, liberty, nets, opensta
 
 SLEW_POSITIONS = (2, 4)    # entries of the driver's index_1, counted from 1
 EDGES          = ("rise", "fall")
-WIRE_FLOOR     = 40e-12    # s; 5% of it is the 2 ps floor of the wire-model row
-SPEF_TOLERANCE = 1e-3      # relative, SPEF totals against the ladder of the same corner
+WIRE_FLOOR     = 40e-12    # s; 5% of it is the 2 ps floor of the wire-model and net-arc figures
+SPEF_TOLERANCE = 1e-6      # relative, SPEF totals against the ladder of the same corner
 
 
 class TimedError(ValueError):
@@ -60,7 +60,14 @@ class Timing:
 
     @property
     def net_error(self) -> float:
-        return self.sta_net / self.ngspice_net - 1
+        """Net arc against ngspice, over the greater of the delay and the floor."""
+        return (self.sta_net - self.ngspice_net) / max(self.ngspice_net, WIRE_FLOOR)
+
+    @property
+    def path_error_less_cell(self) -> float:
+        """Path error with the Liberty's lumped cell-delay error taken out of OpenSTA's path."""
+        cell_error = self.sta_lumped - self.ngspice_lumped
+        return (self.sta_path - cell_error) / self.ngspice_path - 1
 
     @property
     def lumped_error(self) -> float:
@@ -228,6 +235,7 @@ def figures(timings: list, sample_nets: list) -> dict:
         values["ladder_convergence_worst_pct"] = 100 * abs(worst(timings, lambda t: t.convergence)[1])
         values["net_arc_error_worst_pct"]      = 100 * abs(worst(timings, lambda t: t.net_error)[1])
         values["lumped_error_worst_pct"]       = 100 * abs(worst(timings, lambda t: t.lumped_error)[1])
+        values["path_less_cell_worst_pct"]     = 100 * abs(worst(timings, lambda t: t.path_error_less_cell)[1])
         values["sta_messages"]                 = max(timing.sta_messages for timing in timings)
     timed = {timing.net for timing in timings}
     values["timed_nets"] = len(timed)
