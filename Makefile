@@ -51,6 +51,7 @@ report: models
 	$(PY) -m ogwire study --report runs/study.md
 	$(PY) -m ogwire fit --report runs/models.md
 	$(PY) -m ogwire write --report runs/spef.md
+	$(PY) -m ogwire time --report runs/timing.md
 	$(PY) -m ogwire.report runs/method.md
 
 clean:

@@ -1,0 +1,172 @@
+..  -------------------------------------------------------------------------
+..  doc/timing.rst
+..  Timed sample nets: ngspice against OpenSTA
+..  -------------------------------------------------------------------------
+
+==========================
+ogwire timed sample nets
+==========================
+
+ogwire ties each written sample net to a delay. The kit's sg13g2_buf_4 drives the net's RC ladder into an sg13g2_buf_1 in ngspice, and OpenSTA times the same net from the shipped Liberty and the SPEF that ``ogwire write`` left for that corner. Every figure below comes from the run of ``python -m ogwire time --report runs/timing.md`` recorded in ``runs/timing.md`` unless another run is named.
+
+1. Design
+=========
+
+The sample nets and corners are those of ``doc/spef.rst`` sections 1 and 2. Each net is timed at two input slews, 0.0966 ns and 0.3294 ns, the second and fourth entries of the driver's ``index_1`` in the corner's Liberty, and at both edges.
+
+Four ngspice decks serve each net, slew and corner, and each run has its own folder. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Run
+     - Deck
+   * - model ladder
+     - ``decks/far_end.spice``, with the ladder of ``decks/ladder.spice`` built from the layer model, R at the corner's temperature and C nominal. The ladder starts at 20 π sections and doubles until both edges' far-end delays move less than 0.2%, so this takes two runs or more.
+   * - solver ladder
+     - the same deck at the section count reached, with C taken from the solver's capacitance of the net's cross-section on three meshes
+   * - lumped load
+     - ``decks/lumped.spice``, the driver alone into one capacitor equal to the net's total C plus the receiver's pin capacitance of the Liberty
+   * - OpenSTA
+     - ``sta/time_net.tcl`` on the two-cell netlist and the net's SPEF of the corner, and ``sta/time_lumped.tcl`` on the driver alone with ``set_load`` of the lumped capacitor, both with the Arnoldi delay calculator
+
+The input is a linear ramp whose 20% to 80% time is the slew, rising and then falling in one run. Delays are taken at 50% of the supply and by input edge, which for a buffer is also the output edge. The path delay runs from the input to the receiver pin, the net delay from the driver output to the receiver pin, and the lumped delay from the input to the driver output. OpenSTA's path is the arrival at ``receiver/A`` of ``report_checks``, its net arc that row's delay, and its lumped delay the cell arc of the driver into the port load.
+
+The deck takes its device models and cells from one of two sources. Under signoff they are ``$SIGNOFF_HEADER`` (every corner library, the temperature and ``vdd``) and ``$SIGNOFF_NETLIST`` (sg13g2_buf_4), with sg13g2_buf_1 taken from the kit's standard-cell netlist. ``ogwire time`` uses the corner's section of ``cornerMOSlv.lib`` and the kit's standard-cell netlist. Both gave the same delays to seven digits on the 4 mm Metal2 net at the slow corner (``test_signoff_devices_give_the_kit_delays``).
+
+2. Operation
+============
+
+The ``timed_buf`` bench of ``signoff/ogwire.toml`` runs at each ``[[corner]]``. It holds signoff's corner name, process, supply and temperature to ``decks/corners.toml`` and fails on any difference. It reads the SPEF of each net at that corner from ``build/spef`` and fails if the file names another corner or its totals differ from the layer model's by more than one part in a million. The runs go to ``$SIGNOFF_DIR``, one process per CPU that the bench may use.
+
+``ogwire time`` runs the same code at every corner, or at those given with ``--corner``, into ``build/timing/`` and writes the report with ``--report``. It needs the SPEF files of ``ogwire write``.
+
+3. Rows
+=======
+
+The rows are in ``signoff/timing.limits.toml`` and each holds at every corner, over the four nets, both slews and both edges. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 10 10
+
+   * - Row
+     - Compared
+     - Bound
+     - Kind
+   * - ``timed_buf_path_error_pct``
+     - OpenSTA path against the ngspice path with the model ladder
+     - 20%
+     - accuracy gate
+   * - ``timed_buf_wire_model_pct``
+     - ngspice path with the model ladder against the same with the solver ladder, over the greater of the delay and 40 ps
+     - 5%
+     - accuracy gate
+   * - ``timed_buf_ladder_change_pct``
+     - change of the far-end delay at the last doubling of the sections
+     - 0.2%
+     - gate
+   * - ``timed_buf_sta_messages``
+     - warning and error lines of OpenSTA
+     - 0
+     - gate
+   * - ``timed_buf_net_arc_error_pct``
+     - OpenSTA net arc against ngspice, over the greater of the delay and 40 ps
+     - 10%
+     - recorded
+   * - ``timed_buf_lumped_error_pct``
+     - shipped Liberty cell delay into the lumped load against ngspice
+     - 10%
+     - recorded
+   * - ``timed_buf_path_less_cell_pct``
+     - path error with the lumped cell-delay error taken out of OpenSTA's path
+     - 10%
+     - recorded
+   * - ``timed_buf_nets``, ``timed_buf_NET``
+     - nets timed at the corner
+     - 4, and 1 each
+     - coverage
+
+The specification bounds the path error at 10%, and allows one wider bound of at most 20% for a class of paths that miss only because the shipped Liberty's cell delay differs from ngspice. The paths through sg13g2_buf_4 are such a class. Into the net's own lumped load, the Liberty's delay reads up to 14.0% above ngspice, and with that lumped error taken out of OpenSTA's path every path is within 9.9% (section 4). The class therefore takes 20%. The wire-model row is the gate that ties the wire itself to a delay, since its two runs differ only in the wire's capacitance.
+
+The 40 ps floor makes the wire-model bound 5% or 2 ps, whichever is larger. The net arc takes the same floor, since the TopMetal2 nets' net arcs are 0.06 ps and 1.4 ps and a relative error of them means nothing.
+
+4. Results
+==========
+
+The worst figures at each corner are listed below, in percent, with the path that gave each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - path error
+     - +18.79, metal2_2mm 0.0966 ns fall
+     - +15.32, metal2_2mm 0.3294 ns fall
+     - +12.12, topmetal2_1mm 0.0966 ns rise
+   * - wire-model delay
+     - −0.289, metal2_4mm 0.0966 ns rise
+     - −0.293, metal2_4mm 0.0966 ns rise
+     - −0.282, metal2_4mm 0.0966 ns fall
+   * - ladder change
+     - 0.015, metal2_4mm 0.0966 ns fall
+     - 0.015, metal2_4mm 0.0966 ns fall
+     - 0.013, metal2_4mm 0.0966 ns fall
+   * - net arc error
+     - +17.97, metal2_2mm 0.3294 ns fall
+     - +15.07, metal2_2mm 0.3294 ns fall
+     - +8.90, metal2_2mm 0.0966 ns fall
+   * - lumped cell delay
+     - +13.65, topmetal2_1mm 0.0966 ns rise
+     - +13.96, topmetal2_1mm 0.0966 ns rise
+     - +11.95, topmetal2_1mm 0.0966 ns rise
+   * - path less cell
+     - +9.90, metal2_2mm 0.0966 ns fall
+     - +7.32, metal2_2mm 0.3294 ns fall
+     - +4.97, metal2_4mm 0.0966 ns fall
+
+OpenSTA is slower than ngspice on every path at every corner. Every net reached 40 sections at the first doubling. The wire-model difference is the model's capacitance error on each net's cross-section (``doc/spef.rst`` section 4) seen through the delay. The per-path tables are in ``runs/timing.md`` sections 3 to 5.
+
+5. Hand calculation
+===================
+
+One point is held to a hand calculation, the 2 mm Metal2 net at the typical corner and the 0.3294 ns slew, each edge on its own. The intrinsic delay t0 and the drive resistance Rdrv come from two lumped runs at the wire's C and twice it, and the path delay is t0 + 0.69 Rdrv (Cw + Cin) + 0.38 Rw Cw + 0.69 Rw Cin. The test holds it within 15% of the ngspice path on each edge, and holds the hand rise-less-fall difference to between half and twice the simulated one, so that a swapped edge fails (``test_path_delay_against_hand_calculation``). It read +4.8% rising and +6.4% falling in the exploratory run of the design, with the rising edge about 40 ps slower in both.
+
+6. Refused input
+================
+
+Each input below fails the bench or the command with a message that names it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Input
+     - Test
+   * - an ngspice log with a failed or a missing measurement
+     - ``test_lumped_run_with_a_failed_measurement_fails``, ``test_lumped_run_without_a_measurement_fails``
+   * - an empty OpenSTA report, or one with a section, a row or an edge mark missing or changed
+     - ``tests/test_time_net.py``
+   * - a missing Liberty, or the Liberty of another corner
+     - ``tests/test_time_net.py``
+   * - a SPEF of another corner, or one whose totals differ from the model
+     - ``test_spef_of_another_corner_fails``, ``test_stale_spef_fails``
+   * - a signoff corner that differs from ``decks/corners.toml``, or a signoff variable unset
+     - ``test_bench_corner_that_differs_fails``
+   * - a signoff cell netlist without the driver
+     - ``test_signoff_netlist_without_the_driver_fails``
+
+7. Run time
+===========
+
+A corner takes 32 ngspice runs (8 net and slew pairs, each with two ladder runs, one solver-ladder run and one lumped run) and 16 OpenSTA runs. ``ogwire time`` took 55.4 s for the three corners on 2 CPUs, 15 s to 23 s a corner (``runs/timing.md`` section 6).
+
+8. Limits
+=========
+
+OpenSTA 3.1.0 offers no command that reads back the delay calculator in use, so a script that lost ``set_delay_calculator arnoldi`` would go unseen. The receiver's pin capacitance of the lumped load is the Liberty's ``capacitance`` attribute, 2.26 fF at typ, where OpenSTA loads the net with its rise and fall capacitances of about 2.45 fF and 2.41 fF. That is 0.1% of the 2 mm net's load.

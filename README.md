@@ -1,6 +1,6 @@
 # ogwire
 
-ogwire characterises line-to-ground wire capacitance for the IHP SG13G2 metal stack. It reads the stack from the kit, computes reference capacitances with its own two-dimensional field solver, sets the five closed-form formulas of Line-to-Ground Capacitance Calculation for VLSI: A Comparison (E. Barke) against that solver, fits a capacitance model per metal layer to solver runs in the real stack, and writes it with the layer's resistance as set_layer_rc Tcl for OpenROAD. From the same model it writes four sample nets as SPEF at each timing corner, with the matching RC ladder decks for ngspice.
+ogwire characterises line-to-ground wire capacitance for the IHP SG13G2 metal stack. It reads the stack from the kit, computes reference capacitances with its own two-dimensional field solver, sets the five closed-form formulas of Line-to-Ground Capacitance Calculation for VLSI: A Comparison (E. Barke) against that solver, fits a capacitance model per metal layer to solver runs in the real stack, and writes it with the layer's resistance as set_layer_rc Tcl for OpenROAD. From the same model it writes four sample nets as SPEF at each timing corner, with the matching RC ladder decks for ngspice, and times each net with the kit's sg13g2_buf_4 in ngspice and in OpenSTA at every corner.
 
 ## 1. Set-up and use
 
@@ -20,7 +20,8 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` taken as `/opt/pdk`
 | `ogwire study [--seed N] [--count N] [--workers N] [--report FILE]` | the five formulas against the solver over a log-uniform sample of w/h and t/h and a grid along every stated range edge, in one homogeneous dielectric; tables, histograms and bulk results under `build/study/` |
 | `ogwire fit [--workers N] [--report FILE]` | `build/models/layers.json`, the per-layer model fitted to 64 training geometries and held to 32 held-out ones per layer; the report adds the single-value table, the kit tables against the solver and the run's timings |
 | `ogwire write [--workers N] [--report FILE]` | `build/models/layer_rc.tcl`: one `set_layer_rc` per layer listed in `models/layers.toml`, one per via, and `set_wire_rc` over the routing layers; then for each net of `decks/nets.toml` the ladder's section count from ngspice runs at the typical corner, `build/spef/NET_CORNER.spef` at each corner of `decks/corners.toml` and the two-cell netlist `build/spef/NET.v`; the report adds the OpenSTA readback and the solver's C of each net |
-| `ogwire all` | every built stage |
+| `ogwire time [--corner NAME] [--workers N] [--report FILE]` | each written net driven by its driver cell at both Liberty slews and both edges, in ngspice with the kit's corner library and in OpenSTA with the corner's Liberty and the net's SPEF from `ogwire write`; path, net arc, wire-model and lumped-load figures per corner, runs under `build/timing/` |
+| `ogwire all` | every built stage but `time`, whose runs the `timed_buf` bench makes under signoff |
 | `ogwire solve W T H (--er E \| --layer NAME)` | the solver's C in aF/µm and its Richardson error estimate; one of `--er` and `--layer` is required, and with `--layer` T and H may be `nom` |
 | `ogwire formulas W T H --er E` | each formula in aF/µm and whether the geometry lies inside its stated range, or where the formula is not defined there |
 
@@ -32,11 +33,11 @@ export LAYER_PARASITICS_FILE = /path/to/ogwire/build/models/layer_rc.tcl
 
 The flow's `load_design` (`scripts/load.tcl`) then sources the file after reading the design, in every step that loads one. The detailed-placement step is the exception. `scripts/detail_place.tcl` sources the platform's `setRC.tcl` after `load_design` whatever `LAYER_PARASITICS_FILE` says, so that step's placement estimate uses the platform's values and not ogwire's.
 
-Solver results are cached under `build/cache/`, keyed by the geometry, the dielectric and a hash of the solver's source, so a change to the solver solves again. The study and the fit run one solver process per CPU that they may use. The committed `models/layers.json` must equal the one that `ogwire fit` builds, which signoff checks; after a change that moves a coefficient, run `make renew` and commit the file. Each ngspice run of `ogwire write` has its own folder under `build/spef/runs/` with a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2` and one thread. The stage `time` is not built yet; `signoff/pending` lists it.
+Solver results are cached under `build/cache/`, keyed by the geometry, the dielectric and a hash of the solver's source, so a change to the solver solves again. The study and the fit run one solver process per CPU that they may use. The committed `models/layers.json` must equal the one that `ogwire fit` builds, which signoff checks; after a change that moves a coefficient, run `make renew` and commit the file. Each ngspice run of `ogwire write` and `ogwire time` has its own folder under `build/spef/runs/` or `build/timing/` with a copy of the kit's `.spiceinit`, `PDK=ihp-sg13g2` and one thread. `ogwire time` reads the SPEF files that `ogwire write` left, so it runs after it.
 
 ## 2. Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`/usr/local/bin/signoff`). `make check` runs it whole on `signoff/ogwire.toml`, whose specification part is `signoff/ogwire.limits.toml`, with the SPEF rows in `signoff/spef.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off, and that pass covers the rows of the parts built so far. A part not built yet has no rows to fail, so `signoff/pending` lists every such part, and a release needs that list empty as well as a pass. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. CI is `.ci/run`; it prints `signoff/pending` and fails if an accuracy row of any limits file stands there.
+The project needs `signoff`, the sign-off command installed on the machine (`/usr/local/bin/signoff`). `make check` runs it whole on `signoff/ogwire.toml`, whose specification part is `signoff/ogwire.limits.toml`, with the SPEF rows in `signoff/spef.limits.toml` and the timed-net rows in `signoff/timing.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off, and that pass covers the rows of the parts built so far. A part not built yet has no rows to fail, so `signoff/pending` lists every such part, and a release needs that list empty as well as a pass. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. CI is `.ci/run`; it prints `signoff/pending` and fails if an accuracy row of any limits file stands there.
 
 ## 3. Layout
 
@@ -46,14 +47,14 @@ The project needs `signoff`, the sign-off command installed on the machine (`/us
 | `ogwire/kit/` | kit paths, the ITF, process specification and layout-rule readers, reading resolution, stack assembly, the kit's own tables |
 | `ogwire/field/` | the finite-difference solver, the finite-element and conformal checks, the solver cache and process pool |
 | `ogwire/models/` | the fit, the model evaluation, the Tcl and SPEF writers and the sample-net readback |
-| `ogwire/timing/` | sample nets and corners, the ladder decks, ngspice runs, Liberty slews and the OpenSTA read |
+| `ogwire/timing/` | sample nets and corners, the ladder and lumped decks, ngspice runs, Liberty slews and tables, the OpenSTA read and timing, the timed-net comparison |
 | `ogwire/bench/` | the signoff bench commands, one per bench |
-| `decks/` | `nets.toml` (sample nets), `corners.toml` (timing corners), the deck templates `ladder.spice` and `far_end.spice` |
+| `decks/` | `nets.toml` (sample nets), `corners.toml` (timing corners), the deck templates `ladder.spice`, `far_end.spice` and `lumped.spice` |
 | `models/` | `layers.json` (generated by `ogwire fit`, committed), `layers.toml` (layers to write, write widths, Liberty) |
-| `sta/` | Tcl for OpenROAD and OpenSTA: the full-precision readback of `layer_rc.tcl`, the placement estimate on a placed design of our own, and the SPEF read |
-| `signoff/` | `ogwire.toml`, `ogwire.limits.toml`, `spef.limits.toml`, `pending` |
-| `tests/` | pytest tests, `cases/` (inputs the project writes), `faults/` (planted test bugs) |
-| `doc/` | `study.rst` (the formula study), `models.rst` (the layer models and the Tcl), `spef.rst` (the sample nets' SPEF and ladders), `design_review.rst` |
+| `sta/` | Tcl for OpenROAD and OpenSTA: the full-precision readback of `layer_rc.tcl`, the placement estimate on a placed design of our own, the SPEF read, and the net and lumped-load timing |
+| `signoff/` | `ogwire.toml`, `ogwire.limits.toml`, `spef.limits.toml`, `timing.limits.toml`, `pending` |
+| `tests/` | pytest tests, `cases/` (inputs the project writes), `fixtures/` (files taken from elsewhere), `faults/` (planted test bugs) |
+| `doc/` | `study.rst` (the formula study), `models.rst` (the layer models and the Tcl), `spef.rst` (the sample nets' SPEF and ladders), `timing.rst` (the timed nets), `design_review.rst` |
 | `runs/` | short committed reports, each naming the command and commit that made it |
 
 `build/` is never committed.
