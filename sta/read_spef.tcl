@@ -3,29 +3,7 @@
 # One net's SPEF as OpenSTA reads it, full precision
 # ---------------------------------------------------------------------------
 
-read_liberty $::env(OGWIRE_LIBERTY)
-read_verilog $::env(OGWIRE_VERILOG)
-link_design  $::env(OGWIRE_NET)
-read_spef    $::env(OGWIRE_SPEF)
-
-set net [get_nets $::env(OGWIRE_NET)]
-if {$net == ""} {
-    error "net $::env(OGWIRE_NET) is not in the linked design"
-}
-
-# Driver and load pins
-set drivers {}
-set loads   {}
-foreach pin [get_pins -of_objects $net] {
-    if {[get_property $pin direction] == "output"} {
-        lappend drivers $pin
-    } else {
-        lappend loads $pin
-    }
-}
-if {[llength $drivers] != 1 || [llength $loads] != 1} {
-    error "net $::env(OGWIRE_NET) has [llength $drivers] drivers and [llength $loads] loads, not one of each"
-}
+source [file join [file dirname [info script]] read_net.tcl]
 
 # find_elmore reads the reduced parasitics, which only delay calculation
 # makes; it gives zero before. The greater edge is the one whose load pin

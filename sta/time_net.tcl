@@ -3,29 +3,9 @@
 # One net's cell arc, net arc and path by Arnoldi
 # ---------------------------------------------------------------------------
 
-read_liberty $::env(OGWIRE_LIBERTY)
-read_verilog $::env(OGWIRE_VERILOG)
-link_design  $::env(OGWIRE_NET)
-read_spef    $::env(OGWIRE_SPEF)
+source [file join [file dirname [info script]] read_net.tcl]
 
-set net [get_nets $::env(OGWIRE_NET)]
-if {$net == ""} {
-    error "net $::env(OGWIRE_NET) is not in the linked design"
-}
-
-# Driver and receiver pins
-set outputs {}
-set loads   {}
-foreach pin [get_pins -of_objects $net] {
-    if {[get_property $pin direction] == "output"} {
-        lappend outputs $pin
-    } else {
-        lappend loads $pin
-    }
-}
-if {[llength $outputs] != 1 || [llength $loads] != 1} {
-    error "net $::env(OGWIRE_NET) has [llength $outputs] drivers and [llength $loads] loads, not one of each"
-}
+# Driver input pin
 set inputs {}
 foreach pin [get_pins -of_objects [get_cells driver]] {
     if {[get_property $pin direction] == "input"} {
@@ -36,7 +16,7 @@ if {[llength $inputs] != 1} {
     error "instance driver has [llength $inputs] input pins, not one"
 }
 set driver_input  [get_full_name [lindex $inputs 0]]
-set driver_output [get_full_name [lindex $outputs 0]]
+set driver_output [get_full_name [lindex $drivers 0]]
 set receiver      [get_full_name [lindex $loads 0]]
 
 # Input ramp and arrival

@@ -84,6 +84,42 @@ def test_lumped_run_without_a_measurement_fails(tmp_path, monkeypatch, sample_ne
         ladder.lumped_delays(sample_nets["metal2_2mm"], typ, 147e-15, SLOWER, tmp_path)
 
 
+# --- Runs in processes ------------------------------------------------------
+
+def test_simulate_all_keeps_order_with_real_runs(tmp_path, models, sample_nets, typ):
+    chosen = [sample_nets["topmetal2_5mm"], sample_nets["topmetal2_1mm"]]
+    slews = {net.name: (0.0966,) for net in chosen}
+    solver_c = {"topmetal2_5mm": 490.8e-15, "topmetal2_1mm": 98.17e-15}
+    results = timed.simulate_all(models, chosen, typ, slews, solver_c, tmp_path, workers=2)
+    assert [result.net for result in results] == ["topmetal2_5mm", "topmetal2_1mm"]
+    for result in results:
+        wire = nets.ladder(models, sample_nets[result.net], typ, result.convergence.sections)
+        assert result.solver_c == solver_c[result.net]
+        assert result.load == pytest.approx(wire.capacitance + 2.26339e-15, rel=1e-4)
+
+        # A few ohms of TopMetal2: the far end follows the driver, and the lumped
+        # load gives the same delay within 1%
+        assert result.convergence.delays.far_rise == pytest.approx(result.lumped[0], rel=0.01)
+        assert result.convergence.delays.far_fall == pytest.approx(result.lumped[1], rel=0.01)
+        run = tmp_path / f"{result.net}_typ_s0p0966"
+        assert (run / "solver" / "far_end.log").is_file() and (run / "lumped" / "lumped.log").is_file()
+
+    # Five times the length, five times the C, well over twice the delay
+    assert results[0].lumped[0] > 2 * results[1].lumped[0]
+
+
+def test_simulate_all_fails_naming_net_corner_and_slew(tmp_path, models, sample_nets, typ):
+    without = {name: value for name, value in models.items() if name != "TopMetal2"}
+    net = sample_nets["topmetal2_1mm"]
+    with pytest.raises(timed.TimedError, match="net topmetal2_1mm at typ, slew 0.0966 ns: NetError: .*has no model"):
+        timed.simulate_all(without, [net], typ, {net.name: (0.0966,)}, {net.name: 98e-15}, tmp_path, workers=1)
+
+
+def test_simulate_all_needs_a_net(tmp_path, models, typ):
+    with pytest.raises(timed.TimedError, match="no net to time"):
+        timed.simulate_all(models, [], typ, {}, {}, tmp_path, workers=1)
+
+
 # --- Hand calculation -------------------------------------------------------
 
 def test_path_delay_against_hand_calculation(tmp_path, models, sample_nets, typ):

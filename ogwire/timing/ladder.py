@@ -219,13 +219,17 @@ def _netlist(path: Path) -> str:
     return path.read_text(encoding="utf-8").replace("\n+", " ")
 
 
-def subcircuit(cell: str) -> str:
-    """The cell's subcircuit text in the kit's standard-cell netlist."""
+def _kit_netlist():
     try:
         path = kit_file(STDCELLS)
     except StackError as reason:
         raise LadderError(str(reason)) from None
-    text = _netlist(path)
+    return path, _netlist(path)
+
+
+def subcircuit(cell: str) -> str:
+    """The cell's subcircuit text in the kit's standard-cell netlist."""
+    path, text = _kit_netlist()
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s[^\n]*\n(?:.*\n)*?\.ends\b[^\n]*$", text, re.M | re.I)
     if not match:
         raise LadderError(f"{path}: no subcircuit {cell}")
@@ -262,11 +266,7 @@ def signoff_devices(header, netlist, provided, added) -> Devices:
 
 def cell_pins(cell: str) -> list[str]:
     """The cell's pins in the order of its subcircuit in the kit's standard-cell netlist."""
-    try:
-        path = kit_file(STDCELLS)
-    except StackError as reason:
-        raise LadderError(str(reason)) from None
-    text = _netlist(path)
+    path, text = _kit_netlist()
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
     if not match:
         raise LadderError(f"{path}: no subcircuit {cell}")
@@ -451,6 +451,23 @@ def converge(models: dict, net: nets.Net, corner: nets.Corner, slew_ns: float, f
                       f"{last.sections} sections, after {doublings} doublings; the limit is {limit:.2%}")
 
 
+def in_processes(function, calls, labels, workers: int, failure=LadderError) -> list:
+    """function(*arguments) for each of calls, one process each up to workers, results in
+    the order given; the first failure raises failure named by its label."""
+    # Workers come from a fork server, as in the solver's pool
+    context = multiprocessing.get_context("forkserver")
+    context.set_forkserver_preload([function.__module__])
+    results = []
+    with ProcessPoolExecutor(max_workers=min(workers, len(calls)), mp_context=context) as executor:
+        futures = [executor.submit(function, *arguments) for arguments in calls]
+        for label, future in zip(labels, futures):
+            try:
+                results.append(future.result())
+            except (ValueError, RuntimeError) as reason:
+                raise failure(f"{label}: {type(reason).__name__}: {reason}") from None
+    return results
+
+
 def converge_all(models: dict, nets: list, corner: nets.Corner, slew_ns: float, folder,
                  workers: int | None = None, devices: Devices | None = None) -> list[Convergence]:
     """converge() for each net, one process per net, in the order given."""
@@ -458,16 +475,5 @@ def converge_all(models: dict, nets: list, corner: nets.Corner, slew_ns: float, 
     workers = pool.worker_count(workers, LadderError)
     if not chosen:
         raise LadderError("no nets to converge")
-
-    # Workers come from a fork server, as in the solver's pool
-    context = multiprocessing.get_context("forkserver")
-    context.set_forkserver_preload(["ogwire.timing.ladder"])
-    results = []
-    with ProcessPoolExecutor(max_workers=min(workers, len(chosen)), mp_context=context) as executor:
-        futures = [executor.submit(converge, models, net, corner, slew_ns, str(folder), devices=devices) for net in chosen]
-        for net, future in zip(chosen, futures):
-            try:
-                results.append(future.result())
-            except (ValueError, RuntimeError) as reason:
-                raise LadderError(f"net {net.name}: {type(reason).__name__}: {reason}") from None
-    return results
+    calls = [(models, net, corner, slew_ns, str(folder), START, LIMIT, DOUBLINGS, devices) for net in chosen]
+    return in_processes(converge, calls, [f"net {net.name}" for net in chosen], workers)

@@ -5,8 +5,6 @@
 
 import dataclasses
 import math
-import multiprocessing
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -126,20 +124,9 @@ def simulate_all(models: dict, chosen: list, corner: nets.Corner, slews_ns: dict
     if not jobs:
         raise TimedError("no net to time")
 
-    # Workers come from a fork server, as in the solver's pool
-    context = multiprocessing.get_context("forkserver")
-    context.set_forkserver_preload(["ogwire.timing.timed"])
-    results = []
-    with ProcessPoolExecutor(max_workers=min(workers, len(jobs)), mp_context=context) as executor:
-        futures = [executor.submit(simulate, models, net, corner, slew, solver_c[net.name], str(folder), devices)
-                   for net, slew in jobs]
-        for (net, slew), future in zip(jobs, futures):
-            try:
-                results.append(future.result())
-            except (ValueError, RuntimeError) as reason:
-                raise TimedError(f"net {net.name} at {corner.name}, slew {slew:g} ns: "
-                                 f"{type(reason).__name__}: {reason}") from None
-    return results
+    calls = [(models, net, corner, slew, solver_c[net.name], str(folder), devices) for net, slew in jobs]
+    labels = [f"net {net.name} at {corner.name}, slew {slew:g} ns" for net, slew in jobs]
+    return ladder.in_processes(simulate, calls, labels, workers, TimedError)
 
 
 # --- OpenSTA ----------------------------------------------------------------
