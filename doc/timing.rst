@@ -7,7 +7,7 @@
 ogwire timed sample nets
 ==========================
 
-ogwire ties each written sample net to a delay. The kit's sg13g2_buf_4 drives the net's RC ladder into an sg13g2_buf_1 in ngspice, and OpenSTA times the same net from the shipped Liberty and the SPEF that ``ogwire write`` left for that corner. Every figure below comes from the run of ``python -m ogwire time --report runs/timing.md`` recorded in ``runs/timing.md`` unless another run is named.
+ogwire ties each written sample net to a delay. The kit's sg13g2_buf_4 drives the net's RC ladder into an sg13g2_buf_1 in ngspice, and OpenSTA times the same net from the shipped Liberty and the SPEF that ``ogwire write`` left for that corner. Every figure below comes from the run of ``python -m ogwire time --report runs/timing.md`` at commit 174087c, on a clean clone after its ``.ci/run``, whose report is ``runs/timing.md``, unless another run is named.
 
 1. Design
 =========
@@ -135,7 +135,7 @@ OpenSTA is slower than ngspice on every path at every corner. Every net reached 
 5. Hand calculation
 ===================
 
-One point is held to a hand calculation, the 2 mm Metal2 net at the typical corner and the 0.3294 ns slew, each edge on its own. The intrinsic delay t0 and the drive resistance Rdrv come from two lumped runs at the wire's C and twice it, and the path delay is t0 + 0.69 Rdrv (Cw + Cin) + 0.38 Rw Cw + 0.69 Rw Cin. The test holds it within 15% of the ngspice path on each edge, and holds the hand rise-less-fall difference to between half and twice the simulated one, so that a swapped edge fails (``test_path_delay_against_hand_calculation``). It read +4.8% rising and +6.4% falling in the exploratory run of the design, with the rising edge about 40 ps slower in both.
+One point is held to a hand calculation, the 2 mm Metal2 net at the typical corner and the 0.3294 ns slew, each edge on its own. The intrinsic delay t0 and the drive resistance Rdrv come from two lumped runs at the wire's C and twice it, and the path delay is t0 + 0.69 Rdrv (Cw + Cin) + 0.38 Rw Cw + 0.69 Rw Cin. The test holds it within 15% of the ngspice path on each edge, and holds the hand rise-less-fall difference to between half and twice the simulated one, so that a swapped edge fails (``test_path_delay_against_hand_calculation``). The same calculation, run on that clean clone at commit 174087c, read +4.82% rising and +6.41% falling. Rdrv came to 996 Ω rising and 798 Ω falling, and the rising edge was the slower by 41.1 ps in the hand values and 43.4 ps in ngspice.
 
 6. Refused input
 ================
@@ -164,7 +164,7 @@ Each input below fails the bench or the command with a message that names it.
 7. Run time
 ===========
 
-A corner takes 32 ngspice runs (8 net and slew pairs, each with two ladder runs, one solver-ladder run and one lumped run) and 16 OpenSTA runs. ``ogwire time`` took 55.4 s for the three corners on 2 CPUs, 15 s to 23 s a corner (``runs/timing.md`` section 6).
+A corner takes 32 ngspice runs (8 net and slew pairs, each with two ladder runs, one solver-ladder run and one lumped run) and 16 OpenSTA runs. ``ogwire time`` took 47.7 s for the three corners on 2 CPUs, 14.5 s to 17.6 s a corner (``runs/timing.md`` section 6). The clean-clone ``.ci/run`` at commit 174087c took 317 s on 2 CPUs, against 266 s before the timed nets, and signoff's spec check, which runs the ``timed_buf`` bench at the three corners with every other bench, took 88 s of it.
 
 8. Limits
 =========
