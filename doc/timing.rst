@@ -33,7 +33,7 @@ Four ngspice decks serve each net, slew and corner, and each run has its own fol
 
 The input is a linear ramp whose 20% to 80% time is the slew, rising and then falling in one run. Delays are taken at 50% of the supply and by input edge, which for a buffer is also the output edge. The path delay runs from the input to the receiver pin, the net delay from the driver output to the receiver pin, and the lumped delay from the input to the driver output. OpenSTA's path is the arrival at ``receiver/A`` of ``report_checks``, its net arc that row's delay, and its lumped delay the cell arc of the driver into the port load.
 
-The deck takes its device models and cells from one of two sources. Under signoff they are ``$SIGNOFF_HEADER`` (every corner library, the temperature and ``vdd``) and ``$SIGNOFF_NETLIST`` (sg13g2_buf_4), with sg13g2_buf_1 taken from the kit's standard-cell netlist. ``ogwire time`` uses the corner's section of ``cornerMOSlv.lib`` and the kit's standard-cell netlist. Both gave the same delays to seven digits on the 4 mm Metal2 net at the slow corner (``test_signoff_devices_give_the_kit_delays``).
+The deck takes its device models and cells from one of two sources. Under signoff they are ``$SIGNOFF_HEADER`` (every corner library, the temperature and ``vdd``) and ``$SIGNOFF_NETLIST`` (sg13g2_buf_4), with sg13g2_buf_1 taken from the kit's standard-cell netlist. ``ogwire time`` uses the corner's section of ``cornerMOSlv.lib`` and the kit's standard-cell netlist. Both gave the same delays, within one part in a million, on the 4 mm Metal2 net at the slow corner (``test_signoff_devices_give_the_kit_delays``).
 
 2. Operation
 ============
