@@ -66,16 +66,26 @@ def _float(text):
     return value
 
 
-def parse(output: str, net: str, capacitance_unit: float, log: Path) -> StaRead:
-    """The reading of sta/read_spef.tcl's output; capacitance_unit is F per Liberty unit."""
-    found, messages = {}, []
+def _report_lines(output):
+    """(line, stripped text) of every non-blank line that is not a warning or
+    error, and the warning and error lines apart."""
+    lines, messages = [], []
     for line in output.splitlines():
         text = line.strip()
         if not text:
             continue
         if _MESSAGE.match(text):
             messages.append(text)
-            continue
+        else:
+            lines.append((line, text))
+    return lines, messages
+
+
+def parse(output: str, net: str, capacitance_unit: float, log: Path) -> StaRead:
+    """The reading of sta/read_spef.tcl's output; capacitance_unit is F per Liberty unit."""
+    found = {}
+    lines, messages = _report_lines(output)
+    for line, text in lines:
         kind = text.split(" ", 1)[0]
         match = _LINES[kind].match(text) if kind in _LINES else None
         try:
@@ -225,15 +235,10 @@ class LumpedTiming:
 
 def _sections(output, log):
     """Header lines, section lines by name, and message lines of a timing run."""
-    header, sections, messages = [], {}, []
+    header, sections = [], {}
     current = None
-    for line in output.splitlines():
-        text = line.strip()
-        if not text:
-            continue
-        if _MESSAGE.match(text):
-            messages.append(text)
-            continue
+    lines, messages = _report_lines(output)
+    for line, text in lines:
         match = _SECTION.match(text)
         if match:
             name = match["name"]
