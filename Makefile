@@ -52,7 +52,7 @@ report: models
 	$(PY) -m ogwire fit --report runs/models.md
 	$(PY) -m ogwire write --report runs/spef.md
 	$(PY) -m ogwire time --report runs/timing.md
-	$(PY) -m ogwire.report runs/method.md
+	$(PY) -m ogwire.reports.method runs/method.md
 
 clean:
 	rm -rf build

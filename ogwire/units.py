@@ -11,6 +11,7 @@ EPS0 = 8.8541878128e-12       # F/m, CODATA 2018
 UM          = 1e-6            # m per µm
 AF_PER_UM   = 1e-18 / 1e-6    # F/m per aF/µm
 AF_PER_UM2  = 1e-18 / 1e-12   # F/m² per aF/µm²
+KELVIN      = 273.15          # K at 0 °C
 
 
 def to_af_per_um(c_per_m):

@@ -8,8 +8,8 @@ from pathlib import Path
 import pypdf
 import pytest
 
+from ogwire import nets
 from ogwire.models import model
-from ogwire.timing import nets
 
 COMMITTED = Path(__file__).resolve().parents[1] / "models" / "layers.json"
 

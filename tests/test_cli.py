@@ -263,7 +263,7 @@ def test_report_header_gives_the_command_line():
     from ogwire.revision import command_line
 
     assert command_line("ogwire", ["stack", "--report", "runs/stack.md"]) == "python -m ogwire stack --report runs/stack.md"
-    assert command_line("ogwire.report", ["runs/method report.md"]) == "python -m ogwire.report 'runs/method report.md'"
+    assert command_line("ogwire.reports.method", ["runs/method report.md"]) == "python -m ogwire.reports.method 'runs/method report.md'"
 
 
 # --- Locale -----------------------------------------------------------------

@@ -10,7 +10,7 @@ from collections import Counter
 import numpy as np
 import pytest
 
-from ogwire import models_report
+from ogwire.reports import models as models_report
 from ogwire.cli import parser
 from ogwire.field import cache, pool, solver
 from ogwire.kit import stack

@@ -11,8 +11,10 @@ from pathlib import Path
 
 import pytest
 
+from ogwire import nets
 from ogwire.kit import kit_file
-from ogwire.timing import ladder, liberty, nets, ngspice
+from ogwire.models import sample
+from ogwire.timing import ladder, liberty, ngspice
 from ogwire.units import EPS0, UM
 
 ROOT      = Path(__file__).parent.parent
@@ -26,14 +28,14 @@ SLEW      = 0.0966    # ns, position 2 of the typical Liberty's input transition
 @pytest.mark.parametrize("name", ["metal2_2mm", "metal2_4mm", "topmetal2_1mm", "topmetal2_5mm"])
 @pytest.mark.parametrize("sections", [1, 7, 20])
 def test_filled_totals_match_the_ladder(models, sample_nets, typ, name, sections):
-    wire = nets.ladder(models, sample_nets[name], typ, sections)
+    wire = sample.ladder(models, sample_nets[name], typ, sections)
     resistance, capacitance = ladder.totals(ladder.fill(wire))
     assert resistance == pytest.approx(wire.resistance, rel=1e-3)
     assert capacitance == pytest.approx(wire.capacitance, rel=1e-3)
 
 
 def test_filled_section_by_hand(models, sample_nets, typ):
-    wire = nets.ladder(models, sample_nets["metal2_2mm"], typ, 20)
+    wire = sample.ladder(models, sample_nets["metal2_2mm"], typ, 20)
     text = ladder.fill(wire)
 
     # R: 88 mΩ/sq over 2000 µm / (0.20 − 0.016) µm, TC1 3500 ppm/K from 300 K to 25 °C
@@ -57,7 +59,7 @@ def test_filled_section_by_hand(models, sample_nets, typ):
 
 
 def test_filled_ladder_layout(models, sample_nets, typ):
-    text = ladder.fill(nets.ladder(models, sample_nets["metal2_2mm"], typ, 3))
+    text = ladder.fill(sample.ladder(models, sample_nets["metal2_2mm"], typ, 3))
     lines = text.strip().splitlines()
     assert lines[0] == "* Net metal2_2mm: Metal2, 0.2 um wide, 2000 um long"
     assert lines[1] == "* Corner typ at 25 degC: R at that temperature, C nominal"
@@ -71,7 +73,7 @@ def test_filled_ladder_layout(models, sample_nets, typ):
 
 
 def test_ngspice_reads_the_same_totals(tmp_path, models, sample_nets, typ):
-    wire = nets.ladder(models, sample_nets["metal2_4mm"], typ, 20)
+    wire = sample.ladder(models, sample_nets["metal2_4mm"], typ, 20)
     deck = ("* ladder totals\n"
             f"{ladder.fill(wire)}\n"
             "Xdc near far ladder_metal2_4mm\n"
@@ -113,7 +115,7 @@ def _garble(text, old, new):
     (".param r_section", ".option x=1\n.param r_section", "unexpected line"),
 ])
 def test_garbled_ladder_is_refused(models, sample_nets, typ, old, new, message):
-    text = ladder.fill(nets.ladder(models, sample_nets["metal2_2mm"], typ, 3))
+    text = ladder.fill(sample.ladder(models, sample_nets["metal2_2mm"], typ, 3))
     with pytest.raises(ladder.LadderError, match=re.escape(message)):
         ladder.totals(_garble(text, old, new))
 
@@ -127,7 +129,7 @@ def _times(deck):
 
 
 def test_far_end_deck_lines(models, sample_nets, typ):
-    deck = ladder.far_end_deck(nets.ladder(models, sample_nets["metal2_2mm"], typ, 20), SLEW)
+    deck = ladder.far_end_deck(sample.ladder(models, sample_nets["metal2_2mm"], typ, 20), SLEW)
     lines = deck.splitlines()
     assert lines[0] == "* Net metal2_2mm at corner typ, input slew 0.0966 ns, 20 sections"
     for line in (".lib cornerMOSlv.lib mos_tt", ".include sg13g2_stdcell.spice", ".temp 25",
@@ -143,7 +145,7 @@ def test_far_end_deck_lines(models, sample_nets, typ):
 
 
 def test_far_end_ramp_is_the_slew(models, sample_nets, typ):
-    deck = ladder.far_end_deck(nets.ladder(models, sample_nets["metal2_2mm"], typ, 20), SLEW)
+    deck = ladder.far_end_deck(sample.ladder(models, sample_nets["metal2_2mm"], typ, 20), SLEW)
     pwl, step, stop = _times(deck)
     times, volts = pwl[0::2], pwl[1::2]
     assert volts == [0, 0, 1.2, 1.2, 0]
@@ -154,13 +156,13 @@ def test_far_end_ramp_is_the_slew(models, sample_nets, typ):
 
 
 def test_far_end_time_follows_the_net(models, sample_nets, typ):
-    decks = {name: _times(ladder.far_end_deck(nets.ladder(models, sample_nets[name], typ, 20), SLEW))
+    decks = {name: _times(ladder.far_end_deck(sample.ladder(models, sample_nets[name], typ, 20), SLEW))
              for name in ("metal2_2mm", "topmetal2_5mm")}
     assert decks["topmetal2_5mm"][2] > decks["metal2_2mm"][2]
 
     # tau of metal2_2mm: Rdrv (C + Cin) + Rw (C/2 + Cin), 1001 Ω, 144.7 fF, 2.26 fF, 950 Ω
     tau = 1001.4 * (144.7e-15 + 2.26e-15) + 950.3 * (72.35e-15 + 2.26e-15)
-    times = ladder.timing(nets.ladder(models, sample_nets["metal2_2mm"], typ, 20), SLEW)
+    times = ladder.timing(sample.ladder(models, sample_nets["metal2_2mm"], typ, 20), SLEW)
     assert times["tau"] == pytest.approx(tau, rel=0.01)
     assert decks["metal2_2mm"][1] == pytest.approx(min(0.161e-9, tau) / 200, rel=0.01)
 
@@ -173,17 +175,17 @@ def test_far_end_time_follows_the_net(models, sample_nets, typ):
 def test_far_end_refuses_a_cell_it_cannot_wire(models, sample_nets, typ, cell, message):
     net = dataclasses.replace(sample_nets["metal2_2mm"], driver=cell)
     with pytest.raises(ladder.LadderError, match=re.escape(message)):
-        ladder.far_end_deck(nets.ladder(models, net, typ, 20), SLEW)
+        ladder.far_end_deck(sample.ladder(models, net, typ, 20), SLEW)
 
 
 @pytest.mark.parametrize("slew", [0, -0.1, math.nan, True])
 def test_far_end_refuses_a_bad_slew(models, sample_nets, typ, slew):
     with pytest.raises(ladder.LadderError, match="is not a positive time"):
-        ladder.far_end_deck(nets.ladder(models, sample_nets["metal2_2mm"], typ, 20), slew)
+        ladder.far_end_deck(sample.ladder(models, sample_nets["metal2_2mm"], typ, 20), slew)
 
 
 def test_far_end_delay_against_hand_estimate(tmp_path, models, sample_nets, typ):
-    wire = nets.ladder(models, sample_nets["metal2_2mm"], typ, 20)
+    wire = sample.ladder(models, sample_nets["metal2_2mm"], typ, 20)
     delays = ladder.far_end_delays(wire, SLEW, tmp_path / "run")
     assert (tmp_path / "run" / "far_end.spice").is_file()
 
@@ -213,7 +215,7 @@ def test_unsettled_far_end_fails(tmp_path, monkeypatch, models, sample_nets, typ
     values = {"far_rise": 2.4e-10, "far_fall": 2.1e-10, "near_rise": 1.6e-10, "near_fall": 1.4e-10,
               "far_end_rise": 1.1879, "far_end_fall": 1e-7}
     monkeypatch.setattr(ngspice, "run", lambda *arguments, **keywords: dict(values))
-    wire = nets.ladder(models, sample_nets["metal2_2mm"], typ, 20)
+    wire = sample.ladder(models, sample_nets["metal2_2mm"], typ, 20)
     # 1% of 1.2 V is 12 mV from the rail
     with pytest.raises(ladder.LadderError, match="far end at 1.188 V and 1e-07 V"):
         ladder.far_end_delays(wire, SLEW, tmp_path)

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from ogwire import nets
 from ogwire.kit import layout_rules, stack
-from ogwire.models import fit, model
-from ogwire.timing import nets
+from ogwire.models import fit, model, sample
 from ogwire.units import UM
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -133,38 +133,38 @@ def test_metal2_4mm_resistance_by_hand():
     # and × (1 + 0.0035 × 98.15) / (1 − 0.0035 × 1.85) = 2570.2 Ω at 125 °C.
     typ, slow, fast = (nets.corner(nets.read_corners(), name) for name in ("typ", "slow", "fast"))
     net = _net("metal2_4mm")
-    assert nets.wire_rc(MODELS, net, typ.temperature)[0] == pytest.approx(1900.66, rel=1e-4)
-    assert nets.wire_rc(MODELS, net, slow.temperature)[0] == pytest.approx(2570.2, rel=1e-4)
-    assert nets.wire_rc(MODELS, net, fast.temperature)[0] < nets.wire_rc(MODELS, net, typ.temperature)[0]
+    assert sample.wire_rc(MODELS, net, typ.temperature)[0] == pytest.approx(1900.66, rel=1e-4)
+    assert sample.wire_rc(MODELS, net, slow.temperature)[0] == pytest.approx(2570.2, rel=1e-4)
+    assert sample.wire_rc(MODELS, net, fast.temperature)[0] < sample.wire_rc(MODELS, net, typ.temperature)[0]
 
 
 def test_capacitance_is_the_model_at_the_effective_width_times_the_length():
     net = _net("topmetal2_5mm")
     per_length = model.capacitance(MODELS["TopMetal2"], 10 * UM - 140e-9)
-    assert nets.wire_rc(MODELS, net, 25)[1] == pytest.approx(per_length * 5000 * UM, rel=1e-12)
-    assert nets.wire_rc(MODELS, net, 125)[1] == nets.wire_rc(MODELS, net, -40)[1]
+    assert sample.wire_rc(MODELS, net, 25)[1] == pytest.approx(per_length * 5000 * UM, rel=1e-12)
+    assert sample.wire_rc(MODELS, net, 125)[1] == sample.wire_rc(MODELS, net, -40)[1]
 
 
 def test_ladder_at_a_corner():
     typ = nets.corner(nets.read_corners(), "typ")
-    ladder = nets.ladder(MODELS, _net("metal2_2mm"), typ, 20)
+    ladder = sample.ladder(MODELS, _net("metal2_2mm"), typ, 20)
     assert (ladder.sections, ladder.corner.name) == (20, "typ")
     assert ladder.resistance == pytest.approx(950.33, rel=1e-4)
     for sections in (0, 2.0, True):
         with pytest.raises(nets.NetError, match="sections"):
-            nets.ladder(MODELS, _net("metal2_2mm"), typ, sections)
+            sample.ladder(MODELS, _net("metal2_2mm"), typ, sections)
 
 
 def test_net_without_a_model_fails():
     models = {name: value for name, value in MODELS.items() if name != "TopMetal2"}
     with pytest.raises(nets.NetError, match="layer TopMetal2 has no model"):
-        nets.wire_rc(models, _net("topmetal2_1mm"), 25)
+        sample.wire_rc(models, _net("topmetal2_1mm"), 25)
 
 
 def test_width_off_the_layer_fails(tmp_path):
     net = _nets(tmp_path, NET.replace("width_um  = 0.20", "width_um  = 0.19"))[0]
     with pytest.raises(nets.NetError, match="drawn width 0.19 µm lies outside Metal2's 0.2 to 30 µm"):
-        nets.wire_rc(MODELS, net, 25)
+        sample.wire_rc(MODELS, net, 25)
 
 
 # --- Solver cross-section ---------------------------------------------------
@@ -182,7 +182,7 @@ def test_solver_cross_section_of_each_net(stack_data, monkeypatch):
         return [type("Result", (), {"c": 1e-10 * (k + 1)})() for k in range(len(geometries))]
 
     monkeypatch.setattr(fit, "solve", solve)
-    found = nets.solver_capacitance(stack_data, MODELS, nets.read_nets(), workers=1)
+    found = sample.solver_capacitance(stack_data, MODELS, nets.read_nets(), workers=1)
     assert {name: result.c for name, result in found.items()} == {"metal2_2mm": 1e-10, "metal2_4mm": 2e-10, "topmetal2_1mm": 3e-10, "topmetal2_5mm": 4e-10}
     assert [round(g.w / UM, 6) for g in seen] == [0.184, 0.184, 9.86, 9.86]
     assert [round(g.t / UM, 6) for g in seen] == [0.49, 0.49, 3.0, 3.0]
@@ -192,4 +192,4 @@ def test_solver_cross_section_of_each_net(stack_data, monkeypatch):
 def test_solver_cross_section_needs_the_model(stack_data):
     models = {name: value for name, value in MODELS.items() if name != "Metal2"}
     with pytest.raises(nets.NetError, match="layer Metal2 has no model"):
-        nets.solver_capacitance(stack_data, models, nets.read_nets(), workers=1)
+        sample.solver_capacitance(stack_data, models, nets.read_nets(), workers=1)

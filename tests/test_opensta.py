@@ -9,9 +9,10 @@ from pathlib import Path
 
 import pytest
 
+from ogwire import nets
 from ogwire.kit import kit_file
-from ogwire.models import model, spef
-from ogwire.timing import nets, opensta
+from ogwire.models import model, sample, spef
+from ogwire.timing import opensta
 
 ROOT      = Path(__file__).parent.parent
 COMMITTED = ROOT / "models" / "layers.json"
@@ -23,7 +24,7 @@ SECTIONS  = 20
 def written(tmp_path_factory):
     """The sample nets' SPEF at every corner and their netlists."""
     models = model.load_models(COMMITTED)
-    ladders = [nets.ladder(models, net, corner, SECTIONS) for net in nets.read_nets() for corner in nets.read_corners()]
+    ladders = [sample.ladder(models, net, corner, SECTIONS) for net in nets.read_nets() for corner in nets.read_corners()]
     folder = tmp_path_factory.mktemp("spef")
     spef.write(ladders, folder, "Written by tests/test_opensta.py")
     return folder
@@ -61,7 +62,7 @@ def test_elmore_resistance_with_the_greater_pin_capacitance_falling(tmp_path, ty
     models = model.load_models(COMMITTED)
     net = nets.read_nets()[0]
     net = dataclasses.replace(net, receiver=nets.Cell("sg13g2_inv_4", "A", "Y"))
-    ladder = nets.ladder(models, net, nets.corner(nets.read_corners(), "typ"), SECTIONS)
+    ladder = sample.ladder(models, net, nets.corner(nets.read_corners(), "typ"), SECTIONS)
     path, netlist = spef.write([ladder], tmp_path, "Written by tests/test_opensta.py")
     read = opensta.read(path, netlist, typical, tmp_path / "sta")
     assert read.messages == ()

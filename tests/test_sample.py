@@ -14,8 +14,9 @@ from types import SimpleNamespace
 
 import pytest
 
+from ogwire import nets
 from ogwire.models import model, sample, write
-from ogwire.timing import nets
+from ogwire.timing import readback
 
 ROOT    = Path(__file__).resolve().parents[1]
 MODELS  = model.load_models(ROOT / "models" / "layers.json")
@@ -28,10 +29,10 @@ def _net(name):
 
 
 def _readback(name, corner, sta_c, sta_r=None, sections=20):
-    ladder = nets.ladder(MODELS, _net(name), nets.corner(CORNERS, corner), sections)
+    ladder = sample.ladder(MODELS, _net(name), nets.corner(CORNERS, corner), sections)
     read = SimpleNamespace(wire_capacitance=sta_c, resistance=ladder.resistance if sta_r is None else sta_r,
                            messages=())
-    return sample.Readback(ladder, None, read)
+    return readback.Readback(ladder, None, read)
 
 
 # --- Nets written -----------------------------------------------------------
@@ -90,34 +91,34 @@ def test_garbled_sections_fail(tmp_path, text, message):
 def test_c_error_by_hand():
     # 2 mm at 72.0 aF/µm is 144.0 fF; OpenSTA holding 151.2 fF is 5% high
     solved = {"metal2_2mm": SimpleNamespace(c=72.0e-12)}
-    errors = sample.c_errors([_readback("metal2_2mm", "typ", 151.2e-15)], solved)
+    errors = readback.c_errors([_readback("metal2_2mm", "typ", 151.2e-15)], solved)
     assert errors == {("metal2_2mm", "typ"): pytest.approx(0.05, rel=1e-9)}
 
 
 def test_c_error_without_a_solve_or_a_value_fails():
-    with pytest.raises(sample.SampleError, match="no solver result for net metal2_2mm"):
-        sample.c_errors([_readback("metal2_2mm", "typ", 1e-13)], {})
-    with pytest.raises(sample.SampleError, match="OpenSTA holds wire C 0.0 F"):
-        sample.c_errors([_readback("metal2_2mm", "typ", 0.0)], {"metal2_2mm": SimpleNamespace(c=7e-11)})
+    with pytest.raises(readback.ReadbackError, match="no solver result for net metal2_2mm"):
+        readback.c_errors([_readback("metal2_2mm", "typ", 1e-13)], {})
+    with pytest.raises(readback.ReadbackError, match="OpenSTA holds wire C 0.0 F"):
+        readback.c_errors([_readback("metal2_2mm", "typ", 0.0)], {"metal2_2mm": SimpleNamespace(c=7e-11)})
 
 
 def test_r_error_against_the_corner_ladder():
     item = _readback("metal2_4mm", "slow", 0.0, sta_r=1900.66)
-    assert sample.r_errors([item])[("metal2_4mm", "slow")] == pytest.approx(1900.66 / 2570.2 - 1, rel=1e-4)
+    assert readback.r_errors([item])[("metal2_4mm", "slow")] == pytest.approx(1900.66 / 2570.2 - 1, rel=1e-4)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_takes_the_greatest_magnitude_in_either_order(order):
     errors = [(("metal2_2mm", "typ"), 0.012), (("topmetal2_5mm", "typ"), -0.031),
               (("metal2_4mm", "typ"), 0.004), (("topmetal2_1mm", "typ"), 0.029)]
-    assert sample.worst(dict(errors[::order])) == (("topmetal2_5mm", "typ"), -0.031)
+    assert readback.worst(dict(errors[::order])) == (("topmetal2_5mm", "typ"), -0.031)
 
 
 def test_worst_of_nothing_or_a_nan_fails():
-    with pytest.raises(sample.SampleError, match="no net"):
-        sample.worst({})
-    with pytest.raises(sample.SampleError, match="non-finite error for metal2_2mm/typ"):
-        sample.worst({("metal2_2mm", "typ"): float("nan"), ("metal2_4mm", "typ"): 0.01})
+    with pytest.raises(readback.ReadbackError, match="no net"):
+        readback.worst({})
+    with pytest.raises(readback.ReadbackError, match="non-finite error for metal2_2mm/typ"):
+        readback.worst({("metal2_2mm", "typ"): float("nan"), ("metal2_4mm", "typ"): 0.01})
 
 
 # --- Planted fault ----------------------------------------------------------
@@ -131,11 +132,11 @@ def test_units_fault_still_applies_and_reads_a_thousand_times_low(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
 
     script = ("import sys\n"
-              "from ogwire.models import model, spef\n"
-              "from ogwire.timing import nets\n"
+              "from ogwire import nets\n"
+              "from ogwire.models import model, sample, spef\n"
               "models = model.load_models(sys.argv[1])\n"
               "net = nets.read_nets()[0]\n"
-              "ladder = nets.ladder(models, net, nets.read_corners()[0], 20)\n"
+              "ladder = sample.ladder(models, net, nets.read_corners()[0], 20)\n"
               "path = spef.write([ladder], sys.argv[2], 'fault test')[0]\n"
               "print(spef.read_spef(path).capacitance / ladder.capacitance)\n")
     result = subprocess.run([sys.executable, "-c", script, str(ROOT / "models" / "layers.json"), str(tmp_path)],
@@ -151,7 +152,7 @@ def test_deck_totals_equal_the_spef_totals(tmp_path, net):
     from ogwire.models import spef
     from ogwire.timing import ladder
 
-    item = nets.ladder(MODELS, _net(net), nets.corner(CORNERS, "slow"), 40)
+    item = sample.ladder(MODELS, _net(net), nets.corner(CORNERS, "slow"), 40)
     deck_r, deck_c = ladder.totals(ladder.fill(item))
     read = spef.read_spef(spef.write([item], tmp_path, "deck test")[0])
     assert deck_r == pytest.approx(read.resistance, rel=1e-3)

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from ogwire.models import model, spef
-from ogwire.timing import nets
+from ogwire import nets
+from ogwire.models import model, sample, spef
 from ogwire.units import UM, to_af_per_um
 
 ROOT      = Path(__file__).parent.parent
@@ -21,7 +21,7 @@ CASE_ORIGIN = ("Test case: metal2_2mm at typ in 4 sections as spef.format_spef w
 
 
 def _ladder(models, sample_nets, corners, name="metal2_2mm", corner="typ", sections=4):
-    return nets.ladder(models, sample_nets[name], corners[corner], sections)
+    return sample.ladder(models, sample_nets[name], corners[corner], sections)
 
 
 def _written(tmp_path, text, name="case.spef"):
@@ -110,7 +110,7 @@ def test_origin_of_more_than_one_line_fails(models, sample_nets, corners):
 # --- Corners ----------------------------------------------------------------
 
 def test_slow_r_above_typical_and_fast_below(tmp_path, models, sample_nets, corners):
-    ladders = [nets.ladder(models, net, corner, 4) for net in sample_nets.values() for corner in corners.values()]
+    ladders = [sample.ladder(models, net, corner, 4) for net in sample_nets.values() for corner in corners.values()]
     spef.write(ladders, tmp_path, "test")
     # TC1 from 26.85 °C, 3500 ppm/K for Metal2 and 3800 ppm/K for TopMetal2
     tc1 = {"Metal2": 3500e-6, "TopMetal2": 3800e-6}
@@ -293,7 +293,7 @@ def test_two_cell_netlist(sample_nets):
 
 
 def test_write_gives_one_spef_per_net_and_corner_and_one_netlist_per_net(tmp_path, models, sample_nets, corners):
-    ladders = [nets.ladder(models, net, corner, 4) for net in sample_nets.values() for corner in corners.values()]
+    ladders = [sample.ladder(models, net, corner, 4) for net in sample_nets.values() for corner in corners.values()]
     paths = spef.write(ladders, tmp_path / "spef", "test")
     names = [path.name for path in paths]
     assert names == [f"{net}_{corner}.spef" for net in sample_nets for corner in corners] + \

@@ -14,7 +14,8 @@ from pathlib import Path
 
 import pytest
 
-from ogwire import formulas, study, study_report
+from ogwire import formulas, study
+from ogwire.reports import study as study_report
 from ogwire.field import cache, pool, solver
 from ogwire.bench import study as study_bench
 from ogwire.cli import main

@@ -10,9 +10,10 @@ from pathlib import Path
 
 import pytest
 
+from ogwire import nets
 from ogwire.kit import kit_file
-from ogwire.models import spef
-from ogwire.timing import liberty, nets, opensta
+from ogwire.models import sample, spef
+from ogwire.timing import liberty, opensta
 
 CASES    = Path(__file__).parent / "cases"
 SECTIONS = 20
@@ -36,7 +37,7 @@ def written(tmp_path_factory, models, sample_nets, typ):
     """metal2_2mm's SPEF at typ and its netlists."""
     net = sample_nets[NET]
     folder = tmp_path_factory.mktemp("spef")
-    spef.write([nets.ladder(models, net, typ, SECTIONS)], folder, "Written by tests/test_time_net.py")
+    spef.write([sample.ladder(models, net, typ, SECTIONS)], folder, "Written by tests/test_time_net.py")
     spef.write_lumped_verilog(net, folder)
     return folder
 
@@ -117,7 +118,7 @@ def test_net_arc_and_receiver_slew_against_hand(timed, written, typical):
 
 def test_inverting_driver_takes_the_opposite_input_edge(tmp_path, models, sample_nets, typ, typical, slews):
     net = dataclasses.replace(sample_nets[NET], driver=nets.Cell("sg13g2_inv_4", "A", "Y"))
-    paths = spef.write([nets.ladder(models, net, typ, SECTIONS)], tmp_path, "Written by tests/test_time_net.py")
+    paths = spef.write([sample.ladder(models, net, typ, SECTIONS)], tmp_path, "Written by tests/test_time_net.py")
     timing = opensta.time_net(paths[0], paths[1], typical, slews[0], typ, tmp_path / "sta")
     assert timing.messages == ()
     for edge in _edges(timing):

@@ -10,15 +10,17 @@ from pathlib import Path
 
 import pytest
 
+from ogwire import nets
 from ogwire.bench import timed as timed_bench
 from ogwire.kit import kit_file
 from ogwire.models import sample, spef
-from ogwire.timing import ladder, liberty, nets, ngspice, timed
+from ogwire.timing import ladder, liberty, ngspice, timed
 
-SIGNOFF = Path(__file__).parent / "fixtures" / "signoff"
-HEADER  = SIGNOFF / "header_slow.spice"
-CELLS   = SIGNOFF / "cells_sg13g2_buf_4.spice"
-SLOWER  = 0.3294    # ns, fourth of the typical Liberty's index_1 for sg13g2_buf_4
+SIGNOFF   = Path(__file__).parent / "fixtures" / "signoff"
+COMMITTED = Path(__file__).parents[1] / "models" / "layers.json"
+HEADER    = SIGNOFF / "header_slow.spice"
+CELLS     = SIGNOFF / "cells_sg13g2_buf_4.spice"
+SLOWER    = 0.3294    # ns, fourth of the typical Liberty's index_1 for sg13g2_buf_4
 
 
 # --- Slews ------------------------------------------------------------------
@@ -93,7 +95,7 @@ def test_simulate_all_keeps_order_with_real_runs(tmp_path, models, sample_nets, 
     results = timed.simulate_all(models, chosen, typ, slews, solver_c, tmp_path, workers=2)
     assert [result.net for result in results] == ["topmetal2_5mm", "topmetal2_1mm"]
     for result in results:
-        wire = nets.ladder(models, sample_nets[result.net], typ, result.convergence.sections)
+        wire = sample.ladder(models, sample_nets[result.net], typ, result.convergence.sections)
         assert result.solver_c == solver_c[result.net]
         assert result.load == pytest.approx(wire.capacitance + 2.26339e-15, rel=1e-4)
 
@@ -126,7 +128,7 @@ def test_path_delay_against_hand_calculation(tmp_path, models, sample_nets, typ)
     """t0 + 0.69 Rdrv (Cw + Cin) + 0.38 Rw Cw + 0.69 Rw Cin against the ngspice path,
     2 mm Metal2, typical corner, slower slew, each edge from its own lumped runs."""
     net = sample_nets["metal2_2mm"]
-    wire = nets.ladder(models, net, typ, 40)
+    wire = sample.ladder(models, net, typ, 40)
     c_in = liberty.pin_capacitance(kit_file(typ.liberty), "sg13g2_buf_1", "A")
     once = ladder.lumped_delays(net, typ, wire.capacitance, SLOWER, tmp_path / "once")
     twice = ladder.lumped_delays(net, typ, 2 * wire.capacitance, SLOWER, tmp_path / "twice")
@@ -231,19 +233,19 @@ def test_figures_without_timings_keep_the_coverage_rows(sample_nets):
 @pytest.fixture(scope="module")
 def written(tmp_path_factory, models, sample_nets, corners):
     folder = tmp_path_factory.mktemp("spef")
-    spef.write([nets.ladder(models, sample_nets["metal2_2mm"], corner, 40) for corner in corners.values()],
+    spef.write([sample.ladder(models, sample_nets["metal2_2mm"], corner, 40) for corner in corners.values()],
                folder, "Written by tests/test_timed.py.")
     return folder
 
 
 def test_spef_of_the_corner_is_taken(written, models, sample_nets, corners):
-    wire = nets.ladder(models, sample_nets["metal2_2mm"], corners["slow"], 40)
+    wire = sample.ladder(models, sample_nets["metal2_2mm"], corners["slow"], 40)
     assert timed._spef(wire, written) == sample.spef_path(written, wire)
 
 
 def test_spef_of_another_corner_fails(tmp_path, written, models, sample_nets, corners):
-    typical = sample.spef_path(written, nets.ladder(models, sample_nets["metal2_2mm"], corners["typ"], 40))
-    wire = nets.ladder(models, sample_nets["metal2_2mm"], corners["slow"], 40)
+    typical = sample.spef_path(written, sample.ladder(models, sample_nets["metal2_2mm"], corners["typ"], 40))
+    wire = sample.ladder(models, sample_nets["metal2_2mm"], corners["slow"], 40)
     (tmp_path / sample.spef_path(tmp_path, wire).name).write_text(typical.read_text(encoding="utf-8"),
                                                                   encoding="utf-8")
     with pytest.raises(spef.SpefError, match="corner"):
@@ -251,7 +253,7 @@ def test_spef_of_another_corner_fails(tmp_path, written, models, sample_nets, co
 
 
 def test_stale_spef_fails(written, models, sample_nets, corners):
-    wire = nets.ladder(models, sample_nets["metal2_2mm"], corners["typ"], 40)
+    wire = sample.ladder(models, sample_nets["metal2_2mm"], corners["typ"], 40)
     stale = dataclasses.replace(wire, capacitance=wire.capacitance * (1 + 1.1e-6))
     with pytest.raises(timed.TimedError, match="run ogwire write"):
         timed._spef(stale, written)
@@ -291,7 +293,7 @@ def test_signoff_files_missing_fail(tmp_path):
 
 def test_signoff_devices_give_the_kit_delays(tmp_path, models, sample_nets, corners):
     """The slow header and netlist against the kit's slow library and netlist, one far-end run each."""
-    wire = nets.ladder(models, sample_nets["metal2_4mm"], corners["slow"], 20)
+    wire = sample.ladder(models, sample_nets["metal2_4mm"], corners["slow"], 20)
     devices = ladder.signoff_devices(HEADER, CELLS, ["sg13g2_buf_4"], ["sg13g2_buf_1"])
     deck = ladder.far_end_deck(wire, 0.0966, devices)
     assert ".lib cornerMOSlv.lib" not in deck and ".temp" not in deck
@@ -330,4 +332,4 @@ def test_bench_corner_that_differs_fails(tmp_path, changes, message):
 
 def test_bench_for_a_driver_of_no_net_fails(tmp_path):
     with pytest.raises(timed.TimedError, match="no net is driven by sg13g2_inv_4"):
-        timed_bench.figures("sg13g2_inv_4", _environment(tmp_path))
+        timed_bench.figures("sg13g2_inv_4", _environment(tmp_path), models_path=COMMITTED)

@@ -6,10 +6,11 @@
 import os
 from pathlib import Path
 
+from ogwire import nets
 from ogwire.kit import kit_file, stack
 from ogwire.models import fit, model, sample, spef, write
 from ogwire.bench import run, worst
-from ogwire.timing import nets
+from ogwire.timing import readback
 
 
 def tcl_figures(models_path, listing_path, folder):
@@ -27,7 +28,7 @@ def tcl_figures(models_path, listing_path, folder):
 
 def spef_figures(models_path, listing_path, folder, sections_path=sample.SECTIONS,
                  stack_path=fit.BUILD / "stack.json", nets_path=nets.NETS, corners_path=nets.CORNERS,
-                 workers=None, solve=nets.solver_capacitance):
+                 workers=None, solve=sample.solver_capacitance):
     """SPEF of every written sample net at every corner, written afresh at the
     section counts of ogwire write, read by ogwire's reader and by OpenSTA, and
     held to the solver's cross-section."""
@@ -42,15 +43,15 @@ def spef_figures(models_path, listing_path, folder, sections_path=sample.SECTION
         sections = sample.read_sections(sections_path, [net.name for net in written])
         ladders = sample.ladders(models, written, corners, sections)
         spef.write(ladders, folder / "spef", "Written by the outputs bench of signoff.")
-        readbacks = sample.read_back(ladders, folder / "spef", folder / "opensta")
+        readbacks = readback.read_back(ladders, folder / "spef", folder / "opensta")
         solved = solve(stack.load_stack(stack_path), models, written, workers)
 
-        c_errors = sample.c_errors(readbacks, solved)
-        _, c_worst = sample.worst(c_errors)
-        _, r_worst = sample.worst(sample.r_errors(readbacks))
+        c_errors = readback.c_errors(readbacks, solved)
+        _, c_worst = readback.worst(c_errors)
+        _, r_worst = readback.worst(readback.r_errors(readbacks))
         values["spef_c_worst_pct"] = 100 * abs(c_worst)
         for net in written:
-            _, error = sample.worst({key: value for key, value in c_errors.items() if key[0] == net.name})
+            _, error = readback.worst({key: value for key, value in c_errors.items() if key[0] == net.name})
             values[f"spef_c_error_pct_{net.name}"] = 100 * error
         values["spef_r_worst_pct"] = 100 * abs(r_worst)
         values["spef_richardson_max_pct"] = 100 * worst(result.error for result in solved.values())

@@ -8,10 +8,11 @@ import math
 import os
 from pathlib import Path
 
+from ogwire import nets
 from ogwire.bench import run
 from ogwire.kit import stack
 from ogwire.models import fit, model, sample, write
-from ogwire.timing import ladder, nets, timed
+from ogwire.timing import ladder, timed
 
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
                "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -40,7 +41,7 @@ def corner_of(environment, corners_path=nets.CORNERS) -> nets.Corner:
 
 def figures(driver, environment=os.environ, models_path=write.MODELS, listing_path=write.LISTING,
             nets_path=nets.NETS, corners_path=nets.CORNERS, stack_path=fit.BUILD / "stack.json",
-            spef_folder=sample.FOLDER, workers=None, solve=nets.solver_capacitance):
+            spef_folder=sample.FOLDER, workers=None, solve=sample.solver_capacitance):
     """The written sample nets of one driver cell at signoff's corner."""
     corner = corner_of(environment, corners_path)
     folder = Path(environment["SIGNOFF_DIR"])

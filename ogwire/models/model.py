@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ogwire.kit import stack
-from ogwire.units import EPS0, UM, to_af_per_um
+from ogwire.units import EPS0, KELVIN, UM, to_af_per_um
 
 GENERATOR = "ogwire fit (ogwire/models/fit.py)"
 FORM      = "C = eps0 [a (w/h) + b + c (w/h)^0.25 + d (t/h)^0.5]"
@@ -17,7 +17,6 @@ FORM      = "C = eps0 [a (w/h) + b + c (w/h)^0.25 + d (t/h)^0.5]"
 WIDTH_EXPONENT     = 0.25    # p, of the reference paper's equation (4)
 THICKNESS_EXPONENT = 0.5     # q
 COEFFICIENTS       = ("a", "b", "c", "d")
-KELVIN             = 273.15
 
 
 class ModelError(ValueError):

@@ -1,16 +1,16 @@
 # ---------------------------------------------------------------------------
 # ogwire/models/sample.py
-# Sample nets: section counts, SPEF files and their readback
+# Sample nets: wire values, section counts and SPEF files
 # ---------------------------------------------------------------------------
 
 import json
-import math
-from dataclasses import dataclass
 from pathlib import Path
 
-from ogwire.kit import kit_file
-from ogwire.models import spef
-from ogwire.timing import nets, opensta
+from ogwire import nets
+from ogwire.field import cache, pool
+from ogwire.kit import stack
+from ogwire.models import fit, model
+from ogwire.units import UM
 
 BUILD    = Path("build")
 FOLDER   = BUILD / "spef"
@@ -24,7 +24,49 @@ SLEW_POSITION = 2
 
 
 class SampleError(ValueError):
-    """Section counts or a readback that the SPEF check cannot use."""
+    """Section counts that the SPEF files cannot use."""
+
+
+# --- Wire values ------------------------------------------------------------
+
+def wire_rc(models: dict, net: nets.Net, temperature: float) -> tuple[float, float]:
+    """Total R (Ω) at temperature (°C) and total C (F) of the net's line, from its layer model."""
+    if net.layer not in models:
+        raise nets.NetError(f"net {net.name}: layer {net.layer} has no model in the coefficient file")
+    layer_model = models[net.layer]
+    if not layer_model.minimum_width <= net.width <= layer_model.maximum_width:
+        raise nets.NetError(f"net {net.name}: drawn width {net.width / UM:g} µm lies outside {net.layer}'s "
+                            f"{layer_model.minimum_width / UM:g} to {layer_model.maximum_width / UM:g} µm")
+    resistance = model.resistance(layer_model, net.width, temperature) * net.length
+    capacitance = model.capacitance(layer_model, model.effective_width(layer_model, net.width)) * net.length
+    return resistance, capacitance
+
+
+def ladder(models: dict, net: nets.Net, corner: nets.Corner, sections: int) -> nets.Ladder:
+    """The net's ladder at a corner, R at the corner's temperature and C nominal."""
+    if isinstance(sections, bool) or not isinstance(sections, int) or sections < 1:
+        raise nets.NetError(f"net {net.name}: {sections!r} sections; a ladder needs at least one")
+    resistance, capacitance = wire_rc(models, net, corner.temperature)
+    return nets.Ladder(net, corner, resistance, capacitance, sections)
+
+
+def geometry(data: dict, net: nets.Net, layer_model) -> fit.Geometry:
+    """The net's cross-section at its effective width and the layer's nominal t and h."""
+    profile = stack.line_profile(data, net.layer)
+    return fit.Geometry(net.layer, model.effective_width(layer_model, net.width), profile.t, profile.h,
+                        f"net {net.name}")
+
+
+def solver_capacitance(data: dict, models: dict, chosen: list, workers: int | None = None,
+                       root=cache.CACHE, runs=fit.BUILD / "spef" / "workers") -> dict:
+    """Net name to the solver's result for its cross-section on three meshes,
+    whose c is in F/m and error is the Richardson estimate."""
+    for net in chosen:
+        if net.layer not in models:
+            raise nets.NetError(f"net {net.name}: layer {net.layer} has no model in the coefficient file")
+    geometries = [geometry(data, net, models[net.layer]) for net in chosen]
+    results = fit.solve(data, geometries, pool.worker_count(workers, nets.NetError), root, runs, progress=False)
+    return dict(zip((net.name for net in chosen), results))
 
 
 # --- Nets written -----------------------------------------------------------
@@ -83,7 +125,7 @@ def read_sections(path=SECTIONS, names=()) -> dict:
 
 def ladders(models: dict, written: list, corners: list, sections: dict) -> list:
     """One ladder per net and corner, nets in file order."""
-    return [nets.ladder(models, net, corner, sections[net.name]) for net in written for corner in corners]
+    return [sample.ladder(models, net, corner, sections[net.name]) for net in written for corner in corners]
 
 
 def clear(folder) -> list[Path]:
@@ -100,60 +142,3 @@ def spef_path(folder, ladder) -> Path:
 
 def verilog_path(folder, net) -> Path:
     return Path(folder) / f"{net.name}.v"
-
-
-# --- Readback ---------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Readback:
-    ladder:     object    # nets.Ladder
-    spef:       object    # spef.SpefNet, as ogwire's reader takes the file
-    sta:        object    # opensta.StaRead, as OpenSTA holds the net
-
-
-def read_back(ladder_list: list, folder, runs) -> list[Readback]:
-    """Each written file read by ogwire's reader, which refuses a file of
-    another net or corner, and by OpenSTA with the corner's Liberty."""
-    found = []
-    for ladder in ladder_list:
-        path = spef_path(folder, ladder)
-        ours = spef.read_spef(path, ladder.corner)
-        if ours.name != ladder.net.name:
-            raise SampleError(f"{path}: holds net {ours.name}, not {ladder.net.name}")
-        read = opensta.read(path, verilog_path(folder, ladder.net), kit_file(ladder.corner.liberty),
-                            Path(runs) / path.stem)
-        found.append(Readback(ladder, ours, read))
-    return found
-
-
-def c_errors(readbacks: list, solved: dict) -> dict:
-    """(net, corner) to OpenSTA's wire C against the solver's C times the length, as a fraction."""
-    errors = {}
-    for item in readbacks:
-        net = item.ladder.net
-        if net.name not in solved:
-            raise SampleError(f"no solver result for net {net.name}")
-        expected = solved[net.name].c * net.length
-        held = item.sta.wire_capacitance
-        if not (math.isfinite(held) and held > 0):
-            raise SampleError(f"OpenSTA holds wire C {held!r} F for net {net.name} at {item.ladder.corner.name}")
-        errors[(net.name, item.ladder.corner.name)] = held / expected - 1
-    return errors
-
-
-def r_errors(readbacks: list) -> dict:
-    """(net, corner) to the total R that OpenSTA's Elmore delay implies,
-    against the ladder's at the corner's temperature, as a fraction."""
-    return {(item.ladder.net.name, item.ladder.corner.name): item.sta.resistance / item.ladder.resistance - 1
-            for item in readbacks}
-
-
-def worst(errors: dict) -> tuple:
-    """Key and error of the greatest magnitude; an empty or non-finite set fails."""
-    if not errors:
-        raise SampleError("no net to take the worst error of")
-    bad = [key for key, value in errors.items() if not math.isfinite(value)]
-    if bad:
-        raise SampleError(f"non-finite error for {', '.join('/'.join(key) for key in bad)}")
-    key = max(errors, key=lambda k: abs(errors[k]))
-    return key, errors[key]

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from importlib import metadata
 from pathlib import Path
 
-from ogwire.timing import nets
+from ogwire import nets
 from ogwire.units import UM
 
 FF = 1e-15    # F per fF

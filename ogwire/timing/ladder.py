@@ -11,9 +11,11 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ogwire import nets
 from ogwire.field import pool
 from ogwire.kit import StackError, kit_file
-from ogwire.timing import liberty, nets, ngspice
+from ogwire.models import sample
+from ogwire.timing import liberty, ngspice
 from ogwire.units import UM
 
 LADDER   = nets.DECKS / "ladder.spice"
@@ -433,7 +435,7 @@ def converge(models: dict, net: nets.Net, corner: nets.Corner, slew_ns: float, f
     sections = start
     for _ in range(doublings + 1):
         run = Path(folder) / f"{net.name}_{corner.name}_N{sections}"
-        delays = far_end_delays(nets.ladder(models, net, corner, sections), slew_ns, run, devices=devices)
+        delays = far_end_delays(sample.ladder(models, net, corner, sections), slew_ns, run, devices=devices)
         if steps:
             before = steps[-1]
             step = Step(sections, delays.far_rise, delays.far_fall,

@@ -8,10 +8,11 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from ogwire import nets
 from ogwire.field import pool
 from ogwire.kit import StackError, kit_file
 from ogwire.models import sample, spef
-from ogwire.timing import ladder, liberty, nets, opensta
+from ogwire.timing import ladder, liberty, opensta
 
 SLEW_POSITIONS = (2, 4)    # entries of the driver's index_1, counted from 1
 EDGES          = ("rise", "fall")
@@ -103,7 +104,7 @@ def simulate(models: dict, net: nets.Net, corner: nets.Corner, slew_ns: float, s
     run = Path(folder) / f"{net.name}_{corner.name}_{slew_tag(slew_ns)}"
     convergence = ladder.converge(models, net, corner, slew_ns, run, devices=devices)
 
-    model_ladder = nets.ladder(models, net, corner, convergence.sections)
+    model_ladder = sample.ladder(models, net, corner, convergence.sections)
     solver_ladder = dataclasses.replace(model_ladder, capacitance=solver_c)
     solver = ladder.far_end_delays(solver_ladder, slew_ns, run / "solver", devices=devices)
 
@@ -158,7 +159,7 @@ def time_simulation(models: dict, net: nets.Net, corner: nets.Corner, simulation
     """OpenSTA's path, net arc and lumped cell arc beside the simulation's, one Timing per edge."""
     run = Path(folder) / f"{net.name}_{corner.name}_{slew_tag(simulation.slew_ns)}"
     library = _liberty(corner)
-    spef_path = _spef(nets.ladder(models, net, corner, simulation.convergence.sections), spef_folder)
+    spef_path = _spef(sample.ladder(models, net, corner, simulation.convergence.sections), spef_folder)
     verilog = sample.verilog_path(spef_folder, net)
     net_timing = opensta.time_net(spef_path, verilog, library, simulation.slew_ns, corner, run / "sta")
     lumped_verilog = spef.write_lumped_verilog(net, run / "sta_lumped")

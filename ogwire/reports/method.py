@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ogwire/report.py
+# ogwire/reports/method.py
 # Method report: solver, formulas, plate check, timings
 # ---------------------------------------------------------------------------
 
@@ -13,6 +13,7 @@ from ogwire.field import solver
 from ogwire.kit import stack
 from ogwire.bench import formulas as formula_bench
 from ogwire.bench import solver as solver_bench
+from ogwire.reports import table
 from ogwire.revision import command_line, commit
 from ogwire.units import EPS0, to_af_per_um, to_af_per_um2
 
@@ -23,12 +24,6 @@ def timed(function, *args, **options):
     start = time.perf_counter()
     value = function(*args, **options)
     return value, time.perf_counter() - start
-
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
 
 
 def advanced_section():
@@ -129,7 +124,7 @@ def main(argv=None):
                 ("Plate check", plate_section),
                 ("Fringe growth", corrections_section),
                 ("Solve times", timing_section))
-    parts = [f"# Method report\n\nMade by `{command_line('ogwire.report', argv)}` at commit {commit()}. "
+    parts = [f"# Method report\n\nMade by `{command_line('ogwire.reports.method', argv)}` at commit {commit()}. "
              "Generated file; rerun the command to renew it."]
     for number, (title, section) in enumerate(sections, 1):
         parts.append(f"## {number}. {title}\n\n{section()}")

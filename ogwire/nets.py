@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ogwire/timing/nets.py
+# ogwire/nets.py
 # Sample nets and timing corners from their descriptions
 # ---------------------------------------------------------------------------
 
@@ -9,12 +9,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ogwire.field import cache, pool
 from ogwire.kit import stack
-from ogwire.models import fit, model
-from ogwire.units import UM
+from ogwire.units import KELVIN, UM
 
-DECKS   = Path(__file__).parents[2] / "decks"
+DECKS   = Path(__file__).parents[1] / "decks"
 NETS    = DECKS / "nets.toml"
 CORNERS = DECKS / "corners.toml"
 
@@ -155,7 +153,7 @@ def read_corners(path=CORNERS) -> list[Corner]:
     """The timing corners in file order."""
     corners = [Corner(_text(entry, "name", where), _text(entry, "mos", where),
                       _number(entry, "vdd", where),
-                      _number(entry, "temperature", where, low=-model.KELVIN),
+                      _number(entry, "temperature", where, low=-KELVIN),
                       _text(entry, "liberty", where))
                for where, entry in _entries(path, "corner", CORNER_KEYS)]
     _unique(corners, "corner", path)
@@ -167,45 +165,3 @@ def corner(corners, name) -> Corner:
         if item.name == name:
             return item
     raise NetError(f"no corner {name!r}; the corners are {', '.join(c.name for c in corners)}")
-
-
-# --- Wire values ------------------------------------------------------------
-
-def wire_rc(models: dict, net: Net, temperature: float) -> tuple[float, float]:
-    """Total R (Ω) at temperature (°C) and total C (F) of the net's line, from its layer model."""
-    if net.layer not in models:
-        raise NetError(f"net {net.name}: layer {net.layer} has no model in the coefficient file")
-    layer_model = models[net.layer]
-    if not layer_model.minimum_width <= net.width <= layer_model.maximum_width:
-        raise NetError(f"net {net.name}: drawn width {net.width / UM:g} µm lies outside {net.layer}'s "
-                       f"{layer_model.minimum_width / UM:g} to {layer_model.maximum_width / UM:g} µm")
-    resistance = model.resistance(layer_model, net.width, temperature) * net.length
-    capacitance = model.capacitance(layer_model, model.effective_width(layer_model, net.width)) * net.length
-    return resistance, capacitance
-
-
-def ladder(models: dict, net: Net, corner: Corner, sections: int) -> Ladder:
-    """The net's ladder at a corner, R at the corner's temperature and C nominal."""
-    if isinstance(sections, bool) or not isinstance(sections, int) or sections < 1:
-        raise NetError(f"net {net.name}: {sections!r} sections; a ladder needs at least one")
-    resistance, capacitance = wire_rc(models, net, corner.temperature)
-    return Ladder(net, corner, resistance, capacitance, sections)
-
-
-def geometry(data: dict, net: Net, layer_model) -> fit.Geometry:
-    """The net's cross-section at its effective width and the layer's nominal t and h."""
-    profile = stack.line_profile(data, net.layer)
-    return fit.Geometry(net.layer, model.effective_width(layer_model, net.width), profile.t, profile.h,
-                        f"net {net.name}")
-
-
-def solver_capacitance(data: dict, models: dict, nets: list, workers: int | None = None,
-                       root=cache.CACHE, runs=fit.BUILD / "spef" / "workers") -> dict:
-    """Net name to the solver's result for its cross-section on three meshes,
-    whose c is in F/m and error is the Richardson estimate."""
-    for net in nets:
-        if net.layer not in models:
-            raise NetError(f"net {net.name}: layer {net.layer} has no model in the coefficient file")
-    geometries = [geometry(data, net, models[net.layer]) for net in nets]
-    results = fit.solve(data, geometries, pool.worker_count(workers, NetError), root, runs, progress=False)
-    return dict(zip((net.name for net in nets), results))

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ogwire/models_report.py
+# ogwire/reports/models.py
 # Layer model report: fit, write widths, kit tables, speed
 # ---------------------------------------------------------------------------
 
@@ -9,7 +9,7 @@ from ogwire.field import cache, pool, solver
 from ogwire.kit import kit_tables, stack
 from ogwire.models import fit, model, write
 from ogwire.kit import kit_file
-from ogwire.report import table
+from ogwire.reports import table
 from ogwire.units import UM, to_af_per_um
 
 EVALUATIONS = 20000    # model calls timed for the evaluation rate

@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
-# ogwire/timing_report.py
+# ogwire/reports/timing.py
 # Timed-net report: paths, net arcs, wire model, lumped load
 # ---------------------------------------------------------------------------
 
-from ogwire.report import table
+from ogwire.reports import table
 from ogwire.timing import timed
 
 PS = 1e-12

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ogwire/study_report.py
+# ogwire/reports/study.py
 # Formula study tables, histograms and bulk files
 # ---------------------------------------------------------------------------
 
@@ -8,7 +8,8 @@ import json
 from pathlib import Path
 
 from ogwire import formulas
-from ogwire.report import MEASURED_AF_PER_UM, table
+from ogwire.reports import table
+from ogwire.reports.method import MEASURED_AF_PER_UM
 from ogwire.study import CROSSING_RATIO, PERMITTIVITY
 from ogwire.units import to_af_per_um
 

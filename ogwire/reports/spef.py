@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
-# ogwire/spef_report.py
+# ogwire/reports/spef.py
 # Sample-net report: ladder sections, SPEF totals, OpenSTA output
 # ---------------------------------------------------------------------------
 
-from ogwire.report import table
+from ogwire.reports import table
 from ogwire.units import UM
 
 FF = 1e-15
