@@ -52,6 +52,20 @@ def test_nets_on_a_layer_taken_off_are_not_written():
     assert [net.name for net in written] == ["topmetal2_1mm", "topmetal2_5mm"]
 
 
+# --- Ladders of the written nets -------------------------------------------
+
+def test_one_ladder_per_net_and_corner_at_its_section_count():
+    chosen = [_net("metal2_4mm"), _net("topmetal2_1mm")]
+    ladders = sample.ladders(MODELS, chosen, CORNERS, {"metal2_4mm": 40, "topmetal2_1mm": 20})
+    assert [(item.net.name, item.corner.name, item.sections) for item in ladders] == [
+        ("metal2_4mm", "typ", 40), ("metal2_4mm", "slow", 40), ("metal2_4mm", "fast", 40),
+        ("topmetal2_1mm", "typ", 20), ("topmetal2_1mm", "slow", 20), ("topmetal2_1mm", "fast", 20)]
+    # 4 mm of 0.2 um Metal2 is 1900.66 ohm at 25 C and 2570.22 ohm at 125 C
+    assert ladders[0].resistance == pytest.approx(1900.66, rel=1e-5)
+    assert ladders[1].resistance == pytest.approx(2570.22, rel=1e-5)
+    assert ladders[0].capacitance == ladders[1].capacitance == ladders[2].capacitance
+
+
 # --- Section counts ---------------------------------------------------------
 
 def _step(sections, rise, fall, change_rise, change_fall):
