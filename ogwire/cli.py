@@ -146,6 +146,10 @@ def run_time(args):
     from ogwire.models import model, sample, write
     from ogwire.timing import timed
 
+    repeated = sorted({name for name in args.corner or () if args.corner.count(name) > 1})
+    if repeated:
+        raise timed.TimedError(f"--corner {', '.join(repeated)} given more than once")
+
     start = time.perf_counter()
     models = model.load_models(write.MODELS)
     listing = write.read_listing()
@@ -157,6 +161,7 @@ def run_time(args):
         print(f"left out {net.name}: {net.layer} is not written")
     if not written:
         raise timed.TimedError("no sample net is on a written layer; nothing to time")
+    timed.check_inputs(models, written, chosen, sample.FOLDER)
 
     solved = sample.solver_capacitance(stack.load_stack(BUILD / "stack.json"), models, written, args.workers,
                                      runs=BUILD / "timing" / "solver")

@@ -1,6 +1,6 @@
 # ---------------------------------------------------------------------------
 # sta/time_lumped.tcl
-# One driver into a lumped load by Arnoldi
+# One driver into a lumped load by one delay calculator
 # ---------------------------------------------------------------------------
 
 read_liberty $::env(OGWIRE_LIBERTY)
@@ -30,11 +30,14 @@ create_clock -name virtual -period 10
 set_input_delay 0 -clock virtual [get_ports in]
 set_input_transition [sta::time_sta_ui $::env(OGWIRE_SLEW)] [get_ports in]
 set_load [sta::capacitance_sta_ui $::env(OGWIRE_LOAD)] [get_ports out]
-set_delay_calculator arnoldi
+
+# Delay calculator
+set_delay_calculator $::env(OGWIRE_CALCULATOR)
 
 # Reports
 puts "capacitance_unit [sta::unit_scale_suffix capacitance]"
 puts "time_unit [sta::unit_scale_suffix time]"
+puts "delay_calculator $::env(OGWIRE_CALCULATOR)"
 puts "pins $driver_input $driver_output out"
 puts "section dcalc"
 report_dcalc -from $driver_input -to $driver_output -digits 6

@@ -1,6 +1,6 @@
 # ---------------------------------------------------------------------------
 # sta/time_net.tcl
-# One net's cell arc, net arc and path by Arnoldi
+# One net's cell arc, net arc and path by one delay calculator
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] read_net.tcl]
@@ -25,11 +25,14 @@ set receiver      [get_full_name [lindex $loads 0]]
 create_clock -name virtual -period 10
 set_input_delay 0 -clock virtual [get_ports in]
 set_input_transition [sta::time_sta_ui $::env(OGWIRE_SLEW)] [get_ports in]
-set_delay_calculator arnoldi
+
+# Delay calculator
+set_delay_calculator $::env(OGWIRE_CALCULATOR)
 
 # Reports
 puts "capacitance_unit [sta::unit_scale_suffix capacitance]"
 puts "time_unit [sta::unit_scale_suffix time]"
+puts "delay_calculator $::env(OGWIRE_CALCULATOR)"
 puts "pins $driver_input $driver_output $receiver"
 puts "section dcalc"
 report_dcalc -from $driver_input -to $driver_output -digits 6

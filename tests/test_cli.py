@@ -319,3 +319,37 @@ def test_write_leaves_out_nets_whose_layer_is_not_written(tmp_path, monkeypatch,
         assert f"left out {net}: {layer} is not written" in out
     assert "no sample net is on a written layer; no SPEF written" in out
     assert list((tmp_path / "build" / "spef").iterdir()) == []
+
+
+# --- Time: inputs before any run --------------------------------------------
+
+def test_time_refuses_a_repeated_corner(capsys):
+    assert cli.main(["time", "--corner", "slow", "--corner", "typ", "--corner", "slow"]) == 2
+    assert capsys.readouterr().err == "ogwire time: --corner slow given more than once\n"
+
+
+def test_time_checks_every_corner_before_the_first_run(tmp_path, monkeypatch, capsys):
+    from ogwire import nets
+    from ogwire.models import model, sample, spef
+    from ogwire.timing import ngspice, opensta
+
+    root = Path(__file__).parent.parent
+    (tmp_path / "build" / "models").mkdir(parents=True)
+    shutil.copy(root / "models" / "layers.json", tmp_path / "build" / "models" / "layers.json")
+    (tmp_path / "models").mkdir()
+    shutil.copy(root / "models" / "layers.toml", tmp_path / "models" / "layers.toml")
+    models = model.load_models(root / "models" / "layers.json")
+    corners = [corner for corner in nets.read_corners() if corner.name != "fast"]
+    ladders = [sample.ladder(models, net, corner, 20) for net in nets.read_nets() for corner in corners]
+    spef.write(ladders, tmp_path / "build" / "spef", "Written by tests/test_cli.py")
+
+    def started(*arguments, **keywords):
+        raise AssertionError("a run or solve started")
+    for owner, name in ((ngspice, "run"), (opensta, "_run"), (sample, "solver_capacitance")):
+        monkeypatch.setattr(owner, name, started)
+    monkeypatch.chdir(tmp_path)
+
+    assert cli.main(["time"]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("ogwire time: net metal2_2mm at fast: ")
+    assert err.rstrip().endswith("build/spef/metal2_2mm_fast.spef: SPEF not found")

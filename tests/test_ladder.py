@@ -347,6 +347,10 @@ def test_slews_fail_naming_what_is_missing(cell, positions, message):
 SMALL = """library (small) {
   time_unit : "1ns";
   capacitive_load_unit (1,pf);
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
   slew_derate_from_library : 1;
   slew_lower_threshold_pct_fall : 20;
   slew_lower_threshold_pct_rise : 20;
@@ -436,6 +440,10 @@ def test_drive_takes_the_slower_edge_in_either_order(tmp_path):
     ("slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 80.1;",
      "slew_upper_threshold_pct_rise is 80.1"),
     ("slew_derate_from_library : 1;", "slew_derate_from_library : 0.6;", "slew_derate_from_library is 0.6"),
+    ("output_threshold_pct_fall : 50;", "output_threshold_pct_fall : 50.1;",
+     "output_threshold_pct_fall is 50.1; the decks take delays from 50% to 50% of the swing"),
+    ("input_threshold_pct_rise : 50;", "input_threshold_pct_rise : 49.9;", "input_threshold_pct_rise is 49.9"),
+    ("input_threshold_pct_fall : 50;", "", "no input_threshold_pct_fall"),
     ('time_unit : "1ns";', "", "no time_unit"),
     ('time_unit : "1ns";', 'time_unit : "1s";', "time_unit '1s' is not one of"),
     ('capacitance : 0.004; }', 'capacitance : 0.004; } }', "text after the library group"),
@@ -446,6 +454,14 @@ def test_garbled_liberty_fails(tmp_path, old, new, message):
     cell = "no_template" if old is None else "own_index"
     with pytest.raises(liberty.LibertyError, match=re.escape(message)):
         liberty.slews(_small(tmp_path, text), cell, [1])
+
+
+def test_thresholds_checked_alone(tmp_path):
+    liberty.check_thresholds(_small(tmp_path))
+    liberty.check_thresholds(kit_file(TYPICAL))
+    garbled = _garble(SMALL, "output_threshold_pct_rise : 50;", "output_threshold_pct_rise : 30;")
+    with pytest.raises(liberty.LibertyError, match="output_threshold_pct_rise is 30"):
+        liberty.check_thresholds(_small(tmp_path, garbled))
 
 
 def test_missing_and_truncated_liberty_fail(tmp_path):

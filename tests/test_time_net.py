@@ -23,11 +23,19 @@ RECEIVER = "sg13g2_buf_1"
 
 # sta.log of time_net for metal2_2mm at typ with a 0.0966 ns input slew, and
 # of time_lumped for its driver into 0.156 pF at the same slew; both copied
-# from runs of sta/time_net.tcl and sta/time_lumped.tcl
+# from runs of sta/time_net.tcl and sta/time_lumped.tcl with Arnoldi
 NET_REPORT    = (CASES / "sta_time_net.log").read_text(encoding="utf-8")
 LUMPED_REPORT = (CASES / "sta_time_lumped.log").read_text(encoding="utf-8")
-REPORT_SLEW   = 0.0966e-9     # s
-REPORT_LOAD   = 0.156e-12     # F
+
+# The same net and slew by the default calculator, whose report_dcalc adds
+# the driver's pi model and effective capacitance
+DEFAULT_REPORT = (CASES / "sta_time_net_dmp.log").read_text(encoding="utf-8")
+REPORT_SLEW       = 0.0966e-9     # s
+REPORT_LOAD       = 0.156e-12     # F
+REPORT_CALCULATOR = "arnoldi"
+
+# The flow's delay calculator, for the runs of sta itself
+CALCULATOR = "dmp_ceff_elmore"
 
 PRINTED = 1e-15    # s, one step of -digits 6 in ns
 
@@ -58,7 +66,15 @@ def timed(tmp_path_factory, written, typical, typ, slews):
     """time_net of metal2_2mm at typ for each slew."""
     folder = tmp_path_factory.mktemp("timed")
     return [opensta.time_net(written / f"{NET}_typ.spef", written / f"{NET}.v", typical, slew, typ,
-                             folder / f"slew{number}") for number, slew in enumerate(slews)]
+                             folder / f"slew{number}", calculator=CALCULATOR) for number, slew in enumerate(slews)]
+
+
+@pytest.fixture(scope="module")
+def timed_arnoldi(tmp_path_factory, written, typical, typ, slews):
+    """time_net of metal2_2mm at typ and the faster slew, by Arnoldi."""
+    folder = tmp_path_factory.mktemp("arnoldi")
+    return opensta.time_net(written / f"{NET}_typ.spef", written / f"{NET}.v", typical, slews[0], typ,
+                            folder / "slew0", calculator="arnoldi")
 
 
 def _edges(timing):
@@ -84,6 +100,28 @@ def test_arrival_is_cell_arc_plus_net_arc(timed):
     for timing in timed:
         for edge in _edges(timing):
             assert abs(edge.arrival - (edge.cell_delay + edge.net_delay)) <= 1e-12
+
+
+def test_each_calculator_reaches_sta(timed, timed_arnoldi):
+    # On 2 mm of Metal2 Arnoldi's net arc reads about a quarter above the
+    # default calculator's, so a script that dropped the calculator would
+    # give the two runs one value
+    assert timed[0].calculator == CALCULATOR and timed_arnoldi.calculator == "arnoldi"
+    assert timed_arnoldi.messages == ()
+    for default, arnoldi in zip(_edges(timed[0]), _edges(timed_arnoldi)):
+        assert arnoldi.net_delay > 1.1 * default.net_delay
+        assert arnoldi.driver_load == pytest.approx(default.driver_load, rel=1e-6)
+
+
+@pytest.mark.parametrize("calculator", ["prima", "", None])
+def test_unknown_calculator_fails_before_sta(tmp_path, monkeypatch, written, typical, typ, calculator):
+    _sta_never_runs(monkeypatch)
+    with pytest.raises(opensta.StaError, match="is not one of dmp_ceff_elmore, arnoldi"):
+        opensta.time_net(written / f"{NET}_typ.spef", written / f"{NET}.v", typical, 0.0966, typ,
+                         tmp_path / "sta", calculator=calculator)
+    with pytest.raises(opensta.StaError, match="is not one of dmp_ceff_elmore, arnoldi"):
+        opensta.time_lumped(written / f"{NET}_lumped.v", typical, REPORT_LOAD, 0.0966, tmp_path / "lumped",
+                            calculator=calculator)
 
 
 def test_slower_slew_gives_the_larger_cell_delay(timed):
@@ -119,7 +157,8 @@ def test_net_arc_and_receiver_slew_against_hand(timed, written, typical):
 def test_inverting_driver_takes_the_opposite_input_edge(tmp_path, models, sample_nets, typ, typical, slews):
     net = dataclasses.replace(sample_nets[NET], driver=nets.Cell("sg13g2_inv_4", "A", "Y"))
     paths = spef.write([sample.ladder(models, net, typ, SECTIONS)], tmp_path, "Written by tests/test_time_net.py")
-    timing = opensta.time_net(paths[0], paths[1], typical, slews[0], typ, tmp_path / "sta")
+    timing = opensta.time_net(paths[0], paths[1], typical, slews[0], typ, tmp_path / "sta",
+                              calculator=CALCULATOR)
     assert timing.messages == ()
     for edge in _edges(timing):
         assert edge.cell_delay > 0 and edge.net_delay > 0
@@ -141,13 +180,15 @@ def _table(typical, table):
     return liberty.arc_table(typical, DRIVER, "A", "X", table)
 
 
-def test_lumped_table_delay_on_the_grid_against_the_liberty(tmp_path, written, typical):
+@pytest.mark.parametrize("calculator", opensta.CALCULATORS)
+def test_lumped_table_delay_on_the_grid_against_the_liberty(tmp_path, written, typical, calculator):
     # Slew at index_1 position 2, load at index_2 position 3: report_dcalc
     # must give the table entry itself
     tables = {name: _table(typical, name) for name in liberty.ARC_TABLES}
     slew, load = tables["cell_rise"].transitions[1], tables["cell_rise"].loads[2]
-    timing = opensta.time_lumped(written / f"{NET}_lumped.v", typical, load, slew * 1e9, tmp_path / "sta")
-    assert timing.messages == ()
+    timing = opensta.time_lumped(written / f"{NET}_lumped.v", typical, load, slew * 1e9, tmp_path / "sta",
+                                 calculator=calculator)
+    assert timing.messages == () and timing.calculator == calculator
     assert (timing.design, timing.load) == (f"{NET}_lumped", load)
     for edge, delay, transition in ((timing.rise, "cell_rise", "rise_transition"),
                                     (timing.fall, "cell_fall", "fall_transition")):
@@ -165,7 +206,8 @@ def test_lumped_table_delay_off_the_grid_lies_between_its_neighbours(tmp_path, w
     rise, fall = _table(typical, "cell_rise"), _table(typical, "cell_fall")
     slew = 0.4 * rise.transitions[1] + 0.6 * rise.transitions[2]
     load = 0.7 * rise.loads[2] + 0.3 * rise.loads[3]
-    timing = opensta.time_lumped(written / f"{NET}_lumped.v", typical, load, slew * 1e9, tmp_path / "sta")
+    timing = opensta.time_lumped(written / f"{NET}_lumped.v", typical, load, slew * 1e9, tmp_path / "sta",
+                                 calculator=CALCULATOR)
     across = (slew - rise.transitions[1]) / (rise.transitions[2] - rise.transitions[1])
     down = (load - rise.loads[2]) / (rise.loads[3] - rise.loads[2])
     for edge, table in ((timing.rise, rise), (timing.fall, fall)):
@@ -248,7 +290,7 @@ def test_garbled_arc_table_fails(tmp_path, old, new, message):
 # --- Report parsing ---------------------------------------------------------
 
 def test_net_report_against_its_columns():
-    edges, messages = opensta.parse_timing(NET_REPORT, REPORT_SLEW, Path("sta.log"))
+    edges, messages = opensta.parse_timing(NET_REPORT, REPORT_SLEW, Path("sta.log"), REPORT_CALCULATOR)
     rise, fall = edges["rise"], edges["fall"]
     assert messages == ()
     assert (rise.edge, fall.edge) == ("rise", "fall")
@@ -265,8 +307,27 @@ def test_net_report_against_its_columns():
     assert fall.net_delay == pytest.approx(0.083633e-9, rel=1e-12)
 
 
+def test_default_calculator_report_against_its_columns():
+    edges, messages = opensta.parse_timing(DEFAULT_REPORT, REPORT_SLEW, Path("sta.log"), CALCULATOR)
+    rise, fall = edges["rise"], edges["fall"]
+    assert messages == ()
+    assert rise.table_delay == rise.cell_delay == pytest.approx(0.192919e-9, rel=1e-12)
+    assert rise.driver_load == pytest.approx(0.147156e-12, rel=1e-12)
+    assert rise.net_delay == pytest.approx(0.064965e-9, rel=1e-12)
+    assert rise.arrival == pytest.approx(0.257884e-9, rel=1e-12)
+    assert fall.cell_delay == pytest.approx(0.160375e-9, rel=1e-12)
+    assert fall.net_delay == pytest.approx(0.065176e-9, rel=1e-12)
+    assert fall.receiver_slew == pytest.approx(0.175101e-9, rel=1e-12)
+
+
+def test_default_calculator_report_with_a_garbled_pi_model_fails():
+    garbled = DEFAULT_REPORT.replace("Rpi=0.464729", "Rpi=x", 1)
+    with pytest.raises(opensta.StaError, match="unparsed line 'Pi model"):
+        opensta.parse_timing(garbled, REPORT_SLEW, Path("sta.log"), CALCULATOR)
+
+
 def test_lumped_report_against_its_columns():
-    edges, _ = opensta.parse_timing(LUMPED_REPORT, REPORT_SLEW, Path("sta.log"), REPORT_LOAD)
+    edges, _ = opensta.parse_timing(LUMPED_REPORT, REPORT_SLEW, Path("sta.log"), REPORT_CALCULATOR, REPORT_LOAD)
     rise, fall = edges["rise"], edges["fall"]
     assert not hasattr(rise, "net_delay")
     assert rise.table_delay == rise.cell_delay == rise.arrival == pytest.approx(0.233147e-9, rel=1e-12)
@@ -277,7 +338,7 @@ def test_lumped_report_against_its_columns():
 def test_report_warning_lines_are_listed():
     warning = "Warning: metal2_2mm_typ.spef line 24, pin receiver/Z not found.\n"
     edges, messages = opensta.parse_timing(warning + NET_REPORT.replace("section rise\n", "section rise\n" + warning),
-                                           REPORT_SLEW, Path("sta.log"))
+                                           REPORT_SLEW, Path("sta.log"), REPORT_CALCULATOR)
     assert messages == (warning.strip(), warning.strip())
 
 
@@ -327,6 +388,9 @@ def _mutations():
     yield "no_pins", NET_REPORT.replace("pins driver/A driver/X receiver/A\n", ""), "no pins line"
     yield "no_time_unit", NET_REPORT.replace("time_unit 1ns\n", ""), "no time_unit line"
     yield "unknown_unit", NET_REPORT.replace("time_unit 1ns", "time_unit 1us"), "unit 'us' is not one"
+    yield "no_calculator", NET_REPORT.replace("delay_calculator arnoldi\n", ""), "no delay_calculator line"
+    yield "other_calculator", NET_REPORT.replace("delay_calculator arnoldi", "delay_calculator dmp_ceff_elmore"), \
+        "delay calculator dmp_ceff_elmore, not the arnoldi asked"
     yield "lumped_report", LUMPED_REPORT, "the path ends at out, not at a receiver pin"
 
 
@@ -334,22 +398,22 @@ def _mutations():
                          ids=[case[0] for case in _mutations()])
 def test_unusable_report_fails(output, message):
     with pytest.raises(opensta.StaError, match=message):
-        opensta.parse_timing(output, REPORT_SLEW, Path("sta.log"))
+        opensta.parse_timing(output, REPORT_SLEW, Path("sta.log"), REPORT_CALCULATOR)
 
 
 def test_report_of_another_slew_fails():
     with pytest.raises(opensta.StaError, match=r"input slew 0\.0966, not the 0\.174 asked"):
-        opensta.parse_timing(NET_REPORT, 0.174e-9, Path("sta.log"))
+        opensta.parse_timing(NET_REPORT, 0.174e-9, Path("sta.log"), REPORT_CALCULATOR)
 
 
 def test_lumped_report_of_another_load_fails():
     with pytest.raises(opensta.StaError, match=r"path rise: load 0\.156, not the 0\.157 asked"):
-        opensta.parse_timing(LUMPED_REPORT, REPORT_SLEW, Path("sta.log"), 0.157e-12)
+        opensta.parse_timing(LUMPED_REPORT, REPORT_SLEW, Path("sta.log"), REPORT_CALCULATOR, 0.157e-12)
 
 
 def test_net_report_read_as_lumped_fails():
     with pytest.raises(opensta.StaError, match="the path ends at receiver/A, not at port out"):
-        opensta.parse_timing(NET_REPORT, REPORT_SLEW, Path("sta.log"), REPORT_LOAD)
+        opensta.parse_timing(NET_REPORT, REPORT_SLEW, Path("sta.log"), REPORT_CALCULATOR, REPORT_LOAD)
 
 
 # --- Runs -------------------------------------------------------------------
@@ -369,7 +433,7 @@ def _sta_never_runs(monkeypatch):
 def _time(written, typical, corner, run, **changes):
     arguments = dict(spef_path=written / f"{NET}_typ.spef", verilog_path=written / f"{NET}.v",
                      liberty_path=typical, slew_ns=REPORT_SLEW * 1e9, corner=corner, run_folder=run)
-    return opensta.time_net(**{**arguments, **changes})
+    return opensta.time_net(**{**arguments, **changes}, calculator=REPORT_CALCULATOR)
 
 
 def test_canned_report_through_time_net(tmp_path, monkeypatch, written, typical, typ):
@@ -397,7 +461,8 @@ def test_non_zero_exit_fails_despite_a_report(tmp_path, monkeypatch, written, ty
         _time(written, typical, typ, tmp_path / "sta")
     _sta_printing(monkeypatch, LUMPED_REPORT, code=3)
     with pytest.raises(opensta.StaError, match="sta exited with 3"):
-        opensta.time_lumped(written / f"{NET}_lumped.v", typical, REPORT_LOAD, 0.0966, tmp_path / "lumped")
+        opensta.time_lumped(written / f"{NET}_lumped.v", typical, REPORT_LOAD, 0.0966, tmp_path / "lumped",
+                            calculator=REPORT_CALCULATOR)
 
 
 def test_time_out_fails_and_keeps_the_partial_log(tmp_path, monkeypatch, written, typical, typ):
@@ -416,7 +481,8 @@ def test_missing_sta_fails(tmp_path, monkeypatch, written, typical, typ):
     with pytest.raises(opensta.StaError, match="sta is not on PATH; OpenSTA cannot time the net"):
         _time(written, typical, typ, tmp_path / "sta")
     with pytest.raises(opensta.StaError, match="sta is not on PATH; OpenSTA cannot time the lumped load"):
-        opensta.time_lumped(written / f"{NET}_lumped.v", typical, REPORT_LOAD, 0.0966, tmp_path / "lumped")
+        opensta.time_lumped(written / f"{NET}_lumped.v", typical, REPORT_LOAD, 0.0966, tmp_path / "lumped",
+                            calculator=REPORT_CALCULATOR)
 
 
 def test_missing_liberty_fails_before_sta(tmp_path, monkeypatch, written, typ):
@@ -425,7 +491,8 @@ def test_missing_liberty_fails_before_sta(tmp_path, monkeypatch, written, typ):
     with pytest.raises(opensta.StaError, match=rf"{missing}: Liberty not found"):
         _time(written, missing, typ, tmp_path / "sta")
     with pytest.raises(opensta.StaError, match=rf"{missing}: Liberty not found"):
-        opensta.time_lumped(written / f"{NET}_lumped.v", missing, REPORT_LOAD, 0.0966, tmp_path / "lumped")
+        opensta.time_lumped(written / f"{NET}_lumped.v", missing, REPORT_LOAD, 0.0966, tmp_path / "lumped",
+                            calculator=REPORT_CALCULATOR)
 
 
 def test_spef_of_another_corner_fails(tmp_path, monkeypatch, written, corners):
@@ -461,4 +528,5 @@ def test_unusable_slew_fails(tmp_path, monkeypatch, written, typical, typ, slew)
 def test_unusable_load_fails(tmp_path, monkeypatch, written, typical, load):
     _sta_never_runs(monkeypatch)
     with pytest.raises(opensta.StaError, match=r"load \(F\) .* is not above zero"):
-        opensta.time_lumped(written / f"{NET}_lumped.v", typical, load, 0.0966, tmp_path / "sta")
+        opensta.time_lumped(written / f"{NET}_lumped.v", typical, load, 0.0966, tmp_path / "sta",
+                            calculator=CALCULATOR)

@@ -14,7 +14,7 @@ from ogwire import nets
 from ogwire.bench import timed as timed_bench
 from ogwire.kit import kit_file
 from ogwire.models import sample, spef
-from ogwire.timing import ladder, liberty, ngspice, timed
+from ogwire.timing import ladder, liberty, ngspice, opensta, timed
 
 SIGNOFF   = Path(__file__).parent / "fixtures" / "signoff"
 COMMITTED = Path(__file__).parents[1] / "models" / "layers.json"
@@ -154,7 +154,8 @@ def test_path_delay_against_hand_calculation(tmp_path, models, sample_nets, typ)
 # --- Timing figures ---------------------------------------------------------
 
 def _timing(**values):
-    base = dict(net="metal2_2mm", corner="typ", slew_ns=SLOWER, edge="rise", sections=40, convergence=0.0001,
+    base = dict(net="metal2_2mm", corner="typ", slew_ns=SLOWER, edge="rise", calculator="dmp_ceff_elmore",
+                sections=40, convergence=0.0001,
                 ngspice_path=300e-12, ngspice_net=80e-12, solver_path=300e-12, ngspice_lumped=250e-12,
                 sta_path=330e-12, sta_net=88e-12, sta_lumped=275e-12, sta_messages=0)
     base.update(values)
@@ -207,20 +208,38 @@ def test_worst_refuses_nothing_and_nan():
 
 
 def test_figures_take_the_worst_of_each(sample_nets):
-    timings = [_timing(), _timing(net="metal2_4mm", edge="fall", sta_net=60e-12, convergence=0.0019,
+    default = [_timing(), _timing(net="metal2_4mm", edge="fall", sta_net=60e-12, convergence=0.0019,
                                   sta_messages=1),
                _timing(net="topmetal2_1mm", solver_path=290e-12, sta_lumped=240e-12)]
-    values = timed.figures(timings, list(sample_nets.values()))
-    assert values["path_error_worst_pct"] == pytest.approx(10)
-    assert values["net_arc_error_worst_pct"] == pytest.approx(25)
-    assert values["lumped_error_worst_pct"] == pytest.approx(10)
-    # topmetal2_1mm: 330 ps less the 10 ps under ngspice into the lumped load, against 300 ps
-    assert values["path_less_cell_worst_pct"] == pytest.approx(100 * 40 / 300)
-    assert values["wire_model_worst_pct"] == pytest.approx(100 * 10 / 290)
-    assert values["ladder_convergence_worst_pct"] == pytest.approx(0.19)
-    assert values["sta_messages"] == 1
-    assert values["timed_nets"] == 3
-    assert [values[f"timed_{name}"] for name in sample_nets] == [1, 1, 1, 0]
+    arnoldi = [dataclasses.replace(timing, calculator="arnoldi", sta_path=312e-12, sta_net=84e-12,
+                                   sta_lumped=lumped, sta_messages=0)
+               for timing, lumped in zip(default, (262.5e-12, 262.5e-12, 240e-12))]
+    for timings in (default + arnoldi, arnoldi + default):
+        values = timed.figures(timings, list(sample_nets.values()))
+        assert values["path_error_dmp_worst_pct"] == pytest.approx(10)
+        assert values["net_arc_error_dmp_worst_pct"] == pytest.approx(25)
+        assert values["lumped_error_dmp_worst_pct"] == pytest.approx(10)
+        # topmetal2_1mm: 330 ps less the 10 ps under ngspice into the lumped load, against 300 ps
+        assert values["path_less_cell_dmp_worst_pct"] == pytest.approx(100 * 40 / 300)
+        assert values["path_error_arnoldi_worst_pct"] == pytest.approx(4)
+        assert values["net_arc_error_arnoldi_worst_pct"] == pytest.approx(5)
+        assert values["lumped_error_arnoldi_worst_pct"] == pytest.approx(5)
+        # topmetal2_1mm: 312 ps and the 10 ps under ngspice into the lumped load, against 300 ps
+        assert values["path_less_cell_arnoldi_worst_pct"] == pytest.approx(100 * 22 / 300)
+        assert values["wire_model_worst_pct"] == pytest.approx(100 * 10 / 290)
+        assert values["ladder_convergence_worst_pct"] == pytest.approx(0.19)
+        assert values["sta_messages"] == 1
+        assert values["timed_nets"] == 3
+        assert [values[f"timed_{name}"] for name in sample_nets] == [1, 1, 1, 0]
+
+
+def test_figures_need_every_calculator(sample_nets):
+    with pytest.raises(timed.TimedError, match="no timing"):
+        timed.figures([_timing(), _timing(edge="fall")], list(sample_nets.values()))
+
+
+def test_calculator_labels_follow_opensta():
+    assert tuple(timed.CALCULATOR_LABELS) == opensta.CALCULATORS
 
 
 def test_figures_without_timings_keep_the_coverage_rows(sample_nets):
@@ -258,6 +277,79 @@ def test_stale_spef_fails(written, models, sample_nets, corners):
     with pytest.raises(timed.TimedError, match="run ogwire write"):
         timed._spef(stale, written)
     assert timed._spef(dataclasses.replace(wire, capacitance=wire.capacitance * (1 + 0.9e-6)), written)
+
+
+# --- Inputs before any run --------------------------------------------------
+
+def _no_runs(monkeypatch):
+    def started(*arguments, **keywords):
+        raise AssertionError("a run started")
+    monkeypatch.setattr(ngspice, "run", started)
+    monkeypatch.setattr(opensta, "_run", started)
+
+
+def test_inputs_of_every_corner_pass(written, models, sample_nets, corners, monkeypatch):
+    _no_runs(monkeypatch)
+    timed.check_inputs(models, [sample_nets["metal2_2mm"]], list(corners.values()), written)
+
+
+def test_missing_spef_of_the_last_corner_fails_before_any_run(tmp_path, written, models, sample_nets, corners,
+                                                              monkeypatch):
+    _no_runs(monkeypatch)
+    for path in written.iterdir():
+        if path.name != "metal2_2mm_fast.spef":
+            (tmp_path / path.name).write_bytes(path.read_bytes())
+    with pytest.raises(timed.TimedError, match="net metal2_2mm at fast: .*metal2_2mm_fast.spef: SPEF not found"):
+        timed.check_inputs(models, [sample_nets["metal2_2mm"]], list(corners.values()), tmp_path)
+
+
+def test_netlist_of_another_net_fails_before_any_run(tmp_path, written, models, sample_nets, corners, monkeypatch):
+    _no_runs(monkeypatch)
+    for path in written.iterdir():
+        (tmp_path / path.name).write_bytes(path.read_bytes())
+    netlist = tmp_path / "metal2_2mm.v"
+    netlist.write_text(netlist.read_text(encoding="utf-8").replace("module metal2_2mm ", "module other "),
+                       encoding="utf-8")
+    with pytest.raises(timed.TimedError, match="net metal2_2mm at typ: .*module other is not net metal2_2mm"):
+        timed.check_inputs(models, [sample_nets["metal2_2mm"]], [corners["typ"]], tmp_path)
+
+
+def test_liberty_with_other_delay_thresholds_fails_before_any_run(tmp_path, written, models, sample_nets, typ,
+                                                                  monkeypatch):
+    _no_runs(monkeypatch)
+    text = kit_file(typ.liberty).read_text(encoding="utf-8")
+    assert "output_threshold_pct_rise : 50;" in text
+    (tmp_path / "libs.ref" / "sg13g2_stdcell" / "lib").mkdir(parents=True)
+    shifted = tmp_path / typ.liberty
+    shifted.write_text(text.replace("output_threshold_pct_rise : 50;", "output_threshold_pct_rise : 40;"),
+                       encoding="utf-8")
+    monkeypatch.setattr(timed, "kit_file", lambda relative: tmp_path / relative)
+    with pytest.raises(timed.TimedError, match="corner typ: .*output_threshold_pct_rise is 40"):
+        timed.check_inputs(models, [sample_nets["metal2_2mm"]], [typ], written)
+
+
+def test_driver_missing_from_the_kit_netlist_fails_before_any_run(written, models, sample_nets, typ, monkeypatch):
+    _no_runs(monkeypatch)
+    net = dataclasses.replace(sample_nets["metal2_2mm"], receiver=nets.Cell("sg13g2_nocell_1", "A", "X"))
+    with pytest.raises(timed.TimedError, match="net metal2_2mm at typ: .*no cell sg13g2_nocell_1"):
+        timed.check_inputs(models, [net], [typ], written)
+
+
+def test_repeated_or_no_corner_is_refused(written, models, sample_nets, typ, monkeypatch):
+    _no_runs(monkeypatch)
+    with pytest.raises(timed.TimedError, match="corners typ, typ: each corner is timed once"):
+        timed.check_inputs(models, [sample_nets["metal2_2mm"]], [typ, typ], written)
+    with pytest.raises(timed.TimedError, match="corners none"):
+        timed.check_inputs(models, [sample_nets["metal2_2mm"]], [], written)
+    with pytest.raises(timed.TimedError, match="no net to time"):
+        timed.check_inputs(models, [], [typ], written)
+
+
+def test_time_corner_checks_before_it_simulates(tmp_path, models, sample_nets, typ, monkeypatch):
+    _no_runs(monkeypatch)
+    with pytest.raises(timed.TimedError, match="metal2_2mm_typ.spef: SPEF not found"):
+        timed.time_corner(models, [sample_nets["metal2_2mm"]], typ, {"metal2_2mm": 145e-15}, tmp_path,
+                          tmp_path / "runs", workers=1)
 
 
 # --- Devices from signoff ---------------------------------------------------

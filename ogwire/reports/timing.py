@@ -4,60 +4,115 @@
 # ---------------------------------------------------------------------------
 
 from ogwire.reports import table
-from ogwire.timing import timed
+from ogwire.timing import opensta, timed
 
 PS = 1e-12
 
-WORST = (
-    ("path error",       lambda timing: timing.path_error),
+# Figures of ngspice alone, the same for every delay calculator
+NGSPICE_WORST = (
     ("wire-model delay", lambda timing: timing.wire_model_error),
     ("ladder change",    lambda timing: timing.convergence),
-    ("net arc error",    lambda timing: timing.net_error),
-    ("lumped cell",      lambda timing: timing.lumped_error),
-    ("path less cell",   lambda timing: timing.path_error_less_cell),
 )
+
+# Figures of OpenSTA, one per delay calculator
+STA_WORST = (
+    ("path error",     lambda timing: timing.path_error),
+    ("net arc error",  lambda timing: timing.net_error),
+    ("lumped cell",    lambda timing: timing.lumped_error),
+    ("path less cell", lambda timing: timing.path_error_less_cell),
+)
+
+TITLES = {"dmp_ceff_elmore": "default (dmp_ceff_elmore)", "arnoldi": "Arnoldi"}
 
 
 def _where(timing):
     return f"{timing.net} {timing.slew_ns:g} ns {timing.edge}"
 
 
+def _of(timings, calculator):
+    return [timing for timing in timings if timing.calculator == calculator]
+
+
+def _paths(timings):
+    """(net, slew, edge) to {calculator: timing}, in the order first seen."""
+    paths = {}
+    for timing in timings:
+        paths.setdefault((timing.net, timing.slew_ns, timing.edge), {})[timing.calculator] = timing
+    for key, by_calculator in paths.items():
+        if sorted(by_calculator) != sorted(opensta.CALCULATORS):
+            raise timed.TimedError(f"{' '.join(map(str, key))}: timed by {', '.join(by_calculator)}, not by "
+                                   f"each of {', '.join(opensta.CALCULATORS)}")
+    return paths
+
+
 # --- Console ----------------------------------------------------------------
 
 def corner_lines(corner, timings) -> str:
-    lines = [f"{corner.name}: {len(timings)} paths"]
-    for name, error in WORST:
+    lines = [f"{corner.name}: {len(_paths(timings))} paths"]
+    for name, error in NGSPICE_WORST:
         timing, value = timed.worst(timings, error)
-        lines.append(f"  worst {name:<17} {100 * value:+8.3f}%  {_where(timing)}")
+        lines.append(f"  worst {name:<17} {'':<16} {100 * value:+8.3f}%  {_where(timing)}")
+    for calculator in opensta.CALCULATORS:
+        for name, error in STA_WORST:
+            timing, value = timed.worst(_of(timings, calculator), error)
+            lines.append(f"  worst {name:<17} {calculator:<16} {100 * value:+8.3f}%  {_where(timing)}")
     return "\n".join(lines)
 
 
 # --- Report -----------------------------------------------------------------
 
 def paths_section(corner, timings):
-    rows = [(timing.net, f"{timing.slew_ns:g}", timing.edge, str(timing.sections),
-             f"{timing.ngspice_path / PS:.2f}", f"{timing.sta_path / PS:.2f}", f"{100 * timing.path_error:+.2f}",
-             f"{timing.ngspice_net / PS:.2f}", f"{timing.sta_net / PS:.2f}", f"{100 * timing.net_error:+.2f}",
-             f"{100 * timing.wire_model_error:+.3f}",
-             f"{timing.ngspice_lumped / PS:.2f}", f"{timing.sta_lumped / PS:.2f}",
-             f"{100 * timing.lumped_error:+.2f}", f"{100 * timing.path_error_less_cell:+.2f}")
-            for timing in timings]
-    header = ("Net", "Slew (ns)", "Edge", "Sections", "ngspice path (ps)", "OpenSTA path (ps)", "Path error %",
-              "ngspice net (ps)", "OpenSTA net (ps)", "Net error %", "Wire model %", "ngspice lumped (ps)",
-              "OpenSTA lumped (ps)", "Lumped error %", "Path less cell %")
-    text = (f"The paths at the {corner.name} corner ({corner.mos}, {corner.vdd:g} V, {corner.temperature:g} °C) "
-            "are listed below.\n\n")
-    return text + table(header, rows) + "\n"
+    first, second = opensta.CALCULATORS
+    paths = _paths(timings)
+    path_rows, arc_rows = [], []
+    for by_calculator in paths.values():
+        one, two = by_calculator[first], by_calculator[second]
+        path_rows.append((
+            one.net, f"{one.slew_ns:g}", one.edge, str(one.sections), f"{one.ngspice_path / PS:.2f}",
+            f"{one.sta_path / PS:.2f}", f"{100 * one.path_error:+.2f}", f"{100 * one.path_error_less_cell:+.2f}",
+            f"{two.sta_path / PS:.2f}", f"{100 * two.path_error:+.2f}", f"{100 * two.path_error_less_cell:+.2f}",
+            f"{100 * one.wire_model_error:+.3f}"))
+        arc_rows.append((
+            one.net, f"{one.slew_ns:g}", one.edge, f"{one.ngspice_net / PS:.2f}",
+            f"{one.sta_net / PS:.2f}", f"{100 * one.net_error:+.2f}",
+            f"{two.sta_net / PS:.2f}", f"{100 * two.net_error:+.2f}",
+            f"{one.ngspice_lumped / PS:.2f}", f"{one.sta_lumped / PS:.2f}", f"{100 * one.lumped_error:+.2f}",
+            f"{two.sta_lumped / PS:.2f}", f"{100 * two.lumped_error:+.2f}"))
+    short = {first: "default", second: "Arnoldi"}
+    path_header = ("Net", "Slew (ns)", "Edge", "Sections", "ngspice path (ps)",
+                   *(f"{short[name]} {column}" for name in (first, second)
+                     for column in ("path (ps)", "path error %", "path less cell %")),
+                   "Wire model %")
+    arc_header = ("Net", "Slew (ns)", "Edge", "ngspice net (ps)",
+                  *(f"{short[name]} {column}" for name in (first, second) for column in ("net (ps)", "net error %")),
+                  "ngspice lumped (ps)",
+                  *(f"{short[name]} {column}" for name in (first, second)
+                    for column in ("lumped (ps)", "lumped error %")))
+    where = f"the {corner.name} corner ({corner.mos}, {corner.vdd:g} V, {corner.temperature:g} °C)"
+    return (f"The paths at {where} are listed below, OpenSTA's by the default calculator and by Arnoldi.\n\n"
+            + table(path_header, path_rows) + "\n\n"
+            + f"The net arcs and the lumped loads at {where} are listed below.\n\n"
+            + table(arc_header, arc_rows) + "\n")
 
 
 def worst_section(corners, timings):
-    rows = []
+    ngspice_rows, sta_rows = [], []
     for corner in corners:
-        for name, error in WORST:
+        for name, error in NGSPICE_WORST:
             timing, value = timed.worst(timings[corner.name], error)
-            rows.append((corner.name, name, f"{100 * value:+.3f}", _where(timing)))
-    text = "The worst of each figure at each corner, with the path that gave it, is listed below.\n\n"
-    return text + table(("Corner", "Figure", "Worst %", "Path"), rows) + "\n"
+            ngspice_rows.append((corner.name, name, f"{100 * value:+.3f}", _where(timing)))
+        for name, error in STA_WORST:
+            row = [corner.name, name]
+            for calculator in opensta.CALCULATORS:
+                timing, value = timed.worst(_of(timings[corner.name], calculator), error)
+                row += [f"{100 * value:+.3f}", _where(timing)]
+            sta_rows.append(row)
+    sta_header = ("Corner", "Figure", *(f"{TITLES[name]} {column}" for name in opensta.CALCULATORS
+                                        for column in ("worst %", "path")))
+    return ("The worst of each ngspice figure at each corner, with the path that gave it, is listed below.\n\n"
+            + table(("Corner", "Figure", "Worst %", "Path"), ngspice_rows) + "\n\n"
+            + "The worst of each OpenSTA figure at each corner is listed below, by each delay calculator side "
+            "by side.\n\n" + table(sta_header, sta_rows) + "\n")
 
 
 def format_report(header, written, left, corners, timings, seconds, total_seconds):
@@ -69,12 +124,13 @@ def format_report(header, written, left, corners, timings, seconds, total_second
         "starts at 20 π sections and doubles until both edges' far-end delays move less than 0.2%. The path "
         "delay runs from input 50% to the receiver pin's 50%, and the net delay from the driver output's 50% "
         "to the receiver pin's 50%, by input edge. OpenSTA reads the corner's Liberty, the two-cell netlist "
-        "and the net's SPEF of that corner, and times the path with the Arnoldi delay calculator "
-        "(sta/time_net.tcl).", "",
+        "and the net's SPEF of that corner, and times each path twice (sta/time_net.tcl), with its default "
+        "delay calculator, dmp_ceff_elmore, which the flow uses, and with Arnoldi.", "",
         "The wire-model figure compares the ngspice path with the model ladder against the same path with "
         f"the solver's capacitance, over the greater of that delay and {timed.WIRE_FLOOR / PS:g} ps. The "
         "lumped figure drives one capacitor equal to the net's total C plus the receiver's pin capacitance, "
-        "in ngspice and in OpenSTA (sta/time_lumped.tcl), with no wire resistance.", "",
+        "in ngspice and in OpenSTA (sta/time_lumped.tcl), with no wire resistance. The path less cell "
+        "figure takes OpenSTA's lumped cell error, by the same calculator, out of its path.", "",
         "Nets timed: " + ", ".join(net.name for net in written) + "."
         + ("" if not left else " Left out, on a layer that is not written: "
            + ", ".join(f"{net.name} ({net.layer})" for net in left) + "."), "",

@@ -21,6 +21,14 @@ SLEW_THRESHOLDS = {
     "slew_derate_from_library":      1.0,
 }
 
+# and delays run from 50% of the input swing to 50% of the output swing
+DELAY_THRESHOLDS = {
+    "input_threshold_pct_rise":  50.0,
+    "input_threshold_pct_fall":  50.0,
+    "output_threshold_pct_rise": 50.0,
+    "output_threshold_pct_fall": 50.0,
+}
+
 _TIME     = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 1e-1, "1ns": 1.0}          # ns per unit
 _CAPACITY = {"ff": 1e-15, "pf": 1e-12}                                      # F per unit
 
@@ -190,11 +198,18 @@ def _load_unit(library, path):
 
 
 def _check_thresholds(library, path):
-    for name, wanted in SLEW_THRESHOLDS.items():
-        value = _numbers(_attribute(library, name, path), f"{path}: {name}")[0]
-        if value != wanted:
-            raise LibertyError(f"{path}: {name} is {value:g}; the decks take slews at 20% to 80% "
-                               "with no derating")
+    for thresholds, taken in ((SLEW_THRESHOLDS, "slews at 20% to 80% with no derating"),
+                              (DELAY_THRESHOLDS, "delays from 50% to 50% of the swing")):
+        for name, wanted in thresholds.items():
+            value = _numbers(_attribute(library, name, path), f"{path}: {name}")[0]
+            if value != wanted:
+                raise LibertyError(f"{path}: {name} is {value:g}; the decks take {taken}")
+
+
+def check_thresholds(liberty_path):
+    """Refuse a Liberty whose slew or delay thresholds differ from the decks'."""
+    path = str(liberty_path)
+    _check_thresholds(read(path), path)
 
 
 def _cell(library, path, cell):

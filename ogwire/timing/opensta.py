@@ -146,8 +146,9 @@ def read(spef_path, verilog_path, liberty_path, run_folder) -> StaRead:
 
 # --- Timing -----------------------------------------------------------------
 
-EDGES      = ("rise", "fall")
-PRINT_STEP = 1e-6    # Liberty units, the last digit that -digits 6 prints
+EDGES       = ("rise", "fall")
+PRINT_STEP  = 1e-6    # Liberty units, the last digit that -digits 6 prints
+CALCULATORS = ("dmp_ceff_elmore", "arnoldi")    # the flow's default, then the reduced-order model
 
 _MARKS   = {"^": "rise", "v": "fall"}
 _NUMBER  = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
@@ -157,6 +158,7 @@ _SECTION = re.compile(r"^section (?P<name>\S+)$")
 _HEADER = {
     "capacitance_unit": _LINES["capacitance_unit"],
     "time_unit":        _LINES["time_unit"],
+    "delay_calculator": re.compile(r"^delay_calculator (?P<name>\S+)$"),
     "pins":             re.compile(r"^pins (?P<input>driver/\S+) (?P<output>driver/\S+) (?P<end>\S+)$"),
 }
 
@@ -166,6 +168,7 @@ _DCALC = {
     "sense":     re.compile(r"^Arc sense: (?P<sense>\S+)$"),
     "type":      re.compile(r"^Arc type: combinational$"),
     "arc":       re.compile(r"^(?P<input>\S+) (?P<input_mark>[\^v]) -> (?P<output>\S+) (?P<output_mark>[\^v])$"),
+    "pi":        re.compile(rf"^Pi model C2={_NUMBER} Rpi={_NUMBER} C1={_NUMBER}, Ceff={_NUMBER}$"),
     "condition": re.compile(rf"^P = {_NUMBER} V = {_NUMBER} T = {_NUMBER}$"),
     "variable":  re.compile(rf"^(?:-------|\|) +\w+ = {_NUMBER}$"),
     "index":     re.compile(rf"^\|(?: +{_NUMBER})+$"),
@@ -175,6 +178,7 @@ _DCALC = {
     "scale":     re.compile(rf"^PVT scale factor = {_NUMBER}$"),
     "delay":     re.compile(rf"^Delay = (?P<value>{_NUMBER})$"),
     "slew":      re.compile(rf"^Slew = (?P<value>{_NUMBER})$"),
+    "waveform":  re.compile(rf"^Driver waveform slew = {_NUMBER}$"),
     "close":     re.compile(r"^\.+$"),
 }
 
@@ -197,8 +201,8 @@ _RULES = 2    # dashed lines around the rows of one path
 @dataclass(frozen=True)
 class CellEdge:
     edge:        str      # "rise" or "fall" at the driver output
-    table_delay: float    # s, report_dcalc of the cell arc, the table at the whole load
-    table_slew:  float    # s, report_dcalc of the cell arc, the table at the whole load
+    table_delay: float    # s, report_dcalc of the cell arc: the table at the whole load (Arnoldi) or at Ceff
+    table_slew:  float    # s, the same for the slew
     cell_delay:  float    # s, cell arc in the path
     driver_slew: float    # s, at the driver output pin
     driver_load: float    # F, on the driver output pin
@@ -213,24 +217,26 @@ class NetEdge(CellEdge):
 
 @dataclass(frozen=True)
 class NetTiming:
-    net:      str
-    corner:   str
-    slew:     float    # s, input ramp 20% to 80%
-    rise:     NetEdge
-    fall:     NetEdge
-    messages: tuple    # warning and error lines as sta printed them
-    log:      Path
+    net:        str
+    corner:     str
+    calculator: str
+    slew:       float    # s, input ramp 20% to 80%
+    rise:       NetEdge
+    fall:       NetEdge
+    messages:   tuple    # warning and error lines as sta printed them
+    log:        Path
 
 
 @dataclass(frozen=True)
 class LumpedTiming:
-    design:   str
-    load:     float    # F, on port out
-    slew:     float    # s, input ramp 20% to 80%
-    rise:     CellEdge
-    fall:     CellEdge
-    messages: tuple    # warning and error lines as sta printed them
-    log:      Path
+    design:     str
+    calculator: str
+    load:       float    # F, on port out
+    slew:       float    # s, input ramp 20% to 80%
+    rise:       CellEdge
+    fall:       CellEdge
+    messages:   tuple    # warning and error lines as sta printed them
+    log:        Path
 
 
 def _sections(output, log):
@@ -258,7 +264,7 @@ def _sections(output, log):
     return header, sections, tuple(messages)
 
 
-def _header(lines, log, lumped):
+def _header(lines, log, lumped, calculator):
     found = {}
     for line in lines:
         text = line.strip()
@@ -275,6 +281,8 @@ def _header(lines, log, lumped):
         time = _TIME_UNITS[found["time_unit"]["unit"]]
     except KeyError as unit:
         raise StaError(f"{log}: OpenSTA unit {unit} is not one the reader knows") from None
+    if found["delay_calculator"]["name"] != calculator:
+        raise StaError(f"{log}: delay calculator {found['delay_calculator']['name']}, not the {calculator} asked")
     pins = found["pins"]
     if (pins["end"] == "out") != lumped or not (lumped or pins["end"].startswith("receiver/")):
         raise StaError(f"{log}: the path ends at {pins['end']}, not at "
@@ -366,15 +374,16 @@ def _path(lines, edge, input_mark, pins, cell, log):
     return rows
 
 
-def parse_timing(output: str, slew: float, log: Path, load: float | None = None) -> tuple[dict, tuple]:
+def parse_timing(output: str, slew: float, log: Path, calculator: str,
+                 load: float | None = None) -> tuple[dict, tuple]:
     """Edges and messages of sta/time_net.tcl's output, or of sta/time_lumped.tcl's with load given.
 
     slew is the input ramp in s and load the lumped load in F; the report
-    must show both as asked, to its print precision.
+    must show both, and the delay calculator, as asked.
     """
     lumped = load is not None
     header, sections, messages = _sections(output, log)
-    capacitance, time, pins = _header(header, log, lumped)
+    capacitance, time, pins = _header(header, log, lumped, calculator)
     arcs, cell = _dcalc(sections["dcalc"], pins, log)
 
     edges = {}
@@ -414,14 +423,21 @@ def _check_liberty(liberty_path):
         raise StaError(f"{liberty_path}: Liberty not found")
 
 
+def _calculator(name):
+    if name not in CALCULATORS:
+        raise StaError(f"delay calculator {name!r} is not one of {', '.join(CALCULATORS)}")
+    return name
+
+
 def _positive(value, what):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise StaError(f"{what} {value!r} is not above zero")
     return float(value)
 
 
-def time_net(spef_path, verilog_path, liberty_path, slew_ns, corner, run_folder) -> NetTiming:
-    """The net's cell arc, net arc and path at both edges, driven by an input ramp of slew_ns."""
+def check_net(spef_path, verilog_path, liberty_path, corner) -> str:
+    """The net's name, once its SPEF, netlist and Liberty are found to belong
+    together and to the corner."""
     try:
         net = spef.read_spef(spef_path, corner).name
     except spef.SpefError as error:
@@ -430,21 +446,31 @@ def time_net(spef_path, verilog_path, liberty_path, slew_ns, corner, run_folder)
     if module != net:
         raise StaError(f"{verilog_path}: module {module} is not net {net} of {spef_path}")
     _check_liberty(liberty_path)
-    slew = _positive(slew_ns, "input slew (ns)") * 1e-9
     if Path(liberty_path).name != Path(corner.liberty).name:
         raise StaError(f"{liberty_path}: not corner {corner.name}'s Liberty {Path(corner.liberty).name}")
+    return net
+
+
+def time_net(spef_path, verilog_path, liberty_path, slew_ns, corner, run_folder, *, calculator) -> NetTiming:
+    """The net's cell arc, net arc and path at both edges by one delay
+    calculator, driven by an input ramp of slew_ns."""
+    _calculator(calculator)
+    net = check_net(spef_path, verilog_path, liberty_path, corner)
+    slew = _positive(slew_ns, "input slew (ns)") * 1e-9
 
     environment = {"OGWIRE_LIBERTY": str(Path(liberty_path).resolve()),
                    "OGWIRE_VERILOG": str(Path(verilog_path).resolve()),
                    "OGWIRE_SPEF": str(Path(spef_path).resolve()), "OGWIRE_NET": net,
-                   "OGWIRE_SLEW": repr(slew)}
+                   "OGWIRE_SLEW": repr(slew), "OGWIRE_CALCULATOR": calculator}
     output, log = _run(TIMER, environment, run_folder, "time the net")
-    edges, messages = parse_timing(output, slew, log)
-    return NetTiming(net, corner.name, slew, edges["rise"], edges["fall"], messages, log)
+    edges, messages = parse_timing(output, slew, log, calculator)
+    return NetTiming(net, corner.name, calculator, slew, edges["rise"], edges["fall"], messages, log)
 
 
-def time_lumped(verilog_path, liberty_path, load_farad, slew_ns, run_folder) -> LumpedTiming:
-    """The driver's cell arc into a lumped load at both edges, driven by an input ramp of slew_ns."""
+def time_lumped(verilog_path, liberty_path, load_farad, slew_ns, run_folder, *, calculator) -> LumpedTiming:
+    """The driver's cell arc into a lumped load at both edges by one delay
+    calculator, driven by an input ramp of slew_ns."""
+    _calculator(calculator)
     design = _module(verilog_path)
     _check_liberty(liberty_path)
     slew = _positive(slew_ns, "input slew (ns)") * 1e-9
@@ -452,7 +478,7 @@ def time_lumped(verilog_path, liberty_path, load_farad, slew_ns, run_folder) -> 
 
     environment = {"OGWIRE_LIBERTY": str(Path(liberty_path).resolve()),
                    "OGWIRE_VERILOG": str(Path(verilog_path).resolve()), "OGWIRE_NET": design,
-                   "OGWIRE_SLEW": repr(slew), "OGWIRE_LOAD": repr(load)}
+                   "OGWIRE_SLEW": repr(slew), "OGWIRE_LOAD": repr(load), "OGWIRE_CALCULATOR": calculator}
     output, log = _run(LUMPED, environment, run_folder, "time the lumped load")
-    edges, messages = parse_timing(output, slew, log, load)
-    return LumpedTiming(design, load, slew, edges["rise"], edges["fall"], messages, log)
+    edges, messages = parse_timing(output, slew, log, calculator, load)
+    return LumpedTiming(design, calculator, load, slew, edges["rise"], edges["fall"], messages, log)

@@ -42,6 +42,7 @@ class Timing:
     corner:         str
     slew_ns:        float
     edge:           str      # at the input, the driver output and the receiver pin alike
+    calculator:     str      # OpenSTA's delay calculator of the sta_ figures
     sections:       int
     convergence:    float    # last change of this edge's far-end delay, as a fraction
     ngspice_path:   float    # s, input 50% to receiver pin 50%, model ladder
@@ -51,7 +52,7 @@ class Timing:
     sta_path:       float    # s, arrival at the receiver pin
     sta_net:        float    # s, net arc
     sta_lumped:     float    # s, cell arc into the lumped load
-    sta_messages:   int      # warning and error lines of both OpenSTA runs at this slew
+    sta_messages:   int      # warning and error lines of both OpenSTA runs at this slew and calculator
 
     @property
     def path_error(self) -> float:
@@ -156,38 +157,74 @@ def _sta_lumped(timing) -> dict:
 
 def time_simulation(models: dict, net: nets.Net, corner: nets.Corner, simulation: Simulation, spef_folder,
                     folder) -> list[Timing]:
-    """OpenSTA's path, net arc and lumped cell arc beside the simulation's, one Timing per edge."""
+    """OpenSTA's path, net arc and lumped cell arc beside the simulation's, one
+    Timing per delay calculator and edge."""
     run = Path(folder) / f"{net.name}_{corner.name}_{slew_tag(simulation.slew_ns)}"
     library = _liberty(corner)
     spef_path = _spef(sample.ladder(models, net, corner, simulation.convergence.sections), spef_folder)
     verilog = sample.verilog_path(spef_folder, net)
-    net_timing = opensta.time_net(spef_path, verilog, library, simulation.slew_ns, corner, run / "sta")
     lumped_verilog = spef.write_lumped_verilog(net, run / "sta_lumped")
-    lumped_timing = opensta.time_lumped(lumped_verilog, library, simulation.load, simulation.slew_ns,
-                                        run / "sta_lumped")
-    sta_net, sta_lumped = _sta_net(net_timing), _sta_lumped(lumped_timing)
-    messages = len(net_timing.messages) + len(lumped_timing.messages)
 
     steps = simulation.convergence.steps
     delays = simulation.convergence.delays
     timings = []
-    for index, edge in enumerate(EDGES):
-        path = getattr(delays, f"far_{edge}")
-        timings.append(Timing(
-            net.name, corner.name, simulation.slew_ns, edge, simulation.convergence.sections,
-            getattr(steps[-1], f"change_{edge}"),
-            path, path - getattr(delays, f"near_{edge}"), getattr(simulation.solver, f"far_{edge}"),
-            simulation.lumped[index], *sta_net[edge], sta_lumped[edge], messages))
+    for calculator in opensta.CALCULATORS:
+        net_timing = opensta.time_net(spef_path, verilog, library, simulation.slew_ns, corner,
+                                      run / f"sta_{calculator}", calculator=calculator)
+        lumped_timing = opensta.time_lumped(lumped_verilog, library, simulation.load, simulation.slew_ns,
+                                            run / f"sta_lumped_{calculator}", calculator=calculator)
+        sta_net, sta_lumped = _sta_net(net_timing), _sta_lumped(lumped_timing)
+        messages = len(net_timing.messages) + len(lumped_timing.messages)
+        for index, edge in enumerate(EDGES):
+            path = getattr(delays, f"far_{edge}")
+            timings.append(Timing(
+                net.name, corner.name, simulation.slew_ns, edge, calculator, simulation.convergence.sections,
+                getattr(steps[-1], f"change_{edge}"),
+                path, path - getattr(delays, f"near_{edge}"), getattr(simulation.solver, f"far_{edge}"),
+                simulation.lumped[index], *sta_net[edge], sta_lumped[edge], messages))
     return timings
+
+
+# --- Inputs -----------------------------------------------------------------
+
+def check_inputs(models: dict, chosen: list, corners: list, spef_folder) -> None:
+    """Read and check every Liberty, kit cell, SPEF and netlist that timing the
+    chosen nets at the corners will use, so that a bad one fails before the
+    first ngspice run."""
+    if not chosen:
+        raise TimedError("no net to time")
+    names = [corner.name for corner in corners]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated or not corners:
+        raise TimedError(f"corners {', '.join(names) or 'none'}: each corner is timed once")
+    for corner in corners:
+        library = _liberty(corner)
+        try:
+            liberty.check_thresholds(library)
+        except liberty.LibertyError as reason:
+            raise TimedError(f"corner {corner.name}: {reason}") from None
+        for net in chosen:
+            try:
+                slews(corner, net.driver.cell)
+                liberty.drive_resistance(library, net.driver.cell)
+                liberty.pin_capacitance(library, net.receiver.cell, net.receiver.input)
+                for cell in (net.driver, net.receiver):
+                    ladder.cell_pins(cell.cell)
+                spef_path = _spef(sample.ladder(models, net, corner, 1), spef_folder)
+                opensta.check_net(spef_path, sample.verilog_path(spef_folder, net), library, corner)
+            except (ValueError, RuntimeError) as reason:
+                raise TimedError(f"net {net.name} at {corner.name}: {reason}") from None
 
 
 # --- Corner -----------------------------------------------------------------
 
 def time_corner(models: dict, chosen: list, corner: nets.Corner, solver_c: dict, spef_folder, folder,
                 devices: ladder.Devices | None = None, workers: int | None = None) -> list[Timing]:
-    """Every chosen net at both slews of its driver and both edges, ngspice and OpenSTA."""
+    """Every chosen net at both slews of its driver and both edges, ngspice and
+    OpenSTA, after its inputs are checked."""
     if not chosen:
         raise TimedError(f"no net to time at {corner.name}")
+    check_inputs(models, chosen, [corner], spef_folder)
     slews_ns = {net.name: slews(corner, net.driver.cell) for net in chosen}
     simulations = simulate_all(models, chosen, corner, slews_ns, solver_c, folder, devices, workers)
     by_name = {net.name: net for net in chosen}
@@ -198,6 +235,16 @@ def time_corner(models: dict, chosen: list, corner: nets.Corner, solver_c: dict,
 
 
 # --- Figures ----------------------------------------------------------------
+
+# Short names of the delay calculators in figure names
+CALCULATOR_LABELS = {"dmp_ceff_elmore": "dmp", "arnoldi": "arnoldi"}
+
+STA_FIGURES = {
+    "path_error":     lambda timing: timing.path_error,
+    "net_arc_error":  lambda timing: timing.net_error,
+    "lumped_error":   lambda timing: timing.lumped_error,
+    "path_less_cell": lambda timing: timing.path_error_less_cell,
+}
 
 def worst(timings: list, error) -> tuple[Timing, float]:
     """The timing with the greatest |error(timing)|, and that error; the first of equals."""
@@ -215,15 +262,16 @@ def worst(timings: list, error) -> tuple[Timing, float]:
 
 
 def figures(timings: list, sample_nets: list) -> dict:
-    """Bench figures of one corner: worst errors in %, convergence, and the nets timed."""
+    """Bench figures of one corner: worst errors in %, those of OpenSTA per
+    delay calculator, convergence, and the nets timed."""
     values = {}
     if timings:
-        values["path_error_worst_pct"]         = 100 * abs(worst(timings, lambda t: t.path_error)[1])
         values["wire_model_worst_pct"]         = 100 * abs(worst(timings, lambda t: t.wire_model_error)[1])
         values["ladder_convergence_worst_pct"] = 100 * abs(worst(timings, lambda t: t.convergence)[1])
-        values["net_arc_error_worst_pct"]      = 100 * abs(worst(timings, lambda t: t.net_error)[1])
-        values["lumped_error_worst_pct"]       = 100 * abs(worst(timings, lambda t: t.lumped_error)[1])
-        values["path_less_cell_worst_pct"]     = 100 * abs(worst(timings, lambda t: t.path_error_less_cell)[1])
+        for calculator, label in CALCULATOR_LABELS.items():
+            chosen = [timing for timing in timings if timing.calculator == calculator]
+            for figure, error in STA_FIGURES.items():
+                values[f"{figure}_{label}_worst_pct"] = 100 * abs(worst(chosen, error)[1])
         values["sta_messages"]                 = max(timing.sta_messages for timing in timings)
     timed = {timing.net for timing in timings}
     values["timed_nets"] = len(timed)

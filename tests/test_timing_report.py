@@ -1,0 +1,59 @@
+# ---------------------------------------------------------------------------
+# tests/test_timing_report.py
+# Timed-net report: both calculators side by side
+# ---------------------------------------------------------------------------
+
+import dataclasses
+
+import pytest
+
+from ogwire.reports import timing as report
+from ogwire.timing import timed
+
+PS = 1e-12
+
+
+def _timing(**values):
+    base = dict(net="metal2_2mm", corner="typ", slew_ns=0.0966, edge="rise", calculator="dmp_ceff_elmore",
+                sections=40, convergence=0.0001, ngspice_path=300e-12, ngspice_net=80e-12, solver_path=299e-12,
+                ngspice_lumped=250e-12, sta_path=330e-12, sta_net=70e-12, sta_lumped=275e-12, sta_messages=0)
+    base.update(values)
+    return timed.Timing(**base)
+
+
+def _both(**values):
+    default = _timing(**values)
+    return [default, dataclasses.replace(default, calculator="arnoldi", sta_path=345e-12, sta_net=90e-12)]
+
+
+@pytest.fixture
+def typ(corners):
+    return corners["typ"]
+
+
+def test_paths_put_the_calculators_side_by_side(typ):
+    text = report.paths_section(typ, _both() + _both(edge="fall", ngspice_path=280e-12))
+    rise = next(line for line in text.splitlines() if line.startswith("| metal2_2mm | 0.0966 | rise |"))
+    cells = [cell.strip() for cell in rise.strip("|").split("|")]
+    # ngspice 300 ps; default 330 ps (+10%, less its 25 ps lumped excess +1.67%); Arnoldi 345 ps (+15%)
+    assert cells[4:12] == ["300.00", "330.00", "+10.00", "+1.67", "345.00", "+15.00", "+6.67", "+0.334"]
+    assert "| metal2_2mm | 0.0966 | fall |" in text
+
+
+def test_worst_section_takes_each_calculator_apart(corners):
+    near = _both()
+    far = [_timing(net="metal2_4mm", sta_path=264e-12),
+           _timing(net="metal2_4mm", calculator="arnoldi", sta_path=306e-12)]
+    for timings in (near + far, far + near):
+        text = report.worst_section([corners["typ"]], {"typ": timings})
+        row = next(line for line in text.splitlines() if line.startswith("| typ | path error |"))
+        # The default's worst is the faster metal2_4mm (-12%), Arnoldi's the slower metal2_2mm (+15%)
+        assert "| -12.000 | metal2_4mm 0.0966 ns rise |" in row
+        assert row.rstrip().endswith("| +15.000 | metal2_2mm 0.0966 ns rise |")
+
+
+def test_a_path_timed_by_one_calculator_fails(typ):
+    with pytest.raises(timed.TimedError, match="timed by dmp_ceff_elmore, not by each of"):
+        report.paths_section(typ, [_timing()])
+    with pytest.raises(timed.TimedError, match="timed by arnoldi, not by each of"):
+        report.corner_lines(typ, _both()[1:])
