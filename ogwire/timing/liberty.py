@@ -343,3 +343,15 @@ def arc_table(liberty_path, cell: str, related_pin: str, pin: str, table: str) -
         values = [list(column) for column in zip(*values)]
     return ArcTable(tuple(value * seconds for value in transitions), tuple(value * farads for value in loads),
                     tuple(tuple(value * seconds for value in row) for row in values), where)
+
+
+def timing_sense(liberty_path, cell: str, related_pin: str, pin: str) -> str:
+    """The timing_sense of the one timing arc from related_pin to pin."""
+    path = str(liberty_path)
+    pins = _cell(read(path), path, cell).named("pin", pin)
+    if not pins:
+        raise LibertyError(f"{path}: cell {cell} has no pin {pin}")
+    found = [timing for timing in pins[0].named("timing") if timing.attributes.get("related_pin") == related_pin]
+    if len(found) != 1:
+        raise LibertyError(f"{path}: cell {cell} has {len(found)} timing arcs from {related_pin} to {pin}, not one")
+    return _attribute(found[0], "timing_sense", f"{path}:{found[0].line}: cell {cell} arc {related_pin} to {pin}")
