@@ -15,9 +15,9 @@ DRIVER         = nets.Cell("sg13g2_buf_4", "A", "X")
 SLEW_POSITIONS = (2, 4)          # entries of index_1, counted from 1: the timed nets' slews
 
 # Entries of the arc table's own index_2, 0.0936, 0.156, 0.2592 and 0.432 pF at
-# every corner: the one nearest each sample net's lumped load (0.10, 0.15, 0.29
-# and 0.49 pF). The cell tables override the template's index_2 (0.108, 0.18,
-# 0.3 pF), whose entries 5 to 7 are 0.432, 0.72 and 1.2 pF in these tables.
+# the three corners: the one nearest each sample net's lumped load (0.10, 0.15,
+# 0.29 and 0.49 pF). The table's index_2 overrides its template's (0.001 to
+# 0.3 pF), so entries 5 to 7 are 0.432, 0.72 and 1.2 pF, not 0.108 to 0.3 pF.
 LOAD_POSITIONS = (2, 3, 4, 5)
 
 EDGES = ("rise", "fall")
