@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
+from ogwire import nets
 from ogwire.kit import kit_file
-from ogwire.timing import index_points, liberty, nets, ngspice
+from ogwire.timing import index_points, liberty, ngspice
 
 DRIVER = index_points.DRIVER
 

@@ -7,9 +7,10 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from ogwire import nets
 from ogwire.field import pool
 from ogwire.kit import StackError, kit_file
-from ogwire.timing import ladder, liberty, nets
+from ogwire.timing import ladder, liberty
 
 DRIVER         = nets.Cell("sg13g2_buf_4", "A", "X")
 SLEW_POSITIONS = (2, 4)          # entries of index_1, counted from 1: the timed nets' slews
