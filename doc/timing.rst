@@ -7,7 +7,7 @@
 ogwire timed sample nets
 ==========================
 
-ogwire ties each written sample net to a delay. The kit's sg13g2_buf_4 drives the net's RC ladder into an sg13g2_buf_1 in ngspice, and OpenSTA times the same net from the shipped Liberty and the SPEF that ``ogwire write`` left for that corner. Every figure below comes from the run of ``python -m ogwire time --report runs/timing.md`` at commit 174087c, on a clean clone after its ``.ci/run``, whose report is ``runs/timing.md``, unless another run is named.
+ogwire ties each written sample net to a delay. The kit's sg13g2_buf_4 drives the net's RC ladder into an sg13g2_buf_1 in ngspice, and OpenSTA times the same net from the shipped Liberty and the SPEF that ``ogwire write`` left for that corner, once with its default delay calculator and once with Arnoldi. Every figure below comes from the run of ``python -m ogwire time --report runs/timing.md`` named in ``runs/timing.md``, on a clean clone after its ``.ci/run``, unless another run is named.
 
 1. Design
 =========
@@ -29,7 +29,9 @@ Four ngspice decks serve each net, slew and corner, and each run has its own fol
    * - lumped load
      - ``decks/lumped.spice``, the driver alone into one capacitor equal to the net's total C plus the receiver's pin capacitance of the Liberty
    * - OpenSTA
-     - ``sta/time_net.tcl`` on the two-cell netlist and the net's SPEF of the corner, and ``sta/time_lumped.tcl`` on the driver alone with ``set_load`` of the lumped capacitor, both with the Arnoldi delay calculator
+     - ``sta/time_net.tcl`` on the two-cell netlist and the net's SPEF of the corner, and ``sta/time_lumped.tcl`` on the driver alone with ``set_load`` of the lumped capacitor, each run twice, with the default delay calculator ``dmp_ceff_elmore`` and with ``arnoldi``
+
+The flow times this kit's NLDM Liberty with OpenSTA's default calculator, which reduces the wire to a pi model and drives an effective capacitance with the table. Arnoldi reduces the same wire to a few poles. Each calculator is a class of paths of its own, and its rows are held apart. Each script prints the calculator it set, and the reader refuses a report of another one.
 
 The input is a linear ramp whose 20% to 80% time is the slew, rising and then falling in one run. Delays are taken at 50% of the supply and by input edge, which for a buffer is also the output edge. The path delay runs from the input to the receiver pin, the net delay from the driver output to the receiver pin, and the lumped delay from the input to the driver output. OpenSTA's path is the arrival at ``receiver/A`` of ``report_checks``, its net arc that row's delay, and its lumped delay the cell arc of the driver into the port load.
 
@@ -40,24 +42,30 @@ The deck takes its device models and cells from one of two sources. Under signof
 
 The ``timed_buf`` bench of ``signoff/ogwire.toml`` runs at each ``[[corner]]``. It holds signoff's corner name, process, supply and temperature to ``decks/corners.toml`` and fails on any difference. It reads the SPEF of each net at that corner from ``build/spef`` and fails if the file names another corner or its totals differ from the layer model's by more than one part in a million. The runs go to ``$SIGNOFF_DIR``, one process per CPU that the bench may use.
 
-``ogwire time`` runs the same code at every corner, or at those given with ``--corner``, into ``build/timing/`` and writes the report with ``--report``. It needs the SPEF files of ``ogwire write``.
+``ogwire time`` runs the same code at every corner, or at those given with ``--corner``, into ``build/timing/`` and writes the report with ``--report``. It needs the SPEF files of ``ogwire write``. It refuses a corner given twice.
+
+Before the first ngspice run, the bench and the command read and check every input they will use, at every corner they will time. These are the corner's Liberty (its slew thresholds of 20% and 80% with no derating, its delay thresholds of 50%, the driver's slew index, drive and the receiver's pin capacitance), the driver and receiver in the kit's standard-cell netlist, each net's SPEF of that corner with its totals against the layer model, and each net's two-cell netlist. A bad input fails naming the net and corner, with no run started.
 
 3. Rows
 =======
 
-The rows are in ``signoff/timing.limits.toml`` and each holds at every corner, over the four nets, both slews and both edges. They are listed below.
+The rows are in ``signoff/timing.limits.toml`` and each holds at every corner, over the four nets, both slews and both edges. Rows named for a calculator hold its paths alone. They are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 50 10 10
+   :widths: 34 46 10 10
 
    * - Row
      - Compared
      - Bound
      - Kind
-   * - ``timed_buf_path_error_pct``
+   * - ``timed_buf_path_error_dmp_pct``, ``timed_buf_path_error_arnoldi_pct``
      - OpenSTA path against the ngspice path with the model ladder
      - 20%
+     - accuracy gate
+   * - ``timed_buf_path_less_cell_dmp_pct``, ``timed_buf_path_less_cell_arnoldi_pct``
+     - path error with the lumped cell-delay error, by the same calculator, taken out of OpenSTA's path
+     - 10%
      - accuracy gate
    * - ``timed_buf_wire_model_pct``
      - ngspice path with the model ladder against the same with the solver ladder, over the greater of the delay and 40 ps
@@ -71,31 +79,31 @@ The rows are in ``signoff/timing.limits.toml`` and each holds at every corner, o
      - warning and error lines of OpenSTA
      - 0
      - gate
-   * - ``timed_buf_net_arc_error_pct``
+   * - ``timed_buf_net_arc_error_dmp_pct``, ``timed_buf_net_arc_error_arnoldi_pct``
      - OpenSTA net arc against ngspice, over the greater of the delay and 40 ps
      - 10%
      - recorded
-   * - ``timed_buf_lumped_error_pct``
+   * - ``timed_buf_lumped_error_dmp_pct``, ``timed_buf_lumped_error_arnoldi_pct``
      - shipped Liberty cell delay into the lumped load against ngspice
      - 10%
      - recorded
-   * - ``timed_buf_path_less_cell_pct``
-     - path error with the lumped cell-delay error taken out of OpenSTA's path
+   * - ``timed_buf_index_error_pct``
+     - shipped Liberty cell delay at its own grid points against ngspice (section 5)
      - 10%
      - recorded
-   * - ``timed_buf_nets``, ``timed_buf_NET``
-     - nets timed at the corner
-     - 4, and 1 each
+   * - ``timed_buf_nets``, ``timed_buf_NET``, ``timed_buf_index_points``
+     - nets timed and grid points simulated at the corner
+     - 4, 1 each, 16
      - coverage
 
-The specification bounds the path error at 10%, and allows one wider bound of at most 20% for a class of paths that miss only because the shipped Liberty's cell delay differs from ngspice. The paths through sg13g2_buf_4 are such a class. Into the net's own lumped load, the Liberty's delay reads up to 14.0% above ngspice, and with that lumped error taken out of OpenSTA's path every path is within 9.9% (section 4). The class therefore takes 20%. The wire-model row is the gate that ties the wire itself to a delay, since its two runs differ only in the wire's capacitance.
+The specification bounds the path error at 10%, and allows one wider bound of at most 20% for a class of paths that miss only because the shipped Liberty's cell delay differs from ngspice. The paths through sg13g2_buf_4 are such a class by either calculator. Into the net's own lumped load, the Liberty's delay reads up to 14.0% above ngspice, and at its own grid points up to 14.4% (section 5). Each calculator's class therefore takes 20%, and its reason is a gate of its own. With the lumped cell error taken out of OpenSTA's path, every path must stay within 10%, so the wider bound stands only while the Liberty's cell delay explains the miss. The wire-model row is the gate that ties the wire itself to a delay, since its two runs differ only in the wire's capacitance.
 
 The 40 ps floor makes the wire-model bound 5% or 2 ps, whichever is larger. The net arc takes the same floor, since the TopMetal2 nets' net arcs are 0.06 ps and 1.4 ps and a relative error of them means nothing.
 
 4. Results
 ==========
 
-The worst figures at each corner are listed below, in percent, with the path that gave each.
+The worst ngspice figures at each corner are listed below, in percent, with the path that gave each.
 
 .. list-table::
    :header-rows: 1
@@ -105,10 +113,6 @@ The worst figures at each corner are listed below, in percent, with the path tha
      - typ
      - slow
      - fast
-   * - path error
-     - +18.79, metal2_2mm 0.0966 ns fall
-     - +15.32, metal2_2mm 0.3294 ns fall
-     - +12.12, topmetal2_1mm 0.0966 ns rise
    * - wire-model delay
      - −0.289, metal2_4mm 0.0966 ns rise
      - −0.293, metal2_4mm 0.0966 ns rise
@@ -117,27 +121,108 @@ The worst figures at each corner are listed below, in percent, with the path tha
      - 0.015, metal2_4mm 0.0966 ns fall
      - 0.015, metal2_4mm 0.0966 ns fall
      - 0.013, metal2_4mm 0.0966 ns fall
-   * - net arc error
-     - +17.97, metal2_2mm 0.3294 ns fall
-     - +15.07, metal2_2mm 0.3294 ns fall
-     - +8.90, metal2_2mm 0.0966 ns fall
-   * - lumped cell delay
-     - +13.65, topmetal2_1mm 0.0966 ns rise
-     - +13.96, topmetal2_1mm 0.0966 ns rise
-     - +11.95, topmetal2_1mm 0.0966 ns rise
+
+The worst OpenSTA figures at each corner are listed below, in percent, by the default calculator and by Arnoldi side by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Figure
+     - typ, default
+     - typ, Arnoldi
+     - slow, default
+     - slow, Arnoldi
+     - fast, default
+     - fast, Arnoldi
+   * - path error
+     - +13.81
+     - +18.79
+     - +14.13
+     - +15.32
+     - +12.13
+     - +12.12
    * - path less cell
-     - +9.90, metal2_2mm 0.0966 ns fall
-     - +7.32, metal2_2mm 0.3294 ns fall
-     - +4.97, metal2_4mm 0.0966 ns fall
+     - −4.98
+     - +9.90
+     - −4.58
+     - +7.32
+     - −5.21
+     - +4.97
+   * - net arc error
+     - −14.20
+     - +17.97
+     - −12.96
+     - +15.07
+     - −14.80
+     - +8.90
+   * - lumped cell delay
+     - +13.65
+     - +13.65
+     - +13.96
+     - +13.96
+     - +11.95
+     - +11.95
 
-OpenSTA is slower than ngspice on every path at every corner. Every net reached 40 sections at the first doubling. The wire-model difference is the model's capacitance error on each net's cross-section (``doc/spef.rst`` section 4) seen through the delay. The per-path tables are in ``runs/timing.md`` sections 3 to 5.
+The default calculator's worst path at every corner is topmetal2_1mm at 0.0966 ns rising, where the net arc is 0.06 ps and the path is the cell arc into the net's load. Its net arc on the Metal2 nets reads below ngspice, by up to 14.80%, where Arnoldi's reads above, by up to 17.97%. The two calculators drive one capacitor through the same table, so their lumped figures agree. OpenSTA is slower than ngspice on every path at every corner by either calculator. Every net reached 40 sections at the first doubling. The wire-model difference is the model's capacitance error on each net's cross-section (``doc/spef.rst`` section 4) seen through the delay. The per-path tables are in ``runs/timing.md`` sections 3 to 5.
 
-5. Hand calculation
+5. Shipped Liberty at its own points
+====================================
+
+The class bound rests on the shipped Liberty's cell delay, so that error is also measured with no interpolation and no wire. The same ngspice deck drives sg13g2_buf_4 alone into a capacitor equal to each of four entries of the delay table's own load index, 0.0936, 0.156, 0.2592 and 0.432 pF, the entries nearest the sample nets' lumped loads of 0.10 to 0.49 pF, at the timed nets' two slews. Each point's delay is set beside the table's own entry. The kit's standard-cell netlist of sg13g2_buf_4 holds four transistors and no resistor or capacitor, so it carries no layout parasitics. The worst and least errors at each corner are listed below, in percent, from the run of ``runs/timing.md`` section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - worst, 0.0966 ns into 0.0936 pF, rising
+     - +14.03
+     - +14.38
+     - +12.23
+   * - least
+     - +5.01, 0.3294 ns into 0.432 pF, rising
+     - +5.69, 0.3294 ns into 0.432 pF, falling
+     - +5.20, 0.3294 ns into 0.432 pF, rising
+   * - Liberty less ngspice, ps
+     - 18.1 to 25.4
+     - 26.1 to 42.5
+     - 11.6 to 17.2
+
+The Liberty is slower at all 48 points. The error falls as load and slew grow, since the excess in picoseconds grows far less than the delay. The ``timed_buf`` bench measures the same points under signoff, with signoff's corner header and cell netlist, as the recorded row ``timed_buf_index_error_pct``.
+
+Extraction does not explain the excess either. signoff hands the bench the cell's layout extracted when ``signoff/ogwire.toml`` gains a ``[[cell]]`` entry for sg13g2_buf_4 with ``parasitics = "c"`` or ``"rc"``. That was run once on a scratch copy of the project at commit e6f2555, with ``signoff run signoff/ogwire.toml --only spec``, and is not part of CI. The extracted netlists are Magic's, with 11 single-finger devices, 10 capacitors (C) or 40 resistors and 28 capacitors (RC), and ``pre_layout=0`` on every device, so that the device models add no gate-fringe or overlap estimate of their own (``cfrw`` and ``lov`` in the kit's model parameter files) on top of the extracted values. The worst lumped errors of that run are listed below, in percent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Cell netlist
+     - typ
+     - slow
+     - fast
+   * - kit netlist, no parasitics (``runs/timing.md``)
+     - +13.65
+     - +13.96
+     - +11.95
+   * - layout extracted, C
+     - +13.73
+     - +13.11
+     - +13.01
+   * - layout extracted, RC
+     - +12.96
+     - +12.55
+     - +12.02
+
+6. Hand calculation
 ===================
 
 One point is held to a hand calculation, the 2 mm Metal2 net at the typical corner and the 0.3294 ns slew, each edge on its own. The intrinsic delay t0 and the drive resistance Rdrv come from two lumped runs at the wire's C and twice it, and the path delay is t0 + 0.69 Rdrv (Cw + Cin) + 0.38 Rw Cw + 0.69 Rw Cin. The test holds it within 15% of the ngspice path on each edge, and holds the hand rise-less-fall difference to between half and twice the simulated one, so that a swapped edge fails (``test_path_delay_against_hand_calculation``). The same calculation, run on that clean clone at commit 174087c, read +4.82% rising and +6.41% falling. Rdrv came to 996 Ω rising and 798 Ω falling, and the rising edge was the slower by 41.1 ps in the hand values and 43.4 ps in ngspice.
 
-6. Refused input
+7. Refused input
 ================
 
 Each input below fails the bench or the command with a message that names it.
@@ -160,13 +245,23 @@ Each input below fails the bench or the command with a message that names it.
      - ``test_bench_corner_that_differs_fails``
    * - a signoff cell netlist without the driver
      - ``test_signoff_netlist_without_the_driver_fails``
+   * - a report of another delay calculator than the one asked, or none, and an unknown calculator
+     - ``test_unusable_report_fails`` (``no_calculator``, ``other_calculator``), ``test_unknown_calculator_fails_before_sta``
+   * - a Liberty with other slew or delay thresholds
+     - ``test_garbled_liberty_fails``, ``test_liberty_with_other_delay_thresholds_fails_before_any_run``
+   * - a missing SPEF, a netlist of another net or a cell missing from the kit netlist at any corner, before any run
+     - ``test_missing_spef_of_the_last_corner_fails_before_any_run``, ``test_netlist_of_another_net_fails_before_any_run``, ``test_driver_missing_from_the_kit_netlist_fails_before_any_run``, ``test_time_checks_every_corner_before_the_first_run``
+   * - a corner given twice
+     - ``test_time_refuses_a_repeated_corner``, ``test_repeated_or_no_corner_is_refused``
+   * - a grid position off the Liberty's index, or a failed grid-point run
+     - ``tests/test_index_points.py``
 
-7. Run time
+8. Run time
 ===========
 
 A corner takes 32 ngspice runs (8 net and slew pairs, each with two ladder runs, one solver-ladder run and one lumped run) and 16 OpenSTA runs. ``ogwire time`` took 47.7 s for the three corners on 2 CPUs, 14.5 s to 17.6 s a corner (``runs/timing.md`` section 6). The clean-clone ``.ci/run`` at commit 174087c took 317 s on 2 CPUs, against 266 s before the timed nets, and signoff's spec check, which runs the ``timed_buf`` bench at the three corners with every other bench, took 88 s of it.
 
-8. Limits
+9. Limits
 =========
 
-OpenSTA 3.1.0 offers no command that reads back the delay calculator in use, so a script that lost ``set_delay_calculator arnoldi`` would go unseen. The receiver's pin capacitance of the lumped load is the Liberty's ``capacitance`` attribute, 2.26 fF at typ, where OpenSTA loads the net with its rise and fall capacitances of about 2.45 fF and 2.41 fF. That is 0.1% of the 2 mm net's load.
+OpenSTA 3.1.0 offers no command that reads back the delay calculator in use. Each script prints the calculator from the same variable that sets it, and ``test_each_calculator_reaches_sta`` holds Arnoldi's net arc on the 2 mm Metal2 net more than 10% above the default calculator's, so a script that set neither would fail that test. The receiver's pin capacitance of the lumped load is the Liberty's ``capacitance`` attribute, 2.26 fF at typ, where OpenSTA loads the net with its rise and fall capacitances of about 2.45 fF and 2.41 fF. That is 0.1% of the 2 mm net's load.

@@ -144,7 +144,7 @@ def run_time(args):
     from ogwire.reports import timing as timing_report
     from ogwire.kit import stack
     from ogwire.models import model, sample, write
-    from ogwire.timing import timed
+    from ogwire.timing import index_points, timed
 
     repeated = sorted({name for name in args.corner or () if args.corner.count(name) > 1})
     if repeated:
@@ -164,22 +164,26 @@ def run_time(args):
     timed.check_inputs(models, written, chosen, sample.FOLDER)
 
     solved = sample.solver_capacitance(stack.load_stack(BUILD / "stack.json"), models, written, args.workers,
-                                     runs=BUILD / "timing" / "solver")
+                                       runs=BUILD / "timing" / "solver")
     solver_c = {net.name: solved[net.name].c * net.length for net in written}
-    timings, seconds = {}, {}
+    timings, points, seconds = {}, {}, {}
     for corner in chosen:
         corner_start = time.perf_counter()
-        timings[corner.name] = timed.time_corner(models, written, corner, solver_c, sample.FOLDER,
-                                                 BUILD / "timing" / corner.name, workers=args.workers)
+        folder = BUILD / "timing" / corner.name
+        timings[corner.name] = timed.time_corner(models, written, corner, solver_c, sample.FOLDER, folder,
+                                                 workers=args.workers)
+        points[corner.name] = index_points.measure(corner, folder / "index_points", written[0].driver,
+                                                   workers=args.workers)
         seconds[corner.name] = time.perf_counter() - corner_start
         print(timing_report.corner_lines(corner, timings[corner.name]))
+        print(timing_report.index_line(corner, points[corner.name]))
     if not args.report:
         return 0
 
     arguments = ["time", *(f"--corner={name}" for name in args.corner or ()), "--report", args.report]
     header = (f"# Timed sample nets\n\nMade by `{command_line('ogwire', arguments)}` at commit {commit()}. "
               "Generated file; rerun the command to renew it.")
-    report = timing_report.format_report(header, written, left, chosen, timings, seconds,
+    report = timing_report.format_report(header, written, left, chosen, timings, points, seconds,
                                          time.perf_counter() - start)
     Path(args.report).write_text(report, encoding="utf-8")
     print(f"wrote {args.report}")

@@ -8,7 +8,7 @@ import dataclasses
 import pytest
 
 from ogwire.reports import timing as report
-from ogwire.timing import timed
+from ogwire.timing import index_points, timed
 
 PS = 1e-12
 
@@ -57,3 +57,11 @@ def test_a_path_timed_by_one_calculator_fails(typ):
         report.paths_section(typ, [_timing()])
     with pytest.raises(timed.TimedError, match="timed by arnoldi, not by each of"):
         report.corner_lines(typ, _both()[1:])
+
+
+def test_grid_points_in_picofarads_and_picoseconds(corners):
+    point = index_points.Point(corner="typ", cell="sg13g2_buf_4", slew_position=2, load_position=2,
+                               slew_ns=0.0966, load=0.0936e-12, edge="fall", table=165.06e-12, ngspice=146.94e-12)
+    text = report.index_section([corners["typ"]], {"typ": [point]})
+    assert "| typ | 0.0966 | 0.0936 | fall | 165.06 | 146.94 | +12.33 |" in text
+    assert report.index_line(corners["typ"], [point]).endswith("worst +12.332% at 0.0966 ns, 0.0936 pF, fall")

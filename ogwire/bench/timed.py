@@ -12,7 +12,7 @@ from ogwire import nets
 from ogwire.bench import run
 from ogwire.kit import stack
 from ogwire.models import fit, model, sample, write
-from ogwire.timing import ladder, timed
+from ogwire.timing import index_points, ladder, timed
 
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
                "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -52,7 +52,7 @@ def figures(driver, environment=os.environ, models_path=write.MODELS, listing_pa
         raise timed.TimedError(f"{nets_path}: no net is driven by {driver}")
     written, _ = sample.written_nets(models, listing, sample_nets)
 
-    timings = []
+    timings, points = [], []
     if written:
         receivers = [net.receiver.cell for net in written]
         devices = ladder.signoff_devices(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
@@ -60,7 +60,12 @@ def figures(driver, environment=os.environ, models_path=write.MODELS, listing_pa
         solved = solve(stack.load_stack(stack_path), models, written, workers, runs=folder / "solver")
         solver_c = {net.name: solved[net.name].c * net.length for net in written}
         timings = timed.time_corner(models, written, corner, solver_c, spef_folder, folder, devices, workers)
-    return timed.figures(timings, sample_nets)
+        points = index_points.measure(corner, folder / "index_points", written[0].driver, devices=devices,
+                                      workers=workers)
+    values = timed.figures(timings, sample_nets)
+    if points:
+        values.update(index_points.figures(points))
+    return values
 
 
 def main(argv=None):

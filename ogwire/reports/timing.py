@@ -4,9 +4,10 @@
 # ---------------------------------------------------------------------------
 
 from ogwire.reports import table
-from ogwire.timing import opensta, timed
+from ogwire.timing import index_points, opensta, timed
 
 PS = 1e-12
+PF = 1e-12
 
 # Figures of ngspice alone, the same for every delay calculator
 NGSPICE_WORST = (
@@ -57,6 +58,12 @@ def corner_lines(corner, timings) -> str:
             timing, value = timed.worst(_of(timings, calculator), error)
             lines.append(f"  worst {name:<17} {calculator:<16} {100 * value:+8.3f}%  {_where(timing)}")
     return "\n".join(lines)
+
+
+def index_line(corner, points) -> str:
+    point = index_points.worst(points)
+    return (f"{corner.name}: {point.cell} at {len(points)} grid points of its Liberty, worst "
+            f"{100 * point.error:+.3f}% at {point.slew_ns:g} ns, {point.load / PF:g} pF, {point.edge}")
 
 
 # --- Report -----------------------------------------------------------------
@@ -115,7 +122,19 @@ def worst_section(corners, timings):
             "by side.\n\n" + table(sta_header, sta_rows) + "\n")
 
 
-def format_report(header, written, left, corners, timings, seconds, total_seconds):
+def index_section(corners, points):
+    rows = [(corner.name, f"{point.slew_ns:g}", f"{point.load / PF:g}", point.edge, f"{point.table / PS:.2f}",
+             f"{point.ngspice / PS:.2f}", f"{100 * point.error:+.2f}")
+            for corner in corners for point in points[corner.name]]
+    cells = sorted({point.cell for corner in corners for point in points[corner.name]})
+    text = (f"The shipped Liberty's delay of {', '.join(cells)} at its own grid points, with no interpolation, "
+            "is listed below against ngspice on the kit's netlist, the driver alone into a capacitor equal to "
+            "the index load.\n\n")
+    header = ("Corner", "Slew (ns)", "Load (pF)", "Output edge", "Liberty (ps)", "ngspice (ps)", "Error %")
+    return text + table(header, rows) + "\n"
+
+
+def format_report(header, written, left, corners, timings, points, seconds, total_seconds):
     sections = [
         header, "",
         "## 1. Method", "",
@@ -130,7 +149,9 @@ def format_report(header, written, left, corners, timings, seconds, total_second
         f"the solver's capacitance, over the greater of that delay and {timed.WIRE_FLOOR / PS:g} ps. The "
         "lumped figure drives one capacitor equal to the net's total C plus the receiver's pin capacitance, "
         "in ngspice and in OpenSTA (sta/time_lumped.tcl), with no wire resistance. The path less cell "
-        "figure takes OpenSTA's lumped cell error, by the same calculator, out of its path.", "",
+        "figure takes OpenSTA's lumped cell error, by the same calculator, out of its path. The grid-point "
+        "figure drives the same cell into each index load of its Liberty at the two slews, and sets the "
+        "table's own entry beside ngspice.", "",
         "Nets timed: " + ", ".join(net.name for net in written) + "."
         + ("" if not left else " Left out, on a layer that is not written: "
            + ", ".join(f"{net.name} ({net.layer})" for net in left) + "."), "",
@@ -138,8 +159,9 @@ def format_report(header, written, left, corners, timings, seconds, total_second
     ]
     for number, corner in enumerate(corners, 3):
         sections += [f"## {number}. Corner {corner.name}", "", paths_section(corner, timings[corner.name])]
+    sections += [f"## {len(corners) + 3}. Liberty at its grid points", "", index_section(corners, points)]
     rows = [(corner.name, f"{seconds[corner.name]:.1f}") for corner in corners]
-    sections += [f"## {len(corners) + 3}. Run time", "",
+    sections += [f"## {len(corners) + 4}. Run time", "",
                  f"The whole command took {total_seconds:.1f} s. Each corner's runs took the time below.", "",
                  table(("Corner", "Seconds"), rows), ""]
     return "\n".join(sections)

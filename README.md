@@ -1,6 +1,6 @@
 # ogwire
 
-ogwire characterises line-to-ground wire capacitance for the IHP SG13G2 metal stack. It reads the stack from the kit, computes reference capacitances with its own two-dimensional field solver, sets the five closed-form formulas of Line-to-Ground Capacitance Calculation for VLSI: A Comparison (E. Barke) against that solver, fits a capacitance model per metal layer to solver runs in the real stack, and writes it with the layer's resistance as set_layer_rc Tcl for OpenROAD. From the same model it writes four sample nets as SPEF at each timing corner, with the matching RC ladder decks for ngspice, and times each net with the kit's sg13g2_buf_4 in ngspice and in OpenSTA at every corner.
+ogwire characterises line-to-ground wire capacitance for the IHP SG13G2 metal stack. It reads the stack from the kit, computes reference capacitances with its own two-dimensional field solver, sets the five closed-form formulas of Line-to-Ground Capacitance Calculation for VLSI: A Comparison (E. Barke) against that solver, fits a capacitance model per metal layer to solver runs in the real stack, and writes it with the layer's resistance as set_layer_rc Tcl for OpenROAD. From the same model it writes four sample nets as SPEF at each timing corner, with the matching RC ladder decks for ngspice, and times each net with the kit's sg13g2_buf_4 in ngspice and in OpenSTA, by OpenSTA's default delay calculator and by Arnoldi, at every corner.
 
 ## 1. Set-up and use
 
@@ -20,7 +20,7 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` taken as `/opt/pdk`
 | `ogwire study [--seed N] [--count N] [--workers N] [--report FILE]` | the five formulas against the solver over a log-uniform sample of w/h and t/h and a grid along every stated range edge, in one homogeneous dielectric; tables, histograms and bulk results under `build/study/` |
 | `ogwire fit [--workers N] [--report FILE]` | `build/models/layers.json`, the per-layer model fitted to 64 training geometries and held to 32 held-out ones per layer; the report adds the single-value table, the kit tables against the solver and the run's timings |
 | `ogwire write [--workers N] [--report FILE]` | `build/models/layer_rc.tcl`: one `set_layer_rc` per layer listed in `models/layers.toml`, one per via, and `set_wire_rc` over the routing layers; then for each net of `decks/nets.toml` the ladder's section count from ngspice runs at the typical corner, `build/spef/NET_CORNER.spef` at each corner of `decks/corners.toml` and the two-cell netlist `build/spef/NET.v`; the report adds the OpenSTA readback and the solver's C of each net |
-| `ogwire time [--corner NAME] [--workers N] [--report FILE]` | each written net driven by its driver cell at both Liberty slews and both edges, in ngspice with the kit's corner library and in OpenSTA with the corner's Liberty and the net's SPEF from `ogwire write`; path, net arc, wire-model and lumped-load figures per corner, runs under `build/timing/` |
+| `ogwire time [--corner NAME] [--workers N] [--report FILE]` | each written net driven by its driver cell at both Liberty slews and both edges, in ngspice with the kit's corner library and in OpenSTA with the corner's Liberty and the net's SPEF from `ogwire write`, by the default calculator and by Arnoldi; path, net arc, wire-model and lumped-load figures per corner, and the driver's Liberty delay at its own grid points against ngspice; every input checked before the first run, runs under `build/timing/` |
 | `ogwire all` | every built stage but `time`, whose runs the `timed_buf` bench makes under signoff |
 | `ogwire solve W T H (--er E \| --layer NAME)` | the solver's C in aF/µm and its Richardson error estimate; one of `--er` and `--layer` is required, and with `--layer` T and H may be `nom` |
 | `ogwire formulas W T H --er E` | each formula in aF/µm and whether the geometry lies inside its stated range, or where the formula is not defined there |
