@@ -47,10 +47,10 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - R and C use W + ΔW from process specification section 2.13, and R follows TC1 from T0 to any temperature. Every metal's minimum width and spacing is read from the SG13G2 Layout Rules, so TopMetal1's is 1.64 µm (rule TM1.a), with the ITF's 1.5 µm kept beside it.
      - ``test_widths_from_the_layout_rules``, ``test_section_213_per_conductor``, ``test_topmetal1_from_rule_tm1a``, ``test_resistance_by_hand``, ``test_metal2_values_by_hand``
    * - R6
-     - A net-arc gate of 5% or 2 ps fails in normal operation, because OpenSTA builds the driver waveform from a shipped Liberty that is slower than ngspice. The timed_buf bench measured the Liberty's sg13g2_buf_4 delay into a lumped load at up to 13.96% above ngspice, and the net arc at up to 17.97% above, with the 40 ps floor (``runs/timing.md``).
+     - A net-arc gate of 5% or 2 ps fails in normal operation, because OpenSTA builds the driver waveform from a shipped Liberty that is slower than ngspice. The timed_buf bench measured the Liberty's sg13g2_buf_4 delay into a lumped load at up to 13.96% above ngspice, and the net arc at up to 17.97% above by Arnoldi and up to 14.80% below by the default calculator, with the 40 ps floor (``runs/timing.md``).
      - medium
      - The whole path is gated, the net arc and the lumped cell delay are recorded, and the wire-model row compares two ngspice ladders that differ only in C, at 5% or 2 ps. It read at most 0.29% over all nets, slews, edges and corners.
-     - rows ``timed_buf_path_error_pct``, ``timed_buf_wire_model_pct``, ``timed_buf_net_arc_error_pct``, ``timed_buf_lumped_error_pct``; ``test_path_delay_against_hand_calculation``
+     - rows ``timed_buf_path_error_dmp_pct``, ``timed_buf_path_error_arnoldi_pct``, ``timed_buf_wire_model_pct``, ``timed_buf_net_arc_error_dmp_pct``, ``timed_buf_net_arc_error_arnoldi_pct``, ``timed_buf_lumped_error_dmp_pct``, ``timed_buf_lumped_error_arnoldi_pct``; ``test_path_delay_against_hand_calculation``
    * - R7
      - One set_layer_rc value per layer, written at minimum width, is 31% off in C for a 10 µm TopMetal2 line (``runs/models.md``, which measures the converse, +45.2% at minimum width from a value written at 10 µm).
      - medium
@@ -90,7 +90,7 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - One SPEF per net serves all corners while the ngspice ladder scales R by TC1, so OpenSTA times 4 mm of minimum-width Metal2 at its 25 °C value of 1.90 kΩ where ngspice uses 2.57 kΩ at 125 °C, both from T0 = 300 K (R26).
      - high
      - One SPEF per net and corner with R at that corner's temperature, the corner named in the file and checked by the reader. The 4 mm Metal2 net is 1900.66 Ω in the typ file, 2570.22 Ω in slow and 1465.44 Ω in fast (``runs/spef.md``). The timed_buf bench reads the matching file and refuses one of another corner.
-     - rows ``spef_r_worst_pct``, ``timed_buf_path_error_pct``, ``test_spef_of_another_corner_fails``, ``test_slow_r_above_typical_and_fast_below``, ``test_spef_of_another_corner_is_refused``, ``test_metal2_4mm_resistance_by_hand``
+     - rows ``spef_r_worst_pct``, ``timed_buf_path_error_dmp_pct``, ``timed_buf_path_error_arnoldi_pct``, ``test_spef_of_another_corner_fails``, ``test_slow_r_above_typical_and_fast_below``, ``test_spef_of_another_corner_is_refused``, ``test_metal2_4mm_resistance_by_hand``
    * - R15
      - The parallel-plate check as first written asks that C - eps w/h settle to a constant as w grows. Over an open ground plane it keeps growing as (2 eps / pi) ln(w/h); on the solver it rose 8.0% from w/h = 500 to 1000, as that term predicts, so the row would fail a correct solver.
      - medium
@@ -252,17 +252,17 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - At typ every net's far-end delay moved at most 0.015% from 20 to 40 sections, far inside 0.2%. The timed_buf bench converges every net at every corner and both slews, and holds the last change to 0.2%. Every net reached 40 there too, with a change of at most 0.015% (``runs/timing.md``).
      - ``runs/spef.md`` section 2; row ``timed_buf_ladder_change_pct``
    * - R47
-     - Paths through the shipped Liberty's sg13g2_buf_4 miss the 10% path bound in normal operation, by up to 18.79% at typ, 15.32% at slow and 12.12% at fast (``runs/timing.md``).
+     - Paths through the shipped Liberty's sg13g2_buf_4 miss the 10% path bound in normal operation, by Arnoldi up to 18.79% at typ, 15.32% at slow and 12.12% at fast, and by the default calculator up to 13.81%, 14.13% and 12.13% (``runs/timing.md``).
      - medium
-     - The class takes the one wider bound of 20%. Its reason is measured in the same runs. The Liberty's cell delay into each net's lumped load reads up to 13.65%, 13.96% and 11.95% above ngspice, and with that error taken out of OpenSTA's path every path is within 9.90%, 7.32% and 4.97%.
-     - rows ``timed_buf_path_error_pct``, ``timed_buf_lumped_error_pct``, ``timed_buf_path_less_cell_pct``; ``test_errors_by_hand``
+     - Each calculator's class takes the one wider bound of 20%. Its reason is measured in the same runs. The Liberty's cell delay into each net's lumped load reads up to 13.65%, 13.96% and 11.95% above ngspice, and at its own grid points 5.0% to 14.4% (``doc/timing.rst`` section 5). With that error taken out of OpenSTA's path every path is within 9.90%, 7.32% and 4.97% by Arnoldi and 4.98%, 4.58% and 5.21% by the default calculator, and that figure is a gate at 10% per calculator (R51).
+     - rows ``timed_buf_path_error_dmp_pct``, ``timed_buf_path_error_arnoldi_pct``, ``timed_buf_path_less_cell_dmp_pct``, ``timed_buf_path_less_cell_arnoldi_pct``, ``timed_buf_lumped_error_dmp_pct``, ``timed_buf_index_error_pct``; ``test_errors_by_hand``
    * - R48
      - The TopMetal2 nets' net arcs are 0.06 ps and 1.4 ps, and OpenSTA reads the 1 mm one as 0.00 ps, so a relative net-arc error reads -100% and hides the Metal2 nets.
      - low
      - The net-arc error is taken over the greater of the ngspice delay and 40 ps, as the wire-model row is.
      - ``test_net_arc_of_a_short_net_is_taken_against_40_ps``
    * - R49
-     - OpenSTA 3.1.0 has no command that reads back the delay calculator in use, so a timing script that lost ``set_delay_calculator arnoldi`` would still pass.
+     - OpenSTA 3.1.0 has no command that reads back the delay calculator in use, so a timing script that lost ``set_delay_calculator`` would still pass.
      - low
-     - None, since OpenSTA gives no way to read it. Each script sets Arnoldi in one line, before any report.
-     - ``sta/time_net.tcl``, ``sta/time_lumped.tcl``; not covered by a test
+     - OpenSTA still gives no way to read it. Each script sets the calculator it is given in one line, before any report, and prints it from the same variable, and the reader refuses a report of another calculator. Arnoldi's net arc on the 2 mm Metal2 net reads about a quarter above the default calculator's, which a test holds above 10%, so a script that set neither would fail it.
+     - ``test_each_calculator_reaches_sta``, ``test_unusable_report_fails`` (``other_calculator``)

@@ -289,35 +289,34 @@ def test_garbled_arc_table_fails(tmp_path, old, new, message):
 
 # --- Report parsing ---------------------------------------------------------
 
-def test_net_report_against_its_columns():
-    edges, messages = opensta.parse_timing(NET_REPORT, REPORT_SLEW, Path("sta.log"), REPORT_CALCULATOR)
-    rise, fall = edges["rise"], edges["fall"]
-    assert messages == ()
-    assert (rise.edge, fall.edge) == ("rise", "fall")
-    assert rise.table_delay == pytest.approx(0.226940e-9, rel=1e-12)
-    assert rise.table_slew == pytest.approx(0.160623e-9, rel=1e-12)
-    assert rise.driver_load == pytest.approx(0.147156e-12, rel=1e-12)
-    assert rise.driver_slew == pytest.approx(0.192320e-9, rel=1e-12)
-    assert rise.cell_delay == pytest.approx(0.184990e-9, rel=1e-12)
-    assert rise.receiver_slew == pytest.approx(0.222465e-9, rel=1e-12)
-    assert rise.net_delay == pytest.approx(0.080314e-9, rel=1e-12)
-    assert rise.arrival == pytest.approx(0.265304e-9, rel=1e-12)
-    assert fall.table_delay == pytest.approx(0.195562e-9, rel=1e-12)
-    assert fall.cell_delay == pytest.approx(0.167581e-9, rel=1e-12)
-    assert fall.net_delay == pytest.approx(0.083633e-9, rel=1e-12)
+ARNOLDI_COLUMNS = {
+    ("rise", "table_delay"): 0.226940e-9, ("rise", "table_slew"): 0.160623e-9,
+    ("rise", "driver_load"): 0.147156e-12, ("rise", "driver_slew"): 0.192320e-9,
+    ("rise", "cell_delay"): 0.184990e-9, ("rise", "receiver_slew"): 0.222465e-9,
+    ("rise", "net_delay"): 0.080314e-9, ("rise", "arrival"): 0.265304e-9,
+    ("fall", "table_delay"): 0.195562e-9, ("fall", "cell_delay"): 0.167581e-9,
+    ("fall", "net_delay"): 0.083633e-9,
+}
+
+# The default calculator's table delay is taken at Ceff, and is the cell arc
+DEFAULT_COLUMNS = {
+    ("rise", "table_delay"): 0.192919e-9, ("rise", "cell_delay"): 0.192919e-9,
+    ("rise", "driver_load"): 0.147156e-12, ("rise", "net_delay"): 0.064965e-9,
+    ("rise", "arrival"): 0.257884e-9, ("fall", "cell_delay"): 0.160375e-9,
+    ("fall", "net_delay"): 0.065176e-9, ("fall", "receiver_slew"): 0.175101e-9,
+}
 
 
-def test_default_calculator_report_against_its_columns():
-    edges, messages = opensta.parse_timing(DEFAULT_REPORT, REPORT_SLEW, Path("sta.log"), CALCULATOR)
-    rise, fall = edges["rise"], edges["fall"]
+@pytest.mark.parametrize("report, calculator, columns", [
+    (NET_REPORT, REPORT_CALCULATOR, ARNOLDI_COLUMNS),
+    (DEFAULT_REPORT, CALCULATOR, DEFAULT_COLUMNS),
+], ids=["arnoldi", "default"])
+def test_net_report_against_its_columns(report, calculator, columns):
+    edges, messages = opensta.parse_timing(report, REPORT_SLEW, Path("sta.log"), calculator)
     assert messages == ()
-    assert rise.table_delay == rise.cell_delay == pytest.approx(0.192919e-9, rel=1e-12)
-    assert rise.driver_load == pytest.approx(0.147156e-12, rel=1e-12)
-    assert rise.net_delay == pytest.approx(0.064965e-9, rel=1e-12)
-    assert rise.arrival == pytest.approx(0.257884e-9, rel=1e-12)
-    assert fall.cell_delay == pytest.approx(0.160375e-9, rel=1e-12)
-    assert fall.net_delay == pytest.approx(0.065176e-9, rel=1e-12)
-    assert fall.receiver_slew == pytest.approx(0.175101e-9, rel=1e-12)
+    assert (edges["rise"].edge, edges["fall"].edge) == ("rise", "fall")
+    for (edge, column), value in columns.items():
+        assert getattr(edges[edge], column) == pytest.approx(value, rel=1e-12), (edge, column)
 
 
 def test_default_calculator_report_with_a_garbled_pi_model_fails():
