@@ -52,6 +52,15 @@ def test_nets_on_a_layer_taken_off_are_not_written():
     assert [net.name for net in written] == ["topmetal2_1mm", "topmetal2_5mm"]
 
 
+def test_ladders_one_per_net_and_corner_in_file_order():
+    chosen = [_net("metal2_4mm"), _net("topmetal2_1mm")]
+    found = sample.ladders(MODELS, chosen, CORNERS, {"metal2_4mm": 40, "topmetal2_1mm": 20})
+    assert [(item.net.name, item.corner.name, item.sections) for item in found] == [
+        ("metal2_4mm", "typ", 40), ("metal2_4mm", "slow", 40), ("metal2_4mm", "fast", 40),
+        ("topmetal2_1mm", "typ", 20), ("topmetal2_1mm", "slow", 20), ("topmetal2_1mm", "fast", 20)]
+    assert found[1] == sample.ladder(MODELS, chosen[0], nets.corner(CORNERS, "slow"), 40)
+
+
 # --- Section counts ---------------------------------------------------------
 
 def _step(sections, rise, fall, change_rise, change_fall):

@@ -125,7 +125,7 @@ def read_sections(path=SECTIONS, names=()) -> dict:
 
 def ladders(models: dict, written: list, corners: list, sections: dict) -> list:
     """One ladder per net and corner, nets in file order."""
-    return [sample.ladder(models, net, corner, sections[net.name]) for net in written for corner in corners]
+    return [ladder(models, net, corner, sections[net.name]) for net in written for corner in corners]
 
 
 def clear(folder) -> list[Path]:
