@@ -3,6 +3,7 @@
 # Sample-net section counts, SPEF readback errors and their worst
 # ---------------------------------------------------------------------------
 
+import copy
 import json
 import os
 import shutil
@@ -15,6 +16,7 @@ from types import SimpleNamespace
 import pytest
 
 from ogwire import nets
+from ogwire.bench import outputs
 from ogwire.models import model, sample, write
 from ogwire.timing import readback
 
@@ -22,6 +24,7 @@ ROOT    = Path(__file__).resolve().parents[1]
 MODELS  = model.load_models(ROOT / "models" / "layers.json")
 NETS    = nets.read_nets()
 CORNERS = nets.read_corners()
+STACK   = json.loads((ROOT / "tests" / "cases" / "stack.expected.json").read_text(encoding="utf-8"))
 
 
 def _net(name):
@@ -111,9 +114,85 @@ def test_c_error_without_a_solve_or_a_value_fails():
         readback.c_errors([_readback("metal2_2mm", "typ", 0.0)], {"metal2_2mm": SimpleNamespace(c=7e-11)})
 
 
-def test_r_error_against_the_corner_ladder():
+def test_r_error_against_the_stack_by_hand():
+    # The typ value held in the slow file: 1900.66 Ω against 2570.22 Ω
     item = _readback("metal2_4mm", "slow", 0.0, sta_r=1900.66)
-    assert readback.r_errors([item])[("metal2_4mm", "slow")] == pytest.approx(1900.66 / 2570.2 - 1, rel=1e-4)
+    errors = readback.r_errors([item], STACK, MODELS)
+    assert errors[("metal2_4mm", "slow")] == pytest.approx(1900.66 / 2570.22 - 1, rel=1e-5)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_r_error_of_a_file_at_the_reference_temperature_fails(corner):
+    at = nets.corner(CORNERS, corner)
+    reference = replace(at, temperature=MODELS["Metal2"].reference_temperature)
+    wrong = sample.ladder(MODELS, _net("metal2_4mm"), reference, 20).resistance
+    errors = readback.r_errors([_readback("metal2_4mm", corner, 0.0, sta_r=wrong)], STACK, MODELS)
+    # The row's bound is 0.1%; typ lies 1.85 K from T0, 0.65% in R
+    assert abs(errors[("metal2_4mm", corner)]) > 0.001
+
+    errors = readback.r_errors([_readback("metal2_4mm", corner, 0.0)], STACK, MODELS)
+    assert abs(errors[("metal2_4mm", corner)]) < 1e-9
+
+
+@pytest.mark.parametrize("resistance", [0.0, float("nan")])
+def test_r_error_without_a_resistance_fails(resistance):
+    with pytest.raises(readback.ReadbackError, match="Elmore delay implies R"):
+        readback.r_errors([_readback("metal2_2mm", "typ", 1e-13, sta_r=resistance)], STACK, MODELS)
+
+
+# --- Resistance afresh ------------------------------------------------------
+
+@pytest.mark.parametrize("corner, hand", [("slow", 2570.22), ("typ", 1900.66), ("fast", 1465.44)])
+def test_wire_resistance_by_hand(corner, hand):
+    # 88 mΩ/sq at T0 = 300 K (26.85 °C) with TC1 3500 ppm/K, 4 mm drawn 0.20 µm
+    # less 16 nm: 0.088 × (1 + 0.0035 × (T − 26.85)) × 4000 / 0.184
+    resistance = readback.wire_resistance(STACK, MODELS, _net("metal2_4mm"), nets.corner(CORNERS, corner))
+    assert resistance == pytest.approx(hand, abs=0.005)
+
+
+def test_wire_resistance_of_topmetal2_by_hand():
+    # 11 mΩ/sq, TC1 3800 ppm/K, 5 mm drawn 10 µm less 140 nm, at 125 °C
+    hand = 0.011 * (1 + 0.0038 * (125 - 26.85)) * 5000 / 9.86
+    slow = nets.corner(CORNERS, "slow")
+    assert readback.wire_resistance(STACK, MODELS, _net("topmetal2_5mm"), slow) == pytest.approx(hand, rel=1e-9)
+
+
+def test_stack_value_missing_is_taken_from_the_model_and_named():
+    data = copy.deepcopy(STACK)
+    del data["conductors"]["Metal2"]["tc1"]
+    del data["conductors"]["Metal2"]["width_delta"]["target"]
+    values, from_model = readback.wire_values(data, MODELS, "Metal2")
+    assert from_model == ("tc1", "width_delta")
+    assert values["tc1"] == MODELS["Metal2"].tc1
+    assert values["width_delta"] == MODELS["Metal2"].width_delta
+    assert readback.wire_values(STACK, MODELS, "Metal2")[1] == ()
+
+    slow = nets.corner(CORNERS, "slow")
+    assert readback.wire_resistance(data, MODELS, _net("metal2_4mm"), slow) == pytest.approx(2570.22, abs=0.005)
+    with pytest.raises(readback.ReadbackError, match="gives no tc1 for Metal2, and no layer model does"):
+        readback.wire_values(data, {}, "Metal2")
+
+
+def _garbled(change):
+    data = copy.deepcopy(STACK)
+    change(data["conductors"])
+    return data
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda c: c["Metal2"]["sheet_resistance"]["target"].update(unit="Ω/sq"),
+     r"sheet_resistance.target: unit 'Ω/sq' is not mΩ/sq"),
+    (lambda c: c["Metal2"]["tc1_reference"].update(unit="°C"), r"tc1_reference: unit '°C' is not K"),
+    (lambda c: c["Metal2"]["tc1"]["target"].update(value="3500"), r"tc1.target: value '3500' is not a finite"),
+    (lambda c: c["Metal2"]["width_delta"]["target"].update(value=float("nan")), r"value nan is not a finite"),
+    (lambda c: c["Metal2"].update(tc1=3500.0), r"tc1.target: 3500.0 is not a value with its unit"),
+    (lambda c: c.pop("Metal2"), r"the stack file has no conductor Metal2"),
+    (lambda c: c["Metal2"]["sheet_resistance"]["target"].update(value=-88.0), r"is not a resistance above zero"),
+])
+def test_garbled_stack_value_fails(change, message):
+    slow = nets.corner(CORNERS, "slow")
+    with pytest.raises(readback.ReadbackError, match=message):
+        readback.wire_resistance(_garbled(change), MODELS, _net("metal2_4mm"), slow)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -128,6 +207,41 @@ def test_worst_of_nothing_or_a_nan_fails():
         readback.worst({})
     with pytest.raises(readback.ReadbackError, match="non-finite error for metal2_2mm/typ"):
         readback.worst({("metal2_2mm", "typ"): float("nan"), ("metal2_4mm", "typ"): 0.01})
+
+
+# --- Outputs bench ----------------------------------------------------------
+
+def _spef_figures(tmp_path, stack_path):
+    """The bench's SPEF part with real OpenSTA reads and the model's C in place of the solver's."""
+    convergences = [SimpleNamespace(net=net.name, sections=20, steps=[]) for net in NETS]
+    sections = sample.write_sections(convergences, nets.corner(CORNERS, "typ"), 0.0966, tmp_path / "sections.json")
+
+    def solve(data, models, chosen, workers):
+        return {net.name: SimpleNamespace(c=sample.wire_rc(models, net, 25.0)[1] / net.length, error=0.001)
+                for net in chosen}
+
+    return outputs.spef_figures(ROOT / "models" / "layers.json", ROOT / "models" / "layers.toml", tmp_path,
+                                sections_path=sections, stack_path=stack_path, workers=1, solve=solve)
+
+
+def test_outputs_bench_holds_each_file_to_the_stack(tmp_path, capsys):
+    values = _spef_figures(tmp_path, ROOT / "tests" / "cases" / "stack.expected.json")
+    assert values["spef_nets_written"] == 4
+    assert values["spef_r_worst_pct"] <= 0.1
+    assert values["spef_c_worst_pct"] <= 0.1
+    assert values["spef_sta_messages"] == 0
+    assert capsys.readouterr().err == ""
+
+
+def test_outputs_bench_names_a_value_taken_from_the_model(tmp_path, capsys):
+    data = copy.deepcopy(STACK)
+    del data["conductors"]["TopMetal2"]["tc1"]
+    stack_path = tmp_path / "stack.json"
+    stack_path.write_text(json.dumps(data), encoding="utf-8")
+    values = _spef_figures(tmp_path, stack_path)
+    assert values["spef_r_worst_pct"] <= 0.1
+    assert capsys.readouterr().err == ("outputs: TopMetal2 tc1 taken from the model file; the stack file gives "
+                                       "none\n")
 
 
 # --- Planted fault ----------------------------------------------------------

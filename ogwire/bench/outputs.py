@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import sys
 from pathlib import Path
 
 from ogwire import nets
@@ -30,8 +31,9 @@ def spef_figures(models_path, listing_path, folder, sections_path=sample.SECTION
                  stack_path=fit.BUILD / "stack.json", nets_path=nets.NETS, corners_path=nets.CORNERS,
                  workers=None, solve=sample.solver_capacitance):
     """SPEF of every written sample net at every corner, written afresh at the
-    section counts of ogwire write, read by ogwire's reader and by OpenSTA, and
-    held to the solver's cross-section."""
+    section counts of ogwire write, read by ogwire's reader and by OpenSTA, its
+    C held to the solver's cross-section and its R to the stack file's sheet
+    resistance, TC1 and width delta at the corner's temperature."""
     models = model.load_models(models_path)
     listing = write.read_listing(listing_path)
     sample_nets = nets.read_nets(nets_path)
@@ -44,11 +46,19 @@ def spef_figures(models_path, listing_path, folder, sections_path=sample.SECTION
         ladders = sample.ladders(models, written, corners, sections)
         spef.write(ladders, folder / "spef", "Written by the outputs bench of signoff.")
         readbacks = readback.read_back(ladders, folder / "spef", folder / "opensta")
-        solved = solve(stack.load_stack(stack_path), models, written, workers)
+        data = stack.load_stack(stack_path)
+        solved = solve(data, models, written, workers)
+
+        # R afresh from the stack; a value it lacks comes from the model file, and is named
+        for layer in dict.fromkeys(net.layer for net in written):
+            _, from_model = readback.wire_values(data, models, layer)
+            if from_model:
+                print(f"outputs: {layer} {', '.join(from_model)} taken from the model file; the stack file "
+                      "gives none", file=sys.stderr)
 
         c_errors = readback.c_errors(readbacks, solved)
         _, c_worst = readback.worst(c_errors)
-        _, r_worst = readback.worst(readback.r_errors(readbacks))
+        _, r_worst = readback.worst(readback.r_errors(readbacks, data, models))
         values["spef_c_worst_pct"] = 100 * abs(c_worst)
         for net in written:
             _, error = readback.worst({key: value for key, value in c_errors.items() if key[0] == net.name})

@@ -10,6 +10,18 @@ from pathlib import Path
 from ogwire.kit import kit_file
 from ogwire.models import sample, spef
 from ogwire.timing import opensta
+from ogwire.units import KELVIN
+
+# Stack values of the wire R: keys under the conductor, unit, and the layer model's field
+STACK_FIELDS = {
+    "sheet_resistance": (("sheet_resistance", "target"), "mΩ/sq", "sheet_resistance"),
+    "tc1":              (("tc1", "target"),              "ppm/K", "tc1"),
+    "tc1_reference":    (("tc1_reference",),             "K",     "reference_temperature"),
+    "width_delta":      (("width_delta", "target"),      "nm",    "width_delta"),
+}
+
+# Stack units to Ω/sq, 1/K, °C and m: scale, then offset
+STACK_UNITS = {"mΩ/sq": (1e-3, 0.0), "ppm/K": (1e-6, 0.0), "K": (1.0, -KELVIN), "nm": (1e-9, 0.0)}
 
 
 class ReadbackError(ValueError):
@@ -53,11 +65,74 @@ def c_errors(readbacks: list, solved: dict) -> dict:
     return errors
 
 
-def r_errors(readbacks: list) -> dict:
-    """(net, corner) to the total R that OpenSTA's Elmore delay implies,
-    against the ladder's at the corner's temperature, as a fraction."""
-    return {(item.ladder.net.name, item.ladder.corner.name): item.sta.resistance / item.ladder.resistance - 1
-            for item in readbacks}
+# --- Resistance afresh ------------------------------------------------------
+
+def _stack_field(data, layer, name):
+    """A stack value in SI, or None where the stack gives none."""
+    keys, unit, _ = STACK_FIELDS[name]
+    conductors = data.get("conductors") if isinstance(data, dict) else None
+    if not isinstance(conductors, dict) or not isinstance(conductors.get(layer), dict):
+        raise ReadbackError(f"the stack file has no conductor {layer}")
+    where = f"stack conductor {layer} {'.'.join(keys)}"
+    node = conductors[layer]
+    for key in keys:
+        if key not in node:
+            return None
+        node = node[key]
+        if not isinstance(node, dict):
+            raise ReadbackError(f"{where}: {node!r} is not a value with its unit")
+    value = node.get("value")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ReadbackError(f"{where}: value {value!r} is not a finite number")
+    if node.get("unit") != unit:
+        raise ReadbackError(f"{where}: unit {node.get('unit')!r} is not {unit}")
+    scale, offset = STACK_UNITS[unit]
+    return value * scale + offset
+
+
+def wire_values(data: dict, models: dict, layer: str) -> tuple[dict, tuple]:
+    """Sheet resistance (Ω/sq), TC1 (1/K), reference temperature (°C) and
+    width delta (m) of the layer as the stack file gives them, and the names
+    of those taken from the layer's model instead, the stack giving none."""
+    values, from_model = {}, []
+    for name, (_, _, field) in STACK_FIELDS.items():
+        value = _stack_field(data, layer, name)
+        if value is None:
+            if layer not in models:
+                raise ReadbackError(f"the stack file gives no {name} for {layer}, and no layer model does")
+            value = getattr(models[layer], field)
+            from_model.append(name)
+        values[name] = value
+    return values, tuple(from_model)
+
+
+def wire_resistance(data: dict, models: dict, net, corner) -> float:
+    """Total R (Ω) of the net at the corner's temperature, RS (1 + TC1 (T - T0)) L / (W + dW),
+    from the stack file's values, the drawn width and the length.
+
+    It is computed here, apart from model.resistance and sample.wire_rc, so
+    that a wrong temperature or width there shows against it.
+    """
+    values, _ = wire_values(data, models, net.layer)
+    sheet = values["sheet_resistance"] * (1 + values["tc1"] * (corner.temperature - values["tc1_reference"]))
+    width = net.width + values["width_delta"]
+    if not (sheet > 0 and width > 0):
+        raise ReadbackError(f"net {net.name} at {corner.name}: sheet resistance {sheet:.6g} Ω/sq over effective "
+                            f"width {width:.6g} m is not a resistance above zero")
+    return sheet * net.length / width
+
+
+def r_errors(readbacks: list, data: dict, models: dict) -> dict:
+    """(net, corner) to the total R that OpenSTA's Elmore delay implies, against
+    the R computed afresh from the stack file at the corner's temperature, as a fraction."""
+    errors = {}
+    for item in readbacks:
+        net, corner = item.ladder.net, item.ladder.corner
+        held = item.sta.resistance
+        if not (math.isfinite(held) and held > 0):
+            raise ReadbackError(f"OpenSTA's Elmore delay implies R {held!r} Ω for net {net.name} at {corner.name}")
+        errors[(net.name, corner.name)] = held / wire_resistance(data, models, net, corner) - 1
+    return errors
 
 
 def worst(errors: dict) -> tuple:
