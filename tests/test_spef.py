@@ -16,6 +16,8 @@ from ogwire.units import UM, to_af_per_um
 ROOT      = Path(__file__).parent.parent
 COMMITTED = ROOT / "models" / "layers.json"
 NO_C_UNIT = ROOT / "tests" / "cases" / "spef_no_c_unit.spef"
+SCALED    = ROOT / "tests" / "cases" / "spef_scaled_units.spef"
+FF        = 1e-15    # F; pytest.approx holds 1e-12 absolute unless told, so values in F are compared in fF
 CASE_ORIGIN = ("Test case: metal2_2mm at typ in 4 sections as spef.format_spef writes it, its capacitance "
                "unit line then removed by tests/test_spef.py, which renews it when run as a script")
 
@@ -163,6 +165,23 @@ def test_picofarad_and_kilohm_units_read_alike(tmp_path, models, sample_nets, co
     assert read.capacitance == pytest.approx(ladder.capacitance, rel=1e-9)
     assert read.resistance == pytest.approx(ladder.resistance, rel=1e-9)
     assert (read.units["C"], read.units["R"]) == (1e-12, 1e3)
+
+
+def test_unit_scales_other_than_one_against_hand():
+    # *C_UNIT 10 FF: *CAP 1.5 + 3 + 3 + 3 + 1.5 is 12 units, 120 fF; *R_UNIT 2 OHM: 4 x 50 units is 400 Ω
+    read = spef.read_spef(SCALED)
+    assert read.capacitance / FF == pytest.approx(120.0, rel=1e-12)
+    assert read.total_capacitance / FF == pytest.approx(120.0, rel=1e-12)
+    assert read.resistance == pytest.approx(400.0, rel=1e-12)
+    assert (read.units["C"] / FF, read.units["R"]) == (pytest.approx(10.0, rel=1e-12), 2.0)
+
+
+def test_unit_scales_of_one_read_the_case_10_and_2_times_lower(tmp_path):
+    text = SCALED.read_text(encoding="utf-8")
+    read = spef.read_spef(_written(tmp_path, text.replace("*C_UNIT 10 FF", "*C_UNIT 1 FF")
+                                            .replace("*R_UNIT 2 OHM", "*R_UNIT 1 OHM")))
+    assert read.capacitance / FF == pytest.approx(12.0, rel=1e-12)
+    assert read.resistance == pytest.approx(200.0, rel=1e-12)
 
 
 def test_missing_c_unit_case_fails_naming_file_and_line():
