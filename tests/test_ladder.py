@@ -268,6 +268,22 @@ def test_worse_edge_decides(tmp_path, monkeypatch, models, sample_nets, typ, sec
     assert max(result.steps[1].change_rise, result.steps[1].change_fall) == pytest.approx(0.003)
 
 
+@pytest.mark.parametrize("edge", [0, 1])
+def test_a_large_fall_doubles_again(tmp_path, monkeypatch, models, sample_nets, typ, edge):
+    # 200 ps to 190 ps on one edge is a 5% change, then 190 ps to 189.99 ps is 0.005%
+    def delays(value):
+        pair = [200.0, 200.0]
+        pair[edge] = value
+        return tuple(pair)
+
+    _stub(monkeypatch, {20: delays(200.0), 40: delays(190.0), 80: delays(189.99)})
+    result = ladder.converge(models, sample_nets["metal2_2mm"], typ, SLEW, tmp_path)
+    assert result.sections == 80
+    changes = (result.steps[1].change_rise, result.steps[1].change_fall)
+    assert changes[edge] == pytest.approx(0.05)
+    assert changes[1 - edge] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_never_converging_fails_naming_net_and_change(tmp_path, monkeypatch, models, sample_nets, typ):
     table = {20 * 2 ** index: (200.0 * 1.01 ** index, 200.0) for index in range(6)}
     folders = _stub(monkeypatch, table)
