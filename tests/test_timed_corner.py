@@ -127,7 +127,8 @@ def _time_corner(folder, models, chosen, corner, solver_factor=1.0):
 
 def test_wire_model_figure_against_a_solver_c_one_tenth_above(tmp_path, stand_in, models, sample_nets, typ):
     timings = _time_corner(tmp_path, models, [sample_nets["metal2_2mm"]], typ, solver_factor=1.1)
-    assert len(timings) == 4
+    assert {(timing.slew_ns, timing.edge) for timing in timings} == set(itertools.product((FASTER, SLOWER),
+                                                                                          timed.EDGES))
     for timing in timings:
         assert timing.solver_path / PS == pytest.approx(1.1 * timing.ngspice_path / PS, rel=1e-9)
 
@@ -156,8 +157,8 @@ def test_path_figure_takes_every_net_and_slew_of_the_corner(tmp_path, stand_in, 
     stand_in.path_errors[(chosen[worst_net].name, slews[worst_slew])] = -0.12
 
     timings = _time_corner(tmp_path, models, chosen, typ)
-    assert sorted((timing.net, timing.slew_ns, timing.edge) for timing in timings) == sorted(
-        (name, slew, edge) for name, slew in pairs for edge in timed.EDGES)
+    assert {(timing.net, timing.slew_ns, timing.edge) for timing in timings} == {
+        (name, slew, edge) for name, slew in pairs for edge in timed.EDGES}
     assert _figure(timings, sample_nets, "path") == pytest.approx(12, rel=1e-9)
 
 
