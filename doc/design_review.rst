@@ -244,7 +244,7 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
    * - R45
      - OpenSTA 3.1.0 has no Tcl command that returns a parasitic network's resistance, so a SPEF R unit error would pass a readback of C alone.
      - low
-     - The readback takes R from OpenSTA's Elmore delay from driver to receiver, R (C/2 + Cpin) for a ladder of equal sections, and holds it to the model at the corner's temperature within 0.1%.
+     - The readback takes R from OpenSTA's Elmore delay from driver to receiver, R (C/2 + Cpin) for a ladder of equal sections, and holds it within 0.1% to R computed afresh from the stack file's sheet resistance, TC1 and width delta at the corner's temperature (R52).
      - row ``spef_r_worst_pct``, ``test_elmore_resistance_with_the_greater_pin_capacitance_falling``, ``test_opensta_sees_the_slow_corner_resistance``
    * - R46
      - The section count is found at the typical corner and the faster slew only, and the same N serves the slow and fast files.
@@ -266,3 +266,18 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - low
      - OpenSTA still gives no way to read it. Each script sets the calculator it is given in one line, before any report, and prints it from the same variable, and the reader refuses a report of another calculator. Arnoldi's net arc on the 2 mm Metal2 net reads about a quarter above the default calculator's, which a test holds above 10%, so a script that set neither would fail it.
      - ``test_each_calculator_reaches_sta``, ``test_unusable_report_fails`` (``other_calculator``)
+   * - R50
+     - Nine changes to the timing and SPEF code passed every test and signoff. The solver ladder built with the model's capacitance left the wire-model gate at 0% at every corner. The others were the worst path error taken over the first net or slew only, the SPEF reader ignoring the scale of ``*C_UNIT`` and ``*R_UNIT``, SPEF R written at the reference temperature, the R half of the stale-SPEF guard comparing the file with itself, the lumped load without the receiver pin, the lumped run's warnings left uncounted, ``abs()`` dropped from the ladder convergence change and ``abs()`` dropped from the lumped worst figure.
+     - high
+     - A test per change, each with unequal values in both orders where it picks a worst, and stand-in runs for ngspice and OpenSTA whose delays follow the ladder's C, so that a figure is held to a hand value (9.0909% for a solver C one tenth above the model's). Each change was applied to a copy of the project with these tests in place, and each fails at least one of them. The SPEF R row now compares each file with R computed afresh (R52).
+     - ``test_wire_model_figure_against_a_solver_c_one_tenth_above``, ``test_path_figure_takes_every_net_and_slew_of_the_corner``, ``test_path_figure_is_the_worst_of_every_net_and_slew``, ``test_unit_scales_other_than_one_against_hand``, ``test_r_error_of_a_file_at_the_reference_temperature_fails``, ``test_spef_with_one_total_off_the_ladder``, ``test_lumped_load_is_the_wire_and_the_receiver_pin``, ``test_lumped_deck_carries_the_receiver_pin``, ``test_warnings_of_both_opensta_runs_are_counted``, ``test_a_large_fall_doubles_again``, ``test_lumped_figure_is_the_greatest_magnitude_of_either_sign``
+   * - R51
+     - Paths were timed with Arnoldi only, while the flow times this kit's NLDM Liberty with OpenSTA's default calculator, ``dmp_ceff_elmore``. The worst typical path sat 1.2 points under its 20% class bound, and the bound's reason, the lumped cell error, was recorded and not gated.
+     - high
+     - Every path is timed by both calculators, each its own class with its own rows, and the datasheet and report set them side by side. The path error less the lumped cell error is an accuracy row at 10% per calculator, so a class bound stands only while its reason holds. That figure read at most 5.21% by the default calculator and 9.90% by Arnoldi (``runs/timing.md``). The shipped Liberty's delay is also measured at its own grid points, with no interpolation, at 5.0% to 14.4% above ngspice.
+     - rows ``timed_buf_path_error_dmp_pct``, ``timed_buf_path_error_arnoldi_pct``, ``timed_buf_path_less_cell_dmp_pct``, ``timed_buf_path_less_cell_arnoldi_pct``, ``timed_buf_index_error_pct``; ``test_figures_take_the_worst_of_each``, ``test_figures_need_every_calculator``, ``test_each_path_is_timed_by_each_calculator``, ``test_each_calculator_reaches_sta``
+   * - R52
+     - The SPEF R row held each file's R to the ladder that wrote it, so a wrong temperature at every corner passed.
+     - high
+     - The outputs bench computes each file's R afresh, RS (1 + TC1 (T - T0)) L / (W + ΔW) from the stack file's target sheet resistance, TC1, its reference temperature and target width delta, apart from the model's resistance function, and fails when the stack lacks one of them.
+     - row ``spef_r_worst_pct``; ``test_wire_resistance_by_hand``, ``test_r_error_of_a_file_at_the_reference_temperature_fails``, ``test_garbled_stack_value_fails``, ``test_outputs_bench_without_a_stack_value_fails``
