@@ -16,12 +16,13 @@ NGSPICE_WORST = (
 )
 
 # Figures of OpenSTA, one per delay calculator
-STA_WORST = (
-    ("path error",     lambda timing: timing.path_error),
-    ("net arc error",  lambda timing: timing.net_error),
-    ("lumped cell",    lambda timing: timing.lumped_error),
-    ("path less cell", lambda timing: timing.path_error_less_cell),
-)
+STA_TITLES = {
+    "path_error":     "path error",
+    "net_arc_error":  "net arc error",
+    "lumped_error":   "lumped cell",
+    "path_less_cell": "path less cell",
+}
+STA_WORST = tuple((STA_TITLES[figure], error) for figure, error in timed.STA_FIGURES.items())
 
 TITLES = {"dmp_ceff_elmore": "default (dmp_ceff_elmore)", "arnoldi": "Arnoldi"}
 

@@ -246,6 +246,7 @@ STA_FIGURES = {
     "path_less_cell": lambda timing: timing.path_error_less_cell,
 }
 
+
 def worst(timings: list, error) -> tuple[Timing, float]:
     """The timing with the greatest |error(timing)|, and that error; the first of equals."""
     if not timings:
