@@ -215,7 +215,7 @@ The outputs bench of signoff writes every file afresh at the section counts of `
    * - ``spef_r_worst_pct``
      - 0.1%
      - 1.2e-5%
-     - worst R that OpenSTA's Elmore delay implies against the model at the file's corner temperature
+     - worst R that OpenSTA's Elmore delay implies against R computed afresh from the stack file's sheet resistance, TC1 and width delta at the file's corner temperature; the figure is that of the clean-clone run at commit 2839037, the first with this comparison
    * - ``spef_sta_messages``
      - 0
      - 0

@@ -169,7 +169,7 @@ The default calculator's worst path at every corner is topmetal2_1mm at 0.0966 n
 5. Shipped Liberty at its own points
 ====================================
 
-The class bound rests on the shipped Liberty's cell delay, so that error is also measured with no interpolation and no wire. The same ngspice deck drives sg13g2_buf_4 alone into a capacitor equal to each of four entries of the delay table's own load index, 0.0936, 0.156, 0.2592 and 0.432 pF, the entries nearest the sample nets' lumped loads of 0.10 to 0.49 pF, at the timed nets' two slews. Each point's delay is set beside the table's own entry. The kit's standard-cell netlist of sg13g2_buf_4 holds four transistors and no resistor or capacitor, so it carries no layout parasitics. The worst and least errors at each corner are listed below, in percent, from the run of ``runs/timing.md`` section 6.
+The class bound rests on the shipped Liberty's cell delay, so that error is also measured with no interpolation and no wire. The same ngspice deck drives sg13g2_buf_4 alone into a capacitor equal to each of four entries of the delay table's own load index, 0.0936, 0.156, 0.2592 and 0.432 pF, the entries nearest the sample nets' lumped loads of 0.10 to 0.49 pF, at the timed nets' two slews. Each point's delay is set beside the table's own entry. The kit's standard-cell netlist of sg13g2_buf_4 holds four transistors and no resistor or capacitor, so it carries no layout parasitics. The worst and least errors at each corner are listed below, in percent, from the run of ``runs/timing.md`` section 6, which lists every point.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,7 @@ The class bound rests on the shipped Liberty's cell delay, so that error is also
 
 The Liberty is slower at all 48 points. The error falls as load and slew grow, since the excess in picoseconds grows far less than the delay. The ``timed_buf`` bench measures the same points under signoff, with signoff's corner header and cell netlist, as the recorded row ``timed_buf_index_error_pct``.
 
-Extraction does not explain the excess either. signoff hands the bench the cell's layout extracted when ``signoff/ogwire.toml`` gains a ``[[cell]]`` entry for sg13g2_buf_4 with ``parasitics = "c"`` or ``"rc"``. That was run once on a scratch copy of the project at commit e6f2555, with ``signoff run signoff/ogwire.toml --only spec``, and is not part of CI. The extracted netlists are Magic's, with 11 single-finger devices, 10 capacitors (C) or 40 resistors and 28 capacitors (RC), and ``pre_layout=0`` on every device, so that the device models add no gate-fringe or overlap estimate of their own (``cfrw`` and ``lov`` in the kit's model parameter files) on top of the extracted values. The worst lumped errors of that run are listed below, in percent.
+Extraction does not explain the excess either. signoff hands the bench the cell's layout extracted when ``signoff/ogwire.toml`` gains a ``[[cell]]`` entry for sg13g2_buf_4 with ``parasitics = "c"`` or ``"rc"``. That was run once on a scratch copy of the project whose benches were those of commit e6f2555, with ``signoff run signoff/ogwire.toml --only spec``, and is not part of CI. The extracted netlists are Magic's, with 11 single-finger devices, 10 capacitors (C) or 40 resistors and 28 capacitors (RC), and ``pre_layout=0`` on every device, so that the device models add no gate-fringe or overlap estimate of their own (``cfrw`` and ``lov`` in the kit's model parameter files) on top of the extracted values. The worst lumped errors of that run are listed below, in percent.
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +259,7 @@ Each input below fails the bench or the command with a message that names it.
 8. Run time
 ===========
 
-A corner takes 32 ngspice runs (8 net and slew pairs, each with two ladder runs, one solver-ladder run and one lumped run) and 16 OpenSTA runs. ``ogwire time`` took 47.7 s for the three corners on 2 CPUs, 14.5 s to 17.6 s a corner (``runs/timing.md`` section 6). The clean-clone ``.ci/run`` at commit 174087c took 317 s on 2 CPUs, against 266 s before the timed nets, and signoff's spec check, which runs the ``timed_buf`` bench at the three corners with every other bench, took 88 s of it.
+A corner takes 48 ngspice runs and 32 OpenSTA runs. The ngspice runs are, for each of the 8 net and slew pairs, two ladder runs, one solver-ladder run and one lumped run, and then one run at each of the 16 grid points of section 5. The OpenSTA runs are the net and the lumped load of each pair by each of the two calculators. ``ogwire time`` took 73.0 s for the three corners on 2 CPUs, 20.8 s to 25.8 s a corner (``runs/timing.md`` section 7). The clean-clone ``.ci/run`` at commit 2839037 took 423 s on 2 CPUs, against 316 s for the same check at commit e6f2555 before the second calculator and the grid points, and signoff's spec check, which runs the ``timed_buf`` bench at the three corners with every other bench, took 125 s of it against 90 s.
 
 9. Limits
 =========

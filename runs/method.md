@@ -1,6 +1,6 @@
 # Method report
 
-Made by `python -m ogwire.report runs/method.md` at commit 15585d224d31. Generated file; rerun the command to renew it.
+Made by `python -m ogwire.reports.method runs/method.md` at commit 9ff1d19b52e7. Generated file; rerun the command to renew it.
 
 ## 1. Advanced-design-rule case
 
@@ -59,5 +59,5 @@ Solve times on this machine, one thread, in the same run, are below (seconds).
 
 | Geometry | Middle mesh | Three meshes |
 |---|---|---|
-| advanced case, er 3.9 | 0.022 | 0.109 |
-| Metal1 minimum width, SG13G2 stack | 0.141 | 0.528 |
+| advanced case, er 3.9 | 0.013 | 0.053 |
+| Metal1 minimum width, SG13G2 stack | 0.063 | 0.293 |
