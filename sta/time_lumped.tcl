@@ -23,21 +23,12 @@ if {[llength $inputs] != 1 || [llength $outputs] != 1} {
 set driver_input  [get_full_name [lindex $inputs 0]]
 set driver_output [get_full_name [lindex $outputs 0]]
 
-# Input ramp, arrival and load
-# The slew comes in s and the load in F; both are set in the Liberty's
-# units. Without an arrival at the input port report_checks finds no path.
-create_clock -name virtual -period 10
-set_input_delay 0 -clock virtual [get_ports in]
-set_input_transition [sta::time_sta_ui $::env(OGWIRE_SLEW)] [get_ports in]
+# Load, in F, set in the Liberty's capacitance unit
 set_load [sta::capacitance_sta_ui $::env(OGWIRE_LOAD)] [get_ports out]
 
-# Delay calculator
-set_delay_calculator $::env(OGWIRE_CALCULATOR)
+source [file join [file dirname [info script]] drive_input.tcl]
 
 # Reports
-puts "capacitance_unit [sta::unit_scale_suffix capacitance]"
-puts "time_unit [sta::unit_scale_suffix time]"
-puts "delay_calculator $::env(OGWIRE_CALCULATOR)"
 puts "pins $driver_input $driver_output out"
 puts "section dcalc"
 report_dcalc -from $driver_input -to $driver_output -digits 6

@@ -19,20 +19,9 @@ set driver_input  [get_full_name [lindex $inputs 0]]
 set driver_output [get_full_name [lindex $drivers 0]]
 set receiver      [get_full_name [lindex $loads 0]]
 
-# Input ramp and arrival
-# The slew comes in s and is set in the Liberty's time unit. Without an
-# arrival at the input port report_checks finds no path.
-create_clock -name virtual -period 10
-set_input_delay 0 -clock virtual [get_ports in]
-set_input_transition [sta::time_sta_ui $::env(OGWIRE_SLEW)] [get_ports in]
-
-# Delay calculator
-set_delay_calculator $::env(OGWIRE_CALCULATOR)
+source [file join [file dirname [info script]] drive_input.tcl]
 
 # Reports
-puts "capacitance_unit [sta::unit_scale_suffix capacitance]"
-puts "time_unit [sta::unit_scale_suffix time]"
-puts "delay_calculator $::env(OGWIRE_CALCULATOR)"
 puts "pins $driver_input $driver_output $receiver"
 puts "section dcalc"
 report_dcalc -from $driver_input -to $driver_output -digits 6
