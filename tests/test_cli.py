@@ -186,8 +186,8 @@ def test_solve_command_refuses_a_bad_length_with_a_layer(tmp_path, monkeypatch, 
 
 
 def test_length_just_above_zero_is_taken():
-    assert cli._length("w", "1e-300") == pytest.approx(1e-306, rel=1e-12)
-    assert cli._length("h", "0.75") == pytest.approx(0.75e-6, rel=1e-12)
+    assert cli._length("w", "1e-300") == pytest.approx(1e-306, rel=1e-12, abs=0)
+    assert cli._length("h", "0.75") == pytest.approx(0.75e-6, rel=1e-12, abs=0)
     assert cli._length("t", "nom", 4.2e-7) == 4.2e-7
 
 
