@@ -10,7 +10,7 @@ from scipy.integrate import quad
 
 from ogwire.field import solver
 from ogwire.field.conformal import mapping_parameters, thin_strip_capacitance
-from ogwire.units import EPS0, UM
+from ogwire.units import EPS0, UM, to_af_per_um
 
 THIN = 1e-4    # t/h of the solver's strip; 1e-4 to 1e-5 moves C by about 0.015%
 
@@ -37,7 +37,7 @@ def test_narrow_strip_approaches_a_thin_wire():
     ratio = 1e-4
     wire = 2 * math.pi * EPS0 / math.log(8 / ratio)
 
-    assert thin_strip_capacitance(ratio * UM, UM) == pytest.approx(wire, rel=1e-6)
+    assert to_af_per_um(thin_strip_capacitance(ratio * UM, UM)) == pytest.approx(to_af_per_um(wire), rel=1e-6)
 
 
 def test_wide_strip_approaches_plate_and_fringe():
@@ -53,7 +53,8 @@ def test_wide_strip_approaches_plate_and_fringe():
 
 
 def test_permittivity_scales_the_value():
-    assert thin_strip_capacitance(UM, UM, 3.9) == pytest.approx(3.9 * thin_strip_capacitance(UM, UM), rel=1e-12)
+    assert to_af_per_um(thin_strip_capacitance(UM, UM, 3.9)) == pytest.approx(
+        to_af_per_um(3.9 * thin_strip_capacitance(UM, UM)), rel=1e-12)
 
 
 def test_solver_thin_strip_matches_conformal_value():
