@@ -16,7 +16,7 @@ from ogwire.field import cache, pool, solver
 from ogwire.kit import stack
 from ogwire.models import fit, model
 from ogwire.kit import StackError
-from ogwire.units import EPS0, UM
+from ogwire.units import EPS0, UM, to_af_per_um
 
 KNOWN = (4.1, 2.7, 3.9, 5.6)
 
@@ -319,7 +319,7 @@ def test_mesh_estimate_after_refinement_takes_meshes_1_to_3():
 
 def test_mesh_value_of_either_result():
     assert fit.mesh_value(cache.MeshSolution(2e-11, 1, 0.1)) == 2e-11
-    assert fit.mesh_value(_three_meshes(3e-11, 1e-3)) == pytest.approx(3e-11 * (1 + 2.25e-3))
+    assert to_af_per_um(fit.mesh_value(_three_meshes(3e-11, 1e-3))) == pytest.approx(30 * (1 + 2.25e-3))
     with pytest.raises(fit.FitError, match="level 2, expected 1"):
         fit.mesh_value(cache.MeshSolution(2e-11, 2, 0.1))
     with pytest.raises(fit.FitError, match="lacks level 1"):
