@@ -12,6 +12,8 @@ from ogwire.kit import kit_file
 from ogwire.timing import index_points, liberty, ngspice
 
 DRIVER = index_points.DRIVER
+NS     = 1e-9     # s; pytest.approx holds 1e-12 absolute unless told, so s and F go in the Liberty's ns and pF
+PF     = 1e-12    # F
 
 
 def _stub(monkeypatch, rise, fall, vdd=1.2):
@@ -55,14 +57,14 @@ def test_grid_point_is_the_liberty_text(typ):
     point, = index_points.grid(typ, DRIVER, [4], [5])
     assert (point.slew_position, point.load_position) == (4, 5)
     assert point.slew_ns == pytest.approx(0.3294)
-    assert point.load == pytest.approx(0.432e-12)
-    assert point.delays["fall"] == pytest.approx(0.421314e-9)
+    assert point.load / PF == pytest.approx(0.432)
+    assert point.delays["fall"] / NS == pytest.approx(0.421314)
 
 
 def test_grid_order_is_slews_then_loads(typ):
     points = index_points.grid(typ, DRIVER, [2, 4], [2, 5])
     assert [(point.slew_position, point.load_position) for point in points] == [(2, 2), (2, 5), (4, 2), (4, 5)]
-    assert [point.load for point in points] == pytest.approx([0.0936e-12, 0.432e-12] * 2)
+    assert [point.load / PF for point in points] == pytest.approx([0.0936, 0.432] * 2)
 
 
 def test_timing_sense_of_the_driver(typ):
@@ -78,10 +80,10 @@ def test_rise_pairs_with_cell_rise_and_fall_with_cell_fall(tmp_path, monkeypatch
     # Typical Liberty at 0.0966 ns and 0.2592 pF: cell_rise 0.305124 ns, cell_fall 0.258456 ns
     _stub(monkeypatch, rise=280e-12, fall=210e-12)
     rise, fall = index_points.measure_point(typ, DRIVER, 2, 4, tmp_path)
-    assert (rise.edge, rise.ngspice, rise.table) == ("rise", 280e-12, pytest.approx(0.305124e-9))
-    assert (fall.edge, fall.ngspice, fall.table) == ("fall", 210e-12, pytest.approx(0.258456e-9))
+    assert (rise.edge, rise.ngspice, rise.table / NS) == ("rise", 280e-12, pytest.approx(0.305124))
+    assert (fall.edge, fall.ngspice, fall.table / NS) == ("fall", 210e-12, pytest.approx(0.258456))
     assert rise.error == pytest.approx(305.124 / 280 - 1)
-    assert rise.load == pytest.approx(0.2592e-12) and rise.slew_ns == pytest.approx(0.0966)
+    assert rise.load / PF == pytest.approx(0.2592) and rise.slew_ns == pytest.approx(0.0966)
 
 
 def test_inverting_driver_pairs_input_rise_with_cell_fall(tmp_path, monkeypatch, typ):
