@@ -21,6 +21,8 @@ ROOT      = Path(__file__).parent.parent
 COMMITTED = ROOT / "models" / "layers.json"
 TYPICAL   = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 SLEW      = 0.0966    # ns, position 2 of the typical Liberty's input transitions
+FF        = 1e-15     # F; pytest.approx holds 1e-12 absolute unless told, so F and s go in fF and ps
+PS        = 1e-12     # s
 
 
 # --- Ladder subcircuit ------------------------------------------------------
@@ -31,7 +33,7 @@ def test_filled_totals_match_the_ladder(models, sample_nets, typ, name, sections
     wire = sample.ladder(models, sample_nets[name], typ, sections)
     resistance, capacitance = ladder.totals(ladder.fill(wire))
     assert resistance == pytest.approx(wire.resistance, rel=1e-3)
-    assert capacitance == pytest.approx(wire.capacitance, rel=1e-3)
+    assert capacitance / FF == pytest.approx(wire.capacitance / FF, rel=1e-3)
 
 
 def test_filled_section_by_hand(models, sample_nets, typ):
@@ -53,7 +55,7 @@ def test_filled_section_by_hand(models, sample_nets, typ):
     sections = int(values["sections"])
     assert sections == 20
     assert float(values["r_total"]) / sections == pytest.approx(r_section, rel=1e-4)
-    assert float(values["c_total"]) / (2 * sections) == pytest.approx(c_half, rel=1e-4)
+    assert float(values["c_total"]) / (2 * sections) / FF == pytest.approx(c_half / FF, rel=1e-4)
     assert len(re.findall(r"^R\d+ .*\{r_section\}$", text, re.M)) == 20
     assert len(re.findall(r"^C\d+[ab] .* 0 +\{c_half\}$", text, re.M)) == 40
 
@@ -93,7 +95,7 @@ def test_ngspice_reads_the_same_totals(tmp_path, models, sample_nets, typ):
             ".end\n")
     values = ngspice.run(deck, tmp_path, "totals", expected=("r_total", "c_total"))
     assert values["r_total"] == pytest.approx(wire.resistance, rel=1e-3)
-    assert values["c_total"] == pytest.approx(wire.capacitance, rel=1e-3)
+    assert values["c_total"] / FF == pytest.approx(wire.capacitance / FF, rel=1e-3)
 
 
 def _garble(text, old, new):
@@ -150,8 +152,8 @@ def test_far_end_ramp_is_the_slew(models, sample_nets, typ):
     times, volts = pwl[0::2], pwl[1::2]
     assert volts == [0, 0, 1.2, 1.2, 0]
     # 20% to 80% of a linear ramp is 0.6 of it: 0.0966 ns / 0.6 = 0.161 ns
-    assert times[2] - times[1] == pytest.approx(0.161e-9, rel=1e-5)
-    assert times[4] - times[3] == pytest.approx(0.161e-9, rel=1e-5)
+    assert (times[2] - times[1]) / PS == pytest.approx(161, rel=1e-5)
+    assert (times[4] - times[3]) / PS == pytest.approx(161, rel=1e-5)
     assert times[1] < times[2] < times[3] < times[4] < stop
 
 
@@ -163,8 +165,8 @@ def test_far_end_time_follows_the_net(models, sample_nets, typ):
     # tau of metal2_2mm: Rdrv (C + Cin) + Rw (C/2 + Cin), 1001 Ω, 144.7 fF, 2.26 fF, 950 Ω
     tau = 1001.4 * (144.7e-15 + 2.26e-15) + 950.3 * (72.35e-15 + 2.26e-15)
     times = ladder.timing(sample.ladder(models, sample_nets["metal2_2mm"], typ, 20), SLEW)
-    assert times["tau"] == pytest.approx(tau, rel=0.01)
-    assert decks["metal2_2mm"][1] == pytest.approx(min(0.161e-9, tau) / 200, rel=0.01)
+    assert times["tau"] / PS == pytest.approx(tau / PS, rel=0.01)
+    assert decks["metal2_2mm"][1] / PS == pytest.approx(min(0.161e-9, tau) / 200 / PS, rel=0.01)
 
 
 @pytest.mark.parametrize("cell, message", [
@@ -248,7 +250,7 @@ def test_converges_at_the_first_doubling(tmp_path, monkeypatch, models, sample_n
     assert [step.sections for step in result.steps] == [20, 40]
     assert result.steps[0].change_rise is None
     assert result.steps[1].change_rise == pytest.approx(0.1 / 240.0)
-    assert result.steps[1].far_fall == pytest.approx(211.1e-12)
+    assert result.steps[1].far_fall / PS == pytest.approx(211.1)
     assert folders == [tmp_path / "metal2_2mm_typ_N20", tmp_path / "metal2_2mm_typ_N40"]
 
 
@@ -346,7 +348,7 @@ def test_drive_and_pin_of_the_typical_liberty():
     # cell_rise of sg13g2_buf_4 at 0.0186 ns: 0.582578 ns at 0.72 pF, 0.915767 ns at 1.2 pF
     hand = (0.915767 - 0.582578) * 1e-9 / 0.48e-12 / math.log(2)
     assert liberty.drive_resistance(kit_file(TYPICAL), "sg13g2_buf_4") == pytest.approx(hand, rel=1e-9)
-    assert liberty.pin_capacitance(kit_file(TYPICAL), "sg13g2_buf_1", "A") == pytest.approx(2.26339e-15)
+    assert liberty.pin_capacitance(kit_file(TYPICAL), "sg13g2_buf_1", "A") / FF == pytest.approx(2.26339)
 
 
 @pytest.mark.parametrize("cell, positions, message", [
@@ -448,7 +450,7 @@ def test_drive_takes_the_slower_edge_in_either_order(tmp_path):
     assert liberty.drive_resistance(path, "template_index") == pytest.approx(hand)
     # Rows of the swapped template are loads: 0.3 ns over 0.1 pF at the least transition
     assert liberty.drive_resistance(path, "swapped") == pytest.approx(0.3e-9 / 0.1e-12 / math.log(2))
-    assert liberty.pin_capacitance(path, "own_index", "A") == pytest.approx(4e-15)
+    assert liberty.pin_capacitance(path, "own_index", "A") / FF == pytest.approx(4)
 
 
 @pytest.mark.parametrize("old, new, message", [
