@@ -102,7 +102,7 @@ def test_capacitance_just_either_side_of_zero(case):
             with pytest.raises(model.ModelError, match="is not finite and above zero"):
                 model.capacitance(constant, 2 * UM)
         else:
-            assert model.capacitance(constant, 2 * UM) == pytest.approx(8.8541878128e-21, rel=1e-9)
+            assert model.capacitance(constant, 2 * UM) == pytest.approx(8.8541878128e-21, rel=1e-9, abs=0)
 
 
 def test_single_negative_coefficient_with_positive_c_is_served(case):
@@ -254,7 +254,7 @@ def test_sheet_resistance_at_or_below_zero_fails(sheet):
 
 def test_sheet_resistance_just_above_zero_reads():
     layer = model.layer_model("Metal2", _resistance_entry(sheet_mohm_per_square=1e-9), "case")
-    assert layer.sheet_resistance == pytest.approx(1e-12, rel=1e-12)
+    assert layer.sheet_resistance == pytest.approx(1e-12, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("key", ["sheet_mohm_per_square", "reference_kelvin", "tc1_ppm_per_kelvin", "width_delta_nm"])
@@ -275,7 +275,7 @@ def test_width_delta_of_either_sign_reads_until_it_takes_the_whole_width():
     # Minimum drawn width 0.2 µm: a delta of -200 nm leaves nothing
     for delta in (16.0, -199.999):
         layer = model.layer_model("Metal2", _resistance_entry(width_delta_nm=delta), "case")
-        assert model.effective_width(layer, 0.2 * UM) == pytest.approx(0.2 * UM + delta * 1e-9, rel=1e-9)
+        assert model.effective_width(layer, 0.2 * UM) == pytest.approx(0.2 * UM + delta * 1e-9, rel=1e-9, abs=0)
     for delta in (-200.001, -500.0):
         with pytest.raises(model.ModelError, match=rf"case\.resistance: width_delta_nm = {delta:g} leaves the minimum "
                                                    r"drawn width 0\.2 µm no effective width"):
