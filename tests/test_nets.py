@@ -141,7 +141,7 @@ def test_metal2_4mm_resistance_by_hand():
 def test_capacitance_is_the_model_at_the_effective_width_times_the_length():
     net = _net("topmetal2_5mm")
     per_length = model.capacitance(MODELS["TopMetal2"], 10 * UM - 140e-9)
-    assert sample.wire_rc(MODELS, net, 25)[1] == pytest.approx(per_length * 5000 * UM, rel=1e-12)
+    assert sample.wire_rc(MODELS, net, 25)[1] == pytest.approx(per_length * 5000 * UM, rel=1e-12, abs=0)
     assert sample.wire_rc(MODELS, net, 125)[1] == sample.wire_rc(MODELS, net, -40)[1]
 
 
