@@ -18,6 +18,7 @@ ROOT      = Path(__file__).parent.parent
 COMMITTED = ROOT / "models" / "layers.json"
 SAMPLES   = ("metal2_2mm", "metal2_4mm", "topmetal2_1mm", "topmetal2_5mm")
 SECTIONS  = 20
+FF        = 1e-15    # F; pytest.approx holds 1e-12 absolute unless told, so F goes in fF
 
 
 @pytest.fixture(scope="module")
@@ -44,7 +45,7 @@ def test_opensta_reads_each_sample_net_as_written(tmp_path, written, typical, na
     ours = spef.read_spef(path)
     assert read.messages == ()
     assert read.log == tmp_path / "sta" / "sta.log" and read.log.is_file()
-    assert read.wire_capacitance == pytest.approx(ours.total_capacitance, rel=1e-5)
+    assert read.wire_capacitance / FF == pytest.approx(ours.total_capacitance / FF, rel=1e-5)
     assert 0 < read.pin_capacitance < 0.05 * read.wire_capacitance
     assert read.resistance == pytest.approx(ours.resistance, rel=1e-5)
 
@@ -136,9 +137,9 @@ def test_output_in_liberty_units_against_hand():
     # 0.14 pF of wire and 0.005 pF of pin; Elmore 0.07 ns over
     # (0.07 + 0.005) pF is 933.33 Ω
     read = opensta.parse(GOOD, "metal2_2mm", 1e-12, Path("sta.log"))
-    assert read.wire_capacitance == pytest.approx(0.14e-12, rel=1e-12)
-    assert read.total_capacitance == pytest.approx(0.145e-12, rel=1e-12)
-    assert read.elmore == pytest.approx(70e-12, rel=1e-12)
+    assert read.wire_capacitance == pytest.approx(0.14e-12, rel=1e-12, abs=0)
+    assert read.total_capacitance == pytest.approx(0.145e-12, rel=1e-12, abs=0)
+    assert read.elmore == pytest.approx(70e-12, rel=1e-12, abs=0)
     assert read.resistance == pytest.approx(933.333333, rel=1e-8)
     assert read.messages == ()
 
