@@ -25,6 +25,7 @@ MODELS  = model.load_models(ROOT / "models" / "layers.json")
 NETS    = nets.read_nets()
 CORNERS = nets.read_corners()
 STACK   = json.loads((ROOT / "tests" / "cases" / "stack.expected.json").read_text(encoding="utf-8"))
+FF      = 1e-15    # F; pytest.approx holds 1e-12 absolute unless told, so F goes in fF
 
 
 def _net(name):
@@ -277,5 +278,5 @@ def test_deck_totals_equal_the_spef_totals(tmp_path, net):
     deck_r, deck_c = ladder.totals(ladder.fill(item))
     read = spef.read_spef(spef.write([item], tmp_path, "deck test")[0])
     assert deck_r == pytest.approx(read.resistance, rel=1e-3)
-    assert deck_c == pytest.approx(read.capacitance, rel=1e-3)
+    assert deck_c / FF == pytest.approx(read.capacitance / FF, rel=1e-3)
     assert read.sections == 40 and read.nodes == 41
