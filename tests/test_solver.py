@@ -362,8 +362,8 @@ def test_scale_and_permittivity_invariance():
     w, t, h, _ = ADVANCED
     base = solver.solve(w, t, h, 1.0, level=0)
 
-    assert solver.solve(1e3 * w, 1e3 * t, 1e3 * h, 1.0, level=0) == pytest.approx(base, rel=1e-12)
-    assert solver.solve(w, t, h, 2.5, level=0) == pytest.approx(2.5 * base, rel=1e-12)
+    assert solver.solve(1e3 * w, 1e3 * t, 1e3 * h, 1.0, level=0) == pytest.approx(base, rel=1e-12, abs=0)
+    assert solver.solve(w, t, h, 2.5, level=0) == pytest.approx(2.5 * base, rel=1e-12, abs=0)
 
 
 # --- Plate -----------------------------------------------------------------------------
@@ -415,7 +415,7 @@ def test_area_capacitance_growth_limit(monkeypatch, share, grows):
     slope = share * offset / ((1 - share) * widest)
     monkeypatch.setattr(solver, "capacitance", plate_stub(lambda w, h: slope * w + offset))
     if grows:
-        assert solver.area_capacitance(0.5 * UM, 1.0 * UM, 3.9)[0] == pytest.approx(slope, rel=1e-3)
+        assert solver.area_capacitance(0.5 * UM, 1.0 * UM, 3.9)[0] == pytest.approx(slope, rel=1e-3, abs=0)
     else:
         with pytest.raises(SolverAccuracyError, match="does not grow with the width"):
             solver.area_capacitance(0.5 * UM, 1.0 * UM, 3.9)
