@@ -68,8 +68,8 @@ def test_metal2_2mm_typical_against_hand(tmp_path, models, sample_nets, corners)
     per_length = to_af_per_um(model.capacitance(models["Metal2"], 0.184 * UM))
     assert per_length == pytest.approx(72.353, rel=1e-4)
     hand_femtofarads = per_length * 2000 / 1000
-    assert read.capacitance == pytest.approx(hand_femtofarads * 1e-15, rel=1e-6)
-    assert read.total_capacitance == pytest.approx(hand_femtofarads * 1e-15, rel=1e-6)
+    assert read.capacitance / FF == pytest.approx(hand_femtofarads, rel=1e-6)
+    assert read.total_capacitance / FF == pytest.approx(hand_femtofarads, rel=1e-6)
 
     # Ends carry C/2N, inner nodes C/N, each section R/N
     text = path.read_text()
@@ -142,7 +142,7 @@ def test_picofarad_numbers_under_femtofarad_unit_read_1000_times_low(tmp_path, m
     ladder = _ladder(models, sample_nets, corners)
     monkeypatch.setattr(spef, "FF", 1e-12)
     read = spef.read_spef(_written(tmp_path, spef.format_spef(ladder, "test")))
-    assert read.capacitance == pytest.approx(ladder.capacitance / 1000, rel=1e-9)
+    assert read.capacitance / FF == pytest.approx(ladder.capacitance / FF / 1000, rel=1e-9)
     assert read.resistance == pytest.approx(ladder.resistance, rel=1e-9)
 
 
@@ -162,7 +162,7 @@ def test_picofarad_and_kilohm_units_read_alike(tmp_path, models, sample_nets, co
             line = " ".join(fields[:-1] + [f"{float(fields[-1]) / 1000:.15g}"])
         lines.append(line)
     read = spef.read_spef(_written(tmp_path, "\n".join(lines) + "\n"))
-    assert read.capacitance == pytest.approx(ladder.capacitance, rel=1e-9)
+    assert read.capacitance / FF == pytest.approx(ladder.capacitance / FF, rel=1e-9)
     assert read.resistance == pytest.approx(ladder.resistance, rel=1e-9)
     assert (read.units["C"], read.units["R"]) == (1e-12, 1e3)
 
@@ -276,12 +276,14 @@ def test_garbled_spef_fails(tmp_path, models, sample_nets, corners, garble, mess
 def test_net_total_against_the_sum_of_cap(tmp_path, models, sample_nets, corners, factor, passes):
     ladder = _ladder(models, sample_nets, corners)
     total = ladder.capacitance / 1e-15
-    text = spef.format_spef(ladder, "test").replace(f"*D_NET metal2_2mm {total:.12g}",
-                                                    f"*D_NET metal2_2mm {total * factor:.12g}")
-    assert f"{total * factor:.12g}" in text
+    printed = f"{total * factor:.12g}"
+    text = spef.format_spef(ladder, "test").replace(f"*D_NET metal2_2mm {total:.12g}", f"*D_NET metal2_2mm {printed}")
+    assert printed in text
     path = _written(tmp_path, text)
     if passes:
-        assert spef.read_spef(path).total_capacitance == pytest.approx(ladder.capacitance * factor, rel=1e-12)
+        # The file holds 12 digits, up to 3.5e-12 off at 144.7 fF: 144.705926520968 fF times
+        # 1 + 0.9e-6 is 144.706056756302 fF, printed and read back as 144.706056756 (2.1e-12 low)
+        assert spef.read_spef(path).total_capacitance / FF == pytest.approx(float(printed), rel=1e-12)
     else:
         with pytest.raises(spef.SpefError, match=r"\*D_NET total .* fF differs from the sum of \*CAP"):
             spef.read_spef(path)
