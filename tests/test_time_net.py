@@ -38,6 +38,7 @@ REPORT_CALCULATOR = "arnoldi"
 CALCULATOR = "dmp_ceff_elmore"
 
 PRINTED = 1e-15    # s, one step of -digits 6 in ns
+FF      = 1e-15    # F; pytest.approx holds 1e-12 absolute unless told, so F goes in fF
 
 
 @pytest.fixture(scope="module")
@@ -88,7 +89,7 @@ def test_both_edges_are_timed(timed, slews):
         assert timing.messages == ()
         assert timing.log.is_file() and timing.log.name == "sta.log"
         assert (timing.net, timing.corner) == (NET, "typ")
-        assert timing.slew == pytest.approx(slew * 1e-9, rel=1e-12)
+        assert timing.slew == pytest.approx(slew * 1e-9, rel=1e-12, abs=0)
         assert [edge.edge for edge in _edges(timing)] == ["rise", "fall"]
         for edge in _edges(timing):
             figures = dataclasses.asdict(edge)
@@ -110,7 +111,7 @@ def test_each_calculator_reaches_sta(timed, timed_arnoldi):
     assert timed_arnoldi.messages == ()
     for default, arnoldi in zip(_edges(timed[0]), _edges(timed_arnoldi)):
         assert arnoldi.net_delay > 1.1 * default.net_delay
-        assert arnoldi.driver_load == pytest.approx(default.driver_load, rel=1e-6)
+        assert arnoldi.driver_load / FF == pytest.approx(default.driver_load / FF, rel=1e-6)
 
 
 @pytest.mark.parametrize("calculator", ["prima", "", None])
@@ -136,7 +137,7 @@ def test_driver_load_against_the_spef_and_pin(timed, written, typical):
     total = spef.read_spef(written / f"{NET}_typ.spef").total_capacitance
     load = total + liberty.pin_capacitance(typical, RECEIVER, "A")
     for edge in _edges(timed[0]):
-        assert edge.driver_load == pytest.approx(load, rel=0.01)
+        assert edge.driver_load / FF == pytest.approx(load / FF, rel=0.01)
 
 
 def test_net_arc_and_receiver_slew_against_hand(timed, written, typical):
@@ -229,24 +230,24 @@ ARC_LIBRARY = CASES / "arc_tables.lib"
 def test_arc_table_in_seconds_and_farads():
     # The case Liberty gives ps and fF
     table = liberty.arc_table(ARC_LIBRARY, "buffer", "A", "X", "cell_rise")
-    assert table.transitions == pytest.approx((10e-12, 20e-12), rel=1e-12)
-    assert table.loads == pytest.approx((1e-15, 2e-15, 4e-15), rel=1e-12)
-    assert table.values[0] == pytest.approx((11e-12, 12e-12, 14e-12), rel=1e-12)
-    assert table.values[1] == pytest.approx((21e-12, 22e-12, 24e-12), rel=1e-12)
+    assert table.transitions == pytest.approx((10e-12, 20e-12), rel=1e-12, abs=0)
+    assert table.loads == pytest.approx((1e-15, 2e-15, 4e-15), rel=1e-12, abs=0)
+    assert table.values[0] == pytest.approx((11e-12, 12e-12, 14e-12), rel=1e-12, abs=0)
+    assert table.values[1] == pytest.approx((21e-12, 22e-12, 24e-12), rel=1e-12, abs=0)
 
 
 def test_arc_table_rows_follow_transition_whatever_the_template_order():
     table = liberty.arc_table(ARC_LIBRARY, "buffer", "A", "X", "cell_fall")
-    assert table.transitions == pytest.approx((10e-12, 20e-12), rel=1e-12)
-    assert table.loads == pytest.approx((1e-15, 2e-15, 4e-15), rel=1e-12)
-    assert table.values[0] == pytest.approx((31e-12, 32e-12, 34e-12), rel=1e-12)
-    assert table.values[1] == pytest.approx((41e-12, 42e-12, 44e-12), rel=1e-12)
+    assert table.transitions == pytest.approx((10e-12, 20e-12), rel=1e-12, abs=0)
+    assert table.loads == pytest.approx((1e-15, 2e-15, 4e-15), rel=1e-12, abs=0)
+    assert table.values[0] == pytest.approx((31e-12, 32e-12, 34e-12), rel=1e-12, abs=0)
+    assert table.values[1] == pytest.approx((41e-12, 42e-12, 44e-12), rel=1e-12, abs=0)
 
 
 def test_arc_table_own_index_overrides_the_template():
     table = liberty.arc_table(ARC_LIBRARY, "buffer", "A", "X", "rise_transition")
-    assert table.transitions == pytest.approx((15e-12, 25e-12), rel=1e-12)
-    assert table.values[1][2] == pytest.approx(10e-12, rel=1e-12)
+    assert table.transitions == pytest.approx((15e-12, 25e-12), rel=1e-12, abs=0)
+    assert table.values[1][2] == pytest.approx(10e-12, rel=1e-12, abs=0)
 
 
 def test_shipped_arc_table_index_is_the_slew_index(typical):
@@ -316,7 +317,7 @@ def test_net_report_against_its_columns(report, calculator, columns):
     assert messages == ()
     assert (edges["rise"].edge, edges["fall"].edge) == ("rise", "fall")
     for (edge, column), value in columns.items():
-        assert getattr(edges[edge], column) == pytest.approx(value, rel=1e-12), (edge, column)
+        assert getattr(edges[edge], column) == pytest.approx(value, rel=1e-12, abs=0), (edge, column)
 
 
 def test_default_calculator_report_with_a_garbled_pi_model_fails():
@@ -329,9 +330,9 @@ def test_lumped_report_against_its_columns():
     edges, _ = opensta.parse_timing(LUMPED_REPORT, REPORT_SLEW, Path("sta.log"), REPORT_CALCULATOR, REPORT_LOAD)
     rise, fall = edges["rise"], edges["fall"]
     assert not hasattr(rise, "net_delay")
-    assert rise.table_delay == rise.cell_delay == rise.arrival == pytest.approx(0.233147e-9, rel=1e-12)
-    assert fall.table_delay == fall.cell_delay == fall.arrival == pytest.approx(0.200625e-9, rel=1e-12)
-    assert rise.driver_load == fall.driver_load == pytest.approx(REPORT_LOAD, rel=1e-12)
+    assert rise.table_delay == rise.cell_delay == rise.arrival == pytest.approx(0.233147e-9, rel=1e-12, abs=0)
+    assert fall.table_delay == fall.cell_delay == fall.arrival == pytest.approx(0.200625e-9, rel=1e-12, abs=0)
+    assert rise.driver_load == fall.driver_load == pytest.approx(REPORT_LOAD, rel=1e-12, abs=0)
 
 
 def test_report_warning_lines_are_listed():
@@ -438,7 +439,7 @@ def _time(written, typical, corner, run, **changes):
 def test_canned_report_through_time_net(tmp_path, monkeypatch, written, typical, typ):
     _sta_printing(monkeypatch, NET_REPORT)
     timing = _time(written, typical, typ, tmp_path / "sta")
-    assert timing.rise.net_delay == pytest.approx(0.080314e-9, rel=1e-12)
+    assert timing.rise.net_delay == pytest.approx(0.080314e-9, rel=1e-12, abs=0)
     assert timing.log.read_text() == NET_REPORT
 
 
