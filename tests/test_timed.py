@@ -21,6 +21,7 @@ COMMITTED = Path(__file__).parents[1] / "models" / "layers.json"
 HEADER    = SIGNOFF / "header_slow.spice"
 CELLS     = SIGNOFF / "cells_sg13g2_buf_4.spice"
 SLOWER    = 0.3294    # ns, fourth of the typical Liberty's index_1 for sg13g2_buf_4
+FF        = 1e-15     # F; pytest.approx holds 1e-12 absolute unless told, so F goes in fF
 
 
 # --- Slews ------------------------------------------------------------------
@@ -97,7 +98,7 @@ def test_simulate_all_keeps_order_with_real_runs(tmp_path, models, sample_nets, 
     for result in results:
         wire = sample.ladder(models, sample_nets[result.net], typ, result.convergence.sections)
         assert result.solver_c == solver_c[result.net]
-        assert result.load == pytest.approx(wire.capacitance + 2.26339e-15, rel=1e-4)
+        assert result.load / FF == pytest.approx(wire.capacitance / FF + 2.26339, rel=1e-4)
 
         # A few ohms of TopMetal2: the far end follows the driver, and the lumped
         # load gives the same delay within 1%
