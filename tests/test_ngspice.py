@@ -149,7 +149,7 @@ def test_real_run_prints_measurements(tmp_path):
             ".end\n")
     values = ngspice.run(deck, tmp_path, "step", expected=("delay",))
     # Step into one RC of 1 ns: ln 2 RC
-    assert values["delay"] == pytest.approx(0.693e-9, rel=0.01)
+    assert values["delay"] / 1e-9 == pytest.approx(0.693, rel=0.01)
 
 
 def test_other_kit_is_refused(tmp_path, monkeypatch):
