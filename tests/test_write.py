@@ -385,17 +385,17 @@ def test_placement_estimate_gives_every_net_wire_capacitance(placed):
 
 def test_placement_estimate_by_hand(placed, models, listing, units):
     # n_across runs from (51.783, 24.475) to (154.082, 24.775) µm: 102.299 µm
-    # horizontal at (64.28 + 55.70) / 2 = 59.99 aF/µm and 0.300 µm vertical at
-    # (72.29 + 59.28) / 2 = 65.79 aF/µm, 6156 aF. n_down is mostly vertical,
-    # 0.788 µm and 30.158 µm, 2031 aF; with the directions swapped it is 1861 aF.
+    # horizontal at (64.34 + 55.75) / 2 = 60.04 aF/µm and 0.300 µm vertical at
+    # (72.35 + 59.34) / 2 = 65.85 aF/µm, 6162 aF. n_down is mostly vertical,
+    # 0.788 µm and 30.158 µm, 2033 aF; with the directions swapped it is 1863 aF.
     _, wires, pins, _ = placed
     per_um = {direction: c * UM for direction, (_, c) in write.wire_values(models, listing, units.temperature).items()}
     for net in ("n_across", "n_down"):
         (x0, y0), (x1, y1) = pins[net]
         hand = abs(x1 - x0) * per_um["HORIZONTAL"] + abs(y1 - y0) * per_um["VERTICAL"]
         assert wires[net] == pytest.approx(hand, rel=1e-5)
-    assert wires["n_across"] == pytest.approx(6156e-18, rel=1e-3)
-    assert wires["n_down"] == pytest.approx(2031e-18, rel=1e-3)
+    assert wires["n_across"] == pytest.approx(6162e-18, rel=1e-3)
+    assert wires["n_down"] == pytest.approx(2033e-18, rel=1e-3)
 
 
 def test_placement_estimate_without_wire_rc_fails_the_check(placed, tmp_path, listing):
