@@ -16,12 +16,13 @@ from ogwire.kit import stack
 from ogwire.models import model, write
 from ogwire.bench import layers as layers_bench
 from ogwire.kit import kit_file
-from ogwire.units import UM
+from ogwire.units import UM, to_af_per_um
 
 ROOT      = Path(__file__).parent.parent
 COMMITTED = ROOT / "models" / "layers.json"
 LISTING   = ROOT / "models" / "layers.toml"
 LIMITS    = ROOT / "signoff" / "ogwire.limits.toml"
+AF        = 1e-18    # F; pytest.approx holds 1e-12 absolute unless told, so F goes in aF
 LINE      = re.compile(r"^set_layer_rc -layer (\S+) -resistance (\S+) -capacitance (\S+)$", re.M)
 
 
@@ -256,8 +257,9 @@ def test_wire_values_by_direction(models, listing, units):
     wires = write.wire_values(models, listing, units.temperature)
     c = {name: write.layer_values(models[name], listing.widths[name], units.temperature)[1]
          for name in listing.routing}
-    assert wires["HORIZONTAL"][1] == pytest.approx((c["Metal3"] + c["Metal5"]) / 2, rel=1e-12)
-    assert wires["VERTICAL"][1] == pytest.approx((c["Metal2"] + c["Metal4"]) / 2, rel=1e-12)
+    per_um = {name: to_af_per_um(value) for name, value in c.items()}
+    assert to_af_per_um(wires["HORIZONTAL"][1]) == pytest.approx((per_um["Metal3"] + per_um["Metal5"]) / 2, rel=1e-12)
+    assert to_af_per_um(wires["VERTICAL"][1]) == pytest.approx((per_um["Metal2"] + per_um["Metal4"]) / 2, rel=1e-12)
     assert wires["HORIZONTAL"][1] < 0.95 * wires["VERTICAL"][1]
 
 
@@ -282,7 +284,7 @@ def test_openroad_reads_every_value_back(tmp_path, models, listing, units, vias)
     # OpenROAD reports the mean of the horizontal and vertical wire values; with two
     # layers each way that is the mean of the four layers' own values
     mean_c = sum(values.layers[name][1] for name in listing.routing) / 4
-    assert values.wires["signal"][1] == pytest.approx(mean_c, rel=1e-6)
+    assert to_af_per_um(values.wires["signal"][1]) == pytest.approx(to_af_per_um(mean_c), rel=1e-6)
     assert values.vias["TopVia1"][0] == pytest.approx(2.2, rel=1e-6)
 
 
@@ -393,9 +395,9 @@ def test_placement_estimate_by_hand(placed, models, listing, units):
     for net in ("n_across", "n_down"):
         (x0, y0), (x1, y1) = pins[net]
         hand = abs(x1 - x0) * per_um["HORIZONTAL"] + abs(y1 - y0) * per_um["VERTICAL"]
-        assert wires[net] == pytest.approx(hand, rel=1e-5)
-    assert wires["n_across"] == pytest.approx(6162e-18, rel=1e-3)
-    assert wires["n_down"] == pytest.approx(2033e-18, rel=1e-3)
+        assert wires[net] / AF == pytest.approx(hand / AF, rel=1e-5)
+    assert wires["n_across"] / AF == pytest.approx(6162, rel=1e-3)
+    assert wires["n_down"] / AF == pytest.approx(2033, rel=1e-3)
 
 
 def test_placement_estimate_without_wire_rc_fails_the_check(placed, tmp_path, listing):
