@@ -76,7 +76,7 @@ C is the capacitance of an isolated line over the substrate, with no neighbour b
 
 set_wire_rc gives OpenROAD's placement estimate one R and one C per direction, each the mean of the routing layers that run that way in the technology LEF (Metal3 and Metal5 horizontal, Metal2 and Metal4 vertical). Without these lines ``estimate_parasitics -placement`` takes zero wire capacitance and warns once (EST-0018). set_wire_rc stops unless a design is linked, so the file is sourced after the design is read, as the flow's load_design does. Section 2.14 gives no temperature coefficient for vias, so via R is the same at every temperature.
 
-A test reads the small placed design ``tests/cases/placed_chain.def`` (seven sg13g2 cells, eight nets), sources the file and runs the placement estimate. Every net must carry wire capacitance and openroad must print no warning. The net n_across runs 102.299 µm horizontally and 0.300 µm vertically and carries 6156 aF, the hand value from the two directions' mean C (``test_placement_estimate_by_hand``).
+A test reads the small placed design ``tests/cases/placed_chain.def`` (seven sg13g2 cells, eight nets), sources the file and runs the placement estimate. Every net must carry wire capacitance and openroad must print no warning. The net n_across runs 102.299 µm horizontally and 0.300 µm vertically and carries 6162 aF, the hand value from the two directions' mean C of the committed layer models (``test_placement_estimate_by_hand``).
 
 The header names each layer left out. For such a layer the file sets nothing, so OpenROAD's estimator holds zero R and C for it and its database keeps the technology LEF's values. The header also holds the table of section 6 and the source of each via value.
 

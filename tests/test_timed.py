@@ -22,6 +22,7 @@ HEADER    = SIGNOFF / "header_slow.spice"
 CELLS     = SIGNOFF / "cells_sg13g2_buf_4.spice"
 SLOWER    = 0.3294    # ns, fourth of the typical Liberty's index_1 for sg13g2_buf_4
 FF        = 1e-15     # F; pytest.approx holds 1e-12 absolute unless told, so F goes in fF
+PS        = 1e-12     # s, for the same reason
 
 
 # --- Slews ------------------------------------------------------------------
@@ -393,7 +394,8 @@ def test_signoff_devices_give_the_kit_delays(tmp_path, models, sample_nets, corn
     through_signoff = ladder.far_end_delays(wire, 0.0966, tmp_path / "signoff", devices=devices)
     through_kit = ladder.far_end_delays(wire, 0.0966, tmp_path / "kit")
     for field in dataclasses.fields(through_kit):
-        assert getattr(through_signoff, field.name) == pytest.approx(getattr(through_kit, field.name), rel=1e-6)
+        delay = getattr(through_kit, field.name) / PS
+        assert getattr(through_signoff, field.name) / PS == pytest.approx(delay, rel=1e-6)
 
 
 # --- Bench corner -----------------------------------------------------------

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from ogwire.field.solver import Solution
 from ogwire.kit import stack
 from ogwire.models import model, write
 from ogwire.bench import layers as layers_bench
@@ -425,12 +426,18 @@ def test_model_file_with_a_layer_removed_fails_layers_written(tmp_path):
     stack_path = tmp_path / "stack.json"
     stack.write_stack(stack.build_stack(), stack_path)
 
-    # Held-out solves go through build/cache, as the bench's own do
-    figures = layers_bench.figures(path, LISTING, stack_path, runs=tmp_path / "runs", workers=2)
+    # The model's own C in place of the solver's, so that the count alone is judged
+    models = model.load_models(path)
+
+    def solve(data, geometries, workers, root, runs, progress=True):
+        values = [model.capacitance(models[g.layer], g.w, g.t, g.h) for g in geometries]
+        return [Solution(c=c, error=1e-3, values=(c,), levels=(2,), order=2.0, seconds=0.0) for c in values]
+
+    figures = layers_bench.figures(path, LISTING, stack_path, runs=tmp_path / "runs", workers=1, solve=solve)
     row = _row("layers_written")
     assert figures["layers_written"] == 6 < row["min"]
     assert figures["written_topmetal1"] == 0 < _row("written_topmetal1")["min"]
-    assert figures["heldout_worst_pct"] <= _row("heldout_worst_pct")["max"]
+    assert figures["written_topmetal2"] == 1
 
 
 def test_garbled_model_file_fails_the_layers_bench(tmp_path):
