@@ -2,7 +2,7 @@
 * decks/lumped.spice
 * Driver cell delay into a lumped capacitor
 * ---------------------------------------------------------------------------
-* Driver $driver of net $net at corner $corner, input slew $slew_ns ns, load $load_ff fF
+* Driver $driver for $label at corner $corner, input slew $slew_ns ns, load $load_ff fF
 $models
 $cells
 

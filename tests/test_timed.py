@@ -39,9 +39,9 @@ def test_slew_tag_names_a_folder():
 # --- Lumped deck ------------------------------------------------------------
 
 def test_lumped_deck_lines(sample_nets, typ):
-    deck = ladder.lumped_deck(sample_nets["metal2_2mm"], typ, 146.97e-15, SLOWER)
+    deck = ladder.lumped_deck(sample_nets["metal2_2mm"].driver, "net metal2_2mm", typ, 146.97e-15, SLOWER)
     lines = deck.splitlines()
-    assert lines[0] == "* Driver sg13g2_buf_4 of net metal2_2mm at corner typ, input slew 0.3294 ns, load 146.97 fF"
+    assert lines[0] == "* Driver sg13g2_buf_4 for net metal2_2mm at corner typ, input slew 0.3294 ns, load 146.97 fF"
     for line in (".lib cornerMOSlv.lib mos_tt", ".temp 25", ".include sg13g2_stdcell.spice",
                  "Xdriver near in vdd 0 sg13g2_buf_4", "Cload   near 0 1.469700000e-13", "set num_threads=1"):
         assert line in lines
@@ -49,19 +49,24 @@ def test_lumped_deck_lines(sample_nets, typ):
     assert "Xreceiver" not in deck and "$" not in deck
 
 
+def _lumped(sample_nets, typ, folder):
+    """The 2 mm Metal2 net's driver into 147 fF at the slower slew."""
+    return ladder.lumped_delays(sample_nets["metal2_2mm"].driver, "net metal2_2mm", typ, 147e-15, SLOWER, folder)
+
+
 @pytest.mark.parametrize("load", [0, -1e-15, math.nan, True])
 def test_lumped_deck_refuses_a_bad_load(sample_nets, typ, load):
     with pytest.raises(ladder.LadderError, match="is not a positive capacitance"):
-        ladder.lumped_deck(sample_nets["metal2_2mm"], typ, load, SLOWER)
+        ladder.lumped_deck(sample_nets["metal2_2mm"].driver, "net metal2_2mm", typ, load, SLOWER)
 
 
 def test_lumped_output_must_settle(tmp_path, monkeypatch, sample_nets, typ):
     values = {"near_rise": 2.8e-10, "near_fall": 2.4e-10, "near_end_rise": 1.1879, "near_end_fall": 0.0}
     monkeypatch.setattr(ngspice, "run", lambda *arguments, **keywords: dict(values))
     with pytest.raises(ladder.LadderError, match="driver output at 1.188 V and 0 V"):
-        ladder.lumped_delays(sample_nets["metal2_2mm"], typ, 147e-15, SLOWER, tmp_path)
+        _lumped(sample_nets, typ, tmp_path)
     values["near_end_rise"] = 1.1881
-    assert ladder.lumped_delays(sample_nets["metal2_2mm"], typ, 147e-15, SLOWER, tmp_path) == (2.8e-10, 2.4e-10)
+    assert _lumped(sample_nets, typ, tmp_path) == (2.8e-10, 2.4e-10)
 
 
 def test_lumped_run_with_a_failed_measurement_fails(tmp_path, monkeypatch, sample_nets, typ):
@@ -74,7 +79,7 @@ def test_lumped_run_with_a_failed_measurement_fails(tmp_path, monkeypatch, sampl
 
     monkeypatch.setattr(ngspice, "run", run)
     with pytest.raises(ngspice.NgspiceError, match="measurement near_fall failed"):
-        ladder.lumped_delays(sample_nets["metal2_2mm"], typ, 147e-15, SLOWER, tmp_path)
+        _lumped(sample_nets, typ, tmp_path)
 
 
 def test_lumped_run_without_a_measurement_fails(tmp_path, monkeypatch, sample_nets, typ):
@@ -85,7 +90,7 @@ def test_lumped_run_without_a_measurement_fails(tmp_path, monkeypatch, sample_ne
 
     monkeypatch.setattr(ngspice, "run", run)
     with pytest.raises(ngspice.NgspiceError, match="no measurement near_fall, near_end_rise, near_end_fall"):
-        ladder.lumped_delays(sample_nets["metal2_2mm"], typ, 147e-15, SLOWER, tmp_path)
+        _lumped(sample_nets, typ, tmp_path)
 
 
 # --- Runs in processes ------------------------------------------------------
@@ -132,8 +137,8 @@ def test_path_delay_against_hand_calculation(tmp_path, models, sample_nets, typ)
     net = sample_nets["metal2_2mm"]
     wire = sample.ladder(models, net, typ, 40)
     c_in = liberty.pin_capacitance(kit_file(typ.liberty), "sg13g2_buf_1", "A")
-    once = ladder.lumped_delays(net, typ, wire.capacitance, SLOWER, tmp_path / "once")
-    twice = ladder.lumped_delays(net, typ, 2 * wire.capacitance, SLOWER, tmp_path / "twice")
+    once = ladder.lumped_delays(net.driver, "net metal2_2mm", typ, wire.capacitance, SLOWER, tmp_path / "once")
+    twice = ladder.lumped_delays(net.driver, "net metal2_2mm", typ, 2 * wire.capacitance, SLOWER, tmp_path / "twice")
     path = ladder.far_end_delays(wire, SLOWER, tmp_path / "path")
 
     hand = {}

@@ -85,8 +85,8 @@ class StandIn:
         rise = _far_end(wire.capacitance, slew_ns, wire.sections)
         return ladder.Delays(rise, FALL * rise, NEAR * rise, NEAR * FALL * rise)
 
-    def lumped_delays(self, net, corner, load, slew_ns, folder, *arguments, **keywords):
-        self.loads.append(("ngspice", net.name, slew_ns, load))
+    def lumped_delays(self, driver, label, corner, load, slew_ns, folder, *arguments, **keywords):
+        self.loads.append(("ngspice", label.removeprefix("net "), slew_ns, load))
         rise = NEAR * RATE * load * (1 + slew_ns)
         return rise, FALL * rise
 

@@ -123,11 +123,6 @@ def grid(corner: nets.Corner, driver: nets.Cell, slew_positions, load_positions)
 
 # --- ngspice ----------------------------------------------------------------
 
-def _driver_net(driver: nets.Cell, name: str) -> nets.Net:
-    # The lumped deck reads only a net's name and driver
-    return nets.Net(name, "", 0.0, 0.0, driver, driver)
-
-
 def run_name(corner: nets.Corner, slew_position: int, load_position: int) -> str:
     return f"{corner.name}_slew{slew_position}_load{load_position}"
 
@@ -142,7 +137,7 @@ def measure_point(corner: nets.Corner, driver: nets.Cell, slew_position: int, lo
                               f"only {' and '.join(OUTPUT_EDGE)} arcs have one output edge per input edge")
 
     name = run_name(corner, slew_position, load_position)
-    simulated = ladder.lumped_delays(_driver_net(driver, name), corner, point.load, point.slew_ns,
+    simulated = ladder.lumped_delays(driver, f"grid point {name}", corner, point.load, point.slew_ns,
                                      Path(folder) / name, devices=devices)
     records = []
     for input_edge, delay in zip(EDGES, simulated):

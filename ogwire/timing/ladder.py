@@ -383,17 +383,18 @@ def far_end_delays(ladder: nets.Ladder, slew_ns: float, folder, name: str = "far
 
 # --- Lumped load ------------------------------------------------------------
 
-def lumped_deck(net: nets.Net, corner: nets.Corner, load: float, slew_ns: float,
+def lumped_deck(driver: nets.Cell, label: str, corner: nets.Corner, load: float, slew_ns: float,
                 devices: Devices | None = None) -> str:
-    """The deck of the net's driver into one capacitor of load F, no wire and no receiver."""
-    _check_slew(net.name, slew_ns)
+    """The deck of a driver cell into one capacitor of load F, no wire and no
+    receiver; label names the run in the deck and in errors."""
+    _check_slew(label, slew_ns)
     if isinstance(load, bool) or not isinstance(load, (int, float)) or not load > 0:
-        raise LadderError(f"net {net.name}: load {load!r} F is not a positive capacitance")
+        raise LadderError(f"{label}: load {load!r} F is not a positive capacitance")
     devices = devices or kit_devices(corner)
-    drive = liberty.drive_resistance(_liberty(corner), net.driver.cell)
+    drive = liberty.drive_resistance(_liberty(corner), driver.cell)
     times = _edges(drive * load, slew_ns)
     return _fill(LUMPED, {
-        "net":         net.name,
+        "label":       label,
         "corner":      corner.name,
         "slew_ns":     f"{slew_ns:g}",
         "load_ff":     f"{load / 1e-15:.6g}",
@@ -402,17 +403,17 @@ def lumped_deck(net: nets.Net, corner: nets.Corner, load: float, slew_ns: float,
         "vdd":         f"{corner.vdd:g}",
         "half":        f"{corner.vdd / 2:g}",
         **_ramp(times),
-        "driver":      net.driver.cell,
-        "driver_pins": _pins(net.driver, "in", "near", "driver"),
+        "driver":      driver.cell,
+        "driver_pins": _pins(driver, "in", "near", "driver"),
         "load":        f"{load:.9e}",
     })
 
 
-def lumped_delays(net: nets.Net, corner: nets.Corner, load: float, slew_ns: float, folder,
+def lumped_delays(driver: nets.Cell, label: str, corner: nets.Corner, load: float, slew_ns: float, folder,
                   name: str = "lumped", devices: Devices | None = None) -> tuple[float, float]:
     """(rise, fall) delay (s) from input 50% to driver output 50% into the lumped load."""
     deck = Path(folder) / f"{name}.spice"
-    values = ngspice.run(lumped_deck(net, corner, load, slew_ns, devices), folder, name,
+    values = ngspice.run(lumped_deck(driver, label, corner, load, slew_ns, devices), folder, name,
                          expected=LUMPED_MEASUREMENTS)
     _settled(values, ("near_end_rise", "near_end_fall"), corner.vdd, deck, "driver output")
     _positive(values, ("near_rise", "near_fall"), deck)

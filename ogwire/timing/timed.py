@@ -111,7 +111,8 @@ def simulate(models: dict, net: nets.Net, corner: nets.Corner, slew_ns: float, s
 
     receiver = liberty.pin_capacitance(_liberty(corner), net.receiver.cell, net.receiver.input)
     load = model_ladder.capacitance + receiver
-    lumped = ladder.lumped_delays(net, corner, load, slew_ns, run / "lumped", devices=devices)
+    lumped = ladder.lumped_delays(net.driver, f"net {net.name}", corner, load, slew_ns, run / "lumped",
+                                  devices=devices)
     return Simulation(net.name, corner.name, slew_ns, convergence, solver, solver_c, load, lumped)
 
 
