@@ -295,7 +295,18 @@ def test_command_prints_utf8_under_the_c_locale():
 # --- Write with the sample nets' layers left out ----------------------------
 
 def test_write_leaves_out_nets_whose_layer_is_not_written(tmp_path, monkeypatch, capsys):
+    from ogwire import nets
+
+    # Nets on Metal2 and TopMetal2 only
     root = Path(__file__).parent.parent
+    kept = [block for block in (root / "decks" / "nets.toml").read_text(encoding="utf-8").split("[[net]]")[1:]
+            if 'layer     = "Metal2"' in block or 'layer     = "TopMetal2"' in block]
+    assert len(kept) == 4
+    listed = tmp_path / "nets.toml"
+    listed.write_text("".join("[[net]]" + block for block in kept), encoding="utf-8")
+    read_nets = nets.read_nets
+    monkeypatch.setattr(nets, "read_nets", lambda: read_nets(listed))
+
     (tmp_path / "build" / "models").mkdir(parents=True)
     shutil.copy(root / "models" / "layers.json", tmp_path / "build" / "models" / "layers.json")
     (tmp_path / "models").mkdir()
@@ -351,5 +362,5 @@ def test_time_checks_every_corner_before_the_first_run(tmp_path, monkeypatch, ca
 
     assert cli.main(["time"]) == 2
     err = capsys.readouterr().err
-    assert err.startswith("ogwire time: net metal2_2mm at fast: ")
-    assert err.rstrip().endswith("build/spef/metal2_2mm_fast.spef: SPEF not found")
+    assert err.startswith("ogwire time: net metal1_2mm at fast: ")
+    assert err.rstrip().endswith("build/spef/metal1_2mm_fast.spef: SPEF not found")

@@ -27,7 +27,7 @@ PS        = 1e-12     # s
 
 # --- Ladder subcircuit ------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["metal2_2mm", "metal2_4mm", "topmetal2_1mm", "topmetal2_5mm"])
+@pytest.mark.parametrize("name", [net.name for net in nets.read_nets()])
 @pytest.mark.parametrize("sections", [1, 7, 20])
 def test_filled_totals_match_the_ladder(models, sample_nets, typ, name, sections):
     wire = sample.ladder(models, sample_nets[name], typ, sections)

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from ogwire import nets
-from ogwire.kit import layout_rules, stack
+from ogwire.kit import kit_tables, layout_rules, stack
 from ogwire.models import fit, model, sample
 from ogwire.units import UM
 
@@ -38,10 +38,15 @@ def _nets(tmp_path, text):
 def test_sample_nets():
     found = {net.name: (net.layer, round(net.width / UM, 9), round(net.length / UM, 9)) for net in nets.read_nets()}
     assert found == {
-        "metal2_2mm":    ("Metal2", 0.20, 2000),
-        "metal2_4mm":    ("Metal2", 0.20, 4000),
-        "topmetal2_1mm": ("TopMetal2", 10, 1000),
-        "topmetal2_5mm": ("TopMetal2", 10, 5000),
+        "metal1_2mm":    ("Metal1",    0.16, 2000),
+        "metal2_2mm":    ("Metal2",    0.20, 2000),
+        "metal2_4mm":    ("Metal2",    0.20, 4000),
+        "metal3_2mm":    ("Metal3",    0.20, 2000),
+        "metal4_2mm":    ("Metal4",    0.20, 2000),
+        "metal5_2mm":    ("Metal5",    0.20, 2000),
+        "topmetal1_2mm": ("TopMetal1", 1.64, 2000),
+        "topmetal2_1mm": ("TopMetal2", 10,   1000),
+        "topmetal2_5mm": ("TopMetal2", 10,   5000),
     }
     for net in nets.read_nets():
         assert (net.driver.cell, net.driver.input, net.driver.output) == ("sg13g2_buf_4", "A", "X")
@@ -54,6 +59,19 @@ def test_metal2_nets_at_the_layout_rules_minimum():
     for net in nets.read_nets():
         if net.layer == "Metal2":
             assert net.width / UM == pytest.approx(minimum, rel=1e-9)
+
+
+def test_every_written_layer_has_a_net_at_its_routing_width():
+    listing = tomllib.loads((ROOT / "models" / "layers.toml").read_text(encoding="utf-8"))
+    routing = kit_tables.routing_layers()
+    by_layer = {}
+    for net in nets.read_nets():
+        by_layer.setdefault(net.layer, []).append(net)
+    assert sorted(by_layer) == sorted(listing["write"])
+    for layer in ("Metal1", "Metal3", "Metal4", "Metal5", "TopMetal1"):
+        (net,) = by_layer[layer]
+        assert net.width / UM == pytest.approx(routing[layer].width_um, rel=1e-9)
+        assert net.length / UM == pytest.approx(2000, rel=1e-9)
 
 
 def test_corners_match_the_signoff_corners():
@@ -183,10 +201,12 @@ def test_solver_cross_section_of_each_net(stack_data, monkeypatch):
 
     monkeypatch.setattr(fit, "solve", solve)
     found = sample.solver_capacitance(stack_data, MODELS, nets.read_nets(), workers=1)
-    assert {name: result.c for name, result in found.items()} == {"metal2_2mm": 1e-10, "metal2_4mm": 2e-10, "topmetal2_1mm": 3e-10, "topmetal2_5mm": 4e-10}
-    assert [round(g.w / UM, 6) for g in seen] == [0.184, 0.184, 9.86, 9.86]
-    assert [round(g.t / UM, 6) for g in seen] == [0.49, 0.49, 3.0, 3.0]
-    assert [round(g.h / UM, 6) for g in seen] == [2.0, 2.0, 11.23, 11.23]
+    names = ["metal1_2mm", "metal2_2mm", "metal2_4mm", "metal3_2mm", "metal4_2mm", "metal5_2mm", "topmetal1_2mm",
+             "topmetal2_1mm", "topmetal2_5mm"]
+    assert {name: result.c for name, result in found.items()} == {name: 1e-10 * (k + 1) for k, name in enumerate(names)}
+    assert [round(g.w / UM, 6) for g in seen] == [0.136, 0.184, 0.184, 0.184, 0.184, 0.18, 1.54, 9.86, 9.86]
+    assert [round(g.t / UM, 6) for g in seen] == [0.42, 0.49, 0.49, 0.49, 0.49, 0.49, 2.0, 3.0, 3.0]
+    assert [round(g.h / UM, 6) for g in seen] == [1.04, 2.0, 2.0, 3.03, 4.06, 5.09, 6.43, 11.23, 11.23]
 
 
 def test_solver_cross_section_needs_the_model(stack_data):

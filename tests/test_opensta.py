@@ -16,7 +16,7 @@ from ogwire.timing import opensta
 
 ROOT      = Path(__file__).parent.parent
 COMMITTED = ROOT / "models" / "layers.json"
-SAMPLES   = ("metal2_2mm", "metal2_4mm", "topmetal2_1mm", "topmetal2_5mm")
+SAMPLES   = tuple(net.name for net in nets.read_nets())
 SECTIONS  = 20
 FF        = 1e-15    # F; pytest.approx holds 1e-12 absolute unless told, so F goes in fF
 

@@ -44,7 +44,8 @@ def _readback(name, corner, sta_c, sta_r=None, sections=20):
 def test_nets_on_a_layer_taken_off_are_not_written():
     listing = write.read_listing(ROOT / "models" / "layers.toml")
     written, left = sample.written_nets(MODELS, listing, NETS)
-    assert [net.name for net in written] == ["metal2_2mm", "metal2_4mm", "topmetal2_1mm", "topmetal2_5mm"]
+    assert [net.name for net in written] == ["metal1_2mm", "metal2_2mm", "metal2_4mm", "metal3_2mm", "metal4_2mm",
+                                             "metal5_2mm", "topmetal1_2mm", "topmetal2_1mm", "topmetal2_5mm"]
     assert left == []
 
     listing = replace(listing, write=tuple(name for name in listing.write if name != "TopMetal2"))
@@ -53,7 +54,9 @@ def test_nets_on_a_layer_taken_off_are_not_written():
 
     models = {name: value for name, value in MODELS.items() if name != "Metal2"}
     written, left = sample.written_nets(models, write.read_listing(ROOT / "models" / "layers.toml"), NETS)
-    assert [net.name for net in written] == ["topmetal2_1mm", "topmetal2_5mm"]
+    assert [net.name for net in written] == ["metal1_2mm", "metal3_2mm", "metal4_2mm", "metal5_2mm", "topmetal1_2mm",
+                                             "topmetal2_1mm", "topmetal2_5mm"]
+    assert [net.name for net in left] == ["metal2_2mm", "metal2_4mm"]
 
 
 # --- Ladders of the written nets -------------------------------------------
@@ -227,7 +230,7 @@ def _spef_figures(tmp_path, stack_path):
 
 def test_outputs_bench_holds_each_file_to_the_stack(tmp_path, capsys):
     values = _spef_figures(tmp_path, ROOT / "tests" / "cases" / "stack.expected.json")
-    assert values["spef_nets_written"] == 4
+    assert values["spef_nets_written"] == 9
     assert values["spef_r_worst_pct"] <= 0.1
     assert values["spef_c_worst_pct"] <= 0.1
     assert values["spef_sta_messages"] == 0

@@ -83,6 +83,38 @@ def test_metal2_2mm_typical_against_hand(tmp_path, models, sample_nets, corners)
     assert read.units == {"T": 1e-9, "C": 1e-15, "R": 1.0, "L": 1.0}
 
 
+# R is RS (1 + TC1 (T - 26.85 °C)) L / (W + dW), with RS, TC1 and dW of the
+# SG13G2 Process Specification, section 2.13:
+#   Metal1     110 mΩ/sq  3400 ppm/K   -24 nm  0.16 µm  ->  0.136 µm
+#   Metal3     88 mΩ/sq   3500 ppm/K   -16 nm  0.20 µm  ->  0.184 µm
+#   Metal4     88 mΩ/sq   3500 ppm/K   -16 nm  0.20 µm  ->  0.184 µm
+#   Metal5     88 mΩ/sq   3500 ppm/K   -20 nm  0.20 µm  ->  0.180 µm
+#   TopMetal1  18 mΩ/sq   3700 ppm/K  -100 nm  1.64 µm  ->  1.540 µm
+# so Metal1 over 2000 µm is 0.110 x (1 - 0.0034 x 1.85) x 14 705.9 sq =
+# 1607.47 Ω at 25 °C and 0.110 x (1 + 0.0034 x 98.15) x 14 705.9 = 2157.47 Ω
+# at 125 °C. C is eps0 [a w/h + b + c (w/h)^0.25 + d (t/h)^0.5] with the
+# committed coefficients, nominal t and h of each layer and w = W + dW, worked
+# out apart from ogwire's code: Metal1 4.1262, 2.898, 3.9102, 5.6436 at
+# w/h = 0.136/1.04 and t/h = 0.42/1.04 gives 83.012 aF/µm.
+@pytest.mark.parametrize("name, typical_ohm, slow_ohm, per_length_af", [
+    ("metal1_2mm",    1607.472, 2157.472, 83.012),
+    ("metal3_2mm",    950.328,  1285.111, 64.338),
+    ("metal4_2mm",    950.328,  1285.111, 59.339),
+    ("metal5_2mm",    971.447,  1313.669, 55.751),
+    ("topmetal1_2mm", 23.2166,  31.8660,  82.378),
+])
+def test_layer_net_against_hand(tmp_path, models, sample_nets, corners, name, typical_ohm, slow_ohm,
+                                per_length_af):
+    net = sample_nets[name]
+    typical, slow = (spef.read_spef(spef.write([sample.ladder(models, net, corners[corner], 20)], tmp_path, "test")[0],
+                                    corners[corner])
+                     for corner in ("typ", "slow"))
+    assert typical.resistance == pytest.approx(typical_ohm, rel=1e-5)
+    assert slow.resistance == pytest.approx(slow_ohm, rel=1e-5)
+    assert typical.capacitance / FF == pytest.approx(per_length_af * 2000 / 1000, rel=1e-4)
+    assert slow.capacitance == typical.capacitance
+
+
 def test_header_and_connections(models, sample_nets, corners):
     text = spef.format_spef(_ladder(models, sample_nets, corners), "Written by the test")
     for line in ['*SPEF "IEEE 1481-1998"', '*DESIGN "metal2_2mm"', '*VENDOR "ogwire"', '*DESIGN_FLOW "PIN_CAP NONE"',
@@ -114,8 +146,9 @@ def test_origin_of_more_than_one_line_fails(models, sample_nets, corners):
 def test_slow_r_above_typical_and_fast_below(tmp_path, models, sample_nets, corners):
     ladders = [sample.ladder(models, net, corner, 4) for net in sample_nets.values() for corner in corners.values()]
     spef.write(ladders, tmp_path, "test")
-    # TC1 from 26.85 °C, 3500 ppm/K for Metal2 and 3800 ppm/K for TopMetal2
-    tc1 = {"Metal2": 3500e-6, "TopMetal2": 3800e-6}
+    # TC1 from 26.85 °C, of the SG13G2 Process Specification, section 2.13
+    tc1 = {"Metal1": 3400e-6, "Metal2": 3500e-6, "Metal3": 3500e-6, "Metal4": 3500e-6, "Metal5": 3500e-6,
+           "TopMetal1": 3700e-6, "TopMetal2": 3800e-6}
     for name, net in sample_nets.items():
         slow_over_typical = (1 + tc1[net.layer] * (125 - 26.85)) / (1 + tc1[net.layer] * (25 - 26.85))
         read = {corner: spef.read_spef(tmp_path / f"{name}_{corner}.spef", corners[corner]) for corner in corners}

@@ -237,7 +237,7 @@ def test_figures_take_the_worst_of_each(sample_nets):
         assert values["ladder_convergence_worst_pct"] == pytest.approx(0.19)
         assert values["sta_messages"] == 1
         assert values["timed_nets"] == 3
-        assert [values[f"timed_{name}"] for name in sample_nets] == [1, 1, 1, 0]
+        assert [values[f"timed_{name}"] for name in sample_nets] == [0, 1, 1, 0, 0, 0, 0, 1, 0]
 
 
 def test_figures_need_every_calculator(sample_nets):

@@ -1,6 +1,6 @@
 # ogwire
 
-ogwire characterises line-to-ground wire capacitance for the IHP SG13G2 metal stack. It reads the stack from the kit, computes reference capacitances with its own two-dimensional field solver, sets the five closed-form formulas of Line-to-Ground Capacitance Calculation for VLSI: A Comparison (E. Barke) against that solver, fits a capacitance model per metal layer to solver runs in the real stack, and writes it with the layer's resistance as set_layer_rc Tcl for OpenROAD. From the same model it writes four sample nets as SPEF at each timing corner, with the matching RC ladder decks for ngspice, and times each net with the kit's sg13g2_buf_4 in ngspice and in OpenSTA, by OpenSTA's default delay calculator and by Arnoldi, at every corner.
+ogwire characterises line-to-ground wire capacitance for the IHP SG13G2 metal stack. It reads the stack from the kit, computes reference capacitances with its own two-dimensional field solver, sets the five closed-form formulas of Line-to-Ground Capacitance Calculation for VLSI: A Comparison (E. Barke) against that solver, fits a capacitance model per metal layer to solver runs in the real stack, and writes it with the layer's resistance as set_layer_rc Tcl for OpenROAD. From the same model it writes nine sample nets, one or two on every written layer, as SPEF at each timing corner, with the matching RC ladder decks for ngspice, and times each net with the kit's sg13g2_buf_4 in ngspice and in OpenSTA, by OpenSTA's default delay calculator and by Arnoldi, at every corner.
 
 ## 1. Set-up and use
 
