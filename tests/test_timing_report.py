@@ -52,6 +52,30 @@ def test_worst_section_takes_each_calculator_apart(corners):
         assert row.rstrip().endswith("| +15.000 | metal2_2mm 0.0966 ns rise |")
 
 
+def test_worst_by_net_takes_each_net_and_calculator_apart(corners, sample_nets):
+    near = _both() + _both(edge="fall", sta_path=318e-12, solver_path=302e-12)
+    far = [_timing(net="metal2_4mm", sta_path=264e-12, solver_path=297e-12),
+           _timing(net="metal2_4mm", calculator="arnoldi", sta_path=306e-12, solver_path=297e-12)]
+    written = [sample_nets["metal2_2mm"], sample_nets["metal2_4mm"]]
+    for timings in (near + far, far[::-1] + near[::-1]):
+        text = report.nets_section(written, [corners["typ"]], {"typ": timings})
+        rows = {line.split("|")[1].strip(): [cell.strip() for cell in line.strip("|").split("|")]
+                for line in text.splitlines() if line.startswith("| metal2_")}
+        # metal2_2mm: default 330 ps rising and 318 ps falling against 300 ps, less the
+        # 25 ps lumped excess +1.67% and -2.33%; Arnoldi 345 ps; wire model 300 ps
+        # against the solver ladder's 299 ps rising and 302 ps falling, over the latter
+        assert rows["metal2_2mm"] == ["metal2_2mm", "Metal2", "typ", "+10.00", "+15.00", "-2.33", "+6.67", "-0.662"]
+        # metal2_4mm: default 264 ps (-12%, less cell -20.33%), Arnoldi 306 ps (+2%, less
+        # cell -6.33%), wire model 3 ps over 297 ps
+        assert rows["metal2_4mm"] == ["metal2_4mm", "Metal2", "typ", "-12.00", "+2.00", "-20.33", "-6.33", "+1.010"]
+
+
+def test_worst_by_net_without_a_timing_fails(corners, sample_nets):
+    with pytest.raises(timed.TimedError, match="net metal2_4mm at typ: no timing"):
+        report.nets_section([sample_nets["metal2_2mm"], sample_nets["metal2_4mm"]], [corners["typ"]],
+                            {"typ": _both()})
+
+
 def test_a_path_timed_by_one_calculator_fails(typ):
     with pytest.raises(timed.TimedError, match="timed by dmp_ceff_elmore, not by each of"):
         report.paths_section(typ, [_timing()])

@@ -123,6 +123,29 @@ def worst_section(corners, timings):
             "by side.\n\n" + table(sta_header, sta_rows) + "\n")
 
 
+def nets_section(written, corners, timings):
+    first, second = opensta.CALCULATORS
+    rows = []
+    for net in written:
+        for corner in corners:
+            ours = [timing for timing in timings[corner.name] if timing.net == net.name]
+            if not ours:
+                raise timed.TimedError(f"net {net.name} at {corner.name}: no timing")
+            row = [net.name, net.layer, corner.name]
+            for name in ("path_error", "path_less_cell"):
+                for calculator in (first, second):
+                    row.append(f"{100 * timed.worst(_of(ours, calculator), timed.STA_FIGURES[name])[1]:+.2f}")
+            row.append(f"{100 * timed.worst(ours, lambda timing: timing.wire_model_error)[1]:+.3f}")
+            rows.append(row)
+    short = {first: "default", second: "Arnoldi"}
+    header = ("Net", "Layer", "Corner",
+              *(f"{short[calculator]} {title} %" for title in ("path error", "path less cell")
+                for calculator in (first, second)),
+              "Wire model %")
+    return ("The worst of each net at each corner, over both slews and both edges, is listed below by each "
+            "delay calculator.\n\n" + table(header, rows) + "\n")
+
+
 def index_section(corners, points):
     rows = [(corner.name, f"{point.slew_ns:g}", f"{point.load / PF:g}", point.edge, f"{point.table / PS:.2f}",
              f"{point.ngspice / PS:.2f}", f"{100 * point.error:+.2f}")
@@ -157,12 +180,13 @@ def format_report(header, written, left, corners, timings, points, seconds, tota
         + ("" if not left else " Left out, on a layer that is not written: "
            + ", ".join(f"{net.name} ({net.layer})" for net in left) + "."), "",
         "## 2. Worst figures", "", worst_section(corners, timings),
+        "## 3. Worst by net", "", nets_section(written, corners, timings),
     ]
-    for number, corner in enumerate(corners, 3):
+    for number, corner in enumerate(corners, 4):
         sections += [f"## {number}. Corner {corner.name}", "", paths_section(corner, timings[corner.name])]
-    sections += [f"## {len(corners) + 3}. Liberty at its grid points", "", index_section(corners, points)]
+    sections += [f"## {len(corners) + 4}. Liberty at its grid points", "", index_section(corners, points)]
     rows = [(corner.name, f"{seconds[corner.name]:.1f}") for corner in corners]
-    sections += [f"## {len(corners) + 4}. Run time", "",
+    sections += [f"## {len(corners) + 5}. Run time", "",
                  f"The whole command took {total_seconds:.1f} s. Each corner's runs took the time below.", "",
                  table(("Corner", "Seconds"), rows), ""]
     return "\n".join(sections)
