@@ -47,7 +47,7 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - R and C use W + ΔW from process specification section 2.13, and R follows TC1 from T0 to any temperature. Every metal's minimum width and spacing is read from the SG13G2 Layout Rules, so TopMetal1's is 1.64 µm (rule TM1.a), with the ITF's 1.5 µm kept beside it.
      - ``test_widths_from_the_layout_rules``, ``test_section_213_per_conductor``, ``test_topmetal1_from_rule_tm1a``, ``test_resistance_by_hand``, ``test_metal2_values_by_hand``
    * - R6
-     - A net-arc gate of 5% or 2 ps fails in normal operation, because OpenSTA builds the driver waveform from a shipped Liberty that is slower than ngspice. The timed_buf bench measured the Liberty's sg13g2_buf_4 delay into a lumped load at up to 13.96% above ngspice, and the net arc at up to 17.97% above by Arnoldi and up to 14.80% below by the default calculator, with the 40 ps floor (``runs/timing.md``).
+     - A net-arc gate of 5% or 2 ps fails in normal operation, because OpenSTA builds the driver waveform from a shipped Liberty that is slower than ngspice. The timed_buf bench measured the Liberty's sg13g2_buf_4 delay into a lumped load at up to 13.96% above ngspice, and the net arc at up to 21.99% above by Arnoldi and up to 14.80% below by the default calculator, with the 40 ps floor (``runs/timing.md``).
      - medium
      - The whole path is gated, the net arc and the lumped cell delay are recorded, and the wire-model row compares two ngspice ladders that differ only in C, at 5% or 2 ps. It read at most 0.29% over all nets, slews, edges and corners.
      - rows ``timed_buf_path_error_dmp_pct``, ``timed_buf_path_error_arnoldi_pct``, ``timed_buf_wire_model_pct``, ``timed_buf_net_arc_error_dmp_pct``, ``timed_buf_net_arc_error_arnoldi_pct``, ``timed_buf_lumped_error_dmp_pct``, ``timed_buf_lumped_error_arnoldi_pct``; ``test_path_delay_against_hand_calculation``
@@ -179,7 +179,7 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
    * - R32
      - The pending list's own miss procedure ended in SIGNOFF FAIL, because ``layers_written`` (7 to 7) fails when a layer is taken off the list and the procedure did not list it.
      - medium
-     - The procedure in ``signoff/pending`` lists every row that the change fails, the layer's coverage row and ``layers_written``, each with the measured held-out error. Run once on a copy with TopMetal1 taken off, it ended in SIGNOFF OPEN with those two rows open and no other row failing.
+     - The procedure in ``signoff/pending`` lists every row that the change fails, each with the measured held-out error. These are the layer's coverage row and ``layers_written``, and, since every written layer carries a sample net, the SPEF and timed coverage rows of each net on it and the two net counts. Run once on a copy at commit 18ecd3c with TopMetal1 taken off, the whole ``signoff run`` ended in SIGNOFF OPEN with those six rows open and no other row failing.
      - the procedure run on a copy of the tree
    * - R33
      - One last width interval from 2 µm to 30 µm puts a Metal2 line at 7.7 µm 17% off, so every Metal1 to Metal5 pattern would fail its held-out row.
@@ -252,9 +252,9 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - At typ every net's far-end delay moved at most 0.015% from 20 to 40 sections, far inside 0.2%. The timed_buf bench converges every net at every corner and both slews, and holds the last change to 0.2%. Every net reached 40 there too, with a change of at most 0.015% (``runs/timing.md``).
      - ``runs/spef.md`` section 2; row ``timed_buf_ladder_change_pct``
    * - R47
-     - Paths through the shipped Liberty's sg13g2_buf_4 miss the 10% path bound in normal operation, by Arnoldi up to 18.79% at typ, 15.32% at slow and 12.12% at fast, and by the default calculator up to 13.81%, 14.13% and 12.13% (``runs/timing.md``).
+     - Paths through the shipped Liberty's sg13g2_buf_4 miss the 10% path bound in normal operation, by Arnoldi up to 18.79% at typ, 18.45% at slow and 17.20% at fast, and by the default calculator up to 13.81%, 14.13% and 12.13% (``runs/timing.md``).
      - medium
-     - Each calculator's class takes the one wider bound of 20%. Its reason is measured in the same runs. The Liberty's cell delay into each net's lumped load reads up to 13.65%, 13.96% and 11.95% above ngspice, and at its own grid points 5.0% to 14.4% (``doc/timing.rst`` section 5). With that error taken out of OpenSTA's path every path is within 9.90%, 7.32% and 4.97% by Arnoldi and 4.98%, 4.58% and 5.21% by the default calculator, and that figure is a gate at 10% per calculator (R51).
+     - Each calculator's class takes the one wider bound of 20%. Its reason is measured in the same runs. The Liberty's cell delay into each net's lumped load reads up to 13.65%, 13.96% and 11.95% above ngspice, and at its own grid points 5.0% to 14.4% (``doc/timing.rst`` section 5). With that error taken out of OpenSTA's path every path is within 9.90%, 9.15% and 8.96% by Arnoldi and 4.98%, 4.58% and 5.21% by the default calculator, and that figure is a gate at 10% per calculator (R51).
      - rows ``timed_buf_path_error_dmp_pct``, ``timed_buf_path_error_arnoldi_pct``, ``timed_buf_path_less_cell_dmp_pct``, ``timed_buf_path_less_cell_arnoldi_pct``, ``timed_buf_lumped_error_dmp_pct``, ``timed_buf_index_error_pct``; ``test_errors_by_hand``
    * - R48
      - The TopMetal2 nets' net arcs are 0.06 ps and 1.4 ps, and OpenSTA reads the 1 mm one as 0.00 ps, so a relative net-arc error reads -100% and hides the Metal2 nets.
@@ -281,3 +281,13 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - high
      - The outputs bench computes each file's R afresh, RS (1 + TC1 (T - T0)) L / (W + ΔW) from the stack file's target sheet resistance, TC1, its reference temperature and target width delta, apart from the model's resistance function, and fails when the stack lacks one of them.
      - row ``spef_r_worst_pct``; ``test_wire_resistance_by_hand``, ``test_r_error_of_a_file_at_the_reference_temperature_fails``, ``test_garbled_stack_value_fails``, ``test_outputs_bench_without_a_stack_value_fails``
+   * - R53
+     - Five of the seven layers written to ``layer_rc.tcl``, Metal1, Metal3, Metal4, Metal5 and TopMetal1, reached OpenROAD with no timed net, so an error in their models showed in no delay.
+     - medium
+     - Each carries a sample net 2 mm long at the technology LEF's routing ``WIDTH``, written as SPEF at every corner, held to the solver with the other nets and timed by both calculators at every corner. Their SPEF C read at most 0.594% under the solver (metal5_2mm) and their wire-model delay at most 0.313% (metal5_2mm, slow), in the runs of ``runs/spef.md`` and ``runs/timing.md``.
+     - rows ``spef_nets_written``, ``spef_written_*``, ``timed_buf_nets``, ``timed_buf_*``; ``test_every_written_layer_has_a_net_at_its_routing_width``, ``test_layer_net_against_hand``
+   * - R54
+     - The timing datasheet counted 48 ngspice runs a corner, taking one run for each of the 16 grid points, where one run gives both edges of a slew and load pair.
+     - low
+     - The count now takes 8 grid-point runs a corner, and was checked against the run folders of the clean-clone run at commit 18ecd3c, 80 ngspice runs a corner with nine nets.
+     - ``doc/timing.rst`` section 8

@@ -7,7 +7,7 @@
 ogwire sample-net SPEF
 =========================
 
-ogwire writes each sample net as IEEE 1481 SPEF at every timing corner, built from the per-layer model, and the same net as a distributed RC ladder deck for ngspice. OpenSTA reads every file with no warning, and each net's total capacitance is held to the field solver. Every figure below comes from the run of ``python -m ogwire write --report runs/spef.md`` at commit 3bf7f58a39f6, whose report is ``runs/spef.md``, unless another run is named.
+ogwire writes each sample net as IEEE 1481 SPEF at every timing corner, built from the per-layer model, and the same net as a distributed RC ladder deck for ngspice. OpenSTA reads every file with no warning, and each net's total capacitance is held to the field solver. Every figure below comes from the run of ``python -m ogwire write --report runs/spef.md`` at commit 18ecd3c96299, whose report is ``runs/spef.md``, unless another run is named.
 
 1. Design
 =========
@@ -36,7 +36,7 @@ The ladder deck comes from the template ``decks/ladder.spice``. It holds the tot
 2. Sample nets
 ==============
 
-The four sample nets are listed below. The two Metal2 nets are long enough that the wire's own resistance shows in the delay, and the two TopMetal2 nets carry a few ohms and act as lumped loads. The Metal2 width is the layer's minimum (SG13G2 Layout Rules, section 5.17, rule Mn.a).
+The nine sample nets are listed below, at least one on each written layer. The two Metal2 nets are long enough that the wire's own resistance shows in the delay, and the two TopMetal2 nets carry a few ohms and act as lumped loads. The Metal2 width is the layer's minimum (SG13G2 Layout Rules, section 5.17, rule Mn.a). Every other written layer carries one net 2 mm long at the technology LEF's routing ``WIDTH``, the width that the router draws, so that each layer model that OpenROAD reads is tied to a delay. On Metal1 and Metal3 to Metal5 that net is distributed, as on Metal2. The TopMetal1 net carries 23 Ω and acts as a lumped load.
 
 .. list-table::
    :header-rows: 1
@@ -48,6 +48,12 @@ The four sample nets are listed below. The two Metal2 nets are long enough that 
      - W + ΔW (µm)
      - Length (µm)
      - Wire behaviour
+   * - metal1_2mm
+     - Metal1
+     - 0.16
+     - 0.136
+     - 2000
+     - distributed
    * - metal2_2mm
      - Metal2
      - 0.2
@@ -60,6 +66,30 @@ The four sample nets are listed below. The two Metal2 nets are long enough that 
      - 0.184
      - 4000
      - distributed
+   * - metal3_2mm
+     - Metal3
+     - 0.2
+     - 0.184
+     - 2000
+     - distributed
+   * - metal4_2mm
+     - Metal4
+     - 0.2
+     - 0.184
+     - 2000
+     - distributed
+   * - metal5_2mm
+     - Metal5
+     - 0.2
+     - 0.18
+     - 2000
+     - distributed
+   * - topmetal1_2mm
+     - TopMetal1
+     - 1.64
+     - 1.54
+     - 2000
+     - lumped
    * - topmetal2_1mm
      - TopMetal2
      - 10
@@ -88,6 +118,18 @@ N starts at 20 and doubles until the far-end delay of both edges moves less than
      - Far fall (ps)
      - Rise change %
      - Fall change %
+   * - metal1_2mm
+     - 20
+     - 293.98
+     - 259.76
+     - 
+     - 
+   * - metal1_2mm
+     - 40
+     - 293.95
+     - 259.74
+     - 0.009
+     - 0.011
    * - metal2_2mm
      - 20
      - 240.63
@@ -112,6 +154,54 @@ N starts at 20 and doubles until the far-end delay of both edges moves less than
      - 404.77
      - 0.012
      - 0.015
+   * - metal3_2mm
+     - 20
+     - 225.63
+     - 199.05
+     - 
+     - 
+   * - metal3_2mm
+     - 40
+     - 225.62
+     - 199.04
+     - 0.006
+     - 0.007
+   * - metal4_2mm
+     - 20
+     - 216.27
+     - 191.28
+     - 
+     - 
+   * - metal4_2mm
+     - 40
+     - 216.26
+     - 191.27
+     - 0.005
+     - 0.007
+   * - metal5_2mm
+     - 20
+     - 210.25
+     - 186.35
+     - 
+     - 
+   * - metal5_2mm
+     - 40
+     - 210.24
+     - 186.34
+     - 0.005
+     - 0.006
+   * - topmetal1_2mm
+     - 20
+     - 217.89
+     - 188.53
+     - 
+     - 
+   * - topmetal1_2mm
+     - 40
+     - 217.89
+     - 188.53
+     - 0.000
+     - 0.000
    * - topmetal2_1mm
      - 20
      - 170.85
@@ -142,7 +232,7 @@ Every net stops at N = 40, the first doubling, far inside the limit. A run that 
 4. Total R and C
 ================
 
-The totals of each net at the typical corner are listed below. SPEF R and C are the sums of ``*RES`` and ``*CAP`` as ogwire's reader takes them, OpenSTA's C is the wire capacitance that it holds after reading the file, and the solver's C is its three-mesh value for the net's cross-section times the length. The hand R is RS (1 + TC1 (T - T0)) L / (W + ΔW) with RS 88 mΩ/sq and TC1 3500 ppm/K for Metal2, 11 mΩ/sq and 3800 ppm/K for TopMetal2, and T0 = 300 K. The hand C is ε0 [a (w/h) + b + c (w/h)^0.25 + d (t/h)^0.5] L with the committed coefficients. The hand values were worked out from these inputs apart from ogwire's code, and ``test_metal2_2mm_typical_against_hand`` and ``test_metal2_4mm_resistance_by_hand`` hold the Metal2 ones.
+The totals of each net at the typical corner are listed below. SPEF R and C are the sums of ``*RES`` and ``*CAP`` as ogwire's reader takes them, OpenSTA's C is the wire capacitance that it holds after reading the file, and the solver's C is its three-mesh value for the net's cross-section times the length. The hand R is RS (1 + TC1 (T - T0)) L / (W + ΔW) with T0 = 300 K and the RS and TC1 of the SG13G2 Process Specification, section 2.13, which are 110 mΩ/sq and 3400 ppm/K for Metal1, 88 mΩ/sq and 3500 ppm/K for Metal2 to Metal5, 18 mΩ/sq and 3700 ppm/K for TopMetal1, and 11 mΩ/sq and 3800 ppm/K for TopMetal2. The hand C is ε0 [a (w/h) + b + c (w/h)^0.25 + d (t/h)^0.5] L with the committed coefficients and each layer's nominal t and h. The hand values were worked out from these inputs apart from ogwire's code. ``test_metal2_2mm_typical_against_hand`` and ``test_metal2_4mm_resistance_by_hand`` hold the Metal2 ones, and ``test_layer_net_against_hand`` holds R at the typical and slow corners and C of each net on the other layers below TopMetal2.
 
 .. list-table::
    :header-rows: 1
@@ -156,6 +246,14 @@ The totals of each net at the typical corner are listed below. SPEF R and C are 
      - Solver C (fF)
      - Hand C (fF)
      - C error %
+   * - metal1_2mm
+     - 1607.47
+     - 1607.47
+     - 166.023
+     - 166.023
+     - 166.584
+     - 166.023
+     - -0.337
    * - metal2_2mm
      - 950.33
      - 950.33
@@ -172,6 +270,38 @@ The totals of each net at the typical corner are listed below. SPEF R and C are 
      - 290.505
      - 289.412
      - -0.376
+   * - metal3_2mm
+     - 950.33
+     - 950.33
+     - 128.675
+     - 128.675
+     - 129.137
+     - 128.675
+     - -0.358
+   * - metal4_2mm
+     - 950.33
+     - 950.33
+     - 118.678
+     - 118.678
+     - 119.313
+     - 118.678
+     - -0.532
+   * - metal5_2mm
+     - 971.45
+     - 971.45
+     - 111.502
+     - 111.502
+     - 112.168
+     - 111.502
+     - -0.594
+   * - topmetal1_2mm
+     - 23.217
+     - 23.217
+     - 164.756
+     - 164.756
+     - 164.817
+     - 164.756
+     - -0.037
    * - topmetal2_1mm
      - 1.1078
      - 1.1078
@@ -194,7 +324,7 @@ At 125 °C the 4 mm Metal2 net is 2570.2 Ω and at -40 °C 1465.4 Ω, each in it
 5. Checks
 =========
 
-The outputs bench of signoff writes every file afresh at the section counts of ``sections.json`` and reads it back. Its rows, in ``signoff/spef.limits.toml``, are listed below with the figures of the clean-clone run of ``.ci/run`` at commit 080dcc5, which ended in SIGNOFF PASS.
+The outputs bench of signoff writes every file afresh at the section counts of ``sections.json`` and reads it back. Its rows, in ``signoff/spef.limits.toml``, are listed below with the figures of the clean-clone run of ``.ci/run`` at commit 18ecd3c, which ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -206,28 +336,28 @@ The outputs bench of signoff writes every file afresh at the section counts of `
      - What it holds
    * - ``spef_c_worst_pct``
      - 5%
-     - 0.376%
+     - 0.594%
      - worst C that OpenSTA reads from a file against the solver, over nets and corners (an accuracy gate)
    * - ``spef_richardson_max_pct``
      - 0.3%
-     - 0.070%
+     - 0.081%
      - worst Richardson estimate of the nets' cross-section solves
    * - ``spef_r_worst_pct``
      - 0.1%
-     - 1.2e-5%
-     - worst R that OpenSTA's Elmore delay implies against R computed afresh from the stack file's sheet resistance, TC1 and width delta at the file's corner temperature; the figure is that of the clean-clone run at commit 2839037, the first with this comparison
+     - 1.3e-5%
+     - worst R that OpenSTA's Elmore delay implies against R computed afresh from the stack file's sheet resistance, TC1 and width delta at the file's corner temperature
    * - ``spef_sta_messages``
      - 0
      - 0
-     - warning and error lines of OpenSTA over all twelve reads
+     - warning and error lines of OpenSTA over all 27 reads
    * - ``spef_nets_written``
-     - 4
-     - 4
+     - 9
+     - 9
      - nets written, each also with a coverage row ``spef_written_NET``
 
 Tests hold the rest, each named here once.
 
-* ``test_metal2_4mm_resistance_by_hand`` and ``test_metal2_2mm_typical_against_hand`` hold total R to a hand value, and ``test_c_error_by_hand`` the capacitance error.
+* ``test_metal2_4mm_resistance_by_hand``, ``test_metal2_2mm_typical_against_hand`` and ``test_layer_net_against_hand`` hold total R and C to hand values, and ``test_c_error_by_hand`` the capacitance error.
 * ``test_deck_totals_equal_the_spef_totals`` holds the deck's total R and C to the SPEF's within 0.1%, on every net.
 * ``test_opensta_reads_each_sample_net_as_written`` reads every net's SPEF with the typical Liberty and the netlist and fails on any warning or error line.
 * A SPEF with its ``*C_UNIT`` line missing fails naming the file and line (``test_missing_c_unit_case_fails_naming_file_and_line``), a net description with a non-numeric length fails naming the file, net and key (``test_non_numeric_length_fails``), and an ngspice log with no measurement fails naming the deck and the log line (``test_bad_log_fails_with_deck_and_line``).
@@ -243,4 +373,4 @@ The exchange of w and t in the model evaluation, the fault of ``tests/faults/wid
 7. Limits
 =========
 
-The section count is found at the typical corner and the faster slew alone, and the same N serves the slow and fast files. The timed benches will measure convergence at every corner. The wire R follows TC1 only, with no TC2 term. C is nominal at every corner, since the corner RC pairs of phase 2 are not built. OpenSTA has no Tcl command that gives a parasitic network's resistance, so its R above is the one its Elmore delay implies.
+The section count is found at the typical corner and the faster slew alone, and the same N serves the slow and fast files. The ``timed_buf`` bench converges each net again at every corner and both slews (``doc/timing.rst`` section 1). The wire R follows TC1 only, with no TC2 term. C is nominal at every corner, since the corner RC pairs of phase 2 are not built. OpenSTA has no Tcl command that gives a parasitic network's resistance, so its R above is the one its Elmore delay implies.

@@ -7,7 +7,7 @@
 ogwire timed sample nets
 ==========================
 
-ogwire ties each written sample net to a delay. The kit's sg13g2_buf_4 drives the net's RC ladder into an sg13g2_buf_1 in ngspice, and OpenSTA times the same net from the shipped Liberty and the SPEF that ``ogwire write`` left for that corner, once with its default delay calculator and once with Arnoldi. Every figure below comes from the run of ``python -m ogwire time --report runs/timing.md`` named in ``runs/timing.md``, on a clean clone after its ``.ci/run``, unless another run is named.
+ogwire ties each written sample net to a delay. The kit's sg13g2_buf_4 drives the net's RC ladder into an sg13g2_buf_1 in ngspice, and OpenSTA times the same net from the shipped Liberty and the SPEF that ``ogwire write`` left for that corner, once with its default delay calculator and once with Arnoldi. Every figure below comes from the run of ``python -m ogwire time --report runs/timing.md`` at the commit that ``runs/timing.md`` names, unless another run is named. signoff's ``timed_buf`` bench gave the same worst figure for every row in the clean-clone ``.ci/run`` at commit 18ecd3c.
 
 1. Design
 =========
@@ -49,7 +49,7 @@ Before the first ngspice run, the bench and the command read and check every inp
 3. Rows
 =======
 
-The rows are in ``signoff/timing.limits.toml`` and each holds at every corner, over the four nets, both slews and both edges. Rows named for a calculator hold its paths alone. They are listed below.
+The rows are in ``signoff/timing.limits.toml`` and each holds at every corner, over the nine nets, both slews and both edges. Rows named for a calculator hold its paths alone. They are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -93,12 +93,12 @@ The rows are in ``signoff/timing.limits.toml`` and each holds at every corner, o
      - recorded
    * - ``timed_buf_nets``, ``timed_buf_NET``, ``timed_buf_index_points``
      - nets timed and grid points simulated at the corner
-     - 4, 1 each, 16
+     - 9, 1 each, 16
      - coverage
 
 The specification bounds the path error at 10%, and allows one wider bound of at most 20% for a class of paths that miss only because the shipped Liberty's cell delay differs from ngspice. The paths through sg13g2_buf_4 are such a class by either calculator. Into the net's own lumped load, the Liberty's delay reads up to 14.0% above ngspice, and at its own grid points up to 14.4% (section 5). Each calculator's class therefore takes 20%, and its reason is a gate of its own. With the lumped cell error taken out of OpenSTA's path, every path must stay within 10%, so the wider bound stands only while the Liberty's cell delay explains the miss. The wire-model row is the gate that ties the wire itself to a delay, since its two runs differ only in the wire's capacitance.
 
-The 40 ps floor makes the wire-model bound 5% or 2 ps, whichever is larger. The net arc takes the same floor, since the TopMetal2 nets' net arcs are 0.06 ps and 1.4 ps and a relative error of them means nothing.
+The 40 ps floor makes the wire-model bound 5% or 2 ps, whichever is larger. The net arc takes the same floor, since the net arcs of the TopMetal1 and TopMetal2 nets are 0.04 ps to 2.7 ps and a relative error of them means nothing.
 
 4. Results
 ==========
@@ -114,8 +114,8 @@ The worst ngspice figures at each corner are listed below, in percent, with the 
      - slow
      - fast
    * - wire-model delay
-     - −0.289, metal2_4mm 0.0966 ns rise
-     - −0.293, metal2_4mm 0.0966 ns rise
+     - −0.298, metal5_2mm 0.0966 ns rise
+     - −0.313, metal5_2mm 0.0966 ns rise
      - −0.282, metal2_4mm 0.0966 ns fall
    * - ladder change
      - 0.015, metal2_4mm 0.0966 ns fall
@@ -139,23 +139,23 @@ The worst OpenSTA figures at each corner are listed below, in percent, by the de
      - +13.81
      - +18.79
      - +14.13
-     - +15.32
+     - +18.45
      - +12.13
-     - +12.12
+     - +17.20
    * - path less cell
      - −4.98
      - +9.90
      - −4.58
-     - +7.32
+     - +9.15
      - −5.21
-     - +4.97
+     - +8.96
    * - net arc error
-     - −14.20
-     - +17.97
-     - −12.96
-     - +15.07
+     - −14.25
+     - +20.04
+     - −13.63
+     - +16.69
      - −14.80
-     - +8.90
+     - +21.99
    * - lumped cell delay
      - +13.65
      - +13.65
@@ -164,7 +164,77 @@ The worst OpenSTA figures at each corner are listed below, in percent, by the de
      - +11.95
      - +11.95
 
-The default calculator's worst path at every corner is topmetal2_1mm at 0.0966 ns rising, where the net arc is 0.06 ps and the path is the cell arc into the net's load. Its net arc on the Metal2 nets reads below ngspice, by up to 14.80%, where Arnoldi's reads above, by up to 17.97%. The two calculators drive one capacitor through the same table, so their lumped figures agree. OpenSTA is slower than ngspice on every path at every corner by either calculator. Every net reached 40 sections at the first doubling. The wire-model difference is the model's capacitance error on each net's cross-section (``doc/spef.rst`` section 4) seen through the delay. The per-path tables are in ``runs/timing.md`` sections 3 to 5.
+The default calculator's worst path at every corner is topmetal2_1mm at 0.0966 ns rising, where the net arc is 0.06 ps and the path is the cell arc into the net's load. On the nets of Metal1 to Metal5 its net arc reads below ngspice, by up to 14.80%, where Arnoldi's reads above, by up to 21.99%. The two calculators drive one capacitor through the same table, so their lumped figures agree. OpenSTA is slower than ngspice on every path at every corner by either calculator. Every net reached 40 sections at the first doubling. The wire-model difference is the model's capacitance error on each net's cross-section (``doc/spef.rst`` section 4) seen through the delay.
+
+The worst figures of each net over the three corners, both slews and both edges are listed below, in percent. ``runs/timing.md`` section 3 gives them corner by corner, and sections 4 to 6 give every path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 16 16 18 16
+
+   * - Net
+     - Layer
+     - Path error, default
+     - Path error, Arnoldi
+     - Path less cell, Arnoldi
+     - Wire model
+   * - metal1_2mm
+     - Metal1
+     - +4.94
+     - +11.06
+     - +3.72
+     - −0.220
+   * - metal2_2mm
+     - Metal2
+     - +7.80
+     - +18.79
+     - +9.90
+     - −0.221
+   * - metal2_4mm
+     - Metal2
+     - +3.51
+     - +11.23
+     - +6.34
+     - −0.293
+   * - metal3_2mm
+     - Metal3
+     - +8.69
+     - +18.63
+     - +9.31
+     - −0.200
+   * - metal4_2mm
+     - Metal4
+     - +8.89
+     - +18.52
+     - +8.89
+     - −0.287
+   * - metal5_2mm
+     - Metal5
+     - +8.99
+     - +18.55
+     - +8.71
+     - −0.313
+   * - topmetal1_2mm
+     - TopMetal1
+     - +11.08
+     - +11.01
+     - +0.09
+     - −0.021
+   * - topmetal2_1mm
+     - TopMetal2
+     - +14.13
+     - +14.12
+     - +0.18
+     - +0.092
+   * - topmetal2_5mm
+     - TopMetal2
+     - +6.08
+     - +6.03
+     - +0.16
+     - +0.167
+
+Every layer meets every gate at every corner by both calculators. The default calculator's path less cell lies between −5.21% and +0.19% on every net. Arnoldi's path less cell comes nearest to the 10% gate on the falling edge at 0.0966 ns. On the 2 mm nets of Metal3 to Metal5 it reads 8.39% to 9.31% there at every corner, where Arnoldi's net arc reads 14.4% to 16.9% above ngspice and the default calculator's 10.4% to 10.9% below. On the 2 mm Metal2 net it reads 9.90% at typ but 1.31% at slow and 1.46% at fast, so Arnoldi's reduction does not move smoothly with the corner. The 1.6 µm wide TopMetal1 line carries 23 Ω at typ, and like the TopMetal2 nets its path is the cell arc into a lumped load.
+
 
 5. Shipped Liberty at its own points
 ====================================
@@ -259,7 +329,7 @@ Each input below fails the bench or the command with a message that names it.
 8. Run time
 ===========
 
-A corner takes 48 ngspice runs and 32 OpenSTA runs. The ngspice runs are, for each of the 8 net and slew pairs, two ladder runs, one solver-ladder run and one lumped run, and then one run at each of the 16 grid points of section 5. The OpenSTA runs are the net and the lumped load of each pair by each of the two calculators. ``ogwire time`` took 73.0 s for the three corners on 2 CPUs, 20.8 s to 25.8 s a corner (``runs/timing.md`` section 7). The clean-clone ``.ci/run`` at commit 2839037 took 423 s on 2 CPUs, against 316 s for the same check at commit e6f2555 before the second calculator and the grid points, and signoff's spec check, which runs the ``timed_buf`` bench at the three corners with every other bench, took 125 s of it against 90 s.
+A corner takes 80 ngspice runs and 72 OpenSTA runs. The ngspice runs are, for each of the 18 net and slew pairs, two ladder runs, one solver-ladder run and one lumped run, and then one run at each of the 8 slew and load pairs of section 5, which gives both edges. The OpenSTA runs are the net and the lumped load of each pair by each of the two calculators. ``ogwire time`` took 168.5 s for the three corners on 2 CPUs, 51.5 s to 58.1 s a corner (``runs/timing.md`` section 8), while another signoff run used four other CPUs of the machine. ``ogwire write`` adds 18 ngspice runs, two per net, for the section counts, and the test suite 22, counted by a wrapper around ngspice on one run of it, so that CI makes 280 ngspice runs. The clean-clone ``.ci/run`` at commit 18ecd3c took 482 s on 2 CPUs, against 383 s at commit 846941b with four nets, and signoff's spec check, which runs the ``timed_buf`` bench at the three corners with every other bench, took 181 s of it against 102 s.
 
 9. Limits
 =========
