@@ -135,7 +135,7 @@ def nets_section(written, corners, timings):
             for name in ("path_error", "path_less_cell"):
                 for calculator in (first, second):
                     row.append(f"{100 * timed.worst(_of(ours, calculator), timed.STA_FIGURES[name])[1]:+.2f}")
-            row.append(f"{100 * timed.worst(ours, lambda timing: timing.wire_model_error)[1]:+.3f}")
+            row.append(f"{100 * timed.worst(ours, dict(NGSPICE_WORST)['wire-model delay'])[1]:+.3f}")
             rows.append(row)
     short = {first: "default", second: "Arnoldi"}
     header = ("Net", "Layer", "Corner",
