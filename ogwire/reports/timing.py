@@ -25,6 +25,7 @@ STA_TITLES = {
 STA_WORST = tuple((STA_TITLES[figure], error) for figure, error in timed.STA_FIGURES.items())
 
 TITLES = {"dmp_ceff_elmore": "default (dmp_ceff_elmore)", "arnoldi": "Arnoldi"}
+SHORT  = {"dmp_ceff_elmore": "default",                   "arnoldi": "Arnoldi"}
 
 
 def _where(timing):
@@ -86,15 +87,14 @@ def paths_section(corner, timings):
             f"{two.sta_net / PS:.2f}", f"{100 * two.net_error:+.2f}",
             f"{one.ngspice_lumped / PS:.2f}", f"{one.sta_lumped / PS:.2f}", f"{100 * one.lumped_error:+.2f}",
             f"{two.sta_lumped / PS:.2f}", f"{100 * two.lumped_error:+.2f}"))
-    short = {first: "default", second: "Arnoldi"}
     path_header = ("Net", "Slew (ns)", "Edge", "Sections", "ngspice path (ps)",
-                   *(f"{short[name]} {column}" for name in (first, second)
+                   *(f"{SHORT[name]} {column}" for name in (first, second)
                      for column in ("path (ps)", "path error %", "path less cell %")),
                    "Wire model %")
     arc_header = ("Net", "Slew (ns)", "Edge", "ngspice net (ps)",
-                  *(f"{short[name]} {column}" for name in (first, second) for column in ("net (ps)", "net error %")),
+                  *(f"{SHORT[name]} {column}" for name in (first, second) for column in ("net (ps)", "net error %")),
                   "ngspice lumped (ps)",
-                  *(f"{short[name]} {column}" for name in (first, second)
+                  *(f"{SHORT[name]} {column}" for name in (first, second)
                     for column in ("lumped (ps)", "lumped error %")))
     where = f"the {corner.name} corner ({corner.mos}, {corner.vdd:g} V, {corner.temperature:g} °C)"
     return (f"The paths at {where} are listed below, OpenSTA's by the default calculator and by Arnoldi.\n\n"
@@ -137,9 +137,8 @@ def nets_section(written, corners, timings):
                     row.append(f"{100 * timed.worst(_of(ours, calculator), timed.STA_FIGURES[name])[1]:+.2f}")
             row.append(f"{100 * timed.worst(ours, dict(NGSPICE_WORST)['wire-model delay'])[1]:+.3f}")
             rows.append(row)
-    short = {first: "default", second: "Arnoldi"}
     header = ("Net", "Layer", "Corner",
-              *(f"{short[calculator]} {title} %" for title in ("path error", "path less cell")
+              *(f"{SHORT[calculator]} {title} %" for title in ("path error", "path less cell")
                 for calculator in (first, second)),
               "Wire model %")
     return ("The worst of each net at each corner, over both slews and both edges, is listed below by each "
