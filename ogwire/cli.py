@@ -101,19 +101,21 @@ def run_write(args):
     written, left = sample.written_nets(models, listing, sample_nets)
     for stale in sample.clear(sample.FOLDER):
         print(f"removed {stale}")
-    for net in left:
+    for net in nets.wires(left):
         print(f"left out {net.name}: {net.layer} is not written")
     if not written:
         print("no sample net is on a written layer; no SPEF written")
         return 0
 
+    # One section count for each line of metal, converged with its first driver
     typical = nets.corner(corners, "typ")
-    drivers = sorted({net.driver.cell for net in written})
+    drivers = sorted({net.driver.timed_as for net in written})
     slews = {cell: liberty.slews(kit_file(typical.liberty), cell, [sample.SLEW_POSITION])[0] for cell in drivers}
     if len(set(slews.values())) != 1:
         raise ValueError(f"driver cells {', '.join(drivers)} have different slew indexes: {slews}")
     slew = slews[drivers[0]]
-    convergences = ladder.converge_all(models, written, typical, slew, BUILD / "spef" / "runs", args.workers)
+    convergences = ladder.converge_all(models, nets.wires(written), typical, slew, BUILD / "spef" / "runs",
+                                       args.workers)
     print(f"wrote {sample.write_sections(convergences, typical, slew)}")
     for result in convergences:
         print(f"{result.net:<14} {result.sections} sections")
@@ -146,18 +148,24 @@ def run_time(args):
     from ogwire.models import model, sample, write
     from ogwire.timing import index_points, timed
 
-    repeated = sorted({name for name in args.corner or () if args.corner.count(name) > 1})
-    if repeated:
-        raise timed.TimedError(f"--corner {', '.join(repeated)} given more than once")
+    for option, given in (("--corner", args.corner), ("--driver", args.driver)):
+        repeated = sorted({name for name in given or () if given.count(name) > 1})
+        if repeated:
+            raise timed.TimedError(f"{option} {', '.join(repeated)} given more than once")
 
     start = time.perf_counter()
     models = model.load_models(write.MODELS)
     listing = write.read_listing()
-    sample_nets = nets.read_nets()
+    listed = nets.read_drivers()
+    for name in args.driver or ():
+        if name not in listed:
+            raise timed.TimedError(f"--driver {name} is not a [[driver]] of {nets.NETS}; the drivers are "
+                                   f"{', '.join(listed)}")
+    sample_nets = [net for net in nets.read_nets() if not args.driver or net.driver.cell in args.driver]
     corners = nets.read_corners()
     chosen = [nets.corner(corners, name) for name in args.corner] if args.corner else corners
     written, left = sample.written_nets(models, listing, sample_nets)
-    for net in left:
+    for net in nets.wires(left):
         print(f"left out {net.name}: {net.layer} is not written")
     if not written:
         raise timed.TimedError("no sample net is on a written layer; nothing to time")
@@ -166,21 +174,25 @@ def run_time(args):
     solved = sample.solver_capacitance(stack.load_stack(BUILD / "stack.json"), models, written, args.workers,
                                        runs=BUILD / "timing" / "solver")
     solver_c = {net.name: solved[net.name].c * net.length for net in written}
-    timings, points, seconds = {}, {}, {}
+    drivers = {net.driver.cell: net.driver for net in written}
+    timings, points, seconds = ({driver: {} for driver in drivers} for _ in range(3))
     for corner in chosen:
-        corner_start = time.perf_counter()
         folder = BUILD / "timing" / corner.name
-        timings[corner.name] = timed.time_corner(models, written, corner, solver_c, sample.FOLDER, folder,
-                                                 workers=args.workers)
-        points[corner.name] = index_points.measure(corner, folder / "index_points", written[0].driver,
-                                                   workers=args.workers)
-        seconds[corner.name] = time.perf_counter() - corner_start
-        print(timing_report.corner_lines(corner, timings[corner.name]))
-        print(timing_report.index_line(corner, points[corner.name]))
+        for name, driver in drivers.items():
+            driver_start = time.perf_counter()
+            ours = [net for net in written if net.driver.cell == name]
+            timings[name][corner.name] = timed.time_corner(models, ours, corner, solver_c, sample.FOLDER, folder,
+                                                           workers=args.workers)
+            points[name][corner.name] = index_points.measure(corner, folder / name / "index_points", driver,
+                                                             workers=args.workers)
+            seconds[name][corner.name] = time.perf_counter() - driver_start
+            print(timing_report.corner_lines(corner, name, timings[name][corner.name]))
+            print(timing_report.index_line(corner, points[name][corner.name]))
     if not args.report:
         return 0
 
-    arguments = ["time", *(f"--corner={name}" for name in args.corner or ()), "--report", args.report]
+    arguments = ["time", *(f"--corner={name}" for name in args.corner or ()),
+                 *(f"--driver={name}" for name in args.driver or ()), "--report", args.report]
     header = (f"# Timed sample nets\n\nMade by `{command_line('ogwire', arguments)}` at commit {commit()}. "
               "Generated file; rerun the command to renew it.")
     report = timing_report.format_report(header, written, left, chosen, timings, points, seconds,
@@ -311,6 +323,7 @@ def parser():
 
     p = sub.add_parser("time", help="time the sample nets in ngspice and OpenSTA at each corner")
     p.add_argument("--corner", action="append", help="a corner of decks/corners.toml (default: every one)")
+    p.add_argument("--driver", action="append", help="a [[driver]] of decks/nets.toml (default: every one)")
     p.add_argument("--workers", type=_workers, help="ngspice and solver processes, at least 1 "
                                                     "(default: the CPUs this process may use)")
     p.add_argument("--report", help="write the timing report to this file (for runs/)")

@@ -16,8 +16,9 @@ DECKS   = Path(__file__).parents[1] / "decks"
 NETS    = DECKS / "nets.toml"
 CORNERS = DECKS / "corners.toml"
 
-NET_KEYS    = ("name", "layer", "width_um", "length_um", "driver", "receiver")
+NET_KEYS    = ("name", "layer", "width_um", "length_um", "drivers", "receiver")
 CELL_KEYS   = ("cell", "input", "output")
+DRIVER_KEYS = ("cell", "input", "output", "netlist", "liberty")
 CORNER_KEYS = ("name", "mos", "vdd", "temperature", "liberty")
 
 _NAME = re.compile(r"^[a-z][a-z0-9_]*$")
@@ -29,9 +30,16 @@ class NetError(ValueError):
 
 @dataclass(frozen=True)
 class Cell:
-    cell:   str    # kit cell name
-    input:  str    # pin
-    output: str    # pin
+    cell:    str                # subcircuit that ngspice runs
+    input:   str                # pin
+    output:  str                # pin
+    netlist: Path | None = None # SPICE file of a cell of our own; None for the kit's standard cells
+    liberty: str | None = None  # shipped Liberty cell that times it, where the name differs
+
+    @property
+    def timed_as(self) -> str:
+        """The cell that OpenSTA, the Liberty, SPEF and Verilog name."""
+        return self.liberty or self.cell
 
 
 @dataclass(frozen=True)
@@ -74,22 +82,24 @@ def _table(path):
         raise NetError(f"{path}: not TOML ({error})") from None
 
 
-def _entries(path, kind, keys):
-    """(where, entry) of each [[kind]] table, its keys checked."""
+def _entries(path, kind, keys, kinds=None, optional=()):
+    """(where, entry) of each [[kind]] table, its keys checked; the file holds
+    the tables of kinds and nothing else."""
     data = _table(path)
+    kinds = sorted(kinds or [kind])
     entries = data.get(kind)
-    if sorted(data) != [kind] or not isinstance(entries, list):
-        raise NetError(f"{path}: holds [[{kind}]] tables and nothing else")
+    if sorted(data) != kinds or not all(isinstance(data[name], list) for name in kinds):
+        raise NetError(f"{path}: holds {' and '.join(f'[[{name}]]' for name in kinds)} tables and nothing else")
     for number, entry in enumerate(entries, 1):
         where = f"{path}: {kind} {number}"
-        _keys(entry, keys, where)
+        _keys(entry, keys, where, optional)
         yield where, entry
 
 
-def _keys(entry, keys, where):
+def _keys(entry, keys, where, optional=()):
     if not isinstance(entry, dict):
         raise NetError(f"{where}: not a table")
-    missing = [key for key in keys if key not in entry]
+    missing = [key for key in keys if key not in entry and key not in optional]
     unknown = sorted(set(entry) - set(keys))
     if missing:
         raise NetError(f"{where}: {', '.join(missing)} missing")
@@ -127,10 +137,41 @@ def _unique(items, what, path):
         raise NetError(f"{path}: no {what}")
 
 
-def read_nets(path=NETS) -> list[Net]:
-    """The sample nets in file order; a garbled entry fails naming it."""
+def _driver(entry, where):
+    """A driver cell; netlist is a SPICE file under decks/ that defines it."""
+    _keys(entry, DRIVER_KEYS, where, optional=("netlist", "liberty"))
+    cell = Cell(*(_text(entry, key, where) for key in CELL_KEYS))
+    netlist = liberty = None
+    if "netlist" in entry:
+        netlist = DECKS / _text(entry, "netlist", where)
+        if not netlist.is_file():
+            raise NetError(f"{where}: netlist {netlist} is not a file")
+    if "liberty" in entry:
+        liberty = _text(entry, "liberty", where)
+    return Cell(cell.cell, cell.input, cell.output, netlist, liberty)
+
+
+def read_drivers(path=NETS) -> dict[str, Cell]:
+    """Driver cells by name, in file order."""
+    drivers = {}
+    for where, entry in _entries(path, "driver", DRIVER_KEYS, ("driver", "net"), ("netlist", "liberty")):
+        cell = _driver(entry, where)
+        if cell.cell in drivers:
+            raise NetError(f"{path}: driver {cell.cell} given more than once")
+        drivers[cell.cell] = cell
+    if not drivers:
+        raise NetError(f"{path}: no driver")
+    return drivers
+
+
+def read_nets(path=NETS, driver: str | None = None) -> list[Net]:
+    """The sample nets in file order, one Net for each of a net's drivers, or
+    for the one driver named; a garbled entry fails naming it."""
+    drivers = read_drivers(path)
+    if driver is not None and driver not in drivers:
+        raise NetError(f"{path}: no driver {driver}; the drivers are {', '.join(drivers)}")
     nets = []
-    for where, entry in _entries(path, "net", NET_KEYS):
+    for where, entry in _entries(path, "net", NET_KEYS, ("driver", "net")):
         name = _text(entry, "name", where)
         if not _NAME.match(name):
             raise NetError(f"{where}: name {name!r} must be lower-case letters, digits and _, as SPEF and "
@@ -140,13 +181,30 @@ def read_nets(path=NETS) -> list[Net]:
         if layer not in stack.CONDUCTORS:
             raise NetError(f"{where}: layer {layer!r} is not a conductor; the conductors are "
                            f"{', '.join(stack.CONDUCTORS)}")
-        nets.append(Net(name, layer,
-                        _number(entry, "width_um", where) * UM,
-                        _number(entry, "length_um", where) * UM,
-                        _cell(entry["driver"], f"{where}: driver"),
-                        _cell(entry["receiver"], f"{where}: receiver")))
-    _unique(nets, "net", path)
+        listed = entry["drivers"]
+        if (not isinstance(listed, list) or not listed or not all(isinstance(item, str) for item in listed)
+                or len(set(listed)) != len(listed)):
+            raise NetError(f"{where}: drivers = {listed!r} is not a list of driver names, each once")
+        unknown = [item for item in listed if item not in drivers]
+        if unknown:
+            raise NetError(f"{where}: driver {', '.join(unknown)} is not a [[driver]] of the file")
+        width, length = _number(entry, "width_um", where) * UM, _number(entry, "length_um", where) * UM
+        receiver = _cell(entry["receiver"], f"{where}: receiver")
+        if name in {net.name for net in nets}:
+            raise NetError(f"{path}: net {name} given more than once")
+        nets += [Net(name, layer, width, length, drivers[item], receiver)
+                 for item in listed if driver in (None, item)]
+    if not nets:
+        raise NetError(f"{path}: no net" + (f" is driven by {driver}" if driver else ""))
     return nets
+
+
+def wires(chosen: list) -> list[Net]:
+    """The first Net of each name, in the order given: one per line of metal."""
+    first = {}
+    for net in chosen:
+        first.setdefault(net.name, net)
+    return list(first.values())
 
 
 def read_corners(path=CORNERS) -> list[Corner]:

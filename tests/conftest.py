@@ -41,9 +41,20 @@ def models():
     return model.load_models(COMMITTED)
 
 
+BUFFER   = "sg13g2_buf_4"
+INVERTER = "ogw_inv4"
+
+
 @pytest.fixture(scope="module")
 def sample_nets():
-    return {net.name: net for net in nets.read_nets()}
+    """The sample nets driven by the kit's buffer, by name."""
+    return {net.name: net for net in nets.read_nets(driver=BUFFER)}
+
+
+@pytest.fixture(scope="module")
+def inverter_nets():
+    """The sample nets driven by the inverter of our own, by name."""
+    return {net.name: net for net in nets.read_nets(driver=INVERTER)}
 
 
 @pytest.fixture(scope="module")

@@ -297,13 +297,13 @@ def test_command_prints_utf8_under_the_c_locale():
 def test_write_leaves_out_nets_whose_layer_is_not_written(tmp_path, monkeypatch, capsys):
     from ogwire import nets
 
-    # Nets on Metal2 and TopMetal2 only
+    # Both drivers, on nets on Metal2 and TopMetal2 only
     root = Path(__file__).parent.parent
-    kept = [block for block in (root / "decks" / "nets.toml").read_text(encoding="utf-8").split("[[net]]")[1:]
-            if 'layer     = "Metal2"' in block or 'layer     = "TopMetal2"' in block]
-    assert len(kept) == 4
+    drivers, *blocks = (root / "decks" / "nets.toml").read_text(encoding="utf-8").split("[[net]]")
+    kept = [block for block in blocks if 'layer     = "Metal2"' in block or 'layer     = "TopMetal2"' in block]
+    assert len(kept) == 4 and drivers.count("[[driver]]") == 2
     listed = tmp_path / "nets.toml"
-    listed.write_text("".join("[[net]]" + block for block in kept), encoding="utf-8")
+    listed.write_text(drivers + "".join("[[net]]" + block for block in kept), encoding="utf-8")
     read_nets = nets.read_nets
     monkeypatch.setattr(nets, "read_nets", lambda: read_nets(listed))
 
@@ -317,19 +317,22 @@ def test_write_leaves_out_nets_whose_layer_is_not_written(tmp_path, monkeypatch,
         assert old in listing
         listing = listing.replace(old, new)
     (tmp_path / "models" / "layers.toml").write_text(listing, encoding="utf-8")
-    (tmp_path / "build" / "spef").mkdir()
-    (tmp_path / "build" / "spef" / "metal2_2mm_typ.spef").write_text("*SPEF\n", encoding="utf-8")
-    (tmp_path / "build" / "spef" / "metal2_2mm.v").write_text("module metal2_2mm;\n", encoding="utf-8")
+    # Stale files of the flat layout and of each driver's folder
+    for folder in ("", "sg13g2_buf_4", "ogw_inv4"):
+        (tmp_path / "build" / "spef" / folder).mkdir(parents=True, exist_ok=True)
+        (tmp_path / "build" / "spef" / folder / "metal2_2mm_typ.spef").write_text("*SPEF\n", encoding="utf-8")
+        (tmp_path / "build" / "spef" / folder / "metal2_2mm.v").write_text("module metal2_2mm;\n", encoding="utf-8")
     monkeypatch.chdir(tmp_path)
 
     assert cli.main(["write"]) == 0
     out = capsys.readouterr().out
-    assert "removed build/spef/metal2_2mm.v" in out and "removed build/spef/metal2_2mm_typ.spef" in out
+    for folder in ("build/spef", "build/spef/sg13g2_buf_4", "build/spef/ogw_inv4"):
+        assert f"removed {folder}/metal2_2mm.v" in out and f"removed {folder}/metal2_2mm_typ.spef" in out
     for net, layer in (("metal2_2mm", "Metal2"), ("metal2_4mm", "Metal2"), ("topmetal2_1mm", "TopMetal2"),
                        ("topmetal2_5mm", "TopMetal2")):
-        assert f"left out {net}: {layer} is not written" in out
+        assert out.count(f"left out {net}: {layer} is not written") == 1
     assert "no sample net is on a written layer; no SPEF written" in out
-    assert list((tmp_path / "build" / "spef").iterdir()) == []
+    assert [path for path in (tmp_path / "build" / "spef").rglob("*") if path.is_file()] == []
 
 
 # --- Time: inputs before any run --------------------------------------------
@@ -363,4 +366,4 @@ def test_time_checks_every_corner_before_the_first_run(tmp_path, monkeypatch, ca
     assert cli.main(["time"]) == 2
     err = capsys.readouterr().err
     assert err.startswith("ogwire time: net metal1_2mm at fast: ")
-    assert err.rstrip().endswith("build/spef/metal1_2mm_fast.spef: SPEF not found")
+    assert err.rstrip().endswith("build/spef/sg13g2_buf_4/metal1_2mm_fast.spef: SPEF not found")

@@ -16,27 +16,45 @@ from ogwire.units import UM
 ROOT   = Path(__file__).resolve().parents[1]
 MODELS = model.load_models(ROOT / "models" / "layers.json")
 
+BUFFER   = "sg13g2_buf_4"
+INVERTER = "ogw_inv4"
+
+DRIVERS = """
+[[driver]]
+cell    = "sg13g2_buf_4"
+input   = "A"
+output  = "X"
+
+[[driver]]
+cell    = "ogw_inv4"
+input   = "A"
+output  = "Y"
+netlist = "cells/ogw_inv4.spice"
+liberty = "sg13g2_inv_4"
+"""
+
 NET = """
 [[net]]
 name      = "metal2_2mm"
 layer     = "Metal2"
 width_um  = 0.20
 length_um = 2000
-driver    = { cell = "sg13g2_buf_4", input = "A", output = "X" }
+drivers   = ["sg13g2_buf_4"]
 receiver  = { cell = "sg13g2_buf_1", input = "A", output = "X" }
 """
 
 
-def _nets(tmp_path, text):
+def _nets(tmp_path, text, driver=None):
     path = tmp_path / "nets.toml"
     path.write_text(text, encoding="utf-8")
-    return nets.read_nets(path)
+    return nets.read_nets(path, driver)
 
 
 # --- Committed descriptions -------------------------------------------------
 
 def test_sample_nets():
-    found = {net.name: (net.layer, round(net.width / UM, 9), round(net.length / UM, 9)) for net in nets.read_nets()}
+    found = {net.name: (net.layer, round(net.width / UM, 9), round(net.length / UM, 9))
+             for net in nets.read_nets(driver=BUFFER)}
     assert found == {
         "metal1_2mm":    ("Metal1",    0.16, 2000),
         "metal2_2mm":    ("Metal2",    0.20, 2000),
@@ -48,9 +66,25 @@ def test_sample_nets():
         "topmetal2_1mm": ("TopMetal2", 10,   1000),
         "topmetal2_5mm": ("TopMetal2", 10,   5000),
     }
-    for net in nets.read_nets():
+    for net in nets.read_nets(driver=BUFFER):
         assert (net.driver.cell, net.driver.input, net.driver.output) == ("sg13g2_buf_4", "A", "X")
+        assert (net.driver.netlist, net.driver.timed_as) == (None, "sg13g2_buf_4")
         assert (net.receiver.cell, net.receiver.input, net.receiver.output) == ("sg13g2_buf_1", "A", "X")
+
+
+def test_each_sample_net_once_for_each_driver_in_file_order():
+    found = nets.read_nets()
+    names = ["metal1_2mm", "metal2_2mm", "metal2_4mm", "metal3_2mm", "metal4_2mm", "metal5_2mm", "topmetal1_2mm",
+             "topmetal2_1mm", "topmetal2_5mm"]
+    assert [(net.name, net.driver.cell) for net in found] == [(name, cell) for name in names
+                                                              for cell in (BUFFER, INVERTER)]
+    inverter = found[1].driver
+    assert (inverter.cell, inverter.input, inverter.output) == ("ogw_inv4", "A", "Y")
+    assert inverter.netlist == nets.DECKS / "cells" / "ogw_inv4.spice"
+    assert inverter.timed_as == "sg13g2_inv_4"
+    assert list(nets.read_drivers()) == [BUFFER, INVERTER]
+    assert nets.wires(found) == nets.read_nets(driver=BUFFER)
+    assert [net for net in found if net.driver.cell == INVERTER] == nets.read_nets(driver=INVERTER)
 
 
 def test_metal2_nets_at_the_layout_rules_minimum():
@@ -65,7 +99,7 @@ def test_every_written_layer_has_a_net_at_its_routing_width():
     listing = tomllib.loads((ROOT / "models" / "layers.toml").read_text(encoding="utf-8"))
     routing = kit_tables.routing_layers()
     by_layer = {}
-    for net in nets.read_nets():
+    for net in nets.wires(nets.read_nets()):
         by_layer.setdefault(net.layer, []).append(net)
     assert sorted(by_layer) == sorted(listing["write"])
     for layer in ("Metal1", "Metal3", "Metal4", "Metal5", "TopMetal1"):
@@ -94,7 +128,7 @@ def test_corner_liberty_names_its_supply_and_temperature():
 
 def test_non_numeric_length_fails(tmp_path):
     with pytest.raises(nets.NetError, match=r"net metal2_2mm: length_um = '2 mm' is not a number"):
-        _nets(tmp_path, NET.replace("length_um = 2000", 'length_um = "2 mm"'))
+        _nets(tmp_path, DRIVERS + NET.replace("length_um = 2000", 'length_um = "2 mm"'))
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -102,26 +136,74 @@ def test_non_numeric_length_fails(tmp_path):
     ("width_um  = 0.20", "width_um  = nan", "width_um = nan is not a number"),
     ('layer     = "Metal2"', 'layer     = "Metal9"', "layer 'Metal9' is not a conductor"),
     ('name      = "metal2_2mm"', 'name      = "Metal2 2mm"', "must be lower-case"),
-    ('driver    = { cell = "sg13g2_buf_4", input = "A", output = "X" }',
-     'driver    = { cell = "sg13g2_buf_4", input = "A" }', "driver: output missing"),
+    ('drivers   = ["sg13g2_buf_4"]\n', "", "drivers missing"),
     ('receiver  = { cell = "sg13g2_buf_1", input = "A", output = "X" }\n', "", "receiver missing"),
     ("length_um = 2000", "length_um = 2000\nlength = 3", "unknown key length"),
 ])
 def test_garbled_net_fails(tmp_path, old, new, message):
     assert old in NET
     with pytest.raises(nets.NetError, match=message):
-        _nets(tmp_path, NET.replace(old, new))
+        _nets(tmp_path, DRIVERS + NET.replace(old, new))
 
 
 def test_repeated_net_fails(tmp_path):
     with pytest.raises(nets.NetError, match="net metal2_2mm given more than once"):
-        _nets(tmp_path, NET + NET)
+        _nets(tmp_path, DRIVERS + NET + NET)
 
 
-@pytest.mark.parametrize("text", ["", "[[net]\n", "nets = 3\n", NET + "slew = 1\n"])
+@pytest.mark.parametrize("text", ["", "[[net]\n", "nets = 3\n", DRIVERS + NET + "slew = 1\n"])
 def test_unreadable_file_fails(tmp_path, text):
     with pytest.raises(nets.NetError):
         _nets(tmp_path, text)
+
+
+# --- Garbled drivers --------------------------------------------------------
+
+@pytest.mark.parametrize("new, message", [
+    ('["sg13g2_buf_8"]', r"net metal2_2mm: driver sg13g2_buf_8 is not a \[\[driver\]\] of the file"),
+    ('"sg13g2_buf_4"', "net metal2_2mm: drivers = 'sg13g2_buf_4' is not a list of driver names, each once"),
+    ("[]", r"net metal2_2mm: drivers = \[\] is not a list of driver names, each once"),
+    ('["sg13g2_buf_4", "ogw_inv4", "sg13g2_buf_4"]', "net metal2_2mm: drivers = .* is not a list of driver "
+                                                     "names, each once"),
+])
+def test_garbled_driver_list_fails(tmp_path, new, message):
+    with pytest.raises(nets.NetError, match=message):
+        _nets(tmp_path, DRIVERS + NET.replace('["sg13g2_buf_4"]', new))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('output  = "Y"\n', "", "driver 2: output missing"),
+    ('netlist = "cells/ogw_inv4.spice"', 'netlist = "cells/ogw_nocell.spice"',
+     r"driver 2: netlist .*cells/ogw_nocell.spice is not a file"),
+    ('netlist = "cells/ogw_inv4.spice"', 'netlist = "cells"', r"driver 2: netlist .*cells is not a file"),
+])
+def test_garbled_driver_fails(tmp_path, old, new, message):
+    assert old in DRIVERS
+    with pytest.raises(nets.NetError, match=message):
+        _nets(tmp_path, DRIVERS.replace(old, new) + NET)
+
+
+def test_repeated_driver_fails(tmp_path):
+    with pytest.raises(nets.NetError, match="driver sg13g2_buf_4 given more than once"):
+        _nets(tmp_path, DRIVERS + DRIVERS + NET)
+
+
+@pytest.mark.parametrize("text", [NET, "slew = 1\n" + DRIVERS + NET])
+def test_file_of_other_tables_fails(tmp_path, text):
+    with pytest.raises(nets.NetError, match=r"holds \[\[driver\]\] and \[\[net\]\] tables and nothing else"):
+        _nets(tmp_path, text)
+
+
+def test_file_with_an_empty_driver_list_fails(tmp_path):
+    with pytest.raises(nets.NetError, match="nets.toml: no driver$"):
+        _nets(tmp_path, "driver = []\n" + NET)
+
+
+def test_unknown_driver_asked_for_fails(tmp_path):
+    with pytest.raises(nets.NetError, match="no driver ogw_nocell; the drivers are sg13g2_buf_4, ogw_inv4"):
+        nets.read_nets(driver="ogw_nocell")
+    with pytest.raises(nets.NetError, match="no net is driven by ogw_inv4"):
+        _nets(tmp_path, DRIVERS + NET, INVERTER)
 
 
 def test_missing_file_fails(tmp_path):
@@ -142,7 +224,7 @@ def test_corner_below_absolute_zero_fails(tmp_path):
 # --- Wire values ------------------------------------------------------------
 
 def _net(name):
-    return next(net for net in nets.read_nets() if net.name == name)
+    return next(net for net in nets.read_nets(driver=BUFFER) if net.name == name)
 
 
 def test_metal2_4mm_resistance_by_hand():
@@ -180,7 +262,7 @@ def test_net_without_a_model_fails():
 
 
 def test_width_off_the_layer_fails(tmp_path):
-    net = _nets(tmp_path, NET.replace("width_um  = 0.20", "width_um  = 0.19"))[0]
+    net, = _nets(tmp_path, DRIVERS + NET.replace("width_um  = 0.20", "width_um  = 0.19"))
     with pytest.raises(nets.NetError, match="drawn width 0.19 µm lies outside Metal2's 0.2 to 30 µm"):
         sample.wire_rc(MODELS, net, 25)
 

@@ -16,19 +16,26 @@ from ogwire.timing import opensta
 
 ROOT      = Path(__file__).parent.parent
 COMMITTED = ROOT / "models" / "layers.json"
-SAMPLES   = tuple(net.name for net in nets.read_nets())
+BUFFER    = "sg13g2_buf_4"
+SAMPLES   = tuple((net.driver.cell, net.name) for net in nets.read_nets())
 SECTIONS  = 20
 FF        = 1e-15    # F; pytest.approx holds 1e-12 absolute unless told, so F goes in fF
 
 
 @pytest.fixture(scope="module")
-def written(tmp_path_factory):
-    """The sample nets' SPEF at every corner and their netlists."""
+def spef_folder(tmp_path_factory):
+    """The sample nets' SPEF at every corner and their netlists, a folder for each driver."""
     models = model.load_models(COMMITTED)
     ladders = [sample.ladder(models, net, corner, SECTIONS) for net in nets.read_nets() for corner in nets.read_corners()]
     folder = tmp_path_factory.mktemp("spef")
     spef.write(ladders, folder, "Written by tests/test_opensta.py")
     return folder
+
+
+@pytest.fixture(scope="module")
+def written(spef_folder):
+    """The buffer's folder."""
+    return spef_folder / BUFFER
 
 
 @pytest.fixture(scope="module")
@@ -38,10 +45,10 @@ def typical():
 
 # --- Sample nets ------------------------------------------------------------
 
-@pytest.mark.parametrize("name", SAMPLES)
-def test_opensta_reads_each_sample_net_as_written(tmp_path, written, typical, name):
-    path = written / f"{name}_typ.spef"
-    read = opensta.read(path, written / f"{name}.v", typical, tmp_path / "sta")
+@pytest.mark.parametrize("driver, name", SAMPLES, ids=[f"{driver}-{name}" for driver, name in SAMPLES])
+def test_opensta_reads_each_sample_net_as_written(tmp_path, spef_folder, typical, driver, name):
+    path = spef_folder / driver / f"{name}_typ.spef"
+    read = opensta.read(path, spef_folder / driver / f"{name}.v", typical, tmp_path / "sta")
     ours = spef.read_spef(path)
     assert read.messages == ()
     assert read.log == tmp_path / "sta" / "sta.log" and read.log.is_file()
@@ -61,7 +68,7 @@ def test_elmore_resistance_with_the_greater_pin_capacitance_falling(tmp_path, ty
     # The typical Liberty gives sg13g2_buf_1's input its greatest capacitance
     # rising and sg13g2_inv_4's falling, so the two receivers take both edges
     models = model.load_models(COMMITTED)
-    net = nets.read_nets()[0]
+    net = nets.read_nets(driver=BUFFER)[0]
     net = dataclasses.replace(net, receiver=nets.Cell("sg13g2_inv_4", "A", "Y"))
     ladder = sample.ladder(models, net, nets.corner(nets.read_corners(), "typ"), SECTIONS)
     path, netlist = spef.write([ladder], tmp_path, "Written by tests/test_opensta.py")

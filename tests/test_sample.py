@@ -22,7 +22,7 @@ from ogwire.timing import readback
 
 ROOT    = Path(__file__).resolve().parents[1]
 MODELS  = model.load_models(ROOT / "models" / "layers.json")
-NETS    = nets.read_nets()
+NETS    = nets.read_nets(driver="sg13g2_buf_4")
 CORNERS = nets.read_corners()
 STACK   = json.loads((ROOT / "tests" / "cases" / "stack.expected.json").read_text(encoding="utf-8"))
 FF      = 1e-15    # F; pytest.approx holds 1e-12 absolute unless told, so F goes in fF
@@ -114,7 +114,21 @@ def test_c_error_by_hand():
     # 2 mm at 72.0 aF/µm is 144.0 fF; OpenSTA holding 151.2 fF is 5% high
     solved = {"metal2_2mm": SimpleNamespace(c=72.0e-12)}
     errors = readback.c_errors([_readback("metal2_2mm", "typ", 151.2e-15)], solved)
-    assert errors == {("metal2_2mm", "typ"): pytest.approx(0.05, rel=1e-9)}
+    assert errors == {("metal2_2mm", "sg13g2_buf_4", "typ"): pytest.approx(0.05, rel=1e-9)}
+
+
+def test_errors_of_one_net_are_kept_apart_for_each_driver():
+    # The buffer's file read 5% high and the inverter's 5% low against 144.0 fF
+    inverter = next(net for net in nets.read_nets(driver="ogw_inv4") if net.name == "metal2_2mm")
+    ladder = sample.ladder(MODELS, inverter, nets.corner(CORNERS, "typ"), 20)
+    held = readback.Readback(ladder, None, SimpleNamespace(wire_capacitance=136.8e-15, resistance=ladder.resistance,
+                                                           messages=()))
+    readbacks = [_readback("metal2_2mm", "typ", 151.2e-15), held]
+    errors = readback.c_errors(readbacks, {"metal2_2mm": SimpleNamespace(c=72.0e-12)})
+    assert errors == {("metal2_2mm", "sg13g2_buf_4", "typ"): pytest.approx(0.05, rel=1e-9),
+                      ("metal2_2mm", "ogw_inv4", "typ"): pytest.approx(-0.05, rel=1e-9)}
+    assert sorted(readback.r_errors(readbacks, STACK)) == [("metal2_2mm", "ogw_inv4", "typ"),
+                                                           ("metal2_2mm", "sg13g2_buf_4", "typ")]
 
 
 def test_c_error_without_a_solve_or_a_value_fails():
@@ -128,7 +142,7 @@ def test_r_error_against_the_stack_by_hand():
     # The typ value held in the slow file: 1900.66 Ω against 2570.22 Ω
     item = _readback("metal2_4mm", "slow", 0.0, sta_r=1900.66)
     errors = readback.r_errors([item], STACK)
-    assert errors[("metal2_4mm", "slow")] == pytest.approx(1900.66 / 2570.22 - 1, rel=1e-5)
+    assert errors[("metal2_4mm", "sg13g2_buf_4", "slow")] == pytest.approx(1900.66 / 2570.22 - 1, rel=1e-5)
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
@@ -138,10 +152,10 @@ def test_r_error_of_a_file_at_the_reference_temperature_fails(corner):
     wrong = sample.ladder(MODELS, _net("metal2_4mm"), reference, 20).resistance
     errors = readback.r_errors([_readback("metal2_4mm", corner, 0.0, sta_r=wrong)], STACK)
     # The row's bound is 0.1%; typ lies 1.85 K from T0, 0.65% in R
-    assert abs(errors[("metal2_4mm", corner)]) > 0.001
+    assert abs(errors[("metal2_4mm", "sg13g2_buf_4", corner)]) > 0.001
 
     errors = readback.r_errors([_readback("metal2_4mm", corner, 0.0)], STACK)
-    assert abs(errors[("metal2_4mm", corner)]) < 1e-9
+    assert abs(errors[("metal2_4mm", "sg13g2_buf_4", corner)]) < 1e-9
 
 
 @pytest.mark.parametrize("resistance", [0.0, float("nan")])

@@ -39,7 +39,7 @@ def _entries(text, section):
 
 
 def _no_c_unit_case(models):
-    ladder = _ladder(models, {net.name: net for net in nets.read_nets()},
+    ladder = _ladder(models, {net.name: net for net in nets.read_nets(driver="sg13g2_buf_4")},
                      {corner.name: corner for corner in nets.read_corners()})
     return spef.format_spef(ladder, CASE_ORIGIN).replace("*C_UNIT 1 FF\n", "")
 
@@ -53,7 +53,7 @@ def _without_date(text):
 def test_metal2_2mm_typical_against_hand(tmp_path, models, sample_nets, corners):
     ladder = _ladder(models, sample_nets, corners, sections=20)
     path = spef.write([ladder], tmp_path, "test")[0]
-    assert path.name == "metal2_2mm_typ.spef"
+    assert path == tmp_path / "sg13g2_buf_4" / "metal2_2mm_typ.spef"
     read = spef.read_spef(path)
 
     # R: RSMET2 0.088 Ω/sq with TC1 3500 ppm/K from T0 = 300 K (26.85 °C), at
@@ -151,7 +151,8 @@ def test_slow_r_above_typical_and_fast_below(tmp_path, models, sample_nets, corn
            "TopMetal1": 3700e-6, "TopMetal2": 3800e-6}
     for name, net in sample_nets.items():
         slow_over_typical = (1 + tc1[net.layer] * (125 - 26.85)) / (1 + tc1[net.layer] * (25 - 26.85))
-        read = {corner: spef.read_spef(tmp_path / f"{name}_{corner}.spef", corners[corner]) for corner in corners}
+        read = {corner: spef.read_spef(tmp_path / "sg13g2_buf_4" / f"{name}_{corner}.spef", corners[corner])
+                for corner in corners}
         assert read["slow"].resistance > read["typ"].resistance > read["fast"].resistance
         assert read["slow"].resistance / read["typ"].resistance == pytest.approx(slow_over_typical, rel=1e-6)
         assert read["slow"].capacitance == read["typ"].capacitance == read["fast"].capacitance
@@ -352,7 +353,35 @@ def test_write_gives_one_spef_per_net_and_corner_and_one_netlist_per_net(tmp_pat
     names = [path.name for path in paths]
     assert names == [f"{net}_{corner}.spef" for net in sample_nets for corner in corners] + \
                     [f"{net}.v" for net in sample_nets]
-    assert all(path.parent == tmp_path / "spef" and path.is_file() for path in paths)
+    assert all(path.parent == tmp_path / "spef" / "sg13g2_buf_4" and path.is_file() for path in paths)
+    assert paths == [sample.spef_path(tmp_path / "spef", ladder) for ladder in ladders] + \
+                    [sample.verilog_path(tmp_path / "spef", net) for net in sample_nets.values()]
+
+
+def test_inverter_timed_as_its_liberty_cell(models, inverter_nets, corners):
+    net = inverter_nets["metal2_2mm"]
+    text = spef.format_spef(sample.ladder(models, net, corners["typ"], 4), "Written by the test")
+    assert "*I driver:Y O *D sg13g2_inv_4" in text.splitlines()
+    assert "*I receiver:A I *D sg13g2_buf_1" in text.splitlines()
+    assert "1 driver:Y metal2_2mm:1 " in text
+    assert "ogw_inv4" not in text
+
+    verilog = spef.format_verilog(net)
+    assert "  sg13g2_inv_4 driver (.A(in), .Y(metal2_2mm));" in verilog.splitlines()
+    assert "ogw_inv4" not in verilog
+    assert "  sg13g2_inv_4 driver (.A(in), .Y(out));" in spef.format_lumped_verilog(net).splitlines()
+
+
+def test_each_driver_writes_to_its_own_folder(tmp_path, models, sample_nets, inverter_nets, corners):
+    ladders = [sample.ladder(models, chosen["metal2_2mm"], corners["typ"], 4)
+               for chosen in (sample_nets, inverter_nets)]
+    paths = spef.write(ladders, tmp_path, "test")
+    assert paths == [tmp_path / "sg13g2_buf_4" / "metal2_2mm_typ.spef", tmp_path / "ogw_inv4" / "metal2_2mm_typ.spef",
+                     tmp_path / "sg13g2_buf_4" / "metal2_2mm.v", tmp_path / "ogw_inv4" / "metal2_2mm.v"]
+    buffer, inverter = (spef.read_spef(path, corners["typ"]) for path in paths[:2])
+    assert (buffer.name, inverter.name) == ("metal2_2mm", "metal2_2mm")
+    assert "*D sg13g2_buf_4" in paths[0].read_text() and "*D sg13g2_inv_4" in paths[1].read_text()
+    assert " sg13g2_buf_4 driver " in paths[2].read_text() and " sg13g2_inv_4 driver " in paths[3].read_text()
 
 
 # --- Case -------------------------------------------------------------------

@@ -43,12 +43,12 @@ FF      = 1e-15    # F; pytest.approx holds 1e-12 absolute unless told, so F goe
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory, models, sample_nets, typ):
-    """metal2_2mm's SPEF at typ and its netlists."""
+    """metal2_2mm's SPEF at typ and its netlists, in the buffer's folder."""
     net = sample_nets[NET]
     folder = tmp_path_factory.mktemp("spef")
     spef.write([sample.ladder(models, net, typ, SECTIONS)], folder, "Written by tests/test_time_net.py")
-    spef.write_lumped_verilog(net, folder)
-    return folder
+    spef.write_lumped_verilog(net, folder / DRIVER)
+    return folder / DRIVER
 
 
 @pytest.fixture(scope="module")

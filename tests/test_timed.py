@@ -21,6 +21,7 @@ COMMITTED = Path(__file__).parents[1] / "models" / "layers.json"
 HEADER    = SIGNOFF / "header_slow.spice"
 CELLS     = SIGNOFF / "cells_sg13g2_buf_4.spice"
 SLOWER    = 0.3294    # ns, fourth of the typical Liberty's index_1 for sg13g2_buf_4
+BUFFER    = "sg13g2_buf_4"
 FF        = 1e-15     # F; pytest.approx holds 1e-12 absolute unless told, so F goes in fF
 PS        = 1e-12     # s, for the same reason
 
@@ -110,8 +111,12 @@ def test_simulate_all_keeps_order_with_real_runs(tmp_path, models, sample_nets, 
         # load gives the same delay within 1%
         assert result.convergence.delays.far_rise == pytest.approx(result.lumped[0], rel=0.01)
         assert result.convergence.delays.far_fall == pytest.approx(result.lumped[1], rel=0.01)
-        run = tmp_path / f"{result.net}_typ_s0p0966"
+        run = tmp_path / BUFFER / f"{result.net}_typ_s0p0966"
+        assert run == timed.run_folder(tmp_path, sample_nets[result.net], typ, 0.0966)
         assert (run / "solver" / "far_end.log").is_file() and (run / "lumped" / "lumped.log").is_file()
+
+        # A kit driver is its own reference, so no kit-cell run
+        assert result.kit_cell is None and not (run / "kit_cell").exists()
 
     # Five times the length, five times the C, well over twice the delay
     assert results[0].lumped[0] > 2 * results[1].lumped[0]
@@ -120,7 +125,8 @@ def test_simulate_all_keeps_order_with_real_runs(tmp_path, models, sample_nets, 
 def test_simulate_all_fails_naming_net_corner_and_slew(tmp_path, models, sample_nets, typ):
     without = {name: value for name, value in models.items() if name != "TopMetal2"}
     net = sample_nets["topmetal2_1mm"]
-    with pytest.raises(timed.TimedError, match="net topmetal2_1mm at typ, slew 0.0966 ns: NetError: .*has no model"):
+    with pytest.raises(timed.TimedError, match="net topmetal2_1mm driven by sg13g2_buf_4 at typ, slew 0.0966 ns: "
+                                               "NetError: .*has no model"):
         timed.simulate_all(without, [net], typ, {net.name: (0.0966,)}, {net.name: 98e-15}, tmp_path, workers=1)
 
 
@@ -236,13 +242,17 @@ def test_figures_take_the_worst_of_each(sample_nets):
         assert values["wire_model_worst_pct"] == pytest.approx(100 * 10 / 290)
         assert values["ladder_convergence_worst_pct"] == pytest.approx(0.19)
         assert values["sta_messages"] == 1
+        assert (values["paths_dmp"], values["paths_arnoldi"]) == (3, 3)
         assert values["timed_nets"] == 3
         assert [values[f"timed_{name}"] for name in sample_nets] == [0, 1, 1, 0, 0, 0, 0, 1, 0]
 
 
-def test_figures_need_every_calculator(sample_nets):
-    with pytest.raises(timed.TimedError, match="no timing"):
-        timed.figures([_timing(), _timing(edge="fall")], list(sample_nets.values()))
+def test_figures_count_the_paths_of_each_calculator(sample_nets):
+    # A calculator that timed no path gives no error rows, only its path count of 0
+    values = timed.figures([_timing(), _timing(edge="fall")], list(sample_nets.values()))
+    assert (values["paths_dmp"], values["paths_arnoldi"]) == (2, 0)
+    assert values["path_error_dmp_worst_pct"] == pytest.approx(10)
+    assert not [name for name in values if "arnoldi" in name and name != "paths_arnoldi"]
 
 
 def test_calculator_labels_follow_opensta():
@@ -251,13 +261,15 @@ def test_calculator_labels_follow_opensta():
 
 def test_figures_without_timings_keep_the_coverage_rows(sample_nets):
     values = timed.figures([], list(sample_nets.values()))
-    assert values == {"timed_nets": 0, **{f"timed_{name}": 0 for name in sample_nets}}
+    assert values == {"paths_dmp": 0, "paths_arnoldi": 0, "timed_nets": 0,
+                      **{f"timed_{name}": 0 for name in sample_nets}}
 
 
 # --- SPEF of the corner -----------------------------------------------------
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory, models, sample_nets, corners):
+    """metal2_2mm's SPEF at every corner and its netlist, under the buffer's folder."""
     folder = tmp_path_factory.mktemp("spef")
     spef.write([sample.ladder(models, sample_nets["metal2_2mm"], corner, 40) for corner in corners.values()],
                folder, "Written by tests/test_timed.py.")
@@ -272,9 +284,9 @@ def test_spef_of_the_corner_is_taken(written, models, sample_nets, corners):
 def test_spef_of_another_corner_fails(tmp_path, written, models, sample_nets, corners):
     typical = sample.spef_path(written, sample.ladder(models, sample_nets["metal2_2mm"], corners["typ"], 40))
     wire = sample.ladder(models, sample_nets["metal2_2mm"], corners["slow"], 40)
-    (tmp_path / sample.spef_path(tmp_path, wire).name).write_text(typical.read_text(encoding="utf-8"),
-                                                                  encoding="utf-8")
-    with pytest.raises(spef.SpefError, match="corner"):
+    (tmp_path / BUFFER).mkdir()
+    sample.spef_path(tmp_path, wire).write_text(typical.read_text(encoding="utf-8"), encoding="utf-8")
+    with pytest.raises(spef.SpefError, match="written for corner typ, read for corner slow"):
         timed._spef(wire, tmp_path)
 
 
@@ -303,18 +315,20 @@ def test_inputs_of_every_corner_pass(written, models, sample_nets, corners, monk
 def test_missing_spef_of_the_last_corner_fails_before_any_run(tmp_path, written, models, sample_nets, corners,
                                                               monkeypatch):
     _no_runs(monkeypatch)
-    for path in written.iterdir():
+    (tmp_path / BUFFER).mkdir()
+    for path in (written / BUFFER).iterdir():
         if path.name != "metal2_2mm_fast.spef":
-            (tmp_path / path.name).write_bytes(path.read_bytes())
+            (tmp_path / BUFFER / path.name).write_bytes(path.read_bytes())
     with pytest.raises(timed.TimedError, match="net metal2_2mm at fast: .*metal2_2mm_fast.spef: SPEF not found"):
         timed.check_inputs(models, [sample_nets["metal2_2mm"]], list(corners.values()), tmp_path)
 
 
 def test_netlist_of_another_net_fails_before_any_run(tmp_path, written, models, sample_nets, corners, monkeypatch):
     _no_runs(monkeypatch)
-    for path in written.iterdir():
-        (tmp_path / path.name).write_bytes(path.read_bytes())
-    netlist = tmp_path / "metal2_2mm.v"
+    (tmp_path / BUFFER).mkdir()
+    for path in (written / BUFFER).iterdir():
+        (tmp_path / BUFFER / path.name).write_bytes(path.read_bytes())
+    netlist = tmp_path / BUFFER / "metal2_2mm.v"
     netlist.write_text(netlist.read_text(encoding="utf-8").replace("module metal2_2mm ", "module other "),
                        encoding="utf-8")
     with pytest.raises(timed.TimedError, match="net metal2_2mm at typ: .*module other is not net metal2_2mm"):
@@ -354,9 +368,18 @@ def test_repeated_or_no_corner_is_refused(written, models, sample_nets, typ, mon
 
 def test_time_corner_checks_before_it_simulates(tmp_path, models, sample_nets, typ, monkeypatch):
     _no_runs(monkeypatch)
-    with pytest.raises(timed.TimedError, match="metal2_2mm_typ.spef: SPEF not found"):
+    with pytest.raises(timed.TimedError, match="sg13g2_buf_4/metal2_2mm_typ.spef: SPEF not found"):
         timed.time_corner(models, [sample_nets["metal2_2mm"]], typ, {"metal2_2mm": 145e-15}, tmp_path,
                           tmp_path / "runs", workers=1)
+
+
+def test_time_corner_refuses_nets_of_two_drivers(tmp_path, written, models, sample_nets, inverter_nets, typ,
+                                                 monkeypatch):
+    _no_runs(monkeypatch)
+    chosen = [sample_nets["metal2_2mm"], inverter_nets["metal2_2mm"]]
+    with pytest.raises(timed.TimedError, match="nets driven by ogw_inv4, sg13g2_buf_4: a corner is timed one "
+                                               "driver at a time"):
+        timed.time_corner(models, chosen, typ, {"metal2_2mm": 145e-15}, written, tmp_path / "runs", workers=1)
 
 
 # --- Devices from signoff ---------------------------------------------------
@@ -430,6 +453,16 @@ def test_bench_corner_that_differs_fails(tmp_path, changes, message):
         timed_bench.corner_of(_environment(tmp_path, **changes))
 
 
-def test_bench_for_a_driver_of_no_net_fails(tmp_path):
-    with pytest.raises(timed.TimedError, match="no net is driven by sg13g2_inv_4"):
+def test_bench_for_a_cell_that_is_no_driver_fails(tmp_path):
+    with pytest.raises(nets.NetError, match="no driver sg13g2_inv_4; the drivers are sg13g2_buf_4, ogw_inv4"):
         timed_bench.figures("sg13g2_inv_4", _environment(tmp_path), models_path=COMMITTED)
+
+
+def test_bench_for_a_driver_of_no_net_fails(tmp_path):
+    text = nets.NETS.read_text(encoding="utf-8").replace('drivers   = ["sg13g2_buf_4", "ogw_inv4"]',
+                                                         'drivers   = ["sg13g2_buf_4"]')
+    assert '"ogw_inv4"]' not in text
+    listed = tmp_path / "nets.toml"
+    listed.write_text(text, encoding="utf-8")
+    with pytest.raises(nets.NetError, match="no net is driven by ogw_inv4"):
+        timed_bench.figures("ogw_inv4", _environment(tmp_path), models_path=COMMITTED, nets_path=listed)

@@ -80,7 +80,12 @@ def test_a_path_timed_by_one_calculator_fails(typ):
     with pytest.raises(timed.TimedError, match="timed by dmp_ceff_elmore, not by each of"):
         report.paths_section(typ, [_timing()])
     with pytest.raises(timed.TimedError, match="timed by arnoldi, not by each of"):
-        report.corner_lines(typ, _both()[1:])
+        report.corner_lines(typ, "sg13g2_buf_4", _both()[1:])
+
+
+def test_corner_lines_name_the_driver(typ):
+    lines = report.corner_lines(typ, "ogw_inv4", _both() + _both(edge="fall")).splitlines()
+    assert lines[0] == "typ: ogw_inv4, 2 paths"
 
 
 def test_grid_points_in_picofarads_and_picoseconds(corners):

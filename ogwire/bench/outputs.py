@@ -52,15 +52,15 @@ def spef_figures(models_path, listing_path, folder, sections_path=sample.SECTION
         _, c_worst = readback.worst(c_errors)
         _, r_worst = readback.worst(readback.r_errors(readbacks, data))
         values["spef_c_worst_pct"] = 100 * abs(c_worst)
-        for net in written:
+        for net in nets.wires(written):
             _, error = readback.worst({key: value for key, value in c_errors.items() if key[0] == net.name})
             values[f"spef_c_error_pct_{net.name}"] = 100 * error
         values["spef_r_worst_pct"] = 100 * abs(r_worst)
         values["spef_richardson_max_pct"] = 100 * worst(result.error for result in solved.values())
         values["spef_sta_messages"] = sum(len(item.sta.messages) for item in readbacks)
-    values["spef_nets_written"] = len(written)
-    for net in sample_nets:
-        values[f"spef_written_{net.name}"] = int(net in written)
+    values["spef_nets_written"] = len(nets.wires(written))
+    for net in nets.wires(sample_nets):
+        values[f"spef_written_{net.name}"] = int(net.name in {item.name for item in written})
     return values
 
 

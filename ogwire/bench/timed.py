@@ -12,7 +12,7 @@ from ogwire import nets
 from ogwire.bench import run
 from ogwire.kit import stack
 from ogwire.models import fit, model, sample, write
-from ogwire.timing import index_points, ladder, timed
+from ogwire.timing import index_points, ladder, opensta, timed
 
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
                "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -41,25 +41,29 @@ def corner_of(environment, corners_path=nets.CORNERS) -> nets.Corner:
 
 def figures(driver, environment=os.environ, models_path=write.MODELS, listing_path=write.LISTING,
             nets_path=nets.NETS, corners_path=nets.CORNERS, stack_path=fit.BUILD / "stack.json",
-            spef_folder=sample.FOLDER, workers=None, solve=sample.solver_capacitance):
-    """The written sample nets of one driver cell at signoff's corner."""
+            spef_folder=sample.FOLDER, workers=None, solve=sample.solver_capacitance,
+            calculators=opensta.CALCULATORS):
+    """The written sample nets of one driver cell at signoff's corner, timed by
+    OpenSTA with each of calculators."""
+    calculators = timed.check_calculators(calculators)
     corner = corner_of(environment, corners_path)
     folder = Path(environment["SIGNOFF_DIR"])
     models = model.load_models(models_path)
     listing = write.read_listing(listing_path)
-    sample_nets = [net for net in nets.read_nets(nets_path) if net.driver.cell == driver]
-    if not sample_nets:
-        raise timed.TimedError(f"{nets_path}: no net is driven by {driver}")
+    sample_nets = nets.read_nets(nets_path, driver)
     written, _ = sample.written_nets(models, listing, sample_nets)
 
     timings, points = [], []
     if written:
-        receivers = [net.receiver.cell for net in written]
+        # The receivers, and the kit cell that a driver of our own is held to, come from the kit
+        added = [net.receiver.cell for net in written]
+        added += [cell.cell for cell in (timed.kit_cell(written[0].driver),) if cell is not None]
         devices = ladder.signoff_devices(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                                         [driver], receivers)
+                                         [driver], added)
         solved = solve(stack.load_stack(stack_path), models, written, workers, runs=folder / "solver")
         solver_c = {net.name: solved[net.name].c * net.length for net in written}
-        timings = timed.time_corner(models, written, corner, solver_c, spef_folder, folder, devices, workers)
+        timings = timed.time_corner(models, written, corner, solver_c, spef_folder, folder, devices, workers,
+                                    calculators)
         points = index_points.measure(corner, folder / "index_points", written[0].driver, devices=devices,
                                       workers=workers)
     values = timed.figures(timings, sample_nets)
@@ -70,9 +74,11 @@ def figures(driver, environment=os.environ, models_path=write.MODELS, listing_pa
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ogwire.bench.timed")
-    parser.add_argument("driver", help="kit cell that drives the timed nets, as decks/nets.toml names it")
+    parser.add_argument("driver", help="cell that drives the timed nets, as a [[driver]] of decks/nets.toml")
+    parser.add_argument("--calculator", action="append", choices=opensta.CALCULATORS,
+                        help="OpenSTA delay calculator to time with, once for each; all of them if none is given")
     args = parser.parse_args(argv)
-    run(lambda: figures(args.driver))
+    run(lambda: figures(args.driver, calculators=args.calculator or opensta.CALCULATORS))
 
 
 if __name__ == "__main__":

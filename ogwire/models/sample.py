@@ -9,7 +9,7 @@ from pathlib import Path
 from ogwire import nets
 from ogwire.field import cache, pool
 from ogwire.kit import stack
-from ogwire.models import fit, model
+from ogwire.models import fit, model, spef
 from ogwire.units import UM
 
 BUILD    = Path("build")
@@ -61,6 +61,7 @@ def solver_capacitance(data: dict, models: dict, chosen: list, workers: int | No
                        root=cache.CACHE, runs=fit.BUILD / "spef" / "workers") -> dict:
     """Net name to the solver's result for its cross-section on three meshes,
     whose c is in F/m and error is the Richardson estimate."""
+    chosen = nets.wires(chosen)
     for net in chosen:
         if net.layer not in models:
             raise nets.NetError(f"net {net.name}: layer {net.layer} has no model in the coefficient file")
@@ -129,16 +130,18 @@ def ladders(models: dict, written: list, corners: list, sections: dict) -> list:
 
 
 def clear(folder) -> list[Path]:
-    """Remove the SPEF files and netlists of an earlier write, so that a net left out leaves none behind."""
-    removed = sorted([*Path(folder).glob("*.spef"), *Path(folder).glob("*.v")])
+    """Remove the SPEF files and netlists of an earlier write, so that a net or
+    driver left out leaves none behind."""
+    folder = Path(folder)
+    removed = sorted(path for pattern in ("*.spef", "*.v", "*/*.spef", "*/*.v") for path in folder.glob(pattern))
     for path in removed:
         path.unlink()
     return removed
 
 
 def spef_path(folder, ladder) -> Path:
-    return Path(folder) / f"{ladder.net.name}_{ladder.corner.name}.spef"
+    return spef.spef_path(folder, ladder)
 
 
 def verilog_path(folder, net) -> Path:
-    return Path(folder) / f"{net.name}.v"
+    return spef.verilog_path(folder, net)

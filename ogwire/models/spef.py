@@ -75,8 +75,8 @@ def format_spef(ladder: nets.Ladder, origin: str) -> str:
         f"*D_NET {net.name} {_number(capacitance)}",
         "",
         "*CONN",
-        f"*I {nodes[0]} O *D {net.driver.cell}",
-        f"*I {nodes[-1]} I *D {net.receiver.cell}",
+        f"*I {nodes[0]} O *D {net.driver.timed_as}",
+        f"*I {nodes[-1]} I *D {net.receiver.timed_as}",
         "",
         "*CAP",
     ]
@@ -99,8 +99,8 @@ def format_verilog(net: nets.Net) -> str:
         "  output out;",
         f"  wire   {net.name};",
         "",
-        f"  {driver.cell} driver (.{driver.input}(in), .{driver.output}({net.name}));",
-        f"  {receiver.cell} receiver (.{receiver.input}({net.name}), .{receiver.output}(out));",
+        f"  {driver.timed_as} driver (.{driver.input}(in), .{driver.output}({net.name}));",
+        f"  {receiver.timed_as} receiver (.{receiver.input}({net.name}), .{receiver.output}(out));",
         "endmodule",
     ]) + "\n"
 
@@ -114,7 +114,7 @@ def format_lumped_verilog(net: nets.Net) -> str:
         "  input  in;",
         "  output out;",
         "",
-        f"  {driver.cell} driver (.{driver.input}(in), .{driver.output}(out));",
+        f"  {driver.timed_as} driver (.{driver.input}(in), .{driver.output}(out));",
         "endmodule",
     ]) + "\n"
 
@@ -128,17 +128,27 @@ def write_lumped_verilog(net: nets.Net, folder) -> Path:
     return path
 
 
+def spef_path(folder, ladder: nets.Ladder) -> Path:
+    """folder/DRIVER/NET_CORNER.spef, one folder for each driver cell."""
+    return Path(folder) / ladder.net.driver.cell / f"{ladder.net.name}_{ladder.corner.name}.spef"
+
+
+def verilog_path(folder, net: nets.Net) -> Path:
+    """folder/DRIVER/NET.v."""
+    return Path(folder) / net.driver.cell / f"{net.name}.v"
+
+
 def write(ladders, folder, origin: str) -> list[Path]:
-    """folder/NET_CORNER.spef for each ladder and folder/NET.v for each net."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    """The SPEF of each ladder and the Verilog netlist of each net, under a folder for each driver."""
     paths = []
     for ladder in ladders:
-        path = folder / f"{ladder.net.name}_{ladder.corner.name}.spef"
+        path = spef_path(folder, ladder)
+        path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(format_spef(ladder, origin), encoding="utf-8")
         paths.append(path)
     for net in dict.fromkeys(ladder.net for ladder in ladders):
-        path = folder / f"{net.name}.v"
+        path = verilog_path(folder, net)
+        path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(format_verilog(net), encoding="utf-8")
         paths.append(path)
     return paths

@@ -3,6 +3,7 @@
 # Timed-net report: paths, net arcs, wire model, lumped load
 # ---------------------------------------------------------------------------
 
+from ogwire import nets
 from ogwire.reports import table
 from ogwire.timing import index_points, opensta, timed
 
@@ -50,8 +51,8 @@ def _paths(timings):
 
 # --- Console ----------------------------------------------------------------
 
-def corner_lines(corner, timings) -> str:
-    lines = [f"{corner.name}: {len(_paths(timings))} paths"]
+def corner_lines(corner, driver, timings) -> str:
+    lines = [f"{corner.name}: {driver}, {len(_paths(timings))} paths"]
     for name, error in NGSPICE_WORST:
         timing, value = timed.worst(timings, error)
         lines.append(f"  worst {name:<17} {'':<16} {100 * value:+8.3f}%  {_where(timing)}")
@@ -150,14 +151,50 @@ def index_section(corners, points):
              f"{point.ngspice / PS:.2f}", f"{100 * point.error:+.2f}")
             for corner in corners for point in points[corner.name]]
     cells = sorted({point.cell for corner in corners for point in points[corner.name]})
-    text = (f"The shipped Liberty's delay of {', '.join(cells)} at its own grid points, with no interpolation, "
-            "is listed below against ngspice on the kit's netlist, the driver alone into a capacitor equal to "
-            "the index load.\n\n")
+    text = (f"The shipped Liberty's delay of the cell that times {', '.join(cells)}, at its own grid points with "
+            "no interpolation, is listed below against ngspice on the driver's netlist, the driver alone into a "
+            "capacitor equal to the index load.\n\n")
     header = ("Corner", "Slew (ns)", "Load (pF)", "Output edge", "Liberty (ps)", "ngspice (ps)", "Error %")
     return text + table(header, rows) + "\n"
 
 
+def kit_cell_section(corners, timings):
+    rows = []
+    for corner in corners:
+        ours = _of(timings[corner.name], opensta.CALCULATORS[0])
+        for edge in timed.EDGES:
+            chosen = [timing for timing in ours if timing.edge == edge]
+            timing, value = timed.worst(chosen, lambda t: t.kit_cell_error)
+            rows.append((corner.name, edge, f"{timing.ngspice_path / PS:.2f}", f"{timing.kit_path / PS:.2f}",
+                         f"{100 * value:+.3f}", _where(timing)))
+    header = ("Corner", "Output edge", "Own cell path (ps)", "Kit cell path (ps)", "Worst %", "Path")
+    return ("The driver of our own and the kit's netlist of the Liberty cell that times it drive the same "
+            "ladder from the same input at each corner. The worst difference of the path delay over the nets "
+            "and slews is listed below for each output edge.\n\n" + table(header, rows) + "\n")
+
+
+def driver_sections(number, driver, written, corners, timings, points):
+    """The report's sections for one driver cell, numbered under number."""
+    ours = [net for net in written if net.driver.cell == driver]
+    cell = ours[0].driver
+    held = any(timing.kit_path is not None for corner in corners for timing in timings[corner.name])
+    parts = [("Worst figures", worst_section(corners, timings)),
+             ("Worst by net", nets_section(ours, corners, timings))]
+    if held:
+        parts.append(("Against the kit cell", kit_cell_section(corners, timings)))
+    parts += [(f"Corner {corner.name}", paths_section(corner, timings[corner.name])) for corner in corners]
+    parts.append(("Liberty at its grid points", index_section(corners, points)))
+    timed_as = "" if cell.timed_as == cell.cell else f", timed by OpenSTA as {cell.timed_as}"
+    lines = [f"## {number}. Driver {driver}", "",
+             f"Driver {driver} (pins {cell.input} to {cell.output}{timed_as}) drives "
+             + ", ".join(net.name for net in ours) + ".", ""]
+    for index, (title, text) in enumerate(parts, 1):
+        lines += [f"### {number}.{index} {title}", "", text]
+    return lines
+
+
 def format_report(header, written, left, corners, timings, points, seconds, total_seconds):
+    """timings, points and seconds are keyed by driver cell, then by corner name."""
     sections = [
         header, "",
         "## 1. Method", "",
@@ -165,27 +202,29 @@ def format_report(header, written, left, corners, timings, points, seconds, tota
         "corner's shipped Liberty, and drives the net's ladder into its receiver cell in ngspice. The ladder "
         "starts at 20 π sections and doubles until both edges' far-end delays move less than 0.2%. The path "
         "delay runs from input 50% to the receiver pin's 50%, and the net delay from the driver output's 50% "
-        "to the receiver pin's 50%, by input edge. OpenSTA reads the corner's Liberty, the two-cell netlist "
-        "and the net's SPEF of that corner, and times each path twice (sta/time_net.tcl), with its default "
-        "delay calculator, dmp_ceff_elmore, which the flow uses, and with Arnoldi.", "",
+        "to the receiver pin's 50%. Each is listed by its edge at the driver output, which is the input's "
+        "edge for a buffer and the other one for an inverter. OpenSTA reads the corner's Liberty, the "
+        "two-cell netlist and the net's SPEF of that corner for that driver, and times each path twice "
+        "(sta/time_net.tcl), with its default delay calculator, dmp_ceff_elmore, which the flow uses, and "
+        "with Arnoldi.", "",
         "The wire-model figure compares the ngspice path with the model ladder against the same path with "
         f"the solver's capacitance, over the greater of that delay and {timed.WIRE_FLOOR / PS:g} ps. The "
         "lumped figure drives one capacitor equal to the net's total C plus the receiver's pin capacitance, "
         "in ngspice and in OpenSTA (sta/time_lumped.tcl), with no wire resistance. The path less cell "
         "figure takes OpenSTA's lumped cell error, by the same calculator, out of its path. The grid-point "
         "figure drives the same cell into each index load of its Liberty at the two slews, and sets the "
-        "table's own entry beside ngspice.", "",
-        "Nets timed: " + ", ".join(net.name for net in written) + "."
+        "table's own entry beside ngspice. A driver of our own also drives each model ladder with the "
+        "kit's netlist of its Liberty cell in its place.", "",
+        "Nets timed: " + ", ".join(net.name for net in nets.wires(written)) + "."
         + ("" if not left else " Left out, on a layer that is not written: "
-           + ", ".join(f"{net.name} ({net.layer})" for net in left) + "."), "",
-        "## 2. Worst figures", "", worst_section(corners, timings),
-        "## 3. Worst by net", "", nets_section(written, corners, timings),
+           + ", ".join(f"{net.name} ({net.layer})" for net in nets.wires(left)) + "."), "",
     ]
-    for number, corner in enumerate(corners, 4):
-        sections += [f"## {number}. Corner {corner.name}", "", paths_section(corner, timings[corner.name])]
-    sections += [f"## {len(corners) + 4}. Liberty at its grid points", "", index_section(corners, points)]
-    rows = [(corner.name, f"{seconds[corner.name]:.1f}") for corner in corners]
-    sections += [f"## {len(corners) + 5}. Run time", "",
-                 f"The whole command took {total_seconds:.1f} s. Each corner's runs took the time below.", "",
-                 table(("Corner", "Seconds"), rows), ""]
+    for number, driver in enumerate(timings, 2):
+        sections += driver_sections(number, driver, written, corners, timings[driver], points[driver])
+    rows = [(corner.name, driver, f"{seconds[driver][corner.name]:.1f}") for corner in corners
+            for driver in timings]
+    sections += [f"## {len(timings) + 2}. Run time", "",
+                 f"The whole command took {total_seconds:.1f} s. Each driver's runs at each corner took the "
+                 "time below.", "",
+                 table(("Corner", "Driver", "Seconds"), rows), ""]
     return "\n".join(sections)

@@ -76,10 +76,10 @@ def _liberty(corner: nets.Corner) -> Path:
 
 def _tables(path, driver: nets.Cell) -> dict:
     """Output edge to the arc's delay table, the two tables on one grid."""
-    tables = {edge: liberty.arc_table(path, driver.cell, driver.input, driver.output, f"cell_{edge}")
+    tables = {edge: liberty.arc_table(path, driver.timed_as, driver.input, driver.output, f"cell_{edge}")
               for edge in EDGES}
     if tables["rise"].transitions != tables["fall"].transitions or tables["rise"].loads != tables["fall"].loads:
-        raise IndexPointError(f"{path}: cell {driver.cell}'s cell_rise and cell_fall lie on different grids; "
+        raise IndexPointError(f"{path}: cell {driver.timed_as}'s cell_rise and cell_fall lie on different grids; "
                               f"{tables['rise'].where}; {tables['fall'].where}")
     return tables
 
@@ -87,10 +87,10 @@ def _tables(path, driver: nets.Cell) -> dict:
 def _load_positions(path, driver: nets.Cell, loads: tuple, positions) -> list[int]:
     chosen = list(positions)
     if not chosen:
-        raise IndexPointError(f"{path}: no load position given for cell {driver.cell}")
+        raise IndexPointError(f"{path}: no load position given for cell {driver.timed_as}")
     for position in chosen:
         if isinstance(position, bool) or not isinstance(position, int) or not 1 <= position <= len(loads):
-            raise IndexPointError(f"{path}: cell {driver.cell} has no load position {position!r}; its total "
+            raise IndexPointError(f"{path}: cell {driver.timed_as} has no load position {position!r}; its total "
                                   f"output net capacitance index runs 1 to {len(loads)}")
     return chosen
 
@@ -101,8 +101,8 @@ def grid(corner: nets.Corner, driver: nets.Cell, slew_positions, load_positions)
     path = _liberty(corner)
     slew_positions = list(slew_positions)
     if not slew_positions:
-        raise IndexPointError(f"{path}: no slew position given for cell {driver.cell}")
-    slews_ns = liberty.slews(path, driver.cell, slew_positions)
+        raise IndexPointError(f"{path}: no slew position given for cell {driver.timed_as}")
+    slews_ns = liberty.slews(path, driver.timed_as, slew_positions)
     tables = _tables(path, driver)
     transitions, loads = tables["rise"].transitions, tables["rise"].loads
     chosen_loads = _load_positions(path, driver, loads, load_positions)
@@ -131,9 +131,9 @@ def measure_point(corner: nets.Corner, driver: nets.Cell, slew_position: int, lo
                   devices: ladder.Devices | None = None) -> list[Point]:
     """The driver into the index load in one ngspice run, one Point per output edge."""
     point, = grid(corner, driver, [slew_position], [load_position])
-    sense = liberty.timing_sense(_liberty(corner), driver.cell, driver.input, driver.output)
+    sense = liberty.timing_sense(_liberty(corner), driver.timed_as, driver.input, driver.output)
     if sense not in OUTPUT_EDGE:
-        raise IndexPointError(f"cell {driver.cell} arc {driver.input} to {driver.output} is {sense}; "
+        raise IndexPointError(f"cell {driver.timed_as} arc {driver.input} to {driver.output} is {sense}; "
                               f"only {' and '.join(OUTPUT_EDGE)} arcs have one output edge per input edge")
 
     name = run_name(corner, slew_position, load_position)

@@ -15,7 +15,7 @@ from ogwire import nets
 from ogwire.field import pool
 from ogwire.kit import StackError, kit_file
 from ogwire.models import sample
-from ogwire.timing import liberty, ngspice
+from ogwire.timing import cells, liberty, ngspice
 from ogwire.units import UM
 
 LADDER   = nets.DECKS / "ladder.spice"
@@ -96,7 +96,8 @@ def _template(path) -> string.Template:
     return string.Template(body)
 
 
-def _fill(path, values) -> str:
+def fill_template(path, values) -> str:
+    """A deck template under decks/ filled with values, without its file banner."""
     try:
         return _template(path).substitute(values)
     except (KeyError, ValueError) as reason:
@@ -121,7 +122,7 @@ def _section_lines(net_name, sections):
 def fill(ladder: nets.Ladder) -> str:
     """The ladder_NET subcircuit of N π sections between near and far."""
     net, corner = ladder.net, ladder.corner
-    return _fill(LADDER, {
+    return fill_template(LADDER, {
         "net":           net.name,
         "layer":         net.layer,
         "width_um":      f"{net.width / UM:g}",
@@ -238,14 +239,31 @@ def subcircuit(cell: str) -> str:
     return match[0]
 
 
-def _defined(text: str) -> set[str]:
-    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+_INCLUDE  = re.compile(r"^\s*\.include\s+(?:\"([^\"]+)\"|'([^']+)'|(\S+))", re.M | re.I)
+INCLUDES = 4    # depth of .include followed in a cell netlist
 
 
-def kit_devices(corner: nets.Corner) -> Devices:
-    """The corner's MOS section of the kit library and the kit's whole standard-cell netlist."""
+def _defined(path: Path, depth: int = INCLUDES) -> set[str]:
+    """Subcircuit names that a netlist defines, itself or through its .include lines."""
+    text = path.read_text(encoding="utf-8", errors="replace")
+    names = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+    for match in _INCLUDE.finditer(text):
+        included = Path(next(group for group in match.groups() if group))
+        included = included if included.is_absolute() else path.parent / included
+        if depth < 1:
+            raise LadderError(f"{path}: .include nested deeper than {INCLUDES}")
+        if not included.is_file():
+            raise LadderError(f"{path}: included {included} is not a file")
+        names |= _defined(included, depth - 1)
+    return names
+
+
+def kit_devices(corner: nets.Corner, chosen=()) -> Devices:
+    """The corner's MOS section of the kit library, the kit's whole standard-cell
+    netlist and the netlist of each chosen cell of our own."""
+    own = [f".include {cell.netlist.resolve()}" for cell in dict.fromkeys(chosen) if cell.netlist]
     return Devices(f".lib {MOS_LIBRARY} {corner.mos}\n.temp {corner.temperature:g}",
-                   f".include {Path(STDCELLS).name}")
+                   "\n".join([f".include {Path(STDCELLS).name}", *own]))
 
 
 def signoff_devices(header, netlist, provided, added) -> Devices:
@@ -257,7 +275,7 @@ def signoff_devices(header, netlist, provided, added) -> Devices:
     for path, what in ((header, "corner header"), (netlist, "cell netlist")):
         if not path.is_file():
             raise LadderError(f"signoff's {what} {path} is not a file")
-    defined = _defined(netlist.read_text(encoding="utf-8", errors="replace"))
+    defined = _defined(netlist)
     absent = [cell for cell in provided if cell.lower() not in defined]
     if absent:
         raise LadderError(f"signoff's cell netlist {netlist} does not define {', '.join(absent)}")
@@ -266,22 +284,29 @@ def signoff_devices(header, netlist, provided, added) -> Devices:
                    "\n".join([f".include {netlist.resolve()}", *kit_cells]))
 
 
-def cell_pins(cell: str) -> list[str]:
-    """The cell's pins in the order of its subcircuit in the kit's standard-cell netlist."""
+def cell_pins(cell: nets.Cell) -> list[str]:
+    """The cell's pins in the order of its subcircuit, in its own netlist or the kit's standard-cell netlist."""
+    if cell.netlist:
+        try:
+            return list(cells.read_cell(cell.netlist, cell.cell).pins)
+        except cells.CellError as reason:
+            raise LadderError(str(reason)) from None
     path, text = _kit_netlist()
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
+    match = re.search(rf"^\.subckt\s+{re.escape(cell.cell)}\s+([^\n]*)$", text, re.M | re.I)
     if not match:
-        raise LadderError(f"{path}: no subcircuit {cell}")
+        raise LadderError(f"{path}: no subcircuit {cell.cell}")
     return [pin for pin in match[1].split() if "=" not in pin]
 
 
-def _pins(cell: nets.Cell, input_node, output_node, role):
+def pin_nodes(cell: nets.Cell, input_node, output_node, role) -> str:
+    """The cell's pins in subcircuit order given as deck nodes, its supplies on vdd and 0."""
     nodes = {cell.input: input_node, cell.output: output_node, **POWER}
-    pins = cell_pins(cell.cell)
+    pins = cell_pins(cell)
     unknown = [pin for pin in pins if pin not in nodes]
     absent = [pin for pin in (cell.input, cell.output) if pin not in pins]
     if unknown or absent:
-        raise LadderError(f"{role} {cell.cell}: pins {' '.join(pins)} of the kit netlist against input "
+        source = "its own netlist" if cell.netlist else "the kit netlist"
+        raise LadderError(f"{role} {cell.cell}: pins {' '.join(pins)} of {source} against input "
                           f"{cell.input}, output {cell.output} and supplies {' '.join(POWER)}")
     return " ".join(nodes[pin] for pin in pins)
 
@@ -307,8 +332,8 @@ def timing(ladder: nets.Ladder, slew_ns: float) -> dict:
     """Ramp, edge starts, time step and stop time (s) for the net at its corner."""
     net = ladder.net
     path = _liberty(ladder.corner)
-    drive = liberty.drive_resistance(path, net.driver.cell)
-    receiver = liberty.pin_capacitance(path, net.receiver.cell, net.receiver.input)
+    drive = liberty.drive_resistance(path, net.driver.timed_as)
+    receiver = liberty.pin_capacitance(path, net.receiver.timed_as, net.receiver.input)
     tau = (drive * (ladder.capacitance + receiver)
            + ladder.resistance * (ladder.capacitance / 2 + receiver))
     return _edges(tau, slew_ns)
@@ -334,11 +359,11 @@ def far_end_deck(ladder: nets.Ladder, slew_ns: float, devices: Devices | None = 
     with the kit's corner library and netlist unless devices are given."""
     _check_slew(ladder.net.name, slew_ns)
     net, corner = ladder.net, ladder.corner
-    devices = devices or kit_devices(corner)
-    driver_pins = _pins(net.driver, "in", "near", "driver")
-    receiver_pins = _pins(net.receiver, "far", "receiver_out", "receiver")
+    devices = devices or kit_devices(corner, (net.driver, net.receiver))
+    driver_pins = pin_nodes(net.driver, "in", "near", "driver")
+    receiver_pins = pin_nodes(net.receiver, "far", "receiver_out", "receiver")
     times = timing(ladder, slew_ns)
-    return _fill(FAR_END, {
+    return fill_template(FAR_END, {
         "net":            net.name,
         "corner":         corner.name,
         "slew_ns":        f"{slew_ns:g}",
@@ -390,10 +415,10 @@ def lumped_deck(driver: nets.Cell, label: str, corner: nets.Corner, load: float,
     _check_slew(label, slew_ns)
     if isinstance(load, bool) or not isinstance(load, (int, float)) or not load > 0:
         raise LadderError(f"{label}: load {load!r} F is not a positive capacitance")
-    devices = devices or kit_devices(corner)
-    drive = liberty.drive_resistance(_liberty(corner), driver.cell)
+    devices = devices or kit_devices(corner, (driver,))
+    drive = liberty.drive_resistance(_liberty(corner), driver.timed_as)
     times = _edges(drive * load, slew_ns)
-    return _fill(LUMPED, {
+    return fill_template(LUMPED, {
         "label":       label,
         "corner":      corner.name,
         "slew_ns":     f"{slew_ns:g}",
@@ -404,7 +429,7 @@ def lumped_deck(driver: nets.Cell, label: str, corner: nets.Corner, load: float,
         "half":        f"{corner.vdd / 2:g}",
         **_ramp(times),
         "driver":      driver.cell,
-        "driver_pins": _pins(driver, "in", "near", "driver"),
+        "driver_pins": pin_nodes(driver, "in", "near", "driver"),
         "load":        f"{load:.9e}",
     })
 

@@ -45,13 +45,13 @@ def read_back(ladder_list: list, folder, runs) -> list[Readback]:
         if ours.name != ladder.net.name:
             raise ReadbackError(f"{path}: holds net {ours.name}, not {ladder.net.name}")
         read = opensta.read(path, sample.verilog_path(folder, ladder.net), kit_file(ladder.corner.liberty),
-                            Path(runs) / path.stem)
+                            Path(runs) / ladder.net.driver.cell / path.stem)
         found.append(Readback(ladder, ours, read))
     return found
 
 
 def c_errors(readbacks: list, solved: dict) -> dict:
-    """(net, corner) to OpenSTA's wire C against the solver's C times the length, as a fraction."""
+    """(net, driver, corner) to OpenSTA's wire C against the solver's C times the length, as a fraction."""
     errors = {}
     for item in readbacks:
         net = item.ladder.net
@@ -61,7 +61,7 @@ def c_errors(readbacks: list, solved: dict) -> dict:
         held = item.sta.wire_capacitance
         if not (math.isfinite(held) and held > 0):
             raise ReadbackError(f"OpenSTA holds wire C {held!r} F for net {net.name} at {item.ladder.corner.name}")
-        errors[(net.name, item.ladder.corner.name)] = held / expected - 1
+        errors[(net.name, net.driver.cell, item.ladder.corner.name)] = held / expected - 1
     return errors
 
 
@@ -113,7 +113,7 @@ def wire_resistance(data: dict, net, corner) -> float:
 
 
 def r_errors(readbacks: list, data: dict) -> dict:
-    """(net, corner) to the total R that OpenSTA's Elmore delay implies, against
+    """(net, driver, corner) to the total R that OpenSTA's Elmore delay implies, against
     the R computed afresh from the stack file at the corner's temperature, as a fraction."""
     errors = {}
     for item in readbacks:
@@ -121,7 +121,7 @@ def r_errors(readbacks: list, data: dict) -> dict:
         held = item.sta.resistance
         if not (math.isfinite(held) and held > 0):
             raise ReadbackError(f"OpenSTA's Elmore delay implies R {held!r} Ω for net {net.name} at {corner.name}")
-        errors[(net.name, corner.name)] = held / wire_resistance(data, net, corner) - 1
+        errors[(net.name, net.driver.cell, corner.name)] = held / wire_resistance(data, net, corner) - 1
     return errors
 
 

@@ -16,6 +16,12 @@ from ogwire.timing import ladder, liberty, opensta
 
 SLEW_POSITIONS = (2, 4)    # entries of the driver's index_1, counted from 1
 EDGES          = ("rise", "fall")
+
+# Output edge given by each input edge, by the arc's timing_sense
+OUTPUT_EDGE = {
+    "positive_unate": {"rise": "rise", "fall": "fall"},
+    "negative_unate": {"rise": "fall", "fall": "rise"},
+}
 WIRE_FLOOR     = 40e-12    # s; 5% of it is the 2 ps floor of the wire-model and net-arc figures
 SPEF_TOLERANCE = 1e-6      # relative, SPEF totals against the ladder of the same corner
 
@@ -33,7 +39,9 @@ class Simulation:
     solver:      ladder.Delays         # solver-capacitance ladder at the converged count
     solver_c:    float                 # F, total
     load:        float                 # F, wire C and receiver pin, lumped
-    lumped:      tuple                 # (rise, fall) s, driver into the lumped load
+    lumped:      tuple                 # (rise, fall) s by input edge, driver into the lumped load
+    kit_cell:    ladder.Delays | None  # model ladder at the converged count, driven by the kit's
+                                       # netlist of the Liberty cell that times a driver of our own
 
 
 @dataclass(frozen=True)
@@ -41,7 +49,7 @@ class Timing:
     net:            str
     corner:         str
     slew_ns:        float
-    edge:           str      # at the input, the driver output and the receiver pin alike
+    edge:           str      # at the driver output and the receiver pin; the input's for a non-inverting driver
     calculator:     str      # OpenSTA's delay calculator of the sta_ figures
     sections:       int
     convergence:    float    # last change of this edge's far-end delay, as a fraction
@@ -53,6 +61,7 @@ class Timing:
     sta_net:        float    # s, net arc
     sta_lumped:     float    # s, cell arc into the lumped load
     sta_messages:   int      # warning and error lines of both OpenSTA runs at this slew and calculator
+    kit_path:       float | None = None    # s, as ngspice_path with the kit's netlist of the Liberty cell
 
     @property
     def path_error(self) -> float:
@@ -78,12 +87,36 @@ class Timing:
         """Model ladder against solver ladder, over the greater of the delay and the floor."""
         return (self.ngspice_path - self.solver_path) / max(self.solver_path, WIRE_FLOOR)
 
+    @property
+    def kit_cell_error(self) -> float:
+        """The driver of our own against the kit's netlist of its Liberty cell, path against path."""
+        if self.kit_path is None:
+            raise TimedError(f"{self.net} {self.corner} {self.slew_ns:g} ns {self.edge}: no kit-cell run")
+        return self.ngspice_path / self.kit_path - 1
+
 
 # --- Slews ------------------------------------------------------------------
 
 def slews(corner: nets.Corner, cell: str) -> tuple[float, ...]:
     """The driver's input slews (ns) of the corner's Liberty at SLEW_POSITIONS."""
     return tuple(liberty.slews(_liberty(corner), cell, list(SLEW_POSITIONS)))
+
+
+def output_edges(corner: nets.Corner, driver: nets.Cell) -> dict:
+    """Input edge to the driver's output edge, by its Liberty arc's timing_sense."""
+    sense = liberty.timing_sense(_liberty(corner), driver.timed_as, driver.input, driver.output)
+    if sense not in OUTPUT_EDGE:
+        raise TimedError(f"cell {driver.timed_as} arc {driver.input} to {driver.output} is {sense}; only "
+                         f"{' and '.join(OUTPUT_EDGE)} arcs have one output edge per input edge")
+    return OUTPUT_EDGE[sense]
+
+
+def kit_cell(driver: nets.Cell) -> nets.Cell | None:
+    """The kit's netlist of the Liberty cell that times a driver of our own, with
+    the same pins; None for a kit cell, which is its own reference."""
+    if driver.netlist is None:
+        return None
+    return nets.Cell(driver.timed_as, driver.input, driver.output)
 
 
 def _liberty(corner):
@@ -101,19 +134,31 @@ def slew_tag(slew_ns: float) -> str:
 
 def simulate(models: dict, net: nets.Net, corner: nets.Corner, slew_ns: float, solver_c: float, folder,
              devices: ladder.Devices | None = None) -> Simulation:
-    """Model ladder to convergence, the solver ladder at that count and the lumped load, at one slew."""
-    run = Path(folder) / f"{net.name}_{corner.name}_{slew_tag(slew_ns)}"
+    """Model ladder to convergence, the solver ladder at that count, the lumped load
+    and, for a driver of our own, the kit cell's run on the model ladder, at one slew."""
+    run = run_folder(folder, net, corner, slew_ns)
     convergence = ladder.converge(models, net, corner, slew_ns, run, devices=devices)
 
     model_ladder = sample.ladder(models, net, corner, convergence.sections)
     solver_ladder = dataclasses.replace(model_ladder, capacitance=solver_c)
     solver = ladder.far_end_delays(solver_ladder, slew_ns, run / "solver", devices=devices)
 
-    receiver = liberty.pin_capacitance(_liberty(corner), net.receiver.cell, net.receiver.input)
+    receiver = liberty.pin_capacitance(_liberty(corner), net.receiver.timed_as, net.receiver.input)
     load = model_ladder.capacitance + receiver
     lumped = ladder.lumped_delays(net.driver, f"net {net.name}", corner, load, slew_ns, run / "lumped",
                                   devices=devices)
-    return Simulation(net.name, corner.name, slew_ns, convergence, solver, solver_c, load, lumped)
+
+    reference = None
+    kit = kit_cell(net.driver)
+    if kit is not None:
+        kit_ladder = dataclasses.replace(model_ladder, net=dataclasses.replace(net, driver=kit))
+        reference = ladder.far_end_delays(kit_ladder, slew_ns, run / "kit_cell", devices=devices)
+    return Simulation(net.name, corner.name, slew_ns, convergence, solver, solver_c, load, lumped, reference)
+
+
+def run_folder(folder, net: nets.Net, corner: nets.Corner, slew_ns: float) -> Path:
+    """folder/DRIVER/NET_CORNER_SLEW, the runs of one net, driver and slew."""
+    return Path(folder) / net.driver.cell / f"{net.name}_{corner.name}_{slew_tag(slew_ns)}"
 
 
 def simulate_all(models: dict, chosen: list, corner: nets.Corner, slews_ns: dict, solver_c: dict, folder,
@@ -128,7 +173,7 @@ def simulate_all(models: dict, chosen: list, corner: nets.Corner, slews_ns: dict
         raise TimedError("no net to time")
 
     calls = [(models, net, corner, slew, solver_c[net.name], str(folder), devices) for net, slew in jobs]
-    labels = [f"net {net.name} at {corner.name}, slew {slew:g} ns" for net, slew in jobs]
+    labels = [f"net {net.name} driven by {net.driver.cell} at {corner.name}, slew {slew:g} ns" for net, slew in jobs]
     return ladder.in_processes(simulate, calls, labels, workers, TimedError)
 
 
@@ -157,11 +202,12 @@ def _sta_lumped(timing) -> dict:
 
 
 def time_simulation(models: dict, net: nets.Net, corner: nets.Corner, simulation: Simulation, spef_folder,
-                    folder) -> list[Timing]:
+                    folder, calculators=opensta.CALCULATORS) -> list[Timing]:
     """OpenSTA's path, net arc and lumped cell arc beside the simulation's, one
     Timing per delay calculator and edge."""
-    run = Path(folder) / f"{net.name}_{corner.name}_{slew_tag(simulation.slew_ns)}"
+    run = run_folder(folder, net, corner, simulation.slew_ns)
     library = _liberty(corner)
+    edges = output_edges(corner, net.driver)
     spef_path = _spef(sample.ladder(models, net, corner, simulation.convergence.sections), spef_folder)
     verilog = sample.verilog_path(spef_folder, net)
     lumped_verilog = spef.write_lumped_verilog(net, run / "sta_lumped")
@@ -169,20 +215,26 @@ def time_simulation(models: dict, net: nets.Net, corner: nets.Corner, simulation
     steps = simulation.convergence.steps
     delays = simulation.convergence.delays
     timings = []
-    for calculator in opensta.CALCULATORS:
+    for calculator in calculators:
         net_timing = opensta.time_net(spef_path, verilog, library, simulation.slew_ns, corner,
                                       run / f"sta_{calculator}", calculator=calculator)
         lumped_timing = opensta.time_lumped(lumped_verilog, library, simulation.load, simulation.slew_ns,
                                             run / f"sta_lumped_{calculator}", calculator=calculator)
         sta_net, sta_lumped = _sta_net(net_timing), _sta_lumped(lumped_timing)
         messages = len(net_timing.messages) + len(lumped_timing.messages)
-        for index, edge in enumerate(EDGES):
-            path = getattr(delays, f"far_{edge}")
+        # ngspice gives each delay by input edge, OpenSTA by output edge
+        by_output = sorted(EDGES, key=lambda input_edge: EDGES.index(edges[input_edge]))
+        for input_edge in by_output:
+            edge = edges[input_edge]
+            path = getattr(delays, f"far_{input_edge}")
+            kit_path = None
+            if simulation.kit_cell is not None:
+                kit_path = getattr(simulation.kit_cell, f"far_{input_edge}")
             timings.append(Timing(
                 net.name, corner.name, simulation.slew_ns, edge, calculator, simulation.convergence.sections,
-                getattr(steps[-1], f"change_{edge}"),
-                path, path - getattr(delays, f"near_{edge}"), getattr(simulation.solver, f"far_{edge}"),
-                simulation.lumped[index], *sta_net[edge], sta_lumped[edge], messages))
+                getattr(steps[-1], f"change_{input_edge}"),
+                path, path - getattr(delays, f"near_{input_edge}"), getattr(simulation.solver, f"far_{input_edge}"),
+                simulation.lumped[EDGES.index(input_edge)], *sta_net[edge], sta_lumped[edge], messages, kit_path))
     return timings
 
 
@@ -206,11 +258,13 @@ def check_inputs(models: dict, chosen: list, corners: list, spef_folder) -> None
             raise TimedError(f"corner {corner.name}: {reason}") from None
         for net in chosen:
             try:
-                slews(corner, net.driver.cell)
-                liberty.drive_resistance(library, net.driver.cell)
-                liberty.pin_capacitance(library, net.receiver.cell, net.receiver.input)
-                for cell in (net.driver, net.receiver):
-                    ladder.cell_pins(cell.cell)
+                slews(corner, net.driver.timed_as)
+                output_edges(corner, net.driver)
+                liberty.drive_resistance(library, net.driver.timed_as)
+                liberty.pin_capacitance(library, net.receiver.timed_as, net.receiver.input)
+                for cell in (net.driver, net.receiver, kit_cell(net.driver)):
+                    if cell is not None:
+                        ladder.cell_pins(cell)
                 spef_path = _spef(sample.ladder(models, net, corner, 1), spef_folder)
                 opensta.check_net(spef_path, sample.verilog_path(spef_folder, net), library, corner)
             except (ValueError, RuntimeError) as reason:
@@ -219,19 +273,34 @@ def check_inputs(models: dict, chosen: list, corners: list, spef_folder) -> None
 
 # --- Corner -----------------------------------------------------------------
 
+def check_calculators(calculators) -> tuple:
+    chosen = tuple(calculators)
+    unknown = [name for name in chosen if name not in opensta.CALCULATORS]
+    if not chosen or unknown or len(set(chosen)) != len(chosen):
+        raise TimedError(f"delay calculators {', '.join(chosen) or 'none'}: each must be one of "
+                         f"{', '.join(opensta.CALCULATORS)}, given once")
+    return chosen
+
+
 def time_corner(models: dict, chosen: list, corner: nets.Corner, solver_c: dict, spef_folder, folder,
-                devices: ladder.Devices | None = None, workers: int | None = None) -> list[Timing]:
+                devices: ladder.Devices | None = None, workers: int | None = None,
+                calculators=opensta.CALCULATORS) -> list[Timing]:
     """Every chosen net at both slews of its driver and both edges, ngspice and
-    OpenSTA, after its inputs are checked."""
+    OpenSTA by each of calculators, after its inputs are checked."""
+    calculators = check_calculators(calculators)
     if not chosen:
         raise TimedError(f"no net to time at {corner.name}")
+    drivers = sorted({net.driver.cell for net in chosen})
+    if len(drivers) != 1:
+        raise TimedError(f"nets driven by {', '.join(drivers)}: a corner is timed one driver at a time")
     check_inputs(models, chosen, [corner], spef_folder)
-    slews_ns = {net.name: slews(corner, net.driver.cell) for net in chosen}
+    slews_ns = {net.name: slews(corner, net.driver.timed_as) for net in chosen}
     simulations = simulate_all(models, chosen, corner, slews_ns, solver_c, folder, devices, workers)
     by_name = {net.name: net for net in chosen}
     timings = []
     for simulation in simulations:
-        timings += time_simulation(models, by_name[simulation.net], corner, simulation, spef_folder, folder)
+        timings += time_simulation(models, by_name[simulation.net], corner, simulation, spef_folder, folder,
+                                   calculators)
     return timings
 
 
@@ -265,16 +334,27 @@ def worst(timings: list, error) -> tuple[Timing, float]:
 
 def figures(timings: list, sample_nets: list) -> dict:
     """Bench figures of one corner: worst errors in %, those of OpenSTA per
-    delay calculator, convergence, and the nets timed."""
+    delay calculator that timed a path, convergence, and the paths and nets timed."""
     values = {}
     if timings:
         values["wire_model_worst_pct"]         = 100 * abs(worst(timings, lambda t: t.wire_model_error)[1])
         values["ladder_convergence_worst_pct"] = 100 * abs(worst(timings, lambda t: t.convergence)[1])
         for calculator, label in CALCULATOR_LABELS.items():
             chosen = [timing for timing in timings if timing.calculator == calculator]
+            if not chosen:
+                continue
             for figure, error in STA_FIGURES.items():
                 values[f"{figure}_{label}_worst_pct"] = 100 * abs(worst(chosen, error)[1])
         values["sta_messages"]                 = max(timing.sta_messages for timing in timings)
+        held = [timing for timing in timings if timing.kit_path is not None]
+        if held and len(held) != len(timings):
+            raise TimedError("some timings have a kit-cell run and some have none")
+        if held:
+            for edge in EDGES:
+                chosen = [timing for timing in held if timing.edge == edge]
+                values[f"kit_cell_{edge}_worst_pct"] = 100 * abs(worst(chosen, lambda t: t.kit_cell_error)[1])
+    for calculator, label in CALCULATOR_LABELS.items():
+        values[f"paths_{label}"] = sum(timing.calculator == calculator for timing in timings)
     timed = {timing.net for timing in timings}
     values["timed_nets"] = len(timed)
     for net in sample_nets:
