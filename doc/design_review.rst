@@ -69,8 +69,8 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
    * - R10
      - Doubling one NMOS length in the inverter moves the delay towards the slower shipped Liberty, so no timing row sees it.
      - high
-     - A gated row holds ``ogw_inv4`` against the kit's sg13g2_inv_4 netlist in ngspice at 2% per edge, and the fault is planted in the NMOS.
-     - pending ``unbuilt:fault:inv4_nmos_length_doubled``
+     - A gated row per output edge holds ``ogw_inv4`` against the kit's own sg13g2_inv_4 netlist in ngspice, same input, model ladder and corner, at 2%, and the fault is planted in the NMOS. Without the fault both rows read 0.000% at every corner, since the two netlists hold the same devices. With it, run once through ``ogwire time --driver ogw_inv4`` on a copy of the project at commit 4b5e50b with the patch applied, the fall row read 12.39% (typ), 16.82% (slow) and 11.57% (fast, where the own cell fell faster on the TopMetal2 1 mm net at the 0.3294 ns slew), and the rise row 1.37%, 1.38% and 3.40%. The default calculator's path row moved from 15.62%, 14.15% and 14.38% to 12.25%, 10.44% and 17.25%, all within its 20%, so the path row alone would not have caught it.
+     - row ``timed_inv_kit_cell_fall_pct`` and the ``[[fault]]`` entry ``tests/faults/inv4_nmos_length_doubled.patch``; ``test_inverter_is_held_to_the_kit_cell_on_the_same_ladder``, ``test_kit_cell_figure_is_the_worst_of_each_edge_in_either_order``
    * - R11
      - With free exponents the fit is not unique, and with q = 1 the w and t exchange moves the 10 µm by 3 µm TopMetal2 net by only -3.6% (an estimate from exploratory runs of the design).
      - high
@@ -291,3 +291,23 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - low
      - The count now takes 8 grid-point runs a corner, and was checked against the run folders of the clean-clone run at commit 18ecd3c, 80 ngspice runs a corner with nine nets.
      - ``doc/timing.rst`` section 8
+   * - R55
+     - OpenSTA's Arnoldi puts the paths through the shipped Liberty's sg13g2_inv_4 up to 27.68% above ngspice (slow), and 21.09% above with the lumped cell error taken out, so that class misses even the wider bound of 20%.
+     - medium
+     - Arnoldi is left out of the ``timed_inv`` bench, which times with the flow's default calculator alone. Its coverage row ``timed_inv_paths_arnoldi`` fails at 0 paths and stands on ``signoff/pending`` with the measured error until the class passes. ``ogwire time`` still times both calculators for both drivers, so ``runs/timing.md`` keeps measuring it.
+     - row ``timed_inv_paths_arnoldi``, pending ``ogwire:spec:timed_inv_paths_arnoldi``; ``test_one_calculator_leaves_the_other_out``, ``test_figures_count_the_paths_of_each_calculator``
+   * - R56
+     - SPEF ``*CONN`` and the two-cell netlist name the driver's output pin and cell, X of sg13g2_buf_4 against Y of sg13g2_inv_4, so one file per net cannot serve two drivers, and OpenSTA would leave the inverter's net unannotated.
+     - medium
+     - ``ogwire write`` writes each net once per driver, under ``build/spef/DRIVER/``, with the cell that OpenSTA times in ``*CONN`` and in the netlist. One section count serves every driver of a net, converged with its first driver. The readback takes every file of both drivers, each in its own run folder.
+     - ``test_inverter_timed_as_its_liberty_cell``, ``test_each_driver_writes_to_its_own_folder``, ``test_errors_of_one_net_are_kept_apart_for_each_driver``, ``test_opensta_reads_each_sample_net_as_written``
+   * - R57
+     - ngspice gives each delay by input edge and OpenSTA by output edge. Pairing them by position, as the buffer allowed, sets an inverter's output fall beside its output rise.
+     - high
+     - Each timing takes its edge at the driver output, and the input edge comes from the timing_sense of the Liberty arc, so the inverter's output fall takes the input-rise runs. A stand-in run gives each edge and run its own delay, so that a swap changes every figure.
+     - ``test_output_edges_follow_the_arc_sense``, ``test_inverter_timings_pair_ngspice_and_opensta_by_output_edge``
+   * - R58
+     - The hand calculation of the inverter, 0.69 Reff C with Reff = 0.75 vdd / Ion, catches a swapped edge on one edge only. The two on-currents differ by only 1.22 times, so the swapped output fall lands within 2% of the PMOS estimate while the swapped rise misses by 50%.
+     - low
+     - None beyond the test, which holds both right pairings within 30% and needs the swapped pairing to miss on at least one edge. Both right pairings read about 23% to 24% above the estimate.
+     - ``test_delays_by_hand_from_the_on_currents``

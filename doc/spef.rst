@@ -7,16 +7,16 @@
 ogwire sample-net SPEF
 =========================
 
-ogwire writes each sample net as IEEE 1481 SPEF at every timing corner, built from the per-layer model, and the same net as a distributed RC ladder deck for ngspice. OpenSTA reads every file with no warning, and each net's total capacitance is held to the field solver. Every figure below comes from the run of ``python -m ogwire write --report runs/spef.md`` at commit 18ecd3c96299, whose report is ``runs/spef.md``, unless another run is named.
+ogwire writes each sample net as IEEE 1481 SPEF at every timing corner, once for each of its drivers, built from the per-layer model, and the same net as a distributed RC ladder deck for ngspice. OpenSTA reads every file with no warning, and each net's total capacitance is held to the field solver. Every figure below comes from the run of ``python -m ogwire write --report runs/spef.md`` at the commit that ``runs/spef.md`` names, unless another run is named.
 
 1. Design
 =========
 
-A net is one straight line of a written layer between the output pin of a driver cell and the input pin of a receiver cell. ``decks/nets.toml`` describes each net by its layer, drawn width, length and the two cells with their pins, and ``decks/corners.toml`` gives each timing corner its device section, supply, temperature and shipped Liberty. The corners are those of the ``[[corner]]`` rows of ``signoff/ogwire.limits.toml``, which a test holds equal.
+A net is one straight line of a written layer between the output pin of a driver cell and the input pin of a receiver cell. ``decks/nets.toml`` describes each net by its layer, drawn width, length, its driver cells and its receiver cell, and each driver by its pins, its netlist where it is a cell of our own and the shipped Liberty cell that times it, and ``decks/corners.toml`` gives each timing corner its device section, supply, temperature and shipped Liberty. The corners are those of the ``[[corner]]`` rows of ``signoff/ogwire.limits.toml``, which a test holds equal.
 
 The wire is a ladder of N π sections, each a resistance R/N with C/(2N) to ground at either end. R is the sheet resistance at the corner's temperature over the effective width W + ΔW, times the length, as in ``doc/models.rst`` section 3. C is the layer model at W + ΔW and nominal t and h, times the length, and it is the same at every corner. C is that of an isolated line over the substrate, as for the layer RC Tcl, so a routed net with neighbours sees more.
 
-``ogwire write`` writes the files below under ``build/spef/``.
+``ogwire write`` writes the files below under ``build/spef/``, the SPEF and the netlist in a folder for each driver, ``sg13g2_buf_4/`` and ``ogw_inv4/``. A SPEF names the driver's output pin and cell, so the two files of one net differ only in the ``*CONN`` line of the driver.
 
 .. list-table::
    :header-rows: 1
@@ -24,10 +24,10 @@ The wire is a ladder of N π sections, each a resistance R/N with C/(2N) to grou
 
    * - File
      - Contents
-   * - ``NET_CORNER.spef``
-     - ``*C_UNIT 1 FF``, ``*R_UNIT 1 OHM`` and ``*T_UNIT 1 NS``, comment lines naming the corner, the wire temperature, the layer, width, length and N, and one ``*D_NET`` whose ``*CONN`` holds ``driver:X`` and ``receiver:A``, with N + 1 ``*CAP`` entries and N ``*RES`` entries
-   * - ``NET.v``
-     - the two-cell Verilog netlist, module NET with ports ``in`` and ``out``, sg13g2_buf_4 instance ``driver`` driving the wire NET into sg13g2_buf_1 instance ``receiver``
+   * - ``DRIVER/NET_CORNER.spef``
+     - ``*C_UNIT 1 FF``, ``*R_UNIT 1 OHM`` and ``*T_UNIT 1 NS``, comment lines naming the corner, the wire temperature, the layer, width, length and N, and one ``*D_NET`` whose ``*CONN`` holds ``driver:X`` (sg13g2_buf_4) or ``driver:Y`` (sg13g2_inv_4, which times ogw_inv4) and ``receiver:A``, with N + 1 ``*CAP`` entries and N ``*RES`` entries
+   * - ``DRIVER/NET.v``
+     - the two-cell Verilog netlist, module NET with ports ``in`` and ``out``, an instance ``driver`` of the Liberty cell that times the driver, driving the wire NET into sg13g2_buf_1 instance ``receiver``
    * - ``sections.json``
      - each net's section count N and the far-end delays of every step that led to it
 
@@ -106,7 +106,7 @@ The nine sample nets are listed below, at least one on each written layer. The t
 3. Ladder sections
 ==================
 
-N starts at 20 and doubles until the far-end delay of both edges moves less than 0.2%, and the finer ladder of the last pair is kept. The run is at the typical corner, with sg13g2_buf_4 driven by a linear ramp whose 20% to 80% time is 0.0966 ns, the second slew index of the typical Liberty and the faster of the two that the timed benches take. The delay runs from input 50% to far end 50%. The steps are listed below.
+N starts at 20 and doubles until the far-end delay of both edges moves less than 0.2%, and the finer ladder of the last pair is kept. The run is at the typical corner, with the net's first driver, sg13g2_buf_4, driven by a linear ramp whose 20% to 80% time is 0.0966 ns, the second slew index of the typical Liberty and the faster of the two that the timed benches take. The delay runs from input 50% to far end 50%. The files of ogw_inv4 take the same N, and the timed bench converges its own ladders with each driver (``doc/timing.rst``). The steps are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -324,7 +324,7 @@ At 125 °C the 4 mm Metal2 net is 2570.2 Ω and at -40 °C 1465.4 Ω, each in it
 5. Checks
 =========
 
-The outputs bench of signoff writes every file afresh at the section counts of ``sections.json`` and reads it back. Its rows, in ``signoff/spef.limits.toml``, are listed below with the figures of the clean-clone run of ``.ci/run`` at commit 18ecd3c, which ended in SIGNOFF PASS.
+The outputs bench of signoff writes every file of both drivers afresh at the section counts of ``sections.json`` and reads it back. Its rows, in ``signoff/spef.limits.toml``, are listed below with the figures of the clean-clone run of ``.ci/run`` at commit 4b5e50b, which ended in SIGNOFF OPEN with every row of this bench met and only the pending row of section 3 of ``doc/timing.rst`` open.
 
 .. list-table::
    :header-rows: 1
@@ -349,17 +349,17 @@ The outputs bench of signoff writes every file afresh at the section counts of `
    * - ``spef_sta_messages``
      - 0
      - 0
-     - warning and error lines of OpenSTA over all 27 reads
+     - warning and error lines of OpenSTA over all 54 reads, nine nets by two drivers by three corners
    * - ``spef_nets_written``
      - 9
      - 9
-     - nets written, each also with a coverage row ``spef_written_NET``
+     - nets written, each also with a coverage row ``spef_written_NET`` that holds the files of both its drivers
 
 Tests hold the rest, each named here once.
 
 * ``test_metal2_4mm_resistance_by_hand``, ``test_metal2_2mm_typical_against_hand`` and ``test_layer_net_against_hand`` hold total R and C to hand values, and ``test_c_error_by_hand`` the capacitance error.
 * ``test_deck_totals_equal_the_spef_totals`` holds the deck's total R and C to the SPEF's within 0.1%, on every net.
-* ``test_opensta_reads_each_sample_net_as_written`` reads every net's SPEF with the typical Liberty and the netlist and fails on any warning or error line.
+* ``test_opensta_reads_each_sample_net_as_written`` reads every net's SPEF of each driver with the typical Liberty and the netlist and fails on any warning or error line, and ``test_inverter_timed_as_its_liberty_cell`` holds the inverter's ``*CONN`` and netlist to sg13g2_inv_4 and pin Y.
 * A SPEF with its ``*C_UNIT`` line missing fails naming the file and line (``test_missing_c_unit_case_fails_naming_file_and_line``), a net description with a non-numeric length fails naming the file, net and key (``test_non_numeric_length_fails``), and an ngspice log with no measurement fails naming the deck and the log line (``test_bad_log_fails_with_deck_and_line``).
 * ``test_worst_takes_the_greatest_magnitude_in_either_order`` gives the worst net's error unequal values in both orders.
 

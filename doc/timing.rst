@@ -7,14 +7,35 @@
 ogwire timed sample nets
 ==========================
 
-ogwire ties each written sample net to a delay. The kit's sg13g2_buf_4 drives the net's RC ladder into an sg13g2_buf_1 in ngspice, and OpenSTA times the same net from the shipped Liberty and the SPEF that ``ogwire write`` left for that corner, once with its default delay calculator and once with Arnoldi. Every figure below comes from the run of ``python -m ogwire time --report runs/timing.md`` at the commit that ``runs/timing.md`` names, unless another run is named. signoff's ``timed_buf`` bench gave the same worst figure for every row in the clean-clone ``.ci/run`` at commit 18ecd3c.
+ogwire ties each written sample net to a delay with two drivers, the kit's sg13g2_buf_4 and ogw_inv4, an inverter of our own. Each drives the net's RC ladder into an sg13g2_buf_1 in ngspice, and OpenSTA times the same net from the shipped Liberty and the SPEF that ``ogwire write`` left for that corner and driver, once with its default delay calculator and once with Arnoldi. Every figure below comes from the run of ``python -m ogwire time --report runs/timing.md`` at the commit that ``runs/timing.md`` names, unless another run is named. signoff's ``timed_buf`` and ``timed_inv`` benches gave the same worst figure for every row in the clean-clone ``.ci/run`` at commit 4b5e50b.
 
 1. Design
 =========
 
-The sample nets and corners are those of ``doc/spef.rst`` sections 1 and 2. Each net is timed at two input slews, 0.0966 ns and 0.3294 ns, the second and fourth entries of the driver's ``index_1`` in the corner's Liberty, and at both edges.
+The drivers are the ``[[driver]]`` tables of ``decks/nets.toml``, and each net lists the drivers that time it. They are listed below.
 
-Four ngspice decks serve each net, slew and corner, and each run has its own folder. They are listed below.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 20 20
+
+   * - Driver
+     - ngspice netlist
+     - Timed by OpenSTA as
+     - Pins
+   * - sg13g2_buf_4
+     - the kit's standard-cell netlist
+     - sg13g2_buf_4
+     - A to X
+   * - ogw_inv4
+     - ``decks/cells/ogw_inv4.spice``
+     - sg13g2_inv_4
+     - A to Y
+
+ogw_inv4 is one sg13_lv_pmos and one sg13_lv_nmos, the kit's PSP low-voltage devices, sized as the kit's sg13g2_inv_4 with w = 4.48 µm and 2.96 µm, l = 0.13 µm, four gate fingers each and that cell's drain and source areas and perimeters. It carries no multiplier. ``ogwire/timing/cells.py`` reads the netlist and refuses one with no NMOS or no PMOS, a device of another model or a device with ``m``. On each model ladder of the inverter's nets, the kit's own sg13g2_inv_4 netlist also drives the same ladder from the same input, so that the inverter is held to the cell whose Liberty times it.
+
+The sample nets and corners are those of ``doc/spef.rst`` sections 1 and 2. Each net is timed with each driver at two input slews, 0.0966 ns and 0.3294 ns, the second and fourth entries of the driver's ``index_1`` in the corner's Liberty, and at both edges. The two Liberty cells share that index.
+
+Four ngspice decks serve each net, driver, slew and corner, and each run has its own folder. They are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -28,28 +49,32 @@ Four ngspice decks serve each net, slew and corner, and each run has its own fol
      - the same deck at the section count reached, with C taken from the solver's capacitance of the net's cross-section on three meshes
    * - lumped load
      - ``decks/lumped.spice``, the driver alone into one capacitor equal to the net's total C plus the receiver's pin capacitance of the Liberty
+   * - kit cell
+     - for ogw_inv4 only, the model-ladder deck at the section count reached, with the kit's sg13g2_inv_4 netlist in the driver's place
    * - OpenSTA
-     - ``sta/time_net.tcl`` on the two-cell netlist and the net's SPEF of the corner, and ``sta/time_lumped.tcl`` on the driver alone with ``set_load`` of the lumped capacitor, each run twice, with the default delay calculator ``dmp_ceff_elmore`` and with ``arnoldi``
+     - ``sta/time_net.tcl`` on the two-cell netlist and the net's SPEF of the corner and driver, and ``sta/time_lumped.tcl`` on the driver alone with ``set_load`` of the lumped capacitor, each run twice, with the default delay calculator ``dmp_ceff_elmore`` and with ``arnoldi``
 
 The flow times this kit's NLDM Liberty with OpenSTA's default calculator, which reduces the wire to a pi model and drives an effective capacitance with the table. Arnoldi reduces the same wire to a few poles. Each calculator is a class of paths of its own, and its rows are held apart. Each script prints the calculator it set, and the reader refuses a report of another one.
 
-The input is a linear ramp whose 20% to 80% time is the slew, rising and then falling in one run. Delays are taken at 50% of the supply and by input edge, which for a buffer is also the output edge. The path delay runs from the input to the receiver pin, the net delay from the driver output to the receiver pin, and the lumped delay from the input to the driver output. OpenSTA's path is the arrival at ``receiver/A`` of ``report_checks``, its net arc that row's delay, and its lumped delay the cell arc of the driver into the port load.
+The input is a linear ramp whose 20% to 80% time is the slew, rising and then falling in one run. Delays are taken at 50% of the supply. ngspice gives them by input edge and OpenSTA by output edge, so each path is listed by its edge at the driver output and the receiver pin, and the input edge that gives it comes from the ``timing_sense`` of the Liberty arc. For sg13g2_buf_4 the two are the same edge, and for ogw_inv4 the output fall comes from the input rise. The path delay runs from the input to the receiver pin, the net delay from the driver output to the receiver pin, and the lumped delay from the input to the driver output. OpenSTA's path is the arrival at ``receiver/A`` of ``report_checks``, its net arc that row's delay, and its lumped delay the cell arc of the driver into the port load.
 
-The deck takes its device models and cells from one of two sources. Under signoff they are ``$SIGNOFF_HEADER`` (every corner library, the temperature and ``vdd``) and ``$SIGNOFF_NETLIST`` (sg13g2_buf_4), with sg13g2_buf_1 taken from the kit's standard-cell netlist. ``ogwire time`` uses the corner's section of ``cornerMOSlv.lib`` and the kit's standard-cell netlist. Both gave the same delays, within one part in a million, on the 4 mm Metal2 net at the slow corner (``test_signoff_devices_give_the_kit_delays``).
+SPEF ``*CONN`` and the two-cell netlist name the driver's output pin and the cell that OpenSTA times, so ``ogwire write`` writes each net once per driver, as ``build/spef/DRIVER/NET_CORNER.spef`` and ``build/spef/DRIVER/NET.v``. The files of one net differ only in those lines. Their section count is the net's, converged with its first driver at the typical corner (``doc/spef.rst``).
+
+The deck takes its device models and cells from one of two sources. Under signoff they are ``$SIGNOFF_HEADER`` (every corner library, the temperature and ``vdd``) and ``$SIGNOFF_NETLIST`` (the driver), with sg13g2_buf_1, and sg13g2_inv_4 for the kit-cell run, taken from the kit's standard-cell netlist. For ogw_inv4, signoff's cell netlist is a file that includes ``decks/cells/ogw_inv4.spice`` from the ``[[cell]]`` entry of ``signoff/ogwire.toml``, and the bench follows its ``.include`` lines to find the driver. ``ogwire time`` uses the corner's section of ``cornerMOSlv.lib``, the kit's standard-cell netlist and the netlist of a driver of our own. Both gave the same delays, within one part in a million, on the 4 mm Metal2 net at the slow corner (``test_signoff_devices_give_the_kit_delays``).
 
 2. Operation
 ============
 
-The ``timed_buf`` bench of ``signoff/ogwire.toml`` runs at each ``[[corner]]``. It holds signoff's corner name, process, supply and temperature to ``decks/corners.toml`` and fails on any difference. It reads the SPEF of each net at that corner from ``build/spef`` and fails if the file names another corner or its totals differ from the layer model's by more than one part in a million. The runs go to ``$SIGNOFF_DIR``, one process per CPU that the bench may use.
+The ``timed_buf`` and ``timed_inv`` benches of ``signoff/ogwire.toml`` run at each ``[[corner]]``, each on the nets of its driver. ``timed_inv`` times with OpenSTA's default calculator alone (``--calculator dmp_ceff_elmore``), for the reason of section 3. Each bench holds signoff's corner name, process, supply and temperature to ``decks/corners.toml`` and fails on any difference. It reads the SPEF of each net at that corner from its driver's folder of ``build/spef`` and fails if the file names another corner or its totals differ from the layer model's by more than one part in a million. The runs go to ``$SIGNOFF_DIR``, one process per CPU that the bench may use.
 
-``ogwire time`` runs the same code at every corner, or at those given with ``--corner``, into ``build/timing/`` and writes the report with ``--report``. It needs the SPEF files of ``ogwire write``. It refuses a corner given twice.
+``ogwire time`` runs the same code at every corner and for every driver, or for those given with ``--corner`` and ``--driver``, into ``build/timing/`` and writes the report with ``--report``. It times every driver by both calculators. It needs the SPEF files of ``ogwire write``. It refuses a corner given twice.
 
-Before the first ngspice run, the bench and the command read and check every input they will use, at every corner they will time. These are the corner's Liberty (its slew thresholds of 20% and 80% with no derating, its delay thresholds of 50%, the driver's slew index, drive and the receiver's pin capacitance), the driver and receiver in the kit's standard-cell netlist, each net's SPEF of that corner with its totals against the layer model, and each net's two-cell netlist. A bad input fails naming the net and corner, with no run started.
+Before the first ngspice run, the bench and the command read and check every input they will use, at every corner they will time. These are the corner's Liberty (its slew thresholds of 20% and 80% with no derating, its delay thresholds of 50%, the driver's slew index, arc sense, drive and the receiver's pin capacitance), the driver, the receiver and a driver's kit cell in their netlists, each net's SPEF of that corner with its totals against the layer model, and each net's two-cell netlist. A bad input fails naming the net and corner, with no run started.
 
 3. Rows
 =======
 
-The rows are in ``signoff/timing.limits.toml`` and each holds at every corner, over the nine nets, both slews and both edges. Rows named for a calculator hold its paths alone. They are listed below.
+The rows of sg13g2_buf_4 are in ``signoff/timing.limits.toml`` and each holds at every corner, over the nine nets, both slews and both edges. Rows named for a calculator hold its paths alone. They are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +113,7 @@ The rows are in ``signoff/timing.limits.toml`` and each holds at every corner, o
      - 10%
      - recorded
    * - ``timed_buf_index_error_pct``
-     - shipped Liberty cell delay at its own grid points against ngspice (section 5)
+     - shipped Liberty cell delay at its own grid points against ngspice (section 6)
      - 10%
      - recorded
    * - ``timed_buf_nets``, ``timed_buf_NET``, ``timed_buf_index_points``
@@ -96,12 +121,33 @@ The rows are in ``signoff/timing.limits.toml`` and each holds at every corner, o
      - 9, 1 each, 16
      - coverage
 
-The specification bounds the path error at 10%, and allows one wider bound of at most 20% for a class of paths that miss only because the shipped Liberty's cell delay differs from ngspice. The paths through sg13g2_buf_4 are such a class by either calculator. Into the net's own lumped load, the Liberty's delay reads up to 14.0% above ngspice, and at its own grid points up to 14.4% (section 5). Each calculator's class therefore takes 20%, and its reason is a gate of its own. With the lumped cell error taken out of OpenSTA's path, every path must stay within 10%, so the wider bound stands only while the Liberty's cell delay explains the miss. The wire-model row is the gate that ties the wire itself to a delay, since its two runs differ only in the wire's capacitance.
+The rows of ogw_inv4 are in ``signoff/inverter.limits.toml``, named ``timed_inv_`` in place of ``timed_buf_``, with the default calculator's rows alone. Two rows are its own, and two count its paths. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 46 10 10
+
+   * - Row
+     - Compared
+     - Bound
+     - Kind
+   * - ``timed_inv_kit_cell_rise_pct``, ``timed_inv_kit_cell_fall_pct``
+     - ngspice path of ogw_inv4 against that of the kit's sg13g2_inv_4 netlist on the same model ladder, by output edge
+     - 2%
+     - accuracy gate
+   * - ``timed_inv_paths_dmp``, ``timed_inv_paths_arnoldi``
+     - paths timed by each calculator at the corner
+     - 36, 36
+     - coverage
+
+The specification bounds the path error at 10%, and allows one wider bound of at most 20% for a class of paths that miss only because the shipped Liberty's cell delay differs from ngspice. The paths through sg13g2_buf_4 are such a class by either calculator. Into the net's own lumped load, the Liberty's delay reads up to 14.0% above ngspice, and at its own grid points up to 14.4% (section 6). Each calculator's class therefore takes 20%, and its reason is a gate of its own. With the lumped cell error taken out of OpenSTA's path, every path must stay within 10%, so the wider bound stands only while the Liberty's cell delay explains the miss. The wire-model row is the gate that ties the wire itself to a delay, since its two runs differ only in the wire's capacitance.
+
+The paths through sg13g2_inv_4 by the default calculator are such a class too. Into the lumped load that Liberty reads up to 15.36% above ngspice on ogw_inv4, and at its own grid points up to 15.56%, and with that error taken out every path stays within 6.43%. By Arnoldi the same paths read up to 27.68% above ngspice, and 21.09% with the lumped error taken out, so that class misses even the wider bound and its miss is not the Liberty's alone. Arnoldi is therefore left out of ``timed_inv``, its coverage row ``timed_inv_paths_arnoldi`` fails at 0 and stands on ``signoff/pending`` with that error, and ``ogwire time`` goes on measuring it (section 5).
 
 The 40 ps floor makes the wire-model bound 5% or 2 ps, whichever is larger. The net arc takes the same floor, since the net arcs of the TopMetal1 and TopMetal2 nets are 0.04 ps to 2.7 ps and a relative error of them means nothing.
 
-4. Results
-==========
+4. Results with sg13g2_buf_4
+============================
 
 The worst ngspice figures at each corner are listed below, in percent, with the path that gave each.
 
@@ -166,7 +212,7 @@ The worst OpenSTA figures at each corner are listed below, in percent, by the de
 
 The default calculator's worst path at every corner is topmetal2_1mm at 0.0966 ns rising, where the net arc is 0.06 ps and the path is the cell arc into the net's load. On the nets of Metal1 to Metal5 its net arc reads below ngspice, by up to 14.80%, where Arnoldi's reads above, by up to 21.99%. The two calculators drive one capacitor through the same table, so their lumped figures agree. OpenSTA is slower than ngspice on every path at every corner by either calculator. Every net reached 40 sections at the first doubling. The wire-model difference is the model's capacitance error on each net's cross-section (``doc/spef.rst`` section 4) seen through the delay.
 
-The worst figures of each net over the three corners, both slews and both edges are listed below, in percent. ``runs/timing.md`` section 3 gives them corner by corner, and sections 4 to 6 give every path.
+The worst figures of each net over the three corners, both slews and both edges are listed below, in percent. ``runs/timing.md`` section 2.2 gives them corner by corner, and sections 2.3 to 2.5 give every path.
 
 .. list-table::
    :header-rows: 1
@@ -236,10 +282,155 @@ The worst figures of each net over the three corners, both slews and both edges 
 Every layer meets every gate at every corner by both calculators. The default calculator's path less cell lies between −5.21% and +0.19% on every net. Arnoldi's path less cell comes nearest to the 10% gate on the falling edge at 0.0966 ns. On the 2 mm nets of Metal3 to Metal5 it reads 8.39% to 9.31% there at every corner, where Arnoldi's net arc reads 14.4% to 16.9% above ngspice and the default calculator's 10.4% to 10.9% below. On the 2 mm Metal2 net it reads 9.90% at typ but 1.31% at slow and 1.46% at fast, so Arnoldi's reduction does not move smoothly with the corner. The 1.6 µm wide TopMetal1 line carries 23 Ω at typ, and like the TopMetal2 nets its path is the cell arc into a lumped load.
 
 
-5. Shipped Liberty at its own points
+5. Results with ogw_inv4
+========================
+
+The worst ngspice figures of ogw_inv4 at each corner are listed below, in percent, with the path that gave each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - wire-model delay
+     - −0.400, metal5_2mm 0.0966 ns rise
+     - −0.433, metal5_2mm 0.0966 ns rise
+     - −0.369, metal5_2mm 0.0966 ns rise
+   * - ladder change
+     - 0.018, metal2_4mm 0.0966 ns fall
+     - 0.018, metal2_4mm 0.0966 ns fall
+     - 0.017, metal2_4mm 0.0966 ns fall
+   * - against the kit cell, rise
+     - 0.000
+     - 0.000
+     - 0.000
+   * - against the kit cell, fall
+     - 0.000
+     - 0.000
+     - 0.000
+
+ogw_inv4 and the kit's sg13g2_inv_4 netlist hold the same devices at the same sizes, so their paths agree to the last printed digit on every net, slew and edge. The row guards the netlist of our own against a change of its devices (ogwire design review, finding R10).
+
+The worst OpenSTA figures at each corner are listed below, in percent, by the default calculator, which ``timed_inv`` gates, and by Arnoldi, which ``ogwire time`` records alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Figure
+     - typ, default
+     - typ, Arnoldi
+     - slow, default
+     - slow, Arnoldi
+     - fast, default
+     - fast, Arnoldi
+   * - path error
+     - +15.62
+     - +27.28
+     - +14.15
+     - +27.68
+     - +14.38
+     - +25.88
+   * - path less cell
+     - −5.66
+     - +19.92
+     - −5.31
+     - +21.09
+     - −6.43
+     - +17.83
+   * - net arc error
+     - −14.25
+     - +34.20
+     - −13.51
+     - +30.35
+     - −10.93
+     - +32.70
+   * - lumped cell delay
+     - +15.36
+     - +15.36
+     - +14.01
+     - +14.01
+     - +14.16
+     - +14.16
+
+The default calculator's worst path is a TopMetal net at every corner, topmetal2_1mm at typ and topmetal1_2mm at slow and fast, where the path is the cell arc into the net's load and the lumped figure explains it to within 0.3%. Arnoldi's worst paths lie on the resistive nets of Metal1 and Metal2, on the output fall, where its net arc reads up to 34.20% above ngspice. On the same nets with sg13g2_buf_4 its net arc read up to 21.99% above (section 4). No run here has separated how much of that gap comes from the driver's waveform and how much from the reduction itself.
+
+The worst figures of each net over the three corners, both slews and both edges are listed below, in percent. ``runs/timing.md`` section 3.2 gives them corner by corner, and sections 3.4 to 3.6 give every path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 16 16 18 16
+
+   * - Net
+     - Layer
+     - Path error, default
+     - Path less cell, default
+     - Path error, Arnoldi
+     - Wire model
+   * - metal1_2mm
+     - Metal1
+     - +9.74
+     - −6.43
+     - +27.28
+     - −0.276
+   * - metal2_2mm
+     - Metal2
+     - +11.29
+     - −2.95
+     - +25.45
+     - −0.291
+   * - metal2_4mm
+     - Metal2
+     - +7.44
+     - −5.90
+     - +27.68
+     - −0.336
+   * - metal3_2mm
+     - Metal3
+     - +11.21
+     - −3.71
+     - +25.35
+     - −0.270
+   * - metal4_2mm
+     - Metal4
+     - +10.52
+     - −4.70
+     - +25.27
+     - −0.393
+   * - metal5_2mm
+     - Metal5
+     - +8.72
+     - −5.66
+     - +25.34
+     - −0.433
+   * - topmetal1_2mm
+     - TopMetal1
+     - +14.38
+     - +0.30
+     - +14.74
+     - −0.028
+   * - topmetal2_1mm
+     - TopMetal2
+     - +15.62
+     - +0.27
+     - +15.62
+     - +0.137
+   * - topmetal2_5mm
+     - TopMetal2
+     - +13.48
+     - +0.08
+     - +13.58
+     - +0.190
+
+Every layer meets every gate of ``timed_inv`` at every corner. The wire-model figures are a little larger than the buffer's, up to −0.433% against −0.313%, on the same model capacitance error.
+
+6. Shipped Liberty at its own points
 ====================================
 
-The class bound rests on the shipped Liberty's cell delay, so that error is also measured with no interpolation and no wire. The same ngspice deck drives sg13g2_buf_4 alone into a capacitor equal to each of four entries of the delay table's own load index, 0.0936, 0.156, 0.2592 and 0.432 pF, the entries nearest the sample nets' lumped loads of 0.10 to 0.49 pF, at the timed nets' two slews. Each point's delay is set beside the table's own entry. The kit's standard-cell netlist of sg13g2_buf_4 holds four transistors and no resistor or capacitor, so it carries no layout parasitics. The worst and least errors at each corner are listed below, in percent, from the run of ``runs/timing.md`` section 6, which lists every point.
+The class bound rests on the shipped Liberty's cell delay, so that error is also measured with no interpolation and no wire, for each driver against the Liberty cell that times it. The same ngspice deck drives sg13g2_buf_4 alone into a capacitor equal to each of four entries of the delay table's own load index, 0.0936, 0.156, 0.2592 and 0.432 pF, the entries nearest the sample nets' lumped loads of 0.10 to 0.49 pF, at the timed nets' two slews. Each point's delay is set beside the table's own entry. The kit's standard-cell netlist of sg13g2_buf_4 holds four transistors and no resistor or capacitor, so it carries no layout parasitics. The worst and least errors of sg13g2_buf_4 at each corner are listed below, in percent, from the run of ``runs/timing.md`` section 2.6, which lists every point.
 
 .. list-table::
    :header-rows: 1
@@ -264,6 +455,31 @@ The class bound rests on the shipped Liberty's cell delay, so that error is also
 
 The Liberty is slower at all 48 points. The error falls as load and slew grow, since the excess in picoseconds grows far less than the delay. The ``timed_buf`` bench measures the same points under signoff, with signoff's corner header and cell netlist, as the recorded row ``timed_buf_index_error_pct``.
 
+The same points of sg13g2_inv_4, simulated on ogw_inv4, are listed below in the same way from ``runs/timing.md`` section 3.7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - worst
+     - +15.56, 0.0966 ns into 0.0936 pF, falling
+     - +14.31, 0.3294 ns into 0.2592 pF, falling
+     - +14.31, 0.0966 ns into 0.156 pF, falling
+   * - least
+     - +4.21, 0.3294 ns into 0.0936 pF, rising
+     - +3.22, 0.0966 ns into 0.432 pF, rising
+     - +2.45, 0.3294 ns into 0.0936 pF, rising
+   * - Liberty less ngspice, ps
+     - 8.6 to 55.4
+     - 14.5 to 65.4
+     - 3.7 to 40.0
+
+This Liberty too is slower at all 48 points, most on the output fall at every corner. The ``timed_inv`` bench records the same points as ``timed_inv_index_error_pct``. No extracted netlist of sg13g2_inv_4 was run.
+
 Extraction does not explain the excess either. signoff hands the bench the cell's layout extracted when ``signoff/ogwire.toml`` gains a ``[[cell]]`` entry for sg13g2_buf_4 with ``parasitics = "c"`` or ``"rc"``. That was run once on a scratch copy of the project whose benches were those of commit e6f2555, with ``signoff run signoff/ogwire.toml --only spec``, and is not part of CI. The extracted netlists are Magic's, with 11 single-finger devices, 10 capacitors (C) or 40 resistors and 28 capacitors (RC), and ``pre_layout=0`` on every device, so that the device models add no gate-fringe or overlap estimate of their own (``cfrw`` and ``lov`` in the kit's model parameter files) on top of the extracted values. The worst lumped errors of that run are listed below, in percent.
 
 .. list-table::
@@ -287,12 +503,33 @@ Extraction does not explain the excess either. signoff hands the bench the cell'
      - +12.55
      - +12.02
 
-6. Hand calculation
-===================
+7. Hand calculations
+====================
 
-One point is held to a hand calculation, the 2 mm Metal2 net at the typical corner and the 0.3294 ns slew, each edge on its own. The intrinsic delay t0 and the drive resistance Rdrv come from two lumped runs at the wire's C and twice it, and the path delay is t0 + 0.69 Rdrv (Cw + Cin) + 0.38 Rw Cw + 0.69 Rw Cin. The test holds it within 15% of the ngspice path on each edge, and holds the hand rise-less-fall difference to between half and twice the simulated one, so that a swapped edge fails (``test_path_delay_against_hand_calculation``). The same calculation, run on that clean clone at commit 174087c, read +4.82% rising and +6.41% falling. Rdrv came to 996 Ω rising and 798 Ω falling, and the rising edge was the slower by 41.1 ps in the hand values and 43.4 ps in ngspice.
+For sg13g2_buf_4, one point is held to a hand calculation, the 2 mm Metal2 net at the typical corner and the 0.3294 ns slew, each edge on its own. The intrinsic delay t0 and the drive resistance Rdrv come from two lumped runs at the wire's C and twice it, and the path delay is t0 + 0.69 Rdrv (Cw + Cin) + 0.38 Rw Cw + 0.69 Rw Cin. The test holds it within 15% of the ngspice path on each edge, and holds the hand rise-less-fall difference to between half and twice the simulated one, so that a swapped edge fails (``test_path_delay_against_hand_calculation``). The same calculation, run on that clean clone at commit 174087c, read +4.82% rising and +6.41% falling. Rdrv came to 996 Ω rising and 798 Ω falling, and the rising edge was the slower by 41.1 ps in the hand values and 43.4 ps in ngspice.
 
-7. Refused input
+For ogw_inv4, one point is held to the first-order delay 0.69 Reff C, with Reff = 0.75 vdd / Ion, each edge on its own. One DC run of ``decks/on_current.spice`` at the typical corner holds the output at vdd with the input at vdd, which gives the NMOS on-current, and at 0 with the input at 0, which gives the PMOS's (``ogwire/timing/drive.py``). One lumped run drives 0.432 pF, an index load of sg13g2_inv_4, from the 0.0966 ns ramp. The test holds the output fall within 30% of the NMOS estimate and the output rise within 30% of the PMOS estimate, and needs the swapped pairing to miss 30% on at least one edge (``test_delays_by_hand_from_the_on_currents``). The values of that calculation, run again by hand at commit 4b5e50b, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Output edge
+     - Ion (mA)
+     - 0.69 Reff C (ps)
+     - ngspice (ps)
+   * - fall, NMOS
+     - 1.160
+     - 231.3
+     - 287.6
+   * - rise, PMOS
+     - 0.947
+     - 283.3
+     - 347.3
+
+ngspice reads 24.4% above the estimate on the fall and 22.6% on the rise. Swapped, the fall reads 1.5% above the PMOS estimate and the rise 50.2% above the NMOS one, so only the rise catches a swap, since the two on-currents differ by only 1.22 times.
+
+8. Refused input
 ================
 
 Each input below fails the bench or the command with a message that names it.
@@ -325,13 +562,27 @@ Each input below fails the bench or the command with a message that names it.
      - ``test_time_refuses_a_repeated_corner``, ``test_repeated_or_no_corner_is_refused``
    * - a grid position off the Liberty's index, or a failed grid-point run
      - ``tests/test_index_points.py``
+   * - a driver netlist of our own with no NMOS, before any run
+     - ``test_netlist_with_no_nmos_is_refused``, ``test_lumped_run_with_no_nmos_fails_before_ngspice``, ``test_on_current_run_with_no_nmos_fails_before_ngspice``
+   * - a driver whose output cannot fall, so that its measurement fails
+     - ``test_output_that_cannot_fall_fails_its_measurement``
+   * - a netlist of our own with ``m`` on a device, a device of another model, or no PMOS
+     - ``tests/test_cells.py``
+   * - an on-current log with a value missing, garbled or not above zero
+     - ``test_bad_on_current_log_fails``
+   * - a signoff cell netlist that includes a missing file, includes itself, or includes no driver
+     - ``test_signoff_netlist_including_a_missing_file_fails``, ``test_signoff_netlist_including_itself_fails``, ``test_signoff_netlist_whose_include_lacks_the_driver_fails``
+   * - a driver that ``decks/nets.toml`` does not define, or an unknown or repeated delay calculator for the bench
+     - ``test_bench_for_a_cell_that_is_no_driver_fails``, ``test_unusable_calculators_fail``
 
-8. Run time
+9. Run time
 ===========
 
-A corner takes 80 ngspice runs and 72 OpenSTA runs. The ngspice runs are, for each of the 18 net and slew pairs, two ladder runs, one solver-ladder run and one lumped run, and then one run at each of the 8 slew and load pairs of section 5, which gives both edges. The OpenSTA runs are the net and the lumped load of each pair by each of the two calculators. ``ogwire time`` took 168.5 s for the three corners on 2 CPUs, 51.5 s to 58.1 s a corner (``runs/timing.md`` section 8), while another signoff run used four other CPUs of the machine. ``ogwire write`` adds 18 ngspice runs, two per net, for the section counts, and the test suite 22, counted by a wrapper around ngspice on one run of it, so that CI makes 280 ngspice runs. The clean-clone ``.ci/run`` at commit 18ecd3c took 482 s on 2 CPUs, against 383 s at commit 846941b with four nets, and signoff's spec check, which runs the ``timed_buf`` bench at the three corners with every other bench, took 181 s of it against 102 s.
+With sg13g2_buf_4 a corner takes 80 ngspice runs and 72 OpenSTA runs. The ngspice runs are, for each of the 18 net and slew pairs, two ladder runs, one solver-ladder run and one lumped run, and then one run at each of the 8 slew and load pairs of section 6, which gives both edges. The OpenSTA runs are the net and the lumped load of each pair by each of the two calculators. With ogw_inv4 a corner takes 98 ngspice runs, the same with one kit-cell run for each pair, and the ``timed_inv`` bench 36 OpenSTA runs, by the default calculator alone, where ``ogwire time`` makes 72. These counts were read from the run folders of the clean-clone run below. ``ogwire time`` took RUN_TOTAL s for both drivers at the three corners on 2 CPUs (``runs/timing.md`` section 4). ``ogwire write`` adds 18 ngspice runs, two per net, for the section counts, and the test suite 25, counted by a wrapper around ngspice on one run of it at commit 4b5e50b. signoff's fault run of ``inv4_nmos_length_doubled`` runs the ``timed_inv`` bench again at the three corners, so that CI makes 871 ngspice runs. The clean-clone ``.ci/run`` at commit 4b5e50b took 618 s on 2 CPUs, against 482 s at commit 18ecd3c with one driver. Its spec check took 247 s against 181 s, and its fault check 139 s, of which 114 s went to the spec check of the inverter's fault.
 
-9. Limits
-=========
+10. Limits
+==========
 
 OpenSTA 3.1.0 offers no command that reads back the delay calculator in use. Each script prints the calculator from the same variable that sets it, and ``test_each_calculator_reaches_sta`` holds Arnoldi's net arc on the 2 mm Metal2 net more than 10% above the default calculator's, so a script that set neither would fail that test. The receiver's pin capacitance of the lumped load is the Liberty's ``capacitance`` attribute, 2.26 fF at typ, where OpenSTA loads the net with its rise and fall capacitances of about 2.45 fF and 2.41 fF. That is 0.1% of the 2 mm net's load.
+
+The kit-cell rows compare two netlists that hold the same devices, so they measure no model error. They hold the netlist of our own to the cell whose Liberty times it, and they are the rows that a change of its devices moves. Arnoldi's class of paths through sg13g2_inv_4 is not signed off (section 3).

@@ -3,6 +3,7 @@
 # Sample-net report: ladder sections, SPEF totals, OpenSTA output
 # ---------------------------------------------------------------------------
 
+from ogwire import nets
 from ogwire.reports import table
 from ogwire.units import UM
 
@@ -35,7 +36,7 @@ def totals_section(readbacks, solved):
     for item in readbacks:
         ladder = item.ladder
         expected = solved[ladder.net.name].c * ladder.net.length
-        rows.append((ladder.net.name, ladder.corner.name, str(ladder.sections),
+        rows.append((ladder.net.name, ladder.net.driver.cell, ladder.corner.name, str(ladder.sections),
                      f"{ladder.resistance:.4f}", f"{item.spef.resistance:.4f}", f"{item.sta.resistance:.4f}",
                      f"{item.spef.capacitance / FF:.3f}", f"{item.sta.wire_capacitance / FF:.3f}",
                      f"{expected / FF:.3f}", f"{100 * (item.sta.wire_capacitance / expected - 1):+.3f}",
@@ -45,21 +46,26 @@ def totals_section(readbacks, solved):
             "implies, R (C/2 + Cpin), which holds for any number of equal sections. The solver's C is its "
             "capacitance per length for the net's cross-section, on three meshes, times the length. The error is "
             "OpenSTA's wire C against it.\n\n")
-    header = ("Net", "Corner", "Sections", "Model R (Ω)", "SPEF R (Ω)", "OpenSTA R (Ω)", "SPEF C (fF)",
+    header = ("Net", "Driver", "Corner", "Sections", "Model R (Ω)", "SPEF R (Ω)", "OpenSTA R (Ω)", "SPEF C (fF)",
               "OpenSTA C (fF)", "Solver C (fF)", "C error %", "OpenSTA messages")
     return text + table(header, rows) + "\n"
 
 
+def _driver(cell):
+    timed_as = "" if cell.timed_as == cell.cell else f" (timed as {cell.timed_as})"
+    return f"{cell.cell}/{cell.output}{timed_as}"
+
+
 def nets_section(written, left, models):
     rows = [(net.name, net.layer, f"{net.width / UM:g}", f"{(net.width + models[net.layer].width_delta) / UM:g}",
-             f"{net.length / UM:g}", f"{net.driver.cell}/{net.driver.output}",
+             f"{net.length / UM:g}", _driver(net.driver),
              f"{net.receiver.cell}/{net.receiver.input}") for net in written]
     text = "The sample nets are those of `decks/nets.toml`.\n\n"
     header = ("Net", "Layer", "Drawn width (µm)", "W + dW (µm)", "Length (µm)", "Driver", "Receiver")
     text += table(header, rows) + "\n"
     if left:
         text += ("\nLeft out, on a layer that is not written: "
-                 + ", ".join(f"{net.name} ({net.layer})" for net in left) + ".\n")
+                 + ", ".join(f"{net.name} ({net.layer})" for net in nets.wires(left)) + ".\n")
     return text
 
 
