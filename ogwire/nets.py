@@ -140,7 +140,6 @@ def _unique(items, what, path):
 def _driver(entry, where):
     """A driver cell; netlist is a SPICE file under decks/ that defines it."""
     _keys(entry, DRIVER_KEYS, where, optional=("netlist", "liberty"))
-    cell = Cell(*(_text(entry, key, where) for key in CELL_KEYS))
     netlist = liberty = None
     if "netlist" in entry:
         netlist = DECKS / _text(entry, "netlist", where)
@@ -148,7 +147,7 @@ def _driver(entry, where):
             raise NetError(f"{where}: netlist {netlist} is not a file")
     if "liberty" in entry:
         liberty = _text(entry, "liberty", where)
-    return Cell(cell.cell, cell.input, cell.output, netlist, liberty)
+    return Cell(*(_text(entry, key, where) for key in CELL_KEYS), netlist, liberty)
 
 
 def read_drivers(path=NETS) -> dict[str, Cell]:
@@ -170,7 +169,7 @@ def read_nets(path=NETS, driver: str | None = None) -> list[Net]:
     drivers = read_drivers(path)
     if driver is not None and driver not in drivers:
         raise NetError(f"{path}: no driver {driver}; the drivers are {', '.join(drivers)}")
-    nets = []
+    nets, names = [], set()
     for where, entry in _entries(path, "net", NET_KEYS, ("driver", "net")):
         name = _text(entry, "name", where)
         if not _NAME.match(name):
@@ -190,8 +189,9 @@ def read_nets(path=NETS, driver: str | None = None) -> list[Net]:
             raise NetError(f"{where}: driver {', '.join(unknown)} is not a [[driver]] of the file")
         width, length = _number(entry, "width_um", where) * UM, _number(entry, "length_um", where) * UM
         receiver = _cell(entry["receiver"], f"{where}: receiver")
-        if name in {net.name for net in nets}:
+        if name in names:
             raise NetError(f"{path}: net {name} given more than once")
+        names.add(name)
         nets += [Net(name, layer, width, length, drivers[item], receiver)
                  for item in listed if driver in (None, item)]
     if not nets:

@@ -151,6 +151,16 @@ def test_repeated_net_fails(tmp_path):
         _nets(tmp_path, DRIVERS + NET + NET)
 
 
+def test_repeated_net_fails_when_read_for_a_driver_it_lacks(tmp_path):
+    # The first entry lists the buffer alone, so reading for the inverter keeps only the second
+    both = NET.replace('["sg13g2_buf_4"]', '["sg13g2_buf_4", "ogw_inv4"]')
+    assert both != NET
+    path = tmp_path / "nets.toml"
+    path.write_text(DRIVERS + NET + both, encoding="utf-8")
+    with pytest.raises(nets.NetError, match="net metal2_2mm given more than once"):
+        nets.read_nets(path, driver=INVERTER)
+
+
 @pytest.mark.parametrize("text", ["", "[[net]\n", "nets = 3\n", DRIVERS + NET + "slew = 1\n"])
 def test_unreadable_file_fails(tmp_path, text):
     with pytest.raises(nets.NetError):
