@@ -558,8 +558,8 @@ Each input below fails the bench or the command with a message that names it.
      - ``test_garbled_liberty_fails``, ``test_liberty_with_other_delay_thresholds_fails_before_any_run``
    * - a missing SPEF, a netlist of another net or a cell missing from the kit netlist at any corner, before any run
      - ``test_missing_spef_of_the_last_corner_fails_before_any_run``, ``test_netlist_of_another_net_fails_before_any_run``, ``test_driver_missing_from_the_kit_netlist_fails_before_any_run``, ``test_time_checks_every_corner_before_the_first_run``
-   * - a corner given twice
-     - ``test_time_refuses_a_repeated_corner``, ``test_repeated_or_no_corner_is_refused``
+   * - a corner or a driver given twice, or a driver that ``decks/nets.toml`` lacks, to ``ogwire time``
+     - ``test_time_refuses_a_repeated_corner``, ``test_repeated_or_no_corner_is_refused``, ``test_time_refuses_a_repeated_driver``, ``test_time_refuses_a_driver_that_nets_toml_lacks``
    * - a grid position off the Liberty's index, or a failed grid-point run
      - ``tests/test_index_points.py``
    * - a driver netlist of our own with no NMOS, before any run
@@ -578,7 +578,7 @@ Each input below fails the bench or the command with a message that names it.
 9. Run time
 ===========
 
-With sg13g2_buf_4 a corner takes 80 ngspice runs and 72 OpenSTA runs. The ngspice runs are, for each of the 18 net and slew pairs, two ladder runs, one solver-ladder run and one lumped run, and then one run at each of the 8 slew and load pairs of section 6, which gives both edges. The OpenSTA runs are the net and the lumped load of each pair by each of the two calculators. With ogw_inv4 a corner takes 98 ngspice runs, the same with one kit-cell run for each pair, and the ``timed_inv`` bench 36 OpenSTA runs, by the default calculator alone, where ``ogwire time`` makes 72. These counts were read from the run folders of the clean-clone run below. ``ogwire time`` took RUN_TOTAL s for both drivers at the three corners on 2 CPUs (``runs/timing.md`` section 4). ``ogwire write`` adds 18 ngspice runs, two per net, for the section counts, and the test suite 25, counted by a wrapper around ngspice on one run of it at commit 4b5e50b. signoff's fault run of ``inv4_nmos_length_doubled`` runs the ``timed_inv`` bench again at the three corners, so that CI makes 871 ngspice runs. The clean-clone ``.ci/run`` at commit 4b5e50b took 618 s on 2 CPUs, against 482 s at commit 18ecd3c with one driver. Its spec check took 247 s against 181 s, and its fault check 139 s, of which 114 s went to the spec check of the inverter's fault.
+With sg13g2_buf_4 a corner takes 80 ngspice runs and 72 OpenSTA runs. The ngspice runs are, for each of the 18 net and slew pairs, two ladder runs, one solver-ladder run and one lumped run, and then one run at each of the 8 slew and load pairs of section 6, which gives both edges. The OpenSTA runs are the net and the lumped load of each pair by each of the two calculators. With ogw_inv4 a corner takes 98 ngspice runs, the same with one kit-cell run for each pair, and the ``timed_inv`` bench 36 OpenSTA runs, by the default calculator alone, where ``ogwire time`` makes 72. These counts were read from the run folders of the clean-clone run below. ``ogwire time`` took 223.7 s for both drivers at the three corners on 2 CPUs, 34.5 s to 41.3 s for each driver and corner (``runs/timing.md`` section 4). ``ogwire write`` adds 18 ngspice runs, two per net, for the section counts, and the test suite 25, counted by a wrapper around ngspice on one run of it at commit 4b5e50b. signoff's fault run of ``inv4_nmos_length_doubled`` runs the ``timed_inv`` bench again at the three corners, so that CI makes 871 ngspice runs. The clean-clone ``.ci/run`` at commit 4b5e50b took 618 s on 2 CPUs, against 482 s at commit 18ecd3c with one driver. Its spec check took 247 s against 181 s, and its fault check 139 s, of which 114 s went to the spec check of the inverter's fault.
 
 10. Limits
 ==========

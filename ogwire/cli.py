@@ -153,14 +153,15 @@ def run_time(args):
         if repeated:
             raise timed.TimedError(f"{option} {', '.join(repeated)} given more than once")
 
-    start = time.perf_counter()
-    models = model.load_models(write.MODELS)
-    listing = write.read_listing()
     listed = nets.read_drivers()
     for name in args.driver or ():
         if name not in listed:
             raise timed.TimedError(f"--driver {name} is not a [[driver]] of {nets.NETS}; the drivers are "
                                    f"{', '.join(listed)}")
+
+    start = time.perf_counter()
+    models = model.load_models(write.MODELS)
+    listing = write.read_listing()
     sample_nets = [net for net in nets.read_nets() if not args.driver or net.driver.cell in args.driver]
     corners = nets.read_corners()
     chosen = [nets.corner(corners, name) for name in args.corner] if args.corner else corners

@@ -342,6 +342,16 @@ def test_time_refuses_a_repeated_corner(capsys):
     assert capsys.readouterr().err == "ogwire time: --corner slow given more than once\n"
 
 
+def test_time_refuses_a_repeated_driver(capsys):
+    assert cli.main(["time", "--driver", "ogw_inv4", "--driver", "ogw_inv4"]) == 2
+    assert capsys.readouterr().err == "ogwire time: --driver ogw_inv4 given more than once\n"
+
+
+def test_time_refuses_a_driver_that_nets_toml_lacks(capsys):
+    assert cli.main(["time", "--driver", "sg13g2_inv_4"]) == 2
+    assert capsys.readouterr().err.startswith("ogwire time: --driver sg13g2_inv_4 is not a [[driver]] of ")
+
+
 def test_time_checks_every_corner_before_the_first_run(tmp_path, monkeypatch, capsys):
     from ogwire import nets
     from ogwire.models import model, sample, spef

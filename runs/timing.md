@@ -1,16 +1,20 @@
 # Timed sample nets
 
-Made by `python -m ogwire time --report runs/timing.md` at commit 2a20f2f35c84. Generated file; rerun the command to renew it.
+Made by `python -m ogwire time --report runs/timing.md` at commit 4929cabb2ce2. Generated file; rerun the command to renew it.
 
 ## 1. Method
 
-Each net's driver cell is driven by a linear ramp whose 20% to 80% time is a slew index of the corner's shipped Liberty, and drives the net's ladder into its receiver cell in ngspice. The ladder starts at 20 π sections and doubles until both edges' far-end delays move less than 0.2%. The path delay runs from input 50% to the receiver pin's 50%, and the net delay from the driver output's 50% to the receiver pin's 50%, by input edge. OpenSTA reads the corner's Liberty, the two-cell netlist and the net's SPEF of that corner, and times each path twice (sta/time_net.tcl), with its default delay calculator, dmp_ceff_elmore, which the flow uses, and with Arnoldi.
+Each net's driver cell is driven by a linear ramp whose 20% to 80% time is a slew index of the corner's shipped Liberty, and drives the net's ladder into its receiver cell in ngspice. The ladder starts at 20 π sections and doubles until both edges' far-end delays move less than 0.2%. The path delay runs from input 50% to the receiver pin's 50%, and the net delay from the driver output's 50% to the receiver pin's 50%. Each is listed by its edge at the driver output, which is the input's edge for a buffer and the other one for an inverter. OpenSTA reads the corner's Liberty, the two-cell netlist and the net's SPEF of that corner for that driver, and times each path twice (sta/time_net.tcl), with its default delay calculator, dmp_ceff_elmore, which the flow uses, and with Arnoldi.
 
-The wire-model figure compares the ngspice path with the model ladder against the same path with the solver's capacitance, over the greater of that delay and 40 ps. The lumped figure drives one capacitor equal to the net's total C plus the receiver's pin capacitance, in ngspice and in OpenSTA (sta/time_lumped.tcl), with no wire resistance. The path less cell figure takes OpenSTA's lumped cell error, by the same calculator, out of its path. The grid-point figure drives the same cell into each index load of its Liberty at the two slews, and sets the table's own entry beside ngspice.
+The wire-model figure compares the ngspice path with the model ladder against the same path with the solver's capacitance, over the greater of that delay and 40 ps. The lumped figure drives one capacitor equal to the net's total C plus the receiver's pin capacitance, in ngspice and in OpenSTA (sta/time_lumped.tcl), with no wire resistance. The path less cell figure takes OpenSTA's lumped cell error, by the same calculator, out of its path. The grid-point figure drives the same cell into each index load of its Liberty at the two slews, and sets the table's own entry beside ngspice. A driver of our own also drives each model ladder with the kit's netlist of its Liberty cell in its place.
 
 Nets timed: metal1_2mm, metal2_2mm, metal2_4mm, metal3_2mm, metal4_2mm, metal5_2mm, topmetal1_2mm, topmetal2_1mm, topmetal2_5mm.
 
-## 2. Worst figures
+## 2. Driver sg13g2_buf_4
+
+Driver sg13g2_buf_4 (pins A to X) drives metal1_2mm, metal2_2mm, metal2_4mm, metal3_2mm, metal4_2mm, metal5_2mm, topmetal1_2mm, topmetal2_1mm, topmetal2_5mm.
+
+### 2.1 Worst figures
 
 The worst of each ngspice figure at each corner, with the path that gave it, is listed below.
 
@@ -40,7 +44,7 @@ The worst of each OpenSTA figure at each corner is listed below, by each delay c
 | fast | lumped cell | +11.948 | topmetal2_1mm 0.0966 ns rise | +11.948 | topmetal2_1mm 0.0966 ns rise |
 | fast | path less cell | -5.210 | metal2_4mm 0.0966 ns rise | +8.961 | metal3_2mm 0.0966 ns fall |
 
-## 3. Worst by net
+### 2.2 Worst by net
 
 The worst of each net at each corner, over both slews and both edges, is listed below by each delay calculator.
 
@@ -74,7 +78,7 @@ The worst of each net at each corner, over both slews and both edges, is listed 
 | topmetal2_5mm | TopMetal2 | slow | +5.60 | +5.58 | +0.05 | +0.16 | +0.167 |
 | topmetal2_5mm | TopMetal2 | fast | +6.08 | +6.03 | +0.07 | +0.03 | +0.153 |
 
-## 4. Corner typ
+### 2.3 Corner typ
 
 The paths at the typ corner (mos_tt, 1.2 V, 25 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi.
 
@@ -158,7 +162,7 @@ The net arcs and the lumped loads at the typ corner (mos_tt, 1.2 V, 25 °C) are 
 | topmetal2_5mm | 0.3294 | rise | 1.38 | 1.38 | -0.01 | 1.38 | -0.00 | 523.19 | 547.57 | +4.66 | 547.57 | +4.66 |
 | topmetal2_5mm | 0.3294 | fall | 1.38 | 1.38 | -0.01 | 1.38 | -0.00 | 433.75 | 455.91 | +5.11 | 455.91 | +5.11 |
 
-## 5. Corner slow
+### 2.4 Corner slow
 
 The paths at the slow corner (mos_ss, 1.08 V, 125 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi.
 
@@ -242,7 +246,7 @@ The net arcs and the lumped loads at the slow corner (mos_ss, 1.08 V, 125 °C) a
 | topmetal2_5mm | 0.3294 | rise | 1.91 | 1.90 | -0.01 | 1.90 | -0.01 | 770.99 | 813.86 | +5.56 | 813.86 | +5.56 |
 | topmetal2_5mm | 0.3294 | fall | 1.90 | 1.90 | -0.01 | 1.90 | -0.00 | 668.30 | 703.64 | +5.29 | 703.64 | +5.29 |
 
-## 6. Corner fast
+### 2.5 Corner fast
 
 The paths at the fast corner (mos_ff, 1.32 V, -40 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi.
 
@@ -326,9 +330,9 @@ The net arcs and the lumped loads at the fast corner (mos_ff, 1.32 V, -40 °C) a
 | topmetal2_5mm | 0.3294 | rise | 1.04 | 1.03 | -0.01 | 1.04 | -0.00 | 358.43 | 375.98 | +4.90 | 375.98 | +4.90 |
 | topmetal2_5mm | 0.3294 | fall | 1.04 | 1.03 | -0.01 | 1.04 | -0.00 | 296.50 | 312.49 | +5.39 | 312.49 | +5.39 |
 
-## 7. Liberty at its grid points
+### 2.6 Liberty at its grid points
 
-The shipped Liberty's delay of sg13g2_buf_4 at its own grid points, with no interpolation, is listed below against ngspice on the kit's netlist, the driver alone into a capacitor equal to the index load.
+The shipped Liberty's delay of the cell that times sg13g2_buf_4, at its own grid points with no interpolation, is listed below against ngspice on the driver's netlist, the driver alone into a capacitor equal to the index load.
 
 | Corner | Slew (ns) | Load (pF) | Output edge | Liberty (ps) | ngspice (ps) | Error % |
 |---|---|---|---|---|---|---|
@@ -381,12 +385,403 @@ The shipped Liberty's delay of sg13g2_buf_4 at its own grid points, with no inte
 | fast | 0.3294 | 0.432 | rise | 348.51 | 331.27 | +5.20 |
 | fast | 0.3294 | 0.432 | fall | 289.29 | 273.75 | +5.68 |
 
-## 8. Run time
+## 3. Driver ogw_inv4
 
-The whole command took 168.5 s. Each corner's runs took the time below.
+Driver ogw_inv4 (pins A to Y, timed by OpenSTA as sg13g2_inv_4) drives metal1_2mm, metal2_2mm, metal2_4mm, metal3_2mm, metal4_2mm, metal5_2mm, topmetal1_2mm, topmetal2_1mm, topmetal2_5mm.
 
-| Corner | Seconds |
-|---|---|
-| typ | 58.1 |
-| slow | 56.6 |
-| fast | 51.5 |
+### 3.1 Worst figures
+
+The worst of each ngspice figure at each corner, with the path that gave it, is listed below.
+
+| Corner | Figure | Worst % | Path |
+|---|---|---|---|
+| typ | wire-model delay | -0.400 | metal5_2mm 0.0966 ns rise |
+| typ | ladder change | +0.018 | metal2_4mm 0.0966 ns fall |
+| slow | wire-model delay | -0.433 | metal5_2mm 0.0966 ns rise |
+| slow | ladder change | +0.018 | metal2_4mm 0.0966 ns fall |
+| fast | wire-model delay | -0.369 | metal5_2mm 0.0966 ns rise |
+| fast | ladder change | +0.017 | metal2_4mm 0.0966 ns fall |
+
+The worst of each OpenSTA figure at each corner is listed below, by each delay calculator side by side.
+
+| Corner | Figure | default (dmp_ceff_elmore) worst % | default (dmp_ceff_elmore) path | Arnoldi worst % | Arnoldi path |
+|---|---|---|---|---|---|
+| typ | path error | +15.622 | topmetal2_1mm 0.0966 ns fall | +27.277 | metal1_2mm 0.0966 ns fall |
+| typ | net arc error | -14.245 | metal3_2mm 0.0966 ns rise | +34.200 | metal1_2mm 0.3294 ns fall |
+| typ | lumped cell | +15.362 | topmetal2_1mm 0.0966 ns fall | +15.362 | topmetal2_1mm 0.0966 ns fall |
+| typ | path less cell | -5.659 | metal5_2mm 0.0966 ns fall | +19.917 | metal2_4mm 0.0966 ns fall |
+| slow | path error | +14.152 | topmetal1_2mm 0.3294 ns fall | +27.680 | metal2_4mm 0.3294 ns fall |
+| slow | net arc error | -13.512 | metal1_2mm 0.0966 ns rise | +30.352 | metal1_2mm 0.3294 ns fall |
+| slow | lumped cell | +14.010 | metal1_2mm 0.3294 ns fall | +14.010 | metal1_2mm 0.3294 ns fall |
+| slow | path less cell | -5.308 | metal2_4mm 0.0966 ns rise | +21.092 | metal2_4mm 0.0966 ns fall |
+| fast | path error | +14.380 | topmetal1_2mm 0.0966 ns fall | +25.878 | metal1_2mm 0.0966 ns fall |
+| fast | net arc error | -10.933 | metal2_4mm 0.0966 ns rise | +32.699 | metal1_2mm 0.3294 ns fall |
+| fast | lumped cell | +14.155 | topmetal1_2mm 0.0966 ns fall | +14.155 | topmetal1_2mm 0.0966 ns fall |
+| fast | path less cell | -6.426 | metal1_2mm 0.0966 ns rise | +17.826 | metal2_4mm 0.3294 ns fall |
+
+### 3.2 Worst by net
+
+The worst of each net at each corner, over both slews and both edges, is listed below by each delay calculator.
+
+| Net | Layer | Corner | default path error % | Arnoldi path error % | default path less cell % | Arnoldi path less cell % | Wire model % |
+|---|---|---|---|---|---|---|---|
+| metal1_2mm | Metal1 | typ | +6.73 | +27.28 | -5.57 | +18.01 | -0.264 |
+| metal1_2mm | Metal1 | slow | +9.74 | +25.79 | -4.78 | +18.62 | -0.276 |
+| metal1_2mm | Metal1 | fast | +4.28 | +25.88 | -6.43 | +16.59 | -0.253 |
+| metal2_2mm | Metal2 | typ | +9.18 | +25.45 | -2.83 | +13.95 | -0.273 |
+| metal2_2mm | Metal2 | slow | +11.29 | +22.69 | -2.95 | +13.72 | -0.291 |
+| metal2_2mm | Metal2 | fast | +8.74 | +24.32 | -2.57 | +13.25 | -0.253 |
+| metal2_4mm | Metal2 | typ | +6.93 | +26.73 | -5.44 | +19.92 | -0.328 |
+| metal2_4mm | Metal2 | slow | +7.44 | +27.68 | -5.31 | +21.09 | -0.336 |
+| metal2_4mm | Metal2 | fast | +5.13 | +24.60 | -5.90 | +17.83 | -0.319 |
+| metal3_2mm | Metal3 | typ | +8.13 | +25.35 | -3.70 | +13.52 | -0.251 |
+| metal3_2mm | Metal3 | slow | +11.21 | +22.99 | -3.09 | +13.35 | -0.270 |
+| metal3_2mm | Metal3 | fast | +6.98 | +23.59 | -3.71 | +12.90 | -0.232 |
+| metal4_2mm | Metal4 | typ | +7.37 | +25.27 | -4.70 | +13.20 | -0.364 |
+| metal4_2mm | Metal4 | slow | +10.52 | +23.20 | -3.84 | +13.07 | -0.393 |
+| metal4_2mm | Metal4 | fast | +5.75 | +23.12 | -4.68 | +12.69 | -0.336 |
+| metal5_2mm | Metal5 | typ | +6.55 | +25.34 | -5.66 | +13.14 | -0.400 |
+| metal5_2mm | Metal5 | slow | +8.72 | +23.53 | -4.58 | +13.06 | -0.433 |
+| metal5_2mm | Metal5 | fast | +4.56 | +22.87 | -5.62 | +12.68 | -0.369 |
+| topmetal1_2mm | TopMetal1 | typ | +13.97 | +14.37 | +0.25 | +0.65 | -0.025 |
+| topmetal1_2mm | TopMetal1 | slow | +14.15 | +14.38 | +0.21 | +0.62 | -0.028 |
+| topmetal1_2mm | TopMetal1 | fast | +14.38 | +14.74 | +0.30 | +0.66 | -0.023 |
+| topmetal2_1mm | TopMetal2 | typ | +15.62 | +15.62 | +0.24 | +0.24 | +0.121 |
+| topmetal2_1mm | TopMetal2 | slow | +13.87 | +13.87 | +0.25 | +0.24 | +0.137 |
+| topmetal2_1mm | TopMetal2 | fast | +12.19 | +12.19 | +0.27 | +0.26 | +0.108 |
+| topmetal2_5mm | TopMetal2 | typ | +13.48 | +13.58 | +0.07 | +0.21 | +0.183 |
+| topmetal2_5mm | TopMetal2 | slow | +10.74 | +10.84 | +0.05 | +0.19 | +0.190 |
+| topmetal2_5mm | TopMetal2 | fast | +13.43 | +13.52 | +0.08 | +0.16 | +0.174 |
+
+### 3.3 Against the kit cell
+
+The driver of our own and the kit's netlist of the Liberty cell that times it drive the same ladder from the same input at each corner. The worst difference of the path delay over the nets and slews is listed below for each output edge.
+
+| Corner | Output edge | Own cell path (ps) | Kit cell path (ps) | Worst % | Path |
+|---|---|---|---|---|---|
+| typ | rise | 239.60 | 239.60 | +0.000 | metal1_2mm 0.0966 ns rise |
+| typ | fall | 211.82 | 211.82 | +0.000 | metal1_2mm 0.0966 ns fall |
+| slow | rise | 333.41 | 333.41 | +0.000 | metal1_2mm 0.0966 ns rise |
+| slow | fall | 298.23 | 298.23 | +0.000 | metal1_2mm 0.0966 ns fall |
+| fast | rise | 176.94 | 176.94 | +0.000 | metal1_2mm 0.0966 ns rise |
+| fast | fall | 163.99 | 163.99 | +0.000 | metal1_2mm 0.0966 ns fall |
+
+### 3.4 Corner typ
+
+The paths at the typ corner (mos_tt, 1.2 V, 25 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi.
+
+| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | default path (ps) | default path error % | default path less cell % | Arnoldi path (ps) | Arnoldi path error % | Arnoldi path less cell % | Wire model % |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| metal1_2mm | 0.0966 | rise | 40 | 239.60 | 241.21 | +0.67 | -5.57 | 256.15 | +6.90 | +0.67 | -0.264 |
+| metal1_2mm | 0.0966 | fall | 40 | 211.82 | 221.44 | +4.54 | -4.73 | 269.59 | +27.28 | +18.01 | -0.254 |
+| metal1_2mm | 0.3294 | rise | 40 | 332.47 | 347.31 | +4.46 | -1.39 | 393.94 | +18.49 | +12.64 | -0.197 |
+| metal1_2mm | 0.3294 | fall | 40 | 308.43 | 329.21 | +6.73 | -0.28 | 376.82 | +22.17 | +15.16 | -0.185 |
+| metal2_2mm | 0.0966 | rise | 40 | 186.84 | 196.12 | +4.97 | -2.83 | 221.31 | +18.45 | +10.65 | -0.273 |
+| metal2_2mm | 0.0966 | fall | 40 | 164.07 | 179.14 | +9.18 | -2.31 | 205.83 | +25.45 | +13.95 | -0.256 |
+| metal2_2mm | 0.3294 | rise | 40 | 283.08 | 298.51 | +5.45 | -0.17 | 322.68 | +13.99 | +8.37 | -0.193 |
+| metal2_2mm | 0.3294 | fall | 40 | 263.83 | 281.96 | +6.87 | +0.04 | 307.69 | +16.62 | +9.79 | -0.182 |
+| metal2_4mm | 0.0966 | rise | 40 | 406.11 | 399.85 | -1.54 | -5.44 | 435.24 | +7.17 | +3.27 | -0.328 |
+| metal2_4mm | 0.0966 | fall | 40 | 356.84 | 371.90 | +4.22 | -1.93 | 449.85 | +26.06 | +19.92 | -0.320 |
+| metal2_4mm | 0.3294 | rise | 40 | 500.02 | 515.75 | +3.15 | -3.87 | 551.75 | +10.35 | +3.33 | -0.269 |
+| metal2_4mm | 0.3294 | fall | 40 | 455.10 | 486.63 | +6.93 | -2.25 | 576.76 | +26.73 | +17.55 | -0.256 |
+| metal3_2mm | 0.0966 | rise | 40 | 171.85 | 180.87 | +5.25 | -2.94 | 203.75 | +18.57 | +10.38 | -0.251 |
+| metal3_2mm | 0.0966 | fall | 40 | 151.70 | 164.03 | +8.13 | -3.70 | 190.15 | +25.35 | +13.52 | -0.235 |
+| metal3_2mm | 0.3294 | rise | 40 | 266.59 | 280.85 | +5.35 | +0.66 | 300.36 | +12.67 | +7.98 | -0.182 |
+| metal3_2mm | 0.3294 | fall | 40 | 249.33 | 265.78 | +6.60 | +0.76 | 286.93 | +15.08 | +9.24 | -0.171 |
+| metal4_2mm | 0.0966 | rise | 40 | 162.50 | 170.04 | +4.64 | -3.83 | 192.82 | +18.66 | +10.19 | -0.364 |
+| metal4_2mm | 0.0966 | fall | 40 | 143.97 | 154.58 | +7.37 | -4.70 | 180.35 | +25.27 | +13.20 | -0.339 |
+| metal4_2mm | 0.3294 | rise | 40 | 255.88 | 269.82 | +5.45 | +1.21 | 286.45 | +11.95 | +7.71 | -0.269 |
+| metal4_2mm | 0.3294 | fall | 40 | 239.90 | 254.99 | +6.29 | +0.96 | 273.96 | +14.20 | +8.86 | -0.253 |
+| metal5_2mm | 0.0966 | rise | 40 | 156.45 | 162.43 | +3.82 | -4.84 | 185.91 | +18.83 | +10.17 | -0.400 |
+| metal5_2mm | 0.0966 | fall | 40 | 139.05 | 148.16 | +6.55 | -5.66 | 174.29 | +25.34 | +13.14 | -0.372 |
+| metal5_2mm | 0.3294 | rise | 40 | 248.53 | 259.92 | +4.58 | +0.60 | 277.42 | +11.62 | +7.64 | -0.300 |
+| metal5_2mm | 0.3294 | fall | 40 | 233.44 | 243.93 | +4.49 | -0.55 | 265.63 | +13.79 | +8.75 | -0.282 |
+| topmetal1_2mm | 0.0966 | rise | 40 | 165.48 | 180.78 | +9.25 | +0.22 | 180.55 | +9.11 | +0.08 | -0.025 |
+| topmetal1_2mm | 0.0966 | fall | 40 | 142.96 | 162.92 | +13.97 | +0.25 | 163.50 | +14.37 | +0.65 | -0.023 |
+| topmetal1_2mm | 0.3294 | rise | 40 | 266.59 | 286.40 | +7.43 | +0.19 | 286.83 | +7.59 | +0.36 | -0.017 |
+| topmetal1_2mm | 0.3294 | fall | 40 | 247.60 | 269.58 | +8.88 | +0.20 | 270.07 | +9.08 | +0.40 | -0.016 |
+| topmetal2_1mm | 0.0966 | rise | 40 | 118.64 | 132.07 | +11.33 | +0.24 | 132.07 | +11.32 | +0.23 | +0.121 |
+| topmetal2_1mm | 0.0966 | fall | 40 | 105.58 | 122.07 | +15.62 | +0.24 | 122.07 | +15.62 | +0.24 | +0.108 |
+| topmetal2_1mm | 0.3294 | rise | 40 | 210.43 | 219.61 | +4.36 | +0.19 | 219.58 | +4.35 | +0.17 | +0.096 |
+| topmetal2_1mm | 0.3294 | fall | 40 | 198.34 | 209.15 | +5.45 | +0.19 | 209.12 | +5.44 | +0.18 | +0.089 |
+| topmetal2_5mm | 0.0966 | rise | 40 | 390.70 | 407.87 | +4.40 | +0.06 | 407.74 | +4.36 | +0.03 | +0.183 |
+| topmetal2_5mm | 0.0966 | fall | 40 | 322.15 | 346.25 | +7.48 | +0.07 | 346.72 | +7.63 | +0.21 | +0.177 |
+| topmetal2_5mm | 0.3294 | rise | 40 | 492.12 | 536.23 | +8.96 | +0.05 | 536.09 | +8.94 | +0.03 | +0.145 |
+| topmetal2_5mm | 0.3294 | fall | 40 | 428.53 | 486.30 | +13.48 | +0.06 | 486.72 | +13.58 | +0.16 | +0.133 |
+
+The net arcs and the lumped loads at the typ corner (mos_tt, 1.2 V, 25 °C) are listed below.
+
+| Net | Slew (ns) | Edge | ngspice net (ps) | default net (ps) | default net error % | Arnoldi net (ps) | Arnoldi net error % | ngspice lumped (ps) | default lumped (ps) | default lumped error % | Arnoldi lumped (ps) | Arnoldi lumped error % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| metal1_2mm | 0.0966 | rise | 143.14 | 123.90 | -13.44 | 150.88 | +5.41 | 165.54 | 180.49 | +9.03 | 180.49 | +9.03 |
+| metal1_2mm | 0.0966 | fall | 129.73 | 122.42 | -5.64 | 151.45 | +16.74 | 142.95 | 162.58 | +13.73 | 162.58 | +13.73 |
+| metal1_2mm | 0.3294 | rise | 125.75 | 121.20 | -3.62 | 161.65 | +28.55 | 266.74 | 286.19 | +7.29 | 286.19 | +7.29 |
+| metal1_2mm | 0.3294 | fall | 118.97 | 120.53 | +1.31 | 159.66 | +34.20 | 247.72 | 269.36 | +8.73 | 269.36 | +8.73 |
+| metal2_2mm | 0.0966 | rise | 75.96 | 65.15 | -14.23 | 83.20 | +9.54 | 150.81 | 165.39 | +9.66 | 165.39 | +9.66 |
+| metal2_2mm | 0.0966 | fall | 72.35 | 65.41 | -9.60 | 83.65 | +15.62 | 131.23 | 150.08 | +14.37 | 150.08 | +14.37 |
+| metal2_2mm | 0.3294 | rise | 67.16 | 66.07 | -1.62 | 81.11 | +20.77 | 250.70 | 266.60 | +6.34 | 266.60 | +6.34 |
+| metal2_2mm | 0.3294 | fall | 64.78 | 65.69 | +1.41 | 82.26 | +26.99 | 233.71 | 251.74 | +7.71 | 251.74 | +7.71 |
+| metal2_4mm | 0.0966 | rise | 289.51 | 254.33 | -12.15 | 301.64 | +4.19 | 250.66 | 266.51 | +6.32 | 266.51 | +6.32 |
+| metal2_4mm | 0.0966 | fall | 263.68 | 248.71 | -5.68 | 294.49 | +11.68 | 210.68 | 232.62 | +10.41 | 232.62 | +10.41 |
+| metal2_4mm | 0.3294 | rise | 263.64 | 245.62 | -6.83 | 290.17 | +10.07 | 352.10 | 387.20 | +9.97 | 387.20 | +9.97 |
+| metal2_4mm | 0.3294 | fall | 242.00 | 243.35 | +0.56 | 307.43 | +27.04 | 317.18 | 358.96 | +13.17 | 358.96 | +13.17 |
+| metal3_2mm | 0.0966 | rise | 67.57 | 57.94 | -14.24 | 74.21 | +9.84 | 139.73 | 153.80 | +10.07 | 153.80 | +10.07 |
+| metal3_2mm | 0.0966 | fall | 63.97 | 58.04 | -9.28 | 74.76 | +16.86 | 122.41 | 140.35 | +14.66 | 140.35 | +14.66 |
+| metal3_2mm | 0.3294 | rise | 59.98 | 59.22 | -1.26 | 72.09 | +20.20 | 237.75 | 250.26 | +5.26 | 250.26 | +5.26 |
+| metal3_2mm | 0.3294 | fall | 58.03 | 58.55 | +0.90 | 73.13 | +26.02 | 222.38 | 236.93 | +6.55 | 236.93 | +6.55 |
+| metal4_2mm | 0.0966 | rise | 62.31 | 53.49 | -14.16 | 68.63 | +10.15 | 132.81 | 146.58 | +10.37 | 146.58 | +10.37 |
+| metal4_2mm | 0.0966 | fall | 58.68 | 53.47 | -8.88 | 69.13 | +17.80 | 116.90 | 134.28 | +14.87 | 134.28 | +14.87 |
+| metal4_2mm | 0.3294 | rise | 55.50 | 55.04 | -0.84 | 66.48 | +19.79 | 229.22 | 240.07 | +4.73 | 240.07 | +4.73 |
+| metal4_2mm | 0.3294 | fall | 53.81 | 54.26 | +0.84 | 67.41 | +25.28 | 214.90 | 227.70 | +5.96 | 227.70 | +5.96 |
+| metal5_2mm | 0.0966 | rise | 59.79 | 51.38 | -14.07 | 66.14 | +10.62 | 127.84 | 141.39 | +10.60 | 141.39 | +10.60 |
+| metal5_2mm | 0.0966 | fall | 55.87 | 51.29 | -8.19 | 66.60 | +19.21 | 112.95 | 129.92 | +15.03 | 129.92 | +15.03 |
+| metal5_2mm | 0.3294 | rise | 53.39 | 53.04 | -0.67 | 63.99 | +19.84 | 222.85 | 232.75 | +4.44 | 232.75 | +4.44 |
+| metal5_2mm | 0.3294 | fall | 51.82 | 52.21 | +0.76 | 64.88 | +25.21 | 209.31 | 221.08 | +5.62 | 221.08 | +5.62 |
+| topmetal1_2mm | 0.0966 | rise | 1.97 | 1.97 | -0.02 | 1.98 | +0.01 | 164.67 | 179.60 | +9.07 | 179.60 | +9.07 |
+| topmetal1_2mm | 0.0966 | fall | 1.97 | 1.97 | -0.01 | 1.98 | +0.03 | 142.25 | 161.86 | +13.78 | 161.86 | +13.78 |
+| topmetal1_2mm | 0.3294 | rise | 1.97 | 1.97 | -0.00 | 1.98 | +0.02 | 265.82 | 285.12 | +7.26 | 285.12 | +7.26 |
+| topmetal1_2mm | 0.3294 | fall | 1.96 | 1.97 | +0.01 | 1.98 | +0.04 | 246.92 | 268.40 | +8.70 | 268.40 | +8.70 |
+| topmetal2_1mm | 0.0966 | rise | 0.06 | 0.06 | -0.00 | 0.00 | -0.14 | 118.75 | 131.91 | +11.08 | 131.91 | +11.08 |
+| topmetal2_1mm | 0.0966 | fall | 0.06 | 0.06 | -0.00 | 0.00 | -0.14 | 105.71 | 121.95 | +15.36 | 121.95 | +15.36 |
+| topmetal2_1mm | 0.3294 | rise | 0.06 | 0.06 | -0.00 | 0.00 | -0.14 | 210.57 | 219.37 | +4.18 | 219.37 | +4.18 |
+| topmetal2_1mm | 0.3294 | fall | 0.06 | 0.06 | -0.00 | 0.00 | -0.14 | 198.52 | 208.95 | +5.25 | 208.95 | +5.25 |
+| topmetal2_5mm | 0.0966 | rise | 1.38 | 1.38 | -0.01 | 1.38 | -0.00 | 390.11 | 407.05 | +4.34 | 407.05 | +4.34 |
+| topmetal2_5mm | 0.0966 | fall | 1.38 | 1.38 | -0.01 | 1.38 | -0.00 | 321.67 | 345.55 | +7.42 | 345.55 | +7.42 |
+| topmetal2_5mm | 0.3294 | rise | 1.38 | 1.38 | -0.01 | 1.38 | -0.01 | 491.54 | 535.38 | +8.92 | 535.38 | +8.92 |
+| topmetal2_5mm | 0.3294 | fall | 1.38 | 1.38 | -0.01 | 1.38 | -0.00 | 428.05 | 485.55 | +13.43 | 485.55 | +13.43 |
+
+### 3.5 Corner slow
+
+The paths at the slow corner (mos_ss, 1.08 V, 125 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi.
+
+| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | default path (ps) | default path error % | default path less cell % | Arnoldi path (ps) | Arnoldi path error % | Arnoldi path less cell % | Wire model % |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| metal1_2mm | 0.0966 | rise | 40 | 333.41 | 332.28 | -0.34 | -4.78 | 352.33 | +5.67 | +1.24 | -0.276 |
+| metal1_2mm | 0.0966 | fall | 40 | 298.23 | 309.31 | +3.71 | -3.41 | 375.00 | +25.74 | +18.62 | -0.269 |
+| metal1_2mm | 0.3294 | rise | 40 | 435.55 | 462.28 | +6.14 | -2.56 | 525.85 | +20.73 | +12.03 | -0.213 |
+| metal1_2mm | 0.3294 | fall | 40 | 403.91 | 443.27 | +9.74 | -1.34 | 508.09 | +25.79 | +14.71 | -0.201 |
+| metal2_2mm | 0.0966 | rise | 40 | 261.74 | 268.70 | +2.66 | -2.95 | 276.56 | +5.66 | +0.05 | -0.291 |
+| metal2_2mm | 0.0966 | fall | 40 | 233.78 | 250.66 | +7.22 | -1.75 | 286.82 | +22.69 | +13.72 | -0.281 |
+| metal2_2mm | 0.3294 | rise | 40 | 366.04 | 397.74 | +8.66 | -0.80 | 430.85 | +17.71 | +8.25 | -0.210 |
+| metal2_2mm | 0.3294 | fall | 40 | 341.56 | 380.12 | +11.29 | -0.45 | 415.40 | +21.62 | +9.88 | -0.194 |
+| metal2_4mm | 0.0966 | rise | 40 | 572.73 | 557.90 | -2.59 | -5.31 | 608.11 | +6.18 | +3.46 | -0.336 |
+| metal2_4mm | 0.0966 | fall | 40 | 509.93 | 524.03 | +2.77 | -1.61 | 639.79 | +25.47 | +21.09 | -0.331 |
+| metal2_4mm | 0.3294 | rise | 40 | 675.00 | 692.86 | +2.65 | -4.19 | 742.12 | +9.94 | +3.11 | -0.286 |
+| metal2_4mm | 0.3294 | fall | 40 | 615.65 | 661.48 | +7.44 | -2.16 | 786.07 | +27.68 | +18.08 | -0.276 |
+| metal3_2mm | 0.0966 | rise | 40 | 239.31 | 247.46 | +3.41 | -2.69 | 279.02 | +16.59 | +10.49 | -0.270 |
+| metal3_2mm | 0.0966 | fall | 40 | 214.42 | 228.48 | +6.56 | -3.09 | 263.72 | +22.99 | +13.35 | -0.260 |
+| metal3_2mm | 0.3294 | rise | 40 | 343.44 | 374.15 | +8.94 | +0.00 | 401.52 | +16.91 | +7.97 | -0.190 |
+| metal3_2mm | 0.3294 | fall | 40 | 322.04 | 358.15 | +11.21 | +0.36 | 387.52 | +20.33 | +9.48 | -0.175 |
+| metal4_2mm | 0.0966 | rise | 40 | 225.31 | 232.51 | +3.20 | -3.26 | 263.08 | +16.76 | +10.31 | -0.393 |
+| metal4_2mm | 0.0966 | fall | 40 | 202.35 | 215.07 | +6.29 | -3.84 | 249.29 | +23.20 | +13.07 | -0.378 |
+| metal4_2mm | 0.3294 | rise | 40 | 329.30 | 359.48 | +9.17 | +0.58 | 383.20 | +16.37 | +7.79 | -0.272 |
+| metal4_2mm | 0.3294 | fall | 40 | 309.80 | 342.39 | +10.52 | +0.27 | 370.11 | +19.47 | +9.22 | -0.251 |
+| metal5_2mm | 0.0966 | rise | 40 | 216.14 | 222.32 | +2.86 | -3.86 | 252.96 | +17.03 | +10.32 | -0.433 |
+| metal5_2mm | 0.0966 | fall | 40 | 194.48 | 205.95 | +5.90 | -4.58 | 240.24 | +23.53 | +13.06 | -0.415 |
+| metal5_2mm | 0.3294 | rise | 40 | 319.91 | 344.82 | +7.79 | -0.50 | 371.37 | +16.08 | +7.80 | -0.297 |
+| metal5_2mm | 0.3294 | fall | 40 | 301.67 | 327.96 | +8.72 | -1.09 | 358.93 | +18.98 | +9.17 | -0.275 |
+| topmetal1_2mm | 0.0966 | rise | 40 | 237.11 | 252.35 | +6.43 | +0.19 | 252.05 | +6.30 | +0.07 | -0.028 |
+| topmetal1_2mm | 0.0966 | fall | 40 | 209.94 | 231.62 | +10.32 | +0.21 | 232.47 | +10.73 | +0.62 | -0.027 |
+| topmetal1_2mm | 0.3294 | rise | 40 | 343.37 | 381.77 | +11.18 | +0.18 | 382.41 | +11.37 | +0.36 | -0.019 |
+| topmetal1_2mm | 0.3294 | fall | 40 | 319.18 | 364.35 | +14.15 | +0.19 | 365.07 | +14.38 | +0.41 | -0.018 |
+| topmetal2_1mm | 0.0966 | rise | 40 | 163.97 | 178.86 | +9.08 | +0.25 | 178.82 | +9.06 | +0.23 | +0.137 |
+| topmetal2_1mm | 0.0966 | fall | 40 | 147.71 | 168.21 | +13.87 | +0.24 | 168.21 | +13.87 | +0.24 | +0.129 |
+| topmetal2_1mm | 0.3294 | rise | 40 | 270.16 | 294.06 | +8.85 | +0.17 | 294.02 | +8.83 | +0.15 | +0.087 |
+| topmetal2_1mm | 0.3294 | fall | 40 | 256.13 | 282.91 | +10.45 | +0.17 | 282.87 | +10.44 | +0.15 | +0.083 |
+| topmetal2_5mm | 0.0966 | rise | 40 | 589.92 | 607.36 | +2.96 | +0.05 | 607.15 | +2.92 | +0.02 | +0.190 |
+| topmetal2_5mm | 0.0966 | fall | 40 | 509.66 | 534.35 | +4.84 | +0.05 | 535.02 | +4.98 | +0.19 | +0.187 |
+| topmetal2_5mm | 0.3294 | rise | 40 | 696.32 | 744.72 | +6.95 | +0.05 | 744.52 | +6.92 | +0.02 | +0.161 |
+| topmetal2_5mm | 0.3294 | fall | 40 | 618.81 | 685.27 | +10.74 | +0.05 | 685.91 | +10.84 | +0.15 | +0.154 |
+
+The net arcs and the lumped loads at the slow corner (mos_ss, 1.08 V, 125 °C) are listed below.
+
+| Net | Slew (ns) | Edge | ngspice net (ps) | default net (ps) | default net error % | Arnoldi net (ps) | Arnoldi net error % | ngspice lumped (ps) | default lumped (ps) | default lumped error % | Arnoldi lumped (ps) | Arnoldi lumped error % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| metal1_2mm | 0.0966 | rise | 196.31 | 169.78 | -13.51 | 209.03 | +6.48 | 237.38 | 252.17 | +6.23 | 252.17 | +6.23 |
+| metal1_2mm | 0.0966 | fall | 184.48 | 169.64 | -8.04 | 208.51 | +13.03 | 210.16 | 231.41 | +10.11 | 231.41 | +10.11 |
+| metal1_2mm | 0.3294 | rise | 177.71 | 163.72 | -7.87 | 216.37 | +21.76 | 343.66 | 381.55 | +11.03 | 381.55 | +11.03 |
+| metal1_2mm | 0.3294 | fall | 164.34 | 163.09 | -0.76 | 214.22 | +30.35 | 319.41 | 364.16 | +14.01 | 364.16 | +14.01 |
+| metal2_2mm | 0.0966 | rise | 101.93 | 88.67 | -13.01 | 110.72 | +8.62 | 214.32 | 229.00 | +6.85 | 229.00 | +6.85 |
+| metal2_2mm | 0.0966 | fall | 99.78 | 89.38 | -10.42 | 112.75 | +13.01 | 190.57 | 211.55 | +11.01 | 211.55 | +11.01 |
+| metal2_2mm | 0.3294 | rise | 95.40 | 88.91 | -6.80 | 109.71 | +15.00 | 320.60 | 355.21 | +10.80 | 355.21 | +10.80 |
+| metal2_2mm | 0.3294 | fall | 89.14 | 88.67 | -0.53 | 110.98 | +24.50 | 299.87 | 339.96 | +13.37 | 339.96 | +13.37 |
+| metal2_4mm | 0.0966 | rise | 398.63 | 352.52 | -11.57 | 426.98 | +7.11 | 370.68 | 386.24 | +4.20 | 386.24 | +4.20 |
+| metal2_4mm | 0.0966 | fall | 370.99 | 349.93 | -5.68 | 413.57 | +11.48 | 323.41 | 345.71 | +6.90 | 345.71 | +6.90 |
+| metal2_4mm | 0.3294 | rise | 384.24 | 339.21 | -11.72 | 403.13 | +4.92 | 476.98 | 523.12 | +9.67 | 523.12 | +9.67 |
+| metal2_4mm | 0.3294 | fall | 349.90 | 336.18 | -3.92 | 420.57 | +20.20 | 432.55 | 491.66 | +13.67 | 491.66 | +13.67 |
+| metal3_2mm | 0.0966 | rise | 90.88 | 78.90 | -13.19 | 99.42 | +9.39 | 196.97 | 211.56 | +7.41 | 211.56 | +7.41 |
+| metal3_2mm | 0.0966 | fall | 88.88 | 79.36 | -10.72 | 100.65 | +13.24 | 175.83 | 196.50 | +11.76 | 196.50 | +11.76 |
+| metal3_2mm | 0.3294 | rise | 83.10 | 79.50 | -4.33 | 97.59 | +17.44 | 303.25 | 333.95 | +10.12 | 333.95 | +10.12 |
+| metal3_2mm | 0.3294 | fall | 78.55 | 78.92 | +0.47 | 98.70 | +25.65 | 285.18 | 320.14 | +12.26 | 320.14 | +12.26 |
+| metal4_2mm | 0.0966 | rise | 83.99 | 72.83 | -13.29 | 91.90 | +9.42 | 186.14 | 200.69 | +7.82 | 200.69 | +7.82 |
+| metal4_2mm | 0.0966 | fall | 82.08 | 73.11 | -10.92 | 93.02 | +13.33 | 166.62 | 187.12 | +12.30 | 187.12 | +12.30 |
+| metal4_2mm | 0.3294 | rise | 75.88 | 73.76 | -2.80 | 90.03 | +18.64 | 292.43 | 320.69 | +9.66 | 320.69 | +9.66 |
+| metal4_2mm | 0.3294 | fall | 72.32 | 73.01 | +0.95 | 91.02 | +25.86 | 276.03 | 307.78 | +11.50 | 307.78 | +11.50 |
+| metal5_2mm | 0.0966 | rise | 80.87 | 69.96 | -13.50 | 88.63 | +9.59 | 178.36 | 192.88 | +8.14 | 192.88 | +8.14 |
+| metal5_2mm | 0.0966 | fall | 78.88 | 70.15 | -11.06 | 89.63 | +13.64 | 160.02 | 180.38 | +12.73 | 180.38 | +12.73 |
+| metal5_2mm | 0.3294 | rise | 72.42 | 71.02 | -1.94 | 86.68 | +19.69 | 284.66 | 311.17 | +9.31 | 311.17 | +9.31 |
+| metal5_2mm | 0.3294 | fall | 69.42 | 70.21 | +1.14 | 87.62 | +26.22 | 269.32 | 298.91 | +10.99 | 298.91 | +10.99 |
+| topmetal1_2mm | 0.0966 | rise | 2.70 | 2.70 | -0.01 | 2.71 | +0.03 | 236.01 | 250.80 | +6.26 | 250.80 | +6.26 |
+| topmetal1_2mm | 0.0966 | fall | 2.70 | 2.69 | -0.01 | 2.71 | +0.04 | 209.00 | 230.23 | +10.16 | 230.23 | +10.16 |
+| topmetal1_2mm | 0.3294 | rise | 2.70 | 2.70 | -0.01 | 2.71 | +0.02 | 342.29 | 380.07 | +11.04 | 380.07 | +11.04 |
+| topmetal1_2mm | 0.3294 | fall | 2.70 | 2.69 | -0.01 | 2.71 | +0.03 | 318.25 | 362.81 | +14.00 | 362.81 | +14.00 |
+| topmetal2_1mm | 0.0966 | rise | 0.08 | 0.08 | +0.00 | 0.00 | -0.20 | 164.12 | 178.59 | +8.82 | 178.59 | +8.82 |
+| topmetal2_1mm | 0.0966 | fall | 0.08 | 0.08 | +0.00 | 0.00 | -0.20 | 147.92 | 168.06 | +13.62 | 168.06 | +13.62 |
+| topmetal2_1mm | 0.3294 | rise | 0.08 | 0.08 | +0.00 | 0.00 | -0.20 | 270.30 | 293.75 | +8.67 | 293.75 | +8.67 |
+| topmetal2_1mm | 0.3294 | fall | 0.08 | 0.08 | +0.00 | 0.00 | -0.20 | 256.35 | 282.68 | +10.27 | 282.68 | +10.27 |
+| topmetal2_5mm | 0.0966 | rise | 1.90 | 1.90 | -0.01 | 1.90 | -0.00 | 589.12 | 606.24 | +2.91 | 606.24 | +2.91 |
+| topmetal2_5mm | 0.0966 | fall | 1.90 | 1.90 | -0.01 | 1.90 | -0.00 | 509.00 | 533.41 | +4.80 | 533.41 | +4.80 |
+| topmetal2_5mm | 0.3294 | rise | 1.90 | 1.90 | -0.01 | 1.90 | -0.00 | 695.52 | 743.59 | +6.91 | 743.59 | +6.91 |
+| topmetal2_5mm | 0.3294 | fall | 1.90 | 1.90 | -0.01 | 1.90 | -0.00 | 618.15 | 684.30 | +10.70 | 684.30 | +10.70 |
+
+### 3.6 Corner fast
+
+The paths at the fast corner (mos_ff, 1.32 V, -40 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi.
+
+| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | default path (ps) | default path error % | default path less cell % | Arnoldi path (ps) | Arnoldi path error % | Arnoldi path less cell % | Wire model % |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| metal1_2mm | 0.0966 | rise | 40 | 176.94 | 178.58 | +0.92 | -6.43 | 214.56 | +21.26 | +13.91 | -0.253 |
+| metal1_2mm | 0.0966 | fall | 40 | 163.99 | 169.27 | +3.22 | -6.07 | 206.43 | +25.88 | +16.59 | -0.245 |
+| metal1_2mm | 0.3294 | rise | 40 | 253.18 | 259.43 | +2.47 | -0.78 | 294.76 | +16.42 | +13.18 | -0.203 |
+| metal1_2mm | 0.3294 | fall | 40 | 243.06 | 253.46 | +4.28 | -0.16 | 289.57 | +19.14 | +14.69 | -0.193 |
+| metal2_2mm | 0.0966 | rise | 40 | 136.82 | 145.41 | +6.28 | -2.57 | 163.92 | +19.81 | +10.96 | -0.253 |
+| metal2_2mm | 0.0966 | fall | 40 | 126.34 | 137.38 | +8.74 | -2.33 | 157.06 | +24.32 | +13.25 | -0.239 |
+| metal2_2mm | 0.3294 | rise | 40 | 214.37 | 220.91 | +3.05 | -0.05 | 239.03 | +11.50 | +8.40 | -0.209 |
+| metal2_2mm | 0.3294 | fall | 40 | 206.89 | 216.00 | +4.40 | +0.05 | 235.09 | +13.63 | +9.28 | -0.196 |
+| metal2_4mm | 0.0966 | rise | 40 | 296.23 | 294.05 | -0.74 | -5.90 | 320.51 | +8.20 | +3.03 | -0.319 |
+| metal2_4mm | 0.0966 | fall | 40 | 272.65 | 281.09 | +3.09 | -3.93 | 339.73 | +24.60 | +17.58 | -0.313 |
+| metal2_4mm | 0.3294 | rise | 40 | 377.13 | 387.94 | +2.87 | -2.52 | 455.93 | +20.89 | +15.51 | -0.259 |
+| metal2_4mm | 0.3294 | fall | 40 | 357.12 | 375.43 | +5.13 | -1.44 | 444.23 | +24.39 | +17.83 | -0.249 |
+| metal3_2mm | 0.0966 | rise | 40 | 126.61 | 133.81 | +5.68 | -3.00 | 151.19 | +19.41 | +10.73 | -0.232 |
+| metal3_2mm | 0.0966 | fall | 40 | 117.45 | 125.64 | +6.98 | -3.71 | 145.16 | +23.59 | +12.90 | -0.218 |
+| metal3_2mm | 0.3294 | rise | 40 | 200.85 | 207.23 | +3.18 | +0.78 | 221.67 | +10.37 | +7.97 | -0.198 |
+| metal3_2mm | 0.3294 | fall | 40 | 194.65 | 203.28 | +4.43 | +0.83 | 218.72 | +12.36 | +8.76 | -0.185 |
+| metal4_2mm | 0.0966 | rise | 40 | 120.23 | 125.60 | +4.46 | -4.11 | 143.25 | +19.15 | +10.57 | -0.336 |
+| metal4_2mm | 0.0966 | fall | 40 | 111.88 | 118.31 | +5.75 | -4.68 | 137.75 | +23.12 | +12.69 | -0.315 |
+| metal4_2mm | 0.3294 | rise | 40 | 192.07 | 198.63 | +3.42 | +1.32 | 210.86 | +9.79 | +7.69 | -0.294 |
+| metal4_2mm | 0.3294 | fall | 40 | 186.70 | 195.36 | +4.64 | +1.36 | 208.52 | +11.69 | +8.41 | -0.274 |
+| metal5_2mm | 0.0966 | rise | 40 | 116.16 | 120.07 | +3.36 | -5.08 | 138.29 | +19.05 | +10.60 | -0.369 |
+| metal5_2mm | 0.0966 | fall | 40 | 108.37 | 113.32 | +4.56 | -5.62 | 133.15 | +22.87 | +12.68 | -0.345 |
+| metal5_2mm | 0.3294 | rise | 40 | 186.02 | 191.72 | +3.06 | +1.09 | 203.84 | +9.58 | +7.61 | -0.328 |
+| metal5_2mm | 0.3294 | fall | 40 | 181.23 | 187.47 | +3.44 | +0.32 | 201.93 | +11.42 | +8.30 | -0.306 |
+| topmetal1_2mm | 0.0966 | rise | 40 | 118.00 | 131.29 | +11.26 | +0.26 | 131.64 | +11.55 | +0.56 | -0.023 |
+| topmetal1_2mm | 0.0966 | fall | 40 | 107.85 | 123.36 | +14.38 | +0.30 | 123.75 | +14.74 | +0.66 | -0.021 |
+| topmetal1_2mm | 0.3294 | rise | 40 | 202.34 | 210.95 | +4.25 | +0.21 | 211.26 | +4.40 | +0.36 | -0.019 |
+| topmetal1_2mm | 0.3294 | fall | 40 | 194.71 | 205.89 | +5.74 | +0.22 | 206.23 | +5.92 | +0.40 | -0.017 |
+| topmetal2_1mm | 0.0966 | rise | 40 | 88.19 | 97.33 | +10.36 | +0.26 | 97.32 | +10.35 | +0.25 | +0.103 |
+| topmetal2_1mm | 0.0966 | fall | 40 | 82.82 | 92.92 | +12.19 | +0.27 | 92.92 | +12.19 | +0.26 | +0.092 |
+| topmetal2_1mm | 0.3294 | rise | 40 | 155.21 | 159.03 | +2.46 | +0.22 | 159.00 | +2.44 | +0.21 | +0.108 |
+| topmetal2_1mm | 0.3294 | fall | 40 | 152.34 | 157.94 | +3.68 | +0.24 | 157.92 | +3.67 | +0.23 | +0.099 |
+| topmetal2_5mm | 0.0966 | rise | 40 | 260.84 | 277.55 | +6.41 | +0.07 | 277.46 | +6.37 | +0.03 | +0.174 |
+| topmetal2_5mm | 0.0966 | fall | 40 | 227.39 | 249.11 | +9.55 | +0.08 | 248.92 | +9.47 | +0.00 | +0.167 |
+| topmetal2_5mm | 0.3294 | rise | 40 | 356.08 | 393.75 | +10.58 | +0.06 | 393.61 | +10.54 | +0.03 | +0.127 |
+| topmetal2_5mm | 0.3294 | fall | 40 | 327.92 | 371.97 | +13.43 | +0.07 | 372.25 | +13.52 | +0.16 | +0.116 |
+
+The net arcs and the lumped loads at the fast corner (mos_ff, 1.32 V, -40 °C) are listed below.
+
+| Net | Slew (ns) | Edge | ngspice net (ps) | default net (ps) | default net error % | Arnoldi net (ps) | Arnoldi net error % | ngspice lumped (ps) | default lumped (ps) | default lumped error % | Arnoldi lumped (ps) | Arnoldi lumped error % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| metal1_2mm | 0.0966 | rise | 103.21 | 93.91 | -9.01 | 120.85 | +17.10 | 117.94 | 130.94 | +11.03 | 130.94 | +11.03 |
+| metal1_2mm | 0.0966 | fall | 96.37 | 93.34 | -3.14 | 117.19 | +21.60 | 107.76 | 122.99 | +14.14 | 122.99 | +14.14 |
+| metal1_2mm | 0.3294 | rise | 97.56 | 94.23 | -3.41 | 126.01 | +29.17 | 202.54 | 210.76 | +4.06 | 210.76 | +4.06 |
+| metal1_2mm | 0.3294 | fall | 94.26 | 93.80 | -0.49 | 125.09 | +32.70 | 194.88 | 205.68 | +5.54 | 205.68 | +5.54 |
+| metal2_2mm | 0.0966 | rise | 55.95 | 49.96 | -10.72 | 64.69 | +15.62 | 108.60 | 120.71 | +11.15 | 120.71 | +11.15 |
+| metal2_2mm | 0.0966 | fall | 52.14 | 50.13 | -3.86 | 64.71 | +24.10 | 99.94 | 113.92 | +13.98 | 113.92 | +13.98 |
+| metal2_2mm | 0.3294 | rise | 51.93 | 51.17 | -1.46 | 62.60 | +20.55 | 188.99 | 195.64 | +3.52 | 195.64 | +3.52 |
+| metal2_2mm | 0.3294 | fall | 50.80 | 50.83 | +0.07 | 63.32 | +24.66 | 182.74 | 191.74 | +4.92 | 191.74 | +4.92 |
+| metal2_4mm | 0.0966 | rise | 213.13 | 189.83 | -10.93 | 220.32 | +3.37 | 171.92 | 187.23 | +8.90 | 187.23 | +8.90 |
+| metal2_4mm | 0.0966 | fall | 197.19 | 186.66 | -5.34 | 223.88 | +13.53 | 152.95 | 172.10 | +12.52 | 172.10 | +12.52 |
+| metal2_4mm | 0.3294 | rise | 194.60 | 187.10 | -3.86 | 244.28 | +25.53 | 267.04 | 287.34 | +7.60 | 287.34 | +7.60 |
+| metal2_4mm | 0.3294 | fall | 185.96 | 186.24 | +0.15 | 238.52 | +28.27 | 252.47 | 275.93 | +9.29 | 275.93 | +9.29 |
+| metal3_2mm | 0.0966 | rise | 48.83 | 44.42 | -9.04 | 57.72 | +18.19 | 101.58 | 112.57 | +10.82 | 112.57 | +10.82 |
+| metal3_2mm | 0.0966 | fall | 45.87 | 44.51 | -2.96 | 57.80 | +26.00 | 94.06 | 106.61 | +13.35 | 106.61 | +13.35 |
+| metal3_2mm | 0.3294 | rise | 46.44 | 45.95 | -1.05 | 55.63 | +19.79 | 178.09 | 182.90 | +2.70 | 182.90 | +2.70 |
+| metal3_2mm | 0.3294 | fall | 45.50 | 45.48 | -0.07 | 56.27 | +23.66 | 172.96 | 179.98 | +4.06 | 179.98 | +4.06 |
+| metal4_2mm | 0.0966 | rise | 44.58 | 41.03 | -7.98 | 53.37 | +19.71 | 97.19 | 107.50 | +10.60 | 107.50 | +10.60 |
+| metal4_2mm | 0.0966 | fall | 42.07 | 41.04 | -2.46 | 53.54 | +27.26 | 90.39 | 102.06 | +12.91 | 102.06 | +12.91 |
+| metal4_2mm | 0.3294 | rise | 43.02 | 42.72 | -0.70 | 51.30 | +19.25 | 170.93 | 174.96 | +2.36 | 174.96 | +2.36 |
+| metal4_2mm | 0.3294 | fall | 42.20 | 42.25 | +0.13 | 51.89 | +22.96 | 166.53 | 172.65 | +3.67 | 172.65 | +3.67 |
+| metal5_2mm | 0.0966 | rise | 42.45 | 39.41 | -7.17 | 51.41 | +21.10 | 94.05 | 103.86 | +10.43 | 103.86 | +10.43 |
+| metal5_2mm | 0.0966 | fall | 40.20 | 39.38 | -2.05 | 51.53 | +28.17 | 87.75 | 98.79 | +12.58 | 98.79 | +12.58 |
+| metal5_2mm | 0.3294 | rise | 41.42 | 41.20 | -0.54 | 49.38 | +19.22 | 165.59 | 169.25 | +2.21 | 169.25 | +2.21 |
+| metal5_2mm | 0.3294 | fall | 40.64 | 40.72 | +0.19 | 49.93 | +22.85 | 161.73 | 167.38 | +3.49 | 167.38 | +3.49 |
+| topmetal1_2mm | 0.0966 | rise | 1.50 | 1.49 | -0.02 | 1.51 | +0.01 | 117.38 | 130.36 | +11.05 | 130.36 | +11.05 |
+| topmetal1_2mm | 0.0966 | fall | 1.50 | 1.49 | -0.01 | 1.51 | +0.02 | 107.29 | 122.48 | +14.16 | 122.48 | +14.16 |
+| topmetal1_2mm | 0.3294 | rise | 1.50 | 1.50 | -0.01 | 1.50 | +0.01 | 201.76 | 209.94 | +4.05 | 209.94 | +4.05 |
+| topmetal1_2mm | 0.3294 | fall | 1.50 | 1.50 | -0.00 | 1.50 | +0.02 | 194.18 | 204.92 | +5.53 | 204.92 | +5.53 |
+| topmetal2_1mm | 0.0966 | rise | 0.04 | 0.04 | -0.00 | 0.00 | -0.11 | 88.29 | 97.20 | +10.09 | 97.20 | +10.09 |
+| topmetal2_1mm | 0.0966 | fall | 0.04 | 0.04 | -0.00 | 0.00 | -0.11 | 82.93 | 92.80 | +11.91 | 92.80 | +11.91 |
+| topmetal2_1mm | 0.3294 | rise | 0.04 | 0.04 | -0.00 | 0.00 | -0.11 | 155.35 | 158.82 | +2.23 | 158.82 | +2.23 |
+| topmetal2_1mm | 0.3294 | fall | 0.04 | 0.04 | -0.00 | 0.00 | -0.11 | 152.51 | 157.75 | +3.44 | 157.75 | +3.44 |
+| topmetal2_5mm | 0.0966 | rise | 1.04 | 1.03 | -0.01 | 1.04 | -0.01 | 260.40 | 276.93 | +6.35 | 276.93 | +6.35 |
+| topmetal2_5mm | 0.0966 | fall | 1.04 | 1.03 | -0.01 | 1.04 | -0.00 | 227.00 | 248.54 | +9.49 | 248.54 | +9.49 |
+| topmetal2_5mm | 0.3294 | rise | 1.04 | 1.03 | -0.01 | 1.04 | -0.00 | 355.65 | 393.08 | +10.53 | 393.08 | +10.53 |
+| topmetal2_5mm | 0.3294 | fall | 1.04 | 1.03 | -0.01 | 1.04 | -0.00 | 327.55 | 371.35 | +13.37 | 371.35 | +13.37 |
+
+### 3.7 Liberty at its grid points
+
+The shipped Liberty's delay of the cell that times ogw_inv4, at its own grid points with no interpolation, is listed below against ngspice on the driver's netlist, the driver alone into a capacitor equal to the index load.
+
+| Corner | Slew (ns) | Load (pF) | Output edge | Liberty (ps) | ngspice (ps) | Error % |
+|---|---|---|---|---|---|---|
+| typ | 0.0966 | 0.0936 | rise | 126.82 | 113.88 | +11.37 |
+| typ | 0.0966 | 0.0936 | fall | 117.68 | 101.83 | +15.56 |
+| typ | 0.0966 | 0.156 | rise | 171.91 | 157.05 | +9.46 |
+| typ | 0.0966 | 0.156 | fall | 155.57 | 136.19 | +14.22 |
+| typ | 0.0966 | 0.2592 | rise | 243.97 | 228.28 | +6.87 |
+| typ | 0.0966 | 0.2592 | fall | 214.49 | 192.87 | +11.21 |
+| typ | 0.0966 | 0.432 | rise | 363.92 | 347.34 | +4.78 |
+| typ | 0.0966 | 0.432 | fall | 310.95 | 287.62 | +8.11 |
+| typ | 0.3294 | 0.0936 | rise | 212.19 | 203.62 | +4.21 |
+| typ | 0.3294 | 0.0936 | fall | 202.46 | 192.41 | +5.22 |
+| typ | 0.3294 | 0.156 | rise | 275.81 | 257.65 | +7.05 |
+| typ | 0.3294 | 0.156 | fall | 260.08 | 239.78 | +8.46 |
+| typ | 0.3294 | 0.2592 | rise | 363.02 | 329.72 | +10.10 |
+| typ | 0.3294 | 0.2592 | fall | 338.03 | 299.41 | +12.90 |
+| typ | 0.3294 | 0.432 | rise | 491.68 | 448.76 | +9.56 |
+| typ | 0.3294 | 0.432 | fall | 449.40 | 394.02 | +14.05 |
+| slow | 0.0966 | 0.0936 | rise | 171.10 | 156.64 | +9.23 |
+| slow | 0.0966 | 0.0936 | fall | 161.59 | 141.56 | +14.15 |
+| slow | 0.0966 | 0.156 | rise | 238.99 | 224.25 | +6.57 |
+| slow | 0.0966 | 0.156 | fall | 220.16 | 199.01 | +10.63 |
+| slow | 0.0966 | 0.2592 | rise | 351.07 | 335.77 | +4.56 |
+| slow | 0.0966 | 0.2592 | fall | 315.76 | 293.75 | +7.49 |
+| slow | 0.0966 | 0.432 | rise | 539.06 | 522.26 | +3.22 |
+| slow | 0.0966 | 0.432 | fall | 475.87 | 452.20 | +5.24 |
+| slow | 0.3294 | 0.0936 | rise | 284.61 | 262.38 | +8.47 |
+| slow | 0.3294 | 0.0936 | fall | 274.17 | 249.14 | +10.05 |
+| slow | 0.3294 | 0.156 | rise | 367.39 | 330.53 | +11.15 |
+| slow | 0.3294 | 0.156 | fall | 351.30 | 308.28 | +13.96 |
+| slow | 0.3294 | 0.2592 | rise | 487.81 | 442.07 | +10.35 |
+| slow | 0.3294 | 0.2592 | fall | 460.58 | 402.91 | +14.31 |
+| slow | 0.3294 | 0.432 | rise | 676.57 | 628.63 | +7.63 |
+| slow | 0.3294 | 0.432 | fall | 626.75 | 561.34 | +11.65 |
+| fast | 0.0966 | 0.0936 | rise | 93.53 | 85.12 | +9.89 |
+| fast | 0.0966 | 0.0936 | fall | 89.51 | 80.26 | +11.53 |
+| fast | 0.0966 | 0.156 | rise | 125.20 | 112.48 | +11.31 |
+| fast | 0.0966 | 0.156 | fall | 117.95 | 103.19 | +14.31 |
+| fast | 0.0966 | 0.2592 | rise | 172.74 | 157.64 | +9.58 |
+| fast | 0.0966 | 0.2592 | fall | 159.71 | 141.00 | +13.27 |
+| fast | 0.0966 | 0.432 | rise | 249.38 | 233.18 | +6.95 |
+| fast | 0.0966 | 0.432 | fall | 225.24 | 204.22 | +10.29 |
+| fast | 0.3294 | 0.0936 | rise | 153.08 | 149.43 | +2.45 |
+| fast | 0.3294 | 0.0936 | fall | 152.45 | 147.16 | +3.59 |
+| fast | 0.3294 | 0.156 | rise | 202.67 | 194.74 | +4.07 |
+| fast | 0.3294 | 0.156 | fall | 198.23 | 187.89 | +5.50 |
+| fast | 0.3294 | 0.2592 | rise | 269.62 | 251.71 | +7.11 |
+| fast | 0.3294 | 0.2592 | fall | 259.87 | 238.81 | +8.82 |
+| fast | 0.3294 | 0.432 | rise | 363.38 | 328.46 | +10.63 |
+| fast | 0.3294 | 0.432 | fall | 344.84 | 304.80 | +13.13 |
+
+## 4. Run time
+
+The whole command took 223.7 s. Each driver's runs at each corner took the time below.
+
+| Corner | Driver | Seconds |
+|---|---|---|
+| typ | sg13g2_buf_4 | 36.2 |
+| typ | ogw_inv4 | 34.5 |
+| slow | sg13g2_buf_4 | 40.9 |
+| slow | ogw_inv4 | 41.3 |
+| fast | sg13g2_buf_4 | 34.8 |
+| fast | ogw_inv4 | 34.8 |
