@@ -1,6 +1,6 @@
 # ---------------------------------------------------------------------------
 # tests/conftest.py
-# Shared test helpers: kit documents, models, sample nets
+# Shared test helpers: kit documents, models, nets, stand-ins
 # ---------------------------------------------------------------------------
 
 from pathlib import Path
@@ -65,3 +65,26 @@ def corners():
 @pytest.fixture(scope="module")
 def typ(corners):
     return corners["typ"]
+
+
+# --- Stand-in runs ----------------------------------------------------------
+
+def _in_order(function, calls, labels, workers, failure=None):
+    """ladder.in_processes in this process, so that the stand-ins hold."""
+    return [function(*arguments) for arguments in calls]
+
+
+@pytest.fixture
+def stand_in_runs(monkeypatch):
+    """Put the far-end, lumped and OpenSTA methods of a stand-in object in
+    place of the real runs, all in this process, and return the object."""
+    from ogwire.timing import ladder, opensta
+
+    def install(runs):
+        monkeypatch.setattr(ladder, "far_end_delays", runs.far_end_delays)
+        monkeypatch.setattr(ladder, "lumped_delays", runs.lumped_delays)
+        monkeypatch.setattr(ladder, "in_processes", _in_order)
+        monkeypatch.setattr(opensta, "time_net", runs.time_net)
+        monkeypatch.setattr(opensta, "time_lumped", runs.time_lumped)
+        return runs
+    return install

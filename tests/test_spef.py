@@ -354,8 +354,8 @@ def test_write_gives_one_spef_per_net_and_corner_and_one_netlist_per_net(tmp_pat
     assert names == [f"{net}_{corner}.spef" for net in sample_nets for corner in corners] + \
                     [f"{net}.v" for net in sample_nets]
     assert all(path.parent == tmp_path / "spef" / "sg13g2_buf_4" and path.is_file() for path in paths)
-    assert paths == [sample.spef_path(tmp_path / "spef", ladder) for ladder in ladders] + \
-                    [sample.verilog_path(tmp_path / "spef", net) for net in sample_nets.values()]
+    assert paths == [spef.spef_path(tmp_path / "spef", ladder) for ladder in ladders] + \
+                    [spef.verilog_path(tmp_path / "spef", net) for net in sample_nets.values()]
 
 
 def test_inverter_timed_as_its_liberty_cell(models, inverter_nets, corners):

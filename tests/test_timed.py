@@ -278,14 +278,14 @@ def written(tmp_path_factory, models, sample_nets, corners):
 
 def test_spef_of_the_corner_is_taken(written, models, sample_nets, corners):
     wire = sample.ladder(models, sample_nets["metal2_2mm"], corners["slow"], 40)
-    assert timed._spef(wire, written) == sample.spef_path(written, wire)
+    assert timed._spef(wire, written) == spef.spef_path(written, wire)
 
 
 def test_spef_of_another_corner_fails(tmp_path, written, models, sample_nets, corners):
-    typical = sample.spef_path(written, sample.ladder(models, sample_nets["metal2_2mm"], corners["typ"], 40))
+    typical = spef.spef_path(written, sample.ladder(models, sample_nets["metal2_2mm"], corners["typ"], 40))
     wire = sample.ladder(models, sample_nets["metal2_2mm"], corners["slow"], 40)
     (tmp_path / BUFFER).mkdir()
-    sample.spef_path(tmp_path, wire).write_text(typical.read_text(encoding="utf-8"), encoding="utf-8")
+    spef.spef_path(tmp_path, wire).write_text(typical.read_text(encoding="utf-8"), encoding="utf-8")
     with pytest.raises(spef.SpefError, match="written for corner typ, read for corner slow"):
         timed._spef(wire, tmp_path)
 

@@ -110,20 +110,9 @@ class StandIn:
                                messages=self.lumped_messages)
 
 
-def _in_order(function, calls, labels, workers, failure=None):
-    """ladder.in_processes in this process, so that the stand-ins hold."""
-    return [function(*arguments) for arguments in calls]
-
-
 @pytest.fixture
-def stand_in(monkeypatch):
-    runs = StandIn()
-    monkeypatch.setattr(ladder, "far_end_delays", runs.far_end_delays)
-    monkeypatch.setattr(ladder, "lumped_delays", runs.lumped_delays)
-    monkeypatch.setattr(ladder, "in_processes", _in_order)
-    monkeypatch.setattr(opensta, "time_net", runs.time_net)
-    monkeypatch.setattr(opensta, "time_lumped", runs.time_lumped)
-    return runs
+def stand_in(stand_in_runs):
+    return stand_in_runs(StandIn())
 
 
 def _time_corner(folder, models, chosen, corner, solver_factor=1.0):
@@ -267,4 +256,4 @@ def test_spef_with_one_total_off_the_ladder(tmp_path, models, sample_nets, typ, 
         with pytest.raises(timed.TimedError, match=rf"total {symbol} .* of the layer model at typ; run ogwire write"):
             timed._spef(wire, tmp_path)
     else:
-        assert timed._spef(wire, tmp_path) == sample.spef_path(tmp_path, wire)
+        assert timed._spef(wire, tmp_path) == spef.spef_path(tmp_path, wire)

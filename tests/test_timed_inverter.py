@@ -11,7 +11,7 @@ import pytest
 
 from ogwire import nets
 from ogwire.models import sample, spef
-from ogwire.timing import ladder, opensta, timed
+from ogwire.timing import ladder, timed
 
 PS       = 1e-12    # s; pytest.approx holds 1e-12 absolute unless told, so s goes in ps
 SECTIONS = 40
@@ -57,19 +57,9 @@ class StandIn:
                                fall=SimpleNamespace(cell_delay=1.1 * LUMPED_RISE), messages=())
 
 
-def _in_order(function, calls, labels, workers, failure=None):
-    return [function(*arguments) for arguments in calls]
-
-
 @pytest.fixture
-def stand_in(monkeypatch):
-    runs = StandIn()
-    monkeypatch.setattr(ladder, "far_end_delays", runs.far_end_delays)
-    monkeypatch.setattr(ladder, "lumped_delays", runs.lumped_delays)
-    monkeypatch.setattr(ladder, "in_processes", _in_order)
-    monkeypatch.setattr(opensta, "time_net", runs.time_net)
-    monkeypatch.setattr(opensta, "time_lumped", runs.time_lumped)
-    return runs
+def stand_in(stand_in_runs):
+    return stand_in_runs(StandIn())
 
 
 def _time_corner(folder, models, chosen, corner, **keywords):

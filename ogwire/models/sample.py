@@ -9,7 +9,7 @@ from pathlib import Path
 from ogwire import nets
 from ogwire.field import cache, pool
 from ogwire.kit import stack
-from ogwire.models import fit, model, spef
+from ogwire.models import fit, model
 from ogwire.units import UM
 
 BUILD    = Path("build")
@@ -138,10 +138,3 @@ def clear(folder) -> list[Path]:
         path.unlink()
     return removed
 
-
-def spef_path(folder, ladder) -> Path:
-    return spef.spef_path(folder, ladder)
-
-
-def verilog_path(folder, net) -> Path:
-    return spef.verilog_path(folder, net)

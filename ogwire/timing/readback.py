@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ogwire.kit import kit_file
-from ogwire.models import sample, spef
+from ogwire.models import spef
 from ogwire.timing import opensta
 from ogwire.units import KELVIN
 
@@ -40,11 +40,11 @@ def read_back(ladder_list: list, folder, runs) -> list[Readback]:
     another net or corner, and by OpenSTA with the corner's Liberty."""
     found = []
     for ladder in ladder_list:
-        path = sample.spef_path(folder, ladder)
+        path = spef.spef_path(folder, ladder)
         ours = spef.read_spef(path, ladder.corner)
         if ours.name != ladder.net.name:
             raise ReadbackError(f"{path}: holds net {ours.name}, not {ladder.net.name}")
-        read = opensta.read(path, sample.verilog_path(folder, ladder.net), kit_file(ladder.corner.liberty),
+        read = opensta.read(path, spef.verilog_path(folder, ladder.net), kit_file(ladder.corner.liberty),
                             Path(runs) / ladder.net.driver.cell / path.stem)
         found.append(Readback(ladder, ours, read))
     return found

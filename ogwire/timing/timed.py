@@ -181,7 +181,7 @@ def simulate_all(models: dict, chosen: list, corner: nets.Corner, slews_ns: dict
 
 def _spef(ladder_at_corner: nets.Ladder, spef_folder) -> Path:
     """The net's written SPEF at the corner, its totals held to the ladder's."""
-    path = sample.spef_path(spef_folder, ladder_at_corner)
+    path = spef.spef_path(spef_folder, ladder_at_corner)
     written = spef.read_spef(path, ladder_at_corner.corner)
     for what, value, expected in (("R", written.resistance, ladder_at_corner.resistance),
                                   ("C", written.total_capacitance, ladder_at_corner.capacitance)):
@@ -209,7 +209,7 @@ def time_simulation(models: dict, net: nets.Net, corner: nets.Corner, simulation
     library = _liberty(corner)
     edges = output_edges(corner, net.driver)
     spef_path = _spef(sample.ladder(models, net, corner, simulation.convergence.sections), spef_folder)
-    verilog = sample.verilog_path(spef_folder, net)
+    verilog = spef.verilog_path(spef_folder, net)
     lumped_verilog = spef.write_lumped_verilog(net, run / "sta_lumped")
 
     steps = simulation.convergence.steps
@@ -266,7 +266,7 @@ def check_inputs(models: dict, chosen: list, corners: list, spef_folder) -> None
                     if cell is not None:
                         ladder.cell_pins(cell)
                 spef_path = _spef(sample.ladder(models, net, corner, 1), spef_folder)
-                opensta.check_net(spef_path, sample.verilog_path(spef_folder, net), library, corner)
+                opensta.check_net(spef_path, spef.verilog_path(spef_folder, net), library, corner)
             except (ValueError, RuntimeError) as reason:
                 raise TimedError(f"net {net.name} at {corner.name}: {reason}") from None
 
