@@ -171,8 +171,9 @@ def test_far_end_time_follows_the_net(models, sample_nets, typ):
 
 @pytest.mark.parametrize("cell, message", [
     (nets.Cell("sg13g2_missing_1", "A", "X"), "no subcircuit sg13g2_missing_1"),
-    (nets.Cell("sg13g2_and2_1", "A", "X"), "pins X A B VDD VSS of the kit netlist"),
-    (nets.Cell("sg13g2_buf_4", "A", "Y"), "pins X A VDD VSS of the kit netlist against input A, output Y"),
+    (nets.Cell("sg13g2_and2_1", "A", "X"), "'.subckt sg13g2_and2_1 X A B VDD VSS': driver sg13g2_and2_1 has pins "
+                                           "X A B VDD VSS against input A, output X and supplies VDD VSS, each once"),
+    (nets.Cell("sg13g2_buf_4", "A", "Y"), "driver sg13g2_buf_4 has pins X A VDD VSS against input A, output Y"),
 ])
 def test_far_end_refuses_a_cell_it_cannot_wire(models, sample_nets, typ, cell, message):
     net = dataclasses.replace(sample_nets["metal2_2mm"], driver=cell)

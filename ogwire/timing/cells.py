@@ -35,6 +35,7 @@ class Cell:
     pins:    tuple
     devices: tuple
     path:    Path
+    line:    str      # the .subckt line as read, continuations joined
 
     def of_kind(self, kind: str) -> list[Device]:
         return [device for device in self.devices if device.kind == kind]
@@ -91,9 +92,11 @@ def read_cell(path, name: str) -> Cell:
                    None)
     if closing is None:
         raise CellError(f"{path}: subcircuit {name} has no .ends")
-    pins = tuple(lines[start].split()[2:])
+    opening = lines[start]
+    pins = tuple(opening.split()[2:])
     if not pins or len(set(pins)) != len(pins):
-        raise CellError(f"{path}: subcircuit {name} pins {' '.join(pins) or 'none'} are not distinct names")
+        raise CellError(f"{path}: {opening!r}: subcircuit {name} pins {' '.join(pins) or 'none'} are not distinct "
+                        "names")
 
     where = f"{path}: subcircuit {name}"
     devices = []
@@ -102,8 +105,26 @@ def read_cell(path, name: str) -> Cell:
         if not fields[0].upper().startswith("X"):
             raise CellError(f"{where}: {line!r} is not a device instance")
         devices.append(_device(fields, where))
-    cell = Cell(name, pins, tuple(devices), path)
+    cell = Cell(name, pins, tuple(devices), path, opening)
     for kind, task in (("nmos", "pull the output down"), ("pmos", "pull the output up")):
         if not cell.of_kind(kind):
             raise CellError(f"{where}: no {kind.upper()}, so it cannot {task}")
     return cell
+
+
+def check_ports(cell: Cell, expected, source: str) -> None:
+    """Refuse a cell whose ports are not expected, each once and in that order.
+
+    A cell of our own stands in for the kit cell that its Liberty names, so it
+    keeps that cell's ports and their order, and any deck or netlist that
+    instances the kit cell instances it unchanged.
+    """
+    expected = tuple(expected)
+    if cell.pins == expected:
+        return
+    missing = [pin for pin in expected if pin not in cell.pins]
+    extra = [pin for pin in cell.pins if pin not in expected]
+    faults = ([f"{' '.join(missing)} missing"] if missing else []) + ([f"{' '.join(extra)} extra"] if extra else [])
+    raise CellError(f"{cell.path}: {cell.line!r}: ports {' '.join(cell.pins)}, "
+                    f"{', '.join(faults) or 'in another order'}; a cell of our own has the ports of {source}, "
+                    f"{' '.join(expected)}, each once and in that order")

@@ -7,6 +7,7 @@ import functools
 import multiprocessing
 import re
 import string
+from collections import Counter
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -284,30 +285,47 @@ def signoff_devices(header, netlist, provided, added) -> Devices:
                    "\n".join([f".include {netlist.resolve()}", *kit_cells]))
 
 
+def _kit_subcircuit(cell: str) -> tuple[Path, str, list[str]]:
+    """The kit netlist's path, the cell's .subckt line and its ports."""
+    path, text = _kit_netlist()
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+[^\n]*$", text, re.M | re.I)
+    if not match:
+        raise LadderError(f"{path}: no subcircuit {cell}")
+    line = match[0].strip()
+    return path, line, [pin for pin in line.split()[2:] if "=" not in pin]
+
+
+def _subcircuit(cell: nets.Cell) -> tuple[Path, str, list[str]]:
+    """The netlist's path, the cell's .subckt line and its ports. A cell of our
+    own must have the ports of the kit's netlist of its Liberty cell, in order."""
+    if not cell.netlist:
+        return _kit_subcircuit(cell.cell)
+    kit_path, _, kit_ports = _kit_subcircuit(cell.timed_as)
+    try:
+        own = cells.read_cell(cell.netlist, cell.cell)
+        cells.check_ports(own, kit_ports, f"the kit's {cell.timed_as} in {kit_path}")
+    except cells.CellError as reason:
+        raise LadderError(str(reason)) from None
+    return own.path, own.line, list(own.pins)
+
+
 def cell_pins(cell: nets.Cell) -> list[str]:
     """The cell's pins in the order of its subcircuit, in its own netlist or the kit's standard-cell netlist."""
-    if cell.netlist:
-        try:
-            return list(cells.read_cell(cell.netlist, cell.cell).pins)
-        except cells.CellError as reason:
-            raise LadderError(str(reason)) from None
-    path, text = _kit_netlist()
-    match = re.search(rf"^\.subckt\s+{re.escape(cell.cell)}\s+([^\n]*)$", text, re.M | re.I)
-    if not match:
-        raise LadderError(f"{path}: no subcircuit {cell.cell}")
-    return [pin for pin in match[1].split() if "=" not in pin]
+    return _subcircuit(cell)[2]
 
 
 def pin_nodes(cell: nets.Cell, input_node, output_node, role) -> str:
-    """The cell's pins in subcircuit order given as deck nodes, its supplies on vdd and 0."""
+    """The cell's pins in subcircuit order given as deck nodes, its supplies on vdd and 0.
+
+    The deck connects the input, the output and both supplies, so a cell with
+    a pin more, a pin less or a pin twice fails here, before any run, where it
+    would otherwise leave a node floating inside the subcircuit.
+    """
     nodes = {cell.input: input_node, cell.output: output_node, **POWER}
-    pins = cell_pins(cell)
-    unknown = [pin for pin in pins if pin not in nodes]
-    absent = [pin for pin in (cell.input, cell.output) if pin not in pins]
-    if unknown or absent:
-        source = "its own netlist" if cell.netlist else "the kit netlist"
-        raise LadderError(f"{role} {cell.cell}: pins {' '.join(pins)} of {source} against input "
-                          f"{cell.input}, output {cell.output} and supplies {' '.join(POWER)}")
+    path, line, pins = _subcircuit(cell)
+    if Counter(pins) != Counter((cell.input, cell.output, *POWER)):
+        raise LadderError(f"{path}: {line!r}: {role} {cell.cell} has pins {' '.join(pins)} against input "
+                          f"{cell.input}, output {cell.output} and supplies {' '.join(POWER)}, each once")
     return " ".join(nodes[pin] for pin in pins)
 
 

@@ -275,6 +275,15 @@ def slews(liberty_path, cell: str, positions) -> list[float]:
     return chosen
 
 
+def pins(liberty_path, cell: str) -> list[str]:
+    """The cell's signal pins, in the order of its pin groups."""
+    path = str(liberty_path)
+    found = [pin.arguments[0] if pin.arguments else "" for pin in _cell(read(path), path, cell).named("pin")]
+    if not found or not all(found):
+        raise LibertyError(f"{path}: cell {cell} has pins {found!r}, not one name each")
+    return found
+
+
 def pin_capacitance(liberty_path, cell: str, pin: str) -> float:
     """An input pin's capacitance in F."""
     path = str(liberty_path)

@@ -240,6 +240,15 @@ def time_simulation(models: dict, net: nets.Net, corner: nets.Corner, simulation
 
 # --- Inputs -----------------------------------------------------------------
 
+def _check_liberty_pins(library, cell: nets.Cell) -> None:
+    """The cell's netlist holds the pins of its Liberty cell and both supplies, each once."""
+    expected = sorted([*liberty.pins(library, cell.timed_as), *ladder.POWER])
+    pins = ladder.cell_pins(cell)
+    if sorted(pins) != expected:
+        raise TimedError(f"cell {cell.cell}: netlist pins {' '.join(pins)} against the pins of Liberty cell "
+                         f"{cell.timed_as} in {library} and supplies {' '.join(ladder.POWER)}, each once")
+
+
 def check_inputs(models: dict, chosen: list, corners: list, spef_folder) -> None:
     """Read and check every Liberty, kit cell, SPEF and netlist that timing the
     chosen nets at the corners will use, so that a bad one fails before the
@@ -262,9 +271,11 @@ def check_inputs(models: dict, chosen: list, corners: list, spef_folder) -> None
                 output_edges(corner, net.driver)
                 liberty.drive_resistance(library, net.driver.timed_as)
                 liberty.pin_capacitance(library, net.receiver.timed_as, net.receiver.input)
-                for cell in (net.driver, net.receiver, kit_cell(net.driver)):
+                for cell, role in ((kit_cell(net.driver), "kit cell"), (net.driver, "driver"),
+                                   (net.receiver, "receiver")):
                     if cell is not None:
-                        ladder.cell_pins(cell)
+                        ladder.pin_nodes(cell, "in", "out", role)
+                        _check_liberty_pins(library, cell)
                 spef_path = _spef(sample.ladder(models, net, corner, 1), spef_folder)
                 opensta.check_net(spef_path, spef.verilog_path(spef_folder, net), library, corner)
             except (ValueError, RuntimeError) as reason:
