@@ -1,6 +1,6 @@
 # ---------------------------------------------------------------------------
-# ogwire/timing/drive.py
-# Driver on-currents and effective resistance from ngspice
+# tests/drive.py
+# Driver on-currents and effective resistance for hand calculations
 # ---------------------------------------------------------------------------
 
 import math
@@ -11,7 +11,7 @@ from ogwire import nets
 from ogwire.kit import StackError, kit_file
 from ogwire.timing import ladder, liberty, ngspice
 
-ON_CURRENT   = nets.DECKS / "on_current.spice"
+ON_CURRENT   = Path(__file__).parent / "cases" / "on_current.spice"
 MEASUREMENTS = ("on_nmos", "on_pmos")
 
 # Mean of V/Ion over an output swing from vdd to vdd/2 with the device in

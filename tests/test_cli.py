@@ -369,7 +369,7 @@ def test_time_checks_every_corner_before_the_first_run(tmp_path, monkeypatch, ca
 
     def started(*arguments, **keywords):
         raise AssertionError("a run or solve started")
-    for owner, name in ((ngspice, "run"), (opensta, "_run"), (sample, "solver_capacitance")):
+    for owner, name in ((ngspice, "run"), (opensta, "run_script"), (sample, "solver_capacitance")):
         monkeypatch.setattr(owner, name, started)
     monkeypatch.chdir(tmp_path)
 

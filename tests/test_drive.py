@@ -9,7 +9,9 @@ from pathlib import Path
 import pytest
 
 from ogwire import nets
-from ogwire.timing import cells, drive, ladder, ngspice
+from ogwire.timing import cells, ladder, ngspice
+
+import drive
 
 CASES   = Path(__file__).parent / "cases"
 NO_NMOS = CASES / "ogw_inv4_no_nmos.spice"
@@ -80,26 +82,42 @@ def test_effective_resistance_refuses_a_current_not_above_zero(vdd, current):
 
 # --- Deck -------------------------------------------------------------------
 
-def test_on_current_deck_forces_both_rails(typ):
-    deck = drive.on_current_deck(_inverter(), typ)
-    lines = deck.splitlines()
+def _deck_lines(driver, typ):
+    deck = drive.on_current_deck(driver, typ)
+    assert re.findall(r"^print (\w+)$", deck, re.M) == list(drive.MEASUREMENTS)
+    assert "m=" not in deck
+    assert "$" not in deck
+    return deck.splitlines()
+
+
+def test_on_current_deck_of_the_inverter_forces_both_rails(typ):
+    lines = _deck_lines(_inverter(), typ)
     assert lines[0] == "* Driver ogw_inv4 at corner typ, vdd 1.2 V"
     for line in (".lib cornerMOSlv.lib mos_tt", ".temp 25", "Vdd vdd 0 1.2", "set num_threads=1", "op",
                  # Pull-down on: input at vdd, output held at vdd
                  "Vin_nmos  in_nmos  0 1.2",
                  "Vout_nmos out_nmos 0 1.2",
-                 "Xnmos     in_nmos out_nmos vdd 0 ogw_inv4",
+                 "Xnmos     out_nmos in_nmos vdd 0 ogw_inv4",
                  # Pull-up on: input at 0, output held at 0
                  "Vin_pmos  in_pmos  0 0",
                  "Vout_pmos out_pmos 0 0",
-                 "Xpmos     in_pmos out_pmos vdd 0 ogw_inv4",
+                 "Xpmos     out_pmos in_pmos vdd 0 ogw_inv4",
                  "let on_nmos = -i(vout_nmos)",
                  "let on_pmos = i(vout_pmos)"):
         assert line in lines
     assert f".include {_inverter().netlist.resolve()}" in lines
-    assert re.findall(r"^print (\w+)$", deck, re.M) == list(drive.MEASUREMENTS)
-    assert "m=" not in deck
-    assert "$" not in deck
+
+
+def test_on_current_deck_of_the_buffer_takes_the_other_levels(typ):
+    # A positive-unate arc pulls down with its input at 0 and up with it at vdd
+    lines = _deck_lines(nets.read_drivers()["sg13g2_buf_4"], typ)
+    for line in ("Vin_nmos  in_nmos  0 0",
+                 "Vout_nmos out_nmos 0 1.2",
+                 "Xnmos     out_nmos in_nmos vdd 0 sg13g2_buf_4",
+                 "Vin_pmos  in_pmos  0 1.2",
+                 "Vout_pmos out_pmos 0 0",
+                 "Xpmos     out_pmos in_pmos vdd 0 sg13g2_buf_4"):
+        assert line in lines
 
 
 # --- Garbled inputs ---------------------------------------------------------

@@ -7,6 +7,7 @@ import dataclasses
 import math
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -247,6 +248,14 @@ def test_figures_take_the_worst_of_each(sample_nets):
         assert [values[f"timed_{name}"] for name in sample_nets] == [0, 1, 1, 0, 0, 0, 0, 1, 0]
 
 
+@pytest.mark.parametrize("noisy", ["dmp_ceff_elmore", "arnoldi"])
+def test_messages_of_either_calculator_reach_the_figure(sample_nets, noisy):
+    timings = [_timing(calculator=calculator, sta_messages=2 if calculator == noisy else 0)
+               for calculator in opensta.CALCULATORS]
+    for order in (timings, timings[::-1]):
+        assert timed.figures(order, list(sample_nets.values()))["sta_messages"] == 2
+
+
 def test_figures_count_the_paths_of_each_calculator(sample_nets):
     # A calculator that timed no path gives no error rows, only its path count of 0
     values = timed.figures([_timing(), _timing(edge="fall")], list(sample_nets.values()))
@@ -304,7 +313,7 @@ def _no_runs(monkeypatch):
     def started(*arguments, **keywords):
         raise AssertionError("a run started")
     monkeypatch.setattr(ngspice, "run", started)
-    monkeypatch.setattr(opensta, "_run", started)
+    monkeypatch.setattr(opensta, "run_script", started)
 
 
 def test_inputs_of_every_corner_pass(written, models, sample_nets, corners, monkeypatch):
@@ -354,6 +363,60 @@ def test_driver_missing_from_the_kit_netlist_fails_before_any_run(written, model
     net = dataclasses.replace(sample_nets["metal2_2mm"], receiver=nets.Cell("sg13g2_nocell_1", "A", "X"))
     with pytest.raises(timed.TimedError, match="net metal2_2mm at typ: .*no cell sg13g2_nocell_1"):
         timed.check_inputs(models, [net], [typ], written)
+
+
+def _liberty_copy(tmp_path, corner, monkeypatch, cell, old, new):
+    """The corner's Liberty with old replaced by new once inside one cell, read in place of the kit's."""
+    text = kit_file(corner.liberty).read_text(encoding="utf-8")
+    start = text.index(f"cell ({cell})")
+    at = text.index(old, start)
+    assert at < text.index("cell (", start + 1)
+    (tmp_path / corner.liberty).parent.mkdir(parents=True)
+    (tmp_path / corner.liberty).write_text(text[:at] + new + text[at + len(old):], encoding="utf-8")
+    monkeypatch.setattr(timed, "kit_file", lambda relative: tmp_path / relative)
+
+
+def test_driver_arc_of_no_single_sense_fails_before_any_run(tmp_path, written, models, sample_nets, typ,
+                                                            monkeypatch):
+    _no_runs(monkeypatch)
+    _liberty_copy(tmp_path, typ, monkeypatch, BUFFER, "timing_sense : positive_unate;", "timing_sense : non_unate;")
+    with pytest.raises(timed.TimedError, match="net metal2_2mm at typ: cell sg13g2_buf_4 arc A to X is non_unate"):
+        timed.check_inputs(models, [sample_nets["metal2_2mm"]], [typ], written)
+
+
+def test_kit_cell_without_a_supply_fails_before_any_run(tmp_path, models, inverter_nets, typ, monkeypatch):
+    _no_runs(monkeypatch)
+    path, text = ladder._kit_netlist()
+    assert ".subckt sg13g2_inv_4 Y A VDD VSS\n" in text
+    monkeypatch.setattr(ladder, "_kit_netlist", lambda: (path, text.replace(".subckt sg13g2_inv_4 Y A VDD VSS\n",
+                                                                            ".subckt sg13g2_inv_4 Y A VDD\n")))
+    with pytest.raises(timed.TimedError, match=re.escape("'.subckt sg13g2_inv_4 Y A VDD': kit cell sg13g2_inv_4 "
+                                                         "has pins Y A VDD against input A, output Y")):
+        timed.check_inputs(models, [inverter_nets["metal2_2mm"]], [typ], tmp_path)
+
+
+def test_netlist_without_a_pin_of_its_liberty_cell_fails_before_any_run(tmp_path, models, inverter_nets, typ,
+                                                                        monkeypatch):
+    _no_runs(monkeypatch)
+    _liberty_copy(tmp_path, typ, monkeypatch, "sg13g2_inv_4", "pin (A) {", "pin (B) {")
+    with pytest.raises(timed.TimedError, match="cell sg13g2_inv_4: netlist pins Y A VDD VSS against the pins of "
+                                               "Liberty cell sg13g2_inv_4"):
+        timed.check_inputs(models, [inverter_nets["metal2_2mm"]], [typ], tmp_path)
+
+
+def test_liberty_pins_in_the_order_of_their_groups(typ):
+    assert liberty.pins(kit_file(typ.liberty), "sg13g2_inv_4") == ["Y", "A"]
+    assert liberty.pins(kit_file(typ.liberty), "sg13g2_buf_4") == ["X", "A"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("pin (A) {", "pin () {", r"cell sg13g2_inv_4 has pins \['Y', ''\], not one name each"),
+    ("cell (sg13g2_inv_4) {", "cell (sg13g2_inv_5) {", "no cell sg13g2_inv_4"),
+])
+def test_garbled_liberty_pins_fail(tmp_path, monkeypatch, typ, old, new, message):
+    _liberty_copy(tmp_path, typ, monkeypatch, "sg13g2_inv_4", old, new)
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.pins(timed.kit_file(typ.liberty), "sg13g2_inv_4")
 
 
 def test_repeated_or_no_corner_is_refused(written, models, sample_nets, typ, monkeypatch):
@@ -466,3 +529,50 @@ def test_bench_for_a_driver_of_no_net_fails(tmp_path):
     listed.write_text(text, encoding="utf-8")
     with pytest.raises(nets.NetError, match="no net is driven by ogw_inv4"):
         timed_bench.figures("ogw_inv4", _environment(tmp_path), models_path=COMMITTED, nets_path=listed)
+
+
+# --- Bench plumbing ---------------------------------------------------------
+
+@dataclasses.dataclass
+class BenchCalls:
+    """What the timed bench hands to the devices, the timing and the grid points."""
+    devices:  list = dataclasses.field(default_factory=list)
+    timed:    list = dataclasses.field(default_factory=list)
+    measured: list = dataclasses.field(default_factory=list)
+
+    def signoff_devices(self, header, netlist, provided, added):
+        self.devices.append((list(provided), list(added)))
+        return ladder.Devices("* models", "* cells")
+
+    def solve(self, data, models, written, workers, runs=None):
+        return {net.name: SimpleNamespace(c=70e-12) for net in written}
+
+    def time_corner(self, models, chosen, corner, solver_c, spef_folder, folder, devices, workers, calculators):
+        self.timed.append((sorted({net.driver.cell for net in chosen}), devices))
+        return []
+
+    def measure(self, corner, folder, driver, devices=None, workers=None):
+        self.measured.append((driver, devices))
+        return []
+
+
+@pytest.mark.parametrize("driver, kit_cell", [("sg13g2_buf_4", None), ("ogw_inv4", "sg13g2_inv_4")])
+def test_bench_hands_each_driver_its_own_cells(tmp_path, monkeypatch, driver, kit_cell):
+    calls = BenchCalls()
+    monkeypatch.setattr(ladder, "signoff_devices", calls.signoff_devices)
+    monkeypatch.setattr(timed, "time_corner", calls.time_corner)
+    monkeypatch.setattr(timed_bench.index_points, "measure", calls.measure)
+    monkeypatch.setattr(timed_bench.stack, "load_stack", lambda path: {})
+    timed_bench.figures(driver, _environment(tmp_path), models_path=COMMITTED, solve=calls.solve)
+
+    # The driver's own netlist from signoff, the receiver and any kit cell it is held to from the kit
+    (provided, added), = calls.devices
+    assert provided == [driver]
+    assert set(added) == {"sg13g2_buf_1"} | ({kit_cell} if kit_cell else set())
+
+    # Timing and grid points both take that driver and those devices
+    (timed_drivers, timed_devices), = calls.timed
+    (measured_driver, measured_devices), = calls.measured
+    assert timed_drivers == [driver]
+    assert measured_driver == nets.read_drivers()[driver]
+    assert timed_devices is measured_devices

@@ -109,7 +109,7 @@ def parse(output: str, net: str, capacitance_unit: float, log: Path) -> StaRead:
     return StaRead(wire, total, found["elmore"][0] * found["time_unit"], tuple(messages), log)
 
 
-def _run(script, environment, run_folder, purpose):
+def run_script(script, environment, run_folder, purpose):
     """sta's output of one script run in run_folder, its log written there."""
     run = Path(run_folder)
     run.mkdir(parents=True, exist_ok=True)
@@ -140,7 +140,7 @@ def read(spef_path, verilog_path, liberty_path, run_folder) -> StaRead:
     environment = {"OGWIRE_LIBERTY": str(Path(liberty_path).resolve()),
                    "OGWIRE_VERILOG": str(Path(verilog_path).resolve()),
                    "OGWIRE_SPEF": str(Path(spef_path).resolve()), "OGWIRE_NET": net}
-    output, log = _run(READER, environment, run_folder, "read the SPEF")
+    output, log = run_script(READER, environment, run_folder, "read the SPEF")
     return parse(output, net, units.capacitance, log)
 
 
@@ -264,18 +264,24 @@ def _sections(output, log):
     return header, sections, tuple(messages)
 
 
-def _header(lines, log, lumped, calculator):
+def match_header(lines, patterns: dict, log, failure=StaError) -> dict:
+    """Each header line matched by the pattern of its first word, every pattern once."""
     found = {}
     for line in lines:
         text = line.strip()
         kind = text.split(" ", 1)[0]
-        match = _HEADER[kind].match(text) if kind in _HEADER else None
+        match = patterns[kind].match(text) if kind in patterns else None
         if not match or kind in found:
-            raise StaError(f"{log}: unparsed line {line!r}")
+            raise failure(f"{log}: unparsed line {line!r}")
         found[kind] = match
-    missing = [kind for kind in _HEADER if kind not in found]
+    missing = [kind for kind in patterns if kind not in found]
     if missing:
-        raise StaError(f"{log}: no {' or '.join(missing)} line")
+        raise failure(f"{log}: no {' or '.join(missing)} line")
+    return found
+
+
+def _header(lines, log, lumped, calculator):
+    found = match_header(lines, _HEADER, log)
     try:
         capacitance = _CAPACITANCE_UNITS[found["capacitance_unit"]["unit"]]
         time = _TIME_UNITS[found["time_unit"]["unit"]]
@@ -462,7 +468,7 @@ def time_net(spef_path, verilog_path, liberty_path, slew_ns, corner, run_folder,
                    "OGWIRE_VERILOG": str(Path(verilog_path).resolve()),
                    "OGWIRE_SPEF": str(Path(spef_path).resolve()), "OGWIRE_NET": net,
                    "OGWIRE_SLEW": repr(slew), "OGWIRE_CALCULATOR": calculator}
-    output, log = _run(TIMER, environment, run_folder, "time the net")
+    output, log = run_script(TIMER, environment, run_folder, "time the net")
     edges, messages = parse_timing(output, slew, log, calculator)
     return NetTiming(net, corner.name, calculator, slew, edges["rise"], edges["fall"], messages, log)
 
@@ -479,6 +485,6 @@ def time_lumped(verilog_path, liberty_path, load_farad, slew_ns, run_folder, *, 
     environment = {"OGWIRE_LIBERTY": str(Path(liberty_path).resolve()),
                    "OGWIRE_VERILOG": str(Path(verilog_path).resolve()), "OGWIRE_NET": design,
                    "OGWIRE_SLEW": repr(slew), "OGWIRE_LOAD": repr(load), "OGWIRE_CALCULATOR": calculator}
-    output, log = _run(LUMPED, environment, run_folder, "time the lumped load")
+    output, log = run_script(LUMPED, environment, run_folder, "time the lumped load")
     edges, messages = parse_timing(output, slew, log, calculator, load)
     return LumpedTiming(design, calculator, load, slew, edges["rise"], edges["fall"], messages, log)

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* decks/on_current.spice
+* tests/cases/on_current.spice
 * Driver cell on-currents with the output held at a rail
 * ---------------------------------------------------------------------------
 * Driver $driver at corner $corner, vdd $vdd V
