@@ -164,6 +164,27 @@ def test_r_error_without_a_resistance_fails(resistance):
         readback.r_errors([_readback("metal2_2mm", "typ", 1e-13, sta_r=resistance)], STACK)
 
 
+def test_reader_r_error_against_the_stack_by_hand():
+    # ogwire's reader summing the typ value from the slow file, OpenSTA holding the slow one
+    item = _readback("metal2_4mm", "slow", 0.0)
+    item = replace(item, spef=SimpleNamespace(resistance=1900.66))
+    errors = readback.r_errors([item], STACK, reader="ogwire")
+    assert errors[("metal2_4mm", "sg13g2_buf_4", "slow")] == pytest.approx(1900.66 / 2570.22 - 1, rel=1e-5)
+    assert abs(readback.r_errors([item], STACK)[("metal2_4mm", "sg13g2_buf_4", "slow")]) < 1e-9
+
+
+@pytest.mark.parametrize("resistance", [0.0, float("nan")])
+def test_reader_r_error_without_a_resistance_fails(resistance):
+    item = replace(_readback("metal2_2mm", "typ", 1e-13), spef=SimpleNamespace(resistance=resistance))
+    with pytest.raises(readback.ReadbackError, match=r"ogwire's SPEF reader sums \*RES to R"):
+        readback.r_errors([item], STACK, reader="ogwire")
+
+
+def test_unknown_reader_fails():
+    with pytest.raises(readback.ReadbackError, match="reader 'magic' is not one of opensta, ogwire"):
+        readback.r_errors([_readback("metal2_2mm", "typ", 1e-13)], STACK, reader="magic")
+
+
 # --- Resistance afresh ------------------------------------------------------
 
 @pytest.mark.parametrize("corner, hand", [("slow", 2570.22), ("typ", 1900.66), ("fast", 1465.44)])
@@ -246,9 +267,32 @@ def test_outputs_bench_holds_each_file_to_the_stack(tmp_path, capsys):
     values = _spef_figures(tmp_path, ROOT / "tests" / "cases" / "stack.expected.json")
     assert values["spef_nets_written"] == 9
     assert values["spef_r_worst_pct"] <= 0.1
+    assert values["spef_r_reader_worst_pct"] <= 0.1
     assert values["spef_c_worst_pct"] <= 0.1
     assert values["spef_sta_messages"] == 0
     assert capsys.readouterr().err == ""
+
+
+@pytest.mark.parametrize("reader, field, figure, other", [
+    ("spef", "resistance", "spef_r_reader_worst_pct", "spef_r_worst_pct"),
+    ("sta",  "elmore",     "spef_r_worst_pct",        "spef_r_reader_worst_pct"),
+])
+def test_outputs_bench_holds_each_reader_apart(tmp_path, monkeypatch, reader, field, figure, other):
+    # One reader holds metal2_4mm's slow file 0.2% high, the other reads it as written
+    read_back = readback.read_back
+
+    def shifted(ladders, folder, runs):
+        items = read_back(ladders, folder, runs)
+        for index, item in enumerate(items):
+            if (item.ladder.net.name, item.ladder.corner.name) == ("metal2_4mm", "slow"):
+                held = getattr(item, reader)
+                items[index] = replace(item, **{reader: replace(held, **{field: getattr(held, field) * 1.002})})
+        return items
+
+    monkeypatch.setattr(readback, "read_back", shifted)
+    values = _spef_figures(tmp_path, ROOT / "tests" / "cases" / "stack.expected.json")
+    assert values[figure] == pytest.approx(0.2, rel=1e-3)
+    assert values[other] < 0.01
 
 
 def test_outputs_bench_without_a_stack_value_fails(tmp_path):

@@ -31,8 +31,9 @@ def spef_figures(models_path, listing_path, folder, sections_path=sample.SECTION
                  workers=None, solve=sample.solver_capacitance):
     """SPEF of every written sample net at every corner, written afresh at the
     section counts of ogwire write, read by ogwire's reader and by OpenSTA, its
-    C held to the solver's cross-section and its R to the stack file's sheet
-    resistance, TC1 and width delta at the corner's temperature."""
+    C held to the solver's cross-section and its R, as each reader holds it, to
+    the stack file's sheet resistance, TC1 and width delta at the corner's
+    temperature."""
     models = model.load_models(models_path)
     listing = write.read_listing(listing_path)
     sample_nets = nets.read_nets(nets_path)
@@ -51,11 +52,13 @@ def spef_figures(models_path, listing_path, folder, sections_path=sample.SECTION
         c_errors = readback.c_errors(readbacks, solved)
         _, c_worst = readback.worst(c_errors)
         _, r_worst = readback.worst(readback.r_errors(readbacks, data))
+        _, r_reader_worst = readback.worst(readback.r_errors(readbacks, data, reader="ogwire"))
         values["spef_c_worst_pct"] = 100 * abs(c_worst)
         for net in nets.wires(written):
             _, error = readback.worst({key: value for key, value in c_errors.items() if key[0] == net.name})
             values[f"spef_c_error_pct_{net.name}"] = 100 * error
         values["spef_r_worst_pct"] = 100 * abs(r_worst)
+        values["spef_r_reader_worst_pct"] = 100 * abs(r_reader_worst)
         values["spef_richardson_max_pct"] = 100 * worst(result.error for result in solved.values())
         values["spef_sta_messages"] = sum(len(item.sta.messages) for item in readbacks)
     values["spef_nets_written"] = len(nets.wires(written))

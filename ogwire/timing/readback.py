@@ -112,15 +112,26 @@ def wire_resistance(data: dict, net, corner) -> float:
     return sheet * net.length / width
 
 
-def r_errors(readbacks: list, data: dict) -> dict:
-    """(net, driver, corner) to the total R that OpenSTA's Elmore delay implies, against
-    the R computed afresh from the stack file at the corner's temperature, as a fraction."""
+# Total R of a file as each reader holds it
+READERS = {
+    "opensta": ("OpenSTA's Elmore delay implies", lambda item: item.sta.resistance),
+    "ogwire":  ("ogwire's SPEF reader sums *RES to", lambda item: item.spef.resistance),
+}
+
+
+def r_errors(readbacks: list, data: dict, reader: str = "opensta") -> dict:
+    """(net, driver, corner) to the total R that the reader holds, OpenSTA's Elmore
+    delay or the sum of *RES of ogwire's reader, against the R computed afresh
+    from the stack file at the corner's temperature, as a fraction."""
+    if reader not in READERS:
+        raise ReadbackError(f"reader {reader!r} is not one of {', '.join(READERS)}")
+    what, held_of = READERS[reader]
     errors = {}
     for item in readbacks:
         net, corner = item.ladder.net, item.ladder.corner
-        held = item.sta.resistance
+        held = held_of(item)
         if not (math.isfinite(held) and held > 0):
-            raise ReadbackError(f"OpenSTA's Elmore delay implies R {held!r} Ω for net {net.name} at {corner.name}")
+            raise ReadbackError(f"{what} R {held!r} Ω for net {net.name} at {corner.name}")
         errors[(net.name, net.driver.cell, corner.name)] = held / wire_resistance(data, net, corner) - 1
     return errors
 
