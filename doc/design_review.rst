@@ -279,35 +279,100 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
    * - R52
      - The SPEF R row held each file's R to the ladder that wrote it, so a wrong temperature at every corner passed.
      - high
-     - The outputs bench computes each file's R afresh, RS (1 + TC1 (T - T0)) L / (W + ΔW) from the stack file's target sheet resistance, TC1, its reference temperature and target width delta, apart from the model's resistance function, and fails when the stack lacks one of them.
-     - row ``spef_r_worst_pct``; ``test_wire_resistance_by_hand``, ``test_r_error_of_a_file_at_the_reference_temperature_fails``, ``test_garbled_stack_value_fails``, ``test_outputs_bench_without_a_stack_value_fails``
+     - The outputs bench computes each file's R afresh, RS (1 + TC1 (T - T0)) L / (W + ΔW) from the stack file's target sheet resistance, TC1, its reference temperature and target width delta, apart from the model's resistance function, and fails when the stack lacks one of them. The same R bounds the sum of ``*RES`` that ogwire's own SPEF reader takes from each file.
+     - rows ``spef_r_worst_pct`` and ``spef_r_reader_worst_pct``; ``test_wire_resistance_by_hand``, ``test_r_error_of_a_file_at_the_reference_temperature_fails``, ``test_garbled_stack_value_fails``, ``test_outputs_bench_without_a_stack_value_fails``, ``test_outputs_bench_holds_each_reader_apart``
    * - R53
+     - ngspice stops with "Timestep too small" on sg13g2_IOPadOut16mA and 4mA at the typical corner, at the N clamp's gate diode, after the rising delay. The kit's antenna diode models carry a 700 ns transit time made for reverse bias, and ten option changes do not help.
+     - medium
+     - The pad decks will use a copy of the diode models with that transit time at 0, its effect on every delay measured where the unchanged models also finish, and every pad run will carry a bound on its work. If no change holds the delays within 0.5%, the pads stay open with that measured reason.
+     - pending ``unbuilt:phase2:sg13g2_io_pad_drivers``
+   * - R54
+     - Doubling a pad route's C moves the 30 mA path by 1% to 5% and the 16 mA path by 2% to 9%, so a wire-model row of 5% or 2 ps on the whole path, and a 15% hand check, pass a factor of 2 in the route's C.
+     - high
+     - The wire-model row and the hand check will take the route's increment over the package load alone.
+     - pending ``unbuilt:phase2:sg13g2_io_pad_drivers``
+   * - R55
+     - The pad routes are 0.2 pF to 0.9 pF, so the 4 mA totals break that cell's max_capacitance at the typical corner too, its slew passes default_max_transition, and the 30 mA cell at the slow corner sits within 1% of its limit. OpenSTA reports these only when asked.
+     - medium
+     - Package loads will come from the model's route C with a margin, and the expected violations, computed from the Liberty, will be held equal to ``report_check_types``.
+     - pending ``unbuilt:phase2:sg13g2_io_pad_drivers``
+   * - R56
+     - The pattern budget assumed 0.16 s a pattern solve, six times cheaper than phase 1's single line. At phase 1's rate the 84 tables take about 64 core-minutes.
+     - medium
+     - Half-domain solves on the victim's mirror plane, held equal to the whole domain in a test, and the OVER 0 tables measure the rate before the other patterns are built.
+     - pending ``unbuilt:phase2:line_to_line_coupling``, ``unbuilt:phase2:crossover_coupling``
+   * - R59
+     - A keyed corner file that puts two wire corners on one MOS scene loses one pair, because a second ``set_layer_rc -corner slow`` overwrites the first with no message.
+     - high
+     - One scene per timed pair: typ, slow_rcworst, slow_cworst, fast_rcbest and fast_cbest, with a load test after ``define_corners`` with those names.
+     - pending ``unbuilt:phase2:corner_rc_pairs``
+   * - R60
+     - A corner thickness taken from the opposite sheet-resistance limit fails no planned row, since R comes from RS and W and the model and solver share the wrong stack.
+     - high
+     - A row will hold RS_corner × t_corner equal to RS_target × t_nominal within 0.1%, and the finite-element check will take a corner geometry typed into the test.
+     - pending ``unbuilt:phase2:corner_rc_pairs``
+   * - R61
+     - A fitted width band that stops at 30 µm effective width refuses a 30 µm drawn TopMetal2 line at cworst (30.14 µm), so the corner Tcl header cannot be written.
+     - medium
+     - Each fit's band will run to the widest drawn width plus its stack's ΔW, with a held-out point there.
+     - pending ``unbuilt:phase2:corner_rc_pairs``
+   * - R62
+     - One plate factor over the whole height under a layer pushes the other section 2.17 pairs past their bounds. TopMetal2 at cbest needs 1.30 on CATOPMET2, which puts CAMET1SUB at 27 aF/µm² against its minimum of 31.
+     - high
+     - Each corner will be a whole stack with every inter-level dielectric scaled by its own pair's factor, and the models fitted on each corner stack.
+     - pending ``unbuilt:phase2:corner_rc_pairs``
+   * - R63
+     - cworst and rcbest carry the same R, and so do cbest and rcworst, where the first corner table called them low and lowest.
+     - low
+     - The corner table will say that R is equal within each metal extreme.
+     - pending ``unbuilt:phase2:corner_rc_pairs``
+   * - R64
      - Five of the seven layers written to ``layer_rc.tcl``, Metal1, Metal3, Metal4, Metal5 and TopMetal1, reached OpenROAD with no timed net, so an error in their models showed in no delay.
      - medium
      - Each carries a sample net 2 mm long at the technology LEF's routing ``WIDTH``, written as SPEF at every corner, held to the solver with the other nets and timed by both calculators at every corner. Their SPEF C read at most 0.594% under the solver (metal5_2mm) and their wire-model delay at most 0.313% (metal5_2mm, slow), in the runs of ``runs/spef.md`` and ``runs/timing.md``.
      - rows ``spef_nets_written``, ``spef_written_*``, ``timed_buf_nets``, ``timed_buf_*``; ``test_every_written_layer_has_a_net_at_its_routing_width``, ``test_layer_net_against_hand``
-   * - R54
+   * - R65
      - The timing datasheet counted 48 ngspice runs a corner, taking one run for each of the 16 grid points, where one run gives both edges of a slew and load pair.
      - low
      - The count now takes 8 grid-point runs a corner, and was checked against the run folders of the clean-clone run at commit 18ecd3c, 80 ngspice runs a corner with nine nets.
      - ``doc/timing.rst`` section 8
-   * - R55
+   * - R66
      - OpenSTA's Arnoldi puts the paths through the shipped Liberty's sg13g2_inv_4 up to 27.68% above ngspice (slow), and 21.09% above with the lumped cell error taken out, so that class misses even the wider bound of 20%.
      - medium
      - Arnoldi is left out of the ``timed_inv`` bench, which times with the flow's default calculator alone. Its coverage row ``timed_inv_paths_arnoldi`` fails at 0 paths and stands on ``signoff/pending`` with the measured error until the class passes. ``ogwire time`` still times both calculators for both drivers, so ``runs/timing.md`` keeps measuring it.
      - row ``timed_inv_paths_arnoldi``, pending ``ogwire:spec:timed_inv_paths_arnoldi``; ``test_one_calculator_leaves_the_other_out``, ``test_figures_count_the_paths_of_each_calculator``
-   * - R56
+   * - R67
      - SPEF ``*CONN`` and the two-cell netlist name the driver's output pin and cell, X of sg13g2_buf_4 against Y of sg13g2_inv_4, so one file per net cannot serve two drivers, and OpenSTA would leave the inverter's net unannotated.
      - medium
      - ``ogwire write`` writes each net once per driver, under ``build/spef/DRIVER/``, with the cell that OpenSTA times in ``*CONN`` and in the netlist. One section count serves every driver of a net, converged with its first driver. The readback takes every file of both drivers, each in its own run folder.
      - ``test_inverter_timed_as_its_liberty_cell``, ``test_each_driver_writes_to_its_own_folder``, ``test_errors_of_one_net_are_kept_apart_for_each_driver``, ``test_opensta_reads_each_sample_net_as_written``
-   * - R57
+   * - R68
      - ngspice gives each delay by input edge and OpenSTA by output edge. Pairing them by position, as the buffer allowed, sets an inverter's output fall beside its output rise.
      - high
      - Each timing takes its edge at the driver output, and the input edge comes from the timing_sense of the Liberty arc, so the inverter's output fall takes the input-rise runs. A stand-in run gives each edge and run its own delay, so that a swap changes every figure.
      - ``test_output_edges_follow_the_arc_sense``, ``test_inverter_timings_pair_ngspice_and_opensta_by_output_edge``
-   * - R58
+   * - R69
      - The hand calculation of the inverter, 0.69 Reff C with Reff = 0.75 vdd / Ion, catches a swapped edge on one edge only. The two on-currents differ by only 1.22 times, so the swapped output fall lands within 2% of the PMOS estimate while the swapped rise misses by 50%.
      - low
      - None beyond the test, which holds both right pairings within 30% and needs the swapped pairing to miss on at least one edge. Both right pairings read about 23% to 24% above the estimate.
      - ``test_delays_by_hand_from_the_on_currents``
+   * - R70
+     - A netlist of our own with VSS dropped from its ``.subckt`` line passed every input check and started 18 ngspice runs, which failed with "measurement near_rise failed". The deck maps ports by name, so the missing supply became a floating node inside the subcircuit.
+     - medium
+     - Every deck cell must have its input, its output, VDD and VSS, each once, and a cell of our own must have the ports of the kit's netlist of its Liberty cell in that order, so that it stands in for that cell unchanged. ``check_inputs`` also holds each cell's netlist pins to its Liberty cell's pins and both supplies. Each refusal names the file and the subcircuit line, before any run. ``decks/cells/ogw_inv4.spice`` now lists Y A VDD VSS, the order of the kit's sg13g2_inv_4.
+     - ``test_unusable_ports_fail_before_any_run`` (VSS dropped, VDD dropped, a pin repeated, an extra pin, another order, each with a stand-in that counts ngspice calls), ``test_committed_ports_are_the_kit_cells_in_order``, ``test_port_check_names_what_differs``, ``test_netlist_without_a_pin_of_its_liberty_cell_fails_before_any_run``
+   * - R71
+     - Seven of 15 mutations of the inverter, calculator and input-check code passed the whole suite: OpenSTA messages counted over the default calculator's runs only, ``check_inputs`` without ``output_edges`` or without the kit cell's pins, repeated subcircuit pins accepted, the timed bench's grid points taken on the default driver and its kit cell left out of the devices, and the positive-unate levels of the on-current deck swapped.
+     - high
+     - A test for each. The on-current code served only a test and moved under ``tests/`` with its deck, and both unate senses are tested there. Each mutation was applied to a copy of the project and failed at least one of these tests.
+     - ``test_messages_of_either_calculator_reach_the_figure``, ``test_driver_arc_of_no_single_sense_fails_before_any_run``, ``test_kit_cell_without_a_supply_fails_before_any_run``, ``test_garbled_netlist_is_refused``, ``test_bench_hands_each_driver_its_own_cells``, ``test_on_current_deck_of_the_buffer_takes_the_other_levels``
+   * - R72
+     - OpenSTA's Arnoldi takes a fallback driver model on every ogw_inv4 arc and drives the net through the table slew's resistance with Ceff equal to the total C, so its net arc reads long and that class misses even its wider bound.
+     - medium
+     - None for the class, whose row stays open. The project computes rdelay and rslew of every arc from the corner's Liberty tables as OpenSTA does (``ogwire/timing/arnoldi.py``), and ``runs/timing.md`` lists the ratio rslew/rdelay and the branch beside each Arnoldi path. At typ on the 2 mm Metal2 net all four ogw_inv4 arcs take the fallback, at ratios of 0.80 to 0.97. Over every net and corner 91 of the class's 108 arcs do, and every inverter path on Metal1 to Metal5 whose path less cell exceeds 3.46% is one of them. The buffer's falling arc on that net at 0.0966 ns reads 0.9998 at typ and 1.0002 at slow, which is why its path less cell reads 9.90% at typ and 1.31% at slow.
+     - pending ``ogwire:spec:timed_inv_paths_arnoldi``; ``test_opensta_takes_our_branch_and_resistance`` (OpenSTA's own debug print at one point for each driver), ``tests/test_arnoldi.py``; ``doc/timing.rst`` section 5
+   * - R73
+     - The project's rows R53 to R58 reused numbers that the design review had given to the pad and pattern findings, which filed work cites.
+     - low
+     - The project's rows became R64 to R69, the design review's R53 to R56 and R59 to R63 stand under their own numbers, and a new row takes the next number above the highest in both tables.
+     - this table

@@ -31,7 +31,7 @@ The drivers are the ``[[driver]]`` tables of ``decks/nets.toml``, and each net l
      - sg13g2_inv_4
      - A to Y
 
-ogw_inv4 is one sg13_lv_pmos and one sg13_lv_nmos, the kit's PSP low-voltage devices, sized as the kit's sg13g2_inv_4 with w = 4.48 µm and 2.96 µm, l = 0.13 µm, four gate fingers each and that cell's drain and source areas and perimeters. It carries no multiplier. ``ogwire/timing/cells.py`` reads the netlist and refuses one with no NMOS or no PMOS, a device of another model or a device with ``m``. On each model ladder of the inverter's nets, the kit's own sg13g2_inv_4 netlist also drives the same ladder from the same input, so that the inverter is held to the cell whose Liberty times it.
+ogw_inv4 is one sg13_lv_pmos and one sg13_lv_nmos, the kit's PSP low-voltage devices, sized as the kit's sg13g2_inv_4 with w = 4.48 µm and 2.96 µm, l = 0.13 µm, four gate fingers each and that cell's drain and source areas and perimeters. It carries no multiplier. ``ogwire/timing/cells.py`` reads the netlist and refuses one with no NMOS or no PMOS, a device of another model or a device with ``m``. Its ports are Y A VDD VSS, those of the kit's sg13g2_inv_4 netlist in the same order, so that it stands in for that cell in any deck or netlist unchanged. Every deck connects a cell's input, output, VDD and VSS, so a cell with a port missing, repeated or extra, or a cell of our own whose ports differ from the kit cell's or lie in another order, is refused with its file and subcircuit line before any run. A supply left off the port list would otherwise float inside the subcircuit and fail only in the measurements, after every run. On each model ladder of the inverter's nets, the kit's own sg13g2_inv_4 netlist also drives the same ladder from the same input, so that the inverter is held to the cell whose Liberty times it.
 
 The sample nets and corners are those of ``doc/spef.rst`` sections 1 and 2. Each net is timed with each driver at two input slews, 0.0966 ns and 0.3294 ns, the second and fourth entries of the driver's ``index_1`` in the corner's Liberty, and at both edges. The two Liberty cells share that index.
 
@@ -69,7 +69,7 @@ The ``timed_buf`` and ``timed_inv`` benches of ``signoff/ogwire.toml`` run at ea
 
 ``ogwire time`` runs the same code at every corner and for every driver, or for those given with ``--corner`` and ``--driver``, into ``build/timing/`` and writes the report with ``--report``. It times every driver by both calculators. It needs the SPEF files of ``ogwire write``. It refuses a corner given twice.
 
-Before the first ngspice run, the bench and the command read and check every input they will use, at every corner they will time. These are the corner's Liberty (its slew thresholds of 20% and 80% with no derating, its delay thresholds of 50%, the driver's slew index, arc sense, drive and the receiver's pin capacitance), the driver, the receiver and a driver's kit cell in their netlists, each net's SPEF of that corner with its totals against the layer model, and each net's two-cell netlist. A bad input fails naming the net and corner, with no run started.
+Before the first ngspice run, the bench and the command read and check every input they will use, at every corner they will time. These are the corner's Liberty (its slew thresholds of 20% and 80% with no derating, its delay thresholds of 50%, the driver's slew index, arc sense, drive and the receiver's pin capacitance), the ports of the driver, the receiver and a driver's kit cell in their netlists, each held to its Liberty cell's pins and both supplies, each net's SPEF of that corner with its totals against the layer model, and each net's two-cell netlist. A bad input fails naming the net and corner, with no run started.
 
 3. Rows
 =======
@@ -142,7 +142,7 @@ The rows of ogw_inv4 are in ``signoff/inverter.limits.toml``, named ``timed_inv_
 
 The specification bounds the path error at 10%, and allows one wider bound of at most 20% for a class of paths that miss only because the shipped Liberty's cell delay differs from ngspice. The paths through sg13g2_buf_4 are such a class by either calculator. Into the net's own lumped load, the Liberty's delay reads up to 14.0% above ngspice, and at its own grid points up to 14.4% (section 6). Each calculator's class therefore takes 20%, and its reason is a gate of its own. With the lumped cell error taken out of OpenSTA's path, every path must stay within 10%, so the wider bound stands only while the Liberty's cell delay explains the miss. The wire-model row is the gate that ties the wire itself to a delay, since its two runs differ only in the wire's capacitance.
 
-The paths through sg13g2_inv_4 by the default calculator are such a class too. Into the lumped load that Liberty reads up to 15.36% above ngspice on ogw_inv4, and at its own grid points up to 15.56%, and with that error taken out every path stays within 6.43%. By Arnoldi the same paths read up to 27.68% above ngspice, and 21.09% with the lumped error taken out, so that class misses even the wider bound and its miss is not the Liberty's alone. Arnoldi is therefore left out of ``timed_inv``, its coverage row ``timed_inv_paths_arnoldi`` fails at 0 and stands on ``signoff/pending`` with that error, and ``ogwire time`` goes on measuring it (section 5).
+The paths through sg13g2_inv_4 by the default calculator are such a class too. Into the lumped load that Liberty reads up to 15.36% above ngspice on ogw_inv4, and at its own grid points up to 15.56%, and with that error taken out every path stays within 6.43%. By Arnoldi the same paths read up to 27.68% above ngspice, and 21.09% with the lumped error taken out, so that class misses even the wider bound and its miss is not the Liberty's alone. Arnoldi is therefore left out of ``timed_inv``, its coverage row ``timed_inv_paths_arnoldi`` fails at 0 and stands on ``signoff/pending`` with that error, and ``ogwire time`` goes on measuring it. The miss lies on the arcs where Arnoldi takes its fallback driver model, which sg13g2_inv_4's tables give on 91 of the class's 108 arcs (section 5).
 
 The 40 ps floor makes the wire-model bound 5% or 2 ps, whichever is larger. The net arc takes the same floor, since the net arcs of the TopMetal1 and TopMetal2 nets are 0.04 ps to 2.7 ps and a relative error of them means nothing.
 
@@ -279,7 +279,7 @@ The worst figures of each net over the three corners, both slews and both edges 
      - +0.16
      - +0.167
 
-Every layer meets every gate at every corner by both calculators. The default calculator's path less cell lies between −5.21% and +0.19% on every net. Arnoldi's path less cell comes nearest to the 10% gate on the falling edge at 0.0966 ns. On the 2 mm nets of Metal3 to Metal5 it reads 8.39% to 9.31% there at every corner, where Arnoldi's net arc reads 14.4% to 16.9% above ngspice and the default calculator's 10.4% to 10.9% below. On the 2 mm Metal2 net it reads 9.90% at typ but 1.31% at slow and 1.46% at fast, so Arnoldi's reduction does not move smoothly with the corner. The 1.6 µm wide TopMetal1 line carries 23 Ω at typ, and like the TopMetal2 nets its path is the cell arc into a lumped load.
+Every layer meets every gate at every corner by both calculators. The default calculator's path less cell lies between −5.21% and +0.19% on every net. Arnoldi's path less cell comes nearest to the 10% gate on the falling edge at 0.0966 ns. On the 2 mm nets of Metal3 to Metal5 it reads 8.39% to 9.31% there at every corner, where Arnoldi's net arc reads 14.4% to 16.9% above ngspice and the default calculator's 10.4% to 10.9% below. On the 2 mm Metal2 net it reads 9.90% at typ but 1.31% at slow and 1.46% at fast. That falling arc's ratio rslew/rdelay (section 5) is 0.9998 at typ, 1.0002 at slow and 1.0194 at fast, so it crosses 1 between typ and slow, and Arnoldi takes the fallback driver model at typ alone. The 1.6 µm wide TopMetal1 line carries 23 Ω at typ, and like the TopMetal2 nets its path is the cell arc into a lumped load.
 
 
 5. Results with ogw_inv4
@@ -356,7 +356,7 @@ The worst OpenSTA figures at each corner are listed below, in percent, by the de
      - +14.16
      - +14.16
 
-The default calculator's worst path is a TopMetal net at every corner, topmetal2_1mm at typ and topmetal1_2mm at slow and fast, where the path is the cell arc into the net's load and the lumped figure explains it to within 0.3%. Arnoldi's worst paths lie on the resistive nets of Metal1 and Metal2, on the output fall, where its net arc reads up to 34.20% above ngspice. On the same nets with sg13g2_buf_4 its net arc read up to 21.99% above (section 4). No run here has separated how much of that gap comes from the driver's waveform and how much from the reduction itself.
+The default calculator's worst path is a TopMetal net at every corner, topmetal2_1mm at typ and topmetal1_2mm at slow and fast, where the path is the cell arc into the net's load and the lumped figure explains it to within 0.3%. Arnoldi's worst paths lie on the resistive nets of Metal1 and Metal2, on the output fall, where its net arc reads up to 34.20% above ngspice. On the same nets with sg13g2_buf_4 its net arc read up to 21.99% above (section 4). The gap follows the driver model that Arnoldi takes on each arc, set out at the end of this section.
 
 The worst figures of each net over the three corners, both slews and both edges are listed below, in percent. ``runs/timing.md`` section 3.2 gives them corner by corner, and sections 3.4 to 3.6 give every path.
 
@@ -426,6 +426,121 @@ The worst figures of each net over the three corners, both slews and both edges 
      - +0.190
 
 Every layer meets every gate of ``timed_inv`` at every corner. The wire-model figures are a little larger than the buffer's, up to −0.433% against −0.313%, on the same model capacitance error.
+
+Arnoldi drives the reduced net from a driver model that it takes from the driver's Liberty arc at the input slew and the net's total load Ctot, the wire's C and the receiver's pin (``ar1_ceff_delay`` in OpenSTA's ``dcalc/ArnoldiDelayCalc.cc``, read for this and not copied). The delay resistance rdelay is the growth of the delay table from Ctot/2 to Ctot over Ctot/2. The slew resistance rslew is the table's slew at Ctot over ln(0.8/0.2) Ctot, the Liberty's 20% and 80% thresholds with no derating, so that one pole of rslew and Ctot gives the table's slew. Where rslew is below rdelay, OpenSTA drives the net through rslew from an input ramp about 0.46 rslew Ctot long, the longest whose output still gives the table's slew, and takes Ctot itself as Ceff with no iteration. This is the fallback branch. Otherwise it drives through rdelay and iterates Ceff three times, the ceff branch. OpenSTA looks both tables up bilinearly in slew and load, extending the end interval outside the index, which no arc of the sample nets reaches. ``ogwire/timing/arnoldi.py`` computes the two resistances the same way, and ``ogwire time`` lists the ratio rslew/rdelay and the branch beside each Arnoldi path.
+
+``test_opensta_takes_our_branch_and_resistance`` holds the computation against OpenSTA 3.1.0's debug print on the 2 mm Metal2 net at typ and 0.0966 ns, with each driver. OpenSTA's Ctot is the SPEF's wire C and the receiver's rise or fall capacitance range of the edge, and it prints one drive per edge at the range's minimum and one at its maximum. At OpenSTA's own Ctot, our r matched the printed r within one part in ten million on all eight drives, against the one part in a million that the test holds, and the branch agreed on each. The drives at the maximum, which the path takes, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 16 16 14 12 14
+
+   * - Driver
+     - Edge
+     - OpenSTA Ctot (fF)
+     - OpenSTA r (Ω)
+     - Our rslew/rdelay
+     - Branch
+     - OpenSTA Ceff (fF)
+   * - ogw_inv4
+     - rise
+     - 147.156
+     - 781.97
+     - 0.9686
+     - fallback
+     - 147.156
+   * - ogw_inv4
+     - fall
+     - 147.118
+     - 613.36
+     - 0.8839
+     - fallback
+     - 147.118
+   * - sg13g2_buf_4
+     - rise
+     - 147.156
+     - 736.50
+     - 1.0691
+     - ceff
+     - 82.741
+   * - sg13g2_buf_4
+     - fall
+     - 147.118
+     - 606.57
+     - 0.99996
+     - fallback
+     - 147.118
+
+On the fallback OpenSTA printed no iteration and Ceff equal to Ctot, and on the ceff arc it printed three iterations with r equal to rdelay. Our own Ctot takes the pin's ``capacitance`` attribute and lies 0.15 fF to 0.19 fF below OpenSTA's maximum. Over the 216 arcs below, that moves the ratio by at most 0.0007 and changes no branch.
+
+The ratio over the nine nets, both slews and both edges, computed at each path's lumped load from the committed models, is listed below with the number of the 36 arcs that take the fallback.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 30 30
+
+   * - Driver
+     - Corner
+     - rslew/rdelay
+     - Fallback arcs
+   * - sg13g2_buf_4
+     - typ
+     - 0.9068 to 1.1138
+     - 11
+   * - sg13g2_buf_4
+     - slow
+     - 0.9242 to 1.0804
+     - 12
+   * - sg13g2_buf_4
+     - fast
+     - 0.9169 to 1.1176
+     - 11
+   * - ogw_inv4
+     - typ
+     - 0.6949 to 1.0648
+     - 30
+   * - ogw_inv4
+     - slow
+     - 0.6961 to 1.0522
+     - 29
+   * - ogw_inv4
+     - fast
+     - 0.7454 to 1.0706
+     - 32
+
+The inverter's falls take the fallback on 53 of 54 arcs and its rises on 38 of 54, the buffer's falls on 29 of 54 and its rises on 5 of 54. Set beside the paths of ``runs/timing.md``, Arnoldi's figures on the nets of Metal1 to Metal5 split by branch as listed below, in percent, over the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 12 25 25
+
+   * - Driver
+     - Branch
+     - Paths
+     - Path error
+     - Path less cell
+   * - sg13g2_buf_4
+     - fallback
+     - 22
+     - +11.57 to +18.79
+     - +4.45 to +9.90
+   * - sg13g2_buf_4
+     - ceff
+     - 50
+     - +6.39 to +11.48
+     - −0.10 to +6.34
+   * - ogw_inv4
+     - fallback
+     - 64
+     - +9.58 to +27.68
+     - +7.61 to +21.09
+   * - ogw_inv4
+     - ceff
+     - 8
+     - +5.66 to +10.35
+     - +0.05 to +3.46
+
+Every inverter path on the nets of Metal1 to Metal5 whose path less cell exceeds 3.46% takes the fallback, and so do both of the class's worst paths, metal2_4mm at slow falling at 0.3294 ns (27.68%, ratio 0.955) and at 0.0966 ns (21.09% less cell, ratio 0.989). The class's miss therefore lies on that branch, and the row stays open. On the TopMetal nets the wire carries a few ohms and no path less cell exceeds 0.66% in either branch. These figures come from the Liberty tables and one OpenSTA debug run per driver. No ngspice run was made for them, and no OpenSTA run with the fallback set aside was made, so the share of the miss that the ceff branch would remove on these arcs is not measured.
 
 6. Shipped Liberty at its own points
 ====================================
@@ -508,7 +623,7 @@ Extraction does not explain the excess either. signoff hands the bench the cell'
 
 For sg13g2_buf_4, one point is held to a hand calculation, the 2 mm Metal2 net at the typical corner and the 0.3294 ns slew, each edge on its own. The intrinsic delay t0 and the drive resistance Rdrv come from two lumped runs at the wire's C and twice it, and the path delay is t0 + 0.69 Rdrv (Cw + Cin) + 0.38 Rw Cw + 0.69 Rw Cin. The test holds it within 15% of the ngspice path on each edge, and holds the hand rise-less-fall difference to between half and twice the simulated one, so that a swapped edge fails (``test_path_delay_against_hand_calculation``). The same calculation, run on that clean clone at commit 174087c, read +4.82% rising and +6.41% falling. Rdrv came to 996 Ω rising and 798 Ω falling, and the rising edge was the slower by 41.1 ps in the hand values and 43.4 ps in ngspice.
 
-For ogw_inv4, one point is held to the first-order delay 0.69 Reff C, with Reff = 0.75 vdd / Ion, each edge on its own. One DC run of ``decks/on_current.spice`` at the typical corner holds the output at vdd with the input at vdd, which gives the NMOS on-current, and at 0 with the input at 0, which gives the PMOS's (``ogwire/timing/drive.py``). One lumped run drives 0.432 pF, an index load of sg13g2_inv_4, from the 0.0966 ns ramp. The test holds the output fall within 30% of the NMOS estimate and the output rise within 30% of the PMOS estimate, and needs the swapped pairing to miss 30% on at least one edge (``test_delays_by_hand_from_the_on_currents``). The values of that calculation, run again by hand at commit 4b5e50b, are listed below.
+For ogw_inv4, one point is held to the first-order delay 0.69 Reff C, with Reff = 0.75 vdd / Ion, each edge on its own. One DC run of ``tests/cases/on_current.spice`` at the typical corner holds the output at vdd with the input at vdd, which gives the NMOS on-current, and at 0 with the input at 0, which gives the PMOS's (``tests/drive.py``, which serves this test alone). For a positive-unate driver the same deck takes the other input levels, which ``test_on_current_deck_of_the_buffer_takes_the_other_levels`` holds. One lumped run drives 0.432 pF, an index load of sg13g2_inv_4, from the 0.0966 ns ramp. The test holds the output fall within 30% of the NMOS estimate and the output rise within 30% of the PMOS estimate, and needs the swapped pairing to miss 30% on at least one edge (``test_delays_by_hand_from_the_on_currents``). The values of that calculation, run again by hand at commit 4b5e50b, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -568,6 +683,12 @@ Each input below fails the bench or the command with a message that names it.
      - ``test_output_that_cannot_fall_fails_its_measurement``
    * - a netlist of our own with ``m`` on a device, a device of another model, or no PMOS
      - ``tests/test_cells.py``
+   * - for Arnoldi's driver model, a missing Liberty, cell or arc, a garbled table, a load index that does not rise, a delay that does not grow with load, scaled tables or other slew thresholds, or a debug print with a line missing or out of place
+     - ``tests/test_arnoldi.py``
+   * - a cell netlist with VSS or VDD dropped, a pin repeated, a pin extra or the ports in another order than the kit cell's, before any run
+     - ``test_unusable_ports_fail_before_any_run``, ``test_kit_cell_without_a_supply_fails_before_any_run``, ``test_netlist_without_a_pin_of_its_liberty_cell_fails_before_any_run``
+   * - a driver arc that is neither positive nor negative unate, before any run
+     - ``test_driver_arc_of_no_single_sense_fails_before_any_run``
    * - an on-current log with a value missing, garbled or not above zero
      - ``test_bad_on_current_log_fails``
    * - a signoff cell netlist that includes a missing file, includes itself, or includes no driver
@@ -583,6 +704,6 @@ With sg13g2_buf_4 a corner takes 80 ngspice runs and 72 OpenSTA runs. The ngspic
 10. Limits
 ==========
 
-OpenSTA 3.1.0 offers no command that reads back the delay calculator in use. Each script prints the calculator from the same variable that sets it, and ``test_each_calculator_reaches_sta`` holds Arnoldi's net arc on the 2 mm Metal2 net more than 10% above the default calculator's, so a script that set neither would fail that test. The receiver's pin capacitance of the lumped load is the Liberty's ``capacitance`` attribute, 2.26 fF at typ, where OpenSTA loads the net with its rise and fall capacitances of about 2.45 fF and 2.41 fF. That is 0.1% of the 2 mm net's load.
+OpenSTA 3.1.0 offers no command that reads back the delay calculator in use. Each script prints the calculator from the same variable that sets it, and ``test_each_calculator_reaches_sta`` holds Arnoldi's net arc on the 2 mm Metal2 net more than 10% above the default calculator's, so a script that set neither would fail that test. The receiver's pin capacitance of the lumped load is the Liberty's ``capacitance`` attribute, 2.26 fF at typ, where OpenSTA's path loads the net with the upper ends of the pin's rise and fall capacitance ranges, 2.45 fF and 2.41 fF, as its Arnoldi debug print shows (section 5). That is 0.1% of the 2 mm net's load.
 
 The kit-cell rows compare two netlists that hold the same devices, so they measure no model error. They hold the netlist of our own to the cell whose Liberty times it, and they are the rows that a change of its devices moves. Arnoldi's class of paths through sg13g2_inv_4 is not signed off (section 3).

@@ -199,13 +199,18 @@ def test_lumped_errors_reach_the_figure(tmp_path, stand_in, models, sample_nets,
 
 def test_lumped_load_is_the_wire_and_the_receiver_pin(tmp_path, stand_in, models, sample_nets, typ):
     chosen = [sample_nets["metal2_2mm"], sample_nets["topmetal2_5mm"]]
-    _time_corner(tmp_path, models, chosen, typ)
+    timings = _time_corner(tmp_path, models, chosen, typ)
     wires = {net.name: sample.ladder(models, net, typ, SECTIONS).capacitance for net in chosen}
     runs = {(run, name, slew) for run, name, slew, _ in stand_in.loads}
     assert runs == {(run, net.name, slew) for run in ("ngspice", "opensta") for net in chosen
                     for slew in (FASTER, SLOWER)}
     for run, name, slew, load in stand_in.loads:
         assert (load - wires[name]) / FF == pytest.approx(PIN, rel=1e-6)
+
+    # Each timing carries its net's load, which the report's Arnoldi drive reads
+    assert len(timings) == 16
+    for timing in timings:
+        assert (timing.load - wires[timing.net]) / FF == pytest.approx(PIN, rel=1e-6)
 
 
 def test_lumped_deck_carries_the_receiver_pin(tmp_path, monkeypatch, stand_in, models, sample_nets, typ):

@@ -5,7 +5,7 @@
 
 from ogwire import nets
 from ogwire.reports import table
-from ogwire.timing import index_points, opensta, timed
+from ogwire.timing import arnoldi, index_points, opensta, timed
 
 PS = 1e-12
 PF = 1e-12
@@ -35,6 +35,15 @@ def _where(timing):
 
 def _of(timings, calculator):
     return [timing for timing in timings if timing.calculator == calculator]
+
+
+def _drive(corner, driver, timing):
+    """(rslew/rdelay, branch) of Arnoldi's driver model on a timing's arc, at its slew and lumped load."""
+    if timing.load is None:
+        raise timed.TimedError(f"{_where(timing)} at {corner.name}: no load recorded, so Arnoldi's driver model "
+                               "cannot be computed")
+    drive = arnoldi.arc_drive(corner, driver, timing.edge, timing.slew_ns, timing.load)
+    return f"{drive.ratio:.4f}", drive.branch
 
 
 def _paths(timings):
@@ -71,7 +80,7 @@ def index_line(corner, points) -> str:
 
 # --- Report -----------------------------------------------------------------
 
-def paths_section(corner, timings):
+def paths_section(corner, timings, driver):
     first, second = opensta.CALCULATORS
     paths = _paths(timings)
     path_rows, arc_rows = [], []
@@ -81,7 +90,7 @@ def paths_section(corner, timings):
             one.net, f"{one.slew_ns:g}", one.edge, str(one.sections), f"{one.ngspice_path / PS:.2f}",
             f"{one.sta_path / PS:.2f}", f"{100 * one.path_error:+.2f}", f"{100 * one.path_error_less_cell:+.2f}",
             f"{two.sta_path / PS:.2f}", f"{100 * two.path_error:+.2f}", f"{100 * two.path_error_less_cell:+.2f}",
-            f"{100 * one.wire_model_error:+.3f}"))
+            *_drive(corner, driver, two), f"{100 * one.wire_model_error:+.3f}"))
         arc_rows.append((
             one.net, f"{one.slew_ns:g}", one.edge, f"{one.ngspice_net / PS:.2f}",
             f"{one.sta_net / PS:.2f}", f"{100 * one.net_error:+.2f}",
@@ -91,37 +100,43 @@ def paths_section(corner, timings):
     path_header = ("Net", "Slew (ns)", "Edge", "Sections", "ngspice path (ps)",
                    *(f"{SHORT[name]} {column}" for name in (first, second)
                      for column in ("path (ps)", "path error %", "path less cell %")),
-                   "Wire model %")
+                   f"{SHORT[second]} rslew/rdelay", f"{SHORT[second]} branch", "Wire model %")
     arc_header = ("Net", "Slew (ns)", "Edge", "ngspice net (ps)",
                   *(f"{SHORT[name]} {column}" for name in (first, second) for column in ("net (ps)", "net error %")),
                   "ngspice lumped (ps)",
                   *(f"{SHORT[name]} {column}" for name in (first, second)
                     for column in ("lumped (ps)", "lumped error %")))
     where = f"the {corner.name} corner ({corner.mos}, {corner.vdd:g} V, {corner.temperature:g} °C)"
-    return (f"The paths at {where} are listed below, OpenSTA's by the default calculator and by Arnoldi.\n\n"
+    return (f"The paths at {where} are listed below, OpenSTA's by the default calculator and by Arnoldi, with "
+            "the ratio and branch of Arnoldi's driver model on each.\n\n"
             + table(path_header, path_rows) + "\n\n"
             + f"The net arcs and the lumped loads at {where} are listed below.\n\n"
             + table(arc_header, arc_rows) + "\n")
 
 
-def worst_section(corners, timings):
+def worst_section(corners, timings, driver):
+    second = opensta.CALCULATORS[1]
     ngspice_rows, sta_rows = [], []
     for corner in corners:
         for name, error in NGSPICE_WORST:
             timing, value = timed.worst(timings[corner.name], error)
             ngspice_rows.append((corner.name, name, f"{100 * value:+.3f}", _where(timing)))
         for name, error in STA_WORST:
-            row = [corner.name, name]
+            row, chosen = [corner.name, name], {}
             for calculator in opensta.CALCULATORS:
-                timing, value = timed.worst(_of(timings[corner.name], calculator), error)
-                row += [f"{100 * value:+.3f}", _where(timing)]
+                chosen[calculator], value = timed.worst(_of(timings[corner.name], calculator), error)
+                row += [f"{100 * value:+.3f}", _where(chosen[calculator])]
+            row += ["–", "–"] if name == STA_TITLES["lumped_error"] else _drive(corner, driver, chosen[second])
             sta_rows.append(row)
     sta_header = ("Corner", "Figure", *(f"{TITLES[name]} {column}" for name in opensta.CALCULATORS
-                                        for column in ("worst %", "path")))
+                                        for column in ("worst %", "path")),
+                  f"{TITLES[second]} rslew/rdelay", f"{TITLES[second]} branch")
     return ("The worst of each ngspice figure at each corner, with the path that gave it, is listed below.\n\n"
             + table(("Corner", "Figure", "Worst %", "Path"), ngspice_rows) + "\n\n"
             + "The worst of each OpenSTA figure at each corner is listed below, by each delay calculator side "
-            "by side.\n\n" + table(sta_header, sta_rows) + "\n")
+            "by side, with the ratio and branch of Arnoldi's driver model on the path that gave Arnoldi's worst. "
+            "The lumped load carries no wire, so Arnoldi times it as a plain capacitor and takes no driver "
+            "model there.\n\n" + table(sta_header, sta_rows) + "\n")
 
 
 def nets_section(written, corners, timings):
@@ -134,16 +149,21 @@ def nets_section(written, corners, timings):
                 raise timed.TimedError(f"net {net.name} at {corner.name}: no timing")
             row = [net.name, net.layer, corner.name]
             for name in ("path_error", "path_less_cell"):
+                chosen = {}
                 for calculator in (first, second):
-                    row.append(f"{100 * timed.worst(_of(ours, calculator), timed.STA_FIGURES[name])[1]:+.2f}")
+                    chosen[calculator], value = timed.worst(_of(ours, calculator), timed.STA_FIGURES[name])
+                    row.append(f"{100 * value:+.2f}")
+                row += _drive(corner, net.driver, chosen[second])
             row.append(f"{100 * timed.worst(ours, dict(NGSPICE_WORST)['wire-model delay'])[1]:+.3f}")
             rows.append(row)
     header = ("Net", "Layer", "Corner",
-              *(f"{SHORT[calculator]} {title} %" for title in ("path error", "path less cell")
-                for calculator in (first, second)),
+              *(column for title in ("path error", "path less cell")
+                for column in (*(f"{SHORT[calculator]} {title} %" for calculator in (first, second)),
+                               f"{SHORT[second]} {title} rslew/rdelay", f"{SHORT[second]} {title} branch")),
               "Wire model %")
     return ("The worst of each net at each corner, over both slews and both edges, is listed below by each "
-            "delay calculator.\n\n" + table(header, rows) + "\n")
+            "delay calculator, with the ratio and branch of Arnoldi's driver model on the path that gave "
+            "Arnoldi's worst.\n\n" + table(header, rows) + "\n")
 
 
 def index_section(corners, points):
@@ -158,19 +178,32 @@ def index_section(corners, points):
     return text + table(header, rows) + "\n"
 
 
+def _worst_paths(chosen, error):
+    """The worst timing of chosen by error, its value, and the paths that share that value."""
+    timing, value = timed.worst(chosen, error)
+    tied = [other for other in chosen if abs(error(other)) == abs(value)]
+    if len(tied) == 1:
+        return timing, value, _where(timing)
+    if len(tied) == len(chosen):
+        return timing, value, f"all {len(chosen)} paths, first {_where(timing)}"
+    return timing, value, "; ".join(_where(other) for other in tied)
+
+
 def kit_cell_section(corners, timings):
     rows = []
     for corner in corners:
         ours = _of(timings[corner.name], opensta.CALCULATORS[0])
         for edge in timed.EDGES:
             chosen = [timing for timing in ours if timing.edge == edge]
-            timing, value = timed.worst(chosen, lambda t: t.kit_cell_error)
+            timing, value, where = _worst_paths(chosen, lambda t: t.kit_cell_error)
             rows.append((corner.name, edge, f"{timing.ngspice_path / PS:.2f}", f"{timing.kit_path / PS:.2f}",
-                         f"{100 * value:+.3f}", _where(timing)))
+                         f"{100 * value:+.3f}", where))
     header = ("Corner", "Output edge", "Own cell path (ps)", "Kit cell path (ps)", "Worst %", "Path")
     return ("The driver of our own and the kit's netlist of the Liberty cell that times it drive the same "
             "ladder from the same input at each corner. The worst difference of the path delay over the nets "
-            "and slews is listed below for each output edge.\n\n" + table(header, rows) + "\n")
+            "and slews is listed below for each output edge, with the path that gave it. Where several paths "
+            "give the same difference, the row names them all, and its delays are those of the first.\n\n"
+            + table(header, rows) + "\n")
 
 
 def driver_sections(number, driver, written, corners, timings, points):
@@ -178,11 +211,11 @@ def driver_sections(number, driver, written, corners, timings, points):
     ours = [net for net in written if net.driver.cell == driver]
     cell = ours[0].driver
     held = any(timing.kit_path is not None for corner in corners for timing in timings[corner.name])
-    parts = [("Worst figures", worst_section(corners, timings)),
+    parts = [("Worst figures", worst_section(corners, timings, cell)),
              ("Worst by net", nets_section(ours, corners, timings))]
     if held:
         parts.append(("Against the kit cell", kit_cell_section(corners, timings)))
-    parts += [(f"Corner {corner.name}", paths_section(corner, timings[corner.name])) for corner in corners]
+    parts += [(f"Corner {corner.name}", paths_section(corner, timings[corner.name], cell)) for corner in corners]
     parts.append(("Liberty at its grid points", index_section(corners, points)))
     timed_as = "" if cell.timed_as == cell.cell else f", timed by OpenSTA as {cell.timed_as}"
     lines = [f"## {number}. Driver {driver}", "",
@@ -215,6 +248,12 @@ def format_report(header, written, left, corners, timings, points, seconds, tota
         "figure drives the same cell into each index load of its Liberty at the two slews, and sets the "
         "table's own entry beside ngspice. A driver of our own also drives each model ladder with the "
         "kit's netlist of its Liberty cell in its place.", "",
+        "Beside each Arnoldi path stands the driver model that Arnoldi takes for the driver's Liberty arc, "
+        "computed from the corner's tables at the path's slew and lumped load (ogwire/timing/arnoldi.py). The "
+        "delay resistance rdelay is the slope of the delay table from half that load to the whole, and the "
+        "slew resistance rslew is the slew table at the whole load over ln 4 times the load. Where rslew is "
+        "below rdelay, Arnoldi drives the net through rslew and takes the whole load as Ceff with no "
+        "iteration (branch fallback). Otherwise it drives through rdelay and iterates Ceff (branch ceff).", "",
         "Nets timed: " + ", ".join(net.name for net in nets.wires(written)) + "."
         + ("" if not left else " Left out, on a layer that is not written: "
            + ", ".join(f"{net.name} ({net.layer})" for net in nets.wires(left)) + "."), "",

@@ -62,6 +62,7 @@ class Timing:
     sta_lumped:     float    # s, cell arc into the lumped load
     sta_messages:   int      # warning and error lines of both OpenSTA runs at this slew and calculator
     kit_path:       float | None = None    # s, as ngspice_path with the kit's netlist of the Liberty cell
+    load:           float | None = None    # F, the lumped load: wire C and the receiver's pin capacitance
 
     @property
     def path_error(self) -> float:
@@ -234,7 +235,8 @@ def time_simulation(models: dict, net: nets.Net, corner: nets.Corner, simulation
                 net.name, corner.name, simulation.slew_ns, edge, calculator, simulation.convergence.sections,
                 getattr(steps[-1], f"change_{input_edge}"),
                 path, path - getattr(delays, f"near_{input_edge}"), getattr(simulation.solver, f"far_{input_edge}"),
-                simulation.lumped[EDGES.index(input_edge)], *sta_net[edge], sta_lumped[edge], messages, kit_path))
+                simulation.lumped[EDGES.index(input_edge)], *sta_net[edge], sta_lumped[edge], messages, kit_path,
+                simulation.load))
     return timings
 
 
