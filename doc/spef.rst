@@ -346,6 +346,10 @@ The outputs bench of signoff writes every file of both drivers afresh at the sec
      - 0.1%
      - 1.3e-5%
      - worst R that OpenSTA's Elmore delay implies against R computed afresh from the stack file's sheet resistance, TC1 and width delta at the file's corner temperature
+   * - ``spef_r_reader_worst_pct``
+     - 0.1%
+     - 2.8e-10%
+     - the same for the sum of ``*RES`` that ogwire's own reader takes from each file, in the clean-clone run at commit bffb483
    * - ``spef_sta_messages``
      - 0
      - 0

@@ -508,7 +508,7 @@ The ratio over the nine nets, both slews and both edges, computed at each path's
      - 0.7454 to 1.0706
      - 32
 
-The inverter's falls take the fallback on 53 of 54 arcs and its rises on 38 of 54, the buffer's falls on 29 of 54 and its rises on 5 of 54. Set beside the paths of ``runs/timing.md``, Arnoldi's figures on the nets of Metal1 to Metal5 split by branch as listed below, in percent, over the three corners.
+The inverter's falls take the fallback on 53 of 54 arcs and its rises on 38 of 54, the buffer's falls on 29 of 54 and its rises on 5 of 54. Set beside the paths of ``runs/timing.md``, made at commit bffb483, Arnoldi's figures on the nets of Metal1 to Metal5 split by branch as listed below, in percent, over the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -540,7 +540,7 @@ The inverter's falls take the fallback on 53 of 54 arcs and its rises on 38 of 5
      - +5.66 to +10.35
      - +0.05 to +3.46
 
-Every inverter path on the nets of Metal1 to Metal5 whose path less cell exceeds 3.46% takes the fallback, and so do both of the class's worst paths, metal2_4mm at slow falling at 0.3294 ns (27.68%, ratio 0.955) and at 0.0966 ns (21.09% less cell, ratio 0.989). The class's miss therefore lies on that branch, and the row stays open. On the TopMetal nets the wire carries a few ohms and no path less cell exceeds 0.66% in either branch. These figures come from the Liberty tables and one OpenSTA debug run per driver. No ngspice run was made for them, and no OpenSTA run with the fallback set aside was made, so the share of the miss that the ceff branch would remove on these arcs is not measured.
+Every inverter path on the nets of Metal1 to Metal5 whose path less cell exceeds 3.46% takes the fallback, and so do both of the class's worst paths, metal2_4mm at slow falling at 0.3294 ns (27.68%, ratio 0.955) and at 0.0966 ns (21.09% less cell, ratio 0.989). The class's miss therefore lies on that branch, and the row stays open. On the TopMetal nets the wire carries a few ohms and no path less cell exceeds 0.66% in either branch. The ratios and branches come from the Liberty tables and one OpenSTA debug run per driver, and the path figures from the runs of that report. No further ngspice run was made for them, and no OpenSTA run with the fallback set aside was made, so the share of the miss that the ceff branch would remove on these arcs is not measured.
 
 6. Shipped Liberty at its own points
 ====================================
@@ -699,7 +699,7 @@ Each input below fails the bench or the command with a message that names it.
 9. Run time
 ===========
 
-With sg13g2_buf_4 a corner takes 80 ngspice runs and 72 OpenSTA runs. The ngspice runs are, for each of the 18 net and slew pairs, two ladder runs, one solver-ladder run and one lumped run, and then one run at each of the 8 slew and load pairs of section 6, which gives both edges. The OpenSTA runs are the net and the lumped load of each pair by each of the two calculators. With ogw_inv4 a corner takes 98 ngspice runs, the same with one kit-cell run for each pair, and the ``timed_inv`` bench 36 OpenSTA runs, by the default calculator alone, where ``ogwire time`` makes 72. These counts were read from the run folders of the clean-clone run below. ``ogwire time`` took 223.7 s for both drivers at the three corners on 2 CPUs, 34.5 s to 41.3 s for each driver and corner (``runs/timing.md`` section 4). ``ogwire write`` adds 18 ngspice runs, two per net, for the section counts, and the test suite 25, counted by a wrapper around ngspice on one run of it at commit 4b5e50b. signoff's fault run of ``inv4_nmos_length_doubled`` runs the ``timed_inv`` bench again at the three corners, so that CI makes 871 ngspice runs. The clean-clone ``.ci/run`` at commit 4b5e50b took 618 s on 2 CPUs, against 482 s at commit 18ecd3c with one driver. Its spec check took 247 s against 181 s, and its fault check 139 s, of which 114 s went to the spec check of the inverter's fault.
+With sg13g2_buf_4 a corner takes 80 ngspice runs and 72 OpenSTA runs. The ngspice runs are, for each of the 18 net and slew pairs, two ladder runs, one solver-ladder run and one lumped run, and then one run at each of the 8 slew and load pairs of section 6, which gives both edges. The OpenSTA runs are the net and the lumped load of each pair by each of the two calculators. With ogw_inv4 a corner takes 98 ngspice runs, the same with one kit-cell run for each pair, and the ``timed_inv`` bench 36 OpenSTA runs, by the default calculator alone, where ``ogwire time`` makes 72. These counts were read from the run folders of the clean-clone run below. ``ogwire time`` took 223.7 s for both drivers at the three corners on 2 CPUs, 34.5 s to 41.3 s for each driver and corner (``runs/timing.md`` section 4). ``ogwire write`` adds 18 ngspice runs, two per net, for the section counts, and the test suite 25, counted by a wrapper around ngspice on one run of it at commit 4b5e50b. signoff's fault run of ``inv4_nmos_length_doubled`` runs the ``timed_inv`` bench again at the three corners, so that CI makes 871 ngspice runs. The clean-clone ``.ci/run`` at commit 4b5e50b took 618 s on 2 CPUs, against 482 s at commit 18ecd3c with one driver. Its spec check took 247 s against 181 s, and its fault check 139 s, of which 114 s went to the spec check of the inverter's fault. At commit bffb483, with the port checks and the Arnoldi drive, it took 610 s on 2 CPUs, with 1419 tests, a spec check of 237 s and a fault check of 138 s. The Arnoldi drive adds no ngspice run, and its test two OpenSTA runs.
 
 10. Limits
 ==========

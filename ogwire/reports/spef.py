@@ -42,8 +42,8 @@ def totals_section(readbacks, solved):
                      f"{expected / FF:.3f}", f"{100 * (item.sta.wire_capacitance / expected - 1):+.3f}",
                      str(len(item.sta.messages))))
     text = ("Ladder R is the total R of the ladder that wrote the file, the layer model's sheet resistance at the "
-            "corner's temperature over W + dW, times the length. Each file was read back twice, by ogwire's own "
-            "SPEF reader, whose R is the sum of the file's *RES entries, and by OpenSTA with the corner's Liberty "
+            "corner's temperature over W + dW times the length. Each file was read back twice, by ogwire's own "
+            "SPEF reader, whose R is the sum of the file's `*RES` entries, and by OpenSTA with the corner's Liberty "
             "and the two-cell netlist. OpenSTA's R is the one that its Elmore delay from driver to receiver "
             "implies, R (C/2 + Cpin), which holds for any number of equal sections. The solver's C is its "
             "capacitance per length for the net's cross-section, on three meshes, times the length. The error is "
