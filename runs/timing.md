@@ -1,12 +1,14 @@
 # Timed sample nets
 
-Made by `python -m ogwire time --report runs/timing.md` at commit 4929cabb2ce2. Generated file; rerun the command to renew it.
+Made by `python -m ogwire time --report runs/timing.md` at commit bffb483d724d. Generated file; rerun the command to renew it.
 
 ## 1. Method
 
 Each net's driver cell is driven by a linear ramp whose 20% to 80% time is a slew index of the corner's shipped Liberty, and drives the net's ladder into its receiver cell in ngspice. The ladder starts at 20 π sections and doubles until both edges' far-end delays move less than 0.2%. The path delay runs from input 50% to the receiver pin's 50%, and the net delay from the driver output's 50% to the receiver pin's 50%. Each is listed by its edge at the driver output, which is the input's edge for a buffer and the other one for an inverter. OpenSTA reads the corner's Liberty, the two-cell netlist and the net's SPEF of that corner for that driver, and times each path twice (sta/time_net.tcl), with its default delay calculator, dmp_ceff_elmore, which the flow uses, and with Arnoldi.
 
 The wire-model figure compares the ngspice path with the model ladder against the same path with the solver's capacitance, over the greater of that delay and 40 ps. The lumped figure drives one capacitor equal to the net's total C plus the receiver's pin capacitance, in ngspice and in OpenSTA (sta/time_lumped.tcl), with no wire resistance. The path less cell figure takes OpenSTA's lumped cell error, by the same calculator, out of its path. The grid-point figure drives the same cell into each index load of its Liberty at the two slews, and sets the table's own entry beside ngspice. A driver of our own also drives each model ladder with the kit's netlist of its Liberty cell in its place.
+
+Beside each Arnoldi path stands the driver model that Arnoldi takes for the driver's Liberty arc, computed from the corner's tables at the path's slew and lumped load (ogwire/timing/arnoldi.py). The delay resistance rdelay is the slope of the delay table from half that load to the whole, and the slew resistance rslew is the slew table at the whole load over ln 4 times the load. Where rslew is below rdelay, Arnoldi drives the net through rslew and takes the whole load as Ceff with no iteration (branch fallback). Otherwise it drives through rdelay and iterates Ceff (branch ceff).
 
 Nets timed: metal1_2mm, metal2_2mm, metal2_4mm, metal3_2mm, metal4_2mm, metal5_2mm, topmetal1_2mm, topmetal2_1mm, topmetal2_5mm.
 
@@ -27,99 +29,99 @@ The worst of each ngspice figure at each corner, with the path that gave it, is 
 | fast | wire-model delay | -0.282 | metal2_4mm 0.0966 ns fall |
 | fast | ladder change | +0.013 | metal2_4mm 0.0966 ns fall |
 
-The worst of each OpenSTA figure at each corner is listed below, by each delay calculator side by side.
+The worst of each OpenSTA figure at each corner is listed below, by each delay calculator side by side, with the ratio and branch of Arnoldi's driver model on the path that gave Arnoldi's worst. The lumped load carries no wire, so Arnoldi times it as a plain capacitor and takes no driver model there.
 
-| Corner | Figure | default (dmp_ceff_elmore) worst % | default (dmp_ceff_elmore) path | Arnoldi worst % | Arnoldi path |
-|---|---|---|---|---|---|
-| typ | path error | +13.814 | topmetal2_1mm 0.0966 ns rise | +18.792 | metal2_2mm 0.0966 ns fall |
-| typ | net arc error | -14.254 | metal5_2mm 0.0966 ns rise | +20.042 | metal5_2mm 0.3294 ns fall |
-| typ | lumped cell | +13.645 | topmetal2_1mm 0.0966 ns rise | +13.645 | topmetal2_1mm 0.0966 ns rise |
-| typ | path less cell | -4.977 | metal2_4mm 0.0966 ns rise | +9.898 | metal2_2mm 0.0966 ns fall |
-| slow | path error | +14.131 | topmetal2_1mm 0.0966 ns rise | +18.454 | metal5_2mm 0.0966 ns fall |
-| slow | net arc error | -13.629 | metal1_2mm 0.0966 ns rise | +16.691 | metal5_2mm 0.3294 ns fall |
-| slow | lumped cell | +13.956 | topmetal2_1mm 0.0966 ns rise | +13.956 | topmetal2_1mm 0.0966 ns rise |
-| slow | path less cell | -4.578 | metal2_4mm 0.0966 ns rise | +9.148 | metal3_2mm 0.0966 ns fall |
-| fast | path error | +12.125 | topmetal2_1mm 0.0966 ns rise | +17.196 | metal3_2mm 0.0966 ns fall |
-| fast | net arc error | -14.803 | metal2_2mm 0.0966 ns rise | +21.995 | metal5_2mm 0.3294 ns fall |
-| fast | lumped cell | +11.948 | topmetal2_1mm 0.0966 ns rise | +11.948 | topmetal2_1mm 0.0966 ns rise |
-| fast | path less cell | -5.210 | metal2_4mm 0.0966 ns rise | +8.961 | metal3_2mm 0.0966 ns fall |
+| Corner | Figure | default (dmp_ceff_elmore) worst % | default (dmp_ceff_elmore) path | Arnoldi worst % | Arnoldi path | Arnoldi rslew/rdelay | Arnoldi branch |
+|---|---|---|---|---|---|---|---|
+| typ | path error | +13.814 | topmetal2_1mm 0.0966 ns rise | +18.792 | metal2_2mm 0.0966 ns fall | 0.9998 | fallback |
+| typ | net arc error | -14.254 | metal5_2mm 0.0966 ns rise | +20.042 | metal5_2mm 0.3294 ns fall | 0.9359 | fallback |
+| typ | lumped cell | +13.645 | topmetal2_1mm 0.0966 ns rise | +13.645 | topmetal2_1mm 0.0966 ns rise | – | – |
+| typ | path less cell | -4.977 | metal2_4mm 0.0966 ns rise | +9.898 | metal2_2mm 0.0966 ns fall | 0.9998 | fallback |
+| slow | path error | +14.131 | topmetal2_1mm 0.0966 ns rise | +18.454 | metal5_2mm 0.0966 ns fall | 0.9658 | fallback |
+| slow | net arc error | -13.629 | metal1_2mm 0.0966 ns rise | +16.691 | metal5_2mm 0.3294 ns fall | 0.9480 | fallback |
+| slow | lumped cell | +13.956 | topmetal2_1mm 0.0966 ns rise | +13.956 | topmetal2_1mm 0.0966 ns rise | – | – |
+| slow | path less cell | -4.578 | metal2_4mm 0.0966 ns rise | +9.148 | metal3_2mm 0.0966 ns fall | 0.9852 | fallback |
+| fast | path error | +12.125 | topmetal2_1mm 0.0966 ns rise | +17.196 | metal3_2mm 0.0966 ns fall | 0.9981 | fallback |
+| fast | net arc error | -14.803 | metal2_2mm 0.0966 ns rise | +21.995 | metal5_2mm 0.3294 ns fall | 0.9490 | fallback |
+| fast | lumped cell | +11.948 | topmetal2_1mm 0.0966 ns rise | +11.948 | topmetal2_1mm 0.0966 ns rise | – | – |
+| fast | path less cell | -5.210 | metal2_4mm 0.0966 ns rise | +8.961 | metal3_2mm 0.0966 ns fall | 0.9981 | fallback |
 
 ### 2.2 Worst by net
 
-The worst of each net at each corner, over both slews and both edges, is listed below by each delay calculator.
+The worst of each net at each corner, over both slews and both edges, is listed below by each delay calculator, with the ratio and branch of Arnoldi's driver model on the path that gave Arnoldi's worst.
 
-| Net | Layer | Corner | default path error % | Arnoldi path error % | default path less cell % | Arnoldi path less cell % | Wire model % |
-|---|---|---|---|---|---|---|---|
-| metal1_2mm | Metal1 | typ | +4.53 | +11.06 | -4.50 | +3.72 | -0.215 |
-| metal1_2mm | Metal1 | slow | +4.94 | +10.88 | -3.72 | +3.59 | -0.220 |
-| metal1_2mm | Metal1 | fast | +2.74 | +9.42 | -5.02 | +2.98 | -0.206 |
-| metal2_2mm | Metal2 | typ | +7.17 | +18.79 | -2.66 | +9.90 | -0.212 |
-| metal2_2mm | Metal2 | slow | +7.80 | +15.32 | -2.25 | +7.32 | -0.221 |
-| metal2_2mm | Metal2 | fast | +5.75 | +9.36 | -2.97 | +1.46 | -0.198 |
-| metal2_4mm | Metal2 | typ | +3.30 | +11.23 | -4.98 | +6.24 | -0.289 |
-| metal2_4mm | Metal2 | slow | +3.51 | +11.21 | -4.58 | +6.34 | -0.293 |
-| metal2_4mm | Metal2 | fast | +1.73 | +9.46 | -5.21 | +4.97 | -0.282 |
-| metal3_2mm | Metal3 | typ | +7.83 | +18.63 | -2.59 | +9.31 | -0.191 |
-| metal3_2mm | Metal3 | slow | +8.69 | +18.39 | -2.12 | +9.15 | -0.200 |
-| metal3_2mm | Metal3 | fast | +6.02 | +17.20 | -3.15 | +8.96 | -0.178 |
-| metal4_2mm | Metal4 | typ | +8.12 | +18.52 | -2.77 | +8.89 | -0.274 |
-| metal4_2mm | Metal4 | slow | +8.89 | +18.36 | -2.35 | +8.76 | -0.287 |
-| metal4_2mm | Metal4 | fast | +6.19 | +17.05 | -3.31 | +8.58 | -0.254 |
-| metal5_2mm | Metal5 | typ | +8.20 | +18.55 | -3.01 | +8.71 | -0.298 |
-| metal5_2mm | Metal5 | slow | +8.99 | +18.45 | -2.61 | +8.62 | -0.313 |
-| metal5_2mm | Metal5 | fast | +6.20 | +17.01 | -3.51 | +8.39 | -0.276 |
-| topmetal1_2mm | TopMetal1 | typ | +11.08 | +11.00 | +0.17 | +0.08 | -0.019 |
-| topmetal1_2mm | TopMetal1 | slow | +11.08 | +11.01 | +0.15 | +0.07 | -0.021 |
-| topmetal1_2mm | TopMetal1 | fast | +10.14 | +10.06 | +0.19 | +0.09 | -0.017 |
-| topmetal2_1mm | TopMetal2 | typ | +13.81 | +13.81 | +0.16 | +0.16 | +0.084 |
-| topmetal2_1mm | TopMetal2 | slow | +14.13 | +14.12 | +0.17 | +0.16 | +0.092 |
-| topmetal2_1mm | TopMetal2 | fast | +12.12 | +12.12 | +0.19 | +0.18 | +0.074 |
-| topmetal2_5mm | TopMetal2 | typ | +6.06 | +5.97 | +0.06 | -0.04 | +0.161 |
-| topmetal2_5mm | TopMetal2 | slow | +5.60 | +5.58 | +0.05 | +0.16 | +0.167 |
-| topmetal2_5mm | TopMetal2 | fast | +6.08 | +6.03 | +0.07 | +0.03 | +0.153 |
+| Net | Layer | Corner | default path error % | Arnoldi path error % | Arnoldi path error rslew/rdelay | Arnoldi path error branch | default path less cell % | Arnoldi path less cell % | Arnoldi path less cell rslew/rdelay | Arnoldi path less cell branch | Wire model % |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| metal1_2mm | Metal1 | typ | +4.53 | +11.06 | 1.0240 | ceff | -4.50 | +3.72 | 1.0240 | ceff | -0.215 |
+| metal1_2mm | Metal1 | slow | +4.94 | +10.88 | 1.0190 | ceff | -3.72 | +3.59 | 1.0190 | ceff | -0.220 |
+| metal1_2mm | Metal1 | fast | +2.74 | +9.42 | 1.0475 | ceff | -5.02 | +2.98 | 1.0475 | ceff | -0.206 |
+| metal2_2mm | Metal2 | typ | +7.17 | +18.79 | 0.9998 | fallback | -2.66 | +9.90 | 0.9998 | fallback | -0.212 |
+| metal2_2mm | Metal2 | slow | +7.80 | +15.32 | 0.9952 | fallback | -2.25 | +7.32 | 0.9952 | fallback | -0.221 |
+| metal2_2mm | Metal2 | fast | +5.75 | +9.36 | 1.0194 | ceff | -2.97 | +1.46 | 1.0194 | ceff | -0.198 |
+| metal2_4mm | Metal2 | typ | +3.30 | +11.23 | 1.0238 | ceff | -4.98 | +6.24 | 1.0238 | ceff | -0.289 |
+| metal2_4mm | Metal2 | slow | +3.51 | +11.21 | 1.0141 | ceff | -4.58 | +6.34 | 1.0141 | ceff | -0.293 |
+| metal2_4mm | Metal2 | fast | +1.73 | +9.46 | 1.0492 | ceff | -5.21 | +4.97 | 1.0492 | ceff | -0.282 |
+| metal3_2mm | Metal3 | typ | +7.83 | +18.63 | 0.9813 | fallback | -2.59 | +9.31 | 0.9813 | fallback | -0.191 |
+| metal3_2mm | Metal3 | slow | +8.69 | +18.39 | 0.9852 | fallback | -2.12 | +9.15 | 0.9852 | fallback | -0.200 |
+| metal3_2mm | Metal3 | fast | +6.02 | +17.20 | 0.9981 | fallback | -3.15 | +8.96 | 0.9981 | fallback | -0.178 |
+| metal4_2mm | Metal4 | typ | +8.12 | +18.52 | 0.9681 | fallback | -2.77 | +8.89 | 0.9681 | fallback | -0.274 |
+| metal4_2mm | Metal4 | slow | +8.89 | +18.36 | 0.9744 | fallback | -2.35 | +8.76 | 0.9744 | fallback | -0.287 |
+| metal4_2mm | Metal4 | fast | +6.19 | +17.05 | 0.9830 | fallback | -3.31 | +8.58 | 0.9830 | fallback | -0.254 |
+| metal5_2mm | Metal5 | typ | +8.20 | +18.55 | 0.9576 | fallback | -3.01 | +8.71 | 0.9576 | fallback | -0.298 |
+| metal5_2mm | Metal5 | slow | +8.99 | +18.45 | 0.9658 | fallback | -2.61 | +8.62 | 0.9658 | fallback | -0.313 |
+| metal5_2mm | Metal5 | fast | +6.20 | +17.01 | 0.9711 | fallback | -3.51 | +8.39 | 0.9711 | fallback | -0.276 |
+| topmetal1_2mm | TopMetal1 | typ | +11.08 | +11.00 | 1.0876 | ceff | +0.17 | +0.08 | 1.0876 | ceff | -0.019 |
+| topmetal1_2mm | TopMetal1 | slow | +11.08 | +11.01 | 1.0771 | ceff | +0.15 | +0.07 | 1.0771 | ceff | -0.021 |
+| topmetal1_2mm | TopMetal1 | fast | +10.14 | +10.06 | 1.0974 | ceff | +0.19 | +0.09 | 1.0974 | ceff | -0.017 |
+| topmetal2_1mm | TopMetal2 | typ | +13.81 | +13.81 | 1.0110 | ceff | +0.16 | +0.16 | 1.0110 | ceff | +0.084 |
+| topmetal2_1mm | TopMetal2 | slow | +14.13 | +14.12 | 1.0119 | ceff | +0.17 | +0.16 | 0.9479 | fallback | +0.092 |
+| topmetal2_1mm | TopMetal2 | fast | +12.12 | +12.12 | 0.9971 | fallback | +0.19 | +0.18 | 0.9467 | fallback | +0.074 |
+| topmetal2_5mm | TopMetal2 | typ | +6.06 | +5.97 | 1.0069 | ceff | +0.06 | -0.04 | 1.0069 | ceff | +0.161 |
+| topmetal2_5mm | TopMetal2 | slow | +5.60 | +5.58 | 1.0566 | ceff | +0.05 | +0.16 | 0.9969 | fallback | +0.167 |
+| topmetal2_5mm | TopMetal2 | fast | +6.08 | +6.03 | 1.0329 | ceff | +0.07 | +0.03 | 1.0853 | ceff | +0.153 |
 
 ### 2.3 Corner typ
 
-The paths at the typ corner (mos_tt, 1.2 V, 25 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi.
+The paths at the typ corner (mos_tt, 1.2 V, 25 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi, with the ratio and branch of Arnoldi's driver model on each.
 
-| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | default path (ps) | default path error % | default path less cell % | Arnoldi path (ps) | Arnoldi path error % | Arnoldi path less cell % | Wire model % |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| metal1_2mm | 0.0966 | rise | 40 | 293.95 | 304.51 | +3.59 | -4.50 | 321.27 | +9.29 | +1.20 | -0.215 |
-| metal1_2mm | 0.0966 | fall | 40 | 259.74 | 271.50 | +4.53 | -2.81 | 288.46 | +11.06 | +3.72 | -0.207 |
-| metal1_2mm | 0.3294 | rise | 40 | 375.82 | 386.67 | +2.89 | -3.15 | 402.44 | +7.08 | +1.05 | -0.168 |
-| metal1_2mm | 0.3294 | fall | 40 | 327.31 | 338.90 | +3.54 | -2.32 | 355.52 | +8.62 | +2.76 | -0.165 |
-| metal2_2mm | 0.0966 | rise | 40 | 240.62 | 257.86 | +7.17 | -2.66 | 265.29 | +10.25 | +0.42 | -0.212 |
-| metal2_2mm | 0.0966 | fall | 40 | 211.47 | 225.52 | +6.65 | -2.25 | 251.21 | +18.79 | +9.90 | -0.200 |
-| metal2_2mm | 0.3294 | rise | 40 | 322.60 | 340.32 | +5.49 | -1.52 | 347.59 | +7.75 | +0.74 | -0.158 |
-| metal2_2mm | 0.3294 | fall | 40 | 279.15 | 294.15 | +5.38 | -1.42 | 318.03 | +13.93 | +7.13 | -0.152 |
-| metal2_4mm | 0.0966 | rise | 40 | 460.42 | 462.09 | +0.36 | -4.98 | 497.68 | +8.09 | +2.75 | -0.289 |
-| metal2_4mm | 0.0966 | fall | 40 | 404.77 | 418.12 | +3.30 | -1.70 | 450.24 | +11.23 | +6.24 | -0.282 |
-| metal2_4mm | 0.3294 | rise | 40 | 542.04 | 543.46 | +0.26 | -4.08 | 578.49 | +6.73 | +2.39 | -0.245 |
-| metal2_4mm | 0.3294 | fall | 40 | 472.18 | 485.34 | +2.79 | -1.50 | 517.98 | +9.70 | +5.42 | -0.241 |
-| metal3_2mm | 0.0966 | rise | 40 | 225.62 | 243.30 | +7.83 | -2.59 | 249.65 | +10.65 | +0.22 | -0.191 |
-| metal3_2mm | 0.0966 | fall | 40 | 199.04 | 212.51 | +6.77 | -2.56 | 236.12 | +18.63 | +9.31 | -0.180 |
-| metal3_2mm | 0.3294 | rise | 40 | 307.67 | 325.98 | +5.95 | -1.44 | 331.51 | +7.75 | +0.35 | -0.139 |
-| metal3_2mm | 0.3294 | fall | 40 | 266.68 | 280.39 | +5.14 | -1.88 | 302.92 | +13.59 | +6.57 | -0.135 |
-| metal4_2mm | 0.0966 | rise | 40 | 216.26 | 233.82 | +8.12 | -2.72 | 239.88 | +10.92 | +0.08 | -0.274 |
-| metal4_2mm | 0.0966 | fall | 40 | 191.27 | 204.38 | +6.86 | -2.77 | 226.69 | +18.52 | +8.89 | -0.258 |
-| metal4_2mm | 0.3294 | rise | 40 | 298.34 | 316.13 | +5.96 | -1.70 | 321.47 | +7.75 | +0.09 | -0.198 |
-| metal4_2mm | 0.3294 | fall | 40 | 258.88 | 271.99 | +5.06 | -2.11 | 293.48 | +13.37 | +6.19 | -0.191 |
-| metal5_2mm | 0.0966 | rise | 40 | 210.24 | 227.48 | +8.20 | -2.93 | 233.60 | +11.11 | -0.02 | -0.298 |
-| metal5_2mm | 0.0966 | fall | 40 | 186.34 | 199.06 | +6.83 | -3.01 | 220.90 | +18.55 | +8.71 | -0.280 |
-| metal5_2mm | 0.3294 | rise | 40 | 292.36 | 309.51 | +5.87 | -1.97 | 314.97 | +7.74 | -0.10 | -0.213 |
-| metal5_2mm | 0.3294 | fall | 40 | 253.92 | 266.44 | +4.93 | -2.36 | 287.68 | +13.29 | +6.01 | -0.206 |
-| topmetal1_2mm | 0.0966 | rise | 40 | 217.89 | 242.02 | +11.08 | +0.15 | 241.86 | +11.00 | +0.08 | -0.019 |
-| topmetal1_2mm | 0.0966 | fall | 40 | 188.53 | 207.88 | +10.27 | +0.17 | 207.63 | +10.13 | +0.03 | -0.018 |
-| topmetal1_2mm | 0.3294 | rise | 40 | 299.06 | 322.04 | +7.68 | +0.11 | 321.88 | +7.63 | +0.05 | -0.014 |
-| topmetal1_2mm | 0.3294 | fall | 40 | 255.25 | 274.72 | +7.63 | +0.12 | 274.52 | +7.55 | +0.04 | -0.013 |
-| topmetal2_1mm | 0.0966 | rise | 40 | 170.85 | 194.46 | +13.81 | +0.16 | 194.46 | +13.81 | +0.16 | +0.084 |
-| topmetal2_1mm | 0.0966 | fall | 40 | 150.76 | 169.18 | +12.22 | +0.16 | 169.18 | +12.22 | +0.16 | +0.077 |
-| topmetal2_1mm | 0.3294 | rise | 40 | 252.29 | 275.60 | +9.24 | +0.11 | 275.60 | +9.24 | +0.10 | +0.056 |
-| topmetal2_1mm | 0.3294 | fall | 40 | 217.30 | 235.92 | +8.57 | +0.11 | 235.92 | +8.57 | +0.11 | +0.054 |
-| topmetal2_5mm | 0.0966 | rise | 40 | 443.18 | 469.21 | +5.87 | +0.05 | 469.09 | +5.85 | +0.02 | +0.161 |
-| topmetal2_5mm | 0.0966 | fall | 40 | 367.94 | 390.25 | +6.06 | +0.06 | 389.90 | +5.97 | -0.04 | +0.155 |
-| topmetal2_5mm | 0.3294 | rise | 40 | 523.79 | 548.40 | +4.70 | +0.04 | 548.28 | +4.68 | +0.02 | +0.136 |
-| topmetal2_5mm | 0.3294 | fall | 40 | 434.26 | 456.65 | +5.15 | +0.05 | 456.34 | +5.08 | -0.02 | +0.131 |
+| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | default path (ps) | default path error % | default path less cell % | Arnoldi path (ps) | Arnoldi path error % | Arnoldi path less cell % | Arnoldi rslew/rdelay | Arnoldi branch | Wire model % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| metal1_2mm | 0.0966 | rise | 40 | 293.95 | 304.51 | +3.59 | -4.50 | 321.27 | +9.29 | +1.20 | 1.0888 | ceff | -0.215 |
+| metal1_2mm | 0.0966 | fall | 40 | 259.74 | 271.50 | +4.53 | -2.81 | 288.46 | +11.06 | +3.72 | 1.0240 | ceff | -0.207 |
+| metal1_2mm | 0.3294 | rise | 40 | 375.82 | 386.67 | +2.89 | -3.15 | 402.44 | +7.08 | +1.05 | 1.1138 | ceff | -0.168 |
+| metal1_2mm | 0.3294 | fall | 40 | 327.31 | 338.90 | +3.54 | -2.32 | 355.52 | +8.62 | +2.76 | 1.0327 | ceff | -0.165 |
+| metal2_2mm | 0.0966 | rise | 40 | 240.62 | 257.86 | +7.17 | -2.66 | 265.29 | +10.25 | +0.42 | 1.0689 | ceff | -0.212 |
+| metal2_2mm | 0.0966 | fall | 40 | 211.47 | 225.52 | +6.65 | -2.25 | 251.21 | +18.79 | +9.90 | 0.9998 | fallback | -0.200 |
+| metal2_2mm | 0.3294 | rise | 40 | 322.60 | 340.32 | +5.49 | -1.52 | 347.59 | +7.75 | +0.74 | 1.0777 | ceff | -0.158 |
+| metal2_2mm | 0.3294 | fall | 40 | 279.15 | 294.15 | +5.38 | -1.42 | 318.03 | +13.93 | +7.13 | 0.9959 | fallback | -0.152 |
+| metal2_4mm | 0.0966 | rise | 40 | 460.42 | 462.09 | +0.36 | -4.98 | 497.68 | +8.09 | +2.75 | 1.0850 | ceff | -0.289 |
+| metal2_4mm | 0.0966 | fall | 40 | 404.77 | 418.12 | +3.30 | -1.70 | 450.24 | +11.23 | +6.24 | 1.0238 | ceff | -0.282 |
+| metal2_4mm | 0.3294 | rise | 40 | 542.04 | 543.46 | +0.26 | -4.08 | 578.49 | +6.73 | +2.39 | 1.0948 | ceff | -0.245 |
+| metal2_4mm | 0.3294 | fall | 40 | 472.18 | 485.34 | +2.79 | -1.50 | 517.98 | +9.70 | +5.42 | 1.0346 | ceff | -0.241 |
+| metal3_2mm | 0.0966 | rise | 40 | 225.62 | 243.30 | +7.83 | -2.59 | 249.65 | +10.65 | +0.22 | 1.0524 | ceff | -0.191 |
+| metal3_2mm | 0.0966 | fall | 40 | 199.04 | 212.51 | +6.77 | -2.56 | 236.12 | +18.63 | +9.31 | 0.9813 | fallback | -0.180 |
+| metal3_2mm | 0.3294 | rise | 40 | 307.67 | 325.98 | +5.95 | -1.44 | 331.51 | +7.75 | +0.35 | 1.0458 | ceff | -0.139 |
+| metal3_2mm | 0.3294 | fall | 40 | 266.68 | 280.39 | +5.14 | -1.88 | 302.92 | +13.59 | +6.57 | 0.9690 | fallback | -0.135 |
+| metal4_2mm | 0.0966 | rise | 40 | 216.26 | 233.82 | +8.12 | -2.72 | 239.88 | +10.92 | +0.08 | 1.0404 | ceff | -0.274 |
+| metal4_2mm | 0.0966 | fall | 40 | 191.27 | 204.38 | +6.86 | -2.77 | 226.69 | +18.52 | +8.89 | 0.9681 | fallback | -0.258 |
+| metal4_2mm | 0.3294 | rise | 40 | 298.34 | 316.13 | +5.96 | -1.70 | 321.47 | +7.75 | +0.09 | 1.0235 | ceff | -0.198 |
+| metal4_2mm | 0.3294 | fall | 40 | 258.88 | 271.99 | +5.06 | -2.11 | 293.48 | +13.37 | +6.19 | 0.9503 | fallback | -0.191 |
+| metal5_2mm | 0.0966 | rise | 40 | 210.24 | 227.48 | +8.20 | -2.93 | 233.60 | +11.11 | -0.02 | 1.0309 | ceff | -0.298 |
+| metal5_2mm | 0.0966 | fall | 40 | 186.34 | 199.06 | +6.83 | -3.01 | 220.90 | +18.55 | +8.71 | 0.9576 | fallback | -0.280 |
+| metal5_2mm | 0.3294 | rise | 40 | 292.36 | 309.51 | +5.87 | -1.97 | 314.97 | +7.74 | -0.10 | 1.0062 | ceff | -0.213 |
+| metal5_2mm | 0.3294 | fall | 40 | 253.92 | 266.44 | +4.93 | -2.36 | 287.68 | +13.29 | +6.01 | 0.9359 | fallback | -0.206 |
+| topmetal1_2mm | 0.0966 | rise | 40 | 217.89 | 242.02 | +11.08 | +0.15 | 241.86 | +11.00 | +0.08 | 1.0876 | ceff | -0.019 |
+| topmetal1_2mm | 0.0966 | fall | 40 | 188.53 | 207.88 | +10.27 | +0.17 | 207.63 | +10.13 | +0.03 | 1.0226 | ceff | -0.018 |
+| topmetal1_2mm | 0.3294 | rise | 40 | 299.06 | 322.04 | +7.68 | +0.11 | 321.88 | +7.63 | +0.05 | 1.1119 | ceff | -0.014 |
+| topmetal1_2mm | 0.3294 | fall | 40 | 255.25 | 274.72 | +7.63 | +0.12 | 274.52 | +7.55 | +0.04 | 1.0304 | ceff | -0.013 |
+| topmetal2_1mm | 0.0966 | rise | 40 | 170.85 | 194.46 | +13.81 | +0.16 | 194.46 | +13.81 | +0.16 | 1.0110 | ceff | +0.084 |
+| topmetal2_1mm | 0.0966 | fall | 40 | 150.76 | 169.18 | +12.22 | +0.16 | 169.18 | +12.22 | +0.16 | 0.9361 | fallback | +0.077 |
+| topmetal2_1mm | 0.3294 | rise | 40 | 252.29 | 275.60 | +9.24 | +0.11 | 275.60 | +9.24 | +0.10 | 0.9713 | fallback | +0.056 |
+| topmetal2_1mm | 0.3294 | fall | 40 | 217.30 | 235.92 | +8.57 | +0.11 | 235.92 | +8.57 | +0.11 | 0.9068 | fallback | +0.054 |
+| topmetal2_5mm | 0.0966 | rise | 40 | 443.18 | 469.21 | +5.87 | +0.05 | 469.09 | +5.85 | +0.02 | 1.0716 | ceff | +0.161 |
+| topmetal2_5mm | 0.0966 | fall | 40 | 367.94 | 390.25 | +6.06 | +0.06 | 389.90 | +5.97 | -0.04 | 1.0069 | ceff | +0.155 |
+| topmetal2_5mm | 0.3294 | rise | 40 | 523.79 | 548.40 | +4.70 | +0.04 | 548.28 | +4.68 | +0.02 | 1.0760 | ceff | +0.136 |
+| topmetal2_5mm | 0.3294 | fall | 40 | 434.26 | 456.65 | +5.15 | +0.05 | 456.34 | +5.08 | -0.02 | 1.0130 | ceff | +0.131 |
 
 The net arcs and the lumped loads at the typ corner (mos_tt, 1.2 V, 25 °C) are listed below.
 
@@ -164,46 +166,46 @@ The net arcs and the lumped loads at the typ corner (mos_tt, 1.2 V, 25 °C) are 
 
 ### 2.4 Corner slow
 
-The paths at the slow corner (mos_ss, 1.08 V, 125 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi.
+The paths at the slow corner (mos_ss, 1.08 V, 125 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi, with the ratio and branch of Arnoldi's driver model on each.
 
-| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | default path (ps) | default path error % | default path less cell % | Arnoldi path (ps) | Arnoldi path error % | Arnoldi path less cell % | Wire model % |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| metal1_2mm | 0.0966 | rise | 40 | 417.77 | 437.16 | +4.64 | -3.72 | 458.21 | +9.68 | +1.32 | -0.220 |
-| metal1_2mm | 0.0966 | fall | 40 | 371.77 | 389.20 | +4.69 | -2.60 | 412.20 | +10.88 | +3.59 | -0.216 |
-| metal1_2mm | 0.3294 | rise | 40 | 517.95 | 542.92 | +4.82 | -3.08 | 564.49 | +8.99 | +1.08 | -0.178 |
-| metal1_2mm | 0.3294 | fall | 40 | 461.05 | 483.85 | +4.94 | -1.99 | 506.00 | +9.75 | +2.82 | -0.174 |
-| metal2_2mm | 0.0966 | rise | 40 | 345.58 | 372.55 | +7.80 | -2.25 | 382.05 | +10.55 | +0.50 | -0.221 |
-| metal2_2mm | 0.0966 | fall | 40 | 306.64 | 327.67 | +6.86 | -1.89 | 337.48 | +10.06 | +1.31 | -0.215 |
-| metal2_2mm | 0.3294 | rise | 40 | 445.77 | 479.45 | +7.56 | -1.59 | 489.06 | +9.71 | +0.56 | -0.171 |
-| metal2_2mm | 0.3294 | fall | 40 | 395.93 | 422.25 | +6.65 | -1.35 | 456.58 | +15.32 | +7.32 | -0.167 |
-| metal2_4mm | 0.0966 | rise | 40 | 657.17 | 662.91 | +0.87 | -4.58 | 711.72 | +8.30 | +2.85 | -0.293 |
-| metal2_4mm | 0.0966 | fall | 40 | 583.64 | 601.67 | +3.09 | -1.78 | 649.07 | +11.21 | +6.34 | -0.290 |
-| metal2_4mm | 0.3294 | rise | 40 | 757.21 | 767.97 | +1.42 | -4.09 | 817.56 | +7.97 | +2.46 | -0.254 |
-| metal2_4mm | 0.3294 | fall | 40 | 672.75 | 696.36 | +3.51 | -1.44 | 743.49 | +10.51 | +5.56 | -0.251 |
-| metal3_2mm | 0.0966 | rise | 40 | 323.11 | 351.19 | +8.69 | -2.01 | 358.57 | +10.97 | +0.27 | -0.200 |
-| metal3_2mm | 0.0966 | fall | 40 | 287.20 | 307.66 | +7.12 | -2.12 | 340.02 | +18.39 | +9.15 | -0.195 |
-| metal3_2mm | 0.3294 | rise | 40 | 423.34 | 457.97 | +8.18 | -1.43 | 465.25 | +9.90 | +0.29 | -0.153 |
-| metal3_2mm | 0.3294 | fall | 40 | 376.53 | 401.91 | +6.74 | -1.59 | 433.44 | +15.12 | +6.79 | -0.148 |
-| metal4_2mm | 0.0966 | rise | 40 | 309.09 | 336.57 | +8.89 | -2.27 | 343.92 | +11.27 | +0.11 | -0.287 |
-| metal4_2mm | 0.0966 | fall | 40 | 275.06 | 294.98 | +7.24 | -2.35 | 325.55 | +18.36 | +8.76 | -0.280 |
-| metal4_2mm | 0.3294 | rise | 40 | 409.34 | 443.64 | +8.38 | -1.54 | 450.36 | +10.02 | +0.10 | -0.217 |
-| metal4_2mm | 0.3294 | fall | 40 | 364.41 | 389.04 | +6.76 | -1.80 | 418.98 | +14.98 | +6.42 | -0.211 |
-| metal5_2mm | 0.0966 | rise | 40 | 299.92 | 326.89 | +8.99 | -2.48 | 334.36 | +11.48 | +0.00 | -0.313 |
-| metal5_2mm | 0.0966 | fall | 40 | 267.18 | 286.50 | +7.23 | -2.61 | 316.48 | +18.45 | +8.62 | -0.304 |
-| metal5_2mm | 0.3294 | rise | 40 | 400.21 | 433.63 | +8.35 | -1.78 | 440.59 | +10.09 | -0.04 | -0.234 |
-| metal5_2mm | 0.3294 | fall | 40 | 356.54 | 380.39 | +6.69 | -2.03 | 409.92 | +14.97 | +6.26 | -0.228 |
-| topmetal1_2mm | 0.0966 | rise | 40 | 319.28 | 354.66 | +11.08 | +0.14 | 354.44 | +11.01 | +0.07 | -0.021 |
-| topmetal1_2mm | 0.0966 | fall | 40 | 280.57 | 308.08 | +9.80 | +0.15 | 307.67 | +9.66 | +0.01 | -0.020 |
-| topmetal1_2mm | 0.3294 | rise | 40 | 418.91 | 460.29 | +9.88 | +0.11 | 460.07 | +9.82 | +0.05 | -0.016 |
-| topmetal1_2mm | 0.3294 | fall | 40 | 369.14 | 401.49 | +8.76 | +0.11 | 401.12 | +8.66 | +0.01 | -0.015 |
-| topmetal2_1mm | 0.0966 | rise | 40 | 245.87 | 280.61 | +14.13 | +0.17 | 280.58 | +14.12 | +0.15 | +0.092 |
-| topmetal2_1mm | 0.0966 | fall | 40 | 217.92 | 244.39 | +12.15 | +0.16 | 244.39 | +12.15 | +0.16 | +0.089 |
-| topmetal2_1mm | 0.3294 | rise | 40 | 345.65 | 386.53 | +11.83 | +0.12 | 386.49 | +11.82 | +0.11 | +0.065 |
-| topmetal2_1mm | 0.3294 | fall | 40 | 306.60 | 337.84 | +10.19 | +0.11 | 337.83 | +10.19 | +0.11 | +0.063 |
-| topmetal2_5mm | 0.0966 | rise | 40 | 672.21 | 709.89 | +5.60 | +0.05 | 709.70 | +5.58 | +0.02 | +0.167 |
-| topmetal2_5mm | 0.0966 | fall | 40 | 580.54 | 611.23 | +5.29 | +0.05 | 611.88 | +5.40 | +0.16 | +0.164 |
-| topmetal2_5mm | 0.3294 | rise | 40 | 771.82 | 815.00 | +5.60 | +0.04 | 814.82 | +5.57 | +0.02 | +0.145 |
-| topmetal2_5mm | 0.3294 | fall | 40 | 668.99 | 704.64 | +5.33 | +0.05 | 705.25 | +5.42 | +0.14 | +0.142 |
+| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | default path (ps) | default path error % | default path less cell % | Arnoldi path (ps) | Arnoldi path error % | Arnoldi path less cell % | Arnoldi rslew/rdelay | Arnoldi branch | Wire model % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| metal1_2mm | 0.0966 | rise | 40 | 417.77 | 437.16 | +4.64 | -3.72 | 458.21 | +9.68 | +1.32 | 1.0780 | ceff | -0.220 |
+| metal1_2mm | 0.0966 | fall | 40 | 371.77 | 389.20 | +4.69 | -2.60 | 412.20 | +10.88 | +3.59 | 1.0190 | ceff | -0.216 |
+| metal1_2mm | 0.3294 | rise | 40 | 517.95 | 542.92 | +4.82 | -3.08 | 564.49 | +8.99 | +1.08 | 1.0804 | ceff | -0.178 |
+| metal1_2mm | 0.3294 | fall | 40 | 461.05 | 483.85 | +4.94 | -1.99 | 506.00 | +9.75 | +2.82 | 1.0214 | ceff | -0.174 |
+| metal2_2mm | 0.0966 | rise | 40 | 345.58 | 372.55 | +7.80 | -2.25 | 382.05 | +10.55 | +0.50 | 1.0613 | ceff | -0.221 |
+| metal2_2mm | 0.0966 | fall | 40 | 306.64 | 327.67 | +6.86 | -1.89 | 337.48 | +10.06 | +1.31 | 1.0002 | ceff | -0.215 |
+| metal2_2mm | 0.3294 | rise | 40 | 445.77 | 479.45 | +7.56 | -1.59 | 489.06 | +9.71 | +0.56 | 1.0548 | ceff | -0.171 |
+| metal2_2mm | 0.3294 | fall | 40 | 395.93 | 422.25 | +6.65 | -1.35 | 456.58 | +15.32 | +7.32 | 0.9952 | fallback | -0.167 |
+| metal2_4mm | 0.0966 | rise | 40 | 657.17 | 662.91 | +0.87 | -4.58 | 711.72 | +8.30 | +2.85 | 1.0718 | ceff | -0.293 |
+| metal2_4mm | 0.0966 | fall | 40 | 583.64 | 601.67 | +3.09 | -1.78 | 649.07 | +11.21 | +6.34 | 1.0141 | ceff | -0.290 |
+| metal2_4mm | 0.3294 | rise | 40 | 757.21 | 767.97 | +1.42 | -4.09 | 817.56 | +7.97 | +2.46 | 1.0748 | ceff | -0.254 |
+| metal2_4mm | 0.3294 | fall | 40 | 672.75 | 696.36 | +3.51 | -1.44 | 743.49 | +10.51 | +5.56 | 1.0159 | ceff | -0.251 |
+| metal3_2mm | 0.0966 | rise | 40 | 323.11 | 351.19 | +8.69 | -2.01 | 358.57 | +10.97 | +0.27 | 1.0473 | ceff | -0.200 |
+| metal3_2mm | 0.0966 | fall | 40 | 287.20 | 307.66 | +7.12 | -2.12 | 340.02 | +18.39 | +9.15 | 0.9852 | fallback | -0.195 |
+| metal3_2mm | 0.3294 | rise | 40 | 423.34 | 457.97 | +8.18 | -1.43 | 465.25 | +9.90 | +0.29 | 1.0335 | ceff | -0.153 |
+| metal3_2mm | 0.3294 | fall | 40 | 376.53 | 401.91 | +6.74 | -1.59 | 433.44 | +15.12 | +6.79 | 0.9744 | fallback | -0.148 |
+| metal4_2mm | 0.0966 | rise | 40 | 309.09 | 336.57 | +8.89 | -2.27 | 343.92 | +11.27 | +0.11 | 1.0371 | ceff | -0.287 |
+| metal4_2mm | 0.0966 | fall | 40 | 275.06 | 294.98 | +7.24 | -2.35 | 325.55 | +18.36 | +8.76 | 0.9744 | fallback | -0.280 |
+| metal4_2mm | 0.3294 | rise | 40 | 409.34 | 443.64 | +8.38 | -1.54 | 450.36 | +10.02 | +0.10 | 1.0183 | ceff | -0.217 |
+| metal4_2mm | 0.3294 | fall | 40 | 364.41 | 389.04 | +6.76 | -1.80 | 418.98 | +14.98 | +6.42 | 0.9596 | fallback | -0.211 |
+| metal5_2mm | 0.0966 | rise | 40 | 299.92 | 326.89 | +8.99 | -2.48 | 334.36 | +11.48 | +0.00 | 1.0290 | ceff | -0.313 |
+| metal5_2mm | 0.0966 | fall | 40 | 267.18 | 286.50 | +7.23 | -2.61 | 316.48 | +18.45 | +8.62 | 0.9658 | fallback | -0.304 |
+| metal5_2mm | 0.3294 | rise | 40 | 400.21 | 433.63 | +8.35 | -1.78 | 440.59 | +10.09 | -0.04 | 1.0064 | ceff | -0.234 |
+| metal5_2mm | 0.3294 | fall | 40 | 356.54 | 380.39 | +6.69 | -2.03 | 409.92 | +14.97 | +6.26 | 0.9480 | fallback | -0.228 |
+| topmetal1_2mm | 0.0966 | rise | 40 | 319.28 | 354.66 | +11.08 | +0.14 | 354.44 | +11.01 | +0.07 | 1.0771 | ceff | -0.021 |
+| topmetal1_2mm | 0.0966 | fall | 40 | 280.57 | 308.08 | +9.80 | +0.15 | 307.67 | +9.66 | +0.01 | 1.0179 | ceff | -0.020 |
+| topmetal1_2mm | 0.3294 | rise | 40 | 418.91 | 460.29 | +9.88 | +0.11 | 460.07 | +9.82 | +0.05 | 1.0789 | ceff | -0.016 |
+| topmetal1_2mm | 0.3294 | fall | 40 | 369.14 | 401.49 | +8.76 | +0.11 | 401.12 | +8.66 | +0.01 | 1.0198 | ceff | -0.015 |
+| topmetal2_1mm | 0.0966 | rise | 40 | 245.87 | 280.61 | +14.13 | +0.17 | 280.58 | +14.12 | +0.15 | 1.0119 | ceff | +0.092 |
+| topmetal2_1mm | 0.0966 | fall | 40 | 217.92 | 244.39 | +12.15 | +0.16 | 244.39 | +12.15 | +0.16 | 0.9479 | fallback | +0.089 |
+| topmetal2_1mm | 0.3294 | rise | 40 | 345.65 | 386.53 | +11.83 | +0.12 | 386.49 | +11.82 | +0.11 | 0.9817 | fallback | +0.065 |
+| topmetal2_1mm | 0.3294 | fall | 40 | 306.60 | 337.84 | +10.19 | +0.11 | 337.83 | +10.19 | +0.11 | 0.9242 | fallback | +0.063 |
+| topmetal2_5mm | 0.0966 | rise | 40 | 672.21 | 709.89 | +5.60 | +0.05 | 709.70 | +5.58 | +0.02 | 1.0566 | ceff | +0.167 |
+| topmetal2_5mm | 0.0966 | fall | 40 | 580.54 | 611.23 | +5.29 | +0.05 | 611.88 | +5.40 | +0.16 | 0.9969 | fallback | +0.164 |
+| topmetal2_5mm | 0.3294 | rise | 40 | 771.82 | 815.00 | +5.60 | +0.04 | 814.82 | +5.57 | +0.02 | 1.0593 | ceff | +0.145 |
+| topmetal2_5mm | 0.3294 | fall | 40 | 668.99 | 704.64 | +5.33 | +0.05 | 705.25 | +5.42 | +0.14 | 0.9976 | fallback | +0.142 |
 
 The net arcs and the lumped loads at the slow corner (mos_ss, 1.08 V, 125 °C) are listed below.
 
@@ -248,46 +250,46 @@ The net arcs and the lumped loads at the slow corner (mos_ss, 1.08 V, 125 °C) a
 
 ### 2.5 Corner fast
 
-The paths at the fast corner (mos_ff, 1.32 V, -40 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi.
+The paths at the fast corner (mos_ff, 1.32 V, -40 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi, with the ratio and branch of Arnoldi's driver model on each.
 
-| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | default path (ps) | default path error % | default path less cell % | Arnoldi path (ps) | Arnoldi path error % | Arnoldi path less cell % | Wire model % |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| metal1_2mm | 0.0966 | rise | 40 | 216.18 | 220.74 | +2.11 | -5.02 | 233.87 | +8.18 | +1.05 | -0.206 |
-| metal1_2mm | 0.0966 | fall | 40 | 192.98 | 198.26 | +2.74 | -3.70 | 211.16 | +9.42 | +2.98 | -0.206 |
-| metal1_2mm | 0.3294 | rise | 40 | 278.58 | 284.31 | +2.06 | -3.63 | 296.95 | +6.60 | +0.90 | -0.159 |
-| metal1_2mm | 0.3294 | fall | 40 | 236.91 | 242.66 | +2.43 | -3.28 | 255.74 | +7.95 | +2.24 | -0.169 |
-| metal2_2mm | 0.0966 | rise | 40 | 175.08 | 185.15 | +5.75 | -2.97 | 191.06 | +9.13 | +0.41 | -0.198 |
-| metal2_2mm | 0.0966 | fall | 40 | 154.35 | 162.10 | +5.02 | -2.88 | 168.80 | +9.36 | +1.46 | -0.195 |
-| metal2_2mm | 0.3294 | rise | 40 | 237.72 | 249.26 | +4.86 | -1.76 | 255.02 | +7.28 | +0.66 | -0.145 |
-| metal2_2mm | 0.3294 | fall | 40 | 198.56 | 208.03 | +4.77 | -1.92 | 214.29 | +7.92 | +1.23 | -0.152 |
-| metal2_4mm | 0.0966 | rise | 40 | 335.26 | 333.93 | -0.40 | -5.21 | 360.09 | +7.41 | +2.60 | -0.281 |
-| metal2_4mm | 0.0966 | fall | 40 | 301.40 | 305.98 | +1.52 | -2.97 | 329.91 | +9.46 | +4.97 | -0.282 |
-| metal2_4mm | 0.3294 | rise | 40 | 397.49 | 397.41 | -0.02 | -4.16 | 422.90 | +6.39 | +2.25 | -0.237 |
-| metal2_4mm | 0.3294 | fall | 40 | 345.30 | 351.28 | +1.73 | -2.45 | 375.20 | +8.66 | +4.48 | -0.247 |
-| metal3_2mm | 0.0966 | rise | 40 | 164.91 | 174.83 | +6.02 | -3.15 | 180.36 | +9.37 | +0.20 | -0.178 |
-| metal3_2mm | 0.0966 | fall | 40 | 145.50 | 152.93 | +5.10 | -3.13 | 170.52 | +17.20 | +8.96 | -0.175 |
-| metal3_2mm | 0.3294 | rise | 40 | 227.58 | 238.92 | +4.98 | -1.87 | 243.81 | +7.13 | +0.28 | -0.128 |
-| metal3_2mm | 0.3294 | fall | 40 | 189.66 | 198.40 | +4.61 | -2.26 | 214.91 | +13.31 | +6.44 | -0.135 |
-| metal4_2mm | 0.0966 | rise | 40 | 158.56 | 168.38 | +6.19 | -3.29 | 173.67 | +9.53 | +0.05 | -0.254 |
-| metal4_2mm | 0.0966 | fall | 40 | 139.97 | 147.19 | +5.16 | -3.31 | 163.83 | +17.05 | +8.58 | -0.250 |
-| metal4_2mm | 0.3294 | rise | 40 | 221.24 | 232.17 | +4.94 | -2.07 | 236.80 | +7.03 | +0.02 | -0.181 |
-| metal4_2mm | 0.3294 | fall | 40 | 184.10 | 192.38 | +4.50 | -2.49 | 208.19 | +13.09 | +6.09 | -0.192 |
-| metal5_2mm | 0.0966 | rise | 40 | 154.56 | 164.14 | +6.20 | -3.50 | 169.46 | +9.64 | -0.06 | -0.276 |
-| metal5_2mm | 0.0966 | fall | 40 | 136.53 | 143.51 | +5.11 | -3.51 | 159.75 | +17.01 | +8.39 | -0.272 |
-| metal5_2mm | 0.3294 | rise | 40 | 217.24 | 227.66 | +4.80 | -2.32 | 242.37 | +11.57 | +4.45 | -0.197 |
-| metal5_2mm | 0.3294 | fall | 40 | 180.62 | 188.42 | +4.32 | -2.76 | 204.09 | +12.99 | +5.91 | -0.208 |
-| topmetal1_2mm | 0.0966 | rise | 40 | 154.60 | 170.27 | +10.14 | +0.17 | 170.15 | +10.06 | +0.09 | -0.017 |
-| topmetal1_2mm | 0.0966 | fall | 40 | 133.99 | 146.65 | +9.45 | +0.19 | 146.52 | +9.35 | +0.09 | -0.017 |
-| topmetal1_2mm | 0.3294 | rise | 40 | 216.51 | 232.60 | +7.43 | +0.11 | 232.48 | +7.38 | +0.06 | -0.012 |
-| topmetal1_2mm | 0.3294 | fall | 40 | 177.36 | 191.12 | +7.76 | +0.14 | 191.02 | +7.70 | +0.08 | -0.013 |
-| topmetal2_1mm | 0.0966 | rise | 40 | 124.57 | 139.68 | +12.12 | +0.17 | 139.67 | +12.12 | +0.16 | +0.074 |
-| topmetal2_1mm | 0.0966 | fall | 40 | 108.68 | 120.52 | +10.89 | +0.19 | 120.51 | +10.89 | +0.18 | +0.071 |
-| topmetal2_1mm | 0.3294 | rise | 40 | 186.61 | 202.22 | +8.37 | +0.11 | 202.22 | +8.37 | +0.11 | +0.049 |
-| topmetal2_1mm | 0.3294 | fall | 40 | 151.92 | 164.78 | +8.46 | +0.13 | 164.78 | +8.46 | +0.13 | +0.052 |
-| topmetal2_5mm | 0.0966 | rise | 40 | 297.56 | 314.92 | +5.83 | +0.06 | 314.83 | +5.80 | +0.03 | +0.153 |
-| topmetal2_5mm | 0.0966 | fall | 40 | 253.65 | 269.07 | +6.08 | +0.07 | 268.94 | +6.03 | +0.02 | +0.150 |
-| topmetal2_5mm | 0.3294 | rise | 40 | 358.89 | 376.62 | +4.94 | +0.05 | 376.52 | +4.91 | +0.02 | +0.126 |
-| topmetal2_5mm | 0.3294 | fall | 40 | 296.91 | 313.07 | +5.44 | +0.06 | 312.95 | +5.40 | +0.02 | +0.127 |
+| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | default path (ps) | default path error % | default path less cell % | Arnoldi path (ps) | Arnoldi path error % | Arnoldi path less cell % | Arnoldi rslew/rdelay | Arnoldi branch | Wire model % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| metal1_2mm | 0.0966 | rise | 40 | 216.18 | 220.74 | +2.11 | -5.02 | 233.87 | +8.18 | +1.05 | 1.0990 | ceff | -0.206 |
+| metal1_2mm | 0.0966 | fall | 40 | 192.98 | 198.26 | +2.74 | -3.70 | 211.16 | +9.42 | +2.98 | 1.0475 | ceff | -0.206 |
+| metal1_2mm | 0.3294 | rise | 40 | 278.58 | 284.31 | +2.06 | -3.63 | 296.95 | +6.60 | +0.90 | 1.1176 | ceff | -0.159 |
+| metal1_2mm | 0.3294 | fall | 40 | 236.91 | 242.66 | +2.43 | -3.28 | 255.74 | +7.95 | +2.24 | 1.0620 | ceff | -0.169 |
+| metal2_2mm | 0.0966 | rise | 40 | 175.08 | 185.15 | +5.75 | -2.97 | 191.06 | +9.13 | +0.41 | 1.0716 | ceff | -0.198 |
+| metal2_2mm | 0.0966 | fall | 40 | 154.35 | 162.10 | +5.02 | -2.88 | 168.80 | +9.36 | +1.46 | 1.0194 | ceff | -0.195 |
+| metal2_2mm | 0.3294 | rise | 40 | 237.72 | 249.26 | +4.86 | -1.76 | 255.02 | +7.28 | +0.66 | 1.0725 | ceff | -0.145 |
+| metal2_2mm | 0.3294 | fall | 40 | 198.56 | 208.03 | +4.77 | -1.92 | 214.29 | +7.92 | +1.23 | 1.0173 | ceff | -0.152 |
+| metal2_4mm | 0.0966 | rise | 40 | 335.26 | 333.93 | -0.40 | -5.21 | 360.09 | +7.41 | +2.60 | 1.0994 | ceff | -0.281 |
+| metal2_4mm | 0.0966 | fall | 40 | 301.40 | 305.98 | +1.52 | -2.97 | 329.91 | +9.46 | +4.97 | 1.0492 | ceff | -0.282 |
+| metal2_4mm | 0.3294 | rise | 40 | 397.49 | 397.41 | -0.02 | -4.16 | 422.90 | +6.39 | +2.25 | 1.1158 | ceff | -0.237 |
+| metal2_4mm | 0.3294 | fall | 40 | 345.30 | 351.28 | +1.73 | -2.45 | 375.20 | +8.66 | +4.48 | 1.0673 | ceff | -0.247 |
+| metal3_2mm | 0.0966 | rise | 40 | 164.91 | 174.83 | +6.02 | -3.15 | 180.36 | +9.37 | +0.20 | 1.0499 | ceff | -0.178 |
+| metal3_2mm | 0.0966 | fall | 40 | 145.50 | 152.93 | +5.10 | -3.13 | 170.52 | +17.20 | +8.96 | 0.9981 | fallback | -0.175 |
+| metal3_2mm | 0.3294 | rise | 40 | 227.58 | 238.92 | +4.98 | -1.87 | 243.81 | +7.13 | +0.28 | 1.0389 | ceff | -0.128 |
+| metal3_2mm | 0.3294 | fall | 40 | 189.66 | 198.40 | +4.61 | -2.26 | 214.91 | +13.31 | +6.44 | 0.9863 | fallback | -0.135 |
+| metal4_2mm | 0.0966 | rise | 40 | 158.56 | 168.38 | +6.19 | -3.29 | 173.67 | +9.53 | +0.05 | 1.0345 | ceff | -0.254 |
+| metal4_2mm | 0.0966 | fall | 40 | 139.97 | 147.19 | +5.16 | -3.31 | 163.83 | +17.05 | +8.58 | 0.9830 | fallback | -0.250 |
+| metal4_2mm | 0.3294 | rise | 40 | 221.24 | 232.17 | +4.94 | -2.07 | 236.80 | +7.03 | +0.02 | 1.0159 | ceff | -0.181 |
+| metal4_2mm | 0.3294 | fall | 40 | 184.10 | 192.38 | +4.50 | -2.49 | 208.19 | +13.09 | +6.09 | 0.9652 | fallback | -0.192 |
+| metal5_2mm | 0.0966 | rise | 40 | 154.56 | 164.14 | +6.20 | -3.50 | 169.46 | +9.64 | -0.06 | 1.0223 | ceff | -0.276 |
+| metal5_2mm | 0.0966 | fall | 40 | 136.53 | 143.51 | +5.11 | -3.51 | 159.75 | +17.01 | +8.39 | 0.9711 | fallback | -0.272 |
+| metal5_2mm | 0.3294 | rise | 40 | 217.24 | 227.66 | +4.80 | -2.32 | 242.37 | +11.57 | +4.45 | 0.9982 | fallback | -0.197 |
+| metal5_2mm | 0.3294 | fall | 40 | 180.62 | 188.42 | +4.32 | -2.76 | 204.09 | +12.99 | +5.91 | 0.9490 | fallback | -0.208 |
+| topmetal1_2mm | 0.0966 | rise | 40 | 154.60 | 170.27 | +10.14 | +0.17 | 170.15 | +10.06 | +0.09 | 1.0974 | ceff | -0.017 |
+| topmetal1_2mm | 0.0966 | fall | 40 | 133.99 | 146.65 | +9.45 | +0.19 | 146.52 | +9.35 | +0.09 | 1.0458 | ceff | -0.017 |
+| topmetal1_2mm | 0.3294 | rise | 40 | 216.51 | 232.60 | +7.43 | +0.11 | 232.48 | +7.38 | +0.06 | 1.1148 | ceff | -0.012 |
+| topmetal1_2mm | 0.3294 | fall | 40 | 177.36 | 191.12 | +7.76 | +0.14 | 191.02 | +7.70 | +0.08 | 1.0591 | ceff | -0.013 |
+| topmetal2_1mm | 0.0966 | rise | 40 | 124.57 | 139.68 | +12.12 | +0.17 | 139.67 | +12.12 | +0.16 | 0.9971 | fallback | +0.074 |
+| topmetal2_1mm | 0.0966 | fall | 40 | 108.68 | 120.52 | +10.89 | +0.19 | 120.51 | +10.89 | +0.18 | 0.9467 | fallback | +0.071 |
+| topmetal2_1mm | 0.3294 | rise | 40 | 186.61 | 202.22 | +8.37 | +0.11 | 202.22 | +8.37 | +0.11 | 0.9630 | fallback | +0.049 |
+| topmetal2_1mm | 0.3294 | fall | 40 | 151.92 | 164.78 | +8.46 | +0.13 | 164.78 | +8.46 | +0.13 | 0.9169 | fallback | +0.052 |
+| topmetal2_5mm | 0.0966 | rise | 40 | 297.56 | 314.92 | +5.83 | +0.06 | 314.83 | +5.80 | +0.03 | 1.0853 | ceff | +0.153 |
+| topmetal2_5mm | 0.0966 | fall | 40 | 253.65 | 269.07 | +6.08 | +0.07 | 268.94 | +6.03 | +0.02 | 1.0329 | ceff | +0.150 |
+| topmetal2_5mm | 0.3294 | rise | 40 | 358.89 | 376.62 | +4.94 | +0.05 | 376.52 | +4.91 | +0.02 | 1.0913 | ceff | +0.126 |
+| topmetal2_5mm | 0.3294 | fall | 40 | 296.91 | 313.07 | +5.44 | +0.06 | 312.95 | +5.40 | +0.02 | 1.0401 | ceff | +0.127 |
 
 The net arcs and the lumped loads at the fast corner (mos_ff, 1.32 V, -40 °C) are listed below.
 
@@ -402,112 +404,112 @@ The worst of each ngspice figure at each corner, with the path that gave it, is 
 | fast | wire-model delay | -0.369 | metal5_2mm 0.0966 ns rise |
 | fast | ladder change | +0.017 | metal2_4mm 0.0966 ns fall |
 
-The worst of each OpenSTA figure at each corner is listed below, by each delay calculator side by side.
+The worst of each OpenSTA figure at each corner is listed below, by each delay calculator side by side, with the ratio and branch of Arnoldi's driver model on the path that gave Arnoldi's worst. The lumped load carries no wire, so Arnoldi times it as a plain capacitor and takes no driver model there.
 
-| Corner | Figure | default (dmp_ceff_elmore) worst % | default (dmp_ceff_elmore) path | Arnoldi worst % | Arnoldi path |
-|---|---|---|---|---|---|
-| typ | path error | +15.622 | topmetal2_1mm 0.0966 ns fall | +27.277 | metal1_2mm 0.0966 ns fall |
-| typ | net arc error | -14.245 | metal3_2mm 0.0966 ns rise | +34.200 | metal1_2mm 0.3294 ns fall |
-| typ | lumped cell | +15.362 | topmetal2_1mm 0.0966 ns fall | +15.362 | topmetal2_1mm 0.0966 ns fall |
-| typ | path less cell | -5.659 | metal5_2mm 0.0966 ns fall | +19.917 | metal2_4mm 0.0966 ns fall |
-| slow | path error | +14.152 | topmetal1_2mm 0.3294 ns fall | +27.680 | metal2_4mm 0.3294 ns fall |
-| slow | net arc error | -13.512 | metal1_2mm 0.0966 ns rise | +30.352 | metal1_2mm 0.3294 ns fall |
-| slow | lumped cell | +14.010 | metal1_2mm 0.3294 ns fall | +14.010 | metal1_2mm 0.3294 ns fall |
-| slow | path less cell | -5.308 | metal2_4mm 0.0966 ns rise | +21.092 | metal2_4mm 0.0966 ns fall |
-| fast | path error | +14.380 | topmetal1_2mm 0.0966 ns fall | +25.878 | metal1_2mm 0.0966 ns fall |
-| fast | net arc error | -10.933 | metal2_4mm 0.0966 ns rise | +32.699 | metal1_2mm 0.3294 ns fall |
-| fast | lumped cell | +14.155 | topmetal1_2mm 0.0966 ns fall | +14.155 | topmetal1_2mm 0.0966 ns fall |
-| fast | path less cell | -6.426 | metal1_2mm 0.0966 ns rise | +17.826 | metal2_4mm 0.3294 ns fall |
+| Corner | Figure | default (dmp_ceff_elmore) worst % | default (dmp_ceff_elmore) path | Arnoldi worst % | Arnoldi path | Arnoldi rslew/rdelay | Arnoldi branch |
+|---|---|---|---|---|---|---|---|
+| typ | path error | +15.622 | topmetal2_1mm 0.0966 ns fall | +27.277 | metal1_2mm 0.0966 ns fall | 0.9397 | fallback |
+| typ | net arc error | -14.245 | metal3_2mm 0.0966 ns rise | +34.200 | metal1_2mm 0.3294 ns fall | 0.8651 | fallback |
+| typ | lumped cell | +15.362 | topmetal2_1mm 0.0966 ns fall | +15.362 | topmetal2_1mm 0.0966 ns fall | – | – |
+| typ | path less cell | -5.659 | metal5_2mm 0.0966 ns fall | +19.917 | metal2_4mm 0.0966 ns fall | 0.9889 | fallback |
+| slow | path error | +14.152 | topmetal1_2mm 0.3294 ns fall | +27.680 | metal2_4mm 0.3294 ns fall | 0.9550 | fallback |
+| slow | net arc error | -13.512 | metal1_2mm 0.0966 ns rise | +30.352 | metal1_2mm 0.3294 ns fall | 0.8806 | fallback |
+| slow | lumped cell | +14.010 | metal1_2mm 0.3294 ns fall | +14.010 | metal1_2mm 0.3294 ns fall | – | – |
+| slow | path less cell | -5.308 | metal2_4mm 0.0966 ns rise | +21.092 | metal2_4mm 0.0966 ns fall | 0.9888 | fallback |
+| fast | path error | +14.380 | topmetal1_2mm 0.0966 ns fall | +25.878 | metal1_2mm 0.0966 ns fall | 0.9314 | fallback |
+| fast | net arc error | -10.933 | metal2_4mm 0.0966 ns rise | +32.699 | metal1_2mm 0.3294 ns fall | 0.8905 | fallback |
+| fast | lumped cell | +14.155 | topmetal1_2mm 0.0966 ns fall | +14.155 | topmetal1_2mm 0.0966 ns fall | – | – |
+| fast | path less cell | -6.426 | metal1_2mm 0.0966 ns rise | +17.826 | metal2_4mm 0.3294 ns fall | 0.9336 | fallback |
 
 ### 3.2 Worst by net
 
-The worst of each net at each corner, over both slews and both edges, is listed below by each delay calculator.
+The worst of each net at each corner, over both slews and both edges, is listed below by each delay calculator, with the ratio and branch of Arnoldi's driver model on the path that gave Arnoldi's worst.
 
-| Net | Layer | Corner | default path error % | Arnoldi path error % | default path less cell % | Arnoldi path less cell % | Wire model % |
-|---|---|---|---|---|---|---|---|
-| metal1_2mm | Metal1 | typ | +6.73 | +27.28 | -5.57 | +18.01 | -0.264 |
-| metal1_2mm | Metal1 | slow | +9.74 | +25.79 | -4.78 | +18.62 | -0.276 |
-| metal1_2mm | Metal1 | fast | +4.28 | +25.88 | -6.43 | +16.59 | -0.253 |
-| metal2_2mm | Metal2 | typ | +9.18 | +25.45 | -2.83 | +13.95 | -0.273 |
-| metal2_2mm | Metal2 | slow | +11.29 | +22.69 | -2.95 | +13.72 | -0.291 |
-| metal2_2mm | Metal2 | fast | +8.74 | +24.32 | -2.57 | +13.25 | -0.253 |
-| metal2_4mm | Metal2 | typ | +6.93 | +26.73 | -5.44 | +19.92 | -0.328 |
-| metal2_4mm | Metal2 | slow | +7.44 | +27.68 | -5.31 | +21.09 | -0.336 |
-| metal2_4mm | Metal2 | fast | +5.13 | +24.60 | -5.90 | +17.83 | -0.319 |
-| metal3_2mm | Metal3 | typ | +8.13 | +25.35 | -3.70 | +13.52 | -0.251 |
-| metal3_2mm | Metal3 | slow | +11.21 | +22.99 | -3.09 | +13.35 | -0.270 |
-| metal3_2mm | Metal3 | fast | +6.98 | +23.59 | -3.71 | +12.90 | -0.232 |
-| metal4_2mm | Metal4 | typ | +7.37 | +25.27 | -4.70 | +13.20 | -0.364 |
-| metal4_2mm | Metal4 | slow | +10.52 | +23.20 | -3.84 | +13.07 | -0.393 |
-| metal4_2mm | Metal4 | fast | +5.75 | +23.12 | -4.68 | +12.69 | -0.336 |
-| metal5_2mm | Metal5 | typ | +6.55 | +25.34 | -5.66 | +13.14 | -0.400 |
-| metal5_2mm | Metal5 | slow | +8.72 | +23.53 | -4.58 | +13.06 | -0.433 |
-| metal5_2mm | Metal5 | fast | +4.56 | +22.87 | -5.62 | +12.68 | -0.369 |
-| topmetal1_2mm | TopMetal1 | typ | +13.97 | +14.37 | +0.25 | +0.65 | -0.025 |
-| topmetal1_2mm | TopMetal1 | slow | +14.15 | +14.38 | +0.21 | +0.62 | -0.028 |
-| topmetal1_2mm | TopMetal1 | fast | +14.38 | +14.74 | +0.30 | +0.66 | -0.023 |
-| topmetal2_1mm | TopMetal2 | typ | +15.62 | +15.62 | +0.24 | +0.24 | +0.121 |
-| topmetal2_1mm | TopMetal2 | slow | +13.87 | +13.87 | +0.25 | +0.24 | +0.137 |
-| topmetal2_1mm | TopMetal2 | fast | +12.19 | +12.19 | +0.27 | +0.26 | +0.108 |
-| topmetal2_5mm | TopMetal2 | typ | +13.48 | +13.58 | +0.07 | +0.21 | +0.183 |
-| topmetal2_5mm | TopMetal2 | slow | +10.74 | +10.84 | +0.05 | +0.19 | +0.190 |
-| topmetal2_5mm | TopMetal2 | fast | +13.43 | +13.52 | +0.08 | +0.16 | +0.174 |
+| Net | Layer | Corner | default path error % | Arnoldi path error % | Arnoldi path error rslew/rdelay | Arnoldi path error branch | default path less cell % | Arnoldi path less cell % | Arnoldi path less cell rslew/rdelay | Arnoldi path less cell branch | Wire model % |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| metal1_2mm | Metal1 | typ | +6.73 | +27.28 | 0.9397 | fallback | -5.57 | +18.01 | 0.9397 | fallback | -0.264 |
+| metal1_2mm | Metal1 | slow | +9.74 | +25.79 | 0.8806 | fallback | -4.78 | +18.62 | 0.9651 | fallback | -0.276 |
+| metal1_2mm | Metal1 | fast | +4.28 | +25.88 | 0.9314 | fallback | -6.43 | +16.59 | 0.9314 | fallback | -0.253 |
+| metal2_2mm | Metal2 | typ | +9.18 | +25.45 | 0.8836 | fallback | -2.83 | +13.95 | 0.8836 | fallback | -0.273 |
+| metal2_2mm | Metal2 | slow | +11.29 | +22.69 | 0.9241 | fallback | -2.95 | +13.72 | 0.9241 | fallback | -0.291 |
+| metal2_2mm | Metal2 | fast | +8.74 | +24.32 | 0.8710 | fallback | -2.57 | +13.25 | 0.8710 | fallback | -0.253 |
+| metal2_4mm | Metal2 | typ | +6.93 | +26.73 | 0.9331 | fallback | -5.44 | +19.92 | 0.9889 | fallback | -0.328 |
+| metal2_4mm | Metal2 | slow | +7.44 | +27.68 | 0.9550 | fallback | -5.31 | +21.09 | 0.9888 | fallback | -0.336 |
+| metal2_4mm | Metal2 | fast | +5.13 | +24.60 | 0.9993 | fallback | -5.90 | +17.83 | 0.9336 | fallback | -0.319 |
+| metal3_2mm | Metal3 | typ | +8.13 | +25.35 | 0.8453 | fallback | -3.70 | +13.52 | 0.8453 | fallback | -0.251 |
+| metal3_2mm | Metal3 | slow | +11.21 | +22.99 | 0.8921 | fallback | -3.09 | +13.35 | 0.8921 | fallback | -0.270 |
+| metal3_2mm | Metal3 | fast | +6.98 | +23.59 | 0.8339 | fallback | -3.71 | +12.90 | 0.8339 | fallback | -0.232 |
+| metal4_2mm | Metal4 | typ | +7.37 | +25.27 | 0.8196 | fallback | -4.70 | +13.20 | 0.8196 | fallback | -0.364 |
+| metal4_2mm | Metal4 | slow | +10.52 | +23.20 | 0.8698 | fallback | -3.84 | +13.07 | 0.8698 | fallback | -0.393 |
+| metal4_2mm | Metal4 | fast | +5.75 | +23.12 | 0.8092 | fallback | -4.68 | +12.69 | 0.8092 | fallback | -0.336 |
+| metal5_2mm | Metal5 | typ | +6.55 | +25.34 | 0.8001 | fallback | -5.66 | +13.14 | 0.8001 | fallback | -0.400 |
+| metal5_2mm | Metal5 | slow | +8.72 | +23.53 | 0.8525 | fallback | -4.58 | +13.06 | 0.8525 | fallback | -0.433 |
+| metal5_2mm | Metal5 | fast | +4.56 | +22.87 | 0.7908 | fallback | -5.62 | +12.68 | 0.7908 | fallback | -0.369 |
+| topmetal1_2mm | TopMetal1 | typ | +13.97 | +14.37 | 0.9361 | fallback | +0.25 | +0.65 | 0.9361 | fallback | -0.025 |
+| topmetal1_2mm | TopMetal1 | slow | +14.15 | +14.38 | 0.8760 | fallback | +0.21 | +0.62 | 0.9626 | fallback | -0.028 |
+| topmetal1_2mm | TopMetal1 | fast | +14.38 | +14.74 | 0.9273 | fallback | +0.30 | +0.66 | 0.9273 | fallback | -0.023 |
+| topmetal2_1mm | TopMetal2 | typ | +15.62 | +15.62 | 0.7621 | fallback | +0.24 | +0.24 | 0.7621 | fallback | +0.121 |
+| topmetal2_1mm | TopMetal2 | slow | +13.87 | +13.87 | 0.8176 | fallback | +0.25 | +0.24 | 0.8176 | fallback | +0.137 |
+| topmetal2_1mm | TopMetal2 | fast | +12.19 | +12.19 | 0.7551 | fallback | +0.27 | +0.26 | 0.7551 | fallback | +0.108 |
+| topmetal2_5mm | TopMetal2 | typ | +13.48 | +13.58 | 0.9550 | fallback | +0.07 | +0.21 | 0.9899 | fallback | +0.183 |
+| topmetal2_5mm | TopMetal2 | slow | +10.74 | +10.84 | 0.9738 | fallback | +0.05 | +0.19 | 0.9815 | fallback | +0.190 |
+| topmetal2_5mm | TopMetal2 | fast | +13.43 | +13.52 | 0.9557 | fallback | +0.08 | +0.16 | 0.9557 | fallback | +0.174 |
 
 ### 3.3 Against the kit cell
 
-The driver of our own and the kit's netlist of the Liberty cell that times it drive the same ladder from the same input at each corner. The worst difference of the path delay over the nets and slews is listed below for each output edge.
+The driver of our own and the kit's netlist of the Liberty cell that times it drive the same ladder from the same input at each corner. The worst difference of the path delay over the nets and slews is listed below for each output edge, with the path that gave it. Where several paths give the same difference, the row names them all, and its delays are those of the first.
 
 | Corner | Output edge | Own cell path (ps) | Kit cell path (ps) | Worst % | Path |
 |---|---|---|---|---|---|
-| typ | rise | 239.60 | 239.60 | +0.000 | metal1_2mm 0.0966 ns rise |
-| typ | fall | 211.82 | 211.82 | +0.000 | metal1_2mm 0.0966 ns fall |
-| slow | rise | 333.41 | 333.41 | +0.000 | metal1_2mm 0.0966 ns rise |
-| slow | fall | 298.23 | 298.23 | +0.000 | metal1_2mm 0.0966 ns fall |
-| fast | rise | 176.94 | 176.94 | +0.000 | metal1_2mm 0.0966 ns rise |
-| fast | fall | 163.99 | 163.99 | +0.000 | metal1_2mm 0.0966 ns fall |
+| typ | rise | 239.60 | 239.60 | +0.000 | all 18 paths, first metal1_2mm 0.0966 ns rise |
+| typ | fall | 211.82 | 211.82 | +0.000 | all 18 paths, first metal1_2mm 0.0966 ns fall |
+| slow | rise | 333.41 | 333.41 | +0.000 | all 18 paths, first metal1_2mm 0.0966 ns rise |
+| slow | fall | 298.23 | 298.23 | +0.000 | all 18 paths, first metal1_2mm 0.0966 ns fall |
+| fast | rise | 176.94 | 176.94 | +0.000 | all 18 paths, first metal1_2mm 0.0966 ns rise |
+| fast | fall | 163.99 | 163.99 | +0.000 | all 18 paths, first metal1_2mm 0.0966 ns fall |
 
 ### 3.4 Corner typ
 
-The paths at the typ corner (mos_tt, 1.2 V, 25 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi.
+The paths at the typ corner (mos_tt, 1.2 V, 25 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi, with the ratio and branch of Arnoldi's driver model on each.
 
-| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | default path (ps) | default path error % | default path less cell % | Arnoldi path (ps) | Arnoldi path error % | Arnoldi path less cell % | Wire model % |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| metal1_2mm | 0.0966 | rise | 40 | 239.60 | 241.21 | +0.67 | -5.57 | 256.15 | +6.90 | +0.67 | -0.264 |
-| metal1_2mm | 0.0966 | fall | 40 | 211.82 | 221.44 | +4.54 | -4.73 | 269.59 | +27.28 | +18.01 | -0.254 |
-| metal1_2mm | 0.3294 | rise | 40 | 332.47 | 347.31 | +4.46 | -1.39 | 393.94 | +18.49 | +12.64 | -0.197 |
-| metal1_2mm | 0.3294 | fall | 40 | 308.43 | 329.21 | +6.73 | -0.28 | 376.82 | +22.17 | +15.16 | -0.185 |
-| metal2_2mm | 0.0966 | rise | 40 | 186.84 | 196.12 | +4.97 | -2.83 | 221.31 | +18.45 | +10.65 | -0.273 |
-| metal2_2mm | 0.0966 | fall | 40 | 164.07 | 179.14 | +9.18 | -2.31 | 205.83 | +25.45 | +13.95 | -0.256 |
-| metal2_2mm | 0.3294 | rise | 40 | 283.08 | 298.51 | +5.45 | -0.17 | 322.68 | +13.99 | +8.37 | -0.193 |
-| metal2_2mm | 0.3294 | fall | 40 | 263.83 | 281.96 | +6.87 | +0.04 | 307.69 | +16.62 | +9.79 | -0.182 |
-| metal2_4mm | 0.0966 | rise | 40 | 406.11 | 399.85 | -1.54 | -5.44 | 435.24 | +7.17 | +3.27 | -0.328 |
-| metal2_4mm | 0.0966 | fall | 40 | 356.84 | 371.90 | +4.22 | -1.93 | 449.85 | +26.06 | +19.92 | -0.320 |
-| metal2_4mm | 0.3294 | rise | 40 | 500.02 | 515.75 | +3.15 | -3.87 | 551.75 | +10.35 | +3.33 | -0.269 |
-| metal2_4mm | 0.3294 | fall | 40 | 455.10 | 486.63 | +6.93 | -2.25 | 576.76 | +26.73 | +17.55 | -0.256 |
-| metal3_2mm | 0.0966 | rise | 40 | 171.85 | 180.87 | +5.25 | -2.94 | 203.75 | +18.57 | +10.38 | -0.251 |
-| metal3_2mm | 0.0966 | fall | 40 | 151.70 | 164.03 | +8.13 | -3.70 | 190.15 | +25.35 | +13.52 | -0.235 |
-| metal3_2mm | 0.3294 | rise | 40 | 266.59 | 280.85 | +5.35 | +0.66 | 300.36 | +12.67 | +7.98 | -0.182 |
-| metal3_2mm | 0.3294 | fall | 40 | 249.33 | 265.78 | +6.60 | +0.76 | 286.93 | +15.08 | +9.24 | -0.171 |
-| metal4_2mm | 0.0966 | rise | 40 | 162.50 | 170.04 | +4.64 | -3.83 | 192.82 | +18.66 | +10.19 | -0.364 |
-| metal4_2mm | 0.0966 | fall | 40 | 143.97 | 154.58 | +7.37 | -4.70 | 180.35 | +25.27 | +13.20 | -0.339 |
-| metal4_2mm | 0.3294 | rise | 40 | 255.88 | 269.82 | +5.45 | +1.21 | 286.45 | +11.95 | +7.71 | -0.269 |
-| metal4_2mm | 0.3294 | fall | 40 | 239.90 | 254.99 | +6.29 | +0.96 | 273.96 | +14.20 | +8.86 | -0.253 |
-| metal5_2mm | 0.0966 | rise | 40 | 156.45 | 162.43 | +3.82 | -4.84 | 185.91 | +18.83 | +10.17 | -0.400 |
-| metal5_2mm | 0.0966 | fall | 40 | 139.05 | 148.16 | +6.55 | -5.66 | 174.29 | +25.34 | +13.14 | -0.372 |
-| metal5_2mm | 0.3294 | rise | 40 | 248.53 | 259.92 | +4.58 | +0.60 | 277.42 | +11.62 | +7.64 | -0.300 |
-| metal5_2mm | 0.3294 | fall | 40 | 233.44 | 243.93 | +4.49 | -0.55 | 265.63 | +13.79 | +8.75 | -0.282 |
-| topmetal1_2mm | 0.0966 | rise | 40 | 165.48 | 180.78 | +9.25 | +0.22 | 180.55 | +9.11 | +0.08 | -0.025 |
-| topmetal1_2mm | 0.0966 | fall | 40 | 142.96 | 162.92 | +13.97 | +0.25 | 163.50 | +14.37 | +0.65 | -0.023 |
-| topmetal1_2mm | 0.3294 | rise | 40 | 266.59 | 286.40 | +7.43 | +0.19 | 286.83 | +7.59 | +0.36 | -0.017 |
-| topmetal1_2mm | 0.3294 | fall | 40 | 247.60 | 269.58 | +8.88 | +0.20 | 270.07 | +9.08 | +0.40 | -0.016 |
-| topmetal2_1mm | 0.0966 | rise | 40 | 118.64 | 132.07 | +11.33 | +0.24 | 132.07 | +11.32 | +0.23 | +0.121 |
-| topmetal2_1mm | 0.0966 | fall | 40 | 105.58 | 122.07 | +15.62 | +0.24 | 122.07 | +15.62 | +0.24 | +0.108 |
-| topmetal2_1mm | 0.3294 | rise | 40 | 210.43 | 219.61 | +4.36 | +0.19 | 219.58 | +4.35 | +0.17 | +0.096 |
-| topmetal2_1mm | 0.3294 | fall | 40 | 198.34 | 209.15 | +5.45 | +0.19 | 209.12 | +5.44 | +0.18 | +0.089 |
-| topmetal2_5mm | 0.0966 | rise | 40 | 390.70 | 407.87 | +4.40 | +0.06 | 407.74 | +4.36 | +0.03 | +0.183 |
-| topmetal2_5mm | 0.0966 | fall | 40 | 322.15 | 346.25 | +7.48 | +0.07 | 346.72 | +7.63 | +0.21 | +0.177 |
-| topmetal2_5mm | 0.3294 | rise | 40 | 492.12 | 536.23 | +8.96 | +0.05 | 536.09 | +8.94 | +0.03 | +0.145 |
-| topmetal2_5mm | 0.3294 | fall | 40 | 428.53 | 486.30 | +13.48 | +0.06 | 486.72 | +13.58 | +0.16 | +0.133 |
+| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | default path (ps) | default path error % | default path less cell % | Arnoldi path (ps) | Arnoldi path error % | Arnoldi path less cell % | Arnoldi rslew/rdelay | Arnoldi branch | Wire model % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| metal1_2mm | 0.0966 | rise | 40 | 239.60 | 241.21 | +0.67 | -5.57 | 256.15 | +6.90 | +0.67 | 1.0219 | ceff | -0.264 |
+| metal1_2mm | 0.0966 | fall | 40 | 211.82 | 221.44 | +4.54 | -4.73 | 269.59 | +27.28 | +18.01 | 0.9397 | fallback | -0.254 |
+| metal1_2mm | 0.3294 | rise | 40 | 332.47 | 347.31 | +4.46 | -1.39 | 393.94 | +18.49 | +12.64 | 0.9190 | fallback | -0.197 |
+| metal1_2mm | 0.3294 | fall | 40 | 308.43 | 329.21 | +6.73 | -0.28 | 376.82 | +22.17 | +15.16 | 0.8651 | fallback | -0.185 |
+| metal2_2mm | 0.0966 | rise | 40 | 186.84 | 196.12 | +4.97 | -2.83 | 221.31 | +18.45 | +10.65 | 0.9682 | fallback | -0.273 |
+| metal2_2mm | 0.0966 | fall | 40 | 164.07 | 179.14 | +9.18 | -2.31 | 205.83 | +25.45 | +13.95 | 0.8836 | fallback | -0.256 |
+| metal2_2mm | 0.3294 | rise | 40 | 283.08 | 298.51 | +5.45 | -0.17 | 322.68 | +13.99 | +8.37 | 0.8499 | fallback | -0.193 |
+| metal2_2mm | 0.3294 | fall | 40 | 263.83 | 281.96 | +6.87 | +0.04 | 307.69 | +16.62 | +9.79 | 0.8013 | fallback | -0.182 |
+| metal2_4mm | 0.0966 | rise | 40 | 406.11 | 399.85 | -1.54 | -5.44 | 435.24 | +7.17 | +3.27 | 1.0648 | ceff | -0.328 |
+| metal2_4mm | 0.0966 | fall | 40 | 356.84 | 371.90 | +4.22 | -1.93 | 449.85 | +26.06 | +19.92 | 0.9889 | fallback | -0.320 |
+| metal2_4mm | 0.3294 | rise | 40 | 500.02 | 515.75 | +3.15 | -3.87 | 551.75 | +10.35 | +3.33 | 1.0066 | ceff | -0.269 |
+| metal2_4mm | 0.3294 | fall | 40 | 455.10 | 486.63 | +6.93 | -2.25 | 576.76 | +26.73 | +17.55 | 0.9331 | fallback | -0.256 |
+| metal3_2mm | 0.0966 | rise | 40 | 171.85 | 180.87 | +5.25 | -2.94 | 203.75 | +18.57 | +10.38 | 0.9289 | fallback | -0.251 |
+| metal3_2mm | 0.0966 | fall | 40 | 151.70 | 164.03 | +8.13 | -3.70 | 190.15 | +25.35 | +13.52 | 0.8453 | fallback | -0.235 |
+| metal3_2mm | 0.3294 | rise | 40 | 266.59 | 280.85 | +5.35 | +0.66 | 300.36 | +12.67 | +7.98 | 0.8117 | fallback | -0.182 |
+| metal3_2mm | 0.3294 | fall | 40 | 249.33 | 265.78 | +6.60 | +0.76 | 286.93 | +15.08 | +9.24 | 0.7659 | fallback | -0.171 |
+| metal4_2mm | 0.0966 | rise | 40 | 162.50 | 170.04 | +4.64 | -3.83 | 192.82 | +18.66 | +10.19 | 0.9019 | fallback | -0.364 |
+| metal4_2mm | 0.0966 | fall | 40 | 143.97 | 154.58 | +7.37 | -4.70 | 180.35 | +25.27 | +13.20 | 0.8196 | fallback | -0.339 |
+| metal4_2mm | 0.3294 | rise | 40 | 255.88 | 269.82 | +5.45 | +1.21 | 286.45 | +11.95 | +7.71 | 0.7870 | fallback | -0.269 |
+| metal4_2mm | 0.3294 | fall | 40 | 239.90 | 254.99 | +6.29 | +0.96 | 273.96 | +14.20 | +8.86 | 0.7431 | fallback | -0.253 |
+| metal5_2mm | 0.0966 | rise | 40 | 156.45 | 162.43 | +3.82 | -4.84 | 185.91 | +18.83 | +10.17 | 0.8813 | fallback | -0.400 |
+| metal5_2mm | 0.0966 | fall | 40 | 139.05 | 148.16 | +6.55 | -5.66 | 174.29 | +25.34 | +13.14 | 0.8001 | fallback | -0.372 |
+| metal5_2mm | 0.3294 | rise | 40 | 248.53 | 259.92 | +4.58 | +0.60 | 277.42 | +11.62 | +7.64 | 0.7689 | fallback | -0.300 |
+| metal5_2mm | 0.3294 | fall | 40 | 233.44 | 243.93 | +4.49 | -0.55 | 265.63 | +13.79 | +8.75 | 0.7263 | fallback | -0.282 |
+| topmetal1_2mm | 0.0966 | rise | 40 | 165.48 | 180.78 | +9.25 | +0.22 | 180.55 | +9.11 | +0.08 | 1.0186 | ceff | -0.025 |
+| topmetal1_2mm | 0.0966 | fall | 40 | 142.96 | 162.92 | +13.97 | +0.25 | 163.50 | +14.37 | +0.65 | 0.9361 | fallback | -0.023 |
+| topmetal1_2mm | 0.3294 | rise | 40 | 266.59 | 286.40 | +7.43 | +0.19 | 286.83 | +7.59 | +0.36 | 0.9140 | fallback | -0.017 |
+| topmetal1_2mm | 0.3294 | fall | 40 | 247.60 | 269.58 | +8.88 | +0.20 | 270.07 | +9.08 | +0.40 | 0.8604 | fallback | -0.016 |
+| topmetal2_1mm | 0.0966 | rise | 40 | 118.64 | 132.07 | +11.33 | +0.24 | 132.07 | +11.32 | +0.23 | 0.8403 | fallback | +0.121 |
+| topmetal2_1mm | 0.0966 | fall | 40 | 105.58 | 122.07 | +15.62 | +0.24 | 122.07 | +15.62 | +0.24 | 0.7621 | fallback | +0.108 |
+| topmetal2_1mm | 0.3294 | rise | 40 | 210.43 | 219.61 | +4.36 | +0.19 | 219.58 | +4.35 | +0.17 | 0.7347 | fallback | +0.096 |
+| topmetal2_1mm | 0.3294 | fall | 40 | 198.34 | 209.15 | +5.45 | +0.19 | 209.12 | +5.44 | +0.18 | 0.6949 | fallback | +0.089 |
+| topmetal2_5mm | 0.0966 | rise | 40 | 390.70 | 407.87 | +4.40 | +0.06 | 407.74 | +4.36 | +0.03 | 1.0598 | ceff | +0.183 |
+| topmetal2_5mm | 0.0966 | fall | 40 | 322.15 | 346.25 | +7.48 | +0.07 | 346.72 | +7.63 | +0.21 | 0.9899 | fallback | +0.177 |
+| topmetal2_5mm | 0.3294 | rise | 40 | 492.12 | 536.23 | +8.96 | +0.05 | 536.09 | +8.94 | +0.03 | 1.0382 | ceff | +0.145 |
+| topmetal2_5mm | 0.3294 | fall | 40 | 428.53 | 486.30 | +13.48 | +0.06 | 486.72 | +13.58 | +0.16 | 0.9550 | fallback | +0.133 |
 
 The net arcs and the lumped loads at the typ corner (mos_tt, 1.2 V, 25 °C) are listed below.
 
@@ -552,46 +554,46 @@ The net arcs and the lumped loads at the typ corner (mos_tt, 1.2 V, 25 °C) are 
 
 ### 3.5 Corner slow
 
-The paths at the slow corner (mos_ss, 1.08 V, 125 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi.
+The paths at the slow corner (mos_ss, 1.08 V, 125 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi, with the ratio and branch of Arnoldi's driver model on each.
 
-| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | default path (ps) | default path error % | default path less cell % | Arnoldi path (ps) | Arnoldi path error % | Arnoldi path less cell % | Wire model % |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| metal1_2mm | 0.0966 | rise | 40 | 333.41 | 332.28 | -0.34 | -4.78 | 352.33 | +5.67 | +1.24 | -0.276 |
-| metal1_2mm | 0.0966 | fall | 40 | 298.23 | 309.31 | +3.71 | -3.41 | 375.00 | +25.74 | +18.62 | -0.269 |
-| metal1_2mm | 0.3294 | rise | 40 | 435.55 | 462.28 | +6.14 | -2.56 | 525.85 | +20.73 | +12.03 | -0.213 |
-| metal1_2mm | 0.3294 | fall | 40 | 403.91 | 443.27 | +9.74 | -1.34 | 508.09 | +25.79 | +14.71 | -0.201 |
-| metal2_2mm | 0.0966 | rise | 40 | 261.74 | 268.70 | +2.66 | -2.95 | 276.56 | +5.66 | +0.05 | -0.291 |
-| metal2_2mm | 0.0966 | fall | 40 | 233.78 | 250.66 | +7.22 | -1.75 | 286.82 | +22.69 | +13.72 | -0.281 |
-| metal2_2mm | 0.3294 | rise | 40 | 366.04 | 397.74 | +8.66 | -0.80 | 430.85 | +17.71 | +8.25 | -0.210 |
-| metal2_2mm | 0.3294 | fall | 40 | 341.56 | 380.12 | +11.29 | -0.45 | 415.40 | +21.62 | +9.88 | -0.194 |
-| metal2_4mm | 0.0966 | rise | 40 | 572.73 | 557.90 | -2.59 | -5.31 | 608.11 | +6.18 | +3.46 | -0.336 |
-| metal2_4mm | 0.0966 | fall | 40 | 509.93 | 524.03 | +2.77 | -1.61 | 639.79 | +25.47 | +21.09 | -0.331 |
-| metal2_4mm | 0.3294 | rise | 40 | 675.00 | 692.86 | +2.65 | -4.19 | 742.12 | +9.94 | +3.11 | -0.286 |
-| metal2_4mm | 0.3294 | fall | 40 | 615.65 | 661.48 | +7.44 | -2.16 | 786.07 | +27.68 | +18.08 | -0.276 |
-| metal3_2mm | 0.0966 | rise | 40 | 239.31 | 247.46 | +3.41 | -2.69 | 279.02 | +16.59 | +10.49 | -0.270 |
-| metal3_2mm | 0.0966 | fall | 40 | 214.42 | 228.48 | +6.56 | -3.09 | 263.72 | +22.99 | +13.35 | -0.260 |
-| metal3_2mm | 0.3294 | rise | 40 | 343.44 | 374.15 | +8.94 | +0.00 | 401.52 | +16.91 | +7.97 | -0.190 |
-| metal3_2mm | 0.3294 | fall | 40 | 322.04 | 358.15 | +11.21 | +0.36 | 387.52 | +20.33 | +9.48 | -0.175 |
-| metal4_2mm | 0.0966 | rise | 40 | 225.31 | 232.51 | +3.20 | -3.26 | 263.08 | +16.76 | +10.31 | -0.393 |
-| metal4_2mm | 0.0966 | fall | 40 | 202.35 | 215.07 | +6.29 | -3.84 | 249.29 | +23.20 | +13.07 | -0.378 |
-| metal4_2mm | 0.3294 | rise | 40 | 329.30 | 359.48 | +9.17 | +0.58 | 383.20 | +16.37 | +7.79 | -0.272 |
-| metal4_2mm | 0.3294 | fall | 40 | 309.80 | 342.39 | +10.52 | +0.27 | 370.11 | +19.47 | +9.22 | -0.251 |
-| metal5_2mm | 0.0966 | rise | 40 | 216.14 | 222.32 | +2.86 | -3.86 | 252.96 | +17.03 | +10.32 | -0.433 |
-| metal5_2mm | 0.0966 | fall | 40 | 194.48 | 205.95 | +5.90 | -4.58 | 240.24 | +23.53 | +13.06 | -0.415 |
-| metal5_2mm | 0.3294 | rise | 40 | 319.91 | 344.82 | +7.79 | -0.50 | 371.37 | +16.08 | +7.80 | -0.297 |
-| metal5_2mm | 0.3294 | fall | 40 | 301.67 | 327.96 | +8.72 | -1.09 | 358.93 | +18.98 | +9.17 | -0.275 |
-| topmetal1_2mm | 0.0966 | rise | 40 | 237.11 | 252.35 | +6.43 | +0.19 | 252.05 | +6.30 | +0.07 | -0.028 |
-| topmetal1_2mm | 0.0966 | fall | 40 | 209.94 | 231.62 | +10.32 | +0.21 | 232.47 | +10.73 | +0.62 | -0.027 |
-| topmetal1_2mm | 0.3294 | rise | 40 | 343.37 | 381.77 | +11.18 | +0.18 | 382.41 | +11.37 | +0.36 | -0.019 |
-| topmetal1_2mm | 0.3294 | fall | 40 | 319.18 | 364.35 | +14.15 | +0.19 | 365.07 | +14.38 | +0.41 | -0.018 |
-| topmetal2_1mm | 0.0966 | rise | 40 | 163.97 | 178.86 | +9.08 | +0.25 | 178.82 | +9.06 | +0.23 | +0.137 |
-| topmetal2_1mm | 0.0966 | fall | 40 | 147.71 | 168.21 | +13.87 | +0.24 | 168.21 | +13.87 | +0.24 | +0.129 |
-| topmetal2_1mm | 0.3294 | rise | 40 | 270.16 | 294.06 | +8.85 | +0.17 | 294.02 | +8.83 | +0.15 | +0.087 |
-| topmetal2_1mm | 0.3294 | fall | 40 | 256.13 | 282.91 | +10.45 | +0.17 | 282.87 | +10.44 | +0.15 | +0.083 |
-| topmetal2_5mm | 0.0966 | rise | 40 | 589.92 | 607.36 | +2.96 | +0.05 | 607.15 | +2.92 | +0.02 | +0.190 |
-| topmetal2_5mm | 0.0966 | fall | 40 | 509.66 | 534.35 | +4.84 | +0.05 | 535.02 | +4.98 | +0.19 | +0.187 |
-| topmetal2_5mm | 0.3294 | rise | 40 | 696.32 | 744.72 | +6.95 | +0.05 | 744.52 | +6.92 | +0.02 | +0.161 |
-| topmetal2_5mm | 0.3294 | fall | 40 | 618.81 | 685.27 | +10.74 | +0.05 | 685.91 | +10.84 | +0.15 | +0.154 |
+| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | default path (ps) | default path error % | default path less cell % | Arnoldi path (ps) | Arnoldi path error % | Arnoldi path less cell % | Arnoldi rslew/rdelay | Arnoldi branch | Wire model % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| metal1_2mm | 0.0966 | rise | 40 | 333.41 | 332.28 | -0.34 | -4.78 | 352.33 | +5.67 | +1.24 | 1.0376 | ceff | -0.276 |
+| metal1_2mm | 0.0966 | fall | 40 | 298.23 | 309.31 | +3.71 | -3.41 | 375.00 | +25.74 | +18.62 | 0.9651 | fallback | -0.269 |
+| metal1_2mm | 0.3294 | rise | 40 | 435.55 | 462.28 | +6.14 | -2.56 | 525.85 | +20.73 | +12.03 | 0.9393 | fallback | -0.213 |
+| metal1_2mm | 0.3294 | fall | 40 | 403.91 | 443.27 | +9.74 | -1.34 | 508.09 | +25.79 | +14.71 | 0.8806 | fallback | -0.201 |
+| metal2_2mm | 0.0966 | rise | 40 | 261.74 | 268.70 | +2.66 | -2.95 | 276.56 | +5.66 | +0.05 | 1.0041 | ceff | -0.291 |
+| metal2_2mm | 0.0966 | fall | 40 | 233.78 | 250.66 | +7.22 | -1.75 | 286.82 | +22.69 | +13.72 | 0.9241 | fallback | -0.281 |
+| metal2_2mm | 0.3294 | rise | 40 | 366.04 | 397.74 | +8.66 | -0.80 | 430.85 | +17.71 | +8.25 | 0.8651 | fallback | -0.210 |
+| metal2_2mm | 0.3294 | fall | 40 | 341.56 | 380.12 | +11.29 | -0.45 | 415.40 | +21.62 | +9.88 | 0.8145 | fallback | -0.194 |
+| metal2_4mm | 0.0966 | rise | 40 | 572.73 | 557.90 | -2.59 | -5.31 | 608.11 | +6.18 | +3.46 | 1.0522 | ceff | -0.336 |
+| metal2_4mm | 0.0966 | fall | 40 | 509.93 | 524.03 | +2.77 | -1.61 | 639.79 | +25.47 | +21.09 | 0.9888 | fallback | -0.331 |
+| metal2_4mm | 0.3294 | rise | 40 | 675.00 | 692.86 | +2.65 | -4.19 | 742.12 | +9.94 | +3.11 | 1.0268 | ceff | -0.286 |
+| metal2_4mm | 0.3294 | fall | 40 | 615.65 | 661.48 | +7.44 | -2.16 | 786.07 | +27.68 | +18.08 | 0.9550 | fallback | -0.276 |
+| metal3_2mm | 0.0966 | rise | 40 | 239.31 | 247.46 | +3.41 | -2.69 | 279.02 | +16.59 | +10.49 | 0.9760 | fallback | -0.270 |
+| metal3_2mm | 0.0966 | fall | 40 | 214.42 | 228.48 | +6.56 | -3.09 | 263.72 | +22.99 | +13.35 | 0.8921 | fallback | -0.260 |
+| metal3_2mm | 0.3294 | rise | 40 | 343.44 | 374.15 | +8.94 | +0.00 | 401.52 | +16.91 | +7.97 | 0.8199 | fallback | -0.190 |
+| metal3_2mm | 0.3294 | fall | 40 | 322.04 | 358.15 | +11.21 | +0.36 | 387.52 | +20.33 | +9.48 | 0.7754 | fallback | -0.175 |
+| metal4_2mm | 0.0966 | rise | 40 | 225.31 | 232.51 | +3.20 | -3.26 | 263.08 | +16.76 | +10.31 | 0.9560 | fallback | -0.393 |
+| metal4_2mm | 0.0966 | fall | 40 | 202.35 | 215.07 | +6.29 | -3.84 | 249.29 | +23.20 | +13.07 | 0.8698 | fallback | -0.378 |
+| metal4_2mm | 0.3294 | rise | 40 | 329.30 | 359.48 | +9.17 | +0.58 | 383.20 | +16.37 | +7.79 | 0.7906 | fallback | -0.272 |
+| metal4_2mm | 0.3294 | fall | 40 | 309.80 | 342.39 | +10.52 | +0.27 | 370.11 | +19.47 | +9.22 | 0.7500 | fallback | -0.251 |
+| metal5_2mm | 0.0966 | rise | 40 | 216.14 | 222.32 | +2.86 | -3.86 | 252.96 | +17.03 | +10.32 | 0.9403 | fallback | -0.433 |
+| metal5_2mm | 0.0966 | fall | 40 | 194.48 | 205.95 | +5.90 | -4.58 | 240.24 | +23.53 | +13.06 | 0.8525 | fallback | -0.415 |
+| metal5_2mm | 0.3294 | rise | 40 | 319.91 | 344.82 | +7.79 | -0.50 | 371.37 | +16.08 | +7.80 | 0.7690 | fallback | -0.297 |
+| metal5_2mm | 0.3294 | fall | 40 | 301.67 | 327.96 | +8.72 | -1.09 | 358.93 | +18.98 | +9.17 | 0.7313 | fallback | -0.275 |
+| topmetal1_2mm | 0.0966 | rise | 40 | 237.11 | 252.35 | +6.43 | +0.19 | 252.05 | +6.30 | +0.07 | 1.0357 | ceff | -0.028 |
+| topmetal1_2mm | 0.0966 | fall | 40 | 209.94 | 231.62 | +10.32 | +0.21 | 232.47 | +10.73 | +0.62 | 0.9626 | fallback | -0.027 |
+| topmetal1_2mm | 0.3294 | rise | 40 | 343.37 | 381.77 | +11.18 | +0.18 | 382.41 | +11.37 | +0.36 | 0.9341 | fallback | -0.019 |
+| topmetal1_2mm | 0.3294 | fall | 40 | 319.18 | 364.35 | +14.15 | +0.19 | 365.07 | +14.38 | +0.41 | 0.8760 | fallback | -0.018 |
+| topmetal2_1mm | 0.0966 | rise | 40 | 163.97 | 178.86 | +9.08 | +0.25 | 178.82 | +9.06 | +0.23 | 0.9080 | fallback | +0.137 |
+| topmetal2_1mm | 0.0966 | fall | 40 | 147.71 | 168.21 | +13.87 | +0.24 | 168.21 | +13.87 | +0.24 | 0.8176 | fallback | +0.129 |
+| topmetal2_1mm | 0.3294 | rise | 40 | 270.16 | 294.06 | +8.85 | +0.17 | 294.02 | +8.83 | +0.15 | 0.7282 | fallback | +0.087 |
+| topmetal2_1mm | 0.3294 | fall | 40 | 256.13 | 282.91 | +10.45 | +0.17 | 282.87 | +10.44 | +0.15 | 0.6961 | fallback | +0.083 |
+| topmetal2_5mm | 0.0966 | rise | 40 | 589.92 | 607.36 | +2.96 | +0.05 | 607.15 | +2.92 | +0.02 | 1.0439 | ceff | +0.190 |
+| topmetal2_5mm | 0.0966 | fall | 40 | 509.66 | 534.35 | +4.84 | +0.05 | 535.02 | +4.98 | +0.19 | 0.9815 | fallback | +0.187 |
+| topmetal2_5mm | 0.3294 | rise | 40 | 696.32 | 744.72 | +6.95 | +0.05 | 744.52 | +6.92 | +0.02 | 1.0464 | ceff | +0.161 |
+| topmetal2_5mm | 0.3294 | fall | 40 | 618.81 | 685.27 | +10.74 | +0.05 | 685.91 | +10.84 | +0.15 | 0.9738 | fallback | +0.154 |
 
 The net arcs and the lumped loads at the slow corner (mos_ss, 1.08 V, 125 °C) are listed below.
 
@@ -636,46 +638,46 @@ The net arcs and the lumped loads at the slow corner (mos_ss, 1.08 V, 125 °C) a
 
 ### 3.6 Corner fast
 
-The paths at the fast corner (mos_ff, 1.32 V, -40 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi.
+The paths at the fast corner (mos_ff, 1.32 V, -40 °C) are listed below, OpenSTA's by the default calculator and by Arnoldi, with the ratio and branch of Arnoldi's driver model on each.
 
-| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | default path (ps) | default path error % | default path less cell % | Arnoldi path (ps) | Arnoldi path error % | Arnoldi path less cell % | Wire model % |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| metal1_2mm | 0.0966 | rise | 40 | 176.94 | 178.58 | +0.92 | -6.43 | 214.56 | +21.26 | +13.91 | -0.253 |
-| metal1_2mm | 0.0966 | fall | 40 | 163.99 | 169.27 | +3.22 | -6.07 | 206.43 | +25.88 | +16.59 | -0.245 |
-| metal1_2mm | 0.3294 | rise | 40 | 253.18 | 259.43 | +2.47 | -0.78 | 294.76 | +16.42 | +13.18 | -0.203 |
-| metal1_2mm | 0.3294 | fall | 40 | 243.06 | 253.46 | +4.28 | -0.16 | 289.57 | +19.14 | +14.69 | -0.193 |
-| metal2_2mm | 0.0966 | rise | 40 | 136.82 | 145.41 | +6.28 | -2.57 | 163.92 | +19.81 | +10.96 | -0.253 |
-| metal2_2mm | 0.0966 | fall | 40 | 126.34 | 137.38 | +8.74 | -2.33 | 157.06 | +24.32 | +13.25 | -0.239 |
-| metal2_2mm | 0.3294 | rise | 40 | 214.37 | 220.91 | +3.05 | -0.05 | 239.03 | +11.50 | +8.40 | -0.209 |
-| metal2_2mm | 0.3294 | fall | 40 | 206.89 | 216.00 | +4.40 | +0.05 | 235.09 | +13.63 | +9.28 | -0.196 |
-| metal2_4mm | 0.0966 | rise | 40 | 296.23 | 294.05 | -0.74 | -5.90 | 320.51 | +8.20 | +3.03 | -0.319 |
-| metal2_4mm | 0.0966 | fall | 40 | 272.65 | 281.09 | +3.09 | -3.93 | 339.73 | +24.60 | +17.58 | -0.313 |
-| metal2_4mm | 0.3294 | rise | 40 | 377.13 | 387.94 | +2.87 | -2.52 | 455.93 | +20.89 | +15.51 | -0.259 |
-| metal2_4mm | 0.3294 | fall | 40 | 357.12 | 375.43 | +5.13 | -1.44 | 444.23 | +24.39 | +17.83 | -0.249 |
-| metal3_2mm | 0.0966 | rise | 40 | 126.61 | 133.81 | +5.68 | -3.00 | 151.19 | +19.41 | +10.73 | -0.232 |
-| metal3_2mm | 0.0966 | fall | 40 | 117.45 | 125.64 | +6.98 | -3.71 | 145.16 | +23.59 | +12.90 | -0.218 |
-| metal3_2mm | 0.3294 | rise | 40 | 200.85 | 207.23 | +3.18 | +0.78 | 221.67 | +10.37 | +7.97 | -0.198 |
-| metal3_2mm | 0.3294 | fall | 40 | 194.65 | 203.28 | +4.43 | +0.83 | 218.72 | +12.36 | +8.76 | -0.185 |
-| metal4_2mm | 0.0966 | rise | 40 | 120.23 | 125.60 | +4.46 | -4.11 | 143.25 | +19.15 | +10.57 | -0.336 |
-| metal4_2mm | 0.0966 | fall | 40 | 111.88 | 118.31 | +5.75 | -4.68 | 137.75 | +23.12 | +12.69 | -0.315 |
-| metal4_2mm | 0.3294 | rise | 40 | 192.07 | 198.63 | +3.42 | +1.32 | 210.86 | +9.79 | +7.69 | -0.294 |
-| metal4_2mm | 0.3294 | fall | 40 | 186.70 | 195.36 | +4.64 | +1.36 | 208.52 | +11.69 | +8.41 | -0.274 |
-| metal5_2mm | 0.0966 | rise | 40 | 116.16 | 120.07 | +3.36 | -5.08 | 138.29 | +19.05 | +10.60 | -0.369 |
-| metal5_2mm | 0.0966 | fall | 40 | 108.37 | 113.32 | +4.56 | -5.62 | 133.15 | +22.87 | +12.68 | -0.345 |
-| metal5_2mm | 0.3294 | rise | 40 | 186.02 | 191.72 | +3.06 | +1.09 | 203.84 | +9.58 | +7.61 | -0.328 |
-| metal5_2mm | 0.3294 | fall | 40 | 181.23 | 187.47 | +3.44 | +0.32 | 201.93 | +11.42 | +8.30 | -0.306 |
-| topmetal1_2mm | 0.0966 | rise | 40 | 118.00 | 131.29 | +11.26 | +0.26 | 131.64 | +11.55 | +0.56 | -0.023 |
-| topmetal1_2mm | 0.0966 | fall | 40 | 107.85 | 123.36 | +14.38 | +0.30 | 123.75 | +14.74 | +0.66 | -0.021 |
-| topmetal1_2mm | 0.3294 | rise | 40 | 202.34 | 210.95 | +4.25 | +0.21 | 211.26 | +4.40 | +0.36 | -0.019 |
-| topmetal1_2mm | 0.3294 | fall | 40 | 194.71 | 205.89 | +5.74 | +0.22 | 206.23 | +5.92 | +0.40 | -0.017 |
-| topmetal2_1mm | 0.0966 | rise | 40 | 88.19 | 97.33 | +10.36 | +0.26 | 97.32 | +10.35 | +0.25 | +0.103 |
-| topmetal2_1mm | 0.0966 | fall | 40 | 82.82 | 92.92 | +12.19 | +0.27 | 92.92 | +12.19 | +0.26 | +0.092 |
-| topmetal2_1mm | 0.3294 | rise | 40 | 155.21 | 159.03 | +2.46 | +0.22 | 159.00 | +2.44 | +0.21 | +0.108 |
-| topmetal2_1mm | 0.3294 | fall | 40 | 152.34 | 157.94 | +3.68 | +0.24 | 157.92 | +3.67 | +0.23 | +0.099 |
-| topmetal2_5mm | 0.0966 | rise | 40 | 260.84 | 277.55 | +6.41 | +0.07 | 277.46 | +6.37 | +0.03 | +0.174 |
-| topmetal2_5mm | 0.0966 | fall | 40 | 227.39 | 249.11 | +9.55 | +0.08 | 248.92 | +9.47 | +0.00 | +0.167 |
-| topmetal2_5mm | 0.3294 | rise | 40 | 356.08 | 393.75 | +10.58 | +0.06 | 393.61 | +10.54 | +0.03 | +0.127 |
-| topmetal2_5mm | 0.3294 | fall | 40 | 327.92 | 371.97 | +13.43 | +0.07 | 372.25 | +13.52 | +0.16 | +0.116 |
+| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | default path (ps) | default path error % | default path less cell % | Arnoldi path (ps) | Arnoldi path error % | Arnoldi path less cell % | Arnoldi rslew/rdelay | Arnoldi branch | Wire model % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| metal1_2mm | 0.0966 | rise | 40 | 176.94 | 178.58 | +0.92 | -6.43 | 214.56 | +21.26 | +13.91 | 0.9927 | fallback | -0.253 |
+| metal1_2mm | 0.0966 | fall | 40 | 163.99 | 169.27 | +3.22 | -6.07 | 206.43 | +25.88 | +16.59 | 0.9314 | fallback | -0.245 |
+| metal1_2mm | 0.3294 | rise | 40 | 253.18 | 259.43 | +2.47 | -0.78 | 294.76 | +16.42 | +13.18 | 0.9291 | fallback | -0.203 |
+| metal1_2mm | 0.3294 | fall | 40 | 243.06 | 253.46 | +4.28 | -0.16 | 289.57 | +19.14 | +14.69 | 0.8905 | fallback | -0.193 |
+| metal2_2mm | 0.0966 | rise | 40 | 136.82 | 145.41 | +6.28 | -2.57 | 163.92 | +19.81 | +10.96 | 0.9307 | fallback | -0.253 |
+| metal2_2mm | 0.0966 | fall | 40 | 126.34 | 137.38 | +8.74 | -2.33 | 157.06 | +24.32 | +13.25 | 0.8710 | fallback | -0.239 |
+| metal2_2mm | 0.3294 | rise | 40 | 214.37 | 220.91 | +3.05 | -0.05 | 239.03 | +11.50 | +8.40 | 0.8723 | fallback | -0.209 |
+| metal2_2mm | 0.3294 | fall | 40 | 206.89 | 216.00 | +4.40 | +0.05 | 235.09 | +13.63 | +9.28 | 0.8356 | fallback | -0.196 |
+| metal2_4mm | 0.0966 | rise | 40 | 296.23 | 294.05 | -0.74 | -5.90 | 320.51 | +8.20 | +3.03 | 1.0630 | ceff | -0.319 |
+| metal2_4mm | 0.0966 | fall | 40 | 272.65 | 281.09 | +3.09 | -3.93 | 339.73 | +24.60 | +17.58 | 0.9993 | fallback | -0.313 |
+| metal2_4mm | 0.3294 | rise | 40 | 377.13 | 387.94 | +2.87 | -2.52 | 455.93 | +20.89 | +15.51 | 0.9812 | fallback | -0.259 |
+| metal2_4mm | 0.3294 | fall | 40 | 357.12 | 375.43 | +5.13 | -1.44 | 444.23 | +24.39 | +17.83 | 0.9336 | fallback | -0.249 |
+| metal3_2mm | 0.0966 | rise | 40 | 126.61 | 133.81 | +5.68 | -3.00 | 151.19 | +19.41 | +10.73 | 0.8919 | fallback | -0.232 |
+| metal3_2mm | 0.0966 | fall | 40 | 117.45 | 125.64 | +6.98 | -3.71 | 145.16 | +23.59 | +12.90 | 0.8339 | fallback | -0.218 |
+| metal3_2mm | 0.3294 | rise | 40 | 200.85 | 207.23 | +3.18 | +0.78 | 221.67 | +10.37 | +7.97 | 0.8421 | fallback | -0.198 |
+| metal3_2mm | 0.3294 | fall | 40 | 194.65 | 203.28 | +4.43 | +0.83 | 218.72 | +12.36 | +8.76 | 0.8059 | fallback | -0.185 |
+| metal4_2mm | 0.0966 | rise | 40 | 120.23 | 125.60 | +4.46 | -4.11 | 143.25 | +19.15 | +10.57 | 0.8659 | fallback | -0.336 |
+| metal4_2mm | 0.0966 | fall | 40 | 111.88 | 118.31 | +5.75 | -4.68 | 137.75 | +23.12 | +12.69 | 0.8092 | fallback | -0.315 |
+| metal4_2mm | 0.3294 | rise | 40 | 192.07 | 198.63 | +3.42 | +1.32 | 210.86 | +9.79 | +7.69 | 0.8224 | fallback | -0.294 |
+| metal4_2mm | 0.3294 | fall | 40 | 186.70 | 195.36 | +4.64 | +1.36 | 208.52 | +11.69 | +8.41 | 0.7866 | fallback | -0.274 |
+| metal5_2mm | 0.0966 | rise | 40 | 116.16 | 120.07 | +3.36 | -5.08 | 138.29 | +19.05 | +10.60 | 0.8463 | fallback | -0.369 |
+| metal5_2mm | 0.0966 | fall | 40 | 108.37 | 113.32 | +4.56 | -5.62 | 133.15 | +22.87 | +12.68 | 0.7908 | fallback | -0.345 |
+| metal5_2mm | 0.3294 | rise | 40 | 186.02 | 191.72 | +3.06 | +1.09 | 203.84 | +9.58 | +7.61 | 0.8077 | fallback | -0.328 |
+| metal5_2mm | 0.3294 | fall | 40 | 181.23 | 187.47 | +3.44 | +0.32 | 201.93 | +11.42 | +8.30 | 0.7724 | fallback | -0.306 |
+| topmetal1_2mm | 0.0966 | rise | 40 | 118.00 | 131.29 | +11.26 | +0.26 | 131.64 | +11.55 | +0.56 | 0.9885 | fallback | -0.023 |
+| topmetal1_2mm | 0.0966 | fall | 40 | 107.85 | 123.36 | +14.38 | +0.30 | 123.75 | +14.74 | +0.66 | 0.9273 | fallback | -0.021 |
+| topmetal1_2mm | 0.3294 | rise | 40 | 202.34 | 210.95 | +4.25 | +0.21 | 211.26 | +4.40 | +0.36 | 0.9249 | fallback | -0.019 |
+| topmetal1_2mm | 0.3294 | fall | 40 | 194.71 | 205.89 | +5.74 | +0.22 | 206.23 | +5.92 | +0.40 | 0.8865 | fallback | -0.017 |
+| topmetal2_1mm | 0.0966 | rise | 40 | 88.19 | 97.33 | +10.36 | +0.26 | 97.32 | +10.35 | +0.25 | 0.8083 | fallback | +0.103 |
+| topmetal2_1mm | 0.0966 | fall | 40 | 82.82 | 92.92 | +12.19 | +0.27 | 92.92 | +12.19 | +0.26 | 0.7551 | fallback | +0.092 |
+| topmetal2_1mm | 0.3294 | rise | 40 | 155.21 | 159.03 | +2.46 | +0.22 | 159.00 | +2.44 | +0.21 | 0.7799 | fallback | +0.108 |
+| topmetal2_1mm | 0.3294 | fall | 40 | 152.34 | 157.94 | +3.68 | +0.24 | 157.92 | +3.67 | +0.23 | 0.7454 | fallback | +0.099 |
+| topmetal2_5mm | 0.0966 | rise | 40 | 260.84 | 277.55 | +6.41 | +0.07 | 277.46 | +6.37 | +0.03 | 1.0706 | ceff | +0.174 |
+| topmetal2_5mm | 0.0966 | fall | 40 | 227.39 | 249.11 | +9.55 | +0.08 | 248.92 | +9.47 | +0.00 | 1.0157 | ceff | +0.167 |
+| topmetal2_5mm | 0.3294 | rise | 40 | 356.08 | 393.75 | +10.58 | +0.06 | 393.61 | +10.54 | +0.03 | 1.0109 | ceff | +0.127 |
+| topmetal2_5mm | 0.3294 | fall | 40 | 327.92 | 371.97 | +13.43 | +0.07 | 372.25 | +13.52 | +0.16 | 0.9557 | fallback | +0.116 |
 
 The net arcs and the lumped loads at the fast corner (mos_ff, 1.32 V, -40 °C) are listed below.
 
@@ -775,13 +777,13 @@ The shipped Liberty's delay of the cell that times ogw_inv4, at its own grid poi
 
 ## 4. Run time
 
-The whole command took 223.7 s. Each driver's runs at each corner took the time below.
+The whole command took 115.5 s. Each driver's runs at each corner took the time below.
 
 | Corner | Driver | Seconds |
 |---|---|---|
-| typ | sg13g2_buf_4 | 36.2 |
-| typ | ogw_inv4 | 34.5 |
-| slow | sg13g2_buf_4 | 40.9 |
-| slow | ogw_inv4 | 41.3 |
-| fast | sg13g2_buf_4 | 34.8 |
-| fast | ogw_inv4 | 34.8 |
+| typ | sg13g2_buf_4 | 18.6 |
+| typ | ogw_inv4 | 18.6 |
+| slow | sg13g2_buf_4 | 21.6 |
+| slow | ogw_inv4 | 21.2 |
+| fast | sg13g2_buf_4 | 17.3 |
+| fast | ogw_inv4 | 17.1 |
