@@ -1,6 +1,6 @@
 # Sample-net SPEF
 
-Made by `python -m ogwire write --report runs/spef.md` at commit 4929cabb2ce2. Generated file; rerun the command to renew it.
+Made by `python -m ogwire write --report runs/spef.md` at commit e72e557452c4. Generated file; rerun the command to renew it.
 
 ## 1. Nets
 
@@ -54,9 +54,9 @@ Each net's ladder was simulated in ngspice at the typ corner, driven by its driv
 
 ## 3. Total R and C
 
-Each file was read back twice, by ogwire's own SPEF reader and by OpenSTA with the corner's Liberty and the two-cell netlist. OpenSTA's R is the one that its Elmore delay from driver to receiver implies, R (C/2 + Cpin), which holds for any number of equal sections. The solver's C is its capacitance per length for the net's cross-section, on three meshes, times the length. The error is OpenSTA's wire C against it.
+Ladder R is the total R of the ladder that wrote the file, the layer model's sheet resistance at the corner's temperature over W + dW times the length. Each file was read back twice, by ogwire's own SPEF reader, whose R is the sum of the file's `*RES` entries, and by OpenSTA with the corner's Liberty and the two-cell netlist. OpenSTA's R is the one that its Elmore delay from driver to receiver implies, R (C/2 + Cpin), which holds for any number of equal sections. The solver's C is its capacitance per length for the net's cross-section, on three meshes, times the length. The error is OpenSTA's wire C against it.
 
-| Net | Driver | Corner | Sections | Model R (Ω) | SPEF R (Ω) | OpenSTA R (Ω) | SPEF C (fF) | OpenSTA C (fF) | Solver C (fF) | C error % | OpenSTA messages |
+| Net | Driver | Corner | Sections | Ladder R (Ω) | SPEF R (Ω) | OpenSTA R (Ω) | SPEF C (fF) | OpenSTA C (fF) | Solver C (fF) | C error % | OpenSTA messages |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | metal1_2mm | sg13g2_buf_4 | typ | 40 | 1607.4721 | 1607.4721 | 1607.4719 | 166.023 | 166.023 | 166.584 | -0.337 | 0 |
 | metal1_2mm | sg13g2_buf_4 | slow | 40 | 2157.4721 | 2157.4721 | 2157.4721 | 166.023 | 166.023 | 166.584 | -0.337 | 0 |
@@ -126,4 +126,4 @@ elmore metal1_2mm 1.373780989e-01
 
 ## 5. Run
 
-The sample-net part of the run (section counts, SPEF files, readback and solves) took 15.8 s.
+The sample-net part of the run (section counts, SPEF files, readback and solves) took 10.4 s.
