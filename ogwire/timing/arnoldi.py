@@ -11,7 +11,6 @@ from pathlib import Path
 
 from ogwire import nets
 from ogwire.kit import StackError, kit_file
-from ogwire.models import sample
 from ogwire.timing import liberty, opensta
 
 # Branches of Arnoldi's driver model. Where the slew resistance lies below
@@ -171,12 +170,6 @@ def arc_drive(corner: nets.Corner, driver: nets.Cell, edge: str, slew_ns: float,
     """drive() of a driver's Liberty arc at the corner, slew in ns."""
     return drive(_liberty(corner), driver.timed_as, driver.input, driver.output, edge,
                  _positive(slew_ns, "input slew (ns)") * 1e-9, load)
-
-
-def net_load(models: dict, net: nets.Net, corner: nets.Corner) -> float:
-    """A sample net's Ctot as the lumped runs take it: wire C and the receiver's pin capacitance, F."""
-    wire = sample.ladder(models, net, corner, 1).capacitance
-    return wire + liberty.pin_capacitance(_liberty(corner), net.receiver.timed_as, net.receiver.input)
 
 
 # --- OpenSTA's debug print --------------------------------------------------
