@@ -34,8 +34,8 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
    * - R3
      - The emitter follower as first drawn exceeds the minimum BVCEO and a single emitter's ICMAX, and cannot drive a CMOS receiver.
      - high
-     - Emitter count from the peak current, rows on peak VCE, peak IC and ringing, CML-like input and a like-stage load.
-     - pending ``unbuilt:driver:npn13g2_follower:*``
+     - The collector sits on the corner's supply and the input is CML-like, 0.3 V below it, so the peak collector-emitter voltage is the low state's, 1.07 V to 1.19 V. Two emitters, the fewest that hold, keep the peak on the fastest edge at 2.47 mA to 2.77 mA each, where one emitter reads 4.14 mA to 4.98 mA. The tail returns to a rail of −1.2 V, and each ladder ends in a like stage's input capacitance. ICMAX and BVCEO are read from the process specification, section 3.1, and the rows' bounds are held to them (``doc/timing.rst`` section 10).
+     - rows ``timed_follower_vce_peak_v``, ``timed_follower_ic_peak_per_emitter_ma``, ``timed_follower_ringing_pct``, ``timed_follower_hand_rise_pct``, ``timed_follower_hand_fall_pct``; ``test_limit_rows_are_the_device_limits``, ``test_device_limits_of_section_31``; ``runs/timing.md`` section 4.4
    * - R4
      - The ITF repeats the name ``oxTopMetal2``; a reader keyed on names keeps one record and moves TopMetal2's capacitance. The ITF and the process specification also disagree on the ground plane, on TILD1 and on the TopMetal2 cover.
      - high
@@ -376,3 +376,13 @@ Each finding below gives the case that fails, its severity, the fix or the reaso
      - low
      - The project's rows became R64 to R69, the design review's R53 to R56 and R59 to R63 stand under their own numbers, and a new row takes the next number above the highest in both tables.
      - this table
+   * - R74
+     - At slow, where ``hbt_wcs`` runs at 125 °C, every operating point of the follower starts with ngspice's note that the npn13G2's self-heating temperature limiter received NaN, and finishes by dynamic gmin stepping. A run that reached another operating point would move every delay of that corner.
+     - low
+     - None in the deck, since the operating point converges. Each run's low level is held to the like stage's within 1% of the swing, and the peak collector-emitter voltage to the supply less that level, so a run that came to rest elsewhere fails.
+     - ``test_run_that_rests_away_from_the_like_stage_fails``, ``test_peak_collector_emitter_voltage_is_the_supply_over_the_low_output``
+   * - R75
+     - The rising hand calculation of the follower takes 1/gm at rest, at 1 mA, though the fastest edge draws up to 5.3 mA, and leaves out the emitter resistance, 14.3 Ω with two emitters. At typ the first makes the estimate long and the second short. With re added the estimate reads 18.78 ps against 13.58 ps in ngspice.
+     - low
+     - None. The estimate is the one that the specification names. ngspice lies within 10.2% of it at every corner, and the two edges differ by about four times at that point, so the 15% rows still fail on a swapped edge or a factor of 2.
+     - rows ``timed_follower_hand_rise_pct``, ``timed_follower_hand_fall_pct``; ``doc/timing.rst`` section 10.5

@@ -7,12 +7,12 @@
 ogwire timed sample nets
 ==========================
 
-ogwire ties each written sample net to a delay with two drivers, the kit's sg13g2_buf_4 and ogw_inv4, an inverter of our own. Each drives the net's RC ladder into an sg13g2_buf_1 in ngspice, and OpenSTA times the same net from the shipped Liberty and the SPEF that ``ogwire write`` left for that corner and driver, once with its default delay calculator and once with Arnoldi. Every figure below comes from the run of ``python -m ogwire time --report runs/timing.md`` at the commit that ``runs/timing.md`` names, unless another run is named. signoff's ``timed_buf`` and ``timed_inv`` benches gave the same worst figure for every row in the clean-clone ``.ci/run`` at commit 4b5e50b.
+ogwire ties each written sample net to a delay with three drivers, the kit's sg13g2_buf_4, ogw_inv4, an inverter of our own, and ogw_follower, an npn13G2 emitter follower of our own. The two CMOS drivers drive the net's RC ladder into an sg13g2_buf_1 in ngspice, and OpenSTA times the same net from the shipped Liberty and the SPEF that ``ogwire write`` left for that corner and driver, once with its default delay calculator and once with Arnoldi. The follower has no timing view, and section 10 sets it out on its own. Every figure below comes from the run of ``python -m ogwire time --report runs/timing.md`` at the commit that ``runs/timing.md`` names, unless another run is named. signoff's ``timed_buf`` and ``timed_inv`` benches gave the same worst figure for every row in the clean-clone ``.ci/run`` at commit 4b5e50b.
 
 1. Design
 =========
 
-The drivers are the ``[[driver]]`` tables of ``decks/nets.toml``, and each net lists the drivers that time it. They are listed below.
+The CMOS drivers are the ``[[driver]]`` tables of ``decks/nets.toml``, and each net lists the drivers that time it. The follower is described in ``decks/follower.toml``, which names its nets. The drivers are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -30,6 +30,10 @@ The drivers are the ``[[driver]]`` tables of ``decks/nets.toml``, and each net l
      - ``decks/cells/ogw_inv4.spice``
      - sg13g2_inv_4
      - A to Y
+   * - ogw_follower
+     - ``decks/cells/ogw_follower.spice``
+     - none (section 10)
+     - IN to OUT
 
 ogw_inv4 is one sg13_lv_pmos and one sg13_lv_nmos, the kit's PSP low-voltage devices, sized as the kit's sg13g2_inv_4 with w = 4.48 µm and 2.96 µm, l = 0.13 µm, four gate fingers each and that cell's drain and source areas and perimeters. It carries no multiplier. ``ogwire/timing/cells.py`` reads the netlist and refuses one with no NMOS or no PMOS, a device of another model or a device with ``m``. Its ports are Y A VDD VSS, those of the kit's sg13g2_inv_4 netlist in the same order, so that it stands in for that cell in any deck or netlist unchanged. Every deck connects a cell's input, output, VDD and VSS, so a cell with a port missing, repeated or extra, or a cell of our own whose ports differ from the kit cell's or lie in another order, is refused with its file and subcircuit line before any run. A supply left off the port list would otherwise float inside the subcircuit and fail only in the measurements, after every run. On each model ladder of the inverter's nets, the kit's own sg13g2_inv_4 netlist also drives the same ladder from the same input, so that the inverter is held to the cell whose Liberty times it.
 
@@ -65,7 +69,7 @@ The deck takes its device models and cells from one of two sources. Under signof
 2. Operation
 ============
 
-The ``timed_buf`` and ``timed_inv`` benches of ``signoff/ogwire.toml`` run at each ``[[corner]]``, each on the nets of its driver. ``timed_inv`` times with OpenSTA's default calculator alone (``--calculator dmp_ceff_elmore``), for the reason of section 3. Each bench holds signoff's corner name, process, supply and temperature to ``decks/corners.toml`` and fails on any difference. It reads the SPEF of each net at that corner from its driver's folder of ``build/spef`` and fails if the file names another corner or its totals differ from the layer model's by more than one part in a million. The runs go to ``$SIGNOFF_DIR``, one process per CPU that the bench may use.
+The ``timed_buf`` and ``timed_inv`` benches of ``signoff/ogwire.toml`` run at each ``[[corner]]``, each on the nets of its driver. ``timed_inv`` times with OpenSTA's default calculator alone (``--calculator dmp_ceff_elmore``), for the reason of section 3. Each bench holds signoff's corner name, process, supply and temperature to ``decks/corners.toml`` and fails on any difference. It reads the SPEF of each net at that corner from its driver's folder of ``build/spef`` and fails if the file names another corner or its totals differ from the layer model's by more than one part in a million. The runs go to ``$SIGNOFF_DIR``, one process per CPU that the bench may use. The ``timed_follower`` bench of the emitter follower is set out in section 10.2.
 
 ``ogwire time`` runs the same code at every corner and for every driver, or for those given with ``--corner`` and ``--driver``, into ``build/timing/`` and writes the report with ``--report``. It times every driver by both calculators. It needs the SPEF files of ``ogwire write``. It refuses a corner given twice.
 
@@ -695,13 +699,253 @@ Each input below fails the bench or the command with a message that names it.
      - ``test_signoff_netlist_including_a_missing_file_fails``, ``test_signoff_netlist_including_itself_fails``, ``test_signoff_netlist_whose_include_lacks_the_driver_fails``
    * - a driver that ``decks/nets.toml`` does not define, or an unknown or repeated delay calculator for the bench
      - ``test_bench_for_a_cell_that_is_no_driver_fails``, ``test_unusable_calculators_fail``
+   * - follower settings that are not TOML or lack a key, a rail at or above 0, a slew or net given twice, a hand point off the nets or slews
+     - ``test_garbled_settings_fail``, ``test_a_name_or_a_list_out_of_place_is_refused``
+   * - a follower cell with other ports, nx outside 1 to 10, a tail that is not a positive plain number, ``m`` on the npn13G2, a second npn13G2 or no tail
+     - ``test_garbled_cell_is_refused``
+   * - an HBT section that the kit's ``cornerHBT.lib`` lacks, before any run, or a missing ``cornerHBT.lib``
+     - ``test_corner_of_a_section_not_in_the_kit_fails``, ``test_time_checks_the_follower_at_every_corner_before_the_first_run``, ``test_missing_hbt_library_fails``
+   * - a signoff header that loads no HBT section or another one, ``SIGNOFF_HBT`` unset or of another corner, a cell netlist without the follower
+     - ``test_signoff_header_without_the_hbt_library_fails``, ``test_signoff_header_of_another_section_fails``, ``test_bench_of_another_hbt_corner_fails_before_any_run``, ``test_bench_of_a_header_with_no_kit_section_fails_before_any_run``, ``test_signoff_netlist_without_the_follower_fails``
+   * - a follower whose operating point does not converge (``tests/cases/follower_no_operating_point.spice``, a tail of 1 A), where ngspice prints "Transient op failed, timestep too small"
+     - ``test_bias_without_an_operating_point_fails``, ``test_far_end_without_an_operating_point_fails``
+   * - a follower run whose output has not settled, or that rests away from the like stage
+     - ``test_output_swing_short_of_the_input_swing_by_1_percent_fails``, ``test_low_at_the_close_1_percent_of_the_swing_off_fails``, ``test_run_that_rests_away_from_the_like_stage_fails``
+   * - a process specification without section 3.1
+     - ``test_specification_without_section_31_fails``
 
 9. Run time
 ===========
 
 With sg13g2_buf_4 a corner takes 80 ngspice runs and 72 OpenSTA runs. The ngspice runs are, for each of the 18 net and slew pairs, two ladder runs, one solver-ladder run and one lumped run, and then one run at each of the 8 slew and load pairs of section 6, which gives both edges. The OpenSTA runs are the net and the lumped load of each pair by each of the two calculators. With ogw_inv4 a corner takes 98 ngspice runs, the same with one kit-cell run for each pair, and the ``timed_inv`` bench 36 OpenSTA runs, by the default calculator alone, where ``ogwire time`` makes 72. These counts were read from the run folders of the clean-clone run below. ``ogwire time`` took 223.7 s for both drivers at the three corners on 2 CPUs, 34.5 s to 41.3 s for each driver and corner (``runs/timing.md`` section 4). ``ogwire write`` adds 18 ngspice runs, two per net, for the section counts, and the test suite 25, counted by a wrapper around ngspice on one run of it at commit 4b5e50b. signoff's fault run of ``inv4_nmos_length_doubled`` runs the ``timed_inv`` bench again at the three corners, so that CI makes 871 ngspice runs. The clean-clone ``.ci/run`` at commit 4b5e50b took 618 s on 2 CPUs, against 482 s at commit 18ecd3c with one driver. Its spec check took 247 s against 181 s, and its fault check 139 s, of which 114 s went to the spec check of the inverter's fault. At commit bffb483, with the port checks and the Arnoldi drive, it took 610 s on 2 CPUs, with 1419 tests, a spec check of 237 s and a fault check of 138 s. The Arnoldi drive adds no ngspice run, and its test two OpenSTA runs.
 
-10. Limits
+10. Emitter follower
+====================
+
+10.1 Design
+-----------
+
+ogw_follower is a bipolar front-end stage. It is one npn13G2 of the kit's model, with its collector on the corner's supply, its base on the input and its emitter on the output. An ideal tail current of 1 mA returns the emitter to a rail of −1.2 V, which also takes the substrate terminal as the most negative node. The input is CML-like, a linear ramp between the supply and 0.3 V below it, so the output swings by about 0.3 V one base-emitter voltage below the input. A full-swing CMOS receiver cannot be driven from these levels, so each ladder ends in a capacitor equal to the input of a like stage. ``decks/follower.toml`` holds the swing, the rail, the slews, the nets and the hand calculation's point, and the cell's ``.subckt`` line holds the emitter count ``nx`` and the tail current.
+
+The emitter count follows from the device's current limit. The SG13G2 Process Specification, section 3.1, gives a maximum collector current NPN13G2_ICMAX of 3.5 mA and a minimum breakdown voltage NPN13G2_BVCEO of 1.4 V for an emitter of 0.07 × 0.9 µm², and ``ogwire/kit/process_spec.py`` reads both values and the emitter area from the document. The load draws the most current on the fastest edge, the 5 mm TopMetal2 net at 0.0186 ns rising. There one emitter reads 4.14 mA to 4.98 mA over the corners, above ICMAX, and two emitters read 2.47 mA to 2.77 mA each (``runs/timing.md`` section 4.4). The stage has two emitters, the fewest that hold, since each further emitter adds input capacitance and no needed drive.
+
+The follower drives the four nets of the plan, metal2_2mm, metal2_4mm, topmetal2_1mm and topmetal2_5mm, at two input slews, 0.0186 ns and 0.0966 ns, the first two entries of the standard-cell Liberty's ``index_1``, since a CML edge is faster than a CMOS driver's. Each is timed at both edges at the three corners, with the HBT section of ``cornerHBT.lib`` that signoff's ``[[corner]]`` pairs with each MOS corner, ``hbt_typ`` at typ, ``hbt_wcs`` at slow and ``hbt_bcs`` at fast. ``decks/corners.toml`` names the pairs.
+
+Three decks serve each corner, and each run has its own folder. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Run
+     - Deck
+   * - like stage
+     - ``decks/follower_stage.spice``, the stage alone with its emitter on its tail, once per corner. An operating point with the input low gives gm, β and the collector current of the npn13G2, the base resistance rbx + rbi of the corner's model card and the output's low level. The input admittance at mid swing and 1 GHz then gives the like stage's input capacitance, from its imaginary part.
+   * - model ladder
+     - ``decks/follower.spice`` with the ladder built from the layer model and ending in that capacitor. The ladder starts at 20 π sections and doubles until both edges' far-end delays move less than 0.2%.
+   * - solver ladder
+     - the same deck at the section count reached, with C taken from the solver's capacitance of the net's cross-section
+
+Delays run from the input's 50%, the supply less half the swing, to the 50% of the output's own swing at the driver output and at the far end. The output's levels are the far end's at the operating point and at the close of the rising edge. The same run gives the peak collector current, drawn from the supply, which feeds the collector alone, the peak collector-emitter voltage, the supply less the driver output, and the ringing, the greatest excursion of the driver output or the far end past its settled level after either edge, over the output swing. A run fails if its output swing differs from the input's by more than 1%, if the far end at the close of the falling edge lies more than 1% of the swing from its level at the start, or if its low level differs from the like stage's by more than that.
+
+10.2 Operation
+--------------
+
+The ``timed_follower`` bench runs at each ``[[corner]]``. It holds signoff's corner name, process, supply and temperature to ``decks/corners.toml`` as the other benches do, and also ``SIGNOFF_HBT`` to the corner's HBT section, and it needs signoff's corner header to load that section of ``cornerHBT.lib`` and no other. It reads the follower from signoff's cell netlist, which includes ``decks/cells/ogw_follower.spice`` from the ``[[cell]]`` entry of ``signoff/ogwire.toml``. ``ogwire time`` times the follower after the CMOS drivers, with the corner's section of the kit's ``cornerHBT.lib`` and the cell's netlist, and runs the emitter count of section 10.1 on the fastest edge, unless ``--driver`` leaves the follower out.
+
+The cell reader refuses a stage whose ports are not OUT IN VCC VEE in that order, whose ``nx`` lies outside the model's valid range of 1 to 10 or whose tail is not a positive plain number. Its body must be one npn13G2 with ``Nx={nx}`` on VCC, IN, OUT and VEE and one tail source from OUT to VEE. The npn13G2 carries no ``m``, so the count that the current row divides by is the device's own. Before the first run the bench and the command also refuse a corner whose HBT section the kit's ``cornerHBT.lib`` lacks.
+
+10.3 Rows
+---------
+
+The rows are in ``signoff/follower.limits.toml`` and each holds at every corner, over the four nets, both slews and both edges. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 46 10 10
+
+   * - Row
+     - Compared
+     - Bound
+     - Kind
+   * - ``timed_follower_wire_model_pct``
+     - ngspice path with the model ladder against the same with the solver ladder, over the greater of the delay and 40 ps
+     - 5%
+     - accuracy gate
+   * - ``timed_follower_ladder_change_pct``
+     - change of the far-end delay at the last doubling of the sections
+     - 0.2%
+     - gate
+   * - ``timed_follower_vce_peak_v``
+     - greatest collector-emitter voltage, against the minimum NPN13G2_BVCEO
+     - 1.4 V
+     - gate
+   * - ``timed_follower_ic_peak_per_emitter_ma``
+     - greatest collector current over the emitter count, against NPN13G2_ICMAX
+     - 3.5 mA
+     - gate
+   * - ``timed_follower_ringing_pct``
+     - greatest excursion past a settled level, over the output swing
+     - 10%
+     - gate
+   * - ``timed_follower_hand_rise_pct``, ``timed_follower_hand_fall_pct``
+     - ngspice path against the hand calculation of section 10.5, at one point
+     - 15%
+     - gate
+   * - ``timed_follower_paths``, ``timed_follower_nets``, ``timed_follower_NET``
+     - paths and nets timed at the corner
+     - 16, 4, 1 each
+     - coverage
+
+The follower has no timing view, so no row compares it with OpenSTA. The wire-model row is the gate that ties its wires to a delay.
+
+10.4 Results
+------------
+
+The operating point of the like stage at each corner is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Output low (V)
+     - gm (mS)
+     - β
+     - rbx + rbi (Ω)
+     - Output resistance (Ω)
+     - Like-stage input (fF)
+   * - typ
+     - 0.0555
+     - 32.01
+     - 731
+     - 55.89
+     - 31.32
+     - 3.672
+   * - slow
+     - 0.0085
+     - 23.64
+     - 237
+     - 62.60
+     - 42.56
+     - 4.138
+   * - fast
+     - 0.1325
+     - 41.14
+     - 2549
+     - 49.18
+     - 24.33
+     - 3.298
+
+The worst figures at each corner are listed below, with the path that gave each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - wire-model delay
+     - −0.367%, metal2_4mm 0.0186 ns fall
+     - −0.365%, metal2_4mm 0.0186 ns fall
+     - −0.368%, metal2_4mm 0.0186 ns fall
+   * - ladder change
+     - 0.009%
+     - 0.011%
+     - 0.006%
+   * - peak collector current
+     - 5.297 mA, 2.648 mA per emitter, topmetal2_5mm 0.0186 ns
+     - 4.938 mA, 2.469 mA per emitter, topmetal2_5mm 0.0186 ns
+     - 5.547 mA, 2.774 mA per emitter, topmetal2_5mm 0.0186 ns
+   * - peak collector-emitter voltage
+     - 1.1451 V
+     - 1.0722 V
+     - 1.1881 V
+   * - ringing
+     - 0.111%
+     - 0.123%
+     - 0.105%
+
+Every row holds at every corner. The peak collector-emitter voltage is the low state's at rest, the supply less the output's low level, within 0.001 V, since the output falls no further than that level on any edge. It lies 0.21 V to 0.33 V below the minimum BVCEO. The wire-model difference is the model's capacitance error on the Metal2 cross-section seen through the delay, as with the CMOS drivers. On the Metal2 nets the follower's output resistance of 24 Ω to 43 Ω is small beside the wire's, so the path is nearly the wire's own distributed delay, 46 ps to 92 ps on the 2 mm net and 171 ps to 306 ps on the 4 mm net. On the 5 mm TopMetal2 net the falling edge is slew-limited by the tail and takes 62 ps to 65 ps at 0.0186 ns, against 11 ps to 17 ps rising. ``runs/timing.md`` section 4 lists every path.
+
+The like stage's input capacitance is taken with its emitter on its tail alone, where the emitter follows the base and bootstraps the base-emitter capacitance. A like stage that drives a wire of its own shows more. The whole capacitor is 3.4% to 4.2% of the lightest net's 98 fF and under 1% of the 5 mm TopMetal2 net's 492 fF.
+
+10.5 Hand calculation
+---------------------
+
+Both edges of topmetal2_5mm at 0.0186 ns are calculated by hand at every corner (``hand`` in ``ogwire/timing/follower.py``) and gated by the rows of section 10.3. The rising edge is one pole, the output resistance at the operating point times the total C, wire and like stage, driven by the input ramp of 31.0 ps from 0% to 100%. The output resistance is 1/gm plus the base resistance over β + 1, with gm, β and rbx + rbi of section 10.4. The falling edge is slew-limited, the tail current discharging the total C by half the swing from the start of the ramp, less half the ramp. The wire's Elmore delay R (C/2 + Cload), 1.0 ps to 1.9 ps, adds to each. The values are listed below, the difference being ngspice's over the hand value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Rise by hand (ps)
+     - Rise ngspice (ps)
+     - Rise difference
+     - Fall by hand (ps)
+     - Fall ngspice (ps)
+     - Fall difference
+   * - typ
+     - 14.44
+     - 13.58
+     - −5.91%
+     - 60.21
+     - 63.12
+     - +4.83%
+   * - slow
+     - 18.41
+     - 16.55
+     - −10.14%
+     - 60.81
+     - 65.13
+     - +7.10%
+   * - fast
+     - 11.71
+     - 11.03
+     - −5.78%
+     - 59.81
+     - 61.95
+     - +3.58%
+
+The falling edge is about four times the rising one at this point, so a swapped edge misses the 15% bound by far, as does a factor of 2. The rising estimate leaves out the emitter resistance re, 14.3 Ω with two emitters at typ, and takes gm at rest, at 1 mA, where the edge draws up to 5.3 mA and so runs at a lower 1/gm. With re added the estimate at typ reads 18.78 ps, and ngspice 27.7% below it, so the two simplifications cancel in part (ogwire design review, finding R75).
+
+10.6 Further checks
+-------------------
+
+Each kind of figure of the follower is compared once with a hand calculation or a second simulation in the tests, at typ. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Figure
+     - Compared with
+     - Test
+   * - peak collector current
+     - the tail current plus the total C times the swing over the ramp, within 15%
+     - ``test_peak_collector_current_by_hand``
+   * - peak collector-emitter voltage
+     - the supply less the like stage's output low, within 1%
+     - ``test_peak_collector_emitter_voltage_is_the_supply_over_the_low_output``
+   * - like-stage input capacitance
+     - a transient run of the same stage, charge over swing with the base's bias current taken out, within 10%
+     - ``test_input_capacitance_against_the_input_charge``
+   * - ringing and the emitter's voltage
+     - the excursion and the lowest emitter voltage computed from the run's written waveform, on a ladder replaced by a series inductor of 2 nH that rings past 10%, within 1% of the swing and 1 mV
+     - ``test_ringing_is_the_greatest_excursion_of_the_waveform``
+   * - base resistance
+     - rbx + rbi of the kit's model card, 6.93 Ω and 22 Ω at four emitters scaled by (4/Nx)^0.95, within 1%
+     - ``test_base_resistance_is_the_model_cards_at_two_emitters``
+   * - path on a long line
+     - metal2_4mm at 0.0186 ns rising, 0.38 Rw Cw plus Rw Cload plus 0.69 times the output resistance and the total C, within 15%
+     - ``test_long_line_rise_by_hand``
+
+At slow, where ``hbt_wcs`` runs at 125 °C, every operating point of the follower starts with ngspice's note that the self-heating temperature limiter received NaN and finishes by dynamic gmin stepping (ogwire design review, finding R74). The run's low level is held to the like stage's, and the two agree.
+
+11. Limits
 ==========
 
 OpenSTA 3.1.0 offers no command that reads back the delay calculator in use. Each script prints the calculator from the same variable that sets it, and ``test_each_calculator_reaches_sta`` holds Arnoldi's net arc on the 2 mm Metal2 net more than 10% above the default calculator's, so a script that set neither would fail that test. The receiver's pin capacitance of the lumped load is the Liberty's ``capacitance`` attribute, 2.26 fF at typ, where OpenSTA's path loads the net with the upper ends of the pin's rise and fall capacitance ranges, 2.45 fF and 2.41 fF, as its Arnoldi debug print shows (section 5). That is 0.1% of the 2 mm net's load.

@@ -146,7 +146,7 @@ def run_time(args):
     from ogwire.reports import timing as timing_report
     from ogwire.kit import stack
     from ogwire.models import model, sample, write
-    from ogwire.timing import index_points, timed
+    from ogwire.timing import follower, index_points, timed
 
     for option, given in (("--corner", args.corner), ("--driver", args.driver)):
         repeated = sorted({name for name in given or () if given.count(name) > 1})
@@ -154,29 +154,43 @@ def run_time(args):
             raise timed.TimedError(f"{option} {', '.join(repeated)} given more than once")
 
     listed = nets.read_drivers()
+    settings = follower.read_settings()
     for name in args.driver or ():
-        if name not in listed:
-            raise timed.TimedError(f"--driver {name} is not a [[driver]] of {nets.NETS}; the drivers are "
-                                   f"{', '.join(listed)}")
+        if name not in listed and name != settings.cell:
+            raise timed.TimedError(f"--driver {name} is not a [[driver]] of {nets.NETS} or the follower of "
+                                   f"{follower.SETTINGS}; the drivers are {', '.join([*listed, settings.cell])}")
+    with_follower = not args.driver or settings.cell in args.driver
 
     start = time.perf_counter()
     models = model.load_models(write.MODELS)
     listing = write.read_listing()
-    sample_nets = [net for net in nets.read_nets() if not args.driver or net.driver.cell in args.driver]
+    all_nets = nets.read_nets()
+    sample_nets = [net for net in all_nets if not args.driver or net.driver.cell in args.driver]
     corners = nets.read_corners()
     chosen = [nets.corner(corners, name) for name in args.corner] if args.corner else corners
     written, left = sample.written_nets(models, listing, sample_nets)
-    for net in nets.wires(left):
+    followed, followed_left = [], []
+    if with_follower:
+        followed, followed_left = sample.written_nets(models, listing, follower.follower_nets(settings, all_nets))
+    for net in nets.wires(left + followed_left):
         print(f"left out {net.name}: {net.layer} is not written")
-    if not written:
+    if not written and not followed:
         raise timed.TimedError("no sample net is on a written layer; nothing to time")
-    timed.check_inputs(models, written, chosen, sample.FOLDER)
+    if written:
+        timed.check_inputs(models, written, chosen, sample.FOLDER)
+    stage = follower.read_stage(settings.netlist, settings.cell)
+    for corner in chosen if followed else ():
+        follower.check_inputs(settings, stage, corner, followed)
 
-    solved = sample.solver_capacitance(stack.load_stack(BUILD / "stack.json"), models, written, args.workers,
+    solved = sample.solver_capacitance(stack.load_stack(BUILD / "stack.json"), models,
+                                       nets.wires(written + followed), args.workers,
                                        runs=BUILD / "timing" / "solver")
-    solver_c = {net.name: solved[net.name].c * net.length for net in written}
+    solver_c = {net.name: solved[net.name].c * net.length for net in nets.wires(written + followed)}
     drivers = {net.driver.cell: net.driver for net in written}
     timings, points, seconds = ({driver: {} for driver in drivers} for _ in range(3))
+    results, sizing = {}, {}
+    if followed:
+        seconds[settings.cell] = {}
     for corner in chosen:
         folder = BUILD / "timing" / corner.name
         for name, driver in drivers.items():
@@ -189,6 +203,21 @@ def run_time(args):
             seconds[name][corner.name] = time.perf_counter() - driver_start
             print(timing_report.corner_lines(corner, name, timings[name][corner.name]))
             print(timing_report.index_line(corner, points[name][corner.name]))
+        if followed:
+            driver_start = time.perf_counter()
+            folder = BUILD / "timing" / corner.name / settings.cell
+            devices = follower.kit_devices(corner, settings)
+            results[corner.name] = follower.time_corner(models, followed, corner, settings, stage, solver_c, devices,
+                                                        folder, args.workers)
+            point = follower.hand_point(results[corner.name].simulations, settings)
+            if point is None:
+                raise timed.TimedError(f"the hand calculation's net {settings.hand_net} is not written, so the "
+                                       "emitter count cannot be sized; the report needs it")
+            net = next(net for net in followed if net.name == settings.hand_net)
+            sizing[corner.name] = follower.sizing(models, net, corner, settings, stage, point.convergence.sections,
+                                                  devices, folder / "sizing")
+            seconds[settings.cell][corner.name] = time.perf_counter() - driver_start
+            print(timing_report.follower_line(corner, results[corner.name], settings))
     if not args.report:
         return 0
 
@@ -196,8 +225,9 @@ def run_time(args):
                  *(f"--driver={name}" for name in args.driver or ()), "--report", args.report]
     header = (f"# Timed sample nets\n\nMade by `{command_line('ogwire', arguments)}` at commit {commit()}. "
               "Generated file; rerun the command to renew it.")
+    follower_part = (settings, results, sizing, follower.device_limits()) if followed else None
     report = timing_report.format_report(header, written, left, chosen, timings, points, seconds,
-                                         time.perf_counter() - start)
+                                         time.perf_counter() - start, follower_part)
     Path(args.report).write_text(report, encoding="utf-8")
     print(f"wrote {args.report}")
     return 0

@@ -19,7 +19,7 @@ CORNERS = DECKS / "corners.toml"
 NET_KEYS    = ("name", "layer", "width_um", "length_um", "drivers", "receiver")
 CELL_KEYS   = ("cell", "input", "output")
 DRIVER_KEYS = ("cell", "input", "output", "netlist", "liberty")
-CORNER_KEYS = ("name", "mos", "vdd", "temperature", "liberty")
+CORNER_KEYS = ("name", "mos", "hbt", "vdd", "temperature", "liberty")
 
 _NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
@@ -56,6 +56,7 @@ class Net:
 class Corner:
     name:        str
     mos:         str      # section of cornerMOSlv.lib
+    hbt:         str      # section of cornerHBT.lib
     vdd:         float    # V
     temperature: float    # °C
     liberty:     str      # kit-relative
@@ -209,7 +210,7 @@ def wires(chosen: list) -> list[Net]:
 
 def read_corners(path=CORNERS) -> list[Corner]:
     """The timing corners in file order."""
-    corners = [Corner(_text(entry, "name", where), _text(entry, "mos", where),
+    corners = [Corner(_text(entry, "name", where), _text(entry, "mos", where), _text(entry, "hbt", where),
                       _number(entry, "vdd", where),
                       _number(entry, "temperature", where, low=-KELVIN),
                       _text(entry, "liberty", where))

@@ -377,3 +377,32 @@ def test_time_checks_every_corner_before_the_first_run(tmp_path, monkeypatch, ca
     err = capsys.readouterr().err
     assert err.startswith("ogwire time: net metal1_2mm at fast: ")
     assert err.rstrip().endswith("build/spef/sg13g2_buf_4/metal1_2mm_fast.spef: SPEF not found")
+
+
+def test_time_names_the_follower_among_the_drivers(capsys):
+    assert cli.main(["time", "--driver", "ogw_followers"]) == 2
+    err = capsys.readouterr().err
+    assert "--driver ogw_followers is not a [[driver]] of " in err
+    assert err.rstrip().endswith("the drivers are sg13g2_buf_4, ogw_inv4, ogw_follower")
+
+
+def test_time_checks_the_follower_at_every_corner_before_the_first_run(tmp_path, monkeypatch, capsys):
+    from ogwire.models import sample
+    from ogwire.timing import follower, ngspice
+
+    root = Path(__file__).parent.parent
+    (tmp_path / "build" / "models").mkdir(parents=True)
+    shutil.copy(root / "models" / "layers.json", tmp_path / "build" / "models" / "layers.json")
+    (tmp_path / "models").mkdir()
+    shutil.copy(root / "models" / "layers.toml", tmp_path / "models" / "layers.toml")
+    monkeypatch.chdir(tmp_path)
+
+    def started(*arguments, **keywords):
+        raise AssertionError("a run or solve started")
+    for owner, name in ((ngspice, "run"), (sample, "solver_capacitance")):
+        monkeypatch.setattr(owner, name, started)
+    monkeypatch.setattr(follower, "hbt_sections", lambda path=None: ["hbt_typ", "hbt_wcs"])
+
+    assert cli.main(["time", "--driver", "ogw_follower"]) == 2
+    assert capsys.readouterr().err.startswith("ogwire time: corner fast: HBT section hbt_bcs is not in the kit's "
+                                              "cornerHBT.lib")

@@ -116,6 +116,22 @@ def test_corners_match_the_signoff_corners():
     assert {c.name: c.mos for c in nets.read_corners()} == {"typ": "mos_tt", "slow": "mos_ss", "fast": "mos_ff"}
 
 
+def test_corners_pair_the_hbt_sections_as_signoff_does():
+    limits = tomllib.loads((ROOT / "signoff" / "ogwire.limits.toml").read_text(encoding="utf-8"))
+    # signoff's [[corner]] takes the typical HBT section where hbt is not given
+    signoff = {row["name"]: f"hbt_{row.get('hbt', 'typ')}" for row in limits["corner"]}
+    assert {c.name: c.hbt for c in nets.read_corners()} == signoff == {"typ": "hbt_typ", "slow": "hbt_wcs",
+                                                                        "fast": "hbt_bcs"}
+
+
+def test_corner_without_an_hbt_section_fails(tmp_path):
+    path = tmp_path / "corners.toml"
+    path.write_text('[[corner]]\nname = "typ"\nmos = "mos_tt"\nvdd = 1.2\ntemperature = 25\n'
+                    'liberty = "x.lib"\n', encoding="utf-8")
+    with pytest.raises(nets.NetError, match="corner 1: hbt missing"):
+        nets.read_corners(path)
+
+
 def test_corner_liberty_names_its_supply_and_temperature():
     for c in nets.read_corners():
         stem = Path(c.liberty).stem
@@ -223,7 +239,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_corner_below_absolute_zero_fails(tmp_path):
     path = tmp_path / "corners.toml"
-    path.write_text('[[corner]]\nname = "cold"\nmos = "mos_ff"\nvdd = 1.32\ntemperature = -300\n'
+    path.write_text('[[corner]]\nname = "cold"\nmos = "mos_ff"\nhbt = "hbt_bcs"\nvdd = 1.32\ntemperature = -300\n'
                     'liberty = "x.lib"\n', encoding="utf-8")
     with pytest.raises(nets.NetError, match="temperature = -300 is not above -273.15"):
         nets.read_corners(path)

@@ -9,7 +9,7 @@ import pytest
 
 from ogwire import nets
 from ogwire.reports import timing as report
-from ogwire.timing import arnoldi, index_points, timed
+from ogwire.timing import arnoldi, follower, index_points, timed
 
 PS = 1e-12
 
@@ -154,3 +154,49 @@ def test_kit_cell_row_names_every_path_that_shares_the_worst(corners):
     assert _kit_rows(corners, equal)["fall"][5] == "all 2 paths, first metal2_2mm 0.0966 ns fall"
     shared = [equal[0], _held("metal2_4mm", 0.0966, 297e-12), _held("topmetal2_1mm", 0.3294, 297e-12), rise]
     assert _kit_rows(corners, shared)["fall"][5] == "metal2_4mm 0.0966 ns fall; topmetal2_1mm 0.3294 ns fall"
+
+
+# --- Emitter follower -------------------------------------------------------
+
+LIMITS = {"bvceo": 1.4, "icmax": 3.5e-3, "emitter_um": (0.07, 0.9)}
+
+
+def _follower(corner, hand_rise=14.4e-12, hand_fall=60.2e-12, ic_peak=5.3e-3):
+    settings = follower.read_settings()
+    stage = follower.read_stage(settings.netlist, settings.cell)
+    bias = follower.Bias(gm=0.032, beta=731, collector=1e-3, base_resistance=55.9, out_low=0.0555,
+                         input_capacitance=3.67e-15)
+    timing = follower.Timing("topmetal2_5mm", corner.name, 0.0186, "rise", 40, 0.0001, 13.58e-12, 12.21e-12,
+                             13.57e-12, ic_peak, 1.1449, 0.001)
+    hand = follower.Hand("topmetal2_5mm", 0.0186, bias.output_resistance, 495.5e-15, 1.38e-12, hand_rise,
+                         hand_fall, 13.58e-12, 63.12e-12)
+    return settings, follower.Corner(corner.name, stage, bias, (), (timing,), hand)
+
+
+def _sections(corner, settings, result, sizing):
+    return "\n".join(report.follower_sections(4, [corner], settings, {corner.name: result},
+                                              {corner.name: sizing}, LIMITS))
+
+
+def test_follower_hand_row_gives_ngspice_over_hand(typ):
+    settings, result = _follower(typ)
+    text = _sections(typ, settings, result, [(2, 5.3e-3)])
+    row = next(line for line in text.splitlines() if line.startswith("| typ | 31.33 |"))
+    # 13.58 ps over 14.40 ps is -5.69%, 63.12 ps over 60.20 ps +4.85%
+    assert row == ("| typ | 31.33 | 495.50 | 1.380 | 14.40 | 13.58 | -5.69 | 60.20 | 63.12 | +4.85 |")
+    swapped = _sections(typ, settings, _follower(typ, 60.2e-12, 14.4e-12)[1], [(2, 5.3e-3)])
+    assert "| typ | 31.33 | 495.50 | 1.380 | 60.20 | 13.58 | -77.44 | 14.40 | 63.12 | +338.33 |" in swapped
+
+
+def test_follower_sizing_marks_a_count_just_past_icmax(typ):
+    settings, result = _follower(typ)
+    text = _sections(typ, settings, result, [(1, 3.5e-3), (2, 7.002e-3)])
+    assert "| typ | 1 | 3.500 | 3.500 | yes |" in text
+    assert "| typ | 2 | 7.002 | 3.501 | no |" in text
+
+
+def test_follower_worst_current_is_given_per_emitter(typ):
+    settings, result = _follower(typ, ic_peak=5.297e-3)
+    text = _sections(typ, settings, result, [(2, 5.297e-3)])
+    assert "| typ | peak collector current | 5.297 mA, 2.648 mA per emitter (at most 3.5) |" in text
+    assert report.follower_line(typ, result, settings).startswith("typ: ogw_follower, 1 paths, worst wire model")

@@ -1,6 +1,6 @@
 # ---------------------------------------------------------------------------
 # ogwire/kit/process_spec.py
-# SG13G2 Process Specification reader, sections 1.1, 2.13 to 2.17, 4
+# SG13G2 Process Specification reader, sections 1.1, 2.13 to 3.1, 4
 # ---------------------------------------------------------------------------
 
 import copy
@@ -154,6 +154,39 @@ def _temperature_reference(lines, title, path):
     return {"value": float(reference[1]), "unit": "K", "source": f"{title}, section 4, attachment A.af"}
 
 
+# Section 3.1 rows of the npn13G2, each with the columns that its values fill
+_BIPOLAR = {
+    "NPN13G2_BVCEO": ("V", ("min", "target")),
+    "NPN13G2_ICMAX": ("mA", ("max",)),
+}
+
+
+def _bipolar(lines, title, path):
+    """The npn13G2 rows of section 3.1 that bound a driver, with the emitter area of each."""
+    # The heading names the device in lower case, which _section's heading pattern does not take
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(r"^3\.1\s+npn13g2\s*$", line.strip(), re.I)), None)
+    if start is None:
+        raise StackError(f"{path}: section 3.1 (npn13g2) not found")
+    close = next((index for index in range(start + 1, len(lines)) if re.match(r"^3\.2\s", lines[index].strip())),
+                 len(lines))
+    text = "\n".join(lines[start:close])
+
+    rows = {}
+    for name, (unit, columns) in _BIPOLAR.items():
+        values = r"\s+".join([f"({_NUMBER})"] * len(columns))
+        match = re.search(rf"{re.escape(name)}\s+{re.escape(unit)}\s+{values}\s+(?:A\.\w+\s+)?"
+                          r"AE=(\d+(?:\.\d+)?)x(\d+(?:\.\d+)?)", text)
+        if not match:
+            raise StackError(f"{path}: section 3.1 gives no {name} in {unit} with {' and '.join(columns)} "
+                             "values and an emitter area")
+        source = f"{title}, section 3.1, {name}"
+        rows[name] = {"unit": unit, "emitter_um": [float(match[len(columns) + 1]), float(match[len(columns) + 2])]}
+        rows[name].update({column: {"value": float(match[index]), "unit": unit, "source": source}
+                           for index, column in enumerate(columns, 1)})
+    return rows
+
+
 @functools.lru_cache(maxsize=4)
 def _read_process_spec(path, stamp):
     title, revision, lines = _document(path)
@@ -172,6 +205,7 @@ def _read_process_spec(path, stamp):
                 row["layers"] = _pair(text, name)
     spec["2.14"] = _vias(_section(lines, "2.14", path), title, path)
 
+    spec["3.1"] = _bipolar(lines, title, path)
     spec["4"] = {"T0": _temperature_reference(lines, title, path)}
 
     for name in PLATE_PARAMETERS:
@@ -182,7 +216,7 @@ def _read_process_spec(path, stamp):
 
 
 def read_process_spec(path) -> dict:
-    """Sections 1.1, 2.13, 2.14, 2.16, 2.17 and 4 (attachment A.af) of the process specification."""
+    """Sections 1.1, 2.13, 2.14, 2.16, 2.17, 3.1 and 4 (attachment A.af) of the process specification."""
     path = existing(path, "process specification").resolve()
     status = path.stat()
     return copy.deepcopy(_read_process_spec(path, (status.st_mtime_ns, status.st_size)))

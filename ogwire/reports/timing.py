@@ -5,7 +5,7 @@
 
 from ogwire import nets
 from ogwire.reports import table
-from ogwire.timing import arnoldi, index_points, opensta, timed
+from ogwire.timing import arnoldi, follower, index_points, opensta, timed
 
 PS = 1e-12
 PF = 1e-12
@@ -226,8 +226,134 @@ def driver_sections(number, driver, written, corners, timings, points):
     return lines
 
 
-def format_report(header, written, left, corners, timings, points, seconds, total_seconds):
-    """timings, points and seconds are keyed by driver cell, then by corner name."""
+# --- Emitter follower -------------------------------------------------------
+
+MA = 1e-3
+FF = 1e-15
+
+
+def follower_line(corner, result, settings) -> str:
+    """One console line of the follower's worst figures at a corner."""
+    values = follower.figures(result, settings)
+    hand = ("no hand calculation" if result.hand is None else
+            f"hand rise {100 * result.hand.rise_error:+.2f}%, fall {100 * result.hand.fall_error:+.2f}%")
+    return (f"{corner.name}: {result.stage.name}, {values['paths']} paths, worst wire model "
+            f"{values['wire_model_worst_pct']:.3f}%, peak IC {values['ic_peak_per_emitter_worst_ma']:.3f} mA per "
+            f"emitter, peak VCE {values['vce_peak_worst_v']:.4f} V, ringing {values['ringing_worst_pct']:.3f}%, "
+            f"{hand}")
+
+
+def _follower_bias(corners, settings, results, limits):
+    rows = []
+    for corner in corners:
+        result = results[corner.name]
+        point, stage = result.bias, result.stage
+        rows.append((corner.name, corner.hbt, f"{corner.vdd:g}", f"{settings.rail:g}", str(stage.emitters),
+                     f"{stage.tail / MA:g}", f"{point.out_low:.4f}", f"{corner.vdd - point.out_low:.4f}",
+                     f"{point.gm * 1e3:.2f}", f"{point.beta:.0f}", f"{point.base_resistance:.2f}",
+                     f"{point.output_resistance:.2f}", f"{point.input_capacitance / FF:.3f}"))
+    header = ("Corner", "HBT section", "Supply (V)", "Rail (V)", "Emitters", "Tail (mA)", "Output low (V)",
+              "VCE at rest (V)", "gm (mS)", "β", "rb (Ω)", "Output resistance (Ω)", "Like-stage input (fF)")
+    return (f"{settings.cell} is the kit's npn13G2 with its collector on the supply and an ideal tail current to "
+            f"a rail of {settings.rail:g} V, which also takes the substrate terminal. Its input swings from the "
+            f"supply down by {settings.swing:g} V. Each ladder ends in a capacitor equal to the input of a like "
+            "stage, taken from its admittance at mid swing at "
+            f"{settings.frequency / 1e9:g} GHz with its emitter on its tail alone. The operating point of a like "
+            "stage with its input low is listed below at each corner. The output resistance is 1/gm plus the base "
+            "resistance rb = rbx + rbi of the corner's model card over β + 1. The limits of the SG13G2 Process "
+            f"Specification, section 3.1, for an emitter of {limits['emitter_um'][0]:g} × "
+            f"{limits['emitter_um'][1]:g} µm² are NPN13G2_BVCEO of at least {limits['bvceo']:g} V and "
+            f"NPN13G2_ICMAX of {limits['icmax'] / MA:g} mA.\n\n" + table(header, rows) + "\n")
+
+
+def _follower_worst(corners, results, limits):
+    rows = []
+    for corner in corners:
+        result = results[corner.name]
+        chosen, emitters = list(result.timings), result.stage.emitters
+        for name, figure, text in (
+                ("wire-model delay", lambda t: t.wire_model_error, lambda v: f"{100 * v:+.3f}%"),
+                ("ladder change", lambda t: t.convergence, lambda v: f"{100 * v:.3f}%"),
+                ("peak collector current", lambda t: t.ic_peak,
+                 lambda v: f"{v / MA:.3f} mA, {v / MA / emitters:.3f} mA per emitter "
+                           f"(at most {limits['icmax'] / MA:g})"),
+                ("peak collector-emitter voltage", lambda t: t.vce_peak,
+                 lambda v: f"{v:.4f} V (at most {limits['bvceo']:g})"),
+                ("ringing", lambda t: t.ringing, lambda v: f"{100 * v:.3f}% of the swing")):
+            timing, value = follower.worst(chosen, figure)
+            where = (_where(timing) if name in ("wire-model delay", "ladder change")
+                     else f"{timing.net} {timing.slew_ns:g} ns")
+            rows.append((corner.name, name, text(value), where))
+    return ("The worst of each figure at each corner is listed below with the path that gave it. A peak or a "
+            "ringing belongs to a run of both edges.\n\n"
+            + table(("Corner", "Figure", "Worst", "Path"), rows) + "\n")
+
+
+def _follower_paths(corner, result):
+    rows = [(timing.net, f"{timing.slew_ns:g}", timing.edge, str(timing.sections), f"{timing.path / PS:.2f}",
+             f"{timing.near / PS:.2f}", f"{timing.solver_path / PS:.2f}", f"{100 * timing.wire_model_error:+.3f}",
+             f"{timing.ic_peak / MA:.3f}", f"{timing.vce_peak:.4f}", f"{100 * timing.ringing:.3f}")
+            for timing in result.timings]
+    header = ("Net", "Slew (ns)", "Edge", "Sections", "ngspice path (ps)", "Driver output (ps)",
+              "Solver path (ps)", "Wire model %", "Peak IC (mA)", "Peak VCE (V)", "Ringing %")
+    where = f"the {corner.name} corner ({corner.hbt}, {corner.vdd:g} V, {corner.temperature:g} °C)"
+    return (f"The paths at {where} are listed below. The follower does not invert, so each edge is the input's "
+            "and the output's.\n\n" + table(header, rows) + "\n")
+
+
+def _follower_hand(corners, settings, results):
+    rows = []
+    for corner in corners:
+        point = results[corner.name].hand
+        rows.append((corner.name, f"{point.output_resistance:.2f}", f"{point.capacitance / FF:.2f}",
+                     f"{point.wire / PS:.3f}", f"{point.rise / PS:.2f}", f"{point.simulated_rise / PS:.2f}",
+                     f"{100 * point.rise_error:+.2f}", f"{point.fall / PS:.2f}", f"{point.simulated_fall / PS:.2f}",
+                     f"{100 * point.fall_error:+.2f}"))
+    header = ("Corner", "Output resistance (Ω)", "Total C (fF)", "Wire Elmore (ps)", "Rise by hand (ps)",
+              "Rise ngspice (ps)", "Rise difference %", "Fall by hand (ps)", "Fall ngspice (ps)",
+              "Fall difference %")
+    ramp = settings.hand_slew / follower.ladder.RAMP_FRACTION
+    return (f"Both edges of {settings.hand_net} at {settings.hand_slew:g} ns were calculated by hand "
+            "(ogwire/timing/follower.py, hand). The rising edge is one pole, the output resistance times the total "
+            f"C, driven by the input ramp of {ramp * 1e3:.1f} ps from 0% to 100%. The falling edge is the tail "
+            "current discharging the total C by half the swing from the ramp's start, less half the ramp. The "
+            "wire's Elmore delay R (C/2 + Cload) adds to each. They are listed below against the ngspice path "
+            "with the model ladder.\n\n" + table(header, rows) + "\n")
+
+
+def _follower_sizing(corners, settings, sizing, limits):
+    rows = []
+    for corner in corners:
+        for emitters, peak in sizing[corner.name]:
+            per_emitter = peak / emitters
+            rows.append((corner.name, str(emitters), f"{peak / MA:.3f}", f"{per_emitter / MA:.3f}",
+                         "yes" if per_emitter <= limits["icmax"] else "no"))
+    header = ("Corner", "Emitters", "Peak IC (mA)", "Per emitter (mA)", f"Within {limits['icmax'] / MA:g} mA")
+    return (f"The emitter count was chosen on the fastest edge, {settings.hand_net} at {settings.hand_slew:g} ns, "
+            "where the load takes the most current. Each count below drives a like stage of its own size, at the "
+            "section count of that path.\n\n" + table(header, rows) + "\n")
+
+
+def follower_sections(number, corners, settings, results, sizing, limits):
+    """The report's sections for the emitter follower, numbered under number."""
+    parts = [("Operating point", _follower_bias(corners, settings, results, limits)),
+             ("Worst figures", _follower_worst(corners, results, limits)),
+             ("Hand calculation", _follower_hand(corners, settings, results)),
+             ("Emitter count", _follower_sizing(corners, settings, sizing, limits))]
+    parts += [(f"Corner {corner.name}", _follower_paths(corner, results[corner.name])) for corner in corners]
+    lines = [f"## {number}. Driver {settings.cell}", "",
+             f"Driver {settings.cell} drives {', '.join(settings.nets)} at {' ns and '.join(f'{slew:g}' for slew in settings.slews_ns)} ns. "
+             "It has no timing view, so ngspice alone times it, and the wire-model figure ties each wire to a "
+             "delay.", ""]
+    for index, (title, text) in enumerate(parts, 1):
+        lines += [f"### {number}.{index} {title}", "", text]
+    return lines
+
+
+def format_report(header, written, left, corners, timings, points, seconds, total_seconds, follower_part=None):
+    """timings, points and seconds are keyed by driver cell, then by corner name. follower_part is
+    (settings, results, sizing, limits), results and sizing keyed by corner name, with the follower's
+    seconds in seconds under its cell."""
     sections = [
         header, "",
         "## 1. Method", "",
@@ -254,15 +380,23 @@ def format_report(header, written, left, corners, timings, points, seconds, tota
         "slew resistance rslew is the slew table at the whole load over ln 4 times the load. Where rslew is "
         "below rdelay, Arnoldi drives the net through rslew and takes the whole load as Ceff with no "
         "iteration (branch fallback). Otherwise it drives through rdelay and iterates Ceff (branch ceff).", "",
-        "Nets timed: " + ", ".join(net.name for net in nets.wires(written)) + "."
+        "Nets timed with the CMOS drivers: " + (", ".join(net.name for net in nets.wires(written)) or "none") + "."
         + ("" if not left else " Left out, on a layer that is not written: "
            + ", ".join(f"{net.name} ({net.layer})" for net in nets.wires(left)) + "."), "",
     ]
-    for number, driver in enumerate(timings, 2):
+    if follower_part is not None:
+        sections += ["The emitter follower has no timing view. It is timed in ngspice alone, against the ladder "
+                     "built from the solver's capacitance and against a hand calculation, in its own section.", ""]
+    number = 2
+    for driver in timings:
         sections += driver_sections(number, driver, written, corners, timings[driver], points[driver])
+        number += 1
+    if follower_part is not None:
+        sections += follower_sections(number, corners, *follower_part)
+        number += 1
     rows = [(corner.name, driver, f"{seconds[driver][corner.name]:.1f}") for corner in corners
-            for driver in timings]
-    sections += [f"## {len(timings) + 2}. Run time", "",
+            for driver in seconds]
+    sections += [f"## {number}. Run time", "",
                  f"The whole command took {total_seconds:.1f} s. Each driver's runs at each corner took the "
                  "time below.", "",
                  table(("Corner", "Driver", "Seconds"), rows), ""]

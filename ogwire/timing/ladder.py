@@ -336,7 +336,8 @@ def _liberty(corner: nets.Corner):
         raise LadderError(str(reason)) from None
 
 
-def _edges(tau: float, slew_ns: float) -> dict:
+def edge_times(tau: float, slew_ns: float) -> dict:
+    """Ramp, edge starts, stop time and time step (s) for a settling time tau and an input slew."""
     ramp = slew_ns * 1e-9 / RAMP_FRACTION
     edge = ramp + EDGE_TAUS * tau
     rise_start = ramp
@@ -354,15 +355,16 @@ def timing(ladder: nets.Ladder, slew_ns: float) -> dict:
     receiver = liberty.pin_capacitance(path, net.receiver.timed_as, net.receiver.input)
     tau = (drive * (ladder.capacitance + receiver)
            + ladder.resistance * (ladder.capacitance / 2 + receiver))
-    return _edges(tau, slew_ns)
+    return edge_times(tau, slew_ns)
 
 
-def _check_slew(name, slew_ns):
+def check_slew(name, slew_ns):
     if isinstance(slew_ns, bool) or not isinstance(slew_ns, (int, float)) or not slew_ns > 0:
         raise LadderError(f"net {name}: slew {slew_ns!r} ns is not a positive time")
 
 
-def _ramp(times: dict) -> dict:
+def ramp_values(times: dict) -> dict:
+    """The deck template's values of edge_times(), as text."""
     return {"rise_start": f"{times['rise_start']:.6e}",
             "rise_end":   f"{times['rise_start'] + times['ramp']:.6e}",
             "fall_start": f"{times['fall_start']:.6e}",
@@ -375,7 +377,7 @@ def _ramp(times: dict) -> dict:
 def far_end_deck(ladder: nets.Ladder, slew_ns: float, devices: Devices | None = None) -> str:
     """The far-end bench deck of the ladder's net at its corner and one input slew,
     with the kit's corner library and netlist unless devices are given."""
-    _check_slew(ladder.net.name, slew_ns)
+    check_slew(ladder.net.name, slew_ns)
     net, corner = ladder.net, ladder.corner
     devices = devices or kit_devices(corner, (net.driver, net.receiver))
     driver_pins = pin_nodes(net.driver, "in", "near", "driver")
@@ -391,7 +393,7 @@ def far_end_deck(ladder: nets.Ladder, slew_ns: float, devices: Devices | None = 
         "ladder":         fill(ladder).strip(),
         "vdd":            f"{corner.vdd:g}",
         "half":           f"{corner.vdd / 2:g}",
-        **_ramp(times),
+        **ramp_values(times),
         "driver":         net.driver.cell,
         "driver_pins":    driver_pins,
         "receiver":       net.receiver.cell,
@@ -430,12 +432,12 @@ def lumped_deck(driver: nets.Cell, label: str, corner: nets.Corner, load: float,
                 devices: Devices | None = None) -> str:
     """The deck of a driver cell into one capacitor of load F, no wire and no
     receiver; label names the run in the deck and in errors."""
-    _check_slew(label, slew_ns)
+    check_slew(label, slew_ns)
     if isinstance(load, bool) or not isinstance(load, (int, float)) or not load > 0:
         raise LadderError(f"{label}: load {load!r} F is not a positive capacitance")
     devices = devices or kit_devices(corner, (driver,))
     drive = liberty.drive_resistance(_liberty(corner), driver.timed_as)
-    times = _edges(drive * load, slew_ns)
+    times = edge_times(drive * load, slew_ns)
     return fill_template(LUMPED, {
         "label":       label,
         "corner":      corner.name,
@@ -445,7 +447,7 @@ def lumped_deck(driver: nets.Cell, label: str, corner: nets.Corner, load: float,
         "cells":       devices.cells,
         "vdd":         f"{corner.vdd:g}",
         "half":        f"{corner.vdd / 2:g}",
-        **_ramp(times),
+        **ramp_values(times),
         "driver":      driver.cell,
         "driver_pins": pin_nodes(driver, "in", "near", "driver"),
         "load":        f"{load:.9e}",
@@ -467,8 +469,12 @@ def lumped_delays(driver: nets.Cell, label: str, corner: nets.Corner, load: floa
 
 def converge(models: dict, net: nets.Net, corner: nets.Corner, slew_ns: float, folder,
              start: int = START, limit: float = LIMIT, doublings: int = DOUBLINGS,
-             devices: Devices | None = None) -> Convergence:
-    """Double the sections from start until both edges' far-end delays move less than limit."""
+             devices: Devices | None = None, measure=None) -> Convergence:
+    """Double the sections from start until both edges' far-end delays move less than limit.
+
+    measure(ladder, slew_ns, folder) gives the run's far_rise and far_fall,
+    far_end_delays() with devices unless another driver's run is given.
+    """
     for name, value, low in (("start", start, 1), ("doublings", doublings, 1)):
         if isinstance(value, bool) or not isinstance(value, int) or value < low:
             raise LadderError(f"net {net.name}: {name} = {value!r} is not a whole number of at least {low}")
@@ -479,7 +485,11 @@ def converge(models: dict, net: nets.Net, corner: nets.Corner, slew_ns: float, f
     sections = start
     for _ in range(doublings + 1):
         run = Path(folder) / f"{net.name}_{corner.name}_N{sections}"
-        delays = far_end_delays(sample.ladder(models, net, corner, sections), slew_ns, run, devices=devices)
+        chosen = sample.ladder(models, net, corner, sections)
+        if measure is None:
+            delays = far_end_delays(chosen, slew_ns, run, devices=devices)
+        else:
+            delays = measure(chosen, slew_ns, run)
         if steps:
             before = steps[-1]
             step = Step(sections, delays.far_rise, delays.far_fall,
