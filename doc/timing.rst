@@ -7,7 +7,7 @@
 ogwire timed sample nets
 ==========================
 
-ogwire ties each written sample net to a delay with three drivers, the kit's sg13g2_buf_4, ogw_inv4, an inverter of our own, and ogw_follower, an npn13G2 emitter follower of our own. The two CMOS drivers drive the net's RC ladder into an sg13g2_buf_1 in ngspice, and OpenSTA times the same net from the shipped Liberty and the SPEF that ``ogwire write`` left for that corner and driver, once with its default delay calculator and once with Arnoldi. The follower has no timing view, and section 10 sets it out on its own. Every figure below comes from the run of ``python -m ogwire time --report runs/timing.md`` at the commit that ``runs/timing.md`` names, unless another run is named. signoff's ``timed_buf`` and ``timed_inv`` benches gave the same worst figure for every row in the clean-clone ``.ci/run`` at commit 4b5e50b.
+ogwire ties each written sample net to a delay with three drivers, the kit's sg13g2_buf_4, ogw_inv4, an inverter of our own, and ogw_follower, an npn13G2 emitter follower of our own. The two CMOS drivers drive the net's RC ladder into an sg13g2_buf_1 in ngspice, and OpenSTA times the same net from the shipped Liberty and the SPEF that ``ogwire write`` left for that corner and driver, once with its default delay calculator and once with Arnoldi. The follower has no timing view, and section 10 sets it out on its own. Every figure below comes from the run of ``python -m ogwire time --report runs/timing.md`` at the commit that ``runs/timing.md`` names, unless another run is named. signoff's ``timed_buf`` and ``timed_inv`` benches gave the same worst figure for every row in the clean-clone ``.ci/run`` at commit 4b5e50b, and ``timed_follower`` in the one at commit 4790428.
 
 1. Design
 =========
@@ -717,7 +717,9 @@ Each input below fails the bench or the command with a message that names it.
 9. Run time
 ===========
 
-With sg13g2_buf_4 a corner takes 80 ngspice runs and 72 OpenSTA runs. The ngspice runs are, for each of the 18 net and slew pairs, two ladder runs, one solver-ladder run and one lumped run, and then one run at each of the 8 slew and load pairs of section 6, which gives both edges. The OpenSTA runs are the net and the lumped load of each pair by each of the two calculators. With ogw_inv4 a corner takes 98 ngspice runs, the same with one kit-cell run for each pair, and the ``timed_inv`` bench 36 OpenSTA runs, by the default calculator alone, where ``ogwire time`` makes 72. These counts were read from the run folders of the clean-clone run below. ``ogwire time`` took 223.7 s for both drivers at the three corners on 2 CPUs, 34.5 s to 41.3 s for each driver and corner (``runs/timing.md`` section 4). ``ogwire write`` adds 18 ngspice runs, two per net, for the section counts, and the test suite 25, counted by a wrapper around ngspice on one run of it at commit 4b5e50b. signoff's fault run of ``inv4_nmos_length_doubled`` runs the ``timed_inv`` bench again at the three corners, so that CI makes 871 ngspice runs. The clean-clone ``.ci/run`` at commit 4b5e50b took 618 s on 2 CPUs, against 482 s at commit 18ecd3c with one driver. Its spec check took 247 s against 181 s, and its fault check 139 s, of which 114 s went to the spec check of the inverter's fault. At commit bffb483, with the port checks and the Arnoldi drive, it took 610 s on 2 CPUs, with 1419 tests, a spec check of 237 s and a fault check of 138 s. The Arnoldi drive adds no ngspice run, and its test two OpenSTA runs.
+With sg13g2_buf_4 a corner takes 80 ngspice runs and 72 OpenSTA runs. The ngspice runs are, for each of the 18 net and slew pairs, two ladder runs, one solver-ladder run and one lumped run, and then one run at each of the 8 slew and load pairs of section 6, which gives both edges. The OpenSTA runs are the net and the lumped load of each pair by each of the two calculators. With ogw_inv4 a corner takes 98 ngspice runs, the same with one kit-cell run for each pair, and the ``timed_inv`` bench 36 OpenSTA runs, by the default calculator alone, where ``ogwire time`` makes 72. These counts were read from the run folders of the clean-clone run below. ``ogwire time`` took 223.7 s for both drivers at the three corners on 2 CPUs, 34.5 s to 41.3 s for each driver and corner, in the run of ``runs/timing.md`` at commit bffb483. ``ogwire write`` adds 18 ngspice runs, two per net, for the section counts, and the test suite 25, counted by a wrapper around ngspice on one run of it at commit 4b5e50b. signoff's fault run of ``inv4_nmos_length_doubled`` runs the ``timed_inv`` bench again at the three corners, so that CI makes 871 ngspice runs. The clean-clone ``.ci/run`` at commit 4b5e50b took 618 s on 2 CPUs, against 482 s at commit 18ecd3c with one driver. Its spec check took 247 s against 181 s, and its fault check 139 s, of which 114 s went to the spec check of the inverter's fault. At commit bffb483, with the port checks and the Arnoldi drive, it took 610 s on 2 CPUs, with 1419 tests, a spec check of 237 s and a fault check of 138 s. The Arnoldi drive adds no ngspice run, and its test two OpenSTA runs.
+
+The emitter follower adds 25 ngspice runs per corner and no OpenSTA run, one like-stage run and, for each of its 8 net and slew pairs, two ladder runs and one solver-ladder run. ``ogwire time`` adds 4 more per corner for the emitter count, a like stage and a run at each of one and two emitters. These counts were read from the run folders of the clean-clone ``.ci/run`` at commit 4790428 and of the run of ``runs/timing.md``. In that report ``ogwire time`` took 229.9 s for the three drivers at the three corners on 2 CPUs, with the follower 4.6 s to 5.1 s per corner, while the CI run used the other two CPUs (``runs/timing.md`` section 5). ``tests/test_follower.py`` makes 7 ngspice runs, counted from its fixtures and tests. That CI run took 641 s on 2 CPUs, with 1525 tests, a spec check of 255 s and a fault check of 135 s.
 
 10. Emitter follower
 ====================

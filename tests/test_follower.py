@@ -508,7 +508,7 @@ def test_worst_takes_the_first_of_equals():
 
 
 def test_worst_refuses_nan():
-    with pytest.raises(FollowerError, match="value nan is not a number"):
+    with pytest.raises(FollowerError, match="error nan is not a number"):
         follower.worst([_timing(), _timing(ic_peak=math.nan)], lambda item: item.ic_peak)
 
 

@@ -342,7 +342,8 @@ def follower_sections(number, corners, settings, results, sizing, limits):
              ("Emitter count", _follower_sizing(corners, settings, sizing, limits))]
     parts += [(f"Corner {corner.name}", _follower_paths(corner, results[corner.name])) for corner in corners]
     lines = [f"## {number}. Driver {settings.cell}", "",
-             f"Driver {settings.cell} drives {', '.join(settings.nets)} at {' ns and '.join(f'{slew:g}' for slew in settings.slews_ns)} ns. "
+             f"Driver {settings.cell} drives {', '.join(settings.nets)} at "
+             f"{' ns and '.join(f'{slew:g}' for slew in settings.slews_ns)} ns. "
              "It has no timing view, so ngspice alone times it, and the wire-model figure ties each wire to a "
              "delay.", ""]
     for index, (title, text) in enumerate(parts, 1):

@@ -41,7 +41,7 @@ class Cell:
         return [device for device in self.devices if device.kind == kind]
 
 
-def _lines(path: Path) -> list[str]:
+def netlist_lines(path: Path) -> list[str]:
     """The file's lines with continuations joined and comments dropped."""
     try:
         text = path.read_text(encoding="utf-8")
@@ -82,7 +82,7 @@ def _device(fields, where) -> Device:
 def read_cell(path, name: str) -> Cell:
     """The subcircuit name of the netlist at path, with one NMOS and one PMOS at least."""
     path = Path(path)
-    lines = _lines(path)
+    lines = netlist_lines(path)
     openings = [index for index, line in enumerate(lines)
                 if line.lower().startswith(".subckt") and line.split()[1:2] == [name]]
     if len(openings) != 1:

@@ -15,7 +15,7 @@ from ogwire import nets
 from ogwire.field import pool
 from ogwire.kit import StackError, kit_file, process_spec
 from ogwire.models import sample
-from ogwire.timing import ladder, ngspice
+from ogwire.timing import cells, ladder, ngspice, timed
 
 SETTINGS = nets.DECKS / "follower.toml"
 DECK     = nets.DECKS / "follower.spice"
@@ -186,19 +186,9 @@ def read_settings(path=SETTINGS) -> Settings:
 
 def _lines(path: Path) -> list[str]:
     try:
-        text = path.read_text(encoding="utf-8")
-    except (FileNotFoundError, UnicodeDecodeError) as error:
-        raise FollowerError(f"{path}: no netlist to read ({error})") from None
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
+        return cells.netlist_lines(path)
+    except cells.CellError as reason:
+        raise FollowerError(str(reason)) from None
 
 
 def _defining(path: Path, name: str, depth: int = ladder.INCLUDES) -> Path | None:
@@ -535,17 +525,7 @@ def timings(simulations: list) -> list[Timing]:
 
 def worst(chosen: list, figure) -> tuple:
     """The timing with the greatest |figure(timing)|, and that value; the first of equals."""
-    if not chosen:
-        raise FollowerError("no timing to take the worst of")
-    best, value = None, None
-    for timing in chosen:
-        current = figure(timing)
-        if not math.isfinite(current):
-            raise FollowerError(f"{timing.net} {timing.corner} {timing.slew_ns:g} ns {timing.edge}: "
-                                f"value {current!r} is not a number")
-        if value is None or abs(current) > abs(value):
-            best, value = timing, current
-    return best, value
+    return timed.worst(chosen, figure, FollowerError)
 
 
 # --- Hand calculation -------------------------------------------------------

@@ -330,16 +330,17 @@ STA_FIGURES = {
 }
 
 
-def worst(timings: list, error) -> tuple[Timing, float]:
-    """The timing with the greatest |error(timing)|, and that error; the first of equals."""
+def worst(timings: list, error, failure=TimedError) -> tuple[Timing, float]:
+    """The timing with the greatest |error(timing)|, and that error; the first of equals.
+    An empty list or a value that is not a number raises failure."""
     if not timings:
-        raise TimedError("no timing to take the worst of")
+        raise failure("no timing to take the worst of")
     chosen, value = None, None
     for timing in timings:
         error_value = error(timing)
         if not math.isfinite(error_value):
-            raise TimedError(f"{timing.net} {timing.corner} {timing.slew_ns:g} ns {timing.edge}: "
-                             f"error {error_value!r} is not a number")
+            raise failure(f"{timing.net} {timing.corner} {timing.slew_ns:g} ns {timing.edge}: "
+                          f"error {error_value!r} is not a number")
         if value is None or abs(error_value) > abs(value):
             chosen, value = timing, error_value
     return chosen, value

@@ -1,6 +1,6 @@
 # Timed sample nets
 
-Made by `python -m ogwire time --report runs/timing.md` at commit bffb483d724d. Generated file; rerun the command to renew it.
+Made by `python -m ogwire time --report runs/timing.md` at commit 479042899f38. Generated file; rerun the command to renew it.
 
 ## 1. Method
 
@@ -10,7 +10,9 @@ The wire-model figure compares the ngspice path with the model ladder against th
 
 Beside each Arnoldi path stands the driver model that Arnoldi takes for the driver's Liberty arc, computed from the corner's tables at the path's slew and lumped load (ogwire/timing/arnoldi.py). The delay resistance rdelay is the slope of the delay table from half that load to the whole, and the slew resistance rslew is the slew table at the whole load over ln 4 times the load. Where rslew is below rdelay, Arnoldi drives the net through rslew and takes the whole load as Ceff with no iteration (branch fallback). Otherwise it drives through rdelay and iterates Ceff (branch ceff).
 
-Nets timed: metal1_2mm, metal2_2mm, metal2_4mm, metal3_2mm, metal4_2mm, metal5_2mm, topmetal1_2mm, topmetal2_1mm, topmetal2_5mm.
+Nets timed with the CMOS drivers: metal1_2mm, metal2_2mm, metal2_4mm, metal3_2mm, metal4_2mm, metal5_2mm, topmetal1_2mm, topmetal2_1mm, topmetal2_5mm.
+
+The emitter follower has no timing view. It is timed in ngspice alone, against the ladder built from the solver's capacitance and against a hand calculation, in its own section.
 
 ## 2. Driver sg13g2_buf_4
 
@@ -775,15 +777,146 @@ The shipped Liberty's delay of the cell that times ogw_inv4, at its own grid poi
 | fast | 0.3294 | 0.432 | rise | 363.38 | 328.46 | +10.63 |
 | fast | 0.3294 | 0.432 | fall | 344.84 | 304.80 | +13.13 |
 
-## 4. Run time
+## 4. Driver ogw_follower
 
-The whole command took 115.5 s. Each driver's runs at each corner took the time below.
+Driver ogw_follower drives metal2_2mm, metal2_4mm, topmetal2_1mm, topmetal2_5mm at 0.0186 ns and 0.0966 ns. It has no timing view, so ngspice alone times it, and the wire-model figure ties each wire to a delay.
+
+### 4.1 Operating point
+
+ogw_follower is the kit's npn13G2 with its collector on the supply and an ideal tail current to a rail of -1.2 V, which also takes the substrate terminal. Its input swings from the supply down by 0.3 V. Each ladder ends in a capacitor equal to the input of a like stage, taken from its admittance at mid swing at 1 GHz with its emitter on its tail alone. The operating point of a like stage with its input low is listed below at each corner. The output resistance is 1/gm plus the base resistance rb = rbx + rbi of the corner's model card over β + 1. The limits of the SG13G2 Process Specification, section 3.1, for an emitter of 0.07 × 0.9 µm² are NPN13G2_BVCEO of at least 1.4 V and NPN13G2_ICMAX of 3.5 mA.
+
+| Corner | HBT section | Supply (V) | Rail (V) | Emitters | Tail (mA) | Output low (V) | VCE at rest (V) | gm (mS) | β | rb (Ω) | Output resistance (Ω) | Like-stage input (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | hbt_typ | 1.2 | -1.2 | 2 | 1 | 0.0555 | 1.1445 | 32.01 | 731 | 55.89 | 31.32 | 3.672 |
+| slow | hbt_wcs | 1.08 | -1.2 | 2 | 1 | 0.0085 | 1.0715 | 23.64 | 237 | 62.60 | 42.56 | 4.138 |
+| fast | hbt_bcs | 1.32 | -1.2 | 2 | 1 | 0.1325 | 1.1875 | 41.14 | 2549 | 49.18 | 24.33 | 3.298 |
+
+### 4.2 Worst figures
+
+The worst of each figure at each corner is listed below with the path that gave it. A peak or a ringing belongs to a run of both edges.
+
+| Corner | Figure | Worst | Path |
+|---|---|---|---|
+| typ | wire-model delay | -0.367% | metal2_4mm 0.0186 ns fall |
+| typ | ladder change | 0.009% | metal2_2mm 0.0966 ns rise |
+| typ | peak collector current | 5.297 mA, 2.648 mA per emitter (at most 3.5) | topmetal2_5mm 0.0186 ns |
+| typ | peak collector-emitter voltage | 1.1451 V (at most 1.4) | metal2_4mm 0.0966 ns |
+| typ | ringing | 0.111% of the swing | metal2_4mm 0.0966 ns |
+| slow | wire-model delay | -0.365% | metal2_4mm 0.0186 ns fall |
+| slow | ladder change | 0.011% | metal2_2mm 0.0966 ns rise |
+| slow | peak collector current | 4.938 mA, 2.469 mA per emitter (at most 3.5) | topmetal2_5mm 0.0186 ns |
+| slow | peak collector-emitter voltage | 1.0722 V (at most 1.4) | metal2_4mm 0.0966 ns |
+| slow | ringing | 0.123% of the swing | metal2_4mm 0.0966 ns |
+| fast | wire-model delay | -0.368% | metal2_4mm 0.0186 ns fall |
+| fast | ladder change | 0.006% | metal2_2mm 0.0966 ns rise |
+| fast | peak collector current | 5.547 mA, 2.774 mA per emitter (at most 3.5) | topmetal2_5mm 0.0186 ns |
+| fast | peak collector-emitter voltage | 1.1881 V (at most 1.4) | metal2_4mm 0.0966 ns |
+| fast | ringing | 0.105% of the swing | topmetal2_5mm 0.0966 ns |
+
+### 4.3 Hand calculation
+
+Both edges of topmetal2_5mm at 0.0186 ns were calculated by hand (ogwire/timing/follower.py, hand). The rising edge is one pole, the output resistance times the total C, driven by the input ramp of 31.0 ps from 0% to 100%. The falling edge is the tail current discharging the total C by half the swing from the ramp's start, less half the ramp. The wire's Elmore delay R (C/2 + Cload) adds to each. They are listed below against the ngspice path with the model ladder.
+
+| Corner | Output resistance (Ω) | Total C (fF) | Wire Elmore (ps) | Rise by hand (ps) | Rise ngspice (ps) | Rise difference % | Fall by hand (ps) | Fall ngspice (ps) | Fall difference % |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 31.32 | 495.53 | 1.383 | 14.44 | 13.58 | -5.91 | 60.21 | 63.12 | +4.83 |
+| slow | 42.56 | 496.00 | 1.915 | 18.41 | 16.55 | -10.14 | 60.81 | 65.13 | +7.10 |
+| fast | 24.33 | 495.16 | 1.037 | 11.71 | 11.03 | -5.78 | 59.81 | 61.95 | +3.58 |
+
+### 4.4 Emitter count
+
+The emitter count was chosen on the fastest edge, topmetal2_5mm at 0.0186 ns, where the load takes the most current. Each count below drives a like stage of its own size, at the section count of that path.
+
+| Corner | Emitters | Peak IC (mA) | Per emitter (mA) | Within 3.5 mA |
+|---|---|---|---|---|
+| typ | 1 | 4.566 | 4.566 | no |
+| typ | 2 | 5.297 | 2.648 | yes |
+| slow | 1 | 4.135 | 4.135 | no |
+| slow | 2 | 4.938 | 2.469 | yes |
+| fast | 1 | 4.984 | 4.984 | no |
+| fast | 2 | 5.547 | 2.774 | yes |
+
+### 4.5 Corner typ
+
+The paths at the typ corner (hbt_typ, 1.2 V, 25 °C) are listed below. The follower does not invert, so each edge is the input's and the output's.
+
+| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | Driver output (ps) | Solver path (ps) | Wire model % | Peak IC (mA) | Peak VCE (V) | Ringing % |
+|---|---|---|---|---|---|---|---|---|---|---|
+| metal2_2mm | 0.0186 | rise | 40 | 59.87 | 2.18 | 60.08 | -0.350 | 1.678 | 1.1448 | 0.043 |
+| metal2_2mm | 0.0186 | fall | 40 | 61.44 | 2.92 | 61.66 | -0.354 | 1.678 | 1.1448 | 0.043 |
+| metal2_2mm | 0.0966 | rise | 40 | 71.03 | 4.94 | 71.24 | -0.303 | 1.253 | 1.1448 | 0.046 |
+| metal2_2mm | 0.0966 | fall | 40 | 71.70 | 5.60 | 71.92 | -0.305 | 1.253 | 1.1448 | 0.046 |
+| metal2_4mm | 0.0186 | rise | 40 | 222.59 | 2.16 | 223.41 | -0.366 | 1.679 | 1.1451 | 0.107 |
+| metal2_4mm | 0.0186 | fall | 40 | 224.65 | 2.90 | 225.47 | -0.367 | 1.679 | 1.1451 | 0.107 |
+| metal2_4mm | 0.0966 | rise | 40 | 227.03 | 5.12 | 227.83 | -0.352 | 1.311 | 1.1451 | 0.111 |
+| metal2_4mm | 0.0966 | fall | 40 | 228.33 | 5.85 | 229.14 | -0.353 | 1.311 | 1.1451 | 0.111 |
+| topmetal2_1mm | 0.0186 | rise | 40 | 3.87 | 3.81 | 3.86 | +0.016 | 1.967 | 1.1446 | 0.021 |
+| topmetal2_1mm | 0.0186 | fall | 40 | 7.29 | 7.23 | 7.27 | +0.052 | 1.967 | 1.1446 | 0.021 |
+| topmetal2_1mm | 0.0966 | rise | 40 | 4.49 | 4.43 | 4.48 | +0.021 | 1.185 | 1.1447 | 0.021 |
+| topmetal2_1mm | 0.0966 | fall | 40 | 5.02 | 4.97 | 5.01 | +0.027 | 1.185 | 1.1447 | 0.021 |
+| topmetal2_5mm | 0.0186 | rise | 40 | 13.58 | 12.21 | 13.57 | +0.048 | 5.297 | 1.1449 | 0.099 |
+| topmetal2_5mm | 0.0186 | fall | 40 | 63.12 | 61.74 | 62.96 | +0.247 | 5.297 | 1.1449 | 0.099 |
+| topmetal2_5mm | 0.0966 | rise | 40 | 19.76 | 18.38 | 19.73 | +0.088 | 1.917 | 1.1449 | 0.100 |
+| topmetal2_5mm | 0.0966 | fall | 40 | 35.29 | 33.91 | 35.19 | +0.258 | 1.917 | 1.1449 | 0.100 |
+
+### 4.6 Corner slow
+
+The paths at the slow corner (hbt_wcs, 1.08 V, 125 °C) are listed below. The follower does not invert, so each edge is the input's and the output's.
+
+| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | Driver output (ps) | Solver path (ps) | Wire model % | Peak IC (mA) | Peak VCE (V) | Ringing % |
+|---|---|---|---|---|---|---|---|---|---|---|
+| metal2_2mm | 0.0186 | rise | 40 | 80.82 | 2.44 | 81.11 | -0.351 | 1.569 | 1.0718 | 0.047 |
+| metal2_2mm | 0.0186 | fall | 40 | 82.44 | 3.14 | 82.74 | -0.354 | 1.569 | 1.0718 | 0.047 |
+| metal2_2mm | 0.0966 | rise | 40 | 91.44 | 5.67 | 91.70 | -0.290 | 1.233 | 1.0719 | 0.051 |
+| metal2_2mm | 0.0966 | fall | 40 | 92.20 | 6.36 | 92.47 | -0.293 | 1.233 | 1.0719 | 0.051 |
+| metal2_4mm | 0.0186 | rise | 40 | 301.23 | 2.42 | 302.33 | -0.365 | 1.568 | 1.0722 | 0.120 |
+| metal2_4mm | 0.0186 | fall | 40 | 303.29 | 3.11 | 304.40 | -0.365 | 1.568 | 1.0722 | 0.120 |
+| metal2_4mm | 0.0966 | rise | 40 | 304.57 | 5.68 | 305.67 | -0.357 | 1.263 | 1.0722 | 0.123 |
+| metal2_4mm | 0.0966 | fall | 40 | 305.95 | 6.39 | 307.05 | -0.358 | 1.263 | 1.0722 | 0.123 |
+| topmetal2_1mm | 0.0186 | rise | 40 | 4.94 | 4.86 | 4.93 | +0.020 | 1.961 | 1.0716 | 0.020 |
+| topmetal2_1mm | 0.0186 | fall | 40 | 8.82 | 8.73 | 8.79 | +0.056 | 1.961 | 1.0716 | 0.020 |
+| topmetal2_1mm | 0.0966 | rise | 40 | 5.80 | 5.72 | 5.79 | +0.027 | 1.182 | 1.0717 | 0.021 |
+| topmetal2_1mm | 0.0966 | fall | 40 | 6.53 | 6.45 | 6.52 | +0.035 | 1.182 | 1.0717 | 0.021 |
+| topmetal2_5mm | 0.0186 | rise | 40 | 16.55 | 14.64 | 16.52 | +0.057 | 4.938 | 1.0719 | 0.095 |
+| topmetal2_5mm | 0.0186 | fall | 40 | 65.13 | 63.22 | 64.98 | +0.240 | 4.938 | 1.0719 | 0.095 |
+| topmetal2_5mm | 0.0966 | rise | 40 | 25.19 | 23.27 | 25.14 | +0.110 | 1.910 | 1.0719 | 0.096 |
+| topmetal2_5mm | 0.0966 | fall | 40 | 43.08 | 41.16 | 42.96 | +0.263 | 1.910 | 1.0719 | 0.096 |
+
+### 4.7 Corner fast
+
+The paths at the fast corner (hbt_bcs, 1.32 V, -40 °C) are listed below. The follower does not invert, so each edge is the input's and the output's.
+
+| Net | Slew (ns) | Edge | Sections | ngspice path (ps) | Driver output (ps) | Solver path (ps) | Wire model % | Peak IC (mA) | Peak VCE (V) | Ringing % |
+|---|---|---|---|---|---|---|---|---|---|---|
+| metal2_2mm | 0.0186 | rise | 40 | 46.28 | 1.92 | 46.44 | -0.346 | 1.784 | 1.1878 | 0.041 |
+| metal2_2mm | 0.0186 | fall | 40 | 47.85 | 2.72 | 48.02 | -0.354 | 1.784 | 1.1878 | 0.041 |
+| metal2_2mm | 0.0966 | rise | 40 | 56.56 | 4.20 | 56.74 | -0.316 | 1.264 | 1.1878 | 0.044 |
+| metal2_2mm | 0.0966 | fall | 40 | 57.17 | 4.81 | 57.35 | -0.318 | 1.264 | 1.1878 | 0.044 |
+| metal2_4mm | 0.0186 | rise | 40 | 171.37 | 1.90 | 172.00 | -0.366 | 1.787 | 1.1881 | 0.100 |
+| metal2_4mm | 0.0186 | fall | 40 | 173.46 | 2.70 | 174.10 | -0.368 | 1.787 | 1.1881 | 0.100 |
+| metal2_4mm | 0.0966 | rise | 40 | 177.04 | 4.55 | 177.65 | -0.344 | 1.355 | 1.1881 | 0.103 |
+| metal2_4mm | 0.0966 | fall | 40 | 178.25 | 5.30 | 178.87 | -0.345 | 1.355 | 1.1881 | 0.103 |
+| topmetal2_1mm | 0.0186 | rise | 40 | 3.04 | 2.99 | 3.03 | +0.013 | 1.969 | 1.1876 | 0.022 |
+| topmetal2_1mm | 0.0186 | fall | 40 | 6.10 | 6.05 | 6.08 | +0.049 | 1.969 | 1.1876 | 0.022 |
+| topmetal2_1mm | 0.0966 | rise | 40 | 3.51 | 3.46 | 3.50 | +0.017 | 1.186 | 1.1877 | 0.022 |
+| topmetal2_1mm | 0.0966 | fall | 40 | 3.92 | 3.87 | 3.91 | +0.021 | 1.186 | 1.1877 | 0.022 |
+| topmetal2_5mm | 0.0186 | rise | 40 | 11.03 | 10.00 | 11.02 | +0.041 | 5.547 | 1.1879 | 0.104 |
+| topmetal2_5mm | 0.0186 | fall | 40 | 61.95 | 60.92 | 61.80 | +0.251 | 5.547 | 1.1879 | 0.104 |
+| topmetal2_5mm | 0.0966 | rise | 40 | 15.52 | 14.49 | 15.50 | +0.070 | 1.919 | 1.1879 | 0.105 |
+| topmetal2_5mm | 0.0966 | fall | 40 | 29.24 | 28.20 | 29.15 | +0.239 | 1.919 | 1.1879 | 0.105 |
+
+## 5. Run time
+
+The whole command took 229.9 s. Each driver's runs at each corner took the time below.
 
 | Corner | Driver | Seconds |
 |---|---|---|
-| typ | sg13g2_buf_4 | 18.6 |
-| typ | ogw_inv4 | 18.6 |
-| slow | sg13g2_buf_4 | 21.6 |
-| slow | ogw_inv4 | 21.2 |
-| fast | sg13g2_buf_4 | 17.3 |
-| fast | ogw_inv4 | 17.1 |
+| typ | sg13g2_buf_4 | 34.8 |
+| typ | ogw_inv4 | 33.8 |
+| typ | ogw_follower | 4.7 |
+| slow | sg13g2_buf_4 | 37.9 |
+| slow | ogw_inv4 | 37.7 |
+| slow | ogw_follower | 5.1 |
+| fast | sg13g2_buf_4 | 34.0 |
+| fast | ogw_inv4 | 34.2 |
+| fast | ogw_follower | 4.6 |
