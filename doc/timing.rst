@@ -713,6 +713,8 @@ Each input below fails the bench or the command with a message that names it.
      - ``test_output_swing_short_of_the_input_swing_by_1_percent_fails``, ``test_low_at_the_close_1_percent_of_the_swing_off_fails``, ``test_run_that_rests_away_from_the_like_stage_fails``
    * - a process specification without section 3.1
      - ``test_specification_without_section_31_fails``
+   * - for ``ogwire time``, the hand calculation's net on a layer that is not written, before any run
+     - ``test_time_without_the_hand_calculations_net_fails_before_the_first_run``
 
 9. Run time
 ===========

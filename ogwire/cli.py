@@ -179,6 +179,9 @@ def run_time(args):
     if written:
         timed.check_inputs(models, written, chosen, sample.FOLDER)
     stage = follower.read_stage(settings.netlist, settings.cell)
+    if followed and settings.hand_net not in [net.name for net in followed]:
+        raise timed.TimedError(f"the hand calculation's net {settings.hand_net} is not written, so the emitter "
+                               "count cannot be sized; the report needs it")
     for corner in chosen if followed else ():
         follower.check_inputs(settings, stage, corner, followed)
 
@@ -210,9 +213,6 @@ def run_time(args):
             results[corner.name] = follower.time_corner(models, followed, corner, settings, stage, solver_c, devices,
                                                         folder, args.workers)
             point = follower.hand_point(results[corner.name].simulations, settings)
-            if point is None:
-                raise timed.TimedError(f"the hand calculation's net {settings.hand_net} is not written, so the "
-                                       "emitter count cannot be sized; the report needs it")
             net = next(net for net in followed if net.name == settings.hand_net)
             sizing[corner.name] = follower.sizing(models, net, corner, settings, stage, point.convergence.sections,
                                                   devices, folder / "sizing")

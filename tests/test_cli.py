@@ -406,3 +406,27 @@ def test_time_checks_the_follower_at_every_corner_before_the_first_run(tmp_path,
     assert cli.main(["time", "--driver", "ogw_follower"]) == 2
     assert capsys.readouterr().err.startswith("ogwire time: corner fast: HBT section hbt_bcs is not in the kit's "
                                               "cornerHBT.lib")
+
+
+def test_time_without_the_hand_calculations_net_fails_before_the_first_run(tmp_path, monkeypatch, capsys):
+    from ogwire.models import sample
+    from ogwire.timing import ngspice
+
+    root = Path(__file__).parent.parent
+    (tmp_path / "build" / "models").mkdir(parents=True)
+    shutil.copy(root / "models" / "layers.json", tmp_path / "build" / "models" / "layers.json")
+    (tmp_path / "models").mkdir()
+    listing = (root / "models" / "layers.toml").read_text(encoding="utf-8")
+    assert listing.count(', "TopMetal2"]') == 1
+    (tmp_path / "models" / "layers.toml").write_text(listing.replace(', "TopMetal2"]', "]"), encoding="utf-8")
+    monkeypatch.chdir(tmp_path)
+
+    def started(*arguments, **keywords):
+        raise AssertionError("a run or solve started")
+    for owner, name in ((ngspice, "run"), (sample, "solver_capacitance")):
+        monkeypatch.setattr(owner, name, started)
+
+    assert cli.main(["time", "--driver", "ogw_follower"]) == 2
+    assert capsys.readouterr().err.startswith("ogwire time: the hand calculation's net topmetal2_5mm is not "
+                                              "written")
+
