@@ -733,7 +733,7 @@ ogw_follower is a bipolar front-end stage. It is one npn13G2 of the kit's model,
 
 The emitter count follows from the device's current limit. The SG13G2 Process Specification, section 3.1, gives a maximum collector current NPN13G2_ICMAX of 3.5 mA and a minimum breakdown voltage NPN13G2_BVCEO of 1.4 V for an emitter of 0.07 × 0.9 µm², and ``ogwire/kit/process_spec.py`` reads both values and the emitter area from the document. The load draws the most current on the fastest edge, the 5 mm TopMetal2 net at 0.0186 ns rising. There one emitter reads 4.14 mA to 4.98 mA over the corners, above ICMAX, and two emitters read 2.47 mA to 2.77 mA each (``runs/timing.md`` section 4.4). The stage has two emitters, the fewest that hold, since each further emitter adds input capacitance and no needed drive.
 
-The follower drives the four nets of the plan, metal2_2mm, metal2_4mm, topmetal2_1mm and topmetal2_5mm, at two input slews, 0.0186 ns and 0.0966 ns, the first two entries of the standard-cell Liberty's ``index_1``, since a CML edge is faster than a CMOS driver's. Each is timed at both edges at the three corners, with the HBT section of ``cornerHBT.lib`` that signoff's ``[[corner]]`` pairs with each MOS corner, ``hbt_typ`` at typ, ``hbt_wcs`` at slow and ``hbt_bcs`` at fast. ``decks/corners.toml`` names the pairs.
+The follower drives four of the sample nets, metal2_2mm, metal2_4mm, topmetal2_1mm and topmetal2_5mm, at two input slews, 0.0186 ns and 0.0966 ns, the first two entries of the standard-cell Liberty's ``index_1``, since a CML edge is faster than a CMOS driver's. Each is timed at both edges at the three corners, with the HBT section of ``cornerHBT.lib`` that signoff's ``[[corner]]`` pairs with each MOS corner, ``hbt_typ`` at typ, ``hbt_wcs`` at slow and ``hbt_bcs`` at fast. ``decks/corners.toml`` names the pairs.
 
 Three decks serve each corner, and each run has its own folder. They are listed below.
 
