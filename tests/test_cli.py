@@ -386,21 +386,30 @@ def test_time_names_the_follower_among_the_drivers(capsys):
     assert err.rstrip().endswith("the drivers are sg13g2_buf_4, ogw_inv4, ogw_follower")
 
 
-def test_time_checks_the_follower_at_every_corner_before_the_first_run(tmp_path, monkeypatch, capsys):
+def _follower_project(tmp_path, monkeypatch, listing=None):
+    """The committed models and listing, or listing in its place, in tmp_path as the working
+    folder, with every ngspice run and solve stopped."""
     from ogwire.models import sample
-    from ogwire.timing import follower, ngspice
+    from ogwire.timing import ngspice
 
     root = Path(__file__).parent.parent
     (tmp_path / "build" / "models").mkdir(parents=True)
     shutil.copy(root / "models" / "layers.json", tmp_path / "build" / "models" / "layers.json")
     (tmp_path / "models").mkdir()
-    shutil.copy(root / "models" / "layers.toml", tmp_path / "models" / "layers.toml")
+    text = (root / "models" / "layers.toml").read_text(encoding="utf-8") if listing is None else listing
+    (tmp_path / "models" / "layers.toml").write_text(text, encoding="utf-8")
     monkeypatch.chdir(tmp_path)
 
     def started(*arguments, **keywords):
         raise AssertionError("a run or solve started")
     for owner, name in ((ngspice, "run"), (sample, "solver_capacitance")):
         monkeypatch.setattr(owner, name, started)
+
+
+def test_time_checks_the_follower_at_every_corner_before_the_first_run(tmp_path, monkeypatch, capsys):
+    from ogwire.timing import follower
+
+    _follower_project(tmp_path, monkeypatch)
     monkeypatch.setattr(follower, "hbt_sections", lambda path=None: ["hbt_typ", "hbt_wcs"])
 
     assert cli.main(["time", "--driver", "ogw_follower"]) == 2
@@ -409,24 +418,10 @@ def test_time_checks_the_follower_at_every_corner_before_the_first_run(tmp_path,
 
 
 def test_time_without_the_hand_calculations_net_fails_before_the_first_run(tmp_path, monkeypatch, capsys):
-    from ogwire.models import sample
-    from ogwire.timing import ngspice
-
-    root = Path(__file__).parent.parent
-    (tmp_path / "build" / "models").mkdir(parents=True)
-    shutil.copy(root / "models" / "layers.json", tmp_path / "build" / "models" / "layers.json")
-    (tmp_path / "models").mkdir()
-    listing = (root / "models" / "layers.toml").read_text(encoding="utf-8")
+    listing = (Path(__file__).parent.parent / "models" / "layers.toml").read_text(encoding="utf-8")
     assert listing.count(', "TopMetal2"]') == 1
-    (tmp_path / "models" / "layers.toml").write_text(listing.replace(', "TopMetal2"]', "]"), encoding="utf-8")
-    monkeypatch.chdir(tmp_path)
-
-    def started(*arguments, **keywords):
-        raise AssertionError("a run or solve started")
-    for owner, name in ((ngspice, "run"), (sample, "solver_capacitance")):
-        monkeypatch.setattr(owner, name, started)
+    _follower_project(tmp_path, monkeypatch, listing.replace(', "TopMetal2"]', "]"))
 
     assert cli.main(["time", "--driver", "ogw_follower"]) == 2
     assert capsys.readouterr().err.startswith("ogwire time: the hand calculation's net topmetal2_5mm is not "
                                               "written")
-
